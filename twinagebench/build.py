@@ -1,0 +1,237 @@
+import json
+import shutil
+from pathlib import Path
+
+from . import TwinageError, arcs, characterise, liberty
+from .kit import Kit
+
+ROOT = Path(__file__).resolve().parent.parent
+RESULTS = ROOT / "build" / "characterise"
+GRIDS = ROOT / "liberty" / "grids.json"
+CENTRES = ROOT / "reports" / "accuracy_centres.csv"
+DERATE = ROOT / "liberty" / "derate_aged10y.csv"
+FULL_COMMAND = "make"
+SAMPLE_COMMAND = "make sample"
+SAMPLE_CELLS = ("sg13g2_dfrbp_2",)
+
+CENTRE_FIELDS = ("cell", "corner", "arc", "state", "table", "interval_1", "interval_2", "slew_ns", "load_pf",
+                 "measured_ps", "interpolated_ps", "error_ps", "limit_ps", "passed")
+DERATE_FIELDS = ("cell", "arc", "state", "table", "least", "median", "greatest", "points_below_1")
+
+
+class BuildError(TwinageError):
+    pass
+
+
+def save(result, folder=RESULTS):
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{result['cell']}.json"
+    path.write_text(json.dumps(result, indent=1))
+    return path
+
+
+def load(cell_name, folder=RESULTS):
+    path = Path(folder) / f"{cell_name}.json"
+    if not path.is_file():
+        raise BuildError(f"no characterisation result for {cell_name} ({path})")
+    return json.loads(path.read_text())
+
+
+def centre_rows(result):
+    rows = []
+    for check in result["centres"]:
+        rows.append({
+            "cell": result["cell"], "corner": check["corner"], "arc": check["arc"], "state": check["state"],
+            "table": check["table"], "interval_1": check["interval_1"], "interval_2": check["interval_2"],
+            "slew_ns": check["slew"], "load_pf": check["load"],
+            "measured_ps": check["measured"] * 1e3, "interpolated_ps": check["interpolated"] * 1e3,
+            "error_ps": check["error"] * 1e3, "limit_ps": check["limit"] * 1e3,
+            "passed": "yes" if check["passed"] else "no",
+        })
+    return rows
+
+
+def misses(result):
+    """Arcs whose centre checks still fail after refinement: these stay out of the library."""
+    found = {}
+    for check in result["centres"]:
+        if not check["passed"]:
+            key = (check["corner"], check["arc"])
+            worst = found.get(key)
+            if worst is None or abs(check["error"]) / check["limit"] > abs(worst["error"]) / worst["limit"]:
+                found[key] = check
+    return found
+
+
+def write_fragments(result, folder, command, source_digest):
+    """Fragments of every corner whose arcs all pass; returns the corners left out with their worst miss."""
+    left_out = {}
+    for corner_name in result["corners"]:
+        missed = {arc: check for (corner, arc), check in misses(result).items() if corner == corner_name}
+        path = Path(folder) / "cells" / corner_name / f"{result['cell']}.lib"
+        if missed:
+            left_out[corner_name] = missed
+            if path.exists():
+                path.unlink()
+            continue
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(liberty.fragment(result["cell"], corner_name, result, command, source_digest))
+    return left_out
+
+
+def templates_for(kit_header, results):
+    names = {index["template"] for result in results for index in result["indexes"].values()}
+    missing = sorted(name for name in names if name not in kit_header.templates)
+    if missing:
+        raise BuildError(f"template {missing[0]} is not in the kit's header")
+    return [kit_header.templates[name] for name in sorted(names)]
+
+
+def merge_corner(corner, fragment_paths, kit_header, command, source_digest, results):
+    return liberty.merge(corner, fragment_paths, kit_header, command, source_digest,
+                         templates_for(kit_header, results))
+
+
+def header_comment(command, source_digest):
+    return [liberty.GENERATED.format(command=command), f"sources digest: {source_digest}"]
+
+
+def write_centres(results, path, command, source_digest):
+    rows = [row for result in results for row in centre_rows(result)]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(liberty.csv_text(rows, CENTRE_FIELDS, header_comment(command, source_digest)))
+    return rows
+
+
+def write_derate(results, path, report, command, source_digest):
+    rows = []
+    for result in results:
+        corners = result["corners"]
+        if "typ" in corners and "aged10y" in corners:
+            rows += liberty.derate_rows(result["cell"], corners["typ"], corners["aged10y"])
+    if not rows:
+        raise BuildError("no cell has both corners, so there is no derate table")
+    fields = ("cell", "arc", "state", "table", "slew_index", "load_index", "fresh", "aged", "ratio")
+    path.write_text(liberty.csv_text(rows, fields, header_comment(command, source_digest)))
+    summary = liberty.derate_summary(rows)
+    lines = [f"<!-- {liberty.GENERATED.format(command=command)} -->", "",
+             "# Derate of the 10-year corner", "",
+             "Each ratio is the aged table value over the fresh one at the same table point, from "
+             f"`{path.relative_to(ROOT).as_posix()}`. Ratios below 1 are findings: the aged cell is faster there.", "",
+             "| cell | arc | state | table | least | median | greatest | points below 1 |",
+             "| --- | --- | --- | --- | --- | --- | --- | --- |"]
+    for row in summary:
+        lines.append(f"| {row['cell']} | {row['arc']} | {row['state']} | {row['table']} | {row['least']:.4f} | "
+                     f"{row['median']:.4f} | {row['greatest']:.4f} | {row['points_below_1']} |")
+    below = [row for row in rows if row["ratio"] < 1]
+    lines += ["", "## Findings", ""]
+    if below:
+        worst = min(below, key=lambda row: row["ratio"])
+        lines.append(f"{len(below)} of {len(rows)} table points are faster aged than fresh. The least ratio is "
+                     f"{worst['ratio']:.4f}, on {worst['cell']} {worst['arc']} {worst['table']} at slew index "
+                     f"{worst['slew_index']} and load index {worst['load_index']}.")
+    else:
+        lines.append(f"No table point of the {len(rows)} is faster aged than fresh.")
+    lines.append(f"\nSources digest: {source_digest}\n")
+    report.write_text("\n".join(lines))
+    return rows, summary
+
+
+def merged_path(folder, corner):
+    return Path(folder) / f"{liberty.library_name(corner)}.lib"
+
+
+def write_libraries(folder, results, command, source_digest, kit, committed=None):
+    """Merges the fragments in folder/cells (and, for the sample, the other cells' committed ones)."""
+    header = kit.header("typ")
+    paths = []
+    for corner in characterise.corners().values():
+        own = sorted((Path(folder) / "cells" / corner.name).glob("*.lib"))
+        names = {path.name for path in own}
+        if committed is not None:
+            own += [path for path in sorted((Path(committed) / "cells" / corner.name).glob("*.lib"))
+                    if path.name not in names]
+        if not own:
+            continue
+        cell_results = [result for result in results if f"{result['cell']}.lib" in {p.name for p in own}]
+        text = merge_corner(corner, own, header, command, source_digest, cell_results)
+        path = merged_path(folder, corner)
+        path.write_text(text)
+        paths.append(path)
+    return paths
+
+
+def helper_library(result, folder, command, source_digest, kit):
+    """The kit inverters of the timed paths, characterised by our own engine, at the typical corner."""
+    corner = characterise.corners()["typ"]
+    left_out = write_fragments(result, Path(folder) / "helper", command, source_digest)
+    if left_out:
+        raise BuildError(f"helper cell {result['cell']} misses an interval centre: {left_out}")
+    fragments = sorted((Path(folder) / "helper" / "cells" / "typ").glob("*.lib"))
+    text = liberty.merge(corner, fragments, kit.header("typ"), command, source_digest,
+                         templates_for(kit.header("typ"), [result]))
+    text = text.replace(f"library ({liberty.library_name(corner)})",
+                        f"library (twinagebench_helper_{liberty.library_name(corner)[len('twinagebench_'):]})", 1)
+    path = Path(folder) / "twinagebench_helper_typ_1p20V_25C.lib"
+    path.write_text(text)
+    return path
+
+
+def full(cells=arcs.LIBRARY_CELLS, helpers=arcs.HELPER_CELLS, folder=liberty.COMMITTED, command=FULL_COMMAND):
+    kit = Kit()
+    source_digest = liberty.digest()
+    results, left_out = [], {}
+    for name in cells:
+        result = characterise.characterise(name, kit=kit)
+        save(result)
+        results.append(result)
+        missed = write_fragments(result, folder, command, source_digest)
+        if missed:
+            left_out[name] = missed
+    helper_results = []
+    for name in helpers:
+        result = characterise.characterise(name, ["typ"], kit=kit)
+        save(result)
+        helper_results.append(result)
+        helper_library(result, folder, command, source_digest, kit)
+    write_libraries(folder, results, command, source_digest, kit)
+    GRIDS.write_text(json.dumps({
+        "comment": liberty.GENERATED.format(command=command),
+        "digest": source_digest,
+        "cells": {result["cell"]: {"rounds": result["rounds"], "indexes": result["indexes"]}
+                  for result in results + helper_results},
+    }, indent=1) + "\n")
+    write_centres(results + helper_results, CENTRES, command, source_digest)
+    write_derate(results, DERATE, ROOT / "reports" / "derate_aged10y.md", command, source_digest)
+    return results, left_out
+
+
+def committed_indexes(cell_name, path=GRIDS):
+    if not Path(path).is_file():
+        raise BuildError(f"{path} is missing, so the sample has no grid")
+    data = json.loads(Path(path).read_text())
+    if cell_name not in data.get("cells", {}):
+        raise BuildError(f"{path} has no grid for {cell_name}")
+    return data["cells"][cell_name]["indexes"]
+
+
+def sample(cells=SAMPLE_CELLS, folder=liberty.BUILT, command=SAMPLE_COMMAND):
+    """CI's rebuild: the sample cells at every corner, the fixed subset of centres, merged libraries."""
+    kit = Kit()
+    source_digest = liberty.digest()
+    if Path(folder).exists():
+        shutil.rmtree(folder)
+    results, failures = [], []
+    for name in cells:
+        result = characterise.characterise(name, indexes=committed_indexes(name), subset=True, rounds=0,
+                                           kit=kit)
+        save(result, ROOT / "build" / "sample")
+        results.append(result)
+        write_fragments(result, folder, command, source_digest)
+        for (corner, arc), check in misses(result).items():
+            failures.append(f"{name} {corner} {arc} {check['table']}: interpolation off by "
+                            f"{check['error'] * 1e3:.3f} ps at slew {check['slew']} ns and load "
+                            f"{check['load']} pF (limit {check['limit'] * 1e3:.3f} ps)")
+    write_libraries(folder, results, command, source_digest, kit, committed=liberty.COMMITTED)
+    write_centres(results, Path(folder) / "accuracy_centres_sample.csv", command, source_digest)
+    return results, failures

@@ -1,0 +1,563 @@
+import json
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy
+
+from . import TwinageError, arcs, measure, netlist, nbti, spice
+from .kit import Kit
+from .raw import read_raw
+from .table import Table, midpoints
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "twinagebench.limits.toml"
+RESULTS = ROOT / "build" / "characterise"
+
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+# side inputs other than the measured pin switch with this full-swing time
+SIDE_RAMP = 50e-12
+SETUP = 1e-9
+# each phase lasts the input ramp plus this settling allowance
+SETTLE_BASE = 1e-9
+SETTLE_PER_FARAD = 10e-9 / 1e-12
+# largest time step: fine at light loads, where the output edge is a few ps long
+STEP_BASE = 3e-12
+STEP_PER_FARAD = 0.15e-12 / 1e-15
+STEP_LIMIT = 10e-12
+# the transient runs a little past the last phase, whose end is measured
+STOP_MARGIN = 50e-12
+
+ACCURACY_PERCENT = 5.0
+ACCURACY_SECONDS = 2e-12
+REFINEMENT_ROUNDS = 2
+
+
+class CharacteriseError(TwinageError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    vdd: float
+    temperature: float
+    aged: bool
+
+
+def corners(limits=LIMITS):
+    """The corners of the specification, read from the locked limits file."""
+    try:
+        data = tomllib.loads(Path(limits).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CharacteriseError(f"limits file {limits} cannot be read ({error})") from error
+    found = {}
+    for entry in data.get("corner", []):
+        try:
+            found[entry["name"]] = Corner(entry["name"], float(entry["vdd"]), float(entry["temp"]),
+                                          "unlike_kit" in entry)
+        except (KeyError, TypeError, ValueError) as error:
+            raise CharacteriseError(f"limits file {limits}: corner entry {entry} is incomplete") from error
+    if not found:
+        raise CharacteriseError(f"limits file {limits} names no corner")
+    return found
+
+
+def shifts(cell_name, corner, kit):
+    """Threshold shift of every PMOS: the bound at duty 0.5 until the activity profiles exist."""
+    if not corner.aged:
+        return None
+    subckt = kit.subckt(cell_name)
+    value = nbti.shift(duty=0.5, vgs=corner.vdd)
+    return {device: value for device, _, kind in netlist.transistors(subckt) if kind == "pmos"}
+
+
+def write_netlist(cell_name, corner, kit, folder=netlist.NETLISTS):
+    return netlist.write(cell_name, corner.name, shifts(cell_name, corner, kit), kit=kit, folder=folder)
+
+
+# stimulus
+
+class Waveform:
+    def __init__(self, level, vdd):
+        self.vdd = vdd
+        self.points = [(0.0, level * vdd)]
+
+    @property
+    def level(self):
+        return round(self.points[-1][1] / self.vdd)
+
+    def to(self, level, start, swing):
+        if level == self.level:
+            return
+        if start <= self.points[-1][0]:
+            raise CharacteriseError(f"input edges overlap at {start:.4g} s")
+        self.points.append((start, self.points[-1][1]))
+        self.points.append((start + swing, level * self.vdd))
+
+    def pwl(self):
+        return " ".join(f"{time:.6e} {value:.6g}" for time, value in self.points)
+
+
+@dataclass
+class Phase:
+    start: float
+    end: float
+    input_direction: str
+    output_direction: str
+
+
+@dataclass
+class Stimulus:
+    waveforms: dict
+    phases: list
+    stop: float
+
+
+def full_swing(slew, header, direction):
+    lower = header[f"slew_lower_threshold_pct_{direction}"]
+    upper = header[f"slew_upper_threshold_pct_{direction}"]
+    return slew * header["slew_derate_from_library"] * 100.0 / (upper - lower)
+
+
+def phase_length(swing, largest_load):
+    return swing + SETTLE_BASE + SETTLE_PER_FARAD * largest_load
+
+
+def largest_step(load):
+    return min(STEP_LIMIT, STEP_BASE + STEP_PER_FARAD * load)
+
+
+def stimulus(cell, arc, state, slew, largest_load, header, vdd):
+    """Input waveforms and measured phases for one arc in one state, at one input slew (s)."""
+    arcs.check_state(cell, arc, state)
+    rise = full_swing(slew, header, "rise")
+    fall = full_swing(slew, header, "fall")
+    length = phase_length(max(rise, fall), largest_load)
+    levels = dict(state.levels)
+    waves = {}
+    for pin in cell.inputs:
+        waves[pin] = Waveform(levels.get(pin, 0), vdd)
+
+    # write every storage node first, by the clear pin where there is one
+    time = 0.5e-9
+    if cell.clear_pin:
+        waves[cell.clear_pin].points = [(0.0, cell.clear_level * vdd)]
+        waves[cell.clear_pin].to(levels.get(cell.clear_pin, 1 - cell.clear_level), time, SIDE_RAMP)
+
+    phases = []
+    if arc.timing_type == "rising_edge":
+        clock, data = waves[arc.related_pin], waves[arc.data_pin]
+        data.to(1, time + 0.5e-9, SIDE_RAMP)
+        start = time + 0.5e-9 + SETUP
+        if cell.clear_pin is None:
+            raise CharacteriseError(f"{cell.name}: a flip-flop without clear needs a writing clock edge")
+        for level in (1, 0):
+            clock.to(1, start, rise)
+            output = "rise" if (level == 1) != arc.inverting else "fall"
+            phases.append(Phase(start, start + length, "rise", output))
+            end = start + length
+            data.to(1 - level, end, SIDE_RAMP)
+            clock.to(0, end + 0.1e-9, fall)
+            start = end + 0.1e-9 + fall + SETUP
+        stop = phases[-1].end
+    elif arc.timing_type == "combinational":
+        source = waves[arc.related_pin]
+        start = time + 0.5e-9
+        for direction, swing in (("rise", rise), ("fall", fall)):
+            source.to(1 if direction == "rise" else 0, start, swing)
+            output = direction if not arc.inverting else ("fall" if direction == "rise" else "rise")
+            phases.append(Phase(start, start + phase_length(swing, largest_load), direction, output))
+            start = phases[-1].end
+        stop = phases[-1].end
+    else:
+        raise CharacteriseError(f"{cell.name} {arc.name}: timing type {arc.timing_type} has no stimulus")
+    return Stimulus(waves, phases, stop)
+
+
+# decks
+
+def _format(values):
+    return " ".join(f"{value:.6e}" for value in values)
+
+
+def edge_job(name, cell, arc, state, corner, slew, loads, smallest_loads, header, netlist_path, kit):
+    """One deck: one arc, one state, one input slew, every load of the timed output."""
+    subckt = kit.subckt(cell.name)
+    stim = stimulus(cell, arc, state, slew, max(loads), header, corner.vdd)
+    sources = "\n".join(f"V{pin} {pin} 0 PWL({wave.pwl()})" for pin, wave in stim.waveforms.items())
+    capacitors = [f"CLOAD_{arc.pin} {arc.pin} 0 {loads[0]:.6e}"]
+    for output in cell.untimed_outputs(arc.pin):
+        capacitors.append(f"CLOAD_{output} {output} 0 {smallest_loads[output]:.6e}")
+    steps = [largest_step(load) for load in loads]
+    deck = spice.render(
+        "edge.sp",
+        title=f"{cell.name} {arc.name} {state.name} {corner.name} slew {slew:.4e}",
+        netlist=str(netlist_path),
+        temperature=f"{corner.temperature:g}",
+        vdd=f"{corner.vdd:g}",
+        sources=sources,
+        ports=" ".join(subckt.ports),
+        cell=cell.name,
+        loads="\n".join(capacitors),
+        timed_loads=_format(loads),
+        stops=_format([stim.stop + STOP_MARGIN] * len(loads)),
+        steps=_format(steps),
+        timed_capacitor=f"CLOAD_{arc.pin}",
+        print_step=f"{min(steps):.3e}",
+        vectors=f"v({arc.related_pin.lower()}) v({arc.pin.lower()})",
+    )
+    return spice.Job(name, deck, [f"load_{index}.raw" for index in range(len(loads))]), stim
+
+
+def measure_edge(result, arc, stim, loads, header, vdd):
+    """Delay and transition of both output edges at every load of one deck, in seconds."""
+    result.check()
+    values = {table: [] for table in TABLES}
+    for load, path in zip(loads, result.raws):
+        plot = read_raw(path)[0]
+        time = plot.vector("time")
+        source = plot.vector(f"v({arc.related_pin.lower()})")
+        output = plot.vector(f"v({arc.pin.lower()})")
+        for phase in stim.phases:
+            edge = phase.output_direction
+            where = f"{result.job.name} load {load:.4g} F"
+            try:
+                delay = measure.delay(time, source, output, vdd, phase.input_direction, edge,
+                                      phase.start, phase.end,
+                                      header[f"input_threshold_pct_{phase.input_direction}"],
+                                      header[f"output_threshold_pct_{edge}"],
+                                      input_name=arc.related_pin, output_name=arc.pin)
+                slew = measure.transition(time, output, vdd, edge, phase.start, phase.end,
+                                          header[f"slew_lower_threshold_pct_{edge}"],
+                                          header[f"slew_upper_threshold_pct_{edge}"],
+                                          header["slew_derate_from_library"], name=arc.pin)
+                measure.settled(time, output, vdd, "high" if edge == "rise" else "low", phase.end,
+                                name=arc.pin)
+            except TwinageError as error:
+                raise CharacteriseError(f"{where}: {error}") from error
+            values[f"cell_{edge}"].append(delay)
+            values[f"{edge}_transition"].append(slew)
+    for table, column in values.items():
+        if len(column) != len(loads):
+            raise CharacteriseError(f"{result.job.name}: {table} has {len(column)} points for {len(loads)} loads")
+    return values
+
+
+# characterisation of one cell
+
+@dataclass
+class Point:
+    corner: str
+    arc: object
+    state: object
+    slew: float
+    loads: list
+
+
+class Characteriser:
+    """Runs the decks of one cell at every corner and holds the tables in library units."""
+
+    def __init__(self, cell_name, corner_names=None, kit=None, runs=spice.RUNS, netlists=netlist.NETLISTS,
+                 label=None):
+        self.kit = kit or Kit()
+        self.cell = arcs.cell(cell_name)
+        self.header = self.kit.header("typ")
+        all_corners = corners()
+        names = corner_names or list(all_corners)
+        unknown = [name for name in names if name not in all_corners]
+        if unknown:
+            raise CharacteriseError(f"corner {unknown[0]} is not in the specification")
+        self.corners = [all_corners[name] for name in names]
+        self.runs = Path(runs)
+        self.netlists = {corner.name: write_netlist(cell_name, corner, self.kit, netlists)
+                         for corner in self.corners}
+        self.label = label or cell_name
+        self.time = self.header.time_scale
+        self.farad = self.header.capacitance_scale
+
+    def kit_index(self, arc):
+        found = self.kit.cell_index(self.cell.name, arc.pin, arc.related_pin, arc.timing_type)
+        return found
+
+    def smallest_loads(self, indexes):
+        return {pin: index[1][0] * self.farad for pin, index in indexes.items()}
+
+    def measure(self, points, indexes, tag):
+        """Runs every point (one deck each) and returns {(corner, arc, state, slew): {table: [by load]}}."""
+        jobs, plans = [], []
+        for number, point in enumerate(points):
+            corner = next(c for c in self.corners if c.name == point.corner)
+            loads = [load * self.farad for load in point.loads]
+            name = (f"{self.cell.name}/{tag}/{corner.name}/{point.arc.name}/{point.state.name}/"
+                    f"slew{number:03d}")
+            job, stim = edge_job(name, self.cell, point.arc, point.state, corner, point.slew * self.time,
+                                 loads, self.smallest_loads(indexes), self.header,
+                                 self.netlists[corner.name], self.kit)
+            jobs.append(job)
+            plans.append((point, corner, stim, loads))
+        results = spice.run_all(jobs, self.runs, self.kit, label=f"{self.label} {tag}")
+        failures, measured = [], {}
+        for result, (point, corner, stim, loads) in zip(results, plans):
+            try:
+                values = measure_edge(result, point.arc, stim, loads, self.header, corner.vdd)
+            except TwinageError as error:
+                failures.append(str(error))
+                continue
+            key = (point.corner, point.arc.name, point.state.name, point.slew)
+            measured[key] = {table: [value / self.time for value in column]
+                             for table, column in values.items()}
+        if failures:
+            raise CharacteriseError(f"{len(failures)} of {len(jobs)} decks of {self.cell.name} failed:\n  "
+                                    + "\n  ".join(failures))
+        return measured
+
+    def capacitances(self, indexes, tag="capacitance"):
+        """{corner: {pin: {"rise": pF, "fall": pF}}} for every input."""
+        jobs, plans = [], []
+        for corner in self.corners:
+            for pin, state in self.cell.capacitance_states.items():
+                name = f"{self.cell.name}/{tag}/{corner.name}/{pin}"
+                job, windows = capacitance_job(name, self.cell, pin, state, corner, self.header,
+                                               self.smallest_loads(indexes), self.netlists[corner.name], self.kit)
+                jobs.append(job)
+                plans.append((corner, pin, windows))
+        results = spice.run_all(jobs, self.runs, self.kit, label=f"{self.label} {tag}")
+        found, failures = {}, []
+        for result, (corner, pin, windows) in zip(results, plans):
+            try:
+                values = measure_capacitance(result, self.cell, pin, windows, corner.vdd)
+            except TwinageError as error:
+                failures.append(str(error))
+                continue
+            found.setdefault(corner.name, {})[pin] = {edge: value / self.farad for edge, value in values.items()}
+        if failures:
+            raise CharacteriseError(f"{len(failures)} capacitance decks of {self.cell.name} failed:\n  "
+                                    + "\n  ".join(failures))
+        return found
+
+    def grid_points(self, indexes, slews=None, loads=None):
+        points = []
+        for corner in self.corners:
+            for arc in self.cell.arcs:
+                index_1, index_2 = indexes[arc.pin]
+                for state in arc.states:
+                    for slew in (index_1 if slews is None else slews[arc.pin]):
+                        points.append(Point(corner.name, arc, state, slew,
+                                            list(index_2 if loads is None else loads[arc.pin])))
+        return points
+
+    def tables(self, indexes, measured):
+        """{corner: {arc name: {state name: {table: Table}}}} from grid measurements."""
+        found = {}
+        for corner in self.corners:
+            for arc in self.cell.arcs:
+                index_1, index_2 = indexes[arc.pin]
+                for state in arc.states:
+                    tables = {}
+                    for table in TABLES:
+                        rows = [measured[(corner.name, arc.name, state.name, slew)][table] for slew in index_1]
+                        tables[table] = Table(index_1, index_2, rows)
+                    found.setdefault(corner.name, {}).setdefault(arc.name, {})[state.name] = tables
+        return found
+
+
+def accuracy_limit(value):
+    return max(abs(value) * ACCURACY_PERCENT / 100.0, ACCURACY_SECONDS)
+
+
+# pin capacitance by charge
+
+def capacitance_job(name, cell, pin, state, corner, header, smallest_loads, netlist_path, kit):
+    """Drives one input through a rise and a fall with the others held, so that no output switches."""
+    subckt = kit.subckt(cell.name)
+    levels = dict(state.levels)
+    swing = SIDE_RAMP
+    waves = {other: Waveform(levels.get(other, 0), corner.vdd) for other in cell.inputs}
+    time = 0.5e-9
+    if cell.clear_pin:
+        waves[cell.clear_pin].points = [(0.0, cell.clear_level * corner.vdd)]
+        waves[cell.clear_pin].to(1 - cell.clear_level if cell.clear_pin == pin else
+                                 levels[cell.clear_pin], time, SIDE_RAMP)
+    start = time + 1e-9
+    windows = []
+    first = 1 - waves[pin].level
+    for level in (first, 1 - first):
+        waves[pin].to(level, start, swing)
+        windows.append(("rise" if level else "fall", start, start + swing + SETTLE_BASE))
+        start += swing + SETTLE_BASE
+    sources = []
+    for other, wave in waves.items():
+        sources.append(f"V{other} {other} 0 PWL({wave.pwl()})")
+    capacitors = [f"CLOAD_{output} {output} 0 {smallest_loads[output]:.6e}" for output in cell.outputs]
+    deck = spice.render(
+        "capacitance.sp",
+        title=f"{cell.name} {pin} capacitance {state.name} {corner.name}",
+        netlist=str(netlist_path),
+        temperature=f"{corner.temperature:g}",
+        vdd=f"{corner.vdd:g}",
+        sources="\n".join(sources),
+        ports=" ".join(subckt.ports),
+        cell=cell.name,
+        loads="\n".join(capacitors),
+        step=f"{STEP_BASE:.3e}",
+        stop=f"{start + 0.1e-9:.6e}",
+        vectors=f"v({pin.lower()}) i(v{pin.lower()}) " + " ".join(f"v({output.lower()})" for output in cell.outputs),
+    )
+    return spice.Job(name, deck, ["capacitance.raw"]), windows
+
+
+def measure_capacitance(result, cell, pin, windows, vdd):
+    """Rise and fall capacitance (F): the charge the source delivers over the swing."""
+    result.check()
+    plot = read_raw(result.raws[0])[0]
+    time = plot.vector("time")
+    current = plot.vector(f"i(v{pin.lower()})")
+    found = {}
+    for direction, start, end in windows:
+        # the source's branch current flows into its positive node, so charge into the pin is negative
+        delivered = -measure.charge(time, current, start, end, name=f"i(v{pin.lower()})")
+        if direction == "fall":
+            delivered = -delivered
+        if delivered <= 0:
+            raise CharacteriseError(f"{result.job.name}: {direction} charge into {pin} is {delivered:.4g} C")
+        found[direction] = delivered / vdd
+    for output in cell.outputs:
+        wave = plot.vector(f"v({output.lower()})")
+        if numpy.ptp(wave[time > windows[0][1]]) > 0.5 * vdd:
+            raise CharacteriseError(f"{result.job.name}: output {output} switched while {pin} was measured")
+    return found
+
+
+# interval centres and grid refinement
+
+@dataclass
+class CentreCheck:
+    corner: str
+    arc: str
+    state: str
+    table: str
+    interval_1: int
+    interval_2: int
+    slew: float
+    load: float
+    measured: float
+    interpolated: float
+
+    @property
+    def error(self):
+        return self.interpolated - self.measured
+
+    @property
+    def limit(self):
+        return accuracy_limit(self.measured)
+
+    @property
+    def passed(self):
+        return abs(self.error) <= self.limit
+
+
+def chosen_intervals(index, subset):
+    count = max(len(index) - 1, 1)
+    if not subset:
+        return list(range(count))
+    return sorted({0, count // 2, count - 1})
+
+
+def check_centres(characteriser, indexes, tables, subset, tag):
+    """Measures the centre of every chosen interval pair and compares with bilinear interpolation."""
+    points, plan = [], {}
+    for corner in characteriser.corners:
+        for arc in characteriser.cell.arcs:
+            index_1, index_2 = indexes[arc.pin]
+            first = Table(index_1, index_2, [[0.0] * len(index_2)] * len(index_1))
+            centres = first.interval_centres(chosen_intervals(index_1, subset), chosen_intervals(index_2, subset))
+            slews = sorted({centre.x1 for centre in centres})
+            loads = sorted({centre.x2 for centre in centres})
+            for state in arc.states:
+                for slew in slews:
+                    points.append(Point(corner.name, arc, state, slew, loads))
+            plan[(corner.name, arc.name)] = centres
+    measured = characteriser.measure(points, indexes, tag)
+    checks = []
+    for corner in characteriser.corners:
+        for arc in characteriser.cell.arcs:
+            centres = plan[(corner.name, arc.name)]
+            loads = sorted({centre.x2 for centre in centres})
+            for state in arc.states:
+                for centre in centres:
+                    values = measured[(corner.name, arc.name, state.name, centre.x1)]
+                    for table in TABLES:
+                        checks.append(CentreCheck(
+                            corner.name, arc.name, state.name, table, centre.interval_1, centre.interval_2,
+                            centre.x1, centre.x2, values[table][loads.index(centre.x2)],
+                            tables[corner.name][arc.name][state.name][table].at(centre.x1, centre.x2)))
+    return checks
+
+
+def refine(indexes, checks, cell):
+    """Adds the midpoints of every failing interval to its output's index, in every state and corner."""
+    pins = {arc.name: arc.pin for arc in cell.arcs}
+    failing = {}
+    for check in checks:
+        if not check.passed:
+            slews, loads = failing.setdefault(pins[check.arc], (set(), set()))
+            slews.add(check.interval_1)
+            loads.add(check.interval_2)
+    refined = dict(indexes)
+    for pin, (slews, loads) in failing.items():
+        index_1, index_2 = indexes[pin]
+        refined[pin] = ([float(value) for value in midpoints(index_1, sorted(slews))],
+                        [float(value) for value in midpoints(index_2, sorted(loads))])
+    return refined, bool(failing)
+
+
+def characterise(cell_name, corner_names=None, indexes=None, subset=False, rounds=REFINEMENT_ROUNDS,
+                 runs=spice.RUNS, kit=None):
+    """Tables, capacitances and centre checks of one cell at every corner, refined together."""
+    characteriser = Characteriser(cell_name, corner_names, kit=kit, runs=runs)
+    cell = characteriser.cell
+    templates = {}
+    if indexes is None:
+        indexes = {}
+        for arc in cell.arcs:
+            found = characteriser.kit_index(arc)
+            templates[arc.pin] = found.template
+            if arc.pin in indexes and indexes[arc.pin] != (found.index_1, found.index_2):
+                raise CharacteriseError(f"{cell_name}: arcs of {arc.pin} use different kit grids")
+            indexes[arc.pin] = (found.index_1, found.index_2)
+    else:
+        templates = {pin: value["template"] for pin, value in indexes.items()}
+        indexes = {pin: (value["index_1"], value["index_2"]) for pin, value in indexes.items()}
+    round_number = 0
+    while True:
+        measured = characteriser.measure(characteriser.grid_points(indexes), indexes, f"grid{round_number}")
+        tables = characteriser.tables(indexes, measured)
+        checks = check_centres(characteriser, indexes, tables, subset, f"centres{round_number}")
+        if round_number == rounds:
+            break
+        refined, changed = refine(indexes, checks, cell)
+        if not changed:
+            break
+        indexes = refined
+        round_number += 1
+    capacitance = characteriser.capacitances(indexes)
+    return {
+        "cell": cell_name,
+        "area": characteriser.kit.area(cell_name),
+        "rounds": round_number,
+        "indexes": {pin: {"template": templates[pin], "index_1": list(index[0]), "index_2": list(index[1])}
+                    for pin, index in indexes.items()},
+        "corners": {
+            corner.name: {
+                "tables": {arc: {state: {table: value.values.tolist() for table, value in kinds.items()}
+                                 for state, kinds in states.items()}
+                           for arc, states in tables[corner.name].items()},
+                "capacitance": capacitance[corner.name],
+            }
+            for corner in characteriser.corners
+        },
+        "centres": [dict(check.__dict__, error=check.error, limit=check.limit, passed=check.passed)
+                    for check in checks],
+    }

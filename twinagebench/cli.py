@@ -1,0 +1,40 @@
+import argparse
+import sys
+
+from . import TwinageError
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m twinagebench")
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("build", help="characterise every cell and write the libraries and reports")
+    commands.add_parser("sample", help="rebuild CI's sample into build/liberty")
+    commands.add_parser("nbti-report", help="write reports/nbti.md")
+    commands.add_parser("drain-current-report", help="write reports/drain_current.md")
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.command == "build":
+            from . import build
+            _, left_out = build.full()
+            for cell, corners in left_out.items():
+                for corner, missed in corners.items():
+                    for arc, check in missed.items():
+                        print(f"left out: {cell}/{corner} {arc} {check['table']} off by "
+                              f"{check['error'] * 1e3:.3f} ps (limit {check['limit'] * 1e3:.3f} ps)")
+        elif arguments.command == "sample":
+            from . import build
+            _, failures = build.sample()
+            if failures:
+                print("interval centres of the sample over the accuracy bound:", *failures, sep="\n  ")
+                return 1
+        elif arguments.command == "nbti-report":
+            from . import nbti
+            nbti.write_report(nbti.REPORT if hasattr(nbti, "REPORT") else "reports/nbti.md",
+                              "python -m twinagebench nbti-report")
+        elif arguments.command == "drain-current-report":
+            from . import devices
+            devices.write_report("reports/drain_current.md", "python -m twinagebench drain-current-report")
+    except TwinageError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0

@@ -1,0 +1,150 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass, field
+from pathlib import Path
+from string import Template
+
+from . import TwinageError
+from .kit import Kit
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "decks"
+RUNS = ROOT / "build" / "runs"
+
+# ngspice reports most failures in its log and still exits 0
+LOG_FAILURES = re.compile(
+    r"^\s*error\b|\berror:|timestep too small|simulation\(s\) aborted|singular matrix|"
+    r"incomplete or empty netlist|unknown (device|model|subckt|parameter)|could not find",
+    re.IGNORECASE | re.MULTILINE,
+)
+
+
+class RunError(TwinageError):
+    pass
+
+
+class DeckTemplate(Template):
+    delimiter = "@"
+
+
+@dataclass
+class Job:
+    name: str
+    deck: str
+    raws: list = field(default_factory=list)
+
+
+@dataclass
+class Result:
+    job: Job
+    folder: Path
+    error: str = None
+
+    @property
+    def raws(self):
+        return [self.folder / name for name in self.job.raws]
+
+    def check(self):
+        if self.error:
+            raise RunError(f"run {self.job.name}: {self.error}")
+        return self
+
+
+def render(template, **fields):
+    path = DECKS / template
+    if not path.is_file():
+        raise RunError(f"deck template {template} is missing")
+    text = path.read_text()
+    try:
+        deck = DeckTemplate(text).substitute(fields)
+    except KeyError as error:
+        raise RunError(f"deck template {template} needs field {error.args[0]}") from error
+    except ValueError as error:
+        raise RunError(f"deck template {template} has a malformed field ({error})") from error
+    check_control(deck, template)
+    return deck
+
+
+def check_control(deck, name):
+    """Every .control block must end with quit, or ngspice -b logs an error on every run."""
+    lines = [line.strip().lower() for line in deck.splitlines()]
+    inside, last = False, None
+    for line in lines:
+        if line.startswith(".control"):
+            inside, last = True, None
+        elif line.startswith(".endc"):
+            if last != "quit":
+                raise RunError(f"deck {name}: its .control block does not end with quit")
+            inside = False
+        elif inside and line and not line.startswith("*"):
+            last = line
+    if inside:
+        raise RunError(f"deck {name}: its .control block has no .endc")
+
+
+def environment(kit):
+    env = dict(os.environ)
+    env["PDK_ROOT"] = str(kit.root.parent)
+    env["PDK"] = kit.name
+    env["OMP_NUM_THREADS"] = "1"
+    return env
+
+
+def run(job, runs=RUNS, kit=None):
+    kit = kit or Kit()
+    folder = Path(runs) / job.name
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / "deck.sp").write_text(job.deck)
+    shutil.copy(kit.spiceinit, folder / ".spiceinit")
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        return Result(job, folder, "ngspice is not on the path")
+    with open(folder / "ngspice.log", "w") as log:
+        process = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, env=environment(kit),
+                                 stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
+    return Result(job, folder, _failure(folder, job, process.returncode))
+
+
+def _failure(folder, job, returncode):
+    text = (folder / "ngspice.log").read_text(errors="replace")
+    if returncode != 0:
+        return f"ngspice exited with {returncode}"
+    match = LOG_FAILURES.search(text)
+    if match:
+        line = text[text.rfind("\n", 0, match.start()) + 1:text.find("\n", match.end())]
+        return f"ngspice logged an error: {line.strip()}"
+    for name in job.raws:
+        if not (folder / name).is_file():
+            return f"raw file {name} was not written"
+    return None
+
+
+def workers():
+    value = os.environ.get("TWINAGEBENCH_JOBS")
+    if value:
+        if not value.isdigit() or int(value) < 1:
+            raise RunError(f"TWINAGEBENCH_JOBS={value!r} is not a positive count")
+        return int(value)
+    return os.cpu_count() or 1
+
+
+def run_all(jobs, runs=RUNS, kit=None, label="runs", progress=True):
+    """Runs every job, one ngspice process per core, and returns the results in job order."""
+    kit = kit or Kit()
+    names = [job.name for job in jobs]
+    if len(set(names)) != len(names):
+        raise RunError("two jobs share a run folder")
+    results = {}
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
+        futures = {pool.submit(run, job, runs, kit): job.name for job in jobs}
+        for done, future in enumerate(as_completed(futures), 1):
+            results[futures[future]] = future.result()
+            if progress:
+                print(f"{label}: {done} of {len(jobs)} done", file=sys.stderr, flush=True)
+    return [results[name] for name in names]
