@@ -12,11 +12,12 @@ XDUT @{ports} @{cell}
 
 .control
 set num_threads=1
-compose loads values @{timed_loads}
-compose stops values @{stops}
-compose steps values @{steps}
+* compose makes a scalar of a single value, which cannot be indexed, so each list ends in an unused 0
+compose loads values @{timed_loads} 0
+compose stops values @{stops} 0
+compose steps values @{steps} 0
 let index = 0
-while index < length(loads)
+while index < length(loads) - 1
   let load = loads[index]
   let stop = stops[index]
   let step = steps[index]

@@ -42,6 +42,20 @@ class Arc:
     def name(self):
         return f"{self.related_pin}_to_{self.pin}"
 
+    @property
+    def edges(self):
+        """Output edges the arc produces: clear drives its output low and preset drives it high."""
+        if self.timing_type == "clear":
+            return ("fall",)
+        if self.timing_type == "preset":
+            return ("rise",)
+        return ("rise", "fall")
+
+    @property
+    def tables(self):
+        return tuple(f"{kind}_{edge}" if kind == "cell" else f"{edge}_{kind}"
+                     for edge in self.edges for kind in ("cell", "transition"))
+
 
 @dataclass(frozen=True)
 class Cell:
@@ -86,6 +100,7 @@ def check_state(cell, arc, state):
 
 
 RESET_HIGH = _state(RESET_B=1)
+CLOCK_AND_DATA = tuple(_state(CLK=clock, D=data) for clock in (0, 1) for data in (0, 1))
 
 CELLS = {
     "sg13g2_dfrbp_2": Cell(
@@ -98,6 +113,9 @@ CELLS = {
         arcs=(
             Arc("CLK", "Q", "rising_edge", "non_unate", (RESET_HIGH,), data_pin="D"),
             Arc("CLK", "Q_N", "rising_edge", "non_unate", (RESET_HIGH,), data_pin="D", inverting=True),
+            # the clear pin reaches both outputs, from a stored 1, with the clock and D at either level
+            Arc("RESET_B", "Q", "clear", "positive_unate", CLOCK_AND_DATA),
+            Arc("RESET_B", "Q_N", "preset", "negative_unate", CLOCK_AND_DATA, inverting=True),
         ),
         clock_pins=("CLK",),
         clear_pin="RESET_B",

@@ -1,3 +1,4 @@
+import csv
 import json
 import shutil
 from pathlib import Path
@@ -235,3 +236,44 @@ def sample(cells=SAMPLE_CELLS, folder=liberty.BUILT, command=SAMPLE_COMMAND):
     write_libraries(folder, results, command, source_digest, kit, committed=liberty.COMMITTED)
     write_centres(results, Path(folder) / "accuracy_centres_sample.csv", command, source_digest)
     return results, failures
+
+
+def read_centres(path):
+    """Rows of an accuracy_centres.csv with the digest it names. A garbled row is refused."""
+    path = Path(path)
+    if not path.is_file():
+        raise BuildError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    comments = [line for line in lines if line.startswith("#")]
+    found = liberty.DIGEST.search("\n".join(comments))
+    if not found:
+        raise BuildError(f"{path} carries no sources digest")
+    reader = csv.DictReader(line for line in lines if not line.startswith("#"))
+    if tuple(reader.fieldnames or ()) != CENTRE_FIELDS:
+        raise BuildError(f"{path}: columns are {reader.fieldnames}, not {list(CENTRE_FIELDS)}")
+    rows = []
+    for number, row in enumerate(reader, 2):
+        try:
+            for key in ("slew_ns", "load_pf", "measured_ps", "interpolated_ps", "error_ps", "limit_ps"):
+                row[key] = float(row[key])
+            for key in ("interval_1", "interval_2"):
+                row[key] = int(row[key])
+        except (TypeError, ValueError) as error:
+            raise BuildError(f"{path}: row {number} cannot be read ({error})") from error
+        if row["passed"] not in ("yes", "no") or None in row.values():
+            raise BuildError(f"{path}: row {number} cannot be read")
+        rows.append(row)
+    if not rows:
+        raise BuildError(f"{path} holds no row")
+    return found.group(1), rows
+
+
+def centre_misses(rows):
+    """Rows over max(5%, 2 ps), recomputed from the measured and interpolated values."""
+    misses = []
+    for row in rows:
+        limit = max(abs(row["measured_ps"]) * characterise.ACCURACY_PERCENT / 100.0,
+                    characterise.ACCURACY_SECONDS * 1e12)
+        if abs(row["interpolated_ps"] - row["measured_ps"]) > limit:
+            misses.append(row)
+    return misses

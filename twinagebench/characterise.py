@@ -171,6 +171,25 @@ def stimulus(cell, arc, state, slew, largest_load, header, vdd):
             phases.append(Phase(start, start + phase_length(swing, largest_load), direction, output))
             start = phases[-1].end
         stop = phases[-1].end
+    elif arc.timing_type in ("clear", "preset"):
+        if arc.related_pin != cell.clear_pin:
+            raise CharacteriseError(f"{cell.name} {arc.name}: {arc.related_pin} is not the cell's clear pin")
+        clock = waves[cell.storage["clocked_on"]] = Waveform(0, vdd)
+        data = waves[cell.storage["next_state"]] = Waveform(1, vdd)
+        waves[cell.clear_pin].points = [(0.0, cell.clear_level * vdd)]
+        waves[cell.clear_pin].to(1 - cell.clear_level, time, SIDE_RAMP)
+
+        # store a 1, then set the clock and data to the state's levels
+        clock.to(1, time + 0.5e-9, SIDE_RAMP)
+        settle = time + 0.5e-9 + SETUP
+        clock.to(levels[cell.storage["clocked_on"]], settle, SIDE_RAMP)
+        data.to(levels[cell.storage["next_state"]], settle + 0.5e-9, SIDE_RAMP)
+        start = settle + 0.5e-9 + SETUP
+        direction = "fall" if cell.clear_level == 0 else "rise"
+        swing = fall if direction == "fall" else rise
+        waves[cell.clear_pin].to(cell.clear_level, start, swing)
+        phases.append(Phase(start, start + phase_length(swing, largest_load), direction, arc.edges[0]))
+        stop = phases[-1].end
     else:
         raise CharacteriseError(f"{cell.name} {arc.name}: timing type {arc.timing_type} has no stimulus")
     return Stimulus(waves, phases, stop)
@@ -182,7 +201,7 @@ def _format(values):
     return " ".join(f"{value:.6e}" for value in values)
 
 
-def edge_job(name, cell, arc, state, corner, slew, loads, smallest_loads, header, netlist_path, kit):
+def edge_job(name, cell, arc, state, corner, slew, loads, smallest_loads, header, netlist_path, kit, steps=None):
     """One deck: one arc, one state, one input slew, every load of the timed output."""
     subckt = kit.subckt(cell.name)
     stim = stimulus(cell, arc, state, slew, max(loads), header, corner.vdd)
@@ -190,7 +209,7 @@ def edge_job(name, cell, arc, state, corner, slew, loads, smallest_loads, header
     capacitors = [f"CLOAD_{arc.pin} {arc.pin} 0 {loads[0]:.6e}"]
     for output in cell.untimed_outputs(arc.pin):
         capacitors.append(f"CLOAD_{output} {output} 0 {smallest_loads[output]:.6e}")
-    steps = [largest_step(load) for load in loads]
+    steps = steps or [largest_step(load) for load in loads]
     deck = spice.render(
         "edge.sp",
         title=f"{cell.name} {arc.name} {state.name} {corner.name} slew {slew:.4e}",
@@ -214,7 +233,7 @@ def edge_job(name, cell, arc, state, corner, slew, loads, smallest_loads, header
 def measure_edge(result, arc, stim, loads, header, vdd):
     """Delay and transition of both output edges at every load of one deck, in seconds."""
     result.check()
-    values = {table: [] for table in TABLES}
+    values = {table: [] for table in arc.tables}
     for load, path in zip(loads, result.raws):
         plot = read_raw(path)[0]
         time = plot.vector("time")
@@ -356,7 +375,7 @@ class Characteriser:
                 index_1, index_2 = indexes[arc.pin]
                 for state in arc.states:
                     tables = {}
-                    for table in TABLES:
+                    for table in arc.tables:
                         rows = [measured[(corner.name, arc.name, state.name, slew)][table] for slew in index_1]
                         tables[table] = Table(index_1, index_2, rows)
                     found.setdefault(corner.name, {}).setdefault(arc.name, {})[state.name] = tables
@@ -423,7 +442,8 @@ def measure_capacitance(result, cell, pin, windows, vdd):
         if delivered <= 0:
             raise CharacteriseError(f"{result.job.name}: {direction} charge into {pin} is {delivered:.4g} C")
         found[direction] = delivered / vdd
-    for output in cell.outputs:
+    # a storage cell is held in a state where its outputs stay put, so the charge is the pin's own
+    for output in cell.outputs if cell.storage else ():
         wave = plot.vector(f"v({output.lower()})")
         if numpy.ptp(wave[time > windows[0][1]]) > 0.5 * vdd:
             raise CharacteriseError(f"{result.job.name}: output {output} switched while {pin} was measured")
@@ -444,6 +464,8 @@ class CentreCheck:
     load: float
     measured: float
     interpolated: float
+    slew_error: float
+    load_error: float
 
     @property
     def error(self):
@@ -457,6 +479,11 @@ class CentreCheck:
     def passed(self):
         return abs(self.error) <= self.limit
 
+    def axes(self):
+        """The axes to refine: each whose own share of the error exceeds half the limit, else both."""
+        chosen = [axis for axis, error in ((1, self.slew_error), (2, self.load_error)) if error > self.limit / 2]
+        return chosen or [1, 2]
+
 
 def chosen_intervals(index, subset):
     count = max(len(index) - 1, 1)
@@ -466,7 +493,12 @@ def chosen_intervals(index, subset):
 
 
 def check_centres(characteriser, indexes, tables, subset, tag):
-    """Measures the centre of every chosen interval pair and compares with bilinear interpolation."""
+    """Measures the centre of every chosen interval pair and compares with bilinear interpolation.
+
+    Each centre deck also runs the grid loads that bound the chosen intervals, so that a miss can be
+    put down to the slew axis (the table is wrong at a grid load) or to the load axis (the measured
+    curve bends between two grid loads).
+    """
     points, plan = [], {}
     for corner in characteriser.corners:
         for arc in characteriser.cell.arcs:
@@ -474,25 +506,35 @@ def check_centres(characteriser, indexes, tables, subset, tag):
             first = Table(index_1, index_2, [[0.0] * len(index_2)] * len(index_1))
             centres = first.interval_centres(chosen_intervals(index_1, subset), chosen_intervals(index_2, subset))
             slews = sorted({centre.x1 for centre in centres})
-            loads = sorted({centre.x2 for centre in centres})
+            loads = sorted({centre.x2 for centre in centres}
+                           | {index_2[min(centre.interval_2 + step, len(index_2) - 1)]
+                              for centre in centres for step in (0, 1)})
             for state in arc.states:
                 for slew in slews:
                     points.append(Point(corner.name, arc, state, slew, loads))
-            plan[(corner.name, arc.name)] = centres
+            plan[(corner.name, arc.name)] = (centres, loads)
     measured = characteriser.measure(points, indexes, tag)
     checks = []
     for corner in characteriser.corners:
         for arc in characteriser.cell.arcs:
-            centres = plan[(corner.name, arc.name)]
-            loads = sorted({centre.x2 for centre in centres})
+            centres, loads = plan[(corner.name, arc.name)]
+            index_2 = indexes[arc.pin][1]
             for state in arc.states:
                 for centre in centres:
                     values = measured[(corner.name, arc.name, state.name, centre.x1)]
-                    for table in TABLES:
+                    low = index_2[centre.interval_2]
+                    high = index_2[min(centre.interval_2 + 1, len(index_2) - 1)]
+                    for table in arc.tables:
+                        grid = tables[corner.name][arc.name][state.name][table]
+                        column = values[table]
+                        at_low, at_high = column[loads.index(low)], column[loads.index(high)]
+                        at_centre = column[loads.index(centre.x2)]
+                        share = 0.0 if high == low else (centre.x2 - low) / (high - low)
                         checks.append(CentreCheck(
                             corner.name, arc.name, state.name, table, centre.interval_1, centre.interval_2,
-                            centre.x1, centre.x2, values[table][loads.index(centre.x2)],
-                            tables[corner.name][arc.name][state.name][table].at(centre.x1, centre.x2)))
+                            centre.x1, centre.x2, at_centre, grid.at(centre.x1, centre.x2),
+                            max(abs(grid.at(centre.x1, low) - at_low), abs(grid.at(centre.x1, high) - at_high)),
+                            abs(at_low + share * (at_high - at_low) - at_centre)))
     return checks
 
 
@@ -503,13 +545,18 @@ def refine(indexes, checks, cell):
     for check in checks:
         if not check.passed:
             slews, loads = failing.setdefault(pins[check.arc], (set(), set()))
-            slews.add(check.interval_1)
-            loads.add(check.interval_2)
+            if 1 in check.axes():
+                slews.add(check.interval_1)
+            if 2 in check.axes():
+                loads.add(check.interval_2)
     refined = dict(indexes)
     for pin, (slews, loads) in failing.items():
         index_1, index_2 = indexes[pin]
-        refined[pin] = ([float(value) for value in midpoints(index_1, sorted(slews))],
-                        [float(value) for value in midpoints(index_2, sorted(loads))])
+        if slews:
+            index_1 = [float(value) for value in midpoints(index_1, sorted(slews))]
+        if loads:
+            index_2 = [float(value) for value in midpoints(index_2, sorted(loads))]
+        refined[pin] = (list(index_1), list(index_2))
     return refined, bool(failing)
 
 
@@ -561,3 +608,25 @@ def characterise(cell_name, corner_names=None, indexes=None, subset=False, round
         "centres": [dict(check.__dict__, error=check.error, limit=check.limit, passed=check.passed)
                     for check in checks],
     }
+
+
+def single_point(cell_name, arc_name, corner_name, slew, load, netlist_path, runs, step=None, kit=None):
+    """Delay and transition (s) of one arc in its first state at one slew and load (library units)."""
+    kit = kit or Kit()
+    cell = arcs.cell(cell_name)
+    arc = next((arc for arc in cell.arcs if arc.name == arc_name), None)
+    if arc is None:
+        raise CharacteriseError(f"{cell_name} has no arc {arc_name}")
+    corner = corners()[corner_name]
+    header = kit.header("typ")
+    smallest = {}
+    for output in cell.outputs:
+        found = kit.output_index(cell_name, output)
+        smallest[output] = found.index_2[0] * header.capacitance_scale
+    loads = [load * header.capacitance_scale]
+    name = f"{cell_name}/point/{corner_name}/{arc.name}/{'step' if step else 'template'}"
+    job, stim = edge_job(name, cell, arc, arc.states[0], corner, slew * header.time_scale, loads, smallest,
+                         header, netlist_path, kit, steps=[step] if step else None)
+    result = spice.run(job, runs, kit)
+    values = measure_edge(result, arc, stim, loads, header, corner.vdd)
+    return {table: column[0] for table, column in values.items()}

@@ -9,6 +9,7 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("build", help="characterise every cell and write the libraries and reports")
     commands.add_parser("sample", help="rebuild CI's sample into build/liberty")
+    commands.add_parser("netlists", help="write every cell's netlist at every corner into build/netlist")
     commands.add_parser("nbti-report", help="write reports/nbti.md")
     commands.add_parser("drain-current-report", help="write reports/drain_current.md")
     arguments = parser.parse_args(argv)
@@ -27,10 +28,16 @@ def main(argv=None):
             if failures:
                 print("interval centres of the sample over the accuracy bound:", *failures, sep="\n  ")
                 return 1
+        elif arguments.command == "netlists":
+            from . import arcs, characterise
+            from .kit import Kit
+            kit = Kit()
+            for corner in characterise.corners().values():
+                for cell in arcs.LIBRARY_CELLS:
+                    print(characterise.write_netlist(cell, corner, kit))
         elif arguments.command == "nbti-report":
             from . import nbti
-            nbti.write_report(nbti.REPORT if hasattr(nbti, "REPORT") else "reports/nbti.md",
-                              "python -m twinagebench nbti-report")
+            nbti.write_report("reports/nbti.md", "python -m twinagebench nbti-report")
         elif arguments.command == "drain-current-report":
             from . import devices
             devices.write_report("reports/drain_current.md", "python -m twinagebench drain-current-report")

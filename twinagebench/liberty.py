@@ -45,7 +45,10 @@ def digest(root=ROOT):
 
 
 def file_digest(path):
-    text = Path(path).read_text()
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise LibertyError(f"{path} cannot be read ({error.strerror})") from error
     match = DIGEST.search(text[:2000])
     if not match:
         raise LibertyError(f"{path} carries no sources digest")
@@ -86,19 +89,26 @@ def slowest(state_tables):
     """Greatest value over the states at every table point, for each table kind."""
     if not state_tables:
         raise LibertyError("no state to take the slowest of")
-    kinds = set(next(iter(state_tables.values())))
+    names = list(state_tables)
+    kinds = set(state_tables[names[0]])
+    for name in names[1:]:
+        if set(state_tables[name]) != kinds:
+            raise LibertyError(f"states {names[0]} and {name} hold different tables")
     found = {}
-    for kind in kinds:
-        grids = [tables[kind] for tables in state_tables.values()]
-        shape = (len(grids[0]), len(grids[0][0]))
-        if any((len(grid), len(grid[0])) != shape for grid in grids):
-            raise LibertyError(f"{kind} tables of the states differ in shape")
-        found[kind] = [[max(grid[row][column] for grid in grids) for column in range(shape[1])]
-                       for row in range(shape[0])]
+    for kind in sorted(kinds):
+        grids = [state_tables[name][kind] for name in names]
+
+        # compare every row, since a longer row elsewhere would be cut without a word
+        shapes = [[len(row) for row in grid] for grid in grids]
+        for name, shape in zip(names, shapes):
+            if shape != shapes[0]:
+                raise LibertyError(f"{kind} tables of states {names[0]} and {name} differ in shape")
+        found[kind] = [[max(grid[row][column] for grid in grids) for column in range(len(values))]
+                       for row, values in enumerate(grids[0])]
     return found
 
 
-def timing_text(arc, state, tables, template, index, indent=6):
+def timing_text(arc, state, tables, template, index, indent=4):
     pad = " " * indent
     lines = [f"{pad}timing () {{",
              f"{pad}  related_pin : {_quoted(arc.related_pin)};",
@@ -108,7 +118,8 @@ def timing_text(arc, state, tables, template, index, indent=6):
         lines.append(f"{pad}  when : {_quoted(state.when)};")
         lines.append(f"{pad}  sdf_cond : {_quoted(state.sdf_cond)};")
     for kind in TABLE_ORDER:
-        lines.append(table_text(kind, template, index[0], index[1], tables[kind], indent + 2))
+        if kind in tables:
+            lines.append(table_text(kind, template, index[0], index[1], tables[kind], indent + 2))
     lines.append(f"{pad}}}")
     return "\n".join(lines)
 
@@ -217,7 +228,10 @@ def derate_rows(cell_name, fresh, aged):
     for arc_name, states in fresh["tables"].items():
         for state_name, tables in states.items():
             for kind, grid in tables.items():
-                aged_grid = aged["tables"][arc_name][state_name][kind]
+                aged_grid = aged["tables"].get(arc_name, {}).get(state_name, {}).get(kind)
+                if aged_grid is None or [len(row) for row in aged_grid] != [len(row) for row in grid]:
+                    raise LibertyError(f"{cell_name} {arc_name} {state_name} {kind}: the aged table "
+                                       "is missing or differs in shape from the fresh one")
                 for row, values in enumerate(grid):
                     for column, value in enumerate(values):
                         if value <= 0:

@@ -3,6 +3,7 @@ import re
 import shutil
 import subprocess
 import sys
+from collections import Counter
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -102,6 +103,13 @@ def run(job, runs=RUNS, kit=None):
     folder.mkdir(parents=True)
     (folder / "deck.sp").write_text(job.deck)
     shutil.copy(kit.spiceinit, folder / ".spiceinit")
+
+    # ngspice 45 runs a deck without quit and logs no error, so its log cannot refuse one
+    try:
+        check_control(job.deck, job.name)
+    except RunError as error:
+        return Result(job, folder, str(error))
+
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         return Result(job, folder, "ngspice is not on the path")
@@ -113,16 +121,24 @@ def run(job, runs=RUNS, kit=None):
 
 def _failure(folder, job, returncode):
     text = (folder / "ngspice.log").read_text(errors="replace")
+    line = _first_error(text)
     if returncode != 0:
-        return f"ngspice exited with {returncode}"
-    match = LOG_FAILURES.search(text)
-    if match:
-        line = text[text.rfind("\n", 0, match.start()) + 1:text.find("\n", match.end())]
-        return f"ngspice logged an error: {line.strip()}"
+        return f"ngspice exited with {returncode}" + (f" after logging: {line}" if line else "")
+    if line:
+        return f"ngspice logged an error: {line}"
     for name in job.raws:
         if not (folder / name).is_file():
             return f"raw file {name} was not written"
     return None
+
+
+def _first_error(text):
+    match = LOG_FAILURES.search(text)
+    if not match:
+        return None
+    start = text.rfind("\n", 0, match.start()) + 1
+    end = text.find("\n", match.end())
+    return text[start:end if end >= 0 else len(text)].strip()
 
 
 def workers():
@@ -138,8 +154,9 @@ def run_all(jobs, runs=RUNS, kit=None, label="runs", progress=True):
     """Runs every job, one ngspice process per core, and returns the results in job order."""
     kit = kit or Kit()
     names = [job.name for job in jobs]
-    if len(set(names)) != len(names):
-        raise RunError("two jobs share a run folder")
+    shared = sorted(name for name, count in Counter(names).items() if count > 1)
+    if shared:
+        raise RunError(f"two jobs share the run folder {shared[0]}")
     results = {}
     with ThreadPoolExecutor(max_workers=workers()) as pool:
         futures = {pool.submit(run, job, runs, kit): job.name for job in jobs}

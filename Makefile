@@ -1,0 +1,36 @@
+PYTHON := .venv/bin/python
+VENV := .venv/.installed
+
+.PHONY: all libraries reports check test sample netlists paths signoff
+
+all: libraries reports
+
+$(VENV): pyproject.toml
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet --upgrade pip
+	.venv/bin/pip install --quiet -e .
+	touch $@
+
+libraries: $(VENV)
+	$(PYTHON) -m twinagebench build
+
+reports: $(VENV)
+	$(PYTHON) -m twinagebench nbti-report
+	$(PYTHON) -m twinagebench drain-current-report
+
+check: test sample netlists paths signoff
+
+test: $(VENV)
+	$(PYTHON) -m pytest -q
+
+sample: $(VENV)
+	$(PYTHON) -m twinagebench sample
+
+netlists: $(VENV)
+	$(PYTHON) -m twinagebench netlists
+
+paths: $(VENV)
+	$(PYTHON) -m twinagebench paths
+
+signoff: $(VENV)
+	PATH="$(CURDIR)/.venv/bin:$$PATH" signoff run signoff/twinagebench.toml

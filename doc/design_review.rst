@@ -1,0 +1,155 @@
+Design review findings
+======================
+
+The plan of twinagebench was reviewed before the first line of code, and a second review of the plan
+followed. This table keeps the project's own record of every finding: the case that fails without
+the fix, how severe it is, what we built, and the test or run that covers it. A finding whose part is
+not built yet is marked open and names the part that will cover it, and its part stands in
+``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Q and Q_N loaded together. The Q_N driver couples back onto the node that drives Q, so CLK
+       to Q of ``sg13g2_dfrbp_2`` came out 6% fast with both outputs loaded.
+     - high
+     - Each deck sweeps the load of one timed output. Every other output carries the smallest load
+       of its own grid.
+     - ``tests/test_stimulus.py`` reads the load lines of a deck. ``signoff`` arcs on Q and Q_N.
+   * - 2
+     - The 10-year bound depends on an unstated clock period and is no worst case at duty 1.
+     - high
+     - ``Tclk`` is an assumed constant in ``data/nbti.toml``. ``reports/nbti.md`` gives the shift at
+       ``Tclk/10`` and ``10 Tclk``. Duty 1 takes the static stress step, which also caps every
+       dynamic shift.
+     - ``tests/test_nbti.py``: duty 1 equals the static step, no dynamic shift exceeds it, and the
+       bound lies at or above the cycle iteration from 1 to 100,000 cycles.
+   * - 3
+     - The aged clock-to-Q is faster than fresh on slow clocks, because the aged clock inverter
+       trips earlier. A whole-table "aged is slower" check fails on a clean copy.
+     - high
+     - The polarity check runs at the 18.6 ps clock slew. The pipeline's clock transition is 100 ps.
+       Ratios below 1 are reported in ``reports/derate_aged10y.md``.
+     - The ``reversed_shift_polarity`` fault of ``signoff`` (``tests/test_polarity.py``). The derate
+       report.
+   * - 4
+     - The power-up state flips with a small shift, and a crossing counted from time zero landed on
+       the initialising edge.
+     - high
+     - A discarded first phase writes every storage node through the clear pin. Each crossing is
+       searched only inside its own phase. No crossing, two crossings, a negative delay or an output
+       that has not settled within 1% of its rail fails the point.
+     - ``tests/test_measure.py`` (an earlier edge of the same direction before the window, crossing
+       counts, negative delay, settling). ``tests/test_stimulus.py`` (phases start after the clear
+       pin is released).
+   * - 5
+     - The equivalent gate shift divides by a sensitivity sum that changes sign.
+     - high
+     - Open. The ageing methods study is not built.
+     - The equivalent gate shift method, ``spec:methods:equivalent-gate-shift``.
+   * - 6
+     - The full-dimension fit has more unknowns than training samples.
+     - high
+     - Open. The spread study is not built.
+     - The full-dimension fit, ``spec:spread:full-dimension-fit``.
+   * - 7
+     - The methods study could not tell the methods apart.
+     - medium
+     - Open. The ageing methods study is not built.
+     - The study sample, ``spec:methods:*``.
+   * - 8
+     - The OpenSTA path check could pass on no paths.
+     - medium
+     - ``report_checks -unconstrained`` with propagated clocks. The check fails when the path count
+       differs from the pipeline's endpoint count.
+     - ``tests/test_paths.py``: a netlist with an endpoint removed fails the count.
+   * - 9
+     - CI was undercounted about twofold.
+     - high
+     - CI rebuilds ``sg13g2_dfrbp_2`` at both corners and a fixed subset of interval centres.
+       ``signoff`` judges libraries merged from the rebuilt fragments and the committed ones. Every
+       committed file carries the digest of its sources.
+     - ``tests/test_committed.py`` fails on a stale file. The CI wall time is recorded with each
+       issue's closing note.
+   * - 10
+     - No step rule was fixed. Defaults with a 10 ps step put the Q fall slew 2 ps high.
+     - high
+     - The largest step is 3 ps plus 0.15 ps per fF of load, at most 10 ps. Decks set the corner's
+       temperature.
+     - ``tests/test_step.py``: the template agrees within 0.5 ps with a 0.5 ps maximum-step run at
+       the fastest slew and smallest load, on Q and Q_N. ``signoff`` arcs.
+   * - 11
+     - The reversed-polarity fault needed a full aged rebuild inside the copy that ``signoff``
+       plants it in.
+     - high
+     - The fault is a ``command`` entry that runs one narrow test of two simulations.
+     - ``signoff`` faults.
+   * - 12
+     - A pipeline of all cells fails to link when one cell is left out of one library.
+     - medium
+     - The pipeline is generated from the cells present in both libraries.
+     - ``tests/test_paths.py`` with one cell left out of one library.
+   * - 13
+     - ``ngspice -b`` with a ``.control`` block and no ``quit`` logs an error on every run.
+     - medium
+     - Every ``.control`` block ends with ``quit``, and the renderer refuses a template without it.
+     - ``tests/test_spice.py``.
+   * - 14
+     - "Nearest to 20 fF" picks 1 fF on ``sg13g2_dfrbp_2``.
+     - medium
+     - Open. The Monte Carlo run is not built. Its point will be the third of each axis.
+     - The Monte Carlo report, ``spec:spread:monte-carlo``.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Each PMOS's shift uses its stress fraction with one common clock period, so a device that
+       stays stressed for many cycles ages too little by the bound's ``Tclk^(1/4)`` law.
+     - high
+     - Open. The activity profiles are not built. When they are, each PMOS's stress and release
+       intervals are recorded over the profile and the bound takes that device's own mean period
+       as well as its fraction.
+     - ``spec:profiles:stress-fractions``, which names this rule.
+   * - R2
+     - Refining the fresh and aged grids apart can reverse the sign of the ageing between them.
+     - high
+     - The grid of each output is refined once for the cell. A midpoint that any state or corner
+       needs is added to that output's tables in every state and at both corners, and they are
+       all measured again.
+     - ``twinagebench/characterise.py`` refines both corners together. ``tests/test_committed.py``
+       requires every interval centre of every committed table to be listed and within the bound.
+   * - R3
+     - The merged libraries that users load were never judged, so a merge of stale fragments could
+       stay committed.
+     - high
+     - The merge refuses a fragment made from other sources. CI merges the committed fragments again
+       and requires the committed libraries to be identical.
+     - ``tests/test_committed.py`` and ``tests/test_liberty.py``.
+   * - R4
+     - The set and reset to output delay arcs are missing and not deferred, so OpenSTA finds no
+       path from a registered reset through the flip-flop.
+     - medium
+     - ``sg13g2_dfrbp_2`` has RESET_B to Q (``clear``) and RESET_B to Q_N (``preset``), each in
+       four states with CLK and D at both levels, a group for each state and one for the slowest.
+       The arc table gives every clear and preset pin of the cells still to come the same arcs.
+     - ``tests/test_arcs.py`` and ``tests/test_liberty.py``. ``signoff`` arcs on both outputs.

@@ -1,0 +1,4 @@
+/* A cell fragment without a sources digest */
+cell (sg13g2_dfrbp_2) {
+  area : 54.432;
+}

@@ -1,0 +1,23 @@
+from pathlib import Path
+
+import pytest
+
+PENDING = Path(__file__).resolve().parent.parent / "signoff" / "pending"
+
+
+def listed_misses():
+    names = set()
+    for line in PENDING.read_text().splitlines():
+        key = line.split()[0] if line.strip() and not line.lstrip().startswith("#") else ""
+        if key.startswith("misses:") and key != "misses:*":
+            names.add(key[len("misses:"):])
+    return names
+
+
+def pytest_collection_modifyitems(config, items):
+    # A listed miss still runs and is reported. It must keep failing: once it passes, the strict
+    # mark fails the run so that its row is removed from signoff/pending.
+    misses = listed_misses()
+    for item in items:
+        if (item.originalname or item.name) in misses:
+            item.add_marker(pytest.mark.xfail(strict=True, reason="listed miss in signoff/pending"))

@@ -1,0 +1,93 @@
+import json
+from pathlib import Path
+
+import pytest
+
+from twinagebench import build, characterise, liberty
+from twinagebench.kit import Kit
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+GENERATED = sorted((ROOT / "liberty").rglob("*.lib")) + [
+    ROOT / "liberty" / "derate_aged10y.csv",
+    ROOT / "reports" / "accuracy_centres.csv",
+    ROOT / "reports" / "derate_aged10y.md",
+]
+
+
+@pytest.fixture(scope="module")
+def sources():
+    return liberty.digest()
+
+
+@pytest.mark.parametrize("path", GENERATED, ids=lambda path: path.relative_to(ROOT).as_posix())
+def test_committed_file_was_made_from_current_sources(path, sources):
+    assert path.is_file(), f"{path} is missing"
+    assert liberty.file_digest(path) == sources, f"{path.name} is stale: run make and commit what it writes"
+
+
+def test_grids_were_made_from_current_sources(sources):
+    grids = json.loads(build.GRIDS.read_text())
+    assert grids["digest"] == sources
+
+
+def test_merged_libraries_equal_a_fresh_merge_of_the_committed_fragments(sources):
+    kit = Kit()
+    grids = json.loads(build.GRIDS.read_text())["cells"]
+    for corner in characterise.corners().values():
+        fragments = sorted((build.liberty.COMMITTED / "cells" / corner.name).glob("*.lib"))
+        assert fragments, f"no committed fragment at {corner.name}"
+        results = [{"cell": path.stem, "indexes": grids[path.stem]["indexes"]} for path in fragments]
+        text = build.merge_corner(corner, fragments, kit.header("typ"), build.FULL_COMMAND, sources, results)
+        committed = build.merged_path(build.liberty.COMMITTED, corner)
+        assert committed.read_text() == text, f"{committed.name} differs from a merge of the committed fragments"
+
+
+def test_every_committed_interval_centre_is_within_the_bound():
+    _, rows = build.read_centres(build.CENTRES)
+    misses = build.centre_misses(rows)
+    assert not misses, "interval centres over the bound: " + "; ".join(
+        f"{row['cell']} {row['corner']} {row['arc']} {row['table']} at {row['slew_ns']} ns, {row['load_pf']} pF"
+        for row in misses)
+
+
+def test_every_interval_centre_of_every_committed_table_is_listed():
+    _, rows = build.read_centres(build.CENTRES)
+    grids = json.loads(build.GRIDS.read_text())["cells"]
+    for corner in characterise.corners().values():
+        for path in sorted((build.liberty.COMMITTED / "cells" / corner.name).glob("*.lib")):
+            cell = characterise.arcs.cell(path.stem)
+            for arc in cell.arcs:
+                index = grids[path.stem]["indexes"][arc.pin]
+                expected = (len(index["index_1"]) - 1) * (len(index["index_2"]) - 1) * len(arc.states) * len(arc.tables)
+                found = [row for row in rows if row["cell"] == path.stem and row["corner"] == corner.name
+                         and row["arc"] == arc.name]
+                assert len(found) == expected, f"{path.stem} {corner.name} {arc.name}: {len(found)} of {expected}"
+
+
+def test_centre_bound_is_five_percent_or_two_picoseconds():
+    row = {"measured_ps": 100.0, "interpolated_ps": 105.0}
+    assert not build.centre_misses([row])
+    assert build.centre_misses([dict(row, interpolated_ps=105.001)])
+    small = {"measured_ps": 20.0, "interpolated_ps": 22.0}
+    assert not build.centre_misses([small])
+    assert build.centre_misses([dict(small, interpolated_ps=17.999)])
+
+
+@pytest.mark.parametrize("name", ["centres_garbled.csv", "centres_no_digest.csv", "centres_missing_column.csv"])
+def test_garbled_centre_file_fails(name):
+    with pytest.raises(build.BuildError):
+        build.read_centres(CASES / name)
+
+
+def test_missing_centre_file_fails(tmp_path):
+    with pytest.raises(build.BuildError, match="missing"):
+        build.read_centres(tmp_path / "accuracy_centres.csv")
+
+
+def test_every_listed_miss_names_a_test():
+    from conftest import listed_misses
+
+    text = "\n".join(path.read_text() for path in Path(__file__).parent.glob("test_*.py"))
+    for name in listed_misses():
+        assert f"def {name}(" in text, f"signoff/pending lists misses:{name}, which is no test"

@@ -1,0 +1,327 @@
+import shutil
+from pathlib import Path
+
+import numpy
+import pytest
+from liberty.parser import parse_liberty
+
+from twinagebench import TwinageError, liberty
+from twinagebench.characterise import Corner
+from twinagebench.kit import Kit, Template
+
+CASES = Path(__file__).parent / "cases"
+CELL = "sg13g2_dfrbp_2"
+COMMAND = "pytest tests/test_liberty.py"
+SOURCES = "d" * 64
+STALE = "e" * 64
+TYP = Corner("typ", 1.2, 25.0, False)
+TEMPLATE = Template("case_delay_2x2", "input_net_transition", "total_output_net_capacitance",
+                    [0.02, 0.5], [0.001, 0.3])
+
+# made-up values whose digits give their row (index_1) and column (index_2)
+TABLES = {
+    "CLK_to_Q": {"cell_rise": [[0.111, 0.112], [0.121, 0.122]],
+                 "cell_fall": [[0.211, 0.212], [0.221, 0.222]],
+                 "rise_transition": [[0.0311, 0.312], [0.0321, 0.322]],
+                 "fall_transition": [[0.0411, 0.412], [0.0421, 0.422]]},
+    "CLK_to_Q_N": {"cell_rise": [[0.511, 0.512], [0.521, 0.522]],
+                   "cell_fall": [[0.611, 0.612], [0.621, 0.622]],
+                   "rise_transition": [[0.0711, 0.712], [0.0721, 0.722]],
+                   "fall_transition": [[0.0811, 0.812], [0.0821, 0.822]]},
+}
+# clear and preset arcs: four states, the slowest differing by point
+CLEAR_STATES = ("CLK0_D0", "CLK0_D1", "CLK1_D0", "CLK1_D1")
+CLEAR_TABLES = {
+    "RESET_B_to_Q": {state: {"cell_fall": [[0.9 + number / 1000, 0.95], [0.99, 0.9 + number / 100]],
+                             "fall_transition": [[0.05, 0.4], [0.06, 0.41]]}
+                     for number, state in enumerate(CLEAR_STATES)},
+    "RESET_B_to_Q_N": {state: {"cell_rise": [[0.8, 0.85 + number / 1000], [0.88, 0.89]],
+                               "rise_transition": [[0.04, 0.3], [0.05, 0.31]]}
+                       for number, state in enumerate(CLEAR_STATES)},
+}
+CAPACITANCE = {"CLK": {"rise": 0.0021, "fall": 0.0019},
+               "D": {"rise": 0.0014, "fall": 0.0016},
+               "RESET_B": {"rise": 0.0031, "fall": 0.0033}}
+
+
+def result():
+    index = {"template": TEMPLATE.name, "index_1": TEMPLATE.index_1, "index_2": TEMPLATE.index_2}
+    return {
+        "cell": CELL,
+        "area": 54.432,
+        "indexes": {"Q": dict(index), "Q_N": dict(index)},
+        "corners": {"typ": {
+            "tables": {**{arc: {"RESET_B1": tables} for arc, tables in TABLES.items()}, **CLEAR_TABLES},
+            "capacitance": CAPACITANCE,
+        }},
+    }
+
+
+def write_fragment(folder, source_digest, name=CELL):
+    path = Path(folder) / f"{name}.lib"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(liberty.fragment(CELL, "typ", result(), COMMAND, source_digest))
+    return path
+
+
+def refused(call, *words):
+    with pytest.raises(TwinageError) as failure:
+        call()
+    message = str(failure.value)
+    for word in words:
+        assert str(word) in message, message
+    return message
+
+
+@pytest.fixture(scope="module")
+def header():
+    return Kit().header("typ")
+
+
+# slowest state
+
+def test_slowest_takes_greatest_in_both_orders():
+    first = {"cell_rise": [[1.0, 4.0], [3.0, 2.0]], "cell_fall": [[5.0, 1.0], [1.0, 5.0]]}
+    second = {"cell_rise": [[2.0, 3.0], [1.0, 4.0]], "cell_fall": [[1.0, 6.0], [6.0, 1.0]]}
+    expected = {"cell_rise": [[2.0, 4.0], [3.0, 4.0]], "cell_fall": [[5.0, 6.0], [6.0, 5.0]]}
+
+    assert liberty.slowest({"SCE0": first, "SCE1": second}) == expected
+    assert liberty.slowest({"SCE1": second, "SCE0": first}) == expected
+
+
+def test_slowest_follows_states_that_cross_over():
+    # one state is slower at small loads, the other at large loads
+    small_slow = {"cell_rise": [[0.30, 0.50], [0.40, 0.60]]}
+    large_slow = {"cell_rise": [[0.25, 0.55], [0.35, 0.65]]}
+    expected = {"cell_rise": [[0.30, 0.55], [0.40, 0.65]]}
+
+    assert liberty.slowest({"SCE0": small_slow, "SCE1": large_slow}) == expected
+    assert liberty.slowest({"SCE1": large_slow, "SCE0": small_slow}) == expected
+
+
+@pytest.mark.parametrize("other", [
+    [[1.0, 2.0, 3.0], [4.0, 5.0, 6.0]],
+    [[1.0, 2.0], [3.0, 4.0], [5.0, 6.0]],
+    [[1.0, 2.0], [3.0, 4.0, 5.0]],
+    [[1.0, 2.0], [3.0]],
+])
+def test_slowest_refuses_tables_of_different_shapes(other):
+    square = {"cell_rise": [[1.0, 2.0], [3.0, 4.0]]}
+
+    refused(lambda: liberty.slowest({"SCE0": square, "SCE1": {"cell_rise": other}}), "cell_rise", "SCE1")
+    refused(lambda: liberty.slowest({"SCE1": {"cell_rise": other}, "SCE0": square}), "cell_rise", "SCE0")
+
+
+def test_slowest_refuses_states_with_different_tables():
+    refused(lambda: liberty.slowest({"SCE0": {"cell_rise": [[1.0]], "cell_fall": [[1.0]]},
+                                     "SCE1": {"cell_rise": [[2.0]]}}), "SCE0", "SCE1")
+
+
+def test_slowest_refuses_no_state():
+    refused(lambda: liberty.slowest({}), "no state")
+
+
+# digests
+
+def copy_sources(root):
+    for folder in liberty.SOURCES:
+        shutil.copytree(liberty.ROOT / folder, root / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    return root
+
+
+def test_digest_follows_a_deck_template(tmp_path):
+    root = copy_sources(tmp_path)
+    template = root / "decks" / "edge.sp"
+    before = liberty.digest(root)
+    original = template.read_text()
+
+    template.write_text(original + "* one more comment line\n")
+    changed = liberty.digest(root)
+    template.write_text(original)
+
+    assert changed != before
+    assert liberty.digest(root) == before
+
+
+def test_digest_refuses_missing_source_folder(tmp_path):
+    root = copy_sources(tmp_path)
+    shutil.rmtree(root / "data")
+
+    refused(lambda: liberty.digest(root), "data")
+
+
+def test_file_digest_reads_what_fragment_wrote(tmp_path):
+    assert liberty.file_digest(write_fragment(tmp_path, SOURCES)) == SOURCES
+
+
+def test_file_digest_refuses_file_without_digest():
+    path = CASES / "liberty_no_digest.lib"
+
+    refused(lambda: liberty.file_digest(path), path, "digest")
+
+
+def test_file_digest_refuses_missing_file(tmp_path):
+    refused(lambda: liberty.file_digest(tmp_path / "absent.lib"), tmp_path / "absent.lib")
+
+
+# merge
+
+def test_merge_refuses_stale_fragment(tmp_path, header):
+    fresh = write_fragment(tmp_path / "fresh", SOURCES)
+    stale = write_fragment(tmp_path / "stale", STALE)
+
+    message = refused(lambda: liberty.merge(TYP, [fresh, stale], header, COMMAND, SOURCES, [TEMPLATE]),
+                      stale, "other sources")
+    assert str(fresh) not in message
+
+
+def test_merge_refuses_fragment_without_digest(header):
+    path = CASES / "liberty_no_digest.lib"
+
+    refused(lambda: liberty.merge(TYP, [path], header, COMMAND, SOURCES, [TEMPLATE]), path)
+
+
+@pytest.fixture
+def merged(tmp_path, header):
+    text = liberty.merge(TYP, [write_fragment(tmp_path, SOURCES)], header, COMMAND, SOURCES, [TEMPLATE])
+    path = tmp_path / "merged.lib"
+    path.write_text(text)
+    return path
+
+
+def named(groups, name):
+    found = [group for group in groups if str(group.args[0]).strip('"') == name]
+    assert len(found) == 1, name
+    return found[0]
+
+
+def test_merged_library_names_corner_and_sources(merged):
+    library = parse_liberty(merged.read_text())
+
+    assert str(library.args[0]) == "twinagebench_typ_1p20V_25C"
+    assert liberty.file_digest(merged) == SOURCES
+    assert COMMAND in merged.read_text().splitlines()[0]
+    template = named(library.get_groups("lu_table_template"), TEMPLATE.name)
+    assert template.get_array("index_1").tolist() == [TEMPLATE.index_1]
+    assert float(library.get_attribute("slew_derate_from_library")) == 1
+
+
+def test_merged_cell_pins_and_storage(merged):
+    cell = named(parse_liberty(merged.read_text()).get_groups("cell"), CELL)
+
+    assert float(cell.get_attribute("area")) == pytest.approx(54.432)
+    pins = {str(pin.args[0]): pin for pin in cell.get_groups("pin")}
+    assert set(pins) == {"CLK", "D", "RESET_B", "Q", "Q_N"}
+    assert str(pins["CLK"].get_attribute("clock")) == "true"
+    assert pins["D"].get_attribute("clock") is None
+    for pin, values in CAPACITANCE.items():
+        assert float(pins[pin].get_attribute("rise_capacitance")) == values["rise"]
+        assert float(pins[pin].get_attribute("fall_capacitance")) == values["fall"]
+    assert str(pins["Q"].get_attribute("function")).strip('"') == "IQ"
+    assert str(pins["Q_N"].get_attribute("function")).strip('"') == "IQN"
+
+    storage = cell.get_groups("ff")
+    assert len(storage) == 1
+    assert [str(arg) for arg in storage[0].args] == ["IQ", "IQN"]
+    assert str(storage[0].get_attribute("clear")).strip('"') == "!RESET_B"
+    assert str(storage[0].get_attribute("clocked_on")).strip('"') == "CLK"
+    assert str(storage[0].get_attribute("next_state")).strip('"') == "D"
+
+
+@pytest.mark.parametrize("pin, arc", [("Q", "CLK_to_Q"), ("Q_N", "CLK_to_Q_N")])
+def test_merged_tables_keep_rows_and_columns(merged, pin, arc):
+    cell = named(parse_liberty(merged.read_text()).get_groups("cell"), CELL)
+    timings = [timing for timing in named(cell.get_groups("pin"), pin).get_groups("timing")
+               if str(timing.get_attribute("related_pin")).strip('"') == "CLK"]
+
+    # one state per clock arc, so the slowest group is the only one
+    assert len(timings) == 1
+    timing = timings[0]
+    assert str(timing.get_attribute("timing_type")) == "rising_edge"
+    assert str(timing.get_attribute("related_pin")).strip('"') == "CLK"
+    assert timing.get_attribute("when") is None
+    for kind, values in TABLES[arc].items():
+        table = timing.get_groups(kind)[0]
+        assert str(table.args[0]) == TEMPLATE.name
+        assert table.get_array("index_1").tolist() == [TEMPLATE.index_1]
+        assert table.get_array("index_2").tolist() == [TEMPLATE.index_2]
+        numpy.testing.assert_array_equal(table.get_array("values"), numpy.array(values))
+
+
+# derate table
+
+FRESH = {"tables": {"CLK_to_Q": {"RESET_B1": {"cell_rise": [[0.10, 0.20], [0.40, 0.50]]}}}}
+AGED = {"tables": {"CLK_to_Q": {"RESET_B1": {"cell_rise": [[0.11, 0.19], [0.44, 0.50]]}}}}
+
+
+def test_derate_rows_give_aged_over_fresh():
+    rows = liberty.derate_rows(CELL, FRESH, AGED)
+
+    ratios = {(row["slew_index"], row["load_index"]): row["ratio"] for row in rows}
+    assert ratios == pytest.approx({(0, 0): 1.1, (0, 1): 0.95, (1, 0): 1.1, (1, 1): 1.0})
+    assert {(row["cell"], row["arc"], row["state"], row["table"]) for row in rows} == {
+        (CELL, "CLK_to_Q", "RESET_B1", "cell_rise")}
+
+
+@pytest.mark.parametrize("value", [0.0, -0.1])
+def test_derate_rows_refuse_non_positive_fresh_value(value):
+    fresh = {"tables": {"CLK_to_Q": {"RESET_B1": {"cell_rise": [[0.10, 0.20], [value, 0.50]]}}}}
+
+    refused(lambda: liberty.derate_rows(CELL, fresh, AGED), CELL, "CLK_to_Q", "cell_rise", "not positive")
+
+
+@pytest.mark.parametrize("aged", [
+    {"tables": {}},
+    {"tables": {"CLK_to_Q": {"RESET_B1": {"cell_fall": [[0.11, 0.19], [0.44, 0.50]]}}}},
+    {"tables": {"CLK_to_Q": {"RESET_B1": {"cell_rise": [[0.11, 0.19]]}}}},
+    {"tables": {"CLK_to_Q": {"RESET_B1": {"cell_rise": [[0.11, 0.19, 0.3], [0.44, 0.50, 0.6]]}}}},
+])
+def test_derate_rows_refuse_missing_or_other_aged_table(aged):
+    refused(lambda: liberty.derate_rows(CELL, FRESH, aged), CELL, "CLK_to_Q", "cell_rise", "aged")
+
+
+def summary_rows(ratios):
+    return [{"cell": CELL, "arc": "CLK_to_Q", "state": "RESET_B1", "table": "cell_rise", "ratio": ratio}
+            for ratio in ratios]
+
+
+@pytest.mark.parametrize("ratios", [[0.9, 1.05, 1.2], [1.2, 1.05, 0.9], [1.05, 1.2, 0.9]])
+def test_derate_summary_least_median_greatest(ratios):
+    (summary,) = liberty.derate_summary(summary_rows(ratios))
+
+    assert summary["least"] == 0.9
+    assert summary["median"] == 1.05
+    assert summary["greatest"] == 1.2
+    assert summary["points_below_1"] == 1
+
+
+def test_derate_summary_keeps_tables_apart():
+    rows = summary_rows([1.1, 1.3]) + [dict(row, table="cell_fall") for row in summary_rows([0.8, 0.9])]
+
+    summaries = {summary["table"]: summary for summary in liberty.derate_summary(rows)}
+
+    assert (summaries["cell_rise"]["least"], summaries["cell_rise"]["greatest"]) == (1.1, 1.3)
+    assert (summaries["cell_fall"]["least"], summaries["cell_fall"]["greatest"]) == (0.8, 0.9)
+    assert summaries["cell_fall"]["median"] == pytest.approx(0.85)
+    assert summaries["cell_fall"]["points_below_1"] == 2
+
+
+@pytest.mark.parametrize("pin, arc, kind, timing_type", [("Q", "RESET_B_to_Q", "cell_fall", "clear"),
+                                                         ("Q_N", "RESET_B_to_Q_N", "cell_rise", "preset")])
+def test_clear_arcs_give_each_state_and_the_slowest(merged, pin, arc, kind, timing_type):
+    cell = named(parse_liberty(merged.read_text()).get_groups("cell"), CELL)
+    timings = [timing for timing in named(cell.get_groups("pin"), pin).get_groups("timing")
+               if str(timing.get_attribute("related_pin")).strip('"') == "RESET_B"]
+
+    # four states with when and sdf_cond, and one group without when
+    conditioned = {str(timing.get_attribute("when")).strip('"'): timing for timing in timings
+                   if timing.get_attribute("when") is not None}
+    assert set(conditioned) == {"!CLK&!D", "!CLK&D", "CLK&!D", "CLK&D"}
+    assert str(conditioned["CLK&!D"].get_attribute("sdf_cond")).strip('"') == "CLK == 1'b1 && D == 1'b0"
+    default = [timing for timing in timings if timing.get_attribute("when") is None]
+    assert len(default) == 1
+    assert str(default[0].get_attribute("timing_type")) == timing_type
+    slowest = default[0].get_groups(kind)[0].get_array("values").tolist()
+    expected = liberty.slowest(CLEAR_TABLES[arc])[kind]
+    assert slowest == expected
+    assert not default[0].get_groups("cell_rise" if kind == "cell_fall" else "cell_fall")

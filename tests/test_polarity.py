@@ -1,0 +1,23 @@
+import pytest
+
+from twinagebench import characterise
+from twinagebench.kit import Kit
+
+SLEW = 0.0186
+LOAD = 0.001
+
+
+@pytest.mark.ngspice
+def test_aged_clock_to_q_is_slower_at_fast_clock(tmp_path):
+    kit = Kit()
+    corners = characterise.corners()
+    found = {}
+    for name in ("typ", "aged10y"):
+        path = characterise.write_netlist("sg13g2_dfrbp_2", corners[name], kit, tmp_path / "netlist")
+        found[name] = characterise.single_point("sg13g2_dfrbp_2", "CLK_to_Q", name, SLEW, LOAD, path,
+                                                tmp_path / "runs", kit=kit)
+
+    for table in ("cell_rise", "cell_fall"):
+        change = found["aged10y"][table] - found["typ"][table]
+        assert change > 0, (f"aged clock-to-Q is not slower than fresh: {table} changes by "
+                            f"{change * 1e12:.3f} ps at the 18.6 ps clock slew")

@@ -1,0 +1,157 @@
+from types import SimpleNamespace
+
+import numpy
+import pytest
+
+from twinagebench import TwinageError, arcs, characterise
+from twinagebench.arcs import State
+from twinagebench.kit import Kit
+
+CELL = arcs.cell("sg13g2_dfrbp_2")
+SLEW = 18.6e-12
+LARGEST_LOAD = 0.6e-12
+VDD = 1.2
+TYP = characterise.Corner("typ", VDD, 25.0, False)
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return Kit()
+
+
+@pytest.fixture(scope="module")
+def header(kit):
+    return kit.header("typ")
+
+
+def stimulus(header, pin, state=None):
+    arc = CELL.arc("CLK", pin)
+    return characterise.stimulus(CELL, arc, state or arc.states[0], SLEW, LARGEST_LOAD, header, VDD)
+
+
+def ramps(wave):
+    """(start, end, direction) of every edge of a piecewise-linear waveform."""
+    found = []
+    for (start, first), (end, second) in zip(wave.points, wave.points[1:]):
+        if second != first:
+            found.append((start, end, "rise" if second > first else "fall"))
+    return found
+
+
+def level(wave, time):
+    times, values = zip(*wave.points)
+    return numpy.interp(time, times, values) / VDD
+
+
+def capacitors(deck):
+    found = {}
+    for line in deck.splitlines():
+        words = line.split()
+        if words and words[0].startswith("CLOAD_"):
+            found[words[0]] = (words[1], float(words[3]))
+    return found
+
+
+def altered(deck):
+    return [line.split()[1] for line in deck.splitlines() if line.strip().startswith("alter ")]
+
+
+def composed_loads(deck):
+    line = next(line for line in deck.splitlines() if line.strip().startswith("compose loads values"))
+    return [float(word) for word in line.split()[3:]]
+
+
+# input waveforms and phases
+
+def test_full_swing_of_fastest_slew(header):
+    assert characterise.full_swing(SLEW, header, "rise") == pytest.approx(31e-12, rel=1e-9)
+    assert characterise.full_swing(SLEW, header, "fall") == pytest.approx(31e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("pin", ["Q", "Q_N"])
+def test_first_phase_after_reset_release_and_data(header, pin):
+    stim = stimulus(header, pin)
+    first = stim.phases[0]
+
+    reset = stim.waveforms["RESET_B"]
+    assert reset.points[0][1] == 0
+    assert [direction for _, _, direction in ramps(reset)] == ["rise"]
+    assert ramps(reset)[0][1] < first.start
+
+    data_before = [ramp for ramp in ramps(stim.waveforms["D"]) if ramp[0] < first.start]
+    assert data_before and all(end < first.start for _, end, _ in data_before)
+
+
+@pytest.mark.parametrize("pin", ["Q", "Q_N"])
+def test_phases_do_not_overlap(header, pin):
+    phases = stimulus(header, pin).phases
+
+    assert len(phases) == 2
+    for phase in phases:
+        assert phase.start < phase.end
+    for earlier, later in zip(phases, phases[1:]):
+        assert earlier.end <= later.start
+
+
+@pytest.mark.parametrize("pin", ["Q", "Q_N"])
+def test_only_the_clock_moves_inside_a_phase(header, pin):
+    stim = stimulus(header, pin)
+
+    for phase in stim.phases:
+        clock = [ramp for ramp in ramps(stim.waveforms["CLK"]) if phase.start <= ramp[0] < phase.end]
+        assert len(clock) == 1
+        start, end, direction = clock[0]
+        assert start == phase.start and direction == "rise" == phase.input_direction
+        assert end - start == pytest.approx(31e-12, rel=1e-9)
+        for side in ("D", "RESET_B"):
+            for start, end, _ in ramps(stim.waveforms[side]):
+                assert end <= phase.start or start >= phase.end, f"{side} moves inside a phase"
+
+
+@pytest.mark.parametrize("pin, edges, data", [
+    ("Q", ["rise", "fall"], [1, 0]),
+    ("Q_N", ["fall", "rise"], [1, 0]),
+])
+def test_output_edges_follow_the_data(header, pin, edges, data):
+    stim = stimulus(header, pin)
+
+    assert [phase.output_direction for phase in stim.phases] == edges
+    assert [level(stim.waveforms["D"], phase.start) for phase in stim.phases] == data
+    assert stim.stop >= stim.phases[-1].end
+
+
+def test_reset_active_is_refused(header):
+    with pytest.raises(TwinageError, match="RESET_B"):
+        stimulus(header, "Q", State((("RESET_B", 0),)))
+
+
+# loads in the deck
+
+@pytest.fixture(scope="module")
+def grids(kit):
+    return {output: kit.output_index(CELL.name, output) for output in CELL.outputs}
+
+
+def smallest_loads(header, grids):
+    indexes = {output: (grid.index_1, grid.index_2) for output, grid in grids.items()}
+    return characterise.Characteriser.smallest_loads(SimpleNamespace(farad=header.capacitance_scale), indexes)
+
+
+@pytest.mark.parametrize("pin, other", [("Q", "Q_N"), ("Q_N", "Q")])
+@pytest.mark.parametrize("first_load", [0, 1])
+def test_deck_sweeps_only_the_timed_output(kit, header, grids, pin, other, first_load):
+    # the second case starts past the grid's first load, as a deck of interval centres does
+    arc = CELL.arc("CLK", pin)
+    loads = [load * header.capacitance_scale for load in grids[pin].index_2[first_load:]]
+
+    job, _ = characterise.edge_job("case", CELL, arc, arc.states[0], TYP, SLEW, loads,
+                                   smallest_loads(header, grids), header, "cell.sp", kit)
+
+    found = capacitors(job.deck)
+    assert set(found) == {f"CLOAD_{pin}", f"CLOAD_{other}"}
+    assert found[f"CLOAD_{other}"][0] == other
+    assert found[f"CLOAD_{other}"][1] == pytest.approx(1e-15, rel=1e-6)
+    assert found[f"CLOAD_{pin}"] == (pin, pytest.approx(loads[0], rel=1e-6))
+    assert altered(job.deck) == [f"CLOAD_{pin}"]
+    assert composed_loads(job.deck)[:len(loads)] == pytest.approx(loads, rel=1e-6)
+    assert len(job.raws) == len(loads)

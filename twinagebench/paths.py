@@ -1,0 +1,861 @@
+"""Timed paths of a registered pipeline, from our own libraries, against ngspice."""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from . import TwinageError, arcs, characterise, liberty, measure, netlist, spice
+from .kit import Kit
+from .raw import read_raw
+
+ROOT = Path(__file__).resolve().parent.parent
+DESIGN = ROOT / "designs" / "pipeline.v"
+MAP_SCRIPT = ROOT / "synth" / "map.tcl"
+STA_SCRIPT = ROOT / "sta" / "paths.tcl"
+REPORT = ROOT / "reports" / "paths.md"
+OUTPUT = ROOT / "build" / "paths"
+LIBRARIES = ROOT / "build" / "liberty"
+COMMAND = "python -m twinagebench paths"
+TOP = "pipeline"
+
+INVERTER = "sg13g2_inv_1"
+STAGES_PER_CELL = 4
+CLOCK_TRANSITION = 100e-12
+OUTPUT_LOAD = 20e-15
+LIMIT_PERCENT = 10.0
+# the report lists at most this many paths per edge, far above any pipeline we generate
+PATH_LIMIT = 1000
+
+# stimulus
+RESET_RELEASE = 0.5e-9
+SETUP = 1e-9
+CLOCK_LOW = 0.1e-9
+SIMULATION_STEP = 1e-12
+DATA_SEQUENCE = (1, 0)
+
+
+class PathsError(TwinageError):
+    pass
+
+
+# pipeline stages, one entry for each flip-flop kind
+
+@dataclass(frozen=True)
+class Stage:
+    """One register of the pipeline in RTL, the cell pin that drives its q, and its value after reset."""
+    register: str
+    output: str
+    reset_value: int
+
+
+STAGES = {
+    "sg13g2_dfrbp_2": Stage(
+        register=("  always @(posedge clk or negedge rst_n)\n"
+                  "    if (!rst_n) {q} <= 1'b{reset};\n"
+                  "    else {q} <= {d};\n"),
+        output="Q", reset_value=0,
+    ),
+}
+
+
+@dataclass
+class Library:
+    path: Path
+    name: str
+    cells: list
+    attributes: dict
+
+    def number(self, key):
+        if key not in self.attributes:
+            raise PathsError(f"library {self.path.name} has no {key}")
+        try:
+            return float(self.attributes[key])
+        except (TypeError, ValueError) as error:
+            raise PathsError(f"library {self.path.name}: {key} is not a number") from error
+
+    @property
+    def time_scale(self):
+        return _scale(self, "time_unit", "s")
+
+    @property
+    def capacitance_scale(self):
+        value = self.attributes.get("capacitive_load_unit")
+        if not isinstance(value, (list, tuple)) or len(value) != 2:
+            raise PathsError(f"library {self.path.name} has no capacitive_load_unit")
+        return _scale_of(self, f"{value[0]}{value[1].lower()}", "f", "capacitive_load_unit")
+
+
+def _scale(library, key, base):
+    if key not in library.attributes:
+        raise PathsError(f"library {library.path.name} has no {key}")
+    return _scale_of(library, str(library.attributes[key]).strip('"'), base, key)
+
+
+def _scale_of(library, text, base, key):
+    match = re.fullmatch(r"\s*([0-9.]+)\s*([munpf]?)" + base + r"\s*", text)
+    if not match:
+        raise PathsError(f"library {library.path.name}: {key} {text!r} is not understood")
+    prefixes = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    return float(match.group(1)) * prefixes[match.group(2)]
+
+
+def read_library(path):
+    path = Path(path)
+    if not path.is_file():
+        raise PathsError(f"library {path.name} is missing from {path.parent}")
+    try:
+        group = parse_liberty(path.read_text())
+    except Exception as error:
+        raise PathsError(f"library {path.name} cannot be read ({error})") from error
+    cells = [str(cell.args[0]).strip('"') for cell in group.get_groups("cell")]
+    attributes = {}
+    for attribute in group.attributes:
+        value = attribute.value
+        if isinstance(value, list):
+            value = [str(part).strip('"') for part in value]
+        elif not isinstance(value, (int, float)):
+            value = str(value).strip('"')
+        attributes[attribute.name] = value
+    return Library(path, str(group.args[0]).strip('"'), cells, attributes)
+
+
+def library_paths(folder):
+    """{corner name: merged library} and the helper library, named as the build writes them."""
+    folder = Path(folder)
+    corners = characterise.corners()
+    found = {name: folder / f"{liberty.library_name(corner)}.lib" for name, corner in corners.items()}
+    typ = liberty.library_name(corners["typ"])
+    helper = folder / f"twinagebench_helper_{typ[len('twinagebench_'):]}.lib"
+    return found, helper
+
+
+# the generated pipeline
+
+@dataclass
+class Pipeline:
+    stages: list
+    left_out: dict
+    without_stage: list
+    text: str = ""
+
+    @property
+    def cells(self):
+        return sorted(set(self.stages))
+
+    @property
+    def endpoints(self):
+        return [f"out{number}" for number in range(len(self.stages))]
+
+
+def choose_stages(libraries, stages=STAGES, per_cell=STAGES_PER_CELL):
+    """Stages of every kind present in all the corner libraries, in table order."""
+    chosen, left_out = [], {}
+    for cell in stages:
+        missing = [library.path.name for library in libraries if cell not in library.cells]
+        if missing:
+            left_out[cell] = missing
+        else:
+            chosen += [cell] * per_cell
+    if not chosen:
+        raise PathsError("no flip-flop kind is in every library: "
+                         + "; ".join(f"{cell} is missing from {', '.join(names)}"
+                                     for cell, names in left_out.items()))
+    present = sorted({cell for library in libraries for cell in library.cells})
+    without_stage = [cell for cell in present if cell not in stages]
+    return Pipeline(chosen, left_out, without_stage)
+
+
+def verilog(pipeline, stages=STAGES, command=COMMAND):
+    count = len(pipeline.stages)
+    endpoints = pipeline.endpoints
+    lines = [
+        f"// Generated by twinagebench.paths ({command}). Do not edit.",
+        f"// Known endpoints: {count}, the output ports {endpoints[0]} to {endpoints[-1]}.",
+        "// Each stage's Q reaches its own output port and the next stage's D through",
+        f"// an inverter. The inverters are {INVERTER} instances, because abc refuses a",
+        "// liberty file with a single cell class, which the helper library is.",
+    ]
+    if pipeline.left_out:
+        for cell, names in pipeline.left_out.items():
+            lines.append(f"// {cell} is left out: it is missing from {', '.join(names)}.")
+    ports = ["clk", "rst_n", "din", *endpoints]
+    lines += ["", f"module {TOP} ({', '.join(ports)});"]
+    lines += [f"  input {name};" for name in ports[:3]]
+    lines += [f"  output {name};" for name in endpoints]
+    lines += [f"  reg q{number};" for number in range(count)]
+    lines += [f"  wire d{number};" for number in range(1, count)]
+    for number, cell in enumerate(pipeline.stages):
+        data = "din" if number == 0 else f"d{number}"
+        lines += ["", f"  // stage {number}, {cell}"]
+        stage = stages[cell]
+        lines.append(stage.register.format(q=f"q{number}", d=data, reset=stage.reset_value).rstrip("\n"))
+        lines.append(f"  {INVERTER} out{number}_inverter (.A(q{number}), .Y(out{number}));")
+        if number + 1 < count:
+            lines.append(f"  {INVERTER} d{number + 1}_inverter (.A(q{number}), .Y(d{number + 1}));")
+    lines += ["endmodule", ""]
+    return "\n".join(lines)
+
+
+def generate(libraries, path, stages=STAGES, per_cell=STAGES_PER_CELL, command=COMMAND):
+    pipeline = choose_stages(libraries, stages, per_cell)
+    pipeline.text = verilog(pipeline, stages, command)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(pipeline.text)
+    return pipeline
+
+
+def expected_edges(pipeline, stages=STAGES, sequence=DATA_SEQUENCE):
+    """Output direction of every endpoint at each measured clock edge, by zero-delay evaluation."""
+    state = [stages[cell].reset_value for cell in pipeline.stages]
+    edges = []
+    for value in sequence:
+        previous = list(state)
+        state = [value] + [1 - q for q in previous[:-1]]
+        directions = {}
+        for number, endpoint in enumerate(pipeline.endpoints):
+            if state[number] == previous[number]:
+                raise PathsError(f"{endpoint} does not toggle on clock edge {len(edges) + 1} "
+                                 f"with data {sequence}")
+            directions[endpoint] = "fall" if state[number] else "rise"
+        edges.append(directions)
+    return edges
+
+
+# mapping
+
+def _tool(name):
+    found = shutil.which(name)
+    if found is None:
+        raise PathsError(f"{name} is not on the path")
+    return found
+
+
+def _run_tool(command, log, env, what):
+    with open(log, "w") as stream:
+        process = subprocess.run(command, env=env, stdin=subprocess.DEVNULL, stdout=stream,
+                                 stderr=subprocess.STDOUT)
+    if process.returncode != 0:
+        tail = Path(log).read_text(errors="replace").strip().splitlines()[-5:]
+        raise PathsError(f"{what} failed with exit code {process.returncode} ({log}):\n  "
+                         + "\n  ".join(tail))
+
+
+def synthesise(design, library, helper, folder, dont_use=()):
+    """Maps the pipeline onto one corner's library and the helper library."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for path in (design, library.path, helper.path, MAP_SCRIPT):
+        if not Path(path).is_file():
+            raise PathsError(f"{Path(path).name} is missing from {Path(path).parent}")
+    mapped = folder / "mapped.v"
+    if mapped.exists():
+        mapped.unlink()
+    # abc hangs where TMPDIR is a long path, so yosys gets a short folder of its own
+    scratch = folder / "tmp"
+    scratch.mkdir(exist_ok=True)
+    env = dict(os.environ, TMPDIR=str(scratch), TWINAGEBENCH_DESIGN=str(design), TWINAGEBENCH_TOP=TOP,
+               TWINAGEBENCH_LIBRARY=str(library.path), TWINAGEBENCH_HELPER=str(helper.path),
+               TWINAGEBENCH_NETLIST=str(mapped), TWINAGEBENCH_DONT_USE=" ".join(dont_use))
+    _run_tool([_tool("yosys"), "-c", str(MAP_SCRIPT)], folder / "yosys.log", env,
+              f"yosys mapping of {Path(design).name} onto {library.path.name}")
+    if not mapped.is_file():
+        raise PathsError(f"yosys wrote no mapped netlist for {library.path.name}")
+    return mapped
+
+
+@dataclass
+class Instance:
+    name: str
+    cell: str
+    pins: dict
+
+
+@dataclass
+class Netlist:
+    path: Path
+    module: str
+    inputs: list
+    outputs: list
+    instances: list
+    aliases: dict = field(default_factory=dict)
+
+    def net(self, name):
+        for _ in range(len(self.aliases) + 1):
+            if name not in self.aliases:
+                return name
+            name = self.aliases[name]
+        raise PathsError(f"mapped netlist {self.path.name}: the assignments to {name} form a loop")
+
+
+IDENTIFIER = r"[A-Za-z_][A-Za-z0-9_$]*"
+
+
+def read_netlist(path):
+    """The flat structural Verilog that yosys writes, refusing any other construct."""
+    path = Path(path)
+    if not path.is_file():
+        raise PathsError(f"mapped netlist {path.name} is missing from {path.parent}")
+    text = re.sub(r"/\*.*?\*/", " ", path.read_text(), flags=re.S)
+    text = re.sub(r"//[^\n]*", " ", text)
+    statements = [" ".join(part.split()) for part in text.split(";")]
+    if not statements or statements[-1] != "endmodule":
+        raise PathsError(f"mapped netlist {path.name} does not end with endmodule")
+    module, ports, instances, aliases = None, [], [], {}
+    declared = {"input": [], "output": [], "wire": []}
+    for statement in statements[:-1]:
+        if not statement:
+            continue
+        match = re.fullmatch(rf"module ({IDENTIFIER}) ?\(([^()]*)\)", statement)
+        if match and module is None:
+            module = match.group(1)
+            ports = [port.strip() for port in match.group(2).split(",") if port.strip()]
+            continue
+        match = re.fullmatch(rf"(input|output|wire) ({IDENTIFIER})", statement)
+        if match:
+            declared[match.group(1)].append(match.group(2))
+            continue
+        match = re.fullmatch(rf"assign ({IDENTIFIER}) = ({IDENTIFIER})", statement)
+        if match:
+            aliases[match.group(1)] = match.group(2)
+            continue
+        match = re.fullmatch(rf"({IDENTIFIER}) ({IDENTIFIER}) \((.*)\)", statement)
+        if match and module is not None:
+            pins = {}
+            for connection in match.group(3).split(","):
+                found = re.fullmatch(rf"\s*\.({IDENTIFIER})\(\s*({IDENTIFIER})?\s*\)\s*", connection)
+                if not found:
+                    raise PathsError(f"mapped netlist {path.name}: connection {connection.strip()!r} of "
+                                     f"{match.group(2)} is not understood")
+                if found.group(2):
+                    pins[found.group(1)] = found.group(2)
+            instances.append(Instance(match.group(2), match.group(1), pins))
+            continue
+        raise PathsError(f"mapped netlist {path.name}: statement {statement[:80]!r} is not understood")
+    if module is None:
+        raise PathsError(f"mapped netlist {path.name} holds no module")
+    inputs, outputs = declared["input"], declared["output"]
+    if sorted(ports) != sorted(inputs + outputs):
+        raise PathsError(f"mapped netlist {path.name}: port list and declarations differ")
+    nets = set(inputs + outputs + declared["wire"])
+    for net in [*aliases, *aliases.values()] + [net for item in instances for net in item.pins.values()]:
+        if net not in nets:
+            raise PathsError(f"mapped netlist {path.name}: net {net} is not declared")
+    return Netlist(path, module, inputs, outputs, instances, aliases)
+
+
+def check_mapping(mapped, pipeline, stages=STAGES):
+    """Every register went to its own stage's cell, and nothing but the pipeline's cells is left."""
+    known = set(pipeline.cells) | {INVERTER}
+    for instance in mapped.instances:
+        if instance.cell not in known:
+            raise PathsError(f"{mapped.path.name}: instance {instance.name} is a {instance.cell}, "
+                             "which is no cell of the pipeline")
+    for number, cell in enumerate(pipeline.stages):
+        drivers = [instance for instance in mapped.instances if instance.cell in stages
+                   and mapped.net(instance.pins.get(stages[instance.cell].output, "")) == f"q{number}"]
+        if len(drivers) != 1 or drivers[0].cell != cell:
+            found = ", ".join(f"{item.name} ({item.cell})" for item in drivers) or "nothing"
+            raise PathsError(f"{mapped.path.name}: q{number} should come from one {cell}, "
+                             f"it comes from {found}")
+
+
+# static timing
+
+@dataclass
+class TimedPath:
+    startpoint: str
+    endpoint: str
+    edge: str
+    arrival: float
+    rows: list
+
+
+PATH_LINES = {
+    "startpoint": re.compile(r"Startpoint: (\S+) \((.+)\)"),
+    "endpoint": re.compile(r"Endpoint: (\S+) \((.+)\)"),
+    "group": re.compile(r"Path Group: (\S+)"),
+    "type": re.compile(r"Path Type: max"),
+    "header": re.compile(r"\s*Cap\s+Slew\s+Delay\s+Time\s+Description"),
+    "rule": re.compile(r"-+"),
+    "row": re.compile(r"\s*(?:(?P<cap>\d+\.\d+)\s+)?(?P<slew>\d+\.\d+)\s+(?P<delay>-?\d+\.\d+)\s+"
+                      r"(?P<time>-?\d+\.\d+) (?P<edge>[\^v]) (?P<pin>\S+) \((?P<cell>[^()]+)\)"),
+    "arrival": re.compile(r"\s+(-?\d+\.\d+)\s+data arrival time"),
+    "closing": re.compile(r"-+"),
+    "unconstrained": re.compile(r"\(Path is unconstrained\)"),
+}
+# the line kinds of one path, in order; "row" repeats until the arrival line
+FOLLOWS = {"startpoint": "endpoint", "endpoint": "group", "group": "type", "type": "header",
+           "header": "rule", "rule": "row", "arrival": "closing", "closing": "unconstrained",
+           "unconstrained": "startpoint"}
+
+
+def parse_report(text, name):
+    """Paths of an OpenSTA full report. Any line outside the expected layout fails the report."""
+    paths, expected = [], "startpoint"
+    for number, line in enumerate(text.splitlines(), 1):
+        where = f"report {name} line {number}"
+        if "No paths found" in line:
+            raise PathsError(f"{where}: OpenSTA found no paths")
+        if not line.strip():
+            continue
+        kind = expected
+        if expected == "row or arrival":
+            kind = "row" if PATH_LINES["row"].fullmatch(line) else "arrival"
+        match = PATH_LINES[kind].fullmatch(line)
+        if match is None:
+            raise PathsError(f"{where} is not understood (expected {kind}): {line.strip()!r}")
+        if kind == "startpoint":
+            paths.append({"startpoint": match.group(1), "rows": []})
+        elif kind == "endpoint":
+            if match.group(2) != "output port":
+                raise PathsError(f"{where}: endpoint {match.group(1)} is a {match.group(2)}, not an output port")
+            paths[-1]["endpoint"] = match.group(1)
+        elif kind == "row":
+            paths[-1]["rows"].append(match.groupdict())
+        elif kind == "arrival":
+            paths[-1]["arrival"] = float(match.group(1))
+        expected = "row or arrival" if kind == "row" else FOLLOWS[kind]
+    if expected != "startpoint":
+        raise PathsError(f"report {name} ends inside a path (expected {expected})")
+    if not paths:
+        raise PathsError(f"report {name} holds no path")
+    return [_timed_path(path, name) for path in paths]
+
+
+def _timed_path(path, name):
+    rows = path["rows"]
+    if not rows:
+        raise PathsError(f"report {name}: path to {path['endpoint']} has no rows")
+    last = rows[-1]
+    if last["pin"] != path["endpoint"]:
+        raise PathsError(f"report {name}: path to {path['endpoint']} ends at {last['pin']}")
+    if abs(float(last["time"]) - path["arrival"]) > 1e-3:
+        raise PathsError(f"report {name}: path to {path['endpoint']} arrives at {path['arrival']} but its last "
+                         f"row says {last['time']}")
+    edge = "rise" if last["edge"] == "^" else "fall"
+    return TimedPath(path["startpoint"], path["endpoint"], edge, path["arrival"], rows)
+
+
+def arrivals(paths, endpoints, name):
+    """{endpoint: {edge: arrival}}, refusing a report whose paths differ from the known endpoints."""
+    found = {}
+    for edge in ("rise", "fall"):
+        reported = [path.endpoint for path in paths if path.edge == edge]
+        if len(reported) != len(endpoints):
+            raise PathsError(f"report {name}: {len(reported)} {edge} paths for the pipeline's "
+                             f"{len(endpoints)} known endpoints")
+        if sorted(reported) != sorted(endpoints):
+            raise PathsError(f"report {name}: {edge} paths end at {', '.join(sorted(reported))}, not at "
+                             f"{', '.join(endpoints)}")
+    for path in paths:
+        found.setdefault(path.endpoint, {})[path.edge] = path.arrival
+    return found
+
+
+def time_paths(mapped, library, helper, endpoints, folder):
+    """OpenSTA arrivals (s) of the rise and the fall at every endpoint."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for path in (mapped, library.path, helper.path, STA_SCRIPT):
+        if not Path(path).is_file():
+            raise PathsError(f"{Path(path).name} is missing from {Path(path).parent}")
+    if len(endpoints) > PATH_LIMIT:
+        raise PathsError(f"{len(endpoints)} endpoints are more than the report lists ({PATH_LIMIT})")
+    report = folder / "paths.rpt"
+    if report.exists():
+        report.unlink()
+    for other in (library, helper):
+        for key in ("time_unit", "capacitive_load_unit"):
+            if other.attributes.get(key) != library.attributes.get(key):
+                raise PathsError(f"{helper.path.name} and {library.path.name} differ in {key}")
+    env = dict(os.environ, TWINAGEBENCH_LIBRARY=str(library.path), TWINAGEBENCH_HELPER=str(helper.path),
+               TWINAGEBENCH_NETLIST=str(mapped), TWINAGEBENCH_TOP=TOP,
+               TWINAGEBENCH_CLOCK_TRANSITION=f"{CLOCK_TRANSITION / library.time_scale:.6g}",
+               TWINAGEBENCH_LOAD=f"{OUTPUT_LOAD / library.capacitance_scale:.6g}",
+               TWINAGEBENCH_PATH_LIMIT=str(PATH_LIMIT), TWINAGEBENCH_REPORT=str(report))
+    log = folder / "sta.log"
+    _run_tool([_tool("sta"), "-no_init", "-no_splash", "-exit", str(STA_SCRIPT)], log, env,
+              f"OpenSTA on {Path(mapped).name} with {library.path.name}")
+    # a warning here means a cell, pin or port that OpenSTA dropped
+    for line in log.read_text(errors="replace").splitlines():
+        if line.startswith(("Warning", "Error")):
+            raise PathsError(f"OpenSTA on {library.path.name}: {line.strip()}")
+    if not report.is_file():
+        raise PathsError(f"OpenSTA wrote no report for {library.path.name}")
+    paths = parse_report(report.read_text(), report.name)
+    found = arrivals(paths, endpoints, report.name)
+    return {endpoint: {edge: value * library.time_scale for edge, value in edges.items()}
+            for endpoint, edges in found.items()}
+
+
+# transistor-level run
+
+SUPPLIES = {"VDD": "VDD", "VSS": "VSS"}
+
+
+def write_cell_netlists(mapped, corner, pipeline, kit, folder):
+    """Netlist of every cell: the corner's flip-flops, and the kit's fresh inverter as in the helper."""
+    paths = {}
+    for cell in sorted({instance.cell for instance in mapped.instances}):
+        if cell in arcs.HELPER_CELLS:
+            paths[cell] = netlist.write(cell, "typ", None, kit=kit, folder=folder)
+        elif cell in pipeline.cells:
+            paths[cell] = characterise.write_netlist(cell, corner, kit, folder)
+        else:
+            raise PathsError(f"{mapped.path.name}: no netlist for cell {cell}")
+    return paths
+
+
+def instance_lines(mapped, kit):
+    taken = {name.lower() for name in SUPPLIES} | {"0"}
+    nets = {mapped.net(net) for instance in mapped.instances for net in instance.pins.values()}
+    clashes = sorted(net for net in nets if net.lower() in taken)
+    if clashes:
+        raise PathsError(f"{mapped.path.name}: net {clashes[0]} collides with a supply node")
+    lines = []
+    for instance in mapped.instances:
+        ports = kit.subckt(instance.cell).ports
+        unknown = sorted(set(instance.pins) - set(ports))
+        if unknown:
+            raise PathsError(f"{mapped.path.name}: {instance.name} connects {unknown[0]}, "
+                             f"which {instance.cell} does not have")
+        nodes = []
+        for port in ports:
+            if port in SUPPLIES:
+                nodes.append(SUPPLIES[port])
+            elif port in instance.pins:
+                nodes.append(mapped.net(instance.pins[port]))
+            elif port in arcs.cell(instance.cell).outputs:
+                nodes.append(f"open_{instance.name}_{port}")
+            else:
+                raise PathsError(f"{mapped.path.name}: input {port} of {instance.name} is not connected")
+        lines.append(f"X{instance.name} {' '.join(nodes)} {instance.cell}")
+    return lines
+
+
+@dataclass
+class Phase:
+    start: float
+    end: float
+    directions: dict
+
+
+def stimulus(pipeline, header, vdd, edges):
+    """Reset, data and clock waveforms, and the measured phase of each clock edge."""
+    def swing(direction):
+        ramp = measure.ramp(0.0, CLOCK_TRANSITION, vdd, direction,
+                            header[f"slew_lower_threshold_pct_{direction}"],
+                            header[f"slew_upper_threshold_pct_{direction}"], header["slew_derate_from_library"])
+        return ramp[1][0] - ramp[0][0]
+
+    rise, fall = swing("rise"), swing("fall")
+    length = characterise.phase_length(rise, OUTPUT_LOAD)
+    reset = characterise.Waveform(0, vdd)
+    data = characterise.Waveform(0, vdd)
+    clock = characterise.Waveform(0, vdd)
+
+    # reset first, then one clock edge for each data value
+    reset.to(1, RESET_RELEASE, characterise.SIDE_RAMP)
+    time = RESET_RELEASE + characterise.SIDE_RAMP
+    phases = []
+    for value, directions in zip(DATA_SEQUENCE, edges):
+        data.to(value, time + CLOCK_LOW, characterise.SIDE_RAMP)
+        start = time + CLOCK_LOW + characterise.SIDE_RAMP + SETUP
+        clock.to(1, start, rise)
+        phases.append(Phase(start, start + length, directions))
+        clock.to(0, start + length, fall)
+        time = start + length + fall
+    return {"clk": clock, "rst_n": reset, "din": data}, phases, time + CLOCK_LOW
+
+
+def simulation_job(name, mapped, corner, pipeline, header, kit, netlists):
+    edges = expected_edges(pipeline)
+    for port in ("clk", "rst_n", "din"):
+        if port not in mapped.inputs:
+            raise PathsError(f"{mapped.path.name} has no input {port}")
+    waves, phases, stop = stimulus(pipeline, header, corner.vdd, edges)
+    cell_netlists = write_cell_netlists(mapped, corner, pipeline, kit, netlists)
+    deck = spice.render(
+        "pipeline.sp",
+        title=f"{TOP} {corner.name}, mapped from {mapped.path.name}",
+        includes="\n".join(f".include {path}" for path in cell_netlists.values()),
+        temperature=f"{corner.temperature:g}",
+        vdd=f"{corner.vdd:g}",
+        sources="\n".join(f"V{port} {port} 0 PWL({wave.pwl()})" for port, wave in waves.items()),
+        instances="\n".join(instance_lines(mapped, kit)),
+        loads="\n".join(f"CLOAD_{port} {mapped.net(port)} 0 {OUTPUT_LOAD:.6e}" for port in mapped.outputs),
+        step=f"{SIMULATION_STEP:.3e}",
+        stop=f"{stop:.6e}",
+        vectors=" ".join(["v(clk)"] + [f"v({mapped.net(port).lower()})" for port in pipeline.endpoints]),
+    )
+    return spice.Job(name, deck, ["pipeline.raw"]), phases
+
+
+def measure_delays(result, mapped, pipeline, phases, header, vdd, corner_name):
+    """Delay (s) from the clock's input threshold to each output's threshold, inside each edge's phase."""
+    result.check()
+    plot = read_raw(result.raws[0])[0]
+    time = plot.vector("time")
+    clock = plot.vector("v(clk)")
+    found = {}
+    for number, phase in enumerate(phases, 1):
+        for endpoint, direction in phase.directions.items():
+            output = plot.vector(f"v({mapped.net(endpoint).lower()})")
+            try:
+                delay = measure.delay(time, clock, output, vdd, "rise", direction, phase.start, phase.end,
+                                      header["input_threshold_pct_rise"],
+                                      header[f"output_threshold_pct_{direction}"],
+                                      input_name="clk", output_name=endpoint)
+                measure.settled(time, output, vdd, "high" if direction == "rise" else "low", phase.end,
+                                name=endpoint)
+            except TwinageError as error:
+                raise PathsError(f"{corner_name} clock edge {number}: {error}") from error
+            if direction in found.get(endpoint, {}):
+                raise PathsError(f"{corner_name}: {endpoint} {direction} is measured twice")
+            found.setdefault(endpoint, {})[direction] = delay
+    for endpoint in pipeline.endpoints:
+        if set(found.get(endpoint, {})) != {"rise", "fall"}:
+            raise PathsError(f"{corner_name}: {endpoint} was not measured on both edges")
+    return found
+
+
+# comparison
+
+@dataclass
+class Row:
+    corner: str
+    endpoint: str
+    edge: str
+    sta: float
+    simulated: float
+
+    @property
+    def error(self):
+        return (self.sta - self.simulated) / self.simulated * 100.0
+
+    @property
+    def passed(self):
+        return abs(self.error) <= LIMIT_PERCENT
+
+
+@dataclass
+class Twin:
+    endpoint: str
+    edge: str
+    fresh: Row
+    aged: Row
+
+    @property
+    def simulated_slower(self):
+        return self.aged.simulated > self.fresh.simulated
+
+    @property
+    def sta_slower(self):
+        return self.aged.sta > self.fresh.sta
+
+
+def compare(corner, sta, simulated):
+    """One row for each endpoint and edge, pairing the STA arrival with the simulated edge it names."""
+    if sorted(sta) != sorted(simulated):
+        raise PathsError(f"{corner}: OpenSTA times {', '.join(sorted(sta))} and ngspice measured "
+                         f"{', '.join(sorted(simulated))}")
+    rows = []
+    for endpoint in sorted(sta, key=_natural):
+        for edge in ("rise", "fall"):
+            if edge not in sta[endpoint] or edge not in simulated[endpoint]:
+                raise PathsError(f"{corner}: {endpoint} has no {edge} on both sides")
+            if simulated[endpoint][edge] <= 0:
+                raise PathsError(f"{corner}: simulated {endpoint} {edge} delay is not positive")
+            rows.append(Row(corner, endpoint, edge, sta[endpoint][edge], simulated[endpoint][edge]))
+    return rows
+
+
+def twins(rows, corners):
+    """Each aged row beside the row of its fresh corner at the same supply and temperature."""
+    found = []
+    for aged in [corner for corner in corners.values() if corner.aged]:
+        fresh = [corner for corner in corners.values() if not corner.aged and corner.vdd == aged.vdd
+                 and corner.temperature == aged.temperature]
+        if len(fresh) != 1:
+            raise PathsError(f"corner {aged.name} has {len(fresh)} fresh twins")
+        fresh_rows = {(row.endpoint, row.edge): row for row in rows if row.corner == fresh[0].name}
+        aged_rows = {(row.endpoint, row.edge): row for row in rows if row.corner == aged.name}
+        if sorted(fresh_rows) != sorted(aged_rows):
+            raise PathsError(f"corners {fresh[0].name} and {aged.name} time different paths")
+        for key, row in aged_rows.items():
+            found.append(Twin(key[0], key[1], fresh_rows[key], row))
+    return found
+
+
+def _natural(name):
+    return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", name)]
+
+
+# the whole check
+
+@dataclass
+class Outcome:
+    pipeline: Pipeline
+    rows: list
+    twins: list
+    libraries: dict
+
+    @property
+    def failures(self):
+        found = [f"{row.corner} {row.endpoint} {row.edge}: STA {row.sta * 1e12:.1f} ps is {row.error:+.2f}% "
+                 f"from ngspice {row.simulated * 1e12:.1f} ps (limit {LIMIT_PERCENT:g}%)"
+                 for row in self.rows if not row.passed]
+        for twin in self.twins:
+            for side, slower, fresh, aged in (("ngspice", twin.simulated_slower, twin.fresh.simulated,
+                                               twin.aged.simulated),
+                                              ("STA", twin.sta_slower, twin.fresh.sta, twin.aged.sta)):
+                if not slower:
+                    found.append(f"{twin.aged.corner} {twin.endpoint} {twin.edge}: {side} aged {aged * 1e12:.1f} ps "
+                                 f"is not slower than fresh {fresh * 1e12:.1f} ps")
+        return found
+
+
+def check(library_folder=LIBRARIES, design=DESIGN, output=OUTPUT, command=COMMAND, kit=None, runs=spice.RUNS):
+    kit = kit or Kit()
+    corners = characterise.corners()
+    corner_paths, helper_path = library_paths(library_folder)
+    libraries = {name: read_library(path) for name, path in corner_paths.items()}
+    helper = read_library(helper_path)
+    if INVERTER not in helper.cells:
+        raise PathsError(f"{INVERTER} is missing from {helper.path.name}")
+    pipeline = generate(list(libraries.values()), design, command=command)
+
+    output = Path(output)
+    timed, jobs, plans = {}, [], {}
+    for name, corner in corners.items():
+        library = libraries[name]
+        folder = output / name
+        dont_use = [cell for cell in library.cells if cell not in pipeline.cells]
+        mapped_path = synthesise(design, library, helper, folder, dont_use)
+        mapped = read_netlist(mapped_path)
+        check_mapping(mapped, pipeline)
+        timed[name] = time_paths(mapped_path, library, helper, pipeline.endpoints, folder)
+        job, phases = simulation_job(f"paths/{name}", mapped, corner, pipeline, _header(library, helper),
+                                     kit, output / "netlist")
+        jobs.append(job)
+        plans[name] = (mapped, phases)
+
+    results = spice.run_all(jobs, runs, kit, label="paths")
+    rows = []
+    for (name, corner), result in zip(corners.items(), results):
+        mapped, phases = plans[name]
+        simulated = measure_delays(result, mapped, pipeline, phases, _header(libraries[name], helper), corner.vdd,
+                                   name)
+        rows += compare(name, timed[name], simulated)
+    return Outcome(pipeline, rows, twins(rows, corners), libraries)
+
+
+HEADER_KEYS = ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
+               "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+               "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall", "slew_derate_from_library")
+
+
+def _header(library, helper):
+    """Thresholds and slew derate, which the corner's library and the helper must share."""
+    found = {}
+    for key in HEADER_KEYS:
+        value = library.number(key)
+        if helper.number(key) != value:
+            raise PathsError(f"{helper.path.name} and {library.path.name} differ in {key}")
+        found[key] = value
+    return found
+
+
+# table and report
+
+def table(outcome):
+    lines = ["| corner | endpoint | edge | STA ps | ngspice ps | error % |",
+             "| --- | --- | --- | --- | --- | --- |"]
+    for row in outcome.rows:
+        lines.append(f"| {row.corner} | {row.endpoint} | {row.edge} | {row.sta * 1e12:.1f} | "
+                     f"{row.simulated * 1e12:.1f} | {row.error:+.2f} |")
+    return lines
+
+
+def twin_table(outcome):
+    lines = ["| endpoint | edge | fresh ngspice ps | aged ngspice ps | fresh STA ps | aged STA ps |",
+             "| --- | --- | --- | --- | --- | --- |"]
+    for twin in outcome.twins:
+        lines.append(f"| {twin.endpoint} | {twin.edge} | {twin.fresh.simulated * 1e12:.1f} | "
+                     f"{twin.aged.simulated * 1e12:.1f} | {twin.fresh.sta * 1e12:.1f} | {twin.aged.sta * 1e12:.1f} |")
+    return lines
+
+
+def _shown(path):
+    path = Path(path).resolve()
+    return path.relative_to(ROOT).as_posix() if path.is_relative_to(ROOT) else path.name
+
+
+def write_report(outcome, path, command, library_folder):
+    pipeline = outcome.pipeline
+    failures = outcome.failures
+    counts = ", ".join(f"{pipeline.stages.count(cell)} of {cell}" for cell in pipeline.cells)
+    lines = [f"<!-- Generated by twinagebench.paths ({command}). Do not edit. -->", "",
+             "# Timed paths of the pipeline", "",
+             "## Design", "",
+             f"The pipeline in `designs/pipeline.v` has {len(pipeline.stages)} register stages ({counts}). "
+             f"Each stage's Q reaches its own output port through an {INVERTER}, and the next stage's D through "
+             f"another, so the pipeline has {len(pipeline.endpoints)} endpoints. Yosys mapped it onto each "
+             f"corner's library in `{_shown(library_folder)}` and the helper library, and OpenSTA timed the "
+             f"rise and the fall at every output port with propagated clocks, a "
+             f"{CLOCK_TRANSITION * 1e12:g} ps clock transition and {OUTPUT_LOAD * 1e15:g} fF on each output. "
+             "One ngspice run of each mapped netlist used the corner's flip-flop netlist and the kit's "
+             "fresh inverter, with the same loads and a straight clock ramp of the same 20% to 80% time.", ""]
+    if pipeline.left_out:
+        lines += ["Cells left out of the pipeline because a library lacks them:", ""]
+        lines += [f"- {cell}, missing from {', '.join(names)}" for cell, names in pipeline.left_out.items()]
+        lines.append("")
+    if pipeline.without_stage:
+        lines += ["Library cells that have no stage kind in the generator yet, so no path times them: "
+                  + ", ".join(pipeline.without_stage) + ".", ""]
+    lines += ["## Paths", "",
+              f"The error is the STA arrival against the ngspice delay, and every path must be within "
+              f"{LIMIT_PERCENT:g}%.", ""]
+    lines += table(outcome)
+    lines += ["", "## Ageing", "",
+              "Every aged path must be slower than its fresh twin, in ngspice and in STA.", ""]
+    lines += twin_table(outcome)
+    lines += ["", "## Outcome", ""]
+    if failures:
+        lines.append(f"The check failed on {len(failures)} counts:")
+        lines += [""] + [f"- {failure}" for failure in failures]
+    else:
+        worst = max(outcome.rows, key=lambda row: abs(row.error))
+        lines.append(f"The check passed. The largest error is {worst.error:+.2f}%, on {worst.corner} "
+                     f"{worst.endpoint} {worst.edge}.")
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def main(library_folder=LIBRARIES, command=COMMAND, design=DESIGN, report=REPORT, output=OUTPUT, runs=spice.RUNS):
+    """Runs the path check on the libraries in library_folder, prints the table and returns 0 or 1."""
+    try:
+        outcome = check(library_folder, design, output, command, runs=runs)
+        write_report(outcome, report, command, library_folder)
+    except TwinageError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for cell, names in outcome.pipeline.left_out.items():
+        print(f"left out of the pipeline: {cell}, missing from {', '.join(names)}")
+    print("\n".join(table(outcome)))
+    failures = outcome.failures
+    for failure in failures:
+        print(f"failed: {failure}")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    folder = sys.argv[1] if len(sys.argv) > 1 else LIBRARIES
+    sys.exit(main(folder, f"python -m twinagebench.paths {folder}" if len(sys.argv) > 1 else COMMAND))

@@ -1,0 +1,51 @@
+# twinagebench
+
+twinagebench ages IHP SG13G2 sequential cells by negative bias temperature instability (NBTI) and writes fresh and 10-year Liberty libraries that OpenSTA and Yosys read. Each PMOS threshold shift comes from the reaction-diffusion model of "Process Variation and NBTI Tolerant Standard Cells to Improve Parametric Yield and Lifetime of ICs" (section 2.1). The shift enters the kit's transistor netlist as a series gate source, and every table is measured in ngspice by our own decks. The libraries are meant for a library team that has to decide whether to trust an end-of-life corner, so every figure below names the run that made it.
+
+## Running it
+
+Two commands set up and run everything on a fresh machine with the tools below on the path and `PDK_ROOT` pointing at the kits.
+
+| command | what it does |
+| --- | --- |
+| `make` | creates the virtual environment, characterises every cell at both corners, refines the grids, and writes the libraries, the derate table and the reports |
+| `make check` | runs the tests, rebuilds the CI sample into `build/liberty/`, times the pipeline in OpenSTA against ngspice, and runs `signoff run signoff/twinagebench.toml` |
+
+`make check` is the test command, and `.ci/run` calls it. The full `make` takes a few minutes on eight cores.
+
+## Tools
+
+| tool | used for |
+| --- | --- |
+| ngspice 45 with the kit's OSDI models | every measurement |
+| yosys | mapping the pipeline onto each library |
+| sta (OpenSTA) | the timed paths |
+| signoff | the project's sign-off |
+| python3 3.11 | the package, in `.venv` |
+
+`signoff` is a tool the project needs. It simulates our libraries again against the same netlists, reads them in OpenSTA and Yosys, and compares the typical corner with the kit's own tables. Only SIGNOFF PASS, its last line, is signed off. Until every part of the specification is built, the run ends in SIGNOFF OPEN, and `signoff/pending` lists what is still missing.
+
+## Layout
+
+| path | holds |
+| --- | --- |
+| `twinagebench/` | the package: kit reader, NBTI model, netlist ageing, ngspice runner, measurements, tables, characterisation, Liberty writer, timed paths |
+| `decks/` | ngspice deck templates |
+| `data/nbti.toml` | every NBTI constant with its unit and source |
+| `liberty/` | the committed fragments (`cells/CORNER/CELL.lib`), the merged libraries, the helper inverter library, the grids and the derate table |
+| `reports/` | short reports, each naming the command that made it |
+| `designs/`, `synth/`, `sta/` | the pipeline, its Yosys script and its OpenSTA script |
+| `doc/design_review.rst` | the findings of the plan's design review and what covers each |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest, with `cases/` for inputs we write and `faults/` for planted bugs |
+
+Generated files carry the digest of the sources that made them (the package, `decks/` and `data/`). A test fails when a committed file's digest differs from the current sources, so after a change to any of them, run `make` again and commit what it writes.
+
+## Corners
+
+| corner | netlist | supply | temperature |
+| --- | --- | --- | --- |
+| `typ` | the kit's schematic | 1.20 V | 25 C |
+| `aged10y` | the kit's schematic with a 10-year shift on every PMOS | 1.20 V | 25 C |
+
+The aged corner differs from `typ` only by the shifts. The stress that produced them (10 years at 125 C, duty 0.5, gate bias at the supply, an assumed stress clock period) is stated in `data/nbti.toml` and `reports/nbti.md`.
