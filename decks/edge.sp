@@ -22,7 +22,7 @@ while index < length(loads) - 1
   let stop = stops[index]
   let step = steps[index]
   alter @{timed_capacitor} $&load
-  tran @{print_step} $&stop 0 $&step
+  tran $&step $&stop 0 $&step
   set name = load_{$&index}.raw
   write $name @{vectors}
   let index = index + 1

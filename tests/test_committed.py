@@ -12,6 +12,7 @@ GENERATED = sorted((ROOT / "liberty").rglob("*.lib")) + [
     ROOT / "liberty" / "derate_aged10y.csv",
     ROOT / "reports" / "accuracy_centres.csv",
     ROOT / "reports" / "derate_aged10y.md",
+    ROOT / "reports" / "accuracy_centres.md",
 ]
 
 

@@ -4,7 +4,7 @@ import numpy
 import pytest
 
 from twinagebench import TwinageError
-from twinagebench.table import Centre, Table, midpoints
+from twinagebench.table import Centre, Table, split
 
 # Each cell bends: in the first cell a plane through three corners would put the
 # fourth at 6 + 8 - 5 = 9, and the table holds 10.
@@ -139,35 +139,42 @@ def test_chosen_interval_out_of_range_is_refused(table, intervals_1, intervals_2
         table.interval_centres(intervals_1, intervals_2)
 
 
-def test_midpoints_keep_the_original_points():
-    assert midpoints([1.0, 3.0, 7.0], [1]).tolist() == [1.0, 3.0, 5.0, 7.0]
-    assert midpoints([1.0, 3.0, 7.0], [0, 1]).tolist() == [1.0, 2.0, 3.0, 5.0, 7.0]
-    assert midpoints([1.0, 3.0, 7.0], [1, 0]).tolist() == [1.0, 2.0, 3.0, 5.0, 7.0]
+def test_split_keeps_the_original_points():
+    assert split([1.0, 3.0, 7.0], {1: 2}).tolist() == [1.0, 3.0, 5.0, 7.0]
+    assert split([1.0, 3.0, 7.0], {0: 2, 1: 2}).tolist() == [1.0, 2.0, 3.0, 5.0, 7.0]
+    assert split([1.0, 3.0, 7.0], {1: 2, 0: 2}).tolist() == [1.0, 2.0, 3.0, 5.0, 7.0]
 
 
-def test_midpoints_of_the_last_interval_of_a_kit_sized_axis():
+def test_split_into_several_equal_parts():
+    assert split([1.0, 4.0, 7.0], {0: 3}).tolist() == [1.0, 2.0, 3.0, 4.0, 7.0]
+    assert split([1.0, 4.0, 7.0], {1: 3, 0: 2}).tolist() == [1.0, 2.5, 4.0, 5.0, 6.0, 7.0]
+
+
+def test_split_of_the_last_interval_of_a_kit_sized_axis():
     index = [0.1, 0.5, 1.2, 3.0, 7.0, 16.0, 46.8]
-    refined = midpoints(index, [5])
+    refined = split(index, {5: 2})
     assert refined.tolist() == [0.1, 0.5, 1.2, 3.0, 7.0, 16.0, 31.4, 46.8]
 
 
-@pytest.mark.parametrize("index, intervals, message", [
-    ([1.0, 3.0, 7.0], [2], "interval 2 of index"),
-    ([1.0, 3.0, 7.0], [-1], "interval -1 of index"),
-    ([1.0, 3.0, 7.0], [], "no interval"),
-    ([1.0, 3.0, 3.0], [0], "not strictly increasing"),
-    ([], [0], "empty"),
+@pytest.mark.parametrize("index, parts, message", [
+    ([1.0, 3.0, 7.0], {2: 2}, "interval 2 of index"),
+    ([1.0, 3.0, 7.0], {-1: 2}, "interval -1 of index"),
+    ([1.0, 3.0, 7.0], {}, "no interval"),
+    ([1.0, 3.0, 7.0], {0: 1}, "cannot be cut into 1 parts"),
+    ([1.0, 3.0, 7.0], {0: 2.0}, "cannot be cut into 2.0 parts"),
+    ([1.0, 3.0, 3.0], {0: 2}, "not strictly increasing"),
+    ([], {0: 2}, "empty"),
 ])
-def test_midpoints_refuse_bad_input(index, intervals, message):
+def test_split_refuses_bad_input(index, parts, message):
     with pytest.raises(TwinageError, match=message):
-        midpoints(index, intervals)
+        split(index, parts)
 
 
-def test_midpoints_refuse_an_interval_too_narrow_to_split():
+def test_split_refuses_an_interval_too_narrow_to_split():
     low = 1.0
     high = float(numpy.nextafter(low, 2.0))
     with pytest.raises(TwinageError, match="too narrow"):
-        midpoints([low, high], [0])
+        split([low, high], {0: 2})
 
 
 @pytest.mark.parametrize("index_1, index_2, message", [

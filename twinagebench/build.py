@@ -39,14 +39,15 @@ def load(cell_name, folder=RESULTS):
 
 
 def centre_rows(result):
+    picoseconds = result["time_unit"] / 1e-12
     rows = []
     for check in result["centres"]:
         rows.append({
             "cell": result["cell"], "corner": check["corner"], "arc": check["arc"], "state": check["state"],
             "table": check["table"], "interval_1": check["interval_1"], "interval_2": check["interval_2"],
             "slew_ns": check["slew"], "load_pf": check["load"],
-            "measured_ps": check["measured"] * 1e3, "interpolated_ps": check["interpolated"] * 1e3,
-            "error_ps": check["error"] * 1e3, "limit_ps": check["limit"] * 1e3,
+            "measured_ps": check["measured"] * picoseconds, "interpolated_ps": check["interpolated"] * picoseconds,
+            "error_ps": check["error"] * picoseconds, "limit_ps": check["limit"] * picoseconds,
             "passed": "yes" if check["passed"] else "no",
         })
     return rows
@@ -102,6 +103,36 @@ def write_centres(results, path, command, source_digest):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(liberty.csv_text(rows, CENTRE_FIELDS, header_comment(command, source_digest)))
     return rows
+
+
+def write_accuracy_report(results, rows, path, command, source_digest):
+    """The worst interval centre of each cell, corner and arc, and the grid it was checked on."""
+    lines = [f"<!-- {liberty.GENERATED.format(command=command)} -->", "",
+             "# Interval centres", "",
+             "Every table was measured at the centre of every interval of both axes and compared with the "
+             "bilinear interpolation that OpenSTA applies. The bound is 5% or 2 ps, whichever is larger. "
+             f"Each row below is the worst centre of an arc over its states and tables, from "
+             f"`{CENTRES.relative_to(ROOT).as_posix()}`.", "",
+             "| cell | corner | arc | grid | refinement rounds | centres | worst error (ps) | worst error (%) | "
+             "worst of bound |",
+             "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    for result in results:
+        cell = arcs.cell(result["cell"])
+        for corner in result["corners"]:
+            for arc in cell.arcs:
+                found = [row for row in rows if row["cell"] == result["cell"] and row["corner"] == corner
+                         and row["arc"] == arc.name]
+                if not found:
+                    raise BuildError(f"{result['cell']} {corner} {arc.name} has no interval centre")
+                worst = max(found, key=lambda row: abs(row["error_ps"]) / row["limit_ps"])
+                index = result["indexes"][arc.pin]
+                lines.append(
+                    f"| {result['cell']} | {corner} | {arc.name} | {len(index['index_1'])} x "
+                    f"{len(index['index_2'])} | {result['rounds']} | {len(found)} | {worst['error_ps']:.3f} | "
+                    f"{100 * worst['error_ps'] / worst['measured_ps']:.2f} | "
+                    f"{abs(worst['error_ps']) / worst['limit_ps']:.2f} |")
+    lines.append(f"\nSources digest: {source_digest}\n")
+    path.write_text("\n".join(lines))
 
 
 def write_derate(results, path, report, command, source_digest):
@@ -202,7 +233,9 @@ def full(cells=arcs.LIBRARY_CELLS, helpers=arcs.HELPER_CELLS, folder=liberty.COM
         "cells": {result["cell"]: {"rounds": result["rounds"], "indexes": result["indexes"]}
                   for result in results + helper_results},
     }, indent=1) + "\n")
-    write_centres(results + helper_results, CENTRES, command, source_digest)
+    rows = write_centres(results + helper_results, CENTRES, command, source_digest)
+    write_accuracy_report(results + helper_results, rows, ROOT / "reports" / "accuracy_centres.md", command,
+                          source_digest)
     write_derate(results, DERATE, ROOT / "reports" / "derate_aged10y.md", command, source_digest)
     return results, left_out
 
@@ -229,10 +262,11 @@ def sample(cells=SAMPLE_CELLS, folder=liberty.BUILT, command=SAMPLE_COMMAND):
         save(result, ROOT / "build" / "sample")
         results.append(result)
         write_fragments(result, folder, command, source_digest)
+        picoseconds = result["time_unit"] / 1e-12
         for (corner, arc), check in misses(result).items():
             failures.append(f"{name} {corner} {arc} {check['table']}: interpolation off by "
-                            f"{check['error'] * 1e3:.3f} ps at slew {check['slew']} ns and load "
-                            f"{check['load']} pF (limit {check['limit'] * 1e3:.3f} ps)")
+                            f"{check['error'] * picoseconds:.3f} ps at slew {check['slew']} and load "
+                            f"{check['load']} in library units (limit {check['limit'] * picoseconds:.3f} ps)")
     write_libraries(folder, results, command, source_digest, kit, committed=liberty.COMMITTED)
     write_centres(results, Path(folder) / "accuracy_centres_sample.csv", command, source_digest)
     return results, failures

@@ -1,4 +1,5 @@
 import json
+import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -8,7 +9,7 @@ import numpy
 from . import TwinageError, arcs, measure, netlist, nbti, spice
 from .kit import Kit
 from .raw import read_raw
-from .table import Table, midpoints
+from .table import Table, split
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "twinagebench.limits.toml"
@@ -113,6 +114,14 @@ class Stimulus:
     waveforms: dict
     phases: list
     stop: float
+    largest_load: float
+
+    def phases_at(self, load):
+        """The phases at one load. Nothing follows the last phase, so it ends as soon as that load allows."""
+        last = self.phases[-1]
+        swing = last.end - last.start - phase_length(0.0, self.largest_load)
+        return self.phases[:-1] + [Phase(last.start, last.start + phase_length(swing, load),
+                                         last.input_direction, last.output_direction)]
 
 
 def full_swing(slew, header, direction):
@@ -192,7 +201,7 @@ def stimulus(cell, arc, state, slew, largest_load, header, vdd):
         stop = phases[-1].end
     else:
         raise CharacteriseError(f"{cell.name} {arc.name}: timing type {arc.timing_type} has no stimulus")
-    return Stimulus(waves, phases, stop)
+    return Stimulus(waves, phases, stop, largest_load)
 
 
 # decks
@@ -201,10 +210,11 @@ def _format(values):
     return " ".join(f"{value:.6e}" for value in values)
 
 
-def edge_job(name, cell, arc, state, corner, slew, loads, smallest_loads, header, netlist_path, kit, steps=None):
+def edge_job(name, cell, arc, state, corner, slew, loads, smallest_loads, header, netlist_path, kit, steps=None,
+             largest=None):
     """One deck: one arc, one state, one input slew, every load of the timed output."""
     subckt = kit.subckt(cell.name)
-    stim = stimulus(cell, arc, state, slew, max(loads), header, corner.vdd)
+    stim = stimulus(cell, arc, state, slew, max(loads) if largest is None else largest, header, corner.vdd)
     sources = "\n".join(f"V{pin} {pin} 0 PWL({wave.pwl()})" for pin, wave in stim.waveforms.items())
     capacitors = [f"CLOAD_{arc.pin} {arc.pin} 0 {loads[0]:.6e}"]
     for output in cell.untimed_outputs(arc.pin):
@@ -221,10 +231,9 @@ def edge_job(name, cell, arc, state, corner, slew, loads, smallest_loads, header
         cell=cell.name,
         loads="\n".join(capacitors),
         timed_loads=_format(loads),
-        stops=_format([stim.stop + STOP_MARGIN] * len(loads)),
+        stops=_format([stim.phases_at(load)[-1].end + STOP_MARGIN for load in loads]),
         steps=_format(steps),
         timed_capacitor=f"CLOAD_{arc.pin}",
-        print_step=f"{min(steps):.3e}",
         vectors=f"v({arc.related_pin.lower()}) v({arc.pin.lower()})",
     )
     return spice.Job(name, deck, [f"load_{index}.raw" for index in range(len(loads))]), stim
@@ -239,7 +248,7 @@ def measure_edge(result, arc, stim, loads, header, vdd):
         time = plot.vector("time")
         source = plot.vector(f"v({arc.related_pin.lower()})")
         output = plot.vector(f"v({arc.pin.lower()})")
-        for phase in stim.phases:
+        for phase in stim.phases_at(load):
             edge = phase.output_direction
             where = f"{result.job.name} load {load:.4g} F"
             try:
@@ -273,6 +282,8 @@ class Point:
     state: object
     slew: float
     loads: list
+    # the phases are laid out for this load, so that a deck of fewer loads gives the same waveforms
+    largest: float = None
 
 
 class Characteriser:
@@ -304,16 +315,17 @@ class Characteriser:
         return {pin: index[1][0] * self.farad for pin, index in indexes.items()}
 
     def measure(self, points, indexes, tag):
-        """Runs every point (one deck each) and returns {(corner, arc, state, slew): {table: [by load]}}."""
+        """Runs every point (one deck each) and returns {(corner, arc, state, slew): {table: {load: value}}}."""
         jobs, plans = [], []
         for number, point in enumerate(points):
             corner = next(c for c in self.corners if c.name == point.corner)
             loads = [load * self.farad for load in point.loads]
             name = (f"{self.cell.name}/{tag}/{corner.name}/{point.arc.name}/{point.state.name}/"
                     f"slew{number:03d}")
+            largest = None if point.largest is None else point.largest * self.farad
             job, stim = edge_job(name, self.cell, point.arc, point.state, corner, point.slew * self.time,
                                  loads, self.smallest_loads(indexes), self.header,
-                                 self.netlists[corner.name], self.kit)
+                                 self.netlists[corner.name], self.kit, largest=largest)
             jobs.append(job)
             plans.append((point, corner, stim, loads))
         results = spice.run_all(jobs, self.runs, self.kit, label=f"{self.label} {tag}")
@@ -325,8 +337,10 @@ class Characteriser:
                 failures.append(str(error))
                 continue
             key = (point.corner, point.arc.name, point.state.name, point.slew)
-            measured[key] = {table: [value / self.time for value in column]
-                             for table, column in values.items()}
+            found = measured.setdefault(key, {})
+            for table, column in values.items():
+                found.setdefault(table, {}).update(
+                    {load: value / self.time for load, value in zip(point.loads, column)})
         if failures:
             raise CharacteriseError(f"{len(failures)} of {len(jobs)} decks of {self.cell.name} failed:\n  "
                                     + "\n  ".join(failures))
@@ -356,15 +370,19 @@ class Characteriser:
                                     + "\n  ".join(failures))
         return found
 
-    def grid_points(self, indexes, slews=None, loads=None):
+    def grid_points(self, indexes, known=None):
+        """A deck for every slew of every table, holding only the loads not in known yet."""
         points = []
         for corner in self.corners:
             for arc in self.cell.arcs:
                 index_1, index_2 = indexes[arc.pin]
                 for state in arc.states:
-                    for slew in (index_1 if slews is None else slews[arc.pin]):
-                        points.append(Point(corner.name, arc, state, slew,
-                                            list(index_2 if loads is None else loads[arc.pin])))
+                    for slew in index_1:
+                        done = (known or {}).get((corner.name, arc.name, state.name, slew), {})
+                        first = done.get(arc.tables[0], {})
+                        loads = [load for load in index_2 if load not in first]
+                        if loads:
+                            points.append(Point(corner.name, arc, state, slew, loads, largest=index_2[-1]))
         return points
 
     def tables(self, indexes, measured):
@@ -376,14 +394,16 @@ class Characteriser:
                 for state in arc.states:
                     tables = {}
                     for table in arc.tables:
-                        rows = [measured[(corner.name, arc.name, state.name, slew)][table] for slew in index_1]
+                        rows = [[measured[(corner.name, arc.name, state.name, slew)][table][load]
+                                 for load in index_2] for slew in index_1]
                         tables[table] = Table(index_1, index_2, rows)
                     found.setdefault(corner.name, {}).setdefault(arc.name, {})[state.name] = tables
         return found
 
 
-def accuracy_limit(value):
-    return max(abs(value) * ACCURACY_PERCENT / 100.0, ACCURACY_SECONDS)
+def accuracy_limit(value, time_unit):
+    """5% of a delay or slew, or 2 ps, whichever is larger, in the same unit as value."""
+    return max(abs(value) * ACCURACY_PERCENT / 100.0, ACCURACY_SECONDS / time_unit)
 
 
 # pin capacitance by charge
@@ -466,6 +486,7 @@ class CentreCheck:
     interpolated: float
     slew_error: float
     load_error: float
+    time_unit: float
 
     @property
     def error(self):
@@ -473,7 +494,7 @@ class CentreCheck:
 
     @property
     def limit(self):
-        return accuracy_limit(self.measured)
+        return accuracy_limit(self.measured, self.time_unit)
 
     @property
     def passed(self):
@@ -492,7 +513,7 @@ def chosen_intervals(index, subset):
     return sorted({0, count // 2, count - 1})
 
 
-def check_centres(characteriser, indexes, tables, subset, tag):
+def check_centres(characteriser, indexes, tables, subset, tag, pins=None):
     """Measures the centre of every chosen interval pair and compares with bilinear interpolation.
 
     Each centre deck also runs the grid loads that bound the chosen intervals, so that a miss can be
@@ -500,8 +521,9 @@ def check_centres(characteriser, indexes, tables, subset, tag):
     curve bends between two grid loads).
     """
     points, plan = [], {}
+    arcs_checked = [arc for arc in characteriser.cell.arcs if pins is None or arc.pin in pins]
     for corner in characteriser.corners:
-        for arc in characteriser.cell.arcs:
+        for arc in arcs_checked:
             index_1, index_2 = indexes[arc.pin]
             first = Table(index_1, index_2, [[0.0] * len(index_2)] * len(index_1))
             centres = first.interval_centres(chosen_intervals(index_1, subset), chosen_intervals(index_2, subset))
@@ -516,7 +538,7 @@ def check_centres(characteriser, indexes, tables, subset, tag):
     measured = characteriser.measure(points, indexes, tag)
     checks = []
     for corner in characteriser.corners:
-        for arc in characteriser.cell.arcs:
+        for arc in arcs_checked:
             centres, loads = plan[(corner.name, arc.name)]
             index_2 = indexes[arc.pin][1]
             for state in arc.states:
@@ -527,35 +549,39 @@ def check_centres(characteriser, indexes, tables, subset, tag):
                     for table in arc.tables:
                         grid = tables[corner.name][arc.name][state.name][table]
                         column = values[table]
-                        at_low, at_high = column[loads.index(low)], column[loads.index(high)]
-                        at_centre = column[loads.index(centre.x2)]
+                        at_low, at_high, at_centre = column[low], column[high], column[centre.x2]
                         share = 0.0 if high == low else (centre.x2 - low) / (high - low)
                         checks.append(CentreCheck(
                             corner.name, arc.name, state.name, table, centre.interval_1, centre.interval_2,
                             centre.x1, centre.x2, at_centre, grid.at(centre.x1, centre.x2),
                             max(abs(grid.at(centre.x1, low) - at_low), abs(grid.at(centre.x1, high) - at_high)),
-                            abs(at_low + share * (at_high - at_low) - at_centre)))
+                            abs(at_low + share * (at_high - at_low) - at_centre), characteriser.time))
     return checks
 
 
 def refine(indexes, checks, cell):
-    """Adds the midpoints of every failing interval to its output's index, in every state and corner."""
+    """Cuts every failing interval of an output's index, for that output in every state and corner.
+
+    Bilinear error grows with the square of the interval, so an interval whose worst centre misses
+    by a ratio r of the bound is cut into ceil(sqrt(r)) equal parts, and at least two.
+    """
     pins = {arc.name: arc.pin for arc in cell.arcs}
     failing = {}
     for check in checks:
-        if not check.passed:
-            slews, loads = failing.setdefault(pins[check.arc], (set(), set()))
-            if 1 in check.axes():
-                slews.add(check.interval_1)
-            if 2 in check.axes():
-                loads.add(check.interval_2)
+        if check.passed:
+            continue
+        parts = max(2, math.ceil(math.sqrt(abs(check.error) / check.limit)))
+        slews, loads = failing.setdefault(pins[check.arc], ({}, {}))
+        for axis, interval, found in ((1, check.interval_1, slews), (2, check.interval_2, loads)):
+            if axis in check.axes():
+                found[interval] = max(found.get(interval, 0), parts)
     refined = dict(indexes)
     for pin, (slews, loads) in failing.items():
         index_1, index_2 = indexes[pin]
         if slews:
-            index_1 = [float(value) for value in midpoints(index_1, sorted(slews))]
+            index_1 = [float(value) for value in split(index_1, slews)]
         if loads:
-            index_2 = [float(value) for value in midpoints(index_2, sorted(loads))]
+            index_2 = [float(value) for value in split(index_2, loads)]
         refined[pin] = (list(index_1), list(index_2))
     return refined, bool(failing)
 
@@ -578,20 +604,31 @@ def characterise(cell_name, corner_names=None, indexes=None, subset=False, round
         templates = {pin: value["template"] for pin, value in indexes.items()}
         indexes = {pin: (value["index_1"], value["index_2"]) for pin, value in indexes.items()}
     round_number = 0
+    measured, checks, changed_pins = {}, [], set(indexes)
     while True:
-        measured = characteriser.measure(characteriser.grid_points(indexes), indexes, f"grid{round_number}")
+        # a refined grid runs only its new points: each load's transient is its own
+        found = characteriser.measure(characteriser.grid_points(indexes, measured), indexes, f"grid{round_number}")
+        for key, kinds in found.items():
+            for table, values in kinds.items():
+                measured.setdefault(key, {}).setdefault(table, {}).update(values)
         tables = characteriser.tables(indexes, measured)
-        checks = check_centres(characteriser, indexes, tables, subset, f"centres{round_number}")
+
+        # an output whose grid did not change keeps its centre checks
+        pins = {arc.name: arc.pin for arc in cell.arcs}
+        checks = [check for check in checks if pins[check.arc] not in changed_pins]
+        checks += check_centres(characteriser, indexes, tables, subset, f"centres{round_number}", changed_pins)
         if round_number == rounds:
             break
         refined, changed = refine(indexes, checks, cell)
         if not changed:
             break
+        changed_pins = {pin for pin in refined if refined[pin] != indexes[pin]}
         indexes = refined
         round_number += 1
     capacitance = characteriser.capacitances(indexes)
     return {
         "cell": cell_name,
+        "time_unit": characteriser.time,
         "area": characteriser.kit.area(cell_name),
         "rounds": round_number,
         "indexes": {pin: {"template": templates[pin], "index_1": list(index[0]), "index_2": list(index[1])}

@@ -20,8 +20,8 @@ def main(argv=None):
             for cell, corners in left_out.items():
                 for corner, missed in corners.items():
                     for arc, check in missed.items():
-                        print(f"left out: {cell}/{corner} {arc} {check['table']} off by "
-                              f"{check['error'] * 1e3:.3f} ps (limit {check['limit'] * 1e3:.3f} ps)")
+                        print(f"left out: {cell}/{corner} {arc} {check['table']} off by {check['error']:.6g} "
+                              f"against a limit of {check['limit']:.6g} in library time units")
         elif arguments.command == "sample":
             from . import build
             _, failures = build.sample()

@@ -1,8 +1,5 @@
-"""Measurements on sampled waveforms, in seconds, volts and amperes.
-
-Each measurement looks only inside its own window, so an edge of an earlier phase,
-such as the power-up state settling, is never taken for the edge being measured.
-"""
+# Each measurement looks only inside its own window, so an edge of an earlier phase,
+# such as the power-up state settling, is never taken for the edge being measured.
 
 import math
 

@@ -1,9 +1,5 @@
-"""PMOS threshold shift from the reaction-diffusion NBTI model.
-
-The equations are those of section 2.1.1 and 2.1.2 of "Process Variation and
-NBTI Tolerant Standard Cells to Improve Parametric Yield and Lifetime of ICs",
-with lengths in nm and times in s. Every shift is a magnitude in volts.
-"""
+# Lengths are in nm and times in s, as in the cited reaction-diffusion model.
+# Every shift is a magnitude in volts.
 
 from __future__ import annotations
 

@@ -1,5 +1,3 @@
-"""Reader for the raw files that ngspice's write command produces."""
-
 from dataclasses import dataclass, field
 from pathlib import Path
 

@@ -1,5 +1,3 @@
-"""Two-axis lookup tables and the interpolation that OpenSTA applies to them."""
-
 from typing import NamedTuple
 
 import numpy
@@ -67,16 +65,24 @@ class Table:
                 for i in chosen_1 for j in chosen_2]
 
 
-def midpoints(index, intervals):
+def split(index, parts):
+    """The index with interval i cut into parts[i] equal pieces. The original points always stay."""
     index = _axis(index, "index")
-    chosen = _chosen(index, intervals, "index")
+    chosen = _chosen(index, list(parts), "index")
     if index.size == 1:
         return index.copy()
-    added = [_centre(index, interval) for interval in chosen]
-    for interval, middle in zip(chosen, added):
-        if not index[interval] < middle < index[interval + 1]:
-            raise TableError(f"interval {interval} of the index, {index[interval]!r} to "
-                             f"{index[interval + 1]!r}, is too narrow to split")
+    added = []
+    for interval in chosen:
+        count = parts[interval]
+        if isinstance(count, bool) or not isinstance(count, (int, numpy.integer)) or count < 2:
+            raise TableError(f"interval {interval} of the index cannot be cut into {count!r} parts")
+        low, high = index[interval], index[interval + 1]
+        pieces = [float(low + (high - low) * step / count) for step in range(1, count)]
+        sequence = [low, *pieces, high]
+        if not all(first < second for first, second in zip(sequence, sequence[1:])):
+            raise TableError(f"interval {interval} of the index, {low!r} to {high!r}, "
+                             f"is too narrow to split")
+        added += pieces
     return numpy.sort(numpy.concatenate((index, added)))
 
 

@@ -1,0 +1,78 @@
+import pytest
+
+from twinagebench import arcs, characterise
+from twinagebench.characterise import CentreCheck
+
+NANOSECOND = 1e-9
+CELL = arcs.cell("sg13g2_dfrbp_2")
+INDEXES = {"Q": ([0.0186, 0.0966, 0.174], [0.001, 0.0468, 0.078]),
+           "Q_N": ([0.0186, 0.0966, 0.174], [0.001, 0.0468, 0.078])}
+
+
+def check(measured, interpolated, slew_error=0.0, load_error=0.0, arc="CLK_to_Q_N", intervals=(1, 0)):
+    return CentreCheck("typ", arc, "RESET_B1", "fall_transition", intervals[0], intervals[1], 0.05, 0.02,
+                       measured, interpolated, slew_error, load_error, NANOSECOND)
+
+
+def test_bound_is_two_picoseconds_below_forty_and_five_percent_above():
+    assert characterise.accuracy_limit(0.020, NANOSECOND) == pytest.approx(0.002)
+    assert characterise.accuracy_limit(0.040, NANOSECOND) == pytest.approx(0.002)
+    assert characterise.accuracy_limit(0.100, NANOSECOND) == pytest.approx(0.005)
+    assert characterise.accuracy_limit(-0.100, NANOSECOND) == pytest.approx(0.005)
+    assert characterise.accuracy_limit(20e-12, 1.0) == pytest.approx(2e-12)
+
+
+def test_centre_passes_just_inside_the_bound_and_fails_just_past_it():
+    assert check(0.100, 0.1049999).passed
+    assert not check(0.100, 0.1050001).passed
+    assert check(0.100, 0.0950001).passed
+    assert not check(0.100, 0.0949999).passed
+    assert check(0.020, 0.0219999).passed
+    assert not check(0.020, 0.0220001).passed
+
+
+@pytest.mark.parametrize("slew_error, load_error, axes", [
+    (0.004, 0.001, [1]),
+    (0.001, 0.004, [2]),
+    (0.004, 0.004, [1, 2]),
+    (0.001, 0.001, [1, 2]),
+])
+def test_a_miss_is_put_down_to_the_axis_that_bends(slew_error, load_error, axes):
+    assert check(0.100, 0.110, slew_error, load_error).axes() == axes
+
+
+def test_refinement_splits_only_the_failing_interval_of_its_own_output():
+    refined, changed = characterise.refine(INDEXES, [check(0.100, 0.110, 0.001, 0.004, intervals=(1, 0)),
+                                                     check(0.100, 0.101, arc="CLK_to_Q", intervals=(0, 1))], CELL)
+
+    assert changed
+    assert refined["Q"] == INDEXES["Q"]
+    assert refined["Q_N"][0] == INDEXES["Q_N"][0]
+    assert refined["Q_N"][1] == pytest.approx([0.001, 0.0239, 0.0468, 0.078])
+
+
+def test_refinement_on_the_slew_axis_keeps_the_kit_points():
+    refined, _ = characterise.refine(INDEXES, [check(0.100, 0.110, 0.004, 0.001, intervals=(1, 0))], CELL)
+
+    assert refined["Q_N"][0] == pytest.approx([0.0186, 0.0966, 0.1353, 0.174])
+    assert refined["Q_N"][1] == INDEXES["Q_N"][1]
+
+
+def test_passing_centres_leave_the_grid_alone():
+    refined, changed = characterise.refine(INDEXES, [check(0.100, 0.104)], CELL)
+
+    assert not changed
+    assert refined == INDEXES
+
+
+@pytest.mark.parametrize("count, subset, expected", [(7, True, [0, 3, 5]), (9, True, [0, 4, 7]),
+                                                     (7, False, [0, 1, 2, 3, 4, 5]), (2, True, [0])])
+def test_ci_checks_the_first_middle_and_last_interval(count, subset, expected):
+    assert characterise.chosen_intervals(list(range(count)), subset) == expected
+
+
+def test_a_wide_miss_cuts_its_interval_into_more_parts():
+    # missed by 4.4 times the bound: bilinear error falls with the square of the interval, so three parts
+    refined, _ = characterise.refine(INDEXES, [check(0.100, 0.122, 0.001, 0.020, intervals=(1, 1))], CELL)
+
+    assert refined["Q_N"][1] == pytest.approx([0.001, 0.0468, 0.0572, 0.0676, 0.078])
