@@ -14,9 +14,10 @@ $(VENV): pyproject.toml
 libraries: $(VENV)
 	$(PYTHON) -m twinagebench build
 
-reports: $(VENV)
+reports: libraries
 	$(PYTHON) -m twinagebench nbti-report
 	$(PYTHON) -m twinagebench drain-current-report
+	$(PYTHON) -m twinagebench paths --committed
 
 check: test sample netlists paths signoff
 

@@ -102,7 +102,9 @@ First review
    * - 13
      - ``ngspice -b`` with a ``.control`` block and no ``quit`` logs an error on every run.
      - medium
-     - Every ``.control`` block ends with ``quit``, and the renderer refuses a template without it.
+     - Every ``.control`` block ends with ``quit``. The renderer refuses a template without it, and
+       the runner refuses such a deck before ngspice starts, because ngspice 45 with the kit's
+       ``.spiceinit`` ran one to the end here and logged no error.
      - ``tests/test_spice.py``.
    * - 14
      - "Nearest to 20 fF" picks 1 fF on ``sg13g2_dfrbp_2``.
@@ -133,11 +135,15 @@ Second review
    * - R2
      - Refining the fresh and aged grids apart can reverse the sign of the ageing between them.
      - high
-     - The grid of each output is refined once for the cell. A midpoint that any state or corner
-       needs is added to that output's tables in every state and at both corners, and they are
-       all measured again.
-     - ``twinagebench/characterise.py`` refines both corners together. ``tests/test_committed.py``
-       requires every interval centre of every committed table to be listed and within the bound.
+     - The grid of each output is refined once for the cell. An interval that any state or corner
+       needs cut is cut in that output's tables in every state and at both corners, and they are
+       all measured again. A miss is put down to the slew axis or the load axis from the grid loads
+       that the centre deck also runs, and the interval is cut into the square root of its miss
+       ratio, in up to three rounds. Two rounds of midpoints left the helper inverter over the
+       bound at slow slews and light loads.
+     - ``tests/test_refine.py``. ``twinagebench/characterise.py`` refines both corners together.
+       ``tests/test_committed.py`` requires every interval centre of every committed table to be
+       listed and within the bound.
    * - R3
      - The merged libraries that users load were never judged, so a merge of stale fragments could
        stay committed.

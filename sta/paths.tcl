@@ -1,4 +1,3 @@
-# Times the mapped pipeline of one corner for twinagebench.paths.
 # The caller sets the environment variables read below.
 set library $::env(TWINAGEBENCH_LIBRARY)
 set helper $::env(TWINAGEBENCH_HELPER)

@@ -1,4 +1,3 @@
-# Maps designs/pipeline.v onto one corner's library for twinagebench.paths.
 # The caller sets the environment variables read below.
 yosys -import
 

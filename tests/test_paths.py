@@ -71,11 +71,21 @@ def test_report_that_cannot_be_read_fails(case, message):
 
 def test_report_with_one_endpoint_short_fails_the_count():
     found = paths.parse_report(report("paths_report.rpt"), "paths_report.rpt")
-    with pytest.raises(TwinageError, match="3 rise paths for the pipeline's 4 known endpoints"):
-        paths.arrivals([path for path in found if not (path.endpoint == "out2" and path.edge == "rise")],
-                       ENDPOINTS, "paths_report.rpt")
-    with pytest.raises(TwinageError, match="4 fall paths for the pipeline's 5 known endpoints"):
+    for edge in ("rise", "fall"):
+        with pytest.raises(TwinageError, match=f"3 {edge} paths for the pipeline's 4 known endpoints"):
+            paths.arrivals([path for path in found if not (path.endpoint == "out2" and path.edge == edge)],
+                           ENDPOINTS, "paths_report.rpt")
+    with pytest.raises(TwinageError, match="4 rise paths for the pipeline's 5 known endpoints"):
         paths.arrivals(found, ENDPOINTS + ["out4"], "paths_report.rpt")
+
+
+def test_report_must_start_on_the_stated_clock_transition():
+    found = paths.parse_report(report("paths_report.rpt"), "paths_report.rpt")
+    paths.check_clock(found, 0.1, "paths_report.rpt")
+    paths.check_clock(found, 0.10004, "paths_report.rpt")
+    for transition in (0.10006, 0.09994):
+        with pytest.raises(TwinageError, match="not a rising clock"):
+            paths.check_clock(found, transition, "paths_report.rpt")
 
 
 def test_report_with_an_endpoint_twice_fails():

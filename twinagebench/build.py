@@ -14,6 +14,7 @@ DERATE = ROOT / "liberty" / "derate_aged10y.csv"
 FULL_COMMAND = "make"
 SAMPLE_COMMAND = "make sample"
 SAMPLE_CELLS = ("sg13g2_dfrbp_2",)
+HELPER_LIBRARY = "twinagebench_helper_typ_1p20V_25C.lib"
 
 CENTRE_FIELDS = ("cell", "corner", "arc", "state", "table", "interval_1", "interval_2", "slew_ns", "load_pf",
                  "measured_ps", "interpolated_ps", "error_ps", "limit_ps", "passed")
@@ -107,7 +108,8 @@ def write_centres(results, path, command, source_digest):
 
 def write_accuracy_report(results, rows, path, command, source_digest):
     """The worst interval centre of each cell, corner and arc, and the grid it was checked on."""
-    lines = [f"<!-- {liberty.GENERATED.format(command=command)} -->", "",
+    lines = [f"<!-- {liberty.GENERATED.format(command=command)} -->",
+             f"<!-- sources digest: {source_digest} -->", "",
              "# Interval centres", "",
              "Every table was measured at the centre of every interval of both axes and compared with the "
              "bilinear interpolation that OpenSTA applies. The bound is 5% or 2 ps, whichever is larger. "
@@ -131,8 +133,7 @@ def write_accuracy_report(results, rows, path, command, source_digest):
                     f"{len(index['index_2'])} | {result['rounds']} | {len(found)} | {worst['error_ps']:.3f} | "
                     f"{100 * worst['error_ps'] / worst['measured_ps']:.2f} | "
                     f"{abs(worst['error_ps']) / worst['limit_ps']:.2f} |")
-    lines.append(f"\nSources digest: {source_digest}\n")
-    path.write_text("\n".join(lines))
+    path.write_text("\n".join(lines) + "\n")
 
 
 def write_derate(results, path, report, command, source_digest):
@@ -146,7 +147,8 @@ def write_derate(results, path, report, command, source_digest):
     fields = ("cell", "arc", "state", "table", "slew_index", "load_index", "fresh", "aged", "ratio")
     path.write_text(liberty.csv_text(rows, fields, header_comment(command, source_digest)))
     summary = liberty.derate_summary(rows)
-    lines = [f"<!-- {liberty.GENERATED.format(command=command)} -->", "",
+    lines = [f"<!-- {liberty.GENERATED.format(command=command)} -->",
+             f"<!-- sources digest: {source_digest} -->", "",
              "# Derate of the 10-year corner", "",
              "Each ratio is the aged table value over the fresh one at the same table point, from "
              f"`{path.relative_to(ROOT).as_posix()}`. Ratios below 1 are findings: the aged cell is faster there.", "",
@@ -164,8 +166,7 @@ def write_derate(results, path, report, command, source_digest):
                      f"{worst['slew_index']} and load index {worst['load_index']}.")
     else:
         lines.append(f"No table point of the {len(rows)} is faster aged than fresh.")
-    lines.append(f"\nSources digest: {source_digest}\n")
-    report.write_text("\n".join(lines))
+    report.write_text("\n".join(lines) + "\n")
     return rows, summary
 
 
@@ -204,7 +205,7 @@ def helper_library(result, folder, command, source_digest, kit):
                          templates_for(kit.header("typ"), [result]))
     text = text.replace(f"library ({liberty.library_name(corner)})",
                         f"library (twinagebench_helper_{liberty.library_name(corner)[len('twinagebench_'):]})", 1)
-    path = Path(folder) / "twinagebench_helper_typ_1p20V_25C.lib"
+    path = Path(folder) / HELPER_LIBRARY
     path.write_text(text)
     return path
 
@@ -269,6 +270,9 @@ def sample(cells=SAMPLE_CELLS, folder=liberty.BUILT, command=SAMPLE_COMMAND):
                             f"{check['load']} in library units (limit {check['limit'] * picoseconds:.3f} ps)")
     write_libraries(folder, results, command, source_digest, kit, committed=liberty.COMMITTED)
     write_centres(results, Path(folder) / "accuracy_centres_sample.csv", command, source_digest)
+
+    # the helper inverters are not in the sample, so the timed paths take the committed library
+    shutil.copy(liberty.COMMITTED / HELPER_LIBRARY, Path(folder) / HELPER_LIBRARY)
     return results, failures
 
 

@@ -32,7 +32,8 @@ STOP_MARGIN = 50e-12
 
 ACCURACY_PERCENT = 5.0
 ACCURACY_SECONDS = 2e-12
-REFINEMENT_ROUNDS = 2
+# two rounds of midpoints were not enough for the inverter at slow slews and light loads
+REFINEMENT_ROUNDS = 3
 
 
 class CharacteriseError(TwinageError):
@@ -210,6 +211,13 @@ def _format(values):
     return " ".join(f"{value:.6e}" for value in values)
 
 
+def _cell_fields(title, cell, subckt, corner, netlist_path, sources, capacitors):
+    """Fields that every deck of one cell instance shares."""
+    return {"title": title, "netlist": str(netlist_path), "temperature": f"{corner.temperature:g}",
+            "vdd": f"{corner.vdd:g}", "sources": sources, "ports": " ".join(subckt.ports), "cell": cell.name,
+            "loads": "\n".join(capacitors)}
+
+
 def edge_job(name, cell, arc, state, corner, slew, loads, smallest_loads, header, netlist_path, kit, steps=None,
              largest=None):
     """One deck: one arc, one state, one input slew, every load of the timed output."""
@@ -222,14 +230,8 @@ def edge_job(name, cell, arc, state, corner, slew, loads, smallest_loads, header
     steps = steps or [largest_step(load) for load in loads]
     deck = spice.render(
         "edge.sp",
-        title=f"{cell.name} {arc.name} {state.name} {corner.name} slew {slew:.4e}",
-        netlist=str(netlist_path),
-        temperature=f"{corner.temperature:g}",
-        vdd=f"{corner.vdd:g}",
-        sources=sources,
-        ports=" ".join(subckt.ports),
-        cell=cell.name,
-        loads="\n".join(capacitors),
+        **_cell_fields(f"{cell.name} {arc.name} {state.name} {corner.name} slew {slew:.4e}", cell, subckt, corner,
+                       netlist_path, sources, capacitors),
         timed_loads=_format(loads),
         stops=_format([stim.phases_at(load)[-1].end + STOP_MARGIN for load in loads]),
         steps=_format(steps),
@@ -432,14 +434,8 @@ def capacitance_job(name, cell, pin, state, corner, header, smallest_loads, netl
     capacitors = [f"CLOAD_{output} {output} 0 {smallest_loads[output]:.6e}" for output in cell.outputs]
     deck = spice.render(
         "capacitance.sp",
-        title=f"{cell.name} {pin} capacitance {state.name} {corner.name}",
-        netlist=str(netlist_path),
-        temperature=f"{corner.temperature:g}",
-        vdd=f"{corner.vdd:g}",
-        sources="\n".join(sources),
-        ports=" ".join(subckt.ports),
-        cell=cell.name,
-        loads="\n".join(capacitors),
+        **_cell_fields(f"{cell.name} {pin} capacitance {state.name} {corner.name}", cell, subckt, corner,
+                       netlist_path, "\n".join(sources), capacitors),
         step=f"{STEP_BASE:.3e}",
         stop=f"{start + 0.1e-9:.6e}",
         vectors=f"v({pin.lower()}) i(v{pin.lower()}) " + " ".join(f"v({output.lower()})" for output in cell.outputs),

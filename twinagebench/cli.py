@@ -10,6 +10,9 @@ def main(argv=None):
     commands.add_parser("build", help="characterise every cell and write the libraries and reports")
     commands.add_parser("sample", help="rebuild CI's sample into build/liberty")
     commands.add_parser("netlists", help="write every cell's netlist at every corner into build/netlist")
+    paths = commands.add_parser("paths", help="time the pipeline in OpenSTA against ngspice")
+    paths.add_argument("--committed", action="store_true",
+                       help="time the committed libraries and rewrite designs/pipeline.v and reports/paths.md")
     commands.add_parser("nbti-report", help="write reports/nbti.md")
     commands.add_parser("drain-current-report", help="write reports/drain_current.md")
     arguments = parser.parse_args(argv)
@@ -35,6 +38,12 @@ def main(argv=None):
             for corner in characterise.corners().values():
                 for cell in arcs.LIBRARY_CELLS:
                     print(characterise.write_netlist(cell, corner, kit))
+        elif arguments.command == "paths":
+            from . import paths
+            if arguments.committed:
+                return paths.main(paths.ROOT / "liberty", "python -m twinagebench paths --committed")
+            return paths.main(paths.LIBRARIES, "python -m twinagebench paths", design=paths.OUTPUT / "pipeline.v",
+                              report=paths.OUTPUT / "paths.md")
         elif arguments.command == "nbti-report":
             from . import nbti
             nbti.write_report("reports/nbti.md", "python -m twinagebench nbti-report")

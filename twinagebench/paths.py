@@ -1,5 +1,3 @@
-"""Timed paths of a registered pipeline, from our own libraries, against ngspice."""
-
 import os
 import re
 import shutil
@@ -459,6 +457,16 @@ def arrivals(paths, endpoints, name):
     return found
 
 
+def check_clock(paths, transition, name):
+    """Every path starts on a rising clock pin with the stated transition (library units)."""
+    for path in paths:
+        first = path.rows[0]
+        # the report prints four decimals
+        if first["edge"] != "^" or abs(float(first["slew"]) - transition) > 0.5e-4:
+            raise PathsError(f"report {name}: path to {path.endpoint} starts at {first['pin']} with "
+                             f"{first['edge']} slew {first['slew']}, not a rising clock of {transition:g}")
+
+
 def time_paths(mapped, library, helper, endpoints, folder):
     """OpenSTA arrivals (s) of the rise and the fall at every endpoint."""
     folder = Path(folder)
@@ -490,12 +498,7 @@ def time_paths(mapped, library, helper, endpoints, folder):
     if not report.is_file():
         raise PathsError(f"OpenSTA wrote no report for {library.path.name}")
     paths = parse_report(report.read_text(), report.name)
-    clock_transition = CLOCK_TRANSITION / library.time_scale
-    for path in paths:
-        first = path.rows[0]
-        if first["edge"] != "^" or abs(float(first["slew"]) - clock_transition) > 1e-4:
-            raise PathsError(f"report {report.name}: path to {path.endpoint} starts at {first['pin']} with "
-                             f"{first['edge']} slew {first['slew']}, not a rising clock of {clock_transition:g}")
+    check_clock(paths, CLOCK_TRANSITION / library.time_scale, report.name)
     found = arrivals(paths, endpoints, report.name)
     return {endpoint: {edge: value * library.time_scale for edge, value in edges.items()}
             for endpoint, edges in found.items()}
@@ -553,7 +556,7 @@ class Phase:
     directions: dict
 
 
-def stimulus(pipeline, header, vdd, edges):
+def stimulus(header, vdd, edges):
     """Reset, data and clock waveforms, and the measured phase of each clock edge."""
     def swing(direction):
         ramp = measure.ramp(0.0, CLOCK_TRANSITION, vdd, direction,
@@ -586,7 +589,7 @@ def simulation_job(name, mapped, corner, pipeline, header, kit, netlists):
     for port in ("clk", "rst_n", "din"):
         if port not in mapped.inputs:
             raise PathsError(f"{mapped.path.name} has no input {port}")
-    waves, phases, stop = stimulus(pipeline, header, corner.vdd, edges)
+    waves, phases, stop = stimulus(header, corner.vdd, edges)
     cell_netlists = write_cell_netlists(mapped, corner, pipeline, kit, netlists)
     deck = spice.render(
         "pipeline.sp",
@@ -866,7 +869,3 @@ def main(library_folder=LIBRARIES, command=COMMAND, design=DESIGN, report=REPORT
         print(f"failed: {failure}")
     return 1 if failures else 0
 
-
-if __name__ == "__main__":
-    folder = sys.argv[1] if len(sys.argv) > 1 else LIBRARIES
-    sys.exit(main(folder, f"python -m twinagebench.paths {folder}" if len(sys.argv) > 1 else COMMAND))

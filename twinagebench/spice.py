@@ -71,7 +71,7 @@ def render(template, **fields):
 
 
 def check_control(deck, name):
-    """Every .control block must end with quit, or ngspice -b logs an error on every run."""
+    """Every .control block must end with quit, which the plan requires of every deck."""
     lines = [line.strip().lower() for line in deck.splitlines()]
     inside, last = False, None
     for line in lines:

@@ -11,7 +11,21 @@ Two commands set up and run everything on a fresh machine with the tools below o
 | `make` | creates the virtual environment, characterises every cell at both corners, refines the grids, and writes the libraries, the derate table and the reports |
 | `make check` | runs the tests, rebuilds the CI sample into `build/liberty/`, times the pipeline in OpenSTA against ngspice, and runs `signoff run signoff/twinagebench.toml` |
 
-`make check` is the test command, and `.ci/run` calls it. The full `make` takes a few minutes on eight cores.
+`make check` is the test command, and `.ci/run` calls it. The full `make` that wrote the committed libraries took under ten minutes on eight cores, and `make check` rebuilds only `sg13g2_dfrbp_2`, so it fits CI's budget of an hour on two cores.
+
+## Results
+
+Each result lives in one generated report, which names the command that made it.
+
+| report | what it holds |
+| --- | --- |
+| `reports/nbti.md` | the NBTI constants as assumed values and the 10-year shift |
+| `reports/drain_current.md` | the series gate source against the PSP model's own `delvto` |
+| `reports/accuracy_centres.md` | the worst interval centre of each arc against bilinear interpolation |
+| `reports/derate_aged10y.md` | aged over fresh for every arc, with the points where ageing speeds a cell up |
+| `reports/paths.md` | the pipeline's paths in OpenSTA against a transistor-level ngspice run |
+
+The kit median error of the typical corner is a figure of `signoff run`, in `build/signoff/twinagebench/report.json`.
 
 ## Tools
 
