@@ -16,7 +16,7 @@ class CaseKit(Kit):
 
 @pytest.mark.ngspice
 def test_charge_over_swing_gives_a_known_capacitor(tmp_path):
-    # 3 fF to ground plus 2 fF to an output held at ground through 1 kohm: 5 fF by hand
+    # 3 fF to ground and 2 fF to an output held at ground through 1 kohm add up to 5 fF
     kit = CaseKit()
     cell = arcs.Cell("case_capacitor", ("A",), ("Y",), {"Y": "A"}, {}, (),
                      capacitance_states={"A": arcs.State(())})

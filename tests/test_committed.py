@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 GENERATED = sorted((ROOT / "liberty").rglob("*.lib")) + [
     ROOT / "liberty" / "derate_aged10y.csv",
+    ROOT / "liberty" / "derate_aged10y_summary.csv",
     ROOT / "reports" / "accuracy_centres.csv",
     ROOT / "reports" / "derate_aged10y.md",
     ROOT / "reports" / "accuracy_centres.md",

@@ -76,3 +76,13 @@ def test_a_wide_miss_cuts_its_interval_into_more_parts():
     refined, _ = characterise.refine(INDEXES, [check(0.100, 0.122, 0.001, 0.020, intervals=(1, 1))], CELL)
 
     assert refined["Q_N"][1] == pytest.approx([0.001, 0.0468, 0.0572, 0.0676, 0.078])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_wider_miss_of_one_interval_sets_its_parts_in_either_order(order):
+    checks = [check(0.100, 0.106, 0.001, 0.006, intervals=(1, 1)),
+              check(0.100, 0.122, 0.001, 0.020, intervals=(1, 1))][::order]
+
+    refined, _ = characterise.refine(INDEXES, checks, CELL)
+
+    assert refined["Q_N"][1] == pytest.approx([0.001, 0.0468, 0.0572, 0.0676, 0.078])

@@ -235,7 +235,8 @@ def test_workers_accepts_one(monkeypatch):
     assert spice.workers() == 1
 
 
-def test_workers_defaults_to_cores(monkeypatch):
+def test_workers_defaults_to_the_cores_this_process_may_use(monkeypatch):
     monkeypatch.delenv("TWINAGEBENCH_JOBS", raising=False)
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 1})
 
-    assert spice.workers() == (os.cpu_count() or 1)
+    assert spice.workers() == 2

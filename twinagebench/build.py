@@ -147,6 +147,8 @@ def write_derate(results, path, report, command, source_digest):
     fields = ("cell", "arc", "state", "table", "slew_index", "load_index", "fresh", "aged", "ratio")
     path.write_text(liberty.csv_text(rows, fields, header_comment(command, source_digest)))
     summary = liberty.derate_summary(rows)
+    path.with_name(path.stem + "_summary.csv").write_text(
+        liberty.csv_text(summary, DERATE_FIELDS, header_comment(command, source_digest)))
     lines = [f"<!-- {liberty.GENERATED.format(command=command)} -->",
              f"<!-- sources digest: {source_digest} -->", "",
              "# Derate of the 10-year corner", "",

@@ -147,7 +147,8 @@ def workers():
         if not value.isdigit() or int(value) < 1:
             raise RunError(f"TWINAGEBENCH_JOBS={value!r} is not a positive count")
         return int(value)
-    return os.cpu_count() or 1
+    # the cores this process may run on, which taskset or a container may hold below the machine's
+    return len(os.sched_getaffinity(0)) or 1
 
 
 def run_all(jobs, runs=RUNS, kit=None, label="runs", progress=True):
