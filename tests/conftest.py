@@ -2,6 +2,8 @@ from pathlib import Path
 
 import pytest
 
+from twinagebench import TwinageError
+
 PENDING = Path(__file__).resolve().parent.parent / "signoff" / "pending"
 
 
@@ -21,3 +23,13 @@ def pytest_collection_modifyitems(config, items):
     for item in items:
         if (item.originalname or item.name) in misses:
             item.add_marker(pytest.mark.xfail(strict=True, reason="listed miss in signoff/pending"))
+
+
+def refused(call, *words):
+    """Calls call, which must fail with a message holding every word."""
+    with pytest.raises(TwinageError) as failure:
+        call()
+    message = str(failure.value)
+    for word in words:
+        assert str(word) in message, message
+    return message

@@ -1,7 +1,8 @@
 import pytest
 
-from twinagebench import TwinageError, arcs
+from twinagebench import arcs
 from twinagebench.arcs import State
+from conftest import refused
 
 CELL = arcs.cell("sg13g2_dfrbp_2")
 CLOCK_TO_Q = CELL.arc("CLK", "Q")
@@ -9,15 +10,6 @@ CLOCK_TO_Q = CELL.arc("CLK", "Q")
 
 def state(**levels):
     return State(tuple(sorted(levels.items())))
-
-
-def refused(call, *words):
-    with pytest.raises(TwinageError) as failure:
-        call()
-    message = str(failure.value)
-    for word in words:
-        assert word in message, message
-    return message
 
 
 # sensitising states

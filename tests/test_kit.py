@@ -3,8 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from twinagebench import TwinageError
 from twinagebench.kit import KIT, Kit
+from conftest import refused
 
 CASES = Path(__file__).parent / "cases"
 CELL = "sg13g2_dfrbp_2"
@@ -35,15 +35,6 @@ def kit_tree(tmp_path, **sources):
         target.parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(source, target)
     return Kit(root=root)
-
-
-def refused(call, *words):
-    with pytest.raises(TwinageError) as failure:
-        call()
-    message = str(failure.value)
-    for word in words:
-        assert str(word) in message, message
-    return message
 
 
 # the kit's own files

@@ -5,9 +5,10 @@ import numpy
 import pytest
 from liberty.parser import parse_liberty
 
-from twinagebench import TwinageError, liberty
+from twinagebench import liberty
 from twinagebench.characterise import Corner
 from twinagebench.kit import Kit, Template
+from conftest import refused
 
 CASES = Path(__file__).parent / "cases"
 CELL = "sg13g2_dfrbp_2"
@@ -62,15 +63,6 @@ def write_fragment(folder, source_digest, name=CELL):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(liberty.fragment(CELL, "typ", result(), COMMAND, source_digest))
     return path
-
-
-def refused(call, *words):
-    with pytest.raises(TwinageError) as failure:
-        call()
-    message = str(failure.value)
-    for word in words:
-        assert str(word) in message, message
-    return message
 
 
 @pytest.fixture(scope="module")

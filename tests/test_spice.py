@@ -4,10 +4,11 @@ from pathlib import Path
 
 import pytest
 
-from twinagebench import TwinageError, spice
+from twinagebench import spice
 from twinagebench.kit import KIT, Kit
 from twinagebench.raw import read_raw
 from twinagebench.spice import Job
+from conftest import refused
 
 CASES = Path(__file__).parent / "cases"
 
@@ -28,15 +29,6 @@ def deck(name):
 
 def without_quit(text):
     return "\n".join(line for line in text.splitlines() if line.strip() != "quit") + "\n"
-
-
-def refused(call, *words):
-    with pytest.raises(TwinageError) as failure:
-        call()
-    message = str(failure.value)
-    for word in words:
-        assert str(word) in message, message
-    return message
 
 
 # templates

@@ -14,7 +14,6 @@ DERATE = ROOT / "liberty" / "derate_aged10y.csv"
 FULL_COMMAND = "make"
 SAMPLE_COMMAND = "make sample"
 SAMPLE_CELLS = ("sg13g2_dfrbp_2",)
-HELPER_LIBRARY = "twinagebench_helper_typ_1p20V_25C.lib"
 
 CENTRE_FIELDS = ("cell", "corner", "arc", "state", "table", "interval_1", "interval_2", "slew_ns", "load_pf",
                  "measured_ps", "interpolated_ps", "error_ps", "limit_ps", "passed")
@@ -203,11 +202,10 @@ def helper_library(result, folder, command, source_digest, kit):
     if left_out:
         raise BuildError(f"helper cell {result['cell']} misses an interval centre: {left_out}")
     fragments = sorted((Path(folder) / "helper" / "cells" / "typ").glob("*.lib"))
+    name = liberty.helper_library_name(corner)
     text = liberty.merge(corner, fragments, kit.header("typ"), command, source_digest,
-                         templates_for(kit.header("typ"), [result]))
-    text = text.replace(f"library ({liberty.library_name(corner)})",
-                        f"library (twinagebench_helper_{liberty.library_name(corner)[len('twinagebench_'):]})", 1)
-    path = Path(folder) / HELPER_LIBRARY
+                         templates_for(kit.header("typ"), [result]), name)
+    path = Path(folder) / f"{name}.lib"
     path.write_text(text)
     return path
 
@@ -274,7 +272,8 @@ def sample(cells=SAMPLE_CELLS, folder=liberty.BUILT, command=SAMPLE_COMMAND):
     write_centres(results, Path(folder) / "accuracy_centres_sample.csv", command, source_digest)
 
     # the helper inverters are not in the sample, so the timed paths take the committed library
-    shutil.copy(liberty.COMMITTED / HELPER_LIBRARY, Path(folder) / HELPER_LIBRARY)
+    helper = f"{liberty.helper_library_name(characterise.corners()['typ'])}.lib"
+    shutil.copy(liberty.COMMITTED / helper, Path(folder) / helper)
     return results, failures
 
 

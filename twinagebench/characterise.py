@@ -310,8 +310,7 @@ class Characteriser:
         self.farad = self.header.capacitance_scale
 
     def kit_index(self, arc):
-        found = self.kit.cell_index(self.cell.name, arc.pin, arc.related_pin, arc.timing_type)
-        return found
+        return self.kit.cell_index(self.cell.name, arc.pin, arc.related_pin, arc.timing_type)
 
     def smallest_loads(self, indexes):
         return {pin: index[1][0] * self.farad for pin, index in indexes.items()}

@@ -67,15 +67,14 @@ class Header:
 
     @property
     def time_scale(self):
-        return _unit_scale(self.attributes["time_unit"], "s")
+        return unit_scale(self.attributes["time_unit"], "s")
 
     @property
     def capacitance_scale(self):
         number, unit = self.attributes["capacitive_load_unit"]
-        scales = {"ff": 1e-15, "pf": 1e-12}
-        if unit.lower() not in scales:
+        if str(unit).lower() not in ("ff", "pf"):
             raise KitError(f"{self.source}: capacitive_load_unit {unit!r} is not understood")
-        return float(number) * scales[unit.lower()]
+        return unit_scale(f"{number}{str(unit).lower()}", "f")
 
 
 @dataclass
@@ -86,7 +85,8 @@ class TableIndex:
     index_2: list
 
 
-def _unit_scale(text, base):
+def unit_scale(text, base):
+    """Seconds or farads in a Liberty unit such as "1ns" or 1,pf."""
     match = re.fullmatch(r"\s*([0-9.]+)\s*([munpf]?)" + base + r"\s*", str(text).strip('"'))
     if not match:
         raise KitError(f"unit {text!r} is not a multiple of {base}")

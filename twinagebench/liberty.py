@@ -55,8 +55,13 @@ def file_digest(path):
     return match.group(1)
 
 
-def library_name(corner):
-    return f"twinagebench_{corner.name}_{corner.vdd:.2f}V_{corner.temperature:g}C".replace(".", "p")
+def library_name(corner, kind="twinagebench"):
+    return f"{kind}_{corner.name}_{corner.vdd:.2f}V_{corner.temperature:g}C".replace(".", "p")
+
+
+def helper_library_name(corner):
+    """The library of the kit inverters that the timed paths use, characterised by our own engine."""
+    return library_name(corner, "twinagebench_helper")
 
 
 def _number(value):
@@ -207,9 +212,10 @@ def header_text(name, corner, kit_header, templates, command, source_digest):
     return "\n".join(lines) + "\n"
 
 
-def merge(corner, fragments, kit_header, command, source_digest, templates_used):
+def merge(corner, fragments, kit_header, command, source_digest, templates_used, name=None):
     """A whole library from cell fragments. A fragment made from other sources is refused."""
-    parts = [header_text(library_name(corner), corner, kit_header, templates_used, command, source_digest)]
+    parts = [header_text(name or library_name(corner), corner, kit_header, templates_used, command,
+                         source_digest)]
     for path in sorted(fragments, key=lambda item: Path(item).name):
         found = file_digest(path)
         if found != source_digest:

@@ -9,7 +9,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from . import TwinageError, arcs, characterise, liberty, measure, netlist, spice
-from .kit import Kit
+from .kit import HEADER_ATTRIBUTES, Kit, unit_scale
 from .raw import read_raw
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -96,11 +96,10 @@ def _scale(library, key, base):
 
 
 def _scale_of(library, text, base, key):
-    match = re.fullmatch(r"\s*([0-9.]+)\s*([munpf]?)" + base + r"\s*", text)
-    if not match:
-        raise PathsError(f"library {library.path.name}: {key} {text!r} is not understood")
-    prefixes = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-    return float(match.group(1)) * prefixes[match.group(2)]
+    try:
+        return unit_scale(text, base)
+    except TwinageError as error:
+        raise PathsError(f"library {library.path.name}: {key} {text!r} is not understood") from error
 
 
 def read_library(path):
@@ -128,8 +127,7 @@ def library_paths(folder):
     folder = Path(folder)
     corners = characterise.corners()
     found = {name: folder / f"{liberty.library_name(corner)}.lib" for name, corner in corners.items()}
-    typ = liberty.library_name(corners["typ"])
-    helper = folder / f"twinagebench_helper_{typ[len('twinagebench_'):]}.lib"
+    helper = folder / f"{liberty.helper_library_name(corners['typ'])}.lib"
     return found, helper
 
 
@@ -766,9 +764,7 @@ def check(library_folder=LIBRARIES, design=DESIGN, output=OUTPUT, command=COMMAN
     return Outcome(pipeline, rows, twins(rows, corners), libraries)
 
 
-HEADER_KEYS = ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
-               "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
-               "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall", "slew_derate_from_library")
+HEADER_KEYS = tuple(key for key in HEADER_ATTRIBUTES if "threshold" in key or key == "slew_derate_from_library")
 
 
 def _header(library, helper):
