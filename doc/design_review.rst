@@ -25,7 +25,8 @@ First review
      - high
      - Each deck sweeps the load of one timed output. Every other output carries the smallest load
        of its own grid.
-     - ``tests/test_stimulus.py`` reads the load lines of a deck. ``signoff`` arcs on Q and Q_N.
+     - ``tests/test_stimulus.py`` reads the load lines of a deck. ``signoff`` arcs on Q and Q_N of
+       ``sg13g2_dfrbp_2`` and ``sg13g2_sdfbbp_1``.
    * - 2
      - The 10-year bound depends on an unstated clock period and is no worst case at duty 1.
      - high
@@ -142,8 +143,9 @@ Second review
        ratio, in up to three rounds. Two rounds of midpoints left the helper inverter over the
        bound at slow slews and light loads.
      - ``tests/test_refine.py``. ``twinagebench/characterise.py`` refines both corners together.
-       ``tests/test_committed.py`` requires every interval centre of every committed table to be
-       listed and within the bound.
+       ``tests/test_committed.py`` requires the worst interval centre of every state and table of
+       every committed fragment to be listed, standing for all the centres of its grid, and within
+       the bound.
    * - R3
      - The merged libraries that users load were never judged, so a merge of stale fragments could
        stay committed.
@@ -155,7 +157,12 @@ Second review
      - The set and reset to output delay arcs are missing and not deferred, so OpenSTA finds no
        path from a registered reset through the flip-flop.
      - medium
-     - ``sg13g2_dfrbp_2`` has RESET_B to Q (``clear``) and RESET_B to Q_N (``preset``), each in
-       four states with CLK and D at both levels, a group for each state and one for the slowest.
-       The arc table gives every clear and preset pin of the cells still to come the same arcs.
-     - ``tests/test_arcs.py`` and ``tests/test_liberty.py``. ``signoff`` arcs on both outputs.
+     - Every clear and preset pin has an arc to every output, in four states with CLK and the
+       stored data pin at both levels, a group for each state and one for the slowest. The scan
+       flip-flops hold SCE and SCD low on these arcs, because the scan data pin then reaches no
+       storage node. ``sg13g2_sdfbbp_1`` has both pins, and with both active its transistors hold
+       Q high and Q_N low, which its ``ff`` group states as ``clear_preset_var1 : H`` and
+       ``clear_preset_var2 : L``.
+     - ``tests/test_arcs.py`` and ``tests/test_liberty.py``. ``tests/test_storage.py`` simulates
+       both pins active from either stored value, and shows SCD moving the clear arc of
+       ``sg13g2_sdfrbpq_1`` by less than 0.5 ps. ``signoff`` arcs on both outputs.

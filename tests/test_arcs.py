@@ -1,3 +1,6 @@
+import itertools
+from dataclasses import replace
+
 import pytest
 
 from twinagebench import arcs
@@ -6,6 +9,9 @@ from conftest import refused
 
 CELL = arcs.cell("sg13g2_dfrbp_2")
 CLOCK_TO_Q = CELL.arc("CLK", "Q")
+SCAN_FLOP = arcs.cell("sg13g2_sdfrbpq_1")
+SET_RESET_FLOP = arcs.cell("sg13g2_sdfbbp_1")
+SCAN_MUX = "(SCE*SCD)+(!SCE*D)"
 
 
 def state(**levels):
@@ -23,11 +29,14 @@ def test_reset_active_is_refused():
             "sg13g2_dfrbp_2", "CLK_to_Q", "RESET_B", "active")
 
 
-@pytest.mark.parametrize("pin", ["CLK", "D"])
-def test_state_setting_timed_pins_is_refused(pin):
+@pytest.mark.parametrize("pin, reason", [
+    ("CLK", "which is no side input"),
+    ("D", "no data pin is left to clock"),
+])
+def test_state_setting_timed_pins_is_refused(pin, reason):
     levels = {"RESET_B": 1, pin: 1}
 
-    refused(lambda: arcs.check_state(CELL, CLOCK_TO_Q, state(**levels)), f"sets pin {pin}")
+    refused(lambda: arcs.check_state(CELL, CLOCK_TO_Q, state(**levels)), f"sets pin {pin}", reason)
 
 
 def test_state_with_pin_the_cell_lacks_is_refused():
@@ -44,7 +53,7 @@ def test_clock_arcs_have_one_state_each():
     for arc in clock_arcs:
         assert arc.states == (state(RESET_B=1),)
         assert arc.timing_type == "rising_edge"
-        assert arc.data_pin == "D"
+        assert arcs.data_pin(CELL, arc, arc.states[0]) == "D"
         arcs.check_state(CELL, arc, arc.states[0])
     assert not CELL.arc("CLK", "Q").inverting
     assert CELL.arc("CLK", "Q_N").inverting
@@ -98,3 +107,122 @@ def test_unknown_arc_is_refused():
 def test_untimed_outputs():
     assert CELL.untimed_outputs("Q") == ["Q_N"]
     assert CELL.untimed_outputs("Q_N") == ["Q"]
+
+
+# Liberty functions
+
+@pytest.mark.parametrize("enable, scan_data, data", list(itertools.product((0, 1), repeat=3)))
+def test_scan_mux_follows_the_scan_enable(enable, scan_data, data):
+    levels = {"SCE": enable, "SCD": scan_data, "D": data}
+
+    assert arcs.evaluate(SCAN_MUX, levels) == (scan_data if enable else data)
+
+
+# each case reads differently from left to right
+@pytest.mark.parametrize("text, levels, value", [
+    ("!A*B", {"A": 0, "B": 0}, 0),
+    ("A+B*C", {"A": 1, "B": 0, "C": 0}, 1),
+    ("A*B^C", {"A": 0, "B": 0, "C": 1}, 0),
+    ("A^B+C", {"A": 1, "B": 1, "C": 1}, 1),
+])
+def test_inversion_then_xor_then_and_then_or(text, levels, value):
+    assert arcs.evaluate(text, levels) == value
+
+
+@pytest.mark.parametrize("text, words", [
+    ("A+B", ["pin B", "no level"]),
+    ("(!A", ["unclosed parenthesis"]),
+    ("A$A", ["'$'", "not understood"]),
+    ("A+", ["not understood"]),
+])
+def test_malformed_function_is_refused(text, words):
+    refused(lambda: arcs.evaluate(text, {"A": 1}), text, *words)
+
+
+def test_pins_of_scan_mux():
+    assert arcs.pins_of(SCAN_MUX) == ["D", "SCD", "SCE"]
+
+
+# states of the flip-flops
+
+CLOCK_AND_DATA = [f"CLK{clock}_D{data}" for clock in (0, 1) for data in (0, 1)]
+SCAN_CLOCK = ["RESET_B1_SCD0_SCE0", "RESET_B1_SCD1_SCE0", "D0_RESET_B1_SCE1", "D1_RESET_B1_SCE1"]
+RESET_STATES = [f"{name}_SCD0_SCE0_SET_B1" for name in CLOCK_AND_DATA]
+SET_STATES = [f"{name}_RESET_B1_SCD0_SCE0" for name in CLOCK_AND_DATA]
+
+STATES = {
+    "sg13g2_dfrbp_2": {
+        "CLK_to_Q": ["RESET_B1"],
+        "CLK_to_Q_N": ["RESET_B1"],
+        "RESET_B_to_Q": CLOCK_AND_DATA,
+        "RESET_B_to_Q_N": CLOCK_AND_DATA,
+    },
+    "sg13g2_sdfrbpq_1": {
+        "CLK_to_Q": SCAN_CLOCK,
+        "RESET_B_to_Q": [f"{name}_SCD0_SCE0" for name in CLOCK_AND_DATA],
+    },
+    "sg13g2_sdfbbp_1": {
+        "CLK_to_Q": [f"{name}_SET_B1" for name in SCAN_CLOCK],
+        "CLK_to_Q_N": [f"{name}_SET_B1" for name in SCAN_CLOCK],
+        "RESET_B_to_Q": RESET_STATES,
+        "RESET_B_to_Q_N": RESET_STATES,
+        "SET_B_to_Q": SET_STATES,
+        "SET_B_to_Q_N": SET_STATES,
+    },
+}
+
+
+@pytest.mark.parametrize("name", sorted(STATES))
+def test_every_arc_has_its_states(name):
+    cell = arcs.cell(name)
+
+    assert {arc.name: sorted(side.name for side in arc.states) for arc in cell.arcs} == \
+        {arc: sorted(names) for arc, names in STATES[name].items()}
+    for arc in cell.arcs:
+        for side in arc.states:
+            arcs.check_state(cell, arc, side)
+
+
+@pytest.mark.parametrize("cell, arc, levels, words", [
+    (SCAN_FLOP, "CLK_to_Q", dict(RESET_B=0, SCD=0, SCE=0), ["holds RESET_B active"]),
+    (SET_RESET_FLOP, "RESET_B_to_Q", dict(CLK=0, D=0, SCD=0, SCE=0, SET_B=0), ["holds SET_B active"]),
+    (SCAN_FLOP, "CLK_to_Q", dict(RESET_B=1, SCD=0, SCE=1), ["next_state does not follow D"]),
+    (SCAN_FLOP, "CLK_to_Q", dict(D=0, RESET_B=1, SCD=0, SCE=0), ["sets pin D, SCD", "no data pin"]),
+    (SCAN_FLOP, "CLK_to_Q", dict(RESET_B=1, SCD=0), ["leaves SCE unset"]),
+])
+def test_scan_state_that_cannot_switch_is_refused(cell, arc, levels, words):
+    timed = cell.arc(*arc.split("_to_"))
+
+    refused(lambda: arcs.check_state(cell, timed, state(**levels)), cell.name, arc, *words)
+
+
+@pytest.mark.parametrize("enable, selected", [(0, "D"), (1, "SCD")])
+def test_selected_data_pin_follows_the_scan_enable(enable, selected):
+    assert SCAN_FLOP.selected_data_pin({"D": 0, "SCD": 1, "SCE": enable}) == selected
+
+
+@pytest.mark.parametrize("next_state, count", [("D*SCD", 0), ("D^SCD", 2)])
+def test_levels_without_one_followed_data_pin_are_refused(next_state, count):
+    cell = replace(SCAN_FLOP, storage={**SCAN_FLOP.storage, "next_state": next_state})
+
+    refused(lambda: cell.selected_data_pin({"D": 0, "SCD": 0, "SCE": 0}), f"follows {count} data pins")
+
+
+def test_levels_without_the_scan_enable_are_refused():
+    refused(lambda: SCAN_FLOP.selected_data_pin({"D": 0, "SCD": 1}), "SCE", "no level")
+
+
+# clear and preset of sdfbbp_1
+
+@pytest.mark.parametrize("related_pin, pin, timing_type, sense, edge", [
+    ("RESET_B", "Q", "clear", "positive_unate", "fall"),
+    ("RESET_B", "Q_N", "preset", "negative_unate", "rise"),
+    ("SET_B", "Q", "preset", "negative_unate", "rise"),
+    ("SET_B", "Q_N", "clear", "positive_unate", "fall"),
+])
+def test_clear_drives_low_and_preset_high(related_pin, pin, timing_type, sense, edge):
+    arc = SET_RESET_FLOP.arc(related_pin, pin)
+
+    assert SET_RESET_FLOP.asynchronous_pins() == {"RESET_B": 0, "SET_B": 0}
+    assert (arc.timing_type, arc.timing_sense, arc.edges) == (timing_type, sense, (edge,))
+    assert arc.tables == (f"cell_{edge}", f"{edge}_transition")

@@ -29,3 +29,112 @@ def test_misses_are_kept_apart_by_corner_and_arc():
 
     assert set(build.misses({"centres": checks})) == {("typ", "CLK_to_Q"), ("aged10y", "CLK_to_Q"),
                                                       ("typ", "CLK_to_Q_N")}
+
+
+def row(error, limit, state="RESET_B1", table="cell_rise", interval_1=0):
+    return {"cell": "sg13g2_dfrbp_2", "corner": "typ", "arc": "CLK_to_Q", "state": state, "table": table,
+            "interval_1": interval_1, "interval_2": 0, "error_ps": error, "limit_ps": limit}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_worst_centre_of_a_table_is_kept_in_either_order(order):
+    # the larger error is the smaller share of its own bound
+    rows = [row(4.0, 2.0, interval_1=0), row(9.0, 5.0, interval_1=1), row(-1.0, 2.0, interval_1=2)][::order]
+
+    worst = build.worst_centres(rows)
+
+    assert len(worst) == 1
+    assert worst[0]["interval_1"] == 0
+    assert worst[0]["centres"] == 3
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_negative_error_is_the_worst_by_its_size(order):
+    rows = [row(1.0, 2.0, interval_1=0), row(-1.5, 2.0, interval_1=1)][::order]
+
+    assert build.worst_centres(rows)[0]["interval_1"] == 1
+
+
+def test_worst_centres_are_kept_apart_by_state_and_table():
+    rows = [row(1.0, 2.0), row(0.5, 2.0), row(0.2, 2.0, state="RESET_B0"), row(0.3, 2.0, table="cell_fall"),
+            row(0.4, 2.0, table="cell_fall")]
+
+    worst = build.worst_centres(rows)
+
+    assert [(found["state"], found["table"], found["error_ps"], found["centres"]) for found in worst] == [
+        ("RESET_B1", "cell_rise", 1.0, 2), ("RESET_B0", "cell_rise", 0.2, 1), ("RESET_B1", "cell_fall", 0.4, 2)]
+
+
+def check(state, table, interval_1, interval_2, measured, interpolated, limit):
+    error = interpolated - measured
+    return {"corner": "typ", "arc": "CLK_to_Q", "state": state, "table": table, "interval_1": interval_1,
+            "interval_2": interval_2, "slew": 0.05 + interval_1 / 10, "load": 0.02 + interval_2 / 100,
+            "measured": measured, "interpolated": interpolated, "error": error, "limit": limit,
+            "passed": abs(error) <= limit}
+
+
+def test_written_centres_read_back_as_the_full_list_and_the_worst_of_each_table(tmp_path):
+    checks = [check("RESET_B1", "cell_rise", 0, 0, 0.200, 0.201, 0.010),
+              check("RESET_B1", "cell_rise", 0, 1, 0.200, 0.195, 0.010),
+              check("RESET_B1", "cell_rise", 1, 0, 0.200, 0.202, 0.010),
+              check("RESET_B1", "rise_transition", 0, 0, 0.040, 0.0425, 0.002),
+              check("RESET_B1", "rise_transition", 0, 1, 0.040, 0.0405, 0.002),
+              check("RESET_B0", "cell_rise", 0, 0, 0.210, 0.209, 0.0105)]
+    result = {"cell": "sg13g2_dfrbp_2", "time_unit": 1e-9, "centres": checks}
+    digest = "0" * 64
+    full_path, worst_path = tmp_path / "build" / "accuracy_centres_full.csv", tmp_path / "reports" / "centres.csv"
+
+    rows = build.write_centres([result], full_path, "make", digest)
+    build.write_worst_centres(rows, worst_path, "make", digest)
+    full_digest, full = build.read_centres(full_path, build.CENTRE_FIELDS)
+    worst_digest, worst = build.read_centres(worst_path)
+
+    assert full_digest == worst_digest == digest
+    assert [(found["interval_1"], found["interval_2"], found["error_ps"]) for found in full] == [
+        (0, 0, pytest.approx(1.0)), (0, 1, pytest.approx(-5.0)), (1, 0, pytest.approx(2.0)),
+        (0, 0, pytest.approx(2.5)), (0, 1, pytest.approx(0.5)), (0, 0, pytest.approx(-1.0))]
+    assert [(found["state"], found["table"], found["interval_1"], found["interval_2"], found["error_ps"],
+             found["limit_ps"], found["passed"], found["centres"]) for found in worst] == [
+        ("RESET_B1", "cell_rise", 0, 1, pytest.approx(-5.0), pytest.approx(10.0), "yes", 3),
+        ("RESET_B1", "rise_transition", 0, 0, pytest.approx(2.5), pytest.approx(2.0), "no", 2),
+        ("RESET_B0", "cell_rise", 0, 0, pytest.approx(-1.0), pytest.approx(10.5), "yes", 1)]
+    assert build.centre_misses(worst) == [worst[1]]
+
+
+# spread between states
+
+def spread_result(first, second):
+    """sg13g2_dfrbp_2 with two of its clear-arc states given as 2 by 2 tables, the others equal to first."""
+    cell = build.arcs.cell("sg13g2_dfrbp_2")
+    arc = cell.arc("RESET_B", "Q")
+    index = {"index_1": [0.02, 2.5], "index_2": [0.001, 0.6]}
+    states = {state.name: {"cell_fall": first, "fall_transition": first} for state in arc.states}
+    states[arc.states[1].name] = {"cell_fall": second, "fall_transition": first}
+    preset = {state.name: {"cell_rise": first, "rise_transition": first} for state in arc.states}
+    return {"cell": cell.name, "time_unit": 1e-9, "indexes": {"Q": index, "Q_N": index},
+            "corners": {"typ": {"tables": {"RESET_B_to_Q": states, "RESET_B_to_Q_N": preset}}}}, arc
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_state_spread_takes_the_widest_grid_corner_in_either_order(order):
+    # the states cross over: the second is faster at the first corner and slower at the last
+    first, second = [[0.30, 0.50], [0.40, 0.60]], [[0.29, 0.52], [0.41, 0.66]]
+    result, arc = spread_result(*[first, second][::order])
+
+    (row,) = [row for row in build.state_spreads([result]) if row["table"] == "cell_fall"]
+
+    assert (row["slew_ns"], row["load_pf"]) == (2.5, 0.6)
+    assert row["spread_ps"] == pytest.approx(60.0)
+    assert (row["fastest_ps"], row["slowest_ps"]) == (pytest.approx(600.0), pytest.approx(660.0))
+    slower = arc.states[1].name if order == 1 else arc.states[0].name
+    assert row["slowest"] == slower
+
+
+def test_state_spread_skips_arcs_of_one_state_and_reports_equal_states_as_zero():
+    first = [[0.30, 0.50], [0.40, 0.60]]
+    result, _ = spread_result(first, first)
+
+    rows = build.state_spreads([result])
+
+    assert {row["arc"] for row in rows} == {"RESET_B_to_Q", "RESET_B_to_Q_N"}
+    assert all(row["spread_ps"] == 0 for row in rows)

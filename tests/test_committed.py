@@ -14,6 +14,7 @@ GENERATED = sorted((ROOT / "liberty").rglob("*.lib")) + [
     ROOT / "reports" / "accuracy_centres.csv",
     ROOT / "reports" / "derate_aged10y.md",
     ROOT / "reports" / "accuracy_centres.md",
+    ROOT / "reports" / "state_spread.md",
 ]
 
 
@@ -53,18 +54,24 @@ def test_every_committed_interval_centre_is_within_the_bound():
         for row in misses)
 
 
-def test_every_interval_centre_of_every_committed_table_is_listed():
+def test_every_state_and_table_of_every_committed_fragment_has_its_worst_centre():
     _, rows = build.read_centres(build.CENTRES)
     grids = json.loads(build.GRIDS.read_text())["cells"]
-    for corner in characterise.corners().values():
-        for path in sorted((build.liberty.COMMITTED / "cells" / corner.name).glob("*.lib")):
-            cell = characterise.arcs.cell(path.stem)
-            for arc in cell.arcs:
-                index = grids[path.stem]["indexes"][arc.pin]
-                expected = (len(index["index_1"]) - 1) * (len(index["index_2"]) - 1) * len(arc.states) * len(arc.tables)
-                found = [row for row in rows if row["cell"] == path.stem and row["corner"] == corner.name
-                         and row["arc"] == arc.name]
-                assert len(found) == expected, f"{path.stem} {corner.name} {arc.name}: {len(found)} of {expected}"
+    fragments = sorted(build.liberty.COMMITTED.glob("cells/*/*.lib")) + sorted(
+        build.liberty.COMMITTED.glob("helper/cells/*/*.lib"))
+    assert fragments, "no committed fragment"
+    for path in fragments:
+        corner = path.parent.name
+        for arc in characterise.arcs.cell(path.stem).arcs:
+            index = grids[path.stem]["indexes"][arc.pin]
+            centres = (len(index["index_1"]) - 1) * (len(index["index_2"]) - 1)
+            for state in arc.states:
+                for table in arc.tables:
+                    found = [row for row in rows if (row["cell"], row["corner"], row["arc"], row["state"],
+                                                     row["table"]) == (path.stem, corner, arc.name, state.name, table)]
+                    name = f"{path.stem} {corner} {arc.name} {state.name} {table}"
+                    assert len(found) == 1, f"{name}: {len(found)} rows, not 1"
+                    assert found[0]["centres"] == centres, f"{name}: {found[0]['centres']} centres, not {centres}"
 
 
 def test_centre_bound_is_five_percent_or_two_picoseconds():
@@ -76,10 +83,25 @@ def test_centre_bound_is_five_percent_or_two_picoseconds():
     assert build.centre_misses([dict(small, interpolated_ps=17.999)])
 
 
-@pytest.mark.parametrize("name", ["centres_garbled.csv", "centres_no_digest.csv", "centres_missing_column.csv"])
-def test_garbled_centre_file_fails(name):
-    with pytest.raises(build.BuildError):
+@pytest.mark.parametrize("name, words", [
+    ("centres_garbled.csv", "row 2 cannot be read"),
+    ("centres_text_count.csv", "row 2 cannot be read"),
+    ("centres_zero_count.csv", "stands for no centre"),
+    ("centres_no_digest.csv", "no sources digest"),
+    ("centres_missing_column.csv", "columns are"),
+    ("centres_no_row.csv", "holds no row"),
+])
+def test_garbled_centre_file_fails(name, words):
+    with pytest.raises(build.BuildError, match=words):
         build.read_centres(CASES / name)
+
+
+def test_empty_centre_file_fails(tmp_path):
+    path = tmp_path / "accuracy_centres.csv"
+    path.write_text("")
+
+    with pytest.raises(build.BuildError):
+        build.read_centres(path)
 
 
 def test_missing_centre_file_fails(tmp_path):

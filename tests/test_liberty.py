@@ -317,3 +317,47 @@ def test_clear_arcs_give_each_state_and_the_slowest(merged, pin, arc, kind, timi
     expected = liberty.slowest(CLEAR_TABLES[arc])[kind]
     assert slowest == expected
     assert not default[0].get_groups("cell_rise" if kind == "cell_fall" else "cell_fall")
+
+
+# scan flip-flop with clear and preset
+
+def scan_result():
+    """sg13g2_sdfbbp_1 with made-up tables whose value grows with the state's place in its arc."""
+    cell = liberty.arcs.cell("sg13g2_sdfbbp_1")
+    index = {"template": TEMPLATE.name, "index_1": TEMPLATE.index_1, "index_2": TEMPLATE.index_2}
+    tables = {}
+    for arc in cell.arcs:
+        tables[arc.name] = {state.name: {kind: [[0.1 + number / 100, 0.2], [0.3, 0.4 + number / 100]]
+                                         for kind in arc.tables}
+                            for number, state in enumerate(arc.states)}
+    capacitance = {pin: {"rise": 0.002, "fall": 0.0021} for pin in cell.inputs}
+    return cell, {"cell": cell.name, "area": 63.504, "indexes": {"Q": dict(index), "Q_N": dict(index)},
+                  "corners": {"typ": {"tables": tables, "capacitance": capacitance}}}
+
+
+def test_scan_flip_flop_fragment_states_its_storage_and_every_state(tmp_path, header):
+    cell, found = scan_result()
+    path = tmp_path / f"{cell.name}.lib"
+    path.write_text(liberty.fragment(cell.name, "typ", found, COMMAND, SOURCES))
+    library = parse_liberty(liberty.merge(TYP, [path], header, COMMAND, SOURCES, [TEMPLATE]))
+    group = named(library.get_groups("cell"), cell.name)
+
+    (storage,) = group.get_groups("ff")
+    assert str(storage.get_attribute("next_state")).strip('"') == "(SCE*SCD)+(!SCE*D)"
+    assert str(storage.get_attribute("preset")).strip('"') == "!SET_B"
+    assert str(storage.get_attribute("clear_preset_var1")) == "H"
+    assert str(storage.get_attribute("clear_preset_var2")) == "L"
+    for pin in ("Q", "Q_N"):
+        timings = named(group.get_groups("pin"), pin).get_groups("timing")
+        for arc in (arc for arc in cell.arcs if arc.pin == pin):
+            mine = [timing for timing in timings if str(timing.get_attribute("related_pin")).strip('"') ==
+                    arc.related_pin]
+            whens = sorted(str(timing.get_attribute("when")).strip('"') for timing in mine
+                           if timing.get_attribute("when") is not None)
+            assert whens == sorted(state.when for state in arc.states)
+            (default,) = [timing for timing in mine if timing.get_attribute("when") is None]
+            assert str(default.get_attribute("timing_type")) == arc.timing_type
+            last = found["corners"]["typ"]["tables"][arc.name][arc.states[-1].name]
+            for kind in arc.tables:
+                numpy.testing.assert_allclose(default.get_groups(kind)[0].get_array("values"), last[kind],
+                                              rtol=1e-6)

@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from twinagebench import TwinageError, characterise, paths
+from twinagebench.kit import Kit
 
 CASES = Path(__file__).parent / "cases"
 COMMITTED = Path(__file__).parent.parent / "liberty"
@@ -102,14 +103,37 @@ def library(name, cells):
     return paths.Library(Path(name), name, cells, {})
 
 
+def other_stages():
+    """The pipeline's own stage kinds and a copy of the flip-flop's kind under the name OTHER."""
+    return {**paths.STAGES, OTHER: paths.Stage(OTHER, paths.STAGES[FLOP].verilog)}
+
+
 def test_pipeline_takes_only_cells_in_every_library():
-    stages = {FLOP: paths.STAGES[FLOP], OTHER: paths.STAGES[FLOP]}
     for first, second in (([FLOP, OTHER], [FLOP]), ([FLOP], [FLOP, OTHER])):
-        pipeline = paths.choose_stages([library("typ.lib", first), library("aged.lib", second)], stages)
-        assert pipeline.stages == [FLOP] * paths.STAGES_PER_CELL
-        assert list(pipeline.left_out) == [OTHER]
+        pipeline = paths.choose_stages([library("typ.lib", first), library("aged.lib", second)], other_stages())
+        assert pipeline.kinds == [FLOP] * paths.STAGES_PER_KIND
         assert pipeline.left_out[OTHER] == ["aged.lib" if OTHER in first else "typ.lib"]
-        assert pipeline.endpoints == ENDPOINTS
+        assert pipeline.endpoints == ENDPOINTS[:paths.STAGES_PER_KIND]
+
+
+def test_pipeline_gives_each_scan_flip_flop_a_d_path_and_a_scan_path():
+    cells = [FLOP, "sg13g2_sdfrbpq_1", "sg13g2_sdfbbp_1"]
+    pipeline = paths.choose_stages([library("typ.lib", cells), library("aged.lib", cells)])
+
+    assert pipeline.cells == sorted(cells)
+    assert pipeline.inferred_cells == [FLOP]
+    assert not pipeline.left_out
+    text = paths.verilog(pipeline)
+    for number, kind in enumerate(pipeline.kinds):
+        stage = pipeline.stage(number)
+        declared = "reg" if stage.inferred else "wire"
+        assert f"  {declared} q{number};" in text
+        if kind.endswith("D path"):
+            assert f".D(d{number}), .SCD(1'b0), .SCE(1'b0)" in text
+        elif kind.endswith("scan path"):
+            assert f".D(1'b0), .SCD(d{number}), .SCE(1'b1)" in text
+    assert sum(kind.endswith("scan path") for kind in pipeline.kinds) == 2 * paths.STAGES_PER_KIND
+    assert ".SET_B(1'b1)" in text
 
 
 def test_pipeline_without_a_common_flip_flop_fails():
@@ -118,10 +142,11 @@ def test_pipeline_without_a_common_flip_flop_fails():
 
 
 def test_every_output_toggles_on_both_measured_edges():
-    pipeline = paths.choose_stages([library("typ.lib", [FLOP]), library("aged.lib", [FLOP])])
+    cells = [FLOP, "sg13g2_sdfrbpq_1", "sg13g2_sdfbbp_1"]
+    pipeline = paths.choose_stages([library("typ.lib", cells), library("aged.lib", cells)])
     first, second = paths.expected_edges(pipeline)
-    assert first == {endpoint: "fall" for endpoint in ENDPOINTS}
-    assert second == {endpoint: "rise" for endpoint in ENDPOINTS}
+    assert first == {endpoint: "fall" for endpoint in pipeline.endpoints}
+    assert second == {endpoint: "rise" for endpoint in pipeline.endpoints}
     with pytest.raises(TwinageError, match="out0 does not toggle on clock edge 2"):
         paths.expected_edges(pipeline, sequence=(1, 1))
 
@@ -134,6 +159,25 @@ def test_missing_library_fails_with_its_name(tmp_path):
 def test_mapped_netlist_with_an_unknown_statement_fails():
     with pytest.raises(TwinageError, match="paths_mapped_garbled.v: statement 'always"):
         paths.read_netlist(CASES / "paths_mapped_garbled.v")
+
+
+def test_tied_pins_of_a_mapped_netlist_reach_the_supplies():
+    mapped = paths.read_netlist(CASES / "paths_mapped_tied.v")
+
+    (register,) = [instance for instance in mapped.instances if instance.cell == "sg13g2_sdfrbpq_1"]
+    assert (register.pins["D"], register.pins["SCE"]) == ("1'b0", "1'b1")
+    line = next(line for line in paths.instance_lines(mapped, Kit()) if line.startswith("Xq0_register "))
+    nodes = dict(zip(Kit().subckt("sg13g2_sdfrbpq_1").ports, line.split()[1:-1]))
+    assert (nodes["D"], nodes["SCD"], nodes["SCE"]) == ("VSS", "d0", "VDD")
+    paths.check_mapping(mapped, paths.choose_stages([library("typ.lib", ["sg13g2_sdfrbpq_1"])],
+                                                     {"scan": paths.STAGES["sg13g2_sdfrbpq_1 scan path"]}, 1))
+
+
+def test_mapped_netlist_with_an_unknown_constant_fails(tmp_path):
+    path = tmp_path / "paths_mapped_unknown_constant.v"
+    path.write_text((CASES / "paths_mapped_tied.v").read_text().replace(".SCE(1'b1)", ".SCE(1'bx)"))
+    with pytest.raises(TwinageError, match="connection \".SCE\\(1'bx\\)\" of q0_register is not understood"):
+        paths.read_netlist(path)
 
 
 # pairing and limits
@@ -159,7 +203,7 @@ def outcome(fresh, aged):
     """Rows of one endpoint at both corners, from (sta, simulated) pairs of each corner."""
     corners = characterise.corners()
     rows = [paths.Row("typ", "out0", "rise", *fresh), paths.Row("aged10y", "out0", "rise", *aged)]
-    pipeline = paths.Pipeline([FLOP], {}, [])
+    pipeline = paths.Pipeline([FLOP], dict(paths.STAGES), {}, [])
     return paths.Outcome(pipeline, rows, paths.twins(rows, corners), {})
 
 
@@ -181,7 +225,7 @@ def mapped_pipeline(folder, corner="typ", library_folder=COMMITTED, stages=paths
     helper = paths.read_library(helper_path)
     pipeline = paths.generate(libraries, folder / "pipeline.v", stages)
     chosen = paths.read_library(corner_paths[corner])
-    dont_use = [cell for cell in chosen.cells if cell not in pipeline.cells]
+    dont_use = [cell for cell in chosen.cells if cell not in pipeline.inferred_cells]
     mapped = paths.synthesise(folder / "pipeline.v", chosen, helper, folder / corner, dont_use)
     return pipeline, mapped, chosen, helper
 
@@ -189,13 +233,14 @@ def mapped_pipeline(folder, corner="typ", library_folder=COMMITTED, stages=paths
 @pytest.mark.ngspice
 def test_netlist_without_an_endpoint_driver_fails_the_count(tmp_path):
     pipeline, mapped, chosen, helper = mapped_pipeline(tmp_path)
-    assert len(paths.time_paths(mapped, chosen, helper, pipeline.endpoints, tmp_path / "whole")) == 4
+    count = len(pipeline.endpoints)
+    assert len(paths.time_paths(mapped, chosen, helper, pipeline.endpoints, tmp_path / "whole")) == count
 
     text = mapped.read_text()
-    driver = re.search(r"^\s*sg13g2_inv_1 out2_inverter \(.*?\);\n", text, re.M | re.S)
+    driver = re.search(r"^\s*sg13g2_inv_1 out1_inverter \(.*?\);\n", text, re.M | re.S)
     assert driver
     mapped.write_text(text[:driver.start()] + text[driver.end():])
-    with pytest.raises(TwinageError, match="3 rise paths for the pipeline's 4 known endpoints"):
+    with pytest.raises(TwinageError, match=f"{count - 1} rise paths for the pipeline's {count} known endpoints"):
         paths.time_paths(mapped, chosen, helper, pipeline.endpoints, tmp_path / "short")
 
 
@@ -203,16 +248,19 @@ def test_netlist_without_an_endpoint_driver_fails_the_count(tmp_path):
 @pytest.mark.parametrize("corner", ["typ", "aged10y"])
 def test_cell_left_out_of_one_library_still_maps_and_times(tmp_path, corner):
     folder = libraries_with_extra_cell(tmp_path / "liberty", corner)
-    stages = {FLOP: paths.STAGES[FLOP], OTHER: paths.STAGES[FLOP]}
+    stages = other_stages()
     for mapped_corner in characterise.corners():
         pipeline, mapped, chosen, helper = mapped_pipeline(tmp_path / mapped_corner, mapped_corner, folder, stages)
-        assert pipeline.left_out == {OTHER: [paths.library_paths(folder)[0][
-            "aged10y" if corner == "typ" else "typ"].name]}
+        assert pipeline.left_out[OTHER] == [paths.library_paths(folder)[0][
+            "aged10y" if corner == "typ" else "typ"].name]
         netlist = paths.read_netlist(mapped)
-        paths.check_mapping(netlist, pipeline, stages)
-        assert sorted(instance.cell for instance in netlist.instances) == [FLOP] * 4 + ["sg13g2_inv_1"] * 7
+        paths.check_mapping(netlist, pipeline)
+        registers = sorted(pipeline.stage(number).cell for number in range(len(pipeline.kinds)))
+        count = len(pipeline.endpoints)
+        assert sorted(instance.cell for instance in netlist.instances) == sorted(
+            registers + ["sg13g2_inv_1"] * (2 * count - 1))
         timed = paths.time_paths(mapped, chosen, helper, pipeline.endpoints, tmp_path / mapped_corner / "sta")
-        assert sorted(timed) == ENDPOINTS
+        assert sorted(timed, key=paths._natural) == pipeline.endpoints
 
 
 @pytest.mark.ngspice
@@ -222,4 +270,5 @@ def test_committed_libraries_pass_the_path_check(tmp_path, capsys):
     printed = capsys.readouterr()
     assert code == 0, printed.out + printed.err
     rows = [line for line in printed.out.splitlines() if line.startswith(("| typ", "| aged10y"))]
-    assert len(rows) == 16
+    count = int(re.search(r"Known endpoints: (\d+)", (tmp_path / "pipeline.v").read_text()).group(1))
+    assert len(rows) == 2 * 2 * count

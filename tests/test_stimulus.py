@@ -8,6 +8,8 @@ from twinagebench.arcs import State
 from twinagebench.kit import Kit
 
 CELL = arcs.cell("sg13g2_dfrbp_2")
+SCAN_FLOP = arcs.cell("sg13g2_sdfrbpq_1")
+SET_RESET_FLOP = arcs.cell("sg13g2_sdfbbp_1")
 SLEW = 18.6e-12
 LARGEST_LOAD = 0.6e-12
 VDD = 1.2
@@ -27,6 +29,14 @@ def header(kit):
 def stimulus(header, pin, state=None):
     arc = CELL.arc("CLK", pin)
     return characterise.stimulus(CELL, arc, state or arc.states[0], SLEW, LARGEST_LOAD, header, VDD)
+
+
+def arc_stimulus(header, cell, arc, state):
+    return characterise.stimulus(cell, arc, state, SLEW, LARGEST_LOAD, header, VDD)
+
+
+def moves_inside(wave, phase):
+    return [ramp for ramp in ramps(wave) if ramp[1] > phase.start and ramp[0] < phase.end]
 
 
 def ramps(wave):
@@ -123,6 +133,56 @@ def test_output_edges_follow_the_data(header, pin, edges, data):
 def test_reset_active_is_refused(header):
     with pytest.raises(TwinageError, match="RESET_B"):
         stimulus(header, "Q", State((("RESET_B", 0),)))
+
+
+SCAN_PATH = [side for side in SCAN_FLOP.arc("CLK", "Q").states if side.level("SCE") == 1]
+
+
+@pytest.mark.parametrize("state", SCAN_PATH, ids=lambda side: side.name)
+def test_scan_path_clocks_scan_data(header, state):
+    stim = arc_stimulus(header, SCAN_FLOP, SCAN_FLOP.arc("CLK", "Q"), state)
+    first = stim.phases[0]
+
+    # the reset is released before the first phase
+    assert {pin for pin, wave in stim.waveforms.items() if ramps(wave)} == {"CLK", "RESET_B", "SCD"}
+    assert [ramp[2] for ramp in ramps(stim.waveforms["RESET_B"])] == ["rise"]
+    assert ramps(stim.waveforms["RESET_B"])[0][1] < first.start
+    assert stim.waveforms["D"].points == [(0.0, state.level("D") * VDD)]
+    assert stim.waveforms["SCE"].points == [(0.0, VDD)]
+
+    assert [phase.output_direction for phase in stim.phases] == ["rise", "fall"]
+    assert [level(stim.waveforms["SCD"], phase.start) for phase in stim.phases] == [1, 0]
+    for phase in stim.phases:
+        assert not moves_inside(stim.waveforms["SCD"], phase)
+
+
+SET_TO_Q = SET_RESET_FLOP.arc("SET_B", "Q")
+
+
+@pytest.mark.parametrize("state", SET_TO_Q.states, ids=lambda side: side.name)
+def test_set_acts_on_a_stored_zero(header, state):
+    stim = arc_stimulus(header, SET_RESET_FLOP, SET_TO_Q, state)
+    [phase] = stim.phases
+    reset, set_pin = stim.waveforms["RESET_B"], stim.waveforms["SET_B"]
+
+    assert reset.points[0][1] == 0
+    assert [ramp[2] for ramp in ramps(reset)] == ["rise"]
+    assert ramps(reset)[0][1] < phase.start
+
+    assert set_pin.points[0][1] == VDD
+    assert [(start, direction) for start, _, direction in ramps(set_pin)] == [(phase.start, "fall")]
+    assert (phase.input_direction, phase.output_direction) == ("fall", "rise")
+    for pin, wave in stim.waveforms.items():
+        if pin != "SET_B":
+            assert not moves_inside(wave, phase), f"{pin} moves inside the phase"
+
+
+@pytest.mark.parametrize("state", SET_RESET_FLOP.arc("RESET_B", "Q_N").states, ids=lambda side: side.name)
+def test_set_stays_inactive_while_reset_is_timed(header, state):
+    stim = arc_stimulus(header, SET_RESET_FLOP, SET_RESET_FLOP.arc("RESET_B", "Q_N"), state)
+
+    assert stim.waveforms["SET_B"].points == [(0.0, VDD)]
+    assert [phase.output_direction for phase in stim.phases] == ["rise"]
 
 
 # loads in the deck

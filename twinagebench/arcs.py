@@ -1,4 +1,6 @@
-from dataclasses import dataclass, field
+import itertools
+import re
+from dataclasses import dataclass, field, replace
 
 from . import TwinageError
 
@@ -6,6 +8,92 @@ from . import TwinageError
 class ArcError(TwinageError):
     pass
 
+
+# Liberty boolean functions
+
+TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
+
+
+def _tokens(text):
+    found = []
+    for name, constant, other in TOKEN.findall(text.strip()):
+        if name:
+            found.append(("pin", name))
+        elif constant:
+            found.append(("constant", int(constant)))
+        elif other in "!*&+|^()":
+            found.append((other, other))
+        else:
+            raise ArcError(f"function {text!r}: character {other!r} is not understood")
+    return found
+
+
+def pins_of(text):
+    """The pin names a Liberty function reads."""
+    return sorted({value for kind, value in _tokens(text) if kind == "pin"})
+
+
+def evaluate(text, levels):
+    """Value (0 or 1) of a Liberty function. Inversion binds first, then XOR, then AND, then OR."""
+    tokens = _tokens(text)
+    position = 0
+
+    def peek():
+        return tokens[position][0] if position < len(tokens) else None
+
+    def take():
+        nonlocal position
+        position += 1
+        return tokens[position - 1]
+
+    def either():
+        value = both()
+        while peek() in ("+", "|"):
+            take()
+            value |= both()
+        return value
+
+    def both():
+        value = exclusive()
+        while peek() in ("*", "&"):
+            take()
+            value &= exclusive()
+        return value
+
+    def exclusive():
+        value = inverted()
+        while peek() == "^":
+            take()
+            value ^= inverted()
+        return value
+
+    def inverted():
+        if peek() == "!":
+            take()
+            return 1 - inverted()
+        if peek() == "(":
+            take()
+            value = either()
+            if peek() != ")":
+                raise ArcError(f"function {text!r} has an unclosed parenthesis")
+            take()
+            return value
+        if peek() == "pin":
+            name = take()[1]
+            if name not in levels:
+                raise ArcError(f"function {text!r} reads pin {name}, which has no level")
+            return int(levels[name])
+        if peek() == "constant":
+            return take()[1]
+        raise ArcError(f"function {text!r} is not understood")
+
+    value = either()
+    if position != len(tokens):
+        raise ArcError(f"function {text!r} is not understood")
+    return value
+
+
+# states and arcs
 
 @dataclass(frozen=True)
 class State:
@@ -35,7 +123,6 @@ class Arc:
     timing_type: str
     timing_sense: str
     states: tuple
-    data_pin: str = None
     inverting: bool = False
 
     @property
@@ -66,8 +153,7 @@ class Cell:
     storage: dict
     arcs: tuple
     clock_pins: tuple = ()
-    clear_pin: str = None
-    clear_level: int = 0
+    scan_enable: str = None
     capacitance_states: dict = field(default_factory=dict)
 
     def arc(self, related_pin, pin):
@@ -79,55 +165,219 @@ class Cell:
     def untimed_outputs(self, pin):
         return [output for output in self.outputs if output != pin]
 
+    def _asynchronous(self, key):
+        if key not in self.storage:
+            return None, None
+        pins = pins_of(self.storage[key])
+        if len(pins) != 1:
+            raise ArcError(f"{self.name}: {key} function {self.storage[key]!r} must read one pin")
+        active = [level for level in (0, 1) if evaluate(self.storage[key], {pins[0]: level})]
+        if len(active) != 1:
+            raise ArcError(f"{self.name}: {key} function {self.storage[key]!r} has no single active level")
+        return pins[0], active[0]
 
-def _state(**levels):
-    return State(tuple(sorted(levels.items())))
+    @property
+    def clear_pin(self):
+        return self._asynchronous("clear")[0]
+
+    @property
+    def clear_level(self):
+        return self._asynchronous("clear")[1]
+
+    @property
+    def preset_pin(self):
+        return self._asynchronous("preset")[0]
+
+    @property
+    def preset_level(self):
+        return self._asynchronous("preset")[1]
+
+    def asynchronous_pins(self):
+        """{pin: active level} of the clear and preset pins."""
+        found = {}
+        for key in ("clear", "preset"):
+            pin, level = self._asynchronous(key)
+            if pin:
+                found[pin] = level
+        return found
+
+    def data_pins(self):
+        """The inputs that next_state reads, apart from the scan enable that selects between them."""
+        if "next_state" not in self.storage:
+            return []
+        return [pin for pin in pins_of(self.storage["next_state"]) if pin != self.scan_enable]
+
+    def selected_data_pin(self, levels):
+        """The data pin that next_state follows when the other pins hold the given levels."""
+        found = [pin for pin in self.data_pins() if self.follows(pin, levels)]
+        if len(found) != 1:
+            raise ArcError(f"{self.name}: next_state follows {len(found)} data pins at "
+                           + ", ".join(f"{pin}={level}" for pin, level in sorted(levels.items())))
+        return found[0]
+
+    def follows(self, pin, levels):
+        function = self.storage["next_state"]
+        others = {name: level for name, level in levels.items() if name != pin}
+        return evaluate(function, {**others, pin: 0}) != evaluate(function, {**others, pin: 1})
+
+
+def data_pin(cell, arc, state):
+    """The pin whose edge a clock arc carries to its output in a state: the one data pin the state leaves free."""
+    if arc.timing_type not in ("rising_edge", "falling_edge"):
+        return None
+    levels = dict(state.levels)
+    free = [pin for pin in cell.data_pins() if pin not in levels]
+    if len(free) != 1:
+        return None
+    return free[0]
 
 
 def check_state(cell, arc, state):
     """Refuses a state in which the arc cannot switch its output."""
     levels = dict(state.levels)
+    where = f"{cell.name} {arc.name}: state {state.name}"
     for pin in levels:
-        if pin not in cell.inputs or pin in (arc.related_pin, arc.data_pin):
-            raise ArcError(f"{cell.name} {arc.name}: state {state.name} sets pin {pin}, which is no side input")
-    if cell.clear_pin and levels.get(cell.clear_pin) == cell.clear_level:
-        raise ArcError(f"{cell.name} {arc.name}: state {state.name} holds {cell.clear_pin} active, "
-                       "so the output cannot switch")
-    missing = [pin for pin in cell.inputs if pin not in levels and pin not in (arc.related_pin, arc.data_pin)]
+        if pin not in cell.inputs or pin == arc.related_pin:
+            raise ArcError(f"{where} sets pin {pin}, which is no side input")
+    for pin, active in cell.asynchronous_pins().items():
+        if pin != arc.related_pin and levels.get(pin) == active:
+            raise ArcError(f"{where} holds {pin} active, so the output cannot switch")
+    clocked = arc.timing_type in ("rising_edge", "falling_edge")
+    free = [pin for pin in cell.inputs if pin not in levels and pin != arc.related_pin]
+    data = data_pin(cell, arc, state)
+    missing = [pin for pin in free if pin != data]
     if missing:
-        raise ArcError(f"{cell.name} {arc.name}: state {state.name} leaves {', '.join(missing)} unset")
+        raise ArcError(f"{where} leaves {', '.join(missing)} unset")
+    if clocked:
+        if data is None:
+            taken = [pin for pin in cell.data_pins() if pin in levels]
+            raise ArcError(f"{where} sets pin {', '.join(taken)}, so no data pin is left to clock")
+        if not cell.follows(data, levels):
+            raise ArcError(f"{where}: next_state does not follow {data}, so the output cannot switch")
     return state
 
 
-RESET_HIGH = _state(RESET_B=1)
-CLOCK_AND_DATA = tuple(_state(CLK=clock, D=data) for clock in (0, 1) for data in (0, 1))
+def _state(**levels):
+    return State(tuple(sorted(levels.items())))
 
-CELLS = {
-    "sg13g2_dfrbp_2": Cell(
+
+def clock_states(cell, related_pin):
+    """Every state in which a clock edge moves the output.
+
+    Clear and preset are held inactive, the scan enable takes both levels so that each data pin is
+    clocked in turn, and every data pin that the state leaves unselected takes both levels.
+    """
+    asynchronous = cell.asynchronous_pins()
+    found = []
+    for data in cell.data_pins():
+        others = [pin for pin in cell.inputs if pin not in (related_pin, data) and pin not in asynchronous]
+        for values in itertools.product((0, 1), repeat=len(others)):
+            levels = dict(zip(others, values))
+            levels.update({pin: 1 - active for pin, active in asynchronous.items()})
+            if cell.follows(data, levels):
+                found.append(State(tuple(sorted(levels.items()))))
+    return tuple(found)
+
+
+def asynchronous_states(cell, related_pin):
+    """Every state of a clear or preset arc: the clock and the data pin it would store at both levels.
+
+    The other asynchronous pin is held inactive and the scan enable low. A data pin that next_state
+    then ignores is held low too, since it reaches no storage node.
+    """
+    asynchronous = cell.asynchronous_pins()
+    held = {pin: 1 - active for pin, active in asynchronous.items() if pin != related_pin}
+    if cell.scan_enable:
+        held[cell.scan_enable] = 0
+    for pin in cell.data_pins():
+        trial = {other: held.get(other, 0) for other in cell.inputs if other != related_pin}
+        if not cell.follows(pin, trial):
+            held[pin] = 0
+    others = [pin for pin in cell.inputs if pin != related_pin and pin not in held]
+    return tuple(State(tuple(sorted({**held, **dict(zip(others, values))}.items())))
+                 for values in itertools.product((0, 1), repeat=len(others)))
+
+
+def flip_flop(cell):
+    """The cell with its clock arcs to every output and its clear and preset arcs."""
+    found = []
+    for clock in cell.clock_pins:
+        states = clock_states(cell, clock)
+        for output in cell.outputs:
+            inverting = cell.functions[output] == cell.storage["variables"][1]
+            found.append(Arc(clock, output, "rising_edge", "non_unate", states, inverting=inverting))
+    for key in ("clear", "preset"):
+        pin, _ = cell._asynchronous(key)
+        if pin is None:
+            continue
+        states = asynchronous_states(cell, pin)
+        for output in cell.outputs:
+            inverting = cell.functions[output] == cell.storage["variables"][1]
+            # clear drives IQ low: a clear arc on the true output, a preset arc on the inverted one
+            drives_low = (key == "clear") != inverting
+            found.append(Arc(pin, output, "clear" if drives_low else "preset",
+                             "positive_unate" if drives_low else "negative_unate", states, inverting=inverting))
+    return replace(cell, arcs=tuple(found))
+
+
+CELLS = {cell.name: cell for cell in (
+    flip_flop(Cell(
         name="sg13g2_dfrbp_2",
         inputs=("CLK", "D", "RESET_B"),
         outputs=("Q", "Q_N"),
         functions={"Q": "IQ", "Q_N": "IQN"},
         storage={"group": "ff", "variables": ("IQ", "IQN"), "clocked_on": "CLK", "next_state": "D",
                  "clear": "!RESET_B"},
-        arcs=(
-            Arc("CLK", "Q", "rising_edge", "non_unate", (RESET_HIGH,), data_pin="D"),
-            Arc("CLK", "Q_N", "rising_edge", "non_unate", (RESET_HIGH,), data_pin="D", inverting=True),
-            # the clear pin reaches both outputs, from a stored 1, with the clock and D at either level
-            Arc("RESET_B", "Q", "clear", "positive_unate", CLOCK_AND_DATA),
-            Arc("RESET_B", "Q_N", "preset", "negative_unate", CLOCK_AND_DATA, inverting=True),
-        ),
+        arcs=(),
         clock_pins=("CLK",),
-        clear_pin="RESET_B",
-        clear_level=0,
         capacitance_states={
             "CLK": _state(D=0, RESET_B=1),
             "D": _state(CLK=0, RESET_B=1),
             "RESET_B": _state(CLK=0, D=0),
         },
-    ),
+    )),
+    flip_flop(Cell(
+        name="sg13g2_sdfrbpq_1",
+        inputs=("CLK", "D", "RESET_B", "SCD", "SCE"),
+        outputs=("Q",),
+        functions={"Q": "IQ"},
+        storage={"group": "ff", "variables": ("IQ", "IQN"), "clocked_on": "CLK",
+                 "next_state": "(SCE*SCD)+(!SCE*D)", "clear": "!RESET_B"},
+        arcs=(),
+        clock_pins=("CLK",),
+        scan_enable="SCE",
+        capacitance_states={
+            "CLK": _state(D=0, RESET_B=1, SCD=0, SCE=0),
+            "D": _state(CLK=0, RESET_B=1, SCD=0, SCE=0),
+            "RESET_B": _state(CLK=0, D=0, SCD=0, SCE=0),
+            "SCD": _state(CLK=0, D=0, RESET_B=1, SCE=1),
+            "SCE": _state(CLK=0, D=0, RESET_B=1, SCD=0),
+        },
+    )),
+    flip_flop(Cell(
+        name="sg13g2_sdfbbp_1",
+        inputs=("CLK", "D", "RESET_B", "SCD", "SCE", "SET_B"),
+        outputs=("Q", "Q_N"),
+        functions={"Q": "IQ", "Q_N": "IQN"},
+        # with clear and preset both active the transistors hold Q high and Q_N low
+        storage={"group": "ff", "variables": ("IQ", "IQN"), "clocked_on": "CLK",
+                 "next_state": "(SCE*SCD)+(!SCE*D)", "clear": "!RESET_B", "preset": "!SET_B",
+                 "clear_preset_var1": "H", "clear_preset_var2": "L"},
+        arcs=(),
+        clock_pins=("CLK",),
+        scan_enable="SCE",
+        capacitance_states={
+            "CLK": _state(D=0, RESET_B=1, SCD=0, SCE=0, SET_B=1),
+            "D": _state(CLK=0, RESET_B=1, SCD=0, SCE=0, SET_B=1),
+            "RESET_B": _state(CLK=0, D=0, SCD=0, SCE=0, SET_B=1),
+            "SCD": _state(CLK=0, D=0, RESET_B=1, SCE=1, SET_B=1),
+            "SCE": _state(CLK=0, D=0, RESET_B=1, SCD=0, SET_B=1),
+            # the preset pin starts active, so the stored 1 stays put through its own edges
+            "SET_B": _state(CLK=0, D=0, RESET_B=1, SCD=0, SCE=0),
+        },
+    )),
     # the inverter of the pipeline's helper library
-    "sg13g2_inv_1": Cell(
+    Cell(
         name="sg13g2_inv_1",
         inputs=("A",),
         outputs=("Y",),
@@ -136,9 +386,9 @@ CELLS = {
         arcs=(Arc("A", "Y", "combinational", "negative_unate", (_state(),), inverting=True),),
         capacitance_states={"A": _state()},
     ),
-}
+)}
 
-LIBRARY_CELLS = ("sg13g2_dfrbp_2",)
+LIBRARY_CELLS = ("sg13g2_dfrbp_2", "sg13g2_sdfrbpq_1", "sg13g2_sdfbbp_1")
 HELPER_CELLS = ("sg13g2_inv_1",)
 
 

@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RESULTS = ROOT / "build" / "characterise"
 GRIDS = ROOT / "liberty" / "grids.json"
 CENTRES = ROOT / "reports" / "accuracy_centres.csv"
+CENTRES_FULL = ROOT / "build" / "accuracy_centres_full.csv"
 DERATE = ROOT / "liberty" / "derate_aged10y.csv"
 FULL_COMMAND = "make"
 SAMPLE_COMMAND = "make sample"
@@ -17,6 +18,7 @@ SAMPLE_CELLS = ("sg13g2_dfrbp_2",)
 
 CENTRE_FIELDS = ("cell", "corner", "arc", "state", "table", "interval_1", "interval_2", "slew_ns", "load_pf",
                  "measured_ps", "interpolated_ps", "error_ps", "limit_ps", "passed")
+WORST_FIELDS = CENTRE_FIELDS + ("centres",)
 DERATE_FIELDS = ("cell", "arc", "state", "table", "least", "median", "greatest", "points_below_1")
 
 
@@ -105,6 +107,22 @@ def write_centres(results, path, command, source_digest):
     return rows
 
 
+def worst_centres(rows):
+    """The worst centre of each cell, corner, arc, state and table, by its error over its own limit."""
+    groups = {}
+    for row in rows:
+        groups.setdefault(tuple(row[key] for key in ("cell", "corner", "arc", "state", "table")), []).append(row)
+    return [dict(max(found, key=lambda row: abs(row["error_ps"]) / row["limit_ps"]), centres=len(found))
+            for found in groups.values()]
+
+
+def write_worst_centres(rows, path, command, source_digest):
+    worst = worst_centres(rows)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(liberty.csv_text(worst, WORST_FIELDS, header_comment(command, source_digest)))
+    return worst
+
+
 def write_accuracy_report(results, rows, path, command, source_digest):
     """The worst interval centre of each cell, corner and arc, and the grid it was checked on."""
     lines = [f"<!-- {liberty.GENERATED.format(command=command)} -->",
@@ -112,8 +130,9 @@ def write_accuracy_report(results, rows, path, command, source_digest):
              "# Interval centres", "",
              "Every table was measured at the centre of every interval of both axes and compared with the "
              "bilinear interpolation that OpenSTA applies. The bound is 5% or 2 ps, whichever is larger. "
-             f"Each row below is the worst centre of an arc over its states and tables, from "
-             f"`{CENTRES.relative_to(ROOT).as_posix()}`.", "",
+             "Each row below is the worst centre of an arc over its states and tables, taken from every "
+             f"centre. The build writes every centre to `{CENTRES_FULL.relative_to(ROOT).as_posix()}`, and "
+             f"`{CENTRES.relative_to(ROOT).as_posix()}` keeps the worst centre of each state and table.", "",
              "| cell | corner | arc | grid | refinement rounds | centres | worst error (ps) | worst error (%) | "
              "worst of bound |",
              "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
@@ -169,6 +188,56 @@ def write_derate(results, path, report, command, source_digest):
         lines.append(f"No table point of the {len(rows)} is faster aged than fresh.")
     report.write_text("\n".join(lines) + "\n")
     return rows, summary
+
+
+def state_spreads(results):
+    """For each arc with more than one state, the greatest spread between its states at the grid's corners."""
+    rows = []
+    for result in results:
+        cell = arcs.cell(result["cell"])
+        picoseconds = result["time_unit"] / 1e-12
+        for corner, found in result["corners"].items():
+            for arc in cell.arcs:
+                if len(arc.states) < 2:
+                    continue
+                index = result["indexes"][arc.pin]
+                last_slew, last_load = len(index["index_1"]) - 1, len(index["index_2"]) - 1
+                for table in arc.tables:
+                    worst = None
+                    for row, column in ((0, 0), (0, last_load), (last_slew, 0), (last_slew, last_load)):
+                        values = {state.name: found["tables"][arc.name][state.name][table][row][column]
+                                  for state in arc.states}
+                        fastest = min(values, key=values.get)
+                        slowest = max(values, key=values.get)
+                        spread = values[slowest] - values[fastest]
+                        if worst is None or spread > worst["spread_ps"] / picoseconds:
+                            worst = {"cell": result["cell"], "corner": corner, "arc": arc.name, "table": table,
+                                     "slew_ns": index["index_1"][row], "load_pf": index["index_2"][column],
+                                     "fastest": fastest, "fastest_ps": values[fastest] * picoseconds,
+                                     "slowest": slowest, "slowest_ps": values[slowest] * picoseconds,
+                                     "spread_ps": spread * picoseconds}
+                    rows.append(worst)
+    return rows
+
+
+def write_state_spread(results, path, command, source_digest):
+    rows = state_spreads(results)
+    lines = [f"<!-- {liberty.GENERATED.format(command=command)} -->",
+             f"<!-- sources digest: {source_digest} -->", "",
+             "# Spread between sensitising states", "",
+             "An arc measured in several states gets a timing group for each state and a group without `when` "
+             "that carries the slowest state at every table point. Each row gives, over the four corners of "
+             "the grid, the point where the fastest and the slowest state lie furthest apart.", "",
+             "| cell | corner | arc | table | slew (ns) | load (pF) | fastest state | ps | slowest state | ps | "
+             "spread (ps) | spread (%) |",
+             "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    for row in rows:
+        lines.append(f"| {row['cell']} | {row['corner']} | {row['arc']} | {row['table']} | {row['slew_ns']:g} | "
+                     f"{row['load_pf']:g} | {row['fastest']} | {row['fastest_ps']:.2f} | {row['slowest']} | "
+                     f"{row['slowest_ps']:.2f} | {row['spread_ps']:.2f} | "
+                     f"{100 * row['spread_ps'] / row['fastest_ps']:.2f} |")
+    path.write_text("\n".join(lines) + "\n")
+    return rows
 
 
 def merged_path(folder, corner):
@@ -234,10 +303,12 @@ def full(cells=arcs.LIBRARY_CELLS, helpers=arcs.HELPER_CELLS, folder=liberty.COM
         "cells": {result["cell"]: {"rounds": result["rounds"], "indexes": result["indexes"]}
                   for result in results + helper_results},
     }, indent=1) + "\n")
-    rows = write_centres(results + helper_results, CENTRES, command, source_digest)
+    rows = write_centres(results + helper_results, CENTRES_FULL, command, source_digest)
+    write_worst_centres(rows, CENTRES, command, source_digest)
     write_accuracy_report(results + helper_results, rows, ROOT / "reports" / "accuracy_centres.md", command,
                           source_digest)
     write_derate(results, DERATE, ROOT / "reports" / "derate_aged10y.md", command, source_digest)
+    write_state_spread(results, ROOT / "reports" / "state_spread.md", command, source_digest)
     return results, left_out
 
 
@@ -277,8 +348,11 @@ def sample(cells=SAMPLE_CELLS, folder=liberty.BUILT, command=SAMPLE_COMMAND):
     return results, failures
 
 
-def read_centres(path):
-    """Rows of an accuracy_centres.csv with the digest it names. A garbled row is refused."""
+def read_centres(path, fields=WORST_FIELDS):
+    """Rows of an accuracy_centres.csv with the digest it names. A garbled row is refused.
+
+    The committed file keeps the worst centres; a full list in build/ is read with CENTRE_FIELDS.
+    """
     path = Path(path)
     if not path.is_file():
         raise BuildError(f"{path} is missing")
@@ -288,19 +362,22 @@ def read_centres(path):
     if not found:
         raise BuildError(f"{path} carries no sources digest")
     reader = csv.DictReader(line for line in lines if not line.startswith("#"))
-    if tuple(reader.fieldnames or ()) != CENTRE_FIELDS:
-        raise BuildError(f"{path}: columns are {reader.fieldnames}, not {list(CENTRE_FIELDS)}")
+    if tuple(reader.fieldnames or ()) != tuple(fields):
+        raise BuildError(f"{path}: columns are {reader.fieldnames}, not {list(fields)}")
     rows = []
     for number, row in enumerate(reader, 2):
         try:
             for key in ("slew_ns", "load_pf", "measured_ps", "interpolated_ps", "error_ps", "limit_ps"):
                 row[key] = float(row[key])
-            for key in ("interval_1", "interval_2"):
-                row[key] = int(row[key])
+            for key in ("interval_1", "interval_2", "centres"):
+                if key in fields:
+                    row[key] = int(row[key])
         except (TypeError, ValueError) as error:
             raise BuildError(f"{path}: row {number} cannot be read ({error})") from error
-        if row["passed"] not in ("yes", "no") or None in row.values():
+        if row["passed"] not in ("yes", "no") or None in row or None in row.values():
             raise BuildError(f"{path}: row {number} cannot be read")
+        if row.get("centres", 1) < 1:
+            raise BuildError(f"{path}: row {number} stands for no centre")
         rows.append(row)
     if not rows:
         raise BuildError(f"{path} holds no row")

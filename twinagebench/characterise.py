@@ -146,9 +146,10 @@ def stimulus(cell, arc, state, slew, largest_load, header, vdd):
     fall = full_swing(slew, header, "fall")
     length = phase_length(max(rise, fall), largest_load)
     levels = dict(state.levels)
+    asynchronous = cell.asynchronous_pins()
     waves = {}
     for pin in cell.inputs:
-        waves[pin] = Waveform(levels.get(pin, 0), vdd)
+        waves[pin] = Waveform(levels.get(pin, 1 - asynchronous[pin] if pin in asynchronous else 0), vdd)
 
     # write every storage node first, by the clear pin where there is one
     time = 0.5e-9
@@ -158,7 +159,7 @@ def stimulus(cell, arc, state, slew, largest_load, header, vdd):
 
     phases = []
     if arc.timing_type == "rising_edge":
-        clock, data = waves[arc.related_pin], waves[arc.data_pin]
+        clock, data = waves[arc.related_pin], waves[arcs.data_pin(cell, arc, state)]
         data.to(1, time + 0.5e-9, SIDE_RAMP)
         start = time + 0.5e-9 + SETUP
         if cell.clear_pin is None:
@@ -182,22 +183,24 @@ def stimulus(cell, arc, state, slew, largest_load, header, vdd):
             start = phases[-1].end
         stop = phases[-1].end
     elif arc.timing_type in ("clear", "preset"):
-        if arc.related_pin != cell.clear_pin:
-            raise CharacteriseError(f"{cell.name} {arc.name}: {arc.related_pin} is not the cell's clear pin")
-        clock = waves[cell.storage["clocked_on"]] = Waveform(0, vdd)
-        data = waves[cell.storage["next_state"]] = Waveform(1, vdd)
-        waves[cell.clear_pin].points = [(0.0, cell.clear_level * vdd)]
-        waves[cell.clear_pin].to(1 - cell.clear_level, time, SIDE_RAMP)
+        if arc.related_pin not in asynchronous:
+            raise CharacteriseError(f"{cell.name} {arc.name}: {arc.related_pin} is no clear or preset pin")
+        active = asynchronous[arc.related_pin]
 
-        # store a 1, then set the clock and data to the state's levels
+        # the clear pin acts on a stored 1 and the preset pin on a stored 0, written by a clock edge
+        stored = 1 if arc.related_pin == cell.clear_pin else 0
+        clock_pin = cell.storage["clocked_on"]
+        data_pin = cell.selected_data_pin(levels)
+        clock = waves[clock_pin] = Waveform(0, vdd)
+        data = waves[data_pin] = Waveform(stored, vdd)
         clock.to(1, time + 0.5e-9, SIDE_RAMP)
         settle = time + 0.5e-9 + SETUP
-        clock.to(levels[cell.storage["clocked_on"]], settle, SIDE_RAMP)
-        data.to(levels[cell.storage["next_state"]], settle + 0.5e-9, SIDE_RAMP)
+        clock.to(levels[clock_pin], settle, SIDE_RAMP)
+        data.to(levels[data_pin], settle + 0.5e-9, SIDE_RAMP)
         start = settle + 0.5e-9 + SETUP
-        direction = "fall" if cell.clear_level == 0 else "rise"
+        direction = "fall" if active == 0 else "rise"
         swing = fall if direction == "fall" else rise
-        waves[cell.clear_pin].to(cell.clear_level, start, swing)
+        waves[arc.related_pin].to(active, start, swing)
         phases.append(Phase(start, start + phase_length(swing, largest_load), direction, arc.edges[0]))
         stop = phases[-1].end
     else:

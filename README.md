@@ -11,7 +11,19 @@ Two commands set up and run everything on a fresh machine with the tools below o
 | `make` | creates the virtual environment, characterises every cell at both corners, refines the grids, and writes the libraries, the derate table and the reports |
 | `make check` | runs the tests, rebuilds the CI sample into `build/liberty/`, times the pipeline in OpenSTA against ngspice, and runs `signoff run signoff/twinagebench.toml` |
 
-`make check` is the test command, and `.ci/run` calls it. The full `make` that wrote the committed libraries took under ten minutes on eight cores, and `make check` rebuilds only `sg13g2_dfrbp_2`, so it fits CI's budget of an hour on two cores.
+`make check` is the test command, and `.ci/run` calls it. The full `make` that wrote the committed libraries of the three flip-flops took 93 minutes of wall time and 710 minutes of processor time on eight cores. `make check` rebuilds only `sg13g2_dfrbp_2`, so it fits CI's budget of an hour on two cores.
+
+## Cells and arcs
+
+The libraries hold the flip-flops below. Every arc is measured in each state in which it can switch its output, each state is written as a timing group with its `when` and `sdf_cond`, and one more group without `when` carries the slowest state at every table point.
+
+| cell | arcs (timing_type) | states of each arc |
+| --- | --- | --- |
+| `sg13g2_dfrbp_2` | CLK to Q and Q_N (`rising_edge`), RESET_B to Q (`clear`) and Q_N (`preset`) | Clock arcs with RESET_B high. Reset arcs with CLK and D at both levels. |
+| `sg13g2_sdfrbpq_1` | CLK to Q (`rising_edge`), RESET_B to Q (`clear`) | Clock arcs with SCE low and D clocked, SCD at both levels, and with SCE high and SCD clocked, D at both levels. The reset arc with CLK and D at both levels. |
+| `sg13g2_sdfbbp_1` | CLK to Q and Q_N (`rising_edge`), RESET_B and SET_B to Q and Q_N (`clear` or `preset`) | As for `sg13g2_sdfrbpq_1`, with the other of SET_B and RESET_B held high. |
+
+The clear and preset arcs hold SCE and SCD low. With SCE low the scan data pin reaches no storage node, and `tests/test_storage.py` shows SCD moving the clear arc of `sg13g2_sdfrbpq_1` by less than 0.5 ps. With RESET_B and SET_B both low, the transistors of `sg13g2_sdfbbp_1` hold Q high and Q_N low, which its `ff` group states as `clear_preset_var1 : H` and `clear_preset_var2 : L`. The latches and the clock gate come next.
 
 ## Results
 
@@ -23,6 +35,7 @@ Each result lives in one generated report, which names the command that made it.
 | `reports/drain_current.md` | the series gate source against the PSP model's own `delvto` |
 | `reports/accuracy_centres.md` | the worst interval centre of each arc against bilinear interpolation |
 | `reports/derate_aged10y.md` | aged over fresh for every arc, with the points where ageing speeds a cell up |
+| `reports/state_spread.md` | how far apart the fastest and the slowest state of each arc lie at the grid's corners |
 | `reports/paths.md` | the pipeline's paths in OpenSTA against a transistor-level ngspice run |
 
 The kit median error of the typical corner is a figure of `signoff run`, in `build/signoff/twinagebench/report.json`.

@@ -4,7 +4,7 @@
 
 ## Design
 
-The pipeline in `designs/pipeline.v` has 4 register stages (4 of sg13g2_dfrbp_2). Each stage's Q drives an sg13g2_inv_1 to its own output port and another to the next stage's D, so the pipeline has 4 endpoints. The last stage drives only its output inverter, so the Q behind out3 carries a lighter load than the others.
+The pipeline in `designs/pipeline.v` has 10 register stages (2 of sg13g2_dfrbp_2, 2 of sg13g2_sdfrbpq_1 D path, 2 of sg13g2_sdfrbpq_1 scan path, 2 of sg13g2_sdfbbp_1 D path, 2 of sg13g2_sdfbbp_1 scan path). Each stage's Q drives an sg13g2_inv_1 to its own output port and another to the next stage's data pin, so the pipeline has 10 endpoints. The last stage drives only its output inverter, so the Q behind out9 carries a lighter load than the others. A D path stage of a scan flip-flop ties SCE and SCD low, and a scan path stage ties SCE high and D low, so that OpenSTA and ngspice see the same constants.
 
 Yosys mapped the pipeline onto each corner's library in `liberty` together with the helper library. OpenSTA timed the rise and the fall at every output port with propagated clocks, a 100 ps transition at the clock port and 20 fF on each output. One ngspice run of each mapped netlist used the corner's flip-flop netlist and the kit's fresh inverter, the same loads, and a straight clock ramp with the same transition between the libraries' slew thresholds, at a 1 ps time step. Both sides time each path from the clock port's input threshold to the output port's output threshold on the same clock edge.
 
@@ -16,20 +16,44 @@ The error is the STA arrival against the ngspice delay, and every path must be w
 | --- | --- | --- | --- | --- | --- |
 | typ | out0 | rise | 306.9 | 310.7 | -1.23 |
 | typ | out0 | fall | 332.1 | 337.8 | -1.69 |
-| typ | out1 | rise | 306.9 | 310.7 | -1.23 |
-| typ | out1 | fall | 332.1 | 337.8 | -1.69 |
-| typ | out2 | rise | 306.9 | 310.7 | -1.23 |
-| typ | out2 | fall | 332.1 | 337.8 | -1.69 |
-| typ | out3 | rise | 299.7 | 302.1 | -0.80 |
-| typ | out3 | fall | 323.2 | 326.8 | -1.11 |
+| typ | out1 | rise | 306.9 | 310.6 | -1.19 |
+| typ | out1 | fall | 332.1 | 337.7 | -1.66 |
+| typ | out2 | rise | 309.9 | 307.4 | +0.80 |
+| typ | out2 | fall | 298.2 | 299.7 | -0.50 |
+| typ | out3 | rise | 309.9 | 307.4 | +0.80 |
+| typ | out3 | fall | 298.2 | 299.7 | -0.50 |
+| typ | out4 | rise | 309.9 | 307.4 | +0.80 |
+| typ | out4 | fall | 298.2 | 299.7 | -0.50 |
+| typ | out5 | rise | 309.9 | 307.7 | +0.73 |
+| typ | out5 | fall | 298.2 | 299.9 | -0.57 |
+| typ | out6 | rise | 365.0 | 366.1 | -0.30 |
+| typ | out6 | fall | 406.1 | 411.2 | -1.25 |
+| typ | out7 | rise | 365.0 | 366.1 | -0.30 |
+| typ | out7 | fall | 406.1 | 411.2 | -1.25 |
+| typ | out8 | rise | 365.0 | 366.1 | -0.30 |
+| typ | out8 | fall | 406.1 | 411.2 | -1.25 |
+| typ | out9 | rise | 350.5 | 351.5 | -0.28 |
+| typ | out9 | fall | 388.5 | 391.3 | -0.71 |
 | aged10y | out0 | rise | 307.6 | 311.4 | -1.22 |
 | aged10y | out0 | fall | 333.2 | 338.8 | -1.66 |
-| aged10y | out1 | rise | 307.6 | 311.4 | -1.22 |
-| aged10y | out1 | fall | 333.2 | 338.8 | -1.66 |
-| aged10y | out2 | rise | 307.6 | 311.4 | -1.22 |
-| aged10y | out2 | fall | 333.2 | 338.8 | -1.66 |
-| aged10y | out3 | rise | 300.3 | 302.8 | -0.82 |
-| aged10y | out3 | fall | 324.2 | 327.8 | -1.11 |
+| aged10y | out1 | rise | 307.6 | 311.3 | -1.18 |
+| aged10y | out1 | fall | 333.2 | 338.7 | -1.63 |
+| aged10y | out2 | rise | 310.7 | 308.2 | +0.82 |
+| aged10y | out2 | fall | 298.9 | 300.4 | -0.49 |
+| aged10y | out3 | rise | 310.7 | 308.2 | +0.82 |
+| aged10y | out3 | fall | 298.9 | 300.4 | -0.49 |
+| aged10y | out4 | rise | 310.7 | 308.2 | +0.82 |
+| aged10y | out4 | fall | 298.9 | 300.4 | -0.49 |
+| aged10y | out5 | rise | 310.7 | 308.4 | +0.74 |
+| aged10y | out5 | fall | 298.9 | 300.6 | -0.56 |
+| aged10y | out6 | rise | 365.8 | 366.9 | -0.30 |
+| aged10y | out6 | fall | 407.5 | 412.6 | -1.23 |
+| aged10y | out7 | rise | 365.8 | 366.9 | -0.31 |
+| aged10y | out7 | fall | 407.5 | 412.6 | -1.23 |
+| aged10y | out8 | rise | 365.8 | 366.9 | -0.30 |
+| aged10y | out8 | fall | 407.5 | 412.6 | -1.23 |
+| aged10y | out9 | rise | 351.3 | 352.3 | -0.29 |
+| aged10y | out9 | fall | 389.7 | 392.5 | -0.71 |
 
 ## Ageing
 
@@ -39,12 +63,24 @@ Every aged path must be slower than its fresh twin, in ngspice and in STA.
 | --- | --- | --- | --- | --- | --- |
 | out0 | rise | 310.7 | 311.4 | 306.9 | 307.6 |
 | out0 | fall | 337.8 | 338.8 | 332.1 | 333.2 |
-| out1 | rise | 310.7 | 311.4 | 306.9 | 307.6 |
-| out1 | fall | 337.8 | 338.8 | 332.1 | 333.2 |
-| out2 | rise | 310.7 | 311.4 | 306.9 | 307.6 |
-| out2 | fall | 337.8 | 338.8 | 332.1 | 333.2 |
-| out3 | rise | 302.1 | 302.8 | 299.7 | 300.3 |
-| out3 | fall | 326.8 | 327.8 | 323.2 | 324.2 |
+| out1 | rise | 310.6 | 311.3 | 306.9 | 307.6 |
+| out1 | fall | 337.7 | 338.7 | 332.1 | 333.2 |
+| out2 | rise | 307.4 | 308.2 | 309.9 | 310.7 |
+| out2 | fall | 299.7 | 300.4 | 298.2 | 298.9 |
+| out3 | rise | 307.4 | 308.2 | 309.9 | 310.7 |
+| out3 | fall | 299.7 | 300.4 | 298.2 | 298.9 |
+| out4 | rise | 307.4 | 308.2 | 309.9 | 310.7 |
+| out4 | fall | 299.7 | 300.4 | 298.2 | 298.9 |
+| out5 | rise | 307.7 | 308.4 | 309.9 | 310.7 |
+| out5 | fall | 299.9 | 300.6 | 298.2 | 298.9 |
+| out6 | rise | 366.1 | 366.9 | 365.0 | 365.8 |
+| out6 | fall | 411.2 | 412.6 | 406.1 | 407.5 |
+| out7 | rise | 366.1 | 366.9 | 365.0 | 365.8 |
+| out7 | fall | 411.2 | 412.6 | 406.1 | 407.5 |
+| out8 | rise | 366.1 | 366.9 | 365.0 | 365.8 |
+| out8 | fall | 411.2 | 412.6 | 406.1 | 407.5 |
+| out9 | rise | 351.5 | 352.3 | 350.5 | 351.3 |
+| out9 | fall | 391.3 | 392.5 | 388.5 | 389.7 |
 
 ## Outcome
 
