@@ -143,6 +143,10 @@ class Arc:
         return tuple(f"{kind}_{edge}" if kind == "cell" else f"{edge}_{kind}"
                      for edge in self.edges for kind in ("cell", "transition"))
 
+    @property
+    def clocked(self):
+        return self.timing_type in ("rising_edge", "falling_edge")
+
 
 @dataclass(frozen=True)
 class Cell:
@@ -165,7 +169,12 @@ class Cell:
     def untimed_outputs(self, pin):
         return [output for output in self.outputs if output != pin]
 
-    def _asynchronous(self, key):
+    def inverted(self, output):
+        """True where the output carries the storage group's second variable."""
+        return self.functions[output] == self.storage["variables"][1]
+
+    def asynchronous(self, key):
+        """(pin, active level) of the storage group's clear or preset function, or (None, None)."""
         if key not in self.storage:
             return None, None
         pins = pins_of(self.storage[key])
@@ -178,25 +187,17 @@ class Cell:
 
     @property
     def clear_pin(self):
-        return self._asynchronous("clear")[0]
+        return self.asynchronous("clear")[0]
 
     @property
     def clear_level(self):
-        return self._asynchronous("clear")[1]
-
-    @property
-    def preset_pin(self):
-        return self._asynchronous("preset")[0]
-
-    @property
-    def preset_level(self):
-        return self._asynchronous("preset")[1]
+        return self.asynchronous("clear")[1]
 
     def asynchronous_pins(self):
         """{pin: active level} of the clear and preset pins."""
         found = {}
         for key in ("clear", "preset"):
-            pin, level = self._asynchronous(key)
+            pin, level = self.asynchronous(key)
             if pin:
                 found[pin] = level
         return found
@@ -223,7 +224,7 @@ class Cell:
 
 def data_pin(cell, arc, state):
     """The pin whose edge a clock arc carries to its output in a state: the one data pin the state leaves free."""
-    if arc.timing_type not in ("rising_edge", "falling_edge"):
+    if not arc.clocked:
         return None
     levels = dict(state.levels)
     free = [pin for pin in cell.data_pins() if pin not in levels]
@@ -242,13 +243,12 @@ def check_state(cell, arc, state):
     for pin, active in cell.asynchronous_pins().items():
         if pin != arc.related_pin and levels.get(pin) == active:
             raise ArcError(f"{where} holds {pin} active, so the output cannot switch")
-    clocked = arc.timing_type in ("rising_edge", "falling_edge")
     free = [pin for pin in cell.inputs if pin not in levels and pin != arc.related_pin]
     data = data_pin(cell, arc, state)
     missing = [pin for pin in free if pin != data]
     if missing:
         raise ArcError(f"{where} leaves {', '.join(missing)} unset")
-    if clocked:
+    if arc.clocked:
         if data is None:
             taken = [pin for pin in cell.data_pins() if pin in levels]
             raise ArcError(f"{where} sets pin {', '.join(taken)}, so no data pin is left to clock")
@@ -304,19 +304,18 @@ def flip_flop(cell):
     for clock in cell.clock_pins:
         states = clock_states(cell, clock)
         for output in cell.outputs:
-            inverting = cell.functions[output] == cell.storage["variables"][1]
-            found.append(Arc(clock, output, "rising_edge", "non_unate", states, inverting=inverting))
+            found.append(Arc(clock, output, "rising_edge", "non_unate", states, inverting=cell.inverted(output)))
     for key in ("clear", "preset"):
-        pin, _ = cell._asynchronous(key)
+        pin, _ = cell.asynchronous(key)
         if pin is None:
             continue
         states = asynchronous_states(cell, pin)
         for output in cell.outputs:
-            inverting = cell.functions[output] == cell.storage["variables"][1]
             # clear drives IQ low: a clear arc on the true output, a preset arc on the inverted one
-            drives_low = (key == "clear") != inverting
+            drives_low = (key == "clear") != cell.inverted(output)
             found.append(Arc(pin, output, "clear" if drives_low else "preset",
-                             "positive_unate" if drives_low else "negative_unate", states, inverting=inverting))
+                             "positive_unate" if drives_low else "negative_unate", states,
+                             inverting=cell.inverted(output)))
     return replace(cell, arcs=tuple(found))
 
 

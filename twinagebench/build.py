@@ -55,6 +55,11 @@ def centre_rows(result):
     return rows
 
 
+def share_of_bound(row):
+    """A centre row's error over its own limit, by which the worst centre is picked."""
+    return abs(row["error_ps"]) / row["limit_ps"]
+
+
 def misses(result):
     """Arcs whose centre checks still fail after refinement: these stay out of the library."""
     found = {}
@@ -112,7 +117,7 @@ def worst_centres(rows):
     groups = {}
     for row in rows:
         groups.setdefault(tuple(row[key] for key in ("cell", "corner", "arc", "state", "table")), []).append(row)
-    return [dict(max(found, key=lambda row: abs(row["error_ps"]) / row["limit_ps"]), centres=len(found))
+    return [dict(max(found, key=share_of_bound), centres=len(found))
             for found in groups.values()]
 
 
@@ -144,13 +149,13 @@ def write_accuracy_report(results, rows, path, command, source_digest):
                          and row["arc"] == arc.name]
                 if not found:
                     raise BuildError(f"{result['cell']} {corner} {arc.name} has no interval centre")
-                worst = max(found, key=lambda row: abs(row["error_ps"]) / row["limit_ps"])
+                worst = max(found, key=share_of_bound)
                 index = result["indexes"][arc.pin]
                 lines.append(
                     f"| {result['cell']} | {corner} | {arc.name} | {len(index['index_1'])} x "
                     f"{len(index['index_2'])} | {result['rounds']} | {len(found)} | {worst['error_ps']:.3f} | "
                     f"{100 * worst['error_ps'] / worst['measured_ps']:.2f} | "
-                    f"{abs(worst['error_ps']) / worst['limit_ps']:.2f} |")
+                    f"{share_of_bound(worst):.2f} |")
     path.write_text("\n".join(lines) + "\n")
 
 
