@@ -11,7 +11,7 @@ Two commands set up and run everything on a fresh machine with the tools below o
 | `make` | creates the virtual environment, characterises every cell at both corners, refines the grids, and writes the libraries, the derate table and the reports |
 | `make check` | runs the tests, rebuilds the CI sample into `build/liberty/`, times the pipeline in OpenSTA against ngspice, and runs `signoff run signoff/twinagebench.toml` |
 
-`make check` is the test command, and `.ci/run` calls it. The full `make` that wrote the committed libraries of the three flip-flops took 93 minutes of wall time and 710 minutes of processor time on eight cores. `make check` rebuilds only `sg13g2_dfrbp_2`, so it fits CI's budget of an hour on two cores.
+`make check` is the test command, and `.ci/run` calls it. The full `make` that wrote the committed libraries of the three flip-flops took 92 minutes of wall time and 695 minutes of processor time on eight cores. `make check` rebuilds only `sg13g2_dfrbp_2`, so it fits CI's budget of an hour on two cores.
 
 ## Cells and arcs
 
