@@ -49,10 +49,13 @@ First review
      - high
      - A discarded first phase writes every storage node through the clear pin. Each crossing is
        searched only inside its own phase. No crossing, two crossings, a negative delay or an output
-       that has not settled within 1% of its rail fails the point.
+       that has not settled within 1% of its rail, at the start or at the end of its phase, fails the
+       point. A value written before a clear or preset edge is given the settling time of the
+       largest load.
      - ``tests/test_measure.py`` (an earlier edge of the same direction before the window, crossing
        counts, negative delay, settling). ``tests/test_stimulus.py`` (phases start after the clear
-       pin is released).
+       pin is released, and the written value settles before the asynchronous edge).
+       ``tests/test_latch.py`` (a phase that starts while the output still climbs fails).
    * - 5
      - The equivalent gate shift divides by a sensitivity sum that changes sign.
      - high
@@ -71,13 +74,16 @@ First review
    * - 8
      - The OpenSTA path check could pass on no paths.
      - medium
-     - ``report_checks -unconstrained`` with propagated clocks. The check fails when the path count
-       differs from the pipeline's endpoint count.
-     - ``tests/test_paths.py``: a netlist with an endpoint removed fails the count.
+     - ``report_checks -unconstrained`` with propagated clocks and the clock network expanded. The
+       check fails when the path count differs from the pipeline's endpoint count, and when a gated
+       stage's path lacks the clock gate's GCLK row.
+     - ``tests/test_paths.py``: a netlist with an endpoint removed fails the count, and a gated path
+       without its GCLK row fails.
    * - 9
      - CI was undercounted about twofold.
      - high
-     - CI rebuilds ``sg13g2_dfrbp_2`` at both corners and a fixed subset of interval centres.
+     - CI rebuilds ``sg13g2_dfrbp_2`` and ``sg13g2_slgcp_1`` at both corners and a fixed subset of
+       interval centres.
        ``signoff`` judges libraries merged from the rebuilt fragments and the committed ones. Every
        committed file carries the digest of its sources.
      - ``tests/test_committed.py`` fails on a stale file. The CI wall time is recorded with each

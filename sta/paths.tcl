@@ -25,8 +25,11 @@ set_load $load [all_outputs]
 
 # The library has no setup arcs, so only unconstrained paths reach an endpoint.
 # The group count is far above the pipeline's, so that an extra endpoint shows.
+# The expanded clock starts every path at the clock port and lists the clock
+# network, where a clock gate's delay would otherwise hide in the latency.
 foreach edge {-rise_to -fall_to} {
     report_checks -unconstrained -path_delay max $edge [all_outputs] \
         -group_path_count $path_limit -endpoint_path_count 1 \
+        -format full_clock_expanded \
         -fields {capacitance slew} -digits 4 -no_line_splits >> $report
 }

@@ -11,6 +11,9 @@ CELL = arcs.cell("sg13g2_dfrbp_2")
 CLOCK_TO_Q = CELL.arc("CLK", "Q")
 SCAN_FLOP = arcs.cell("sg13g2_sdfrbpq_1")
 SET_RESET_FLOP = arcs.cell("sg13g2_sdfbbp_1")
+HIGH_LATCH = arcs.cell("sg13g2_dlhrq_1")
+LOW_LATCH = arcs.cell("sg13g2_dllrq_1")
+CLOCK_GATE = arcs.cell("sg13g2_slgcp_1")
 SCAN_MUX = "(SCE*SCD)+(!SCE*D)"
 
 
@@ -169,6 +172,20 @@ STATES = {
         "SET_B_to_Q": SET_STATES,
         "SET_B_to_Q_N": SET_STATES,
     },
+    # an open latch on data 0 is left out of the clear arc, since Q is already low
+    "sg13g2_dlhrq_1": {
+        "D_to_Q": ["GATE1_RESET_B1"],
+        "GATE_to_Q": ["RESET_B1"],
+        "RESET_B_to_Q": ["D0_GATE0", "D1_GATE0", "D1_GATE1"],
+    },
+    "sg13g2_dllrq_1": {
+        "D_to_Q": ["GATE_N0_RESET_B1"],
+        "GATE_N_to_Q": ["RESET_B1"],
+        "RESET_B_to_Q": ["D0_GATE_N1", "D1_GATE_N0", "D1_GATE_N1"],
+    },
+    "sg13g2_slgcp_1": {
+        "CLK_to_GCLK": ["GATE0_SCE1", "GATE1_SCE0", "GATE1_SCE1"],
+    },
 }
 
 
@@ -226,3 +243,78 @@ def test_clear_drives_low_and_preset_high(related_pin, pin, timing_type, sense, 
     assert SET_RESET_FLOP.asynchronous_pins() == {"RESET_B": 0, "SET_B": 0}
     assert (arc.timing_type, arc.timing_sense, arc.edges) == (timing_type, sense, (edge,))
     assert arc.tables == (f"cell_{edge}", f"{edge}_transition")
+
+
+# latches and the clock gate
+
+@pytest.mark.parametrize("cell, arc, timing_type, sense", [
+    (HIGH_LATCH, "D_to_Q", "combinational", "positive_unate"),
+    (HIGH_LATCH, "GATE_to_Q", "rising_edge", "non_unate"),
+    (HIGH_LATCH, "RESET_B_to_Q", "clear", "positive_unate"),
+    (LOW_LATCH, "D_to_Q", "combinational", "positive_unate"),
+    (LOW_LATCH, "GATE_N_to_Q", "falling_edge", "non_unate"),
+    (LOW_LATCH, "RESET_B_to_Q", "clear", "positive_unate"),
+    (CLOCK_GATE, "CLK_to_GCLK", "combinational", "positive_unate"),
+])
+def test_latch_and_clock_gate_arc_types(cell, arc, timing_type, sense):
+    timed = cell.arc(*arc.split("_to_"))
+
+    assert (timed.timing_type, timed.timing_sense, timed.inverting) == (timing_type, sense, False)
+    assert timed.clocked == timing_type.endswith("_edge")
+    if timed.clocked:
+        assert [arcs.data_pin(cell, timed, side) for side in timed.states] == ["D"]
+
+
+@pytest.mark.parametrize("cell, clock", [
+    (HIGH_LATCH, ("GATE", 1)),
+    (LOW_LATCH, ("GATE_N", 0)),
+    (CLOCK_GATE, ("CLK", 0)),
+    (CELL, ("CLK", 1)),
+])
+def test_clock_gives_pin_and_active_level(cell, clock):
+    assert cell.clock() == clock
+
+
+@pytest.mark.parametrize("cell, key, function, words", [
+    (HIGH_LATCH, "enable", "GATE*RESET_B", ["must read one pin"]),
+    (HIGH_LATCH, "enable", "1", ["must read one pin"]),
+    (CELL, "clocked_on", "CLK+D", ["must read one pin"]),
+    (LOW_LATCH, "enable", "GATE_N+!GATE_N", ["no single active level"]),
+])
+def test_clock_function_without_one_pin_and_level_is_refused(cell, key, function, words):
+    changed = replace(cell, storage={**cell.storage, key: function})
+
+    refused(changed.clock, cell.name, f"clock function {function!r}", *words)
+
+
+@pytest.mark.parametrize("cell, levels, transparent", [
+    (HIGH_LATCH, {"GATE": 1, "D": 0}, True),
+    (HIGH_LATCH, {"GATE": 0, "D": 1}, False),
+    (LOW_LATCH, {"GATE_N": 0}, True),
+    (LOW_LATCH, {"GATE_N": 1}, False),
+    (HIGH_LATCH, {"D": 1}, False),
+    (CELL, {"CLK": 1}, False),
+])
+def test_only_an_open_latch_is_transparent(cell, levels, transparent):
+    assert cell.transparent(levels) is transparent
+
+
+@pytest.mark.parametrize("gate, scan", list(itertools.product((0, 1), repeat=2)))
+def test_clock_gate_passes_the_clock_where_gate_or_scan_enable_is_high(gate, scan):
+    assert arcs.passes_clock(CLOCK_GATE, {"GATE": gate, "SCE": scan}) == bool(gate or scan)
+
+
+@pytest.mark.parametrize("cell, arc, levels, words", [
+    (HIGH_LATCH, "D_to_Q", dict(GATE=0, RESET_B=1), ["closes the latch", "D cannot reach Q"]),
+    (LOW_LATCH, "D_to_Q", dict(GATE_N=1, RESET_B=1), ["closes the latch", "D cannot reach Q"]),
+    (LOW_LATCH, "D_to_Q", dict(GATE_N=0, RESET_B=0), ["holds RESET_B active"]),
+    (HIGH_LATCH, "RESET_B_to_Q", dict(D=0, GATE=1), ["opens the latch on data 0", "RESET_B already drives"]),
+    (LOW_LATCH, "RESET_B_to_Q", dict(D=0, GATE_N=0), ["opens the latch on data 0", "RESET_B already drives"]),
+    (LOW_LATCH, "GATE_N_to_Q", dict(D=1, RESET_B=1), ["sets pin D", "no data pin"]),
+    (CLOCK_GATE, "CLK_to_GCLK", dict(GATE=0, SCE=0), ["latches a 0", "GCLK passes no clock edge"]),
+    (CLOCK_GATE, "CLK_to_GCLK", dict(GATE=1), ["leaves SCE unset"]),
+])
+def test_latch_and_clock_gate_state_that_cannot_switch_is_refused(cell, arc, levels, words):
+    timed = cell.arc(*arc.split("_to_"))
+
+    refused(lambda: arcs.check_state(cell, timed, state(**levels)), cell.name, arc, *words)

@@ -8,6 +8,7 @@ from conftest import refused
 
 CASES = Path(__file__).parent / "cases"
 CELL = "sg13g2_dfrbp_2"
+CLOCK_GATE = "sg13g2_slgcp_1"
 
 
 @pytest.fixture(scope="module")
@@ -63,6 +64,35 @@ def test_clock_to_q_uses_its_own_load_index(kit):
     # the template's own load axis stops at 0.3 pF, so the cell's index was read
     template = kit.header("typ").templates[found.template]
     assert template.index_2[-1] == pytest.approx(0.3)
+
+
+def test_timing_group_without_type_is_combinational(kit):
+    (cell,) = kit._parse("typ", [CLOCK_GATE]).get_groups("cell")
+    (gated,) = [pin for pin in cell.get_groups("pin") if str(pin.args[0]) == "GCLK"]
+    (timing,) = gated.get_groups("timing")
+    assert timing.get_attribute("timing_type") is None
+
+    found = kit.cell_index(CLOCK_GATE, "GCLK", "CLK", "combinational")
+
+    assert found.template == "TIMING_DELAY_7x7ds1"
+    assert len(found.index_1) == 7
+    assert found.index_2[-1] == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("pin, timing_type", [
+    ("GCLK", "rising_edge"),
+    ("GCLK", "falling_edge"),
+    # GATE's groups from CLK are setup and hold checks, which are no combinational arc
+    ("GATE", "combinational"),
+])
+def test_other_timing_type_on_the_clock_gate_is_refused(kit, pin, timing_type):
+    refused(lambda: kit.cell_index(CLOCK_GATE, pin, "CLK", timing_type),
+            CLOCK_GATE, f"no {timing_type} arc from CLK to {pin}")
+
+
+def test_kit_arc_without_delay_table_is_refused(kit):
+    refused(lambda: kit.cell_index(CLOCK_GATE, "CLK", "CLK", "min_pulse_width"),
+            CLOCK_GATE, "min_pulse_width arc from CLK to CLK has no delay table")
 
 
 def test_output_index_of_q_n(kit):

@@ -1,4 +1,5 @@
 import shutil
+import subprocess
 from pathlib import Path
 
 import numpy
@@ -361,3 +362,144 @@ def test_scan_flip_flop_fragment_states_its_storage_and_every_state(tmp_path, he
             for kind in arc.tables:
                 numpy.testing.assert_allclose(default.get_groups(kind)[0].get_array("values"), last[kind],
                                               rtol=1e-6)
+
+
+# latches and the clock gate
+
+LATCHES = ("sg13g2_dlhrq_1", "sg13g2_dllrq_1")
+CLOCK_GATE = "sg13g2_slgcp_1"
+GATE_ROLES = {"CLK": "clock_gate_clock_pin", "GATE": "clock_gate_enable_pin", "SCE": "clock_gate_test_pin",
+              "GCLK": "clock_gate_out_pin"}
+
+
+def made_up_result(cell):
+    """Made-up tables whose states cross over: a later state is slower at the first load, faster at the last."""
+    index = {"template": TEMPLATE.name, "index_1": TEMPLATE.index_1, "index_2": TEMPLATE.index_2}
+    tables = {}
+    for arc in cell.arcs:
+        tables[arc.name] = {state.name: {kind: [[0.1 + number / 100, 0.25 - number / 100],
+                                                [0.3 + number / 100, 0.45 - number / 100]]
+                                         for kind in arc.tables}
+                            for number, state in enumerate(arc.states)}
+    capacitance = {pin: {"rise": 0.002 + number / 10000, "fall": 0.0019 + number / 10000}
+                   for number, pin in enumerate(cell.inputs)}
+    return {"cell": cell.name, "area": 27.216, "indexes": {output: dict(index) for output in cell.outputs},
+            "corners": {"typ": {"tables": tables, "capacitance": capacitance}}}
+
+
+def write_cell_fragment(folder, name):
+    path = Path(folder) / f"{name}.lib"
+    path.write_text(liberty.fragment(name, "typ", made_up_result(liberty.arcs.cell(name)), COMMAND, SOURCES))
+    return path
+
+
+def merged_cell(folder, header, name):
+    text = liberty.merge(TYP, [write_cell_fragment(folder, name)], header, COMMAND, SOURCES, [TEMPLATE])
+    return named(parse_liberty(text).get_groups("cell"), name)
+
+
+def text_of(group, attribute):
+    return str(group.get_attribute(attribute)).strip('"')
+
+
+def related(timings, pin):
+    return [timing for timing in timings if text_of(timing, "related_pin") == pin]
+
+
+@pytest.mark.parametrize("name, enable, function, edge", [
+    ("sg13g2_dlhrq_1", "GATE", "GATE", "rising_edge"),
+    ("sg13g2_dllrq_1", "GATE_N", "!GATE_N", "falling_edge"),
+])
+def test_latch_fragment_states_its_latch_group_and_arcs(tmp_path, header, name, enable, function, edge):
+    cell = merged_cell(tmp_path, header, name)
+    pins = {str(pin.args[0]): pin for pin in cell.get_groups("pin")}
+
+    assert not cell.get_groups("ff")
+    (storage,) = cell.get_groups("latch")
+    assert [str(arg) for arg in storage.args] == ["IQ", "IQN"]
+    assert (text_of(storage, "enable"), text_of(storage, "data_in"), text_of(storage, "clear")) == \
+        (function, "D", "!RESET_B")
+    assert [pin for pin, group in pins.items() if group.get_attribute("clock") is not None] == [enable]
+    assert text_of(pins[enable], "clock") == "true"
+    assert cell.get_attribute("clock_gating_integrated_cell") is None
+
+    timings = pins["Q"].get_groups("timing")
+    (data,) = related(timings, "D")
+    assert (text_of(data, "timing_type"), text_of(data, "timing_sense")) == ("combinational", "positive_unate")
+    assert data.get_attribute("when") is None
+    (clock,) = related(timings, enable)
+    assert (text_of(clock, "timing_type"), text_of(clock, "timing_sense")) == (edge, "non_unate")
+
+
+def test_clock_gate_fragment_names_its_pins_and_passing_states(tmp_path, header):
+    cell = merged_cell(tmp_path, header, CLOCK_GATE)
+    pins = {str(pin.args[0]): pin for pin in cell.get_groups("pin")}
+    arc = liberty.arcs.cell(CLOCK_GATE).arc("CLK", "GCLK")
+    tables = made_up_result(liberty.arcs.cell(CLOCK_GATE))["corners"]["typ"]["tables"][arc.name]
+
+    assert text_of(cell, "clock_gating_integrated_cell") == "latch_posedge_precontrol"
+    assert set(pins) == set(GATE_ROLES)
+    for pin, group in pins.items():
+        for role in GATE_ROLES.values():
+            if role == GATE_ROLES[pin]:
+                assert text_of(group, role) == "true", f"{pin} lacks {role}"
+            else:
+                assert group.get_attribute(role) is None, f"{pin} carries {role}"
+    assert text_of(pins["GCLK"], "function") == "CLK * IQ"
+    assert text_of(pins["GCLK"], "state_function") == "CLK * IQ"
+    (storage,) = cell.get_groups("latch")
+    assert (text_of(storage, "enable"), text_of(storage, "data_in")) == ("!CLK", "GATE + SCE")
+
+    # three states, each with its own tables, and the slowest of them without when
+    timings = pins["GCLK"].get_groups("timing")
+    assert len(timings) == 4 and len(related(timings, "CLK")) == 4
+    for timing in timings:
+        assert (text_of(timing, "timing_type"), text_of(timing, "timing_sense")) == \
+            ("combinational", "positive_unate")
+    conditioned = {text_of(timing, "when"): timing for timing in timings if timing.get_attribute("when") is not None}
+    assert set(conditioned) == {"!GATE&SCE", "GATE&!SCE", "GATE&SCE"}
+    for state in arc.states:
+        values = conditioned[state.when].get_groups("cell_rise")[0].get_array("values")
+        numpy.testing.assert_allclose(values, tables[state.name]["cell_rise"], rtol=1e-6)
+    (default,) = [timing for timing in timings if timing.get_attribute("when") is None]
+    numpy.testing.assert_allclose(default.get_groups("cell_fall")[0].get_array("values"),
+                                  liberty.slowest(tables)["cell_fall"], rtol=1e-6)
+
+
+@pytest.fixture
+def latch_library(tmp_path, header):
+    fragments = [write_cell_fragment(tmp_path, name) for name in (*LATCHES, CLOCK_GATE)]
+    path = tmp_path / "latches.lib"
+    path.write_text(liberty.merge(TYP, fragments, header, COMMAND, SOURCES, [TEMPLATE]))
+    return path
+
+
+def tool(name):
+    found = shutil.which(name)
+    assert found, f"{name} is not on the path, so the library cannot be read by it"
+    return found
+
+
+def test_opensta_reads_the_latches_and_clock_gate_without_warning(latch_library, tmp_path):
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {latch_library}\n"
+                      "foreach cell [get_lib_cells */*] { puts \"read [get_full_name $cell]\" }\n")
+
+    finished = subprocess.run([tool("sta"), "-no_init", "-no_splash", "-exit", str(script)],
+                              stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=120)
+
+    log = finished.stdout + finished.stderr
+    assert finished.returncode == 0, log
+    assert not [line for line in log.splitlines() if line.startswith(("Warning", "Error"))], log
+    read = sorted(line.split("/")[-1] for line in log.splitlines() if line.startswith("read "))
+    assert read == sorted((*LATCHES, CLOCK_GATE)), log
+
+
+def test_yosys_full_reader_takes_the_latches_and_clock_gate(latch_library):
+    finished = subprocess.run([tool("yosys"), "-p", f"read_liberty {latch_library}"],
+                              stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=120)
+
+    log = finished.stdout + finished.stderr
+    assert finished.returncode == 0, log
+    assert "ERROR" not in log, log
+    assert "Imported 3 cell types" in log, log

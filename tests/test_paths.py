@@ -12,6 +12,11 @@ COMMITTED = Path(__file__).parent.parent / "liberty"
 FLOP = "sg13g2_dfrbp_2"
 # a second flip-flop kind of the kit, present in one library only
 OTHER = "sg13g2_dfrbp_1"
+SLAVE, MASTER, GATE = "sg13g2_dlhrq_1", "sg13g2_dllrq_1", "sg13g2_slgcp_1"
+LATCH_PAIR, GATED = "latch pair", f"{FLOP} behind {GATE}"
+SCAN_CELLS = ["sg13g2_sdfrbpq_1", "sg13g2_sdfbbp_1"]
+# storage cells with pins and functions but no timing, enough for yosys
+CELLS_LIBRARY = CASES / "paths_cells.lib"
 ENDPOINTS = ["out0", "out1", "out2", "out3"]
 PS = 1e-12
 
@@ -46,6 +51,19 @@ def libraries_with_extra_cell(folder, corner):
     return folder
 
 
+def libraries_without_cell(folder, cell):
+    """The committed libraries in folder, with cell taken out of every corner's library."""
+    corner_paths, helper = paths.library_paths(COMMITTED)
+    folder.mkdir()
+    for path in corner_paths.values():
+        text = path.read_text()
+        if re.search(r"^\s*cell \(" + re.escape(cell) + r"\) \{", text, re.M):
+            text = text.replace(cell_group(text, cell), "", 1)
+        (folder / path.name).write_text(text)
+    shutil.copy(helper, folder / helper.name)
+    return folder
+
+
 # the OpenSTA report
 
 def test_report_gives_every_endpoint_on_both_edges():
@@ -59,7 +77,7 @@ def test_report_gives_every_endpoint_on_both_edges():
 
 
 @pytest.mark.parametrize("case, message", [
-    ("paths_report_garbled.rpt", "line 10 is not understood"),
+    ("paths_report_garbled.rpt", "line 11 is not understood"),
     ("paths_report_truncated.rpt", "ends inside a path"),
     ("paths_report_empty.rpt", "holds no path"),
     ("paths_report_no_paths.rpt", "found no paths"),
@@ -89,12 +107,70 @@ def test_report_must_start_on_the_stated_clock_transition():
             paths.check_clock(found, transition, "paths_report.rpt")
 
 
+def test_report_must_start_at_the_clock_port():
+    text = report("paths_report.rpt").replace("^ clk (in)", "^ rst_n (in)", 1)
+    found = paths.parse_report(text, "paths_report.rpt")
+    with pytest.raises(TwinageError, match="path to out0 starts at rst_n \\(in\\), not at the clock port clk"):
+        paths.check_clock(found, 0.1, "paths_report.rpt")
+
+    # the clock pin row first, as the default format prints it
+    text = re.sub(r"^.*\^ clk \(in\)\n", "", report("paths_report.rpt"), flags=re.M)
+    found = paths.parse_report(text, "paths_report.rpt")
+    with pytest.raises(TwinageError, match="starts at _7_/CLK \\(sg13g2_dfrbp_2\\)"):
+        paths.check_clock(found, 0.1, "paths_report.rpt")
+
+
 def test_report_with_an_endpoint_twice_fails():
     found = paths.parse_report(report("paths_report.rpt"), "paths_report.rpt")
     twice = [path for path in found if path.endpoint != "out3"]
     twice += [path for path in found if path.endpoint == "out2"]
     with pytest.raises(TwinageError, match="not at out0, out1, out2, out3"):
         paths.arrivals(twice, ENDPOINTS, "paths_report.rpt")
+
+
+def stage_pipeline(kinds, per_kind=1):
+    """A pipeline of the given stage kinds, from a library that holds every cell they use."""
+    stages = {kind: paths.STAGES[kind] for kind in kinds}
+    cells = sorted({cell for stage in stages.values() for cell in stage.cells})
+    return paths.choose_stages([library("typ.lib", cells)], stages, per_kind)
+
+
+def test_report_passes_each_stage_through_its_clock_pins():
+    flops = paths.parse_report(report("paths_report.rpt"), "paths_report.rpt")
+    paths.check_stages(flops, stage_pipeline([FLOP], 4), "paths_report.rpt")
+
+    found = paths.parse_report(report("paths_report_stages.rpt"), "paths_report_stages.rpt")
+    pipeline = stage_pipeline([FLOP, LATCH_PAIR, GATED])
+    paths.check_clock(found, 0.1, "paths_report_stages.rpt")
+    arrivals = paths.arrivals(found, pipeline.endpoints, "paths_report_stages.rpt")
+    paths.check_stages(found, pipeline, "paths_report_stages.rpt")
+    gated = next(path for path in found if path.endpoint == "out2")
+    assert [row["pin"] for row in gated.rows[:3]] == ["clk", "_1_/GCLK", "_2_/CLK"]
+    assert arrivals["out2"]["rise"] > arrivals["out0"]["rise"]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: re.sub(r"^.*/GCLK .*\n", "", text, flags=re.M),
+     "rise path to out2 has no rising GCLK of a sg13g2_slgcp_1 in front of its sg13g2_dfrbp_2"),
+    (lambda text: text.replace("^ _1_/GCLK", "v _1_/GCLK"), "rise path to out2 has no rising GCLK"),
+    (lambda text: text.replace("^ _4_/GATE (sg13g2_dlhrq_1)", "v _3_/GATE_N (sg13g2_dllrq_1)", 1),
+     "rise path to out1 passes no rising GATE of a sg13g2_dlhrq_1"),
+    (lambda text: text.replace("^ _5_/CLK (sg13g2_dfrbp_2)", "^ _5_/CLK (sg13g2_dfrbp_1)"),
+     "rise path to out0 passes no rising CLK of a sg13g2_dfrbp_2"),
+])
+def test_report_without_a_stage_clock_row_fails(change, message):
+    found = paths.parse_report(change(report("paths_report_stages.rpt")), "paths_report_stages.rpt")
+    with pytest.raises(TwinageError, match=message):
+        paths.check_stages(found, stage_pipeline([FLOP, LATCH_PAIR, GATED]), "paths_report_stages.rpt")
+
+
+def test_report_of_a_path_through_the_master_latch_fails():
+    # OpenSTA prints this line where a path runs through a latch from D to Q
+    text = report("paths_report_stages.rpt").replace(
+        "             0.1000    0.0000    0.0000 ^ _4_/GATE (sg13g2_dlhrq_1)\n",
+        "                       0.0500    0.0500   time given to startpoint\n", 1)
+    with pytest.raises(TwinageError, match="line 26 is not understood .*time given to startpoint"):
+        paths.parse_report(text, "paths_report_stages.rpt")
 
 
 # the generated pipeline
@@ -105,7 +181,7 @@ def library(name, cells):
 
 def other_stages():
     """The pipeline's own stage kinds and a copy of the flip-flop's kind under the name OTHER."""
-    return {**paths.STAGES, OTHER: paths.Stage(OTHER, paths.STAGES[FLOP].verilog)}
+    return {**paths.STAGES, OTHER: paths.Stage(OTHER, paths.STAGES[FLOP].verilog, inferred=True)}
 
 
 def test_pipeline_takes_only_cells_in_every_library():
@@ -122,7 +198,7 @@ def test_pipeline_gives_each_scan_flip_flop_a_d_path_and_a_scan_path():
 
     assert pipeline.cells == sorted(cells)
     assert pipeline.inferred_cells == [FLOP]
-    assert not pipeline.left_out
+    assert not set(pipeline.left_out) & set(cells)
     text = paths.verilog(pipeline)
     for number, kind in enumerate(pipeline.kinds):
         stage = pipeline.stage(number)
@@ -134,6 +210,40 @@ def test_pipeline_gives_each_scan_flip_flop_a_d_path_and_a_scan_path():
             assert f".D(1'b0), .SCD(d{number}), .SCE(1'b1)" in text
     assert sum(kind.endswith("scan path") for kind in pipeline.kinds) == 2 * paths.STAGES_PER_KIND
     assert ".SET_B(1'b1)" in text
+
+
+def test_pipeline_of_every_cell_adds_latch_pairs_and_gated_stages_last():
+    cells = [FLOP, *SCAN_CELLS, SLAVE, MASTER, GATE]
+    pipeline = paths.choose_stages([library("typ.lib", cells), library("aged.lib", cells)])
+
+    assert len(pipeline.endpoints) == 14
+    assert pipeline.kinds == [kind for kind in (FLOP, "sg13g2_sdfrbpq_1 D path", "sg13g2_sdfrbpq_1 scan path",
+                                                "sg13g2_sdfbbp_1 D path", "sg13g2_sdfbbp_1 scan path",
+                                                LATCH_PAIR, GATED) for _ in range(2)]
+    assert pipeline.cells == sorted(cells)
+    assert pipeline.inferred_cells == sorted([FLOP, SLAVE, MASTER, GATE])
+    assert pipeline.enables == {12: "en12", 13: "en13"}
+    assert not pipeline.left_out and not pipeline.left_out_kinds
+    text = paths.verilog(pipeline)
+    assert "module pipeline (clk, rst_n, din, en12, en13, out0, " in text
+    assert "  input en12;\n  input en13;\n" in text
+    assert "  reg q10_master;\n" in text
+    assert "    else if (!clk) q10_master = d10;\n" in text
+    assert "    else if (clk) q10 = q10_master;\n" in text
+    assert "    else if (en13) q13 <= d13;\n" in text
+    assert "en11" not in text
+    assert len(paths.expected_edges(pipeline)) == len(paths.DATA_SEQUENCE)
+
+
+def test_pipeline_takes_a_kind_only_with_all_its_cells_in_every_library():
+    cells = [FLOP, SLAVE, MASTER, GATE]
+    pipeline = paths.choose_stages([library("typ.lib", cells),
+                                    library("aged.lib", [cell for cell in cells if cell != MASTER])])
+    assert pipeline.kinds == [FLOP] * 2 + [GATED] * 2
+    assert pipeline.left_out[MASTER] == ["aged.lib"]
+    assert SLAVE not in pipeline.left_out
+    assert LATCH_PAIR in pipeline.left_out_kinds
+    assert SLAVE not in pipeline.cells
 
 
 def test_pipeline_without_a_common_flip_flop_fails():
@@ -178,6 +288,50 @@ def test_mapped_netlist_with_an_unknown_constant_fails(tmp_path):
     path.write_text((CASES / "paths_mapped_tied.v").read_text().replace(".SCE(1'b1)", ".SCE(1'bx)"))
     with pytest.raises(TwinageError, match="connection \".SCE\\(1'bx\\)\" of q0_register is not understood"):
         paths.read_netlist(path)
+
+
+def test_mapped_latch_pair_and_gated_stage_pass():
+    mapped = paths.read_netlist(CASES / "paths_mapped_stages.v")
+    paths.check_mapping(mapped, stage_pipeline([LATCH_PAIR, GATED]))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (".CLK(_0_)", ".CLK(clk)", "q1: _3_ \\(sg13g2_dfrbp_2\\) is clocked from clk, not from the GCLK of one "
+                               "sg13g2_slgcp_1"),
+    (".GATE(en1)", ".GATE(rst_n)", "q1: GATE of _2_ \\(sg13g2_slgcp_1\\) is on rst_n, not on en1"),
+    (".SCE(1'b0)", ".SCE(1'b1)", "q1: SCE of _2_ \\(sg13g2_slgcp_1\\) is on 1'b1, not tied to 1'b0"),
+    (".SCE(1'b0)", ".SCE(en1)", "q1: SCE of _2_ \\(sg13g2_slgcp_1\\) is on en1, not tied to 1'b0"),
+    (".D(q0_master)", ".D(din)", "q0: D of _5_ \\(sg13g2_dlhrq_1\\) is on din, which 0 sg13g2_dllrq_1 drive"),
+    ("sg13g2_dllrq_1 _4_", "sg13g2_dlhrq_1 _4_", "holds 2 sg13g2_dlhrq_1, the pipeline's stages need 1"),
+])
+def test_mapped_stage_without_its_clock_gate_or_master_fails(tmp_path, old, new, message):
+    path = tmp_path / "paths_mapped_stages.v"
+    text = (CASES / "paths_mapped_stages.v").read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(TwinageError, match=message):
+        paths.check_mapping(paths.read_netlist(path), stage_pipeline([LATCH_PAIR, GATED]))
+
+
+def test_stimulus_holds_every_enable_high(monkeypatch):
+    corner_paths, helper_path = paths.library_paths(COMMITTED)
+    header = paths._header(paths.read_library(corner_paths["typ"]), paths.read_library(helper_path))
+    corner = characterise.corners()["typ"]
+    pipeline = stage_pipeline([LATCH_PAIR, GATED])
+
+    waves, phases, stop = paths.stimulus(header, corner.vdd, paths.expected_edges(pipeline), ["en1"])
+    assert waves["en1"].points == [(0.0, corner.vdd)]
+    assert waves["en1"].pwl() == f"0.000000e+00 {corner.vdd:g}"
+    assert stop > phases[-1].end
+
+    # the deck drives the enable, and refuses an input it has no waveform for
+    monkeypatch.setattr(paths, "write_cell_netlists", lambda *arguments: {})
+    mapped = paths.read_netlist(CASES / "paths_mapped_stages.v")
+    job, _ = paths.simulation_job("stages", mapped, corner, pipeline, header, Kit(), None)
+    assert f"Ven1 en1 0 PWL(0.000000e+00 {corner.vdd:g})" in job.deck.splitlines()
+    mapped.inputs.append("en2")
+    with pytest.raises(TwinageError, match="input en2 has no waveform"):
+        paths.simulation_job("stages", mapped, corner, pipeline, header, Kit(), None)
 
 
 # pairing and limits
@@ -225,23 +379,65 @@ def mapped_pipeline(folder, corner="typ", library_folder=COMMITTED, stages=paths
     helper = paths.read_library(helper_path)
     pipeline = paths.generate(libraries, folder / "pipeline.v", stages)
     chosen = paths.read_library(corner_paths[corner])
-    dont_use = [cell for cell in chosen.cells if cell not in pipeline.inferred_cells]
-    mapped = paths.synthesise(folder / "pipeline.v", chosen, helper, folder / corner, dont_use)
+    mapped = paths.synthesise(folder / "pipeline.v", chosen, helper, folder / corner, pipeline)
     return pipeline, mapped, chosen, helper
+
+
+def test_latch_pairs_and_gated_stages_map_onto_their_cells(tmp_path):
+    cells = paths.read_library(CELLS_LIBRARY)
+    helper = paths.read_library(paths.library_paths(COMMITTED)[1])
+    pipeline = paths.generate([cells], tmp_path / "pipeline.v")
+    assert pipeline.kinds == [FLOP] * 2 + [LATCH_PAIR] * 2 + [GATED] * 2
+
+    mapped = paths.read_netlist(paths.synthesise(tmp_path / "pipeline.v", cells, helper, tmp_path / "typ",
+                                                 pipeline))
+    paths.check_mapping(mapped, pipeline)
+    counts = {cell: [instance.cell for instance in mapped.instances].count(cell)
+              for cell in (FLOP, SLAVE, MASTER, GATE)}
+    assert counts == {FLOP: 4, SLAVE: 2, MASTER: 2, GATE: 2}
+    for number, kind in enumerate(pipeline.kinds):
+        (register,) = [instance for instance in mapped.instances if instance.pins.get("Q") == f"q{number}"]
+        if kind == LATCH_PAIR:
+            (master,) = [instance for instance in mapped.instances
+                         if instance.pins.get("Q") == register.pins["D"]]
+            assert (register.cell, register.pins["GATE"]) == (SLAVE, "clk")
+            assert (master.cell, master.pins["GATE_N"]) == (MASTER, "clk")
+        elif kind == GATED:
+            (gate,) = [instance for instance in mapped.instances
+                       if instance.pins.get("GCLK") == register.pins["CLK"]]
+            assert register.cell == FLOP
+            assert gate.cell == GATE
+            assert (gate.pins["CLK"], gate.pins["GATE"], gate.pins["SCE"]) == ("clk", f"en{number}", "1'b0")
+        else:
+            assert (register.cell, register.pins["CLK"]) == (FLOP, "clk")
+
+
+def test_library_without_the_clock_gate_leaves_the_gated_stages_out(tmp_path):
+    folder = libraries_without_cell(tmp_path / "liberty", GATE)
+    pipeline, mapped, chosen, helper = mapped_pipeline(tmp_path, "typ", folder)
+
+    assert GATED in pipeline.left_out_kinds and GATED not in pipeline.kinds
+    assert sorted(pipeline.left_out[GATE]) == sorted(path.name for path in paths.library_paths(folder)[0].values())
+    assert not pipeline.enables and "input en" not in pipeline.text
+    netlist = paths.read_netlist(mapped)
+    paths.check_mapping(netlist, pipeline)
+    assert GATE not in {instance.cell for instance in netlist.instances}
+    timed = paths.time_paths(mapped, chosen, helper, pipeline, tmp_path / "sta")
+    assert sorted(timed, key=paths._natural) == pipeline.endpoints
 
 
 @pytest.mark.ngspice
 def test_netlist_without_an_endpoint_driver_fails_the_count(tmp_path):
     pipeline, mapped, chosen, helper = mapped_pipeline(tmp_path)
     count = len(pipeline.endpoints)
-    assert len(paths.time_paths(mapped, chosen, helper, pipeline.endpoints, tmp_path / "whole")) == count
+    assert len(paths.time_paths(mapped, chosen, helper, pipeline, tmp_path / "whole")) == count
 
     text = mapped.read_text()
     driver = re.search(r"^\s*sg13g2_inv_1 out1_inverter \(.*?\);\n", text, re.M | re.S)
     assert driver
     mapped.write_text(text[:driver.start()] + text[driver.end():])
     with pytest.raises(TwinageError, match=f"{count - 1} rise paths for the pipeline's {count} known endpoints"):
-        paths.time_paths(mapped, chosen, helper, pipeline.endpoints, tmp_path / "short")
+        paths.time_paths(mapped, chosen, helper, pipeline, tmp_path / "short")
 
 
 @pytest.mark.ngspice
@@ -255,11 +451,11 @@ def test_cell_left_out_of_one_library_still_maps_and_times(tmp_path, corner):
             "aged10y" if corner == "typ" else "typ"].name]
         netlist = paths.read_netlist(mapped)
         paths.check_mapping(netlist, pipeline)
-        registers = sorted(pipeline.stage(number).cell for number in range(len(pipeline.kinds)))
+        registers = sorted(cell for number in range(len(pipeline.kinds)) for cell in pipeline.stage(number).cells)
         count = len(pipeline.endpoints)
         assert sorted(instance.cell for instance in netlist.instances) == sorted(
             registers + ["sg13g2_inv_1"] * (2 * count - 1))
-        timed = paths.time_paths(mapped, chosen, helper, pipeline.endpoints, tmp_path / mapped_corner / "sta")
+        timed = paths.time_paths(mapped, chosen, helper, pipeline, tmp_path / mapped_corner / "sta")
         assert sorted(timed, key=paths._natural) == pipeline.endpoints
 
 

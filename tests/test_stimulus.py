@@ -10,6 +10,9 @@ from twinagebench.kit import Kit
 CELL = arcs.cell("sg13g2_dfrbp_2")
 SCAN_FLOP = arcs.cell("sg13g2_sdfrbpq_1")
 SET_RESET_FLOP = arcs.cell("sg13g2_sdfbbp_1")
+HIGH_LATCH = arcs.cell("sg13g2_dlhrq_1")
+LOW_LATCH = arcs.cell("sg13g2_dllrq_1")
+CLOCK_GATE = arcs.cell("sg13g2_slgcp_1")
 SLEW = 18.6e-12
 LARGEST_LOAD = 0.6e-12
 VDD = 1.2
@@ -185,6 +188,100 @@ def test_set_stays_inactive_while_reset_is_timed(header, state):
     assert [phase.output_direction for phase in stim.phases] == ["rise"]
 
 
+# latches and the clock gate
+
+@pytest.mark.parametrize("cell, enable, closed, opening", [
+    (HIGH_LATCH, "GATE", 0, "rise"),
+    (LOW_LATCH, "GATE_N", 1, "fall"),
+])
+def test_latch_data_moves_only_once_the_enable_has_closed(header, cell, enable, closed, opening):
+    arc = cell.arc(enable, "Q")
+    stim = arc_stimulus(header, cell, arc, arc.states[0])
+    gate, data = stim.waveforms[enable], stim.waveforms["D"]
+    closing = "fall" if opening == "rise" else "rise"
+
+    assert gate.points[0] == (0.0, closed * VDD)
+    assert [direction for _, _, direction in ramps(gate)] == [opening, closing] * 2
+    assert [(start, direction) for start, _, direction in ramps(gate)][::2] == \
+        [(phase.start, phase.input_direction) for phase in stim.phases]
+    assert [phase.output_direction for phase in stim.phases] == ["rise", "fall"]
+    assert [level(data, phase.start) for phase in stim.phases] == [1, 0]
+
+    # every data edge falls in a stretch where the enable is closed and still
+    assert ramps(data)
+    for start, end, _ in ramps(data):
+        assert level(gate, start) == closed and level(gate, end) == closed
+        assert all(gate_end < start or gate_start > end for gate_start, gate_end, _ in ramps(gate))
+    for phase in stim.phases:
+        assert not moves_inside(data, phase)
+        assert not moves_inside(stim.waveforms["RESET_B"], phase)
+
+
+@pytest.mark.parametrize("cell, enable, open_level", [(HIGH_LATCH, "GATE", 1), (LOW_LATCH, "GATE_N", 0)])
+def test_latch_data_arc_holds_the_enable_open(header, cell, enable, open_level):
+    arc = cell.arc("D", "Q")
+    stim = arc_stimulus(header, cell, arc, arc.states[0])
+
+    assert stim.waveforms[enable].points == [(0.0, open_level * VDD)]
+    assert ramps(stim.waveforms["RESET_B"])[-1][1] < stim.phases[0].start
+    assert [(phase.input_direction, phase.output_direction) for phase in stim.phases] == \
+        [("rise", "rise"), ("fall", "fall")]
+    for phase in stim.phases:
+        assert [pin for pin, wave in stim.waveforms.items() if moves_inside(wave, phase)] == ["D"]
+        [(start, _, direction)] = moves_inside(stim.waveforms["D"], phase)
+        assert (start, direction) == (phase.start, phase.input_direction)
+
+
+CLOCK_TO_GATED = CLOCK_GATE.arc("CLK", "GCLK")
+
+
+@pytest.mark.parametrize("state", CLOCK_TO_GATED.states, ids=lambda side: side.name)
+def test_clock_gate_moves_only_its_clock(header, state):
+    stim = arc_stimulus(header, CLOCK_GATE, CLOCK_TO_GATED, state)
+    clock = stim.waveforms["CLK"]
+    first = stim.phases[0]
+
+    assert {pin for pin, wave in stim.waveforms.items() if ramps(wave)} == {"CLK"}
+    for pin in ("GATE", "SCE"):
+        assert stim.waveforms[pin].points == [(0.0, state.level(pin) * VDD)]
+
+    # the enable latch is open while CLK is low, so it holds GATE + SCE before the first edge
+    assert clock.points[0] == (0.0, 0.0)
+    assert first.start > 0
+    assert [(start, direction) for start, _, direction in ramps(clock)] == \
+        [(phase.start, phase.input_direction) for phase in stim.phases]
+    assert [phase.output_direction for phase in stim.phases] == ["rise", "fall"]
+
+
+CLOSED_CLEARS = [(cell, enable, side) for cell, enable in ((HIGH_LATCH, "GATE"), (LOW_LATCH, "GATE_N"))
+                 for side in cell.arc("RESET_B", "Q").states if not cell.transparent(dict(side.levels))]
+
+
+@pytest.mark.parametrize("cell, enable, state", CLOSED_CLEARS, ids=lambda value: getattr(value, "name", None))
+def test_closed_latch_stores_a_one_before_reset_falls(header, cell, enable, state):
+    _, active = cell.clock()
+    stim = arc_stimulus(header, cell, cell.arc("RESET_B", "Q"), state)
+    [phase] = stim.phases
+    gate, data, reset = stim.waveforms[enable], stim.waveforms["D"], stim.waveforms["RESET_B"]
+
+    opened, closed = ramps(gate)
+    assert (opened[2], closed[2]) == (("rise", "fall") if active else ("fall", "rise"))
+    assert ramps(reset)[0][1] < opened[0]
+    assert closed[1] < phase.start
+
+    # D stands high from time 0 until the enable has closed, and only then takes the state's level
+    assert data.points[0] == (0.0, VDD)
+    assert all(start > closed[1] for start, _, _ in ramps(data))
+    assert level(data, phase.start) == state.level("D")
+
+    assert [direction for _, _, direction in ramps(reset)] == ["rise", "fall"]
+    assert ramps(reset)[1][0] == phase.start
+    assert (phase.input_direction, phase.output_direction) == ("fall", "fall")
+    for pin, wave in stim.waveforms.items():
+        if pin != "RESET_B":
+            assert not moves_inside(wave, phase), f"{pin} moves inside the phase"
+
+
 # loads in the deck
 
 @pytest.fixture(scope="module")
@@ -215,3 +312,15 @@ def test_deck_sweeps_only_the_timed_output(kit, header, grids, pin, other, first
     assert altered(job.deck) == [f"CLOAD_{pin}"]
     assert composed_loads(job.deck)[:len(loads)] == pytest.approx(loads, rel=1e-6)
     assert len(job.raws) == len(loads)
+
+
+@pytest.mark.parametrize("cell, related_pin", [(CELL, "RESET_B"), (HIGH_LATCH, "RESET_B"), (LOW_LATCH, "RESET_B"),
+                                                (SET_RESET_FLOP, "SET_B")])
+def test_written_value_settles_at_the_largest_load_before_the_asynchronous_edge(header, cell, related_pin):
+    arc = next(arc for arc in cell.arcs if arc.related_pin == related_pin)
+    clock, _ = cell.clock()
+    for state in arc.states:
+        stim = arc_stimulus(header, cell, arc, state)
+        writing = ramps(stim.waveforms[clock])[0][0]
+        following = min(ramp[0] for wave in stim.waveforms.values() for ramp in ramps(wave) if ramp[0] > writing)
+        assert following - writing >= characterise.phase_length(characterise.SIDE_RAMP, LARGEST_LOAD) - 1e-15

@@ -159,6 +159,7 @@ class Cell:
     clock_pins: tuple = ()
     scan_enable: str = None
     capacitance_states: dict = field(default_factory=dict)
+    clock_gate: dict = None
 
     def arc(self, related_pin, pin):
         for arc in self.arcs:
@@ -186,6 +187,35 @@ class Cell:
         return pins[0], active[0]
 
     @property
+    def latch(self):
+        return self.storage.get("group") == "latch"
+
+    @property
+    def storing_function(self):
+        """The function whose value the storage group takes: next_state of an ff, data_in of a latch."""
+        return self.storage.get("next_state") or self.storage.get("data_in")
+
+    def clock(self):
+        """(pin, active level) of the storage group's clock: the level that stores or lets data through."""
+        function = self.storage.get("clocked_on") or self.storage.get("enable")
+        if function is None:
+            raise ArcError(f"{self.name} has no clocked_on or enable function")
+        pins = pins_of(function)
+        if len(pins) != 1:
+            raise ArcError(f"{self.name}: clock function {function!r} must read one pin")
+        active = [level for level in (0, 1) if evaluate(function, {pins[0]: level})]
+        if len(active) != 1:
+            raise ArcError(f"{self.name}: clock function {function!r} has no single active level")
+        return pins[0], active[0]
+
+    def transparent(self, levels):
+        """True where a latch's enable is active at the given levels."""
+        if not self.latch:
+            return False
+        pin, active = self.clock()
+        return pin in levels and levels[pin] == active
+
+    @property
     def clear_pin(self):
         return self.asynchronous("clear")[0]
 
@@ -203,21 +233,21 @@ class Cell:
         return found
 
     def data_pins(self):
-        """The inputs that next_state reads, apart from the scan enable that selects between them."""
-        if "next_state" not in self.storage:
+        """The inputs that next_state or data_in reads, apart from the scan enable that selects between them."""
+        if self.storing_function is None:
             return []
-        return [pin for pin in pins_of(self.storage["next_state"]) if pin != self.scan_enable]
+        return [pin for pin in pins_of(self.storing_function) if pin != self.scan_enable]
 
     def selected_data_pin(self, levels):
         """The data pin that next_state follows when the other pins hold the given levels."""
         found = [pin for pin in self.data_pins() if self.follows(pin, levels)]
         if len(found) != 1:
-            raise ArcError(f"{self.name}: next_state follows {len(found)} data pins at "
+            raise ArcError(f"{self.name}: the storage group follows {len(found)} data pins at "
                            + ", ".join(f"{pin}={level}" for pin, level in sorted(levels.items())))
         return found[0]
 
     def follows(self, pin, levels):
-        function = self.storage["next_state"]
+        function = self.storing_function
         others = {name: level for name, level in levels.items() if name != pin}
         return evaluate(function, {**others, pin: 0}) != evaluate(function, {**others, pin: 1})
 
@@ -253,8 +283,32 @@ def check_state(cell, arc, state):
             taken = [pin for pin in cell.data_pins() if pin in levels]
             raise ArcError(f"{where} sets pin {', '.join(taken)}, so no data pin is left to clock")
         if not cell.follows(data, levels):
-            raise ArcError(f"{where}: next_state does not follow {data}, so the output cannot switch")
+            key = "next_state" if "next_state" in cell.storage else "data_in"
+            raise ArcError(f"{where}: {key} does not follow {data}, so the output cannot switch")
+    elif arc.timing_type == "combinational" and cell.clock_gate:
+        if not passes_clock(cell, levels):
+            raise ArcError(f"{where} latches a 0, so {arc.pin} passes no clock edge")
+    elif arc.timing_type == "combinational" and cell.latch:
+        if not cell.transparent(levels):
+            raise ArcError(f"{where} closes the latch, so {arc.related_pin} cannot reach {arc.pin}")
+        if not cell.follows(arc.related_pin, levels):
+            raise ArcError(f"{where}: data_in does not follow {arc.related_pin}, so the output cannot switch")
+    elif arc.timing_type in ("clear", "preset") and cell.transparent(levels):
+        # an open latch shows its data, which must stand at the level the asynchronous pin overrides
+        overridden = 1 if arc.related_pin == cell.clear_pin else 0
+        if evaluate(cell.storing_function, levels) != overridden:
+            raise ArcError(f"{where} opens the latch on data {1 - overridden}, which {arc.related_pin} "
+                           "already drives, so the output cannot switch")
     return state
+
+
+def passes_clock(cell, levels):
+    """True where a clock gate's latch, open while the clock is low, stores a level that passes the clock."""
+    variable = cell.storage["variables"][0]
+    stored = evaluate(cell.storing_function, levels)
+    clock, out = cell.clock_gate["clock"], cell.clock_gate["out"]
+    outputs = [evaluate(cell.functions[out], {**levels, clock: level, variable: stored}) for level in (0, 1)]
+    return outputs == [0, 1]
 
 
 def _state(**levels):
@@ -294,17 +348,44 @@ def asynchronous_states(cell, related_pin):
         if not cell.follows(pin, trial):
             held[pin] = 0
     others = [pin for pin in cell.inputs if pin != related_pin and pin not in held]
-    return tuple(State(tuple(sorted({**held, **dict(zip(others, values))}.items())))
-                 for values in itertools.product((0, 1), repeat=len(others)))
+    found = [State(tuple(sorted({**held, **dict(zip(others, values))}.items())))
+             for values in itertools.product((0, 1), repeat=len(others))]
+
+    # an open latch whose data already stands where the pin drives it cannot switch
+    overridden = 1 if related_pin == cell.clear_pin else 0
+    return tuple(state for state in found if not cell.transparent(dict(state.levels))
+                 or evaluate(cell.storing_function, dict(state.levels)) == overridden)
 
 
-def flip_flop(cell):
-    """The cell with its clock arcs to every output and its clear and preset arcs."""
+def transparent_states(cell, data):
+    """Every state of a latch's data arc: the enable open, clear and preset inactive, other inputs at both levels."""
+    clock, active = cell.clock()
+    asynchronous = cell.asynchronous_pins()
+    others = [pin for pin in cell.inputs if pin not in (clock, data) and pin not in asynchronous]
     found = []
-    for clock in cell.clock_pins:
-        states = clock_states(cell, clock)
-        for output in cell.outputs:
-            found.append(Arc(clock, output, "rising_edge", "non_unate", states, inverting=cell.inverted(output)))
+    for values in itertools.product((0, 1), repeat=len(others)):
+        levels = {**dict(zip(others, values)), clock: active}
+        levels.update({pin: 1 - active_level for pin, active_level in asynchronous.items()})
+        if cell.follows(data, levels):
+            found.append(State(tuple(sorted(levels.items()))))
+    return tuple(found)
+
+
+def gate_states(cell):
+    """Every state in which a clock gate passes its clock: each level of the other inputs that latches a 1."""
+    clock = cell.clock_gate["clock"]
+    others = [pin for pin in cell.inputs if pin != clock]
+    found = []
+    for values in itertools.product((0, 1), repeat=len(others)):
+        levels = dict(zip(others, values))
+        if passes_clock(cell, levels):
+            found.append(State(tuple(sorted(levels.items()))))
+    return tuple(found)
+
+
+def asynchronous_arcs(cell):
+    """Clear and preset arcs to every output."""
+    found = []
     for key in ("clear", "preset"):
         pin, _ = cell.asynchronous(key)
         if pin is None:
@@ -316,7 +397,40 @@ def flip_flop(cell):
             found.append(Arc(pin, output, "clear" if drives_low else "preset",
                              "positive_unate" if drives_low else "negative_unate", states,
                              inverting=cell.inverted(output)))
-    return replace(cell, arcs=tuple(found))
+    return found
+
+
+def flip_flop(cell):
+    """The cell with its clock arcs to every output and its clear and preset arcs."""
+    found = []
+    for clock in cell.clock_pins:
+        states = clock_states(cell, clock)
+        for output in cell.outputs:
+            found.append(Arc(clock, output, "rising_edge", "non_unate", states, inverting=cell.inverted(output)))
+    return replace(cell, arcs=tuple(found + asynchronous_arcs(cell)))
+
+
+def latch(cell):
+    """The cell with its data arcs while open, its enable arcs and its clear and preset arcs."""
+    clock, active = cell.clock()
+    found = []
+    for data in cell.data_pins():
+        states = transparent_states(cell, data)
+        for output in cell.outputs:
+            found.append(Arc(data, output, "combinational",
+                             "negative_unate" if cell.inverted(output) else "positive_unate", states,
+                             inverting=cell.inverted(output)))
+    states = clock_states(cell, clock)
+    for output in cell.outputs:
+        found.append(Arc(clock, output, "rising_edge" if active else "falling_edge", "non_unate", states,
+                         inverting=cell.inverted(output)))
+    return replace(cell, arcs=tuple(found + asynchronous_arcs(cell)))
+
+
+def clock_gate(cell):
+    """The cell with its clock arc in every state that passes the clock."""
+    arc = Arc(cell.clock_gate["clock"], cell.clock_gate["out"], "combinational", "positive_unate", gate_states(cell))
+    return replace(cell, arcs=(arc,))
 
 
 CELLS = {cell.name: cell for cell in (
@@ -375,6 +489,53 @@ CELLS = {cell.name: cell for cell in (
             "SET_B": _state(CLK=0, D=0, RESET_B=1, SCD=0, SCE=0),
         },
     )),
+    latch(Cell(
+        name="sg13g2_dlhrq_1",
+        inputs=("D", "GATE", "RESET_B"),
+        outputs=("Q",),
+        functions={"Q": "IQ"},
+        storage={"group": "latch", "variables": ("IQ", "IQN"), "enable": "GATE", "data_in": "D",
+                 "clear": "!RESET_B"},
+        arcs=(),
+        clock_pins=("GATE",),
+        capacitance_states={
+            "D": _state(GATE=0, RESET_B=1),
+            "GATE": _state(D=0, RESET_B=1),
+            "RESET_B": _state(D=0, GATE=0),
+        },
+    )),
+    latch(Cell(
+        name="sg13g2_dllrq_1",
+        inputs=("D", "GATE_N", "RESET_B"),
+        outputs=("Q",),
+        functions={"Q": "IQ"},
+        storage={"group": "latch", "variables": ("IQ", "IQN"), "enable": "!GATE_N", "data_in": "D",
+                 "clear": "!RESET_B"},
+        arcs=(),
+        clock_pins=("GATE_N",),
+        capacitance_states={
+            "D": _state(GATE_N=1, RESET_B=1),
+            "GATE_N": _state(D=0, RESET_B=1),
+            "RESET_B": _state(D=0, GATE_N=1),
+        },
+    )),
+    # the enable latch is open while CLK is low, so GCLK carries whole clock pulses
+    clock_gate(Cell(
+        name="sg13g2_slgcp_1",
+        inputs=("CLK", "GATE", "SCE"),
+        outputs=("GCLK",),
+        functions={"GCLK": "CLK * IQ"},
+        storage={"group": "latch", "variables": ("IQ", "IQN"), "enable": "!CLK", "data_in": "GATE + SCE"},
+        arcs=(),
+        clock_pins=("CLK",),
+        clock_gate={"kind": "latch_posedge_precontrol", "clock": "CLK", "enable": "GATE", "test": "SCE",
+                    "out": "GCLK"},
+        capacitance_states={
+            "CLK": _state(GATE=0, SCE=0),
+            "GATE": _state(CLK=0, SCE=0),
+            "SCE": _state(CLK=0, GATE=0),
+        },
+    )),
     # the inverter of the pipeline's helper library
     Cell(
         name="sg13g2_inv_1",
@@ -387,7 +548,8 @@ CELLS = {cell.name: cell for cell in (
     ),
 )}
 
-LIBRARY_CELLS = ("sg13g2_dfrbp_2", "sg13g2_sdfrbpq_1", "sg13g2_sdfbbp_1")
+LIBRARY_CELLS = ("sg13g2_dfrbp_2", "sg13g2_sdfrbpq_1", "sg13g2_sdfbbp_1", "sg13g2_dlhrq_1", "sg13g2_dllrq_1",
+                 "sg13g2_slgcp_1")
 HELPER_CELLS = ("sg13g2_inv_1",)
 
 

@@ -14,7 +14,7 @@ CENTRES_FULL = ROOT / "build" / "accuracy_centres_full.csv"
 DERATE = ROOT / "liberty" / "derate_aged10y.csv"
 FULL_COMMAND = "make"
 SAMPLE_COMMAND = "make sample"
-SAMPLE_CELLS = ("sg13g2_dfrbp_2",)
+SAMPLE_CELLS = ("sg13g2_dfrbp_2", "sg13g2_slgcp_1")
 
 CENTRE_FIELDS = ("cell", "corner", "arc", "state", "table", "interval_1", "interval_2", "slew_ns", "load_pf",
                  "measured_ps", "interpolated_ps", "error_ps", "limit_ps", "passed")

@@ -158,20 +158,31 @@ def stimulus(cell, arc, state, slew, largest_load, header, vdd):
         waves[cell.clear_pin].to(levels.get(cell.clear_pin, 1 - cell.clear_level), time, SIDE_RAMP)
 
     phases = []
-    if arc.timing_type == "rising_edge":
-        clock, data = waves[arc.related_pin], waves[arcs.data_pin(cell, arc, state)]
+    if arc.clocked:
+        if cell.clear_pin is None:
+            raise CharacteriseError(f"{cell.name}: a cell without clear needs a writing clock edge")
+        _, active = cell.clock()
+        opening, closing = ("rise", "fall") if active else ("fall", "rise")
+        opening_swing, closing_swing = (rise, fall) if active else (fall, rise)
+        clock = waves[arc.related_pin] = Waveform(1 - active, vdd)
+        data = waves[arcs.data_pin(cell, arc, state)]
         data.to(1, time + 0.5e-9, SIDE_RAMP)
         start = time + 0.5e-9 + SETUP
-        if cell.clear_pin is None:
-            raise CharacteriseError(f"{cell.name}: a flip-flop without clear needs a writing clock edge")
         for level in (1, 0):
-            clock.to(1, start, rise)
+            clock.to(active, start, opening_swing)
             output = "rise" if (level == 1) != arc.inverting else "fall"
-            phases.append(Phase(start, start + length, "rise", output))
+            phases.append(Phase(start, start + length, opening, output))
             end = start + length
-            data.to(1 - level, end, SIDE_RAMP)
-            clock.to(0, end + 0.1e-9, fall)
-            start = end + 0.1e-9 + fall + SETUP
+
+            # a flip-flop takes its next data while the clock is still high, a latch only once it has closed
+            if cell.latch:
+                clock.to(1 - active, end, closing_swing)
+                data.to(1 - level, end + closing_swing + 0.1e-9, SIDE_RAMP)
+                start = end + closing_swing + 0.1e-9 + SETUP
+            else:
+                data.to(1 - level, end, SIDE_RAMP)
+                clock.to(0, end + 0.1e-9, closing_swing)
+                start = end + 0.1e-9 + closing_swing + SETUP
         stop = phases[-1].end
     elif arc.timing_type == "combinational":
         source = waves[arc.related_pin]
@@ -189,12 +200,14 @@ def stimulus(cell, arc, state, slew, largest_load, header, vdd):
 
         # the clear pin acts on a stored 1 and the preset pin on a stored 0, written by a clock edge
         stored = 1 if arc.related_pin == cell.clear_pin else 0
-        clock_pin = cell.storage["clocked_on"]
+        clock_pin, clock_active = cell.clock()
         data_pin = cell.selected_data_pin(levels)
-        clock = waves[clock_pin] = Waveform(0, vdd)
+        clock = waves[clock_pin] = Waveform(1 - clock_active, vdd)
         data = waves[data_pin] = Waveform(stored, vdd)
-        clock.to(1, time + 0.5e-9, SIDE_RAMP)
-        settle = time + 0.5e-9 + SETUP
+        clock.to(clock_active, time + 0.5e-9, SIDE_RAMP)
+
+        # the written value must reach the rail at the largest load before the pin acts on it
+        settle = time + 0.5e-9 + phase_length(SIDE_RAMP, largest_load)
         clock.to(levels[clock_pin], settle, SIDE_RAMP)
         data.to(levels[data_pin], settle + 0.5e-9, SIDE_RAMP)
         start = settle + 0.5e-9 + SETUP
@@ -257,6 +270,8 @@ def measure_edge(result, arc, stim, loads, header, vdd):
             edge = phase.output_direction
             where = f"{result.job.name} load {load:.4g} F"
             try:
+                measure.settled(time, output, vdd, "low" if edge == "rise" else "high", phase.start,
+                                name=arc.pin)
                 delay = measure.delay(time, source, output, vdd, phase.input_direction, edge,
                                       phase.start, phase.end,
                                       header[f"input_threshold_pct_{phase.input_direction}"],

@@ -241,10 +241,15 @@ class Kit:
             if str(output.args[0]).strip('"') != pin:
                 continue
             for timing in output.get_groups("timing"):
+                # Liberty's default timing type is combinational
+                found_type = timing.get_attribute("timing_type")
                 if (str(timing.get_attribute("related_pin")).strip('"') == related_pin
-                        and str(timing.get_attribute("timing_type")) == timing_type):
-                    table = timing.get_groups("cell_rise")[0] if timing.get_groups("cell_rise") else \
-                        timing.get_groups("cell_fall")[0]
+                        and str(found_type or "combinational") == timing_type):
+                    tables = timing.get_groups("cell_rise") or timing.get_groups("cell_fall")
+                    if not tables:
+                        raise KitError(f"{cell}: the kit's {timing_type} arc from {related_pin} to {pin} "
+                                       "has no delay table")
+                    table = tables[0]
                     return TableIndex(str(table.args[0]).strip('"'),
                                       _numbers(table.get_attribute("index_1")),
                                       _numbers(table.get_attribute("index_2")))

@@ -139,6 +139,10 @@ def fragment(cell_name, corner_name, result, command, source_digest):
              f"/* sources digest: {source_digest} */",
              f"cell ({cell_name}) {{",
              f"  area : {_number(result['area'])};"]
+    gate = cell.clock_gate or {}
+    if gate:
+        lines.append(f"  clock_gating_integrated_cell : {_quoted(gate['kind'])};")
+    roles = {gate[role]: f"clock_gate_{role}_pin" for role in ("clock", "enable", "test", "out")} if gate else {}
     capacitance = corner["capacitance"]
     for pin in cell.inputs:
         if pin not in capacitance:
@@ -148,6 +152,8 @@ def fragment(cell_name, corner_name, result, command, source_digest):
         lines.append("    direction : input;")
         if pin in cell.clock_pins:
             lines.append("    clock : true;")
+        if pin in roles:
+            lines.append(f"    {roles[pin]} : true;")
         lines.append(f"    capacitance : {_number(max(rise, fall))};")
         lines.append(f"    rise_capacitance : {_number(rise)};")
         lines.append(f"    fall_capacitance : {_number(fall)};")
@@ -166,7 +172,13 @@ def fragment(cell_name, corner_name, result, command, source_digest):
         index = result["indexes"][output]
         lines.append(f"  pin ({output}) {{")
         lines.append("    direction : output;")
+        if output in roles:
+            lines.append(f"    {roles[output]} : true;")
         lines.append(f"    function : {_quoted(cell.functions[output])};")
+
+        # Yosys reads only function, so the clock gate's output carries both
+        if output in roles:
+            lines.append(f"    state_function : {_quoted(cell.functions[output])};")
         lines.append(f"    max_capacitance : {_number(index['index_2'][-1])};")
         for arc in cell.arcs:
             if arc.pin != output:

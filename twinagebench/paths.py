@@ -3,6 +3,7 @@ import re
 import shutil
 import subprocess
 import sys
+from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -46,38 +47,72 @@ class PathsError(TwinageError):
 
 @dataclass(frozen=True)
 class Stage:
-    """One register kind of the pipeline, its cell, the Verilog of one stage and its value after reset.
+    """One register kind of the pipeline and the Verilog of one stage.
 
-    A register that Yosys can infer is written as RTL. A scan flip-flop is instantiated, since dfflibmap
-    maps only cells whose next_state is a single pin, and its unused inputs are tied to constants.
+    The stage's cell drives q, and its other cells sit in front of that one, the master latch of a latch
+    pair or the clock gate of a gated flip-flop. An inferred stage is written as RTL for Yosys to map. A scan
+    flip-flop is instantiated, since dfflibmap maps only cells whose next_state is a single pin, and its
+    unused inputs are tied to constants. A stage with an enable reads an input port of its own, so that each
+    clock gate gates one flip-flop.
     """
     cell: str
     verilog: str
+    inferred: bool
+    other_cells: tuple = ()
+    enable: bool = False
     output: str = "Q"
     reset_value: int = 0
 
     @property
-    def inferred(self):
-        return self.verilog.lstrip().startswith("always")
+    def cells(self):
+        return (self.cell, *self.other_cells)
 
 
 def _scan_stage(cell, path, extra=""):
     data, scan, enable = ("{d}", "1'b0", "1'b0") if path == "d" else ("1'b0", "{d}", "1'b1")
     return Stage(cell, f"  {cell} {{q}}_register (.CLK(clk), .D({data}), .SCD({scan}), .SCE({enable}), "
-                       f".RESET_B(rst_n){extra}, .Q({{q}}));\n")
+                       f".RESET_B(rst_n){extra}, .Q({{q}}));\n", inferred=False)
 
+
+FLOP = "sg13g2_dfrbp_2"
+MASTER_LATCH = "sg13g2_dllrq_1"
+SLAVE_LATCH = "sg13g2_dlhrq_1"
+CLOCK_GATE = "sg13g2_slgcp_1"
 
 STAGES = {
-    "sg13g2_dfrbp_2": Stage(
-        "sg13g2_dfrbp_2",
+    FLOP: Stage(
+        FLOP,
         "  always @(posedge clk or negedge rst_n)\n"
         "    if (!rst_n) {q} <= 1'b{reset};\n"
         "    else {q} <= {d};\n",
+        inferred=True,
     ),
     "sg13g2_sdfrbpq_1 D path": _scan_stage("sg13g2_sdfrbpq_1", "d"),
     "sg13g2_sdfrbpq_1 scan path": _scan_stage("sg13g2_sdfrbpq_1", "scan"),
     "sg13g2_sdfbbp_1 D path": _scan_stage("sg13g2_sdfbbp_1", "d", ", .SET_B(1'b1), .Q_N()"),
     "sg13g2_sdfbbp_1 scan path": _scan_stage("sg13g2_sdfbbp_1", "scan", ", .SET_B(1'b1), .Q_N()"),
+    # the master is open while clk is low and the slave while it is high, so q moves on the rising edge
+    "latch pair": Stage(
+        SLAVE_LATCH,
+        "  reg {q}_master;\n"
+        "  always @*\n"
+        "    if (!rst_n) {q}_master = 1'b{reset};\n"
+        "    else if (!clk) {q}_master = {d};\n"
+        "  always @*\n"
+        "    if (!rst_n) {q} = 1'b{reset};\n"
+        "    else if (clk) {q} = {q}_master;\n",
+        inferred=True,
+        other_cells=(MASTER_LATCH,),
+    ),
+    f"{FLOP} behind {CLOCK_GATE}": Stage(
+        FLOP,
+        "  always @(posedge clk or negedge rst_n)\n"
+        "    if (!rst_n) {q} <= 1'b{reset};\n"
+        "    else if ({enable}) {q} <= {d};\n",
+        inferred=True,
+        other_cells=(CLOCK_GATE,),
+        enable=True,
+    ),
 }
 CONSTANTS = {"1'b0": 0, "1'b1": 1}
 
@@ -166,24 +201,38 @@ class Pipeline:
 
     @property
     def cells(self):
-        return sorted({self.stages[kind].cell for kind in self.kinds})
+        return sorted({cell for kind in self.kinds for cell in self.stages[kind].cells})
 
     @property
     def inferred_cells(self):
-        return sorted({self.stages[kind].cell for kind in self.kinds if self.stages[kind].inferred})
+        return sorted({cell for kind in self.kinds if self.stages[kind].inferred
+                       for cell in self.stages[kind].cells})
 
     @property
     def endpoints(self):
         return [f"out{number}" for number in range(len(self.kinds))]
 
+    @property
+    def enables(self):
+        """{stage number: its enable port} of every stage that has one."""
+        return {number: f"en{number}" for number in range(len(self.kinds)) if self.stage(number).enable}
+
+    @property
+    def left_out_kinds(self):
+        return [kind for kind in self.stages if kind not in self.kinds]
+
 
 def choose_stages(libraries, stages=STAGES, per_kind=STAGES_PER_KIND):
-    """Stages of every kind whose cell is in all the corner libraries, in table order."""
+    """Stages of every kind whose cells are all in every corner library, in table order."""
     chosen, left_out = [], {}
     for kind, stage in stages.items():
-        missing = [library.path.name for library in libraries if stage.cell not in library.cells]
-        if missing:
-            left_out[stage.cell] = missing
+        lacking = {}
+        for cell in stage.cells:
+            missing = [library.path.name for library in libraries if cell not in library.cells]
+            if missing:
+                lacking[cell] = missing
+        if lacking:
+            left_out.update(lacking)
         else:
             chosen += [kind] * per_kind
     if not chosen:
@@ -191,7 +240,7 @@ def choose_stages(libraries, stages=STAGES, per_kind=STAGES_PER_KIND):
                          + "; ".join(f"{cell} is missing from {', '.join(names)}"
                                      for cell, names in left_out.items()))
     present = sorted({cell for library in libraries for cell in library.cells})
-    staged = {stage.cell for stage in stages.values()}
+    staged = {cell for stage in stages.values() for cell in stage.cells}
     without_stage = [cell for cell in present if cell not in staged]
     return Pipeline(chosen, dict(stages), left_out, without_stage)
 
@@ -199,6 +248,7 @@ def choose_stages(libraries, stages=STAGES, per_kind=STAGES_PER_KIND):
 def verilog(pipeline, command=COMMAND):
     count = len(pipeline.kinds)
     endpoints = pipeline.endpoints
+    enables = pipeline.enables
     lines = [
         f"// Generated by twinagebench.paths ({command}). Do not edit.",
         f"// Known endpoints: {count}, the output ports {endpoints[0]} to {endpoints[-1]}.",
@@ -206,12 +256,15 @@ def verilog(pipeline, command=COMMAND):
         f"// through an inverter. The inverters are {INVERTER} instances, because abc",
         "// refuses a liberty file with a single cell class, which the helper library is.",
     ]
+    if enables:
+        lines += ["// Each enable port gates one stage's clock and is held high in the simulation,",
+                  "// so that its clock gate passes every clock edge."]
     if pipeline.left_out:
         for cell, names in pipeline.left_out.items():
             lines.append(f"// {cell} is left out: it is missing from {', '.join(names)}.")
-    ports = ["clk", "rst_n", "din", *endpoints]
-    lines += ["", f"module {TOP} ({', '.join(ports)});"]
-    lines += [f"  input {name};" for name in ports[:3]]
+    inputs = ["clk", "rst_n", "din", *enables.values()]
+    lines += ["", f"module {TOP} ({', '.join(inputs + endpoints)});"]
+    lines += [f"  input {name};" for name in inputs]
     lines += [f"  output {name};" for name in endpoints]
     lines += [f"  {'reg' if pipeline.stage(number).inferred else 'wire'} q{number};" for number in range(count)]
     lines += [f"  wire d{number};" for number in range(1, count)]
@@ -219,7 +272,8 @@ def verilog(pipeline, command=COMMAND):
         data = "din" if number == 0 else f"d{number}"
         stage = pipeline.stage(number)
         lines += ["", f"  // stage {number}, {kind}"]
-        lines.append(stage.verilog.format(q=f"q{number}", d=data, reset=stage.reset_value).rstrip("\n"))
+        lines.append(stage.verilog.format(q=f"q{number}", d=data, reset=stage.reset_value,
+                                          enable=enables.get(number)).rstrip("\n"))
         lines.append(f"  {INVERTER} out{number}_inverter (.A(q{number}), .Y(out{number}));")
         if number + 1 < count:
             lines.append(f"  {INVERTER} d{number + 1}_inverter (.A(q{number}), .Y(d{number + 1}));")
@@ -272,7 +326,21 @@ def _run_tool(command, log, env, what):
                          + "\n  ".join(tail))
 
 
-def synthesise(design, library, helper, folder, dont_use=()):
+def clock_gate_pins(cell):
+    """The clock-gate pins of a cell of the arc table: clock, enable, test and out."""
+    pins = arcs.cell(cell).clock_gate
+    if not pins:
+        raise PathsError(f"{cell} is no clock gate in the arc table")
+    return pins
+
+
+def clock_gates(pipeline):
+    """{cell: clock-gate pins} of the clock gates that the chosen stages use."""
+    return {cell: clock_gate_pins(cell) for number in pipeline.enables
+            for cell in pipeline.stage(number).other_cells}
+
+
+def synthesise(design, library, helper, folder, pipeline):
     """Maps the pipeline onto one corner's library and the helper library."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -282,12 +350,21 @@ def synthesise(design, library, helper, folder, dont_use=()):
     mapped = folder / "mapped.v"
     if mapped.exists():
         mapped.unlink()
+
+    # the scan flip-flops are instantiated, so dfflibmap and clockgate may take only the inferred kinds
+    dont_use = [cell for cell in library.cells if cell not in pipeline.inferred_cells]
+    tests = sorted({pins["test"] for pins in clock_gates(pipeline).values()})
+    if len(tests) > 1:
+        raise PathsError(f"the pipeline's clock gates name their test pins {', '.join(tests)}, "
+                         "and the mapping ties only one")
+
     # abc hangs where TMPDIR is a long path, so yosys gets a short folder of its own
     scratch = folder / "tmp"
     scratch.mkdir(exist_ok=True)
     env = dict(os.environ, TMPDIR=str(scratch), TWINAGEBENCH_DESIGN=str(design), TWINAGEBENCH_TOP=TOP,
                TWINAGEBENCH_LIBRARY=str(library.path), TWINAGEBENCH_HELPER=str(helper.path),
-               TWINAGEBENCH_NETLIST=str(mapped), TWINAGEBENCH_DONT_USE=" ".join(dont_use))
+               TWINAGEBENCH_NETLIST=str(mapped), TWINAGEBENCH_DONT_USE=" ".join(dont_use),
+               TWINAGEBENCH_CLOCK_GATE_TEST="".join(tests))
     _run_tool([_tool("yosys"), "-c", str(MAP_SCRIPT)], folder / "yosys.log", env,
               f"yosys mapping of {Path(design).name} onto {library.path.name}")
     if not mapped.is_file():
@@ -377,21 +454,77 @@ def read_netlist(path):
 
 
 def check_mapping(mapped, pipeline):
-    """Every register went to its own stage's cell, and nothing but the pipeline's cells is left."""
+    """Every register went to its own stage's cells, and nothing but the pipeline's cells is left.
+
+    A stage's other cells sit in front of the cell that drives q: a clock gate on its clock pin, any other
+    cell (the master latch) on its data pin.
+    """
     known = set(pipeline.cells) | {INVERTER}
     for instance in mapped.instances:
         if instance.cell not in known:
             raise PathsError(f"{mapped.path.name}: instance {instance.name} is a {instance.cell}, "
                              "which is no cell of the pipeline")
+    needed = Counter(cell for number in range(len(pipeline.kinds)) for cell in pipeline.stage(number).cells)
+    present = Counter(instance.cell for instance in mapped.instances if instance.cell != INVERTER)
+    for cell in sorted(needed | present):
+        if needed[cell] != present[cell]:
+            raise PathsError(f"{mapped.path.name} holds {present[cell]} {cell}, the pipeline's stages need "
+                             f"{needed[cell]}")
+
     outputs = {stage.cell: stage.output for stage in pipeline.stages.values()}
     for number in range(len(pipeline.kinds)):
-        cell = pipeline.stage(number).cell
+        stage = pipeline.stage(number)
         drivers = [instance for instance in mapped.instances if instance.cell in outputs
                    and mapped.net(instance.pins.get(outputs[instance.cell], "")) == f"q{number}"]
-        if len(drivers) != 1 or drivers[0].cell != cell:
+        if len(drivers) != 1 or drivers[0].cell != stage.cell:
             found = ", ".join(f"{item.name} ({item.cell})" for item in drivers) or "nothing"
-            raise PathsError(f"{mapped.path.name}: q{number} should come from one {cell}, "
+            raise PathsError(f"{mapped.path.name}: q{number} should come from one {stage.cell}, "
                              f"it comes from {found}")
+        for cell in stage.other_cells:
+            if arcs.cell(cell).clock_gate:
+                _check_clock_gate(mapped, number, drivers[0], cell, pipeline.enables.get(number))
+            else:
+                _check_master(mapped, number, drivers[0], cell)
+
+
+def _driven_by(mapped, net, cell, pins):
+    """Instances of cell whose given output pins drive net."""
+    return [instance for instance in mapped.instances if instance.cell == cell
+            and any(pin in instance.pins and mapped.net(instance.pins[pin]) == mapped.net(net) for pin in pins)]
+
+
+def _check_clock_gate(mapped, number, register, cell, enable):
+    where = f"{mapped.path.name}: q{number}"
+    if enable is None:
+        raise PathsError(f"{where} sits behind a {cell} but has no enable port")
+    pins = clock_gate_pins(cell)
+    clock = arcs.cell(register.cell).clock_pins[0]
+    net = register.pins.get(clock, "nothing")
+    gates = _driven_by(mapped, net, cell, [pins["out"]])
+    if len(gates) != 1:
+        raise PathsError(f"{where}: {register.name} ({register.cell}) is clocked from {net}, not from the "
+                         f"{pins['out']} of one {cell}")
+    gate = gates[0]
+    for role, wanted in (("clock", "clk"), ("enable", enable)):
+        connected = gate.pins.get(pins[role], "nothing")
+        if mapped.net(connected) != mapped.net(wanted):
+            raise PathsError(f"{where}: {pins[role]} of {gate.name} ({cell}) is on {connected}, not on {wanted}")
+    if gate.pins.get(pins["test"]) != "1'b0":
+        raise PathsError(f"{where}: {pins['test']} of {gate.name} ({cell}) is on "
+                         f"{gate.pins.get(pins['test'], 'nothing')}, not tied to 1'b0")
+
+
+def _check_master(mapped, number, register, cell):
+    where = f"{mapped.path.name}: q{number}"
+    data = arcs.cell(register.cell).data_pins()
+    if len(data) != 1:
+        raise PathsError(f"{where}: {register.cell} has data pins {', '.join(data)}, so no single master sits "
+                         "in front of it")
+    net = register.pins.get(data[0], "nothing")
+    masters = _driven_by(mapped, net, cell, arcs.cell(cell).outputs)
+    if len(masters) != 1:
+        raise PathsError(f"{where}: {data[0]} of {register.name} ({register.cell}) is on {net}, which "
+                         f"{len(masters)} {cell} drive, not one")
 
 
 # static timing
@@ -412,6 +545,7 @@ PATH_LINES = {
     "type": re.compile(r"Path Type: max"),
     "header": re.compile(r"\s*Cap\s+Slew\s+Delay\s+Time\s+Description"),
     "rule": re.compile(r"-+"),
+    # an instance pin and its cell, or a port and its direction
     "row": re.compile(r"\s*(?:(?P<cap>\d+\.\d+)\s+)?(?P<slew>\d+\.\d+)\s+(?P<delay>-?\d+\.\d+)\s+"
                       r"(?P<time>-?\d+\.\d+) (?P<edge>[\^v]) (?P<pin>\S+) \((?P<cell>[^()]+)\)"),
     "arrival": re.compile(r"\s+(-?\d+\.\d+)\s+data arrival time"),
@@ -425,7 +559,7 @@ FOLLOWS = {"startpoint": "endpoint", "endpoint": "group", "group": "type", "type
 
 
 def parse_report(text, name):
-    """Paths of an OpenSTA full report. Any line outside the expected layout fails the report."""
+    """Paths of an OpenSTA full_clock_expanded report. Any line outside the expected layout fails the report."""
     paths, expected = [], "startpoint"
     for number, line in enumerate(text.splitlines(), 1):
         where = f"report {name} line {number}"
@@ -488,17 +622,55 @@ def arrivals(paths, endpoints, name):
 
 
 def check_clock(paths, transition, name):
-    """Every path starts on a rising clock pin with the stated transition (library units)."""
+    """Every path starts at the clock port, rising with the stated transition (library units)."""
     for path in paths:
         first = path.rows[0]
+        if (first["pin"], first["cell"]) != ("clk", "in"):
+            raise PathsError(f"report {name}: path to {path.endpoint} starts at {first['pin']} ({first['cell']}), "
+                             "not at the clock port clk")
         # the report prints four decimals
         if first["edge"] != "^" or abs(float(first["slew"]) - transition) > 0.5e-4:
             raise PathsError(f"report {name}: path to {path.endpoint} starts at {first['pin']} with "
                              f"{first['edge']} slew {first['slew']}, not a rising clock of {transition:g}")
 
 
-def time_paths(mapped, library, helper, endpoints, folder):
+def _rising_row(rows, cell, pin):
+    """Index of the first row on a rising pin of a cell instance, or None."""
+    for index, row in enumerate(rows):
+        if row["cell"] == cell and row["pin"].rpartition("/")[2] == pin and row["edge"] == "^":
+            return index
+    return None
+
+
+def check_stages(paths, pipeline, name):
+    """Every path passes the rising clock pin of its stage's register, behind the out pin of its clock gate.
+
+    The slave of a latch pair counts as the register, so its path starts at the enable that opens it, and
+    a gated flip-flop's path carries the clock gate's delay on its clock side.
+    """
+    for path in paths:
+        if path.endpoint not in pipeline.endpoints:
+            raise PathsError(f"report {name}: {path.endpoint} is no endpoint of the pipeline")
+        number = pipeline.endpoints.index(path.endpoint)
+        stage = pipeline.stage(number)
+        where = f"report {name}: {path.edge} path to {path.endpoint}"
+        clock = arcs.cell(stage.cell).clock_pins[0]
+        register = _rising_row(path.rows, stage.cell, clock)
+        if register is None:
+            raise PathsError(f"{where} passes no rising {clock} of a {stage.cell}")
+        for cell in stage.other_cells:
+            if not arcs.cell(cell).clock_gate:
+                continue
+            out = clock_gate_pins(cell)["out"]
+            gate = _rising_row(path.rows, cell, out)
+            if gate is None or gate > register:
+                raise PathsError(f"{where} has no rising {out} of a {cell} in front of its {stage.cell}, "
+                                 "so the clock gate is not timed")
+
+
+def time_paths(mapped, library, helper, pipeline, folder):
     """OpenSTA arrivals (s) of the rise and the fall at every endpoint."""
+    endpoints = pipeline.endpoints
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for path in (mapped, library.path, helper.path, STA_SCRIPT):
@@ -530,6 +702,7 @@ def time_paths(mapped, library, helper, endpoints, folder):
     paths = parse_report(report.read_text(), report.name)
     check_clock(paths, CLOCK_TRANSITION / library.time_scale, report.name)
     found = arrivals(paths, endpoints, report.name)
+    check_stages(paths, pipeline, report.name)
     return {endpoint: {edge: value * library.time_scale for edge, value in edges.items()}
             for endpoint, edges in found.items()}
 
@@ -589,8 +762,8 @@ class Phase:
     directions: dict
 
 
-def stimulus(header, vdd, edges):
-    """Reset, data and clock waveforms, and the measured phase of each clock edge."""
+def stimulus(header, vdd, edges, enables=()):
+    """Reset, data, clock and enable waveforms, and the measured phase of each clock edge."""
     def swing(direction):
         ramp = measure.ramp(0.0, CLOCK_TRANSITION, vdd, direction,
                             header[f"slew_lower_threshold_pct_{direction}"],
@@ -614,15 +787,22 @@ def stimulus(header, vdd, edges):
         phases.append(Phase(start, start + length, directions))
         clock.to(0, start + length, fall)
         time = start + length + fall
-    return {"clk": clock, "rst_n": reset, "din": data}, phases, time + CLOCK_LOW
+
+    # enables high from time 0, so every clock gate passes every edge
+    waves = {"clk": clock, "rst_n": reset, "din": data}
+    waves.update({port: characterise.Waveform(1, vdd) for port in enables})
+    return waves, phases, time + CLOCK_LOW
 
 
 def simulation_job(name, mapped, corner, pipeline, header, kit, netlists):
     edges = expected_edges(pipeline)
-    for port in ("clk", "rst_n", "din"):
+    waves, phases, stop = stimulus(header, corner.vdd, edges, pipeline.enables.values())
+    for port in waves:
         if port not in mapped.inputs:
             raise PathsError(f"{mapped.path.name} has no input {port}")
-    waves, phases, stop = stimulus(header, corner.vdd, edges)
+    for port in mapped.inputs:
+        if port not in waves:
+            raise PathsError(f"{mapped.path.name}: input {port} has no waveform in the stimulus")
     cell_netlists = write_cell_netlists(mapped, corner, pipeline, kit, netlists)
     deck = spice.render(
         "pipeline.sp",
@@ -779,12 +959,10 @@ def check(library_folder=LIBRARIES, design=DESIGN, output=OUTPUT, command=COMMAN
     for name, corner in corners.items():
         library = libraries[name]
         folder = output / name
-        # the scan flip-flops are instantiated, so dfflibmap may take only the inferred kinds
-        dont_use = [cell for cell in library.cells if cell not in pipeline.inferred_cells]
-        mapped_path = synthesise(design, library, helper, folder, dont_use)
+        mapped_path = synthesise(design, library, helper, folder, pipeline)
         mapped = read_netlist(mapped_path)
         check_mapping(mapped, pipeline)
-        timed[name] = time_paths(mapped_path, library, helper, pipeline.endpoints, folder)
+        timed[name] = time_paths(mapped_path, library, helper, pipeline, folder)
         job, phases = simulation_job(f"paths/{name}", mapped, corner, pipeline, _header(library, helper),
                                      kit, output / "netlist")
         jobs.append(job)
@@ -839,6 +1017,25 @@ def _shown(path):
     return path.relative_to(ROOT).as_posix() if path.is_relative_to(ROOT) else path.name
 
 
+def _stage_sentences(pipeline):
+    """One sentence on each latch pair and gated stage kind of the pipeline."""
+    found = []
+    for kind in dict.fromkeys(pipeline.kinds):
+        stage = pipeline.stages[kind]
+        gates = [cell for cell in stage.other_cells if arcs.cell(cell).clock_gate]
+        masters = [cell for cell in stage.other_cells if cell not in gates]
+        for cell in masters:
+            found.append(f"Each {kind} stage holds a master {cell}, open while the clock is low, in front of a "
+                         f"slave {stage.cell}, open while it is high, so that its Q moves on the rising clock "
+                         "edge as a flip-flop's does.")
+        for cell in gates:
+            pins = clock_gate_pins(cell)
+            found.append(f"Each {kind} stage gives its flip-flop an enable port of its own, which Yosys turns "
+                         f"into an {cell} clock gate on the flip-flop's clock with {pins['test']} tied low, and "
+                         "ngspice holds that port high so that the gate passes every clock edge.")
+    return "".join(f" {sentence}" for sentence in found)
+
+
 def write_report(outcome, path, command, library_folder, design):
     pipeline = outcome.pipeline
     failures = outcome.failures
@@ -852,18 +1049,23 @@ def write_report(outcome, path, command, library_folder, design):
              f"pin, so the pipeline has {len(pipeline.endpoints)} endpoints. The last stage drives only its output "
              f"inverter, so the Q behind {last} carries a lighter load than the others. A D path stage of a scan "
              "flip-flop ties SCE and SCD low, and a scan path stage ties SCE high and D low, so that OpenSTA and "
-             "ngspice see the same constants.", "",
+             f"ngspice see the same constants.{_stage_sentences(pipeline)}", "",
              f"Yosys mapped the pipeline onto each corner's library in `{_shown(library_folder)}` together with "
              "the helper library. OpenSTA timed the rise and the fall at every output port with propagated "
              f"clocks, a {CLOCK_TRANSITION * 1e12:g} ps transition at the clock port and "
-             f"{OUTPUT_LOAD * 1e15:g} fF on each output. One ngspice run of each mapped netlist used the "
-             "corner's flip-flop netlist and the kit's fresh inverter, the same loads, and a straight clock "
+             f"{OUTPUT_LOAD * 1e15:g} fF on each output, and reported each path from the clock port with the "
+             "clock network expanded, so that a clock gate's delay is part of its path. One ngspice run of each "
+             "mapped netlist used the corner's netlist of every library cell in it and the kit's fresh inverter, "
+             "the same loads, and a straight clock "
              "ramp with the same transition between the libraries' slew thresholds, at a "
              f"{SIMULATION_STEP * 1e12:g} ps time step. Both sides time each path from the clock port's "
              "input threshold to the output port's output threshold on the same clock edge.", ""]
     if pipeline.left_out:
-        lines += ["Cells left out of the pipeline because a library lacks them:", ""]
-        lines += [f"- {cell}, missing from {', '.join(names)}" for cell, names in pipeline.left_out.items()]
+        lines += ["Stage kinds left out of the pipeline because a library lacks one of their cells:", ""]
+        for kind in pipeline.left_out_kinds:
+            missing = [f"{cell} is missing from {', '.join(names)}" for cell, names in pipeline.left_out.items()
+                       if cell in pipeline.stages[kind].cells]
+            lines.append(f"- {kind}, since {' and '.join(missing)}")
         lines.append("")
     if pipeline.without_stage:
         lines += ["Library cells that have no stage kind in the generator yet, so no path times them: "

@@ -1,0 +1,193 @@
+import os
+import re
+import shutil
+import subprocess
+from types import SimpleNamespace
+
+import numpy
+import pytest
+
+from twinagebench import arcs, characterise, spice
+from twinagebench.arcs import State
+from twinagebench.kit import Kit
+from twinagebench.raw import read_raw
+from conftest import refused
+
+LATCH = arcs.cell("sg13g2_dlhrq_1")
+DATA_TO_Q = LATCH.arc("D", "Q")
+CLOCK_GATE = arcs.cell("sg13g2_slgcp_1")
+CLOCK_TO_GATED = CLOCK_GATE.arc("CLK", "GCLK")
+# a level within this share of the supply counts as the rail
+RAIL_SHARE = 0.1
+AGREEMENT_SECONDS = 1e-12
+
+# The instance line names the ports in the kit's order, which the test checks before the run.
+PLAIN_DECK = """* {cell} CLK to GCLK, a plain netlist measured by .meas
+.lib cornerMOSlv.lib mos_tt
+.include {cell}.sp
+.temp {temperature:g}
+.option noinit
+
+VVDD VDD 0 {vdd:g}
+VVSS VSS 0 0
+VCLK CLK 0 PWL(0 0 {rise_start:.6e} 0 {rise_end:.6e} {vdd:g} {fall_start:.6e} {vdd:g} {fall_end:.6e} 0)
+VGATE GATE 0 {vdd:g}
+VSCE SCE 0 0
+XDUT GCLK CLK GATE SCE VDD VSS {cell}
+CLOAD GCLK 0 {load:.6e}
+
+.tran 1p {stop:.6e} 0 1p
+.meas tran cell_rise trig v(clk) val={half:g} rise=1 targ v(gclk) val={half:g} rise=1
+.meas tran cell_fall trig v(clk) val={half:g} fall=1 targ v(gclk) val={half:g} fall=1
+.end
+"""
+
+
+def state(**levels):
+    return State(tuple(sorted(levels.items())))
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return Kit()
+
+
+def bypass_check(monkeypatch):
+    # the arc table refuses the state under test, so the deck can only be built past its check
+    monkeypatch.setattr(arcs, "check_state", lambda cell, arc, side: side)
+
+
+def run_deck(kit, folder, cell, arc, side):
+    """The arc's edge deck at the kit's second slew and smallest load, run at the typical corner."""
+    corner = characterise.corners()["typ"]
+    header = kit.header("typ")
+    index = kit.cell_index(cell.name, arc.pin, arc.related_pin, arc.timing_type)
+    slew = index.index_1[1] * header.time_scale
+    loads = [index.index_2[0] * header.capacitance_scale]
+    netlist = characterise.write_netlist(cell.name, corner, kit, folder / "netlist")
+    untimed = {output: loads[0] for output in cell.untimed_outputs(arc.pin)}
+    job, stim = characterise.edge_job(f"{arc.name}_{side.name}", cell, arc, side, corner, slew, loads, untimed,
+                                      header, netlist, kit)
+    result = spice.run(job, folder / "runs", kit).check()
+    return SimpleNamespace(result=result, stim=stim, loads=loads, header=header, corner=corner,
+                           plot=read_raw(result.raws[0])[0])
+
+
+def measured(run, arc):
+    return characterise.measure_edge(run.result, arc, run.stim, run.loads, run.header, run.corner.vdd)
+
+
+# latch data arc
+
+@pytest.mark.ngspice
+def test_data_edge_into_a_closed_latch_is_not_measured(tmp_path, kit, monkeypatch):
+    closed = state(GATE=0, RESET_B=1)
+    refused(lambda: arcs.check_state(LATCH, DATA_TO_Q, closed), "closes the latch")
+
+    bypass_check(monkeypatch)
+    run = run_deck(kit, tmp_path, LATCH, DATA_TO_Q, closed)
+
+    vdd = run.corner.vdd
+    assert run.plot.vector("v(d)").max() > (1 - RAIL_SHARE) * vdd
+    assert numpy.abs(run.plot.vector("v(q)")).max() < RAIL_SHARE * vdd
+    refused(lambda: measured(run, DATA_TO_Q), "no crossing of Q rise")
+
+
+@pytest.mark.ngspice
+def test_data_edge_through_an_open_latch_is_measured(tmp_path, kit):
+    (open_state,) = DATA_TO_Q.states
+    assert open_state == state(GATE=1, RESET_B=1)
+
+    values = measured(run_deck(kit, tmp_path, LATCH, DATA_TO_Q, open_state), DATA_TO_Q)
+
+    assert set(values) == set(DATA_TO_Q.tables)
+    for table, column in values.items():
+        assert len(column) == 1 and column[0] > 0, f"{table} is {column}"
+
+
+# clock gate
+
+@pytest.mark.ngspice
+def test_clock_gate_holding_a_zero_passes_no_clock_edge(tmp_path, kit, monkeypatch):
+    closed = state(GATE=0, SCE=0)
+    refused(lambda: arcs.check_state(CLOCK_GATE, CLOCK_TO_GATED, closed), "passes no clock edge")
+
+    bypass_check(monkeypatch)
+    run = run_deck(kit, tmp_path, CLOCK_GATE, CLOCK_TO_GATED, closed)
+
+    vdd = run.corner.vdd
+    clock, gated = run.plot.vector("v(clk)"), run.plot.vector("v(gclk)")
+    assert clock.max() > (1 - RAIL_SHARE) * vdd
+    assert numpy.abs(gated).max() < RAIL_SHARE * vdd, f"GCLK reaches {numpy.abs(gated).max():.3f} V"
+
+
+def plain_delays(kit, folder, corner, swings, load):
+    """cell_rise and cell_fall (s) of a plain ngspice run of the clock gate with GATE high and SCE low."""
+    subckt = kit.subckt(CLOCK_GATE.name)
+    assert subckt.ports == ["GCLK", "CLK", "GATE", "SCE", "VDD", "VSS"]
+    rise_swing, fall_swing = swings
+    folder.mkdir(parents=True)
+    shutil.copy(kit.spiceinit, folder / ".spiceinit")
+    (folder / f"{CLOCK_GATE.name}.sp").write_text(subckt.text)
+    (folder / "plain.sp").write_text(PLAIN_DECK.format(
+        cell=CLOCK_GATE.name, temperature=corner.temperature, vdd=corner.vdd, half=corner.vdd / 2, load=load,
+        rise_start=2e-9, rise_end=2e-9 + rise_swing, fall_start=4e-9, fall_end=4e-9 + fall_swing, stop=5.5e-9))
+
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on the path"
+    environment = dict(os.environ, PDK_ROOT=str(kit.root.parent), PDK=kit.name, OMP_NUM_THREADS="1")
+    finished = subprocess.run([ngspice, "-b", "plain.sp"], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                              capture_output=True, text=True, timeout=120)
+    log = finished.stdout + finished.stderr
+    assert finished.returncode == 0, log
+    found = {}
+    for table in ("cell_rise", "cell_fall"):
+        match = re.search(rf"^\s*{table}\s*=\s*([-+0-9.eE]+)\s", log, re.M)
+        assert match, f"no {table} measurement in the log\n{log}"
+        found[table] = float(match.group(1))
+    return found
+
+
+@pytest.mark.ngspice
+def test_clock_gate_delay_agrees_with_a_plain_ngspice_run(tmp_path, kit):
+    side = state(GATE=1, SCE=0)
+    assert side in CLOCK_TO_GATED.states
+    run = run_deck(kit, tmp_path, CLOCK_GATE, CLOCK_TO_GATED, side)
+    values = measured(run, CLOCK_TO_GATED)
+
+    # the same rise and fall of CLK as the deck's, so only the time it starts differs
+    clock = run.stim.waveforms["CLK"].points
+    swings = [end[0] - start[0] for start, end in zip(clock, clock[1:]) if end[1] != start[1]]
+    assert len(swings) == 2
+    plain = plain_delays(kit, tmp_path / "plain", run.corner, swings, run.loads[0])
+
+    for table, value in plain.items():
+        assert abs(values[table][0] - value) < AGREEMENT_SECONDS, \
+            f"{table}: deck {values[table][0] * 1e12:.3f} ps, plain run {value * 1e12:.3f} ps"
+
+
+# settling before an asynchronous edge
+
+@pytest.mark.ngspice
+def test_phase_that_starts_before_the_output_settles_fails(tmp_path, kit):
+    arc = LATCH.arc("RESET_B", "Q")
+    closed = state(D=1, GATE=0)
+    corner = characterise.corners()["typ"]
+    header = kit.header("typ")
+    index = kit.cell_index(LATCH.name, arc.pin, arc.related_pin, arc.timing_type)
+    loads = [index.index_2[-1] * header.capacitance_scale]
+    netlist = characterise.write_netlist(LATCH.name, corner, kit, tmp_path / "netlist")
+    job, stim = characterise.edge_job("reset_heavy", LATCH, arc, closed, corner, index.index_1[1] * header.time_scale,
+                                      loads, {}, header, netlist, kit)
+    result = spice.run(job, tmp_path / "runs", kit).check()
+
+    values = characterise.measure_edge(result, arc, stim, loads, header, corner.vdd)
+    assert values["cell_fall"][0] > 0
+
+    # the same waveforms, timed from 1 ns after the writing edge while Q still climbs
+    writing = next(start for (start, first), (_, second) in zip(stim.waveforms["GATE"].points,
+                                                                 stim.waveforms["GATE"].points[1:]) if second > first)
+    early = characterise.Phase(writing + 1e-9, stim.phases[0].end, "fall", "fall")
+    hurried = characterise.Stimulus(stim.waveforms, [early], stim.stop, stim.largest_load)
+    refused(lambda: characterise.measure_edge(result, arc, hurried, loads, header, corner.vdd),
+            "not within", "high rail")

@@ -11,19 +11,26 @@ Two commands set up and run everything on a fresh machine with the tools below o
 | `make` | creates the virtual environment, characterises every cell at both corners, refines the grids, and writes the libraries, the derate table and the reports |
 | `make check` | runs the tests, rebuilds the CI sample into `build/liberty/`, times the pipeline in OpenSTA against ngspice, and runs `signoff run signoff/twinagebench.toml` |
 
-`make check` is the test command, and `.ci/run` calls it. The full `make` that wrote the committed libraries of the three flip-flops took 92 minutes of wall time and 695 minutes of processor time on eight cores. `make check` rebuilds only `sg13g2_dfrbp_2`, so it fits CI's budget of an hour on two cores.
+`make check` is the test command, and `.ci/run` calls it. The full `make` that wrote the committed libraries of the six cells took 115 minutes of wall time and 862 minutes of processor time on eight cores. `make check` rebuilds only `sg13g2_dfrbp_2` and `sg13g2_slgcp_1`, so it fits CI's budget of an hour on two cores.
 
 ## Cells and arcs
 
-The libraries hold the flip-flops below. Every arc is measured in each state in which it can switch its output, each state is written as a timing group with its `when` and `sdf_cond`, and one more group without `when` carries the slowest state at every table point.
+The libraries hold the flip-flops, latches and clock gate below. Every arc is measured in each state in which it can switch its output, each state is written as a timing group with its `when` and `sdf_cond`, and one more group without `when` carries the slowest state at every table point.
 
-| cell | arcs (timing_type) | states of each arc |
-| --- | --- | --- |
-| `sg13g2_dfrbp_2` | CLK to Q and Q_N (`rising_edge`), RESET_B to Q (`clear`) and Q_N (`preset`) | Clock arcs with RESET_B high. Reset arcs with CLK and D at both levels. |
-| `sg13g2_sdfrbpq_1` | CLK to Q (`rising_edge`), RESET_B to Q (`clear`) | Clock arcs with SCE low and D clocked, SCD at both levels, and with SCE high and SCD clocked, D at both levels. The reset arc with CLK and D at both levels. |
-| `sg13g2_sdfbbp_1` | CLK to Q and Q_N (`rising_edge`), RESET_B and SET_B to Q and Q_N (`clear` or `preset`) | As for `sg13g2_sdfrbpq_1`, with the other of SET_B and RESET_B held high. |
+| cell | storage | arcs (timing_type) | states of each arc |
+| --- | --- | --- | --- |
+| `sg13g2_dfrbp_2` | `ff`, clear | CLK to Q and Q_N (`rising_edge`), RESET_B to Q (`clear`) and Q_N (`preset`) | Clock arcs with RESET_B high. Reset arcs with CLK and D at both levels. |
+| `sg13g2_sdfrbpq_1` | `ff`, clear, scan mux | CLK to Q (`rising_edge`), RESET_B to Q (`clear`) | Clock arcs with SCE low and D clocked, SCD at both levels, and with SCE high and SCD clocked, D at both levels. The reset arc with CLK and D at both levels. |
+| `sg13g2_sdfbbp_1` | `ff`, clear and preset, scan mux | CLK to Q and Q_N (`rising_edge`), RESET_B and SET_B to Q and Q_N (`clear` or `preset`) | As for `sg13g2_sdfrbpq_1`, with the other of SET_B and RESET_B held high. |
+| `sg13g2_dlhrq_1` | `latch`, clear | D to Q (`combinational`), GATE to Q (`rising_edge`), RESET_B to Q (`clear`) | D to Q with GATE and RESET_B high. GATE to Q with RESET_B high. The reset arc with GATE low and D at both levels, and with GATE and D high. |
+| `sg13g2_dllrq_1` | `latch`, clear | D to Q (`combinational`), GATE_N to Q (`falling_edge`), RESET_B to Q (`clear`) | As for `sg13g2_dlhrq_1`, with GATE_N at the opposite level. |
+| `sg13g2_slgcp_1` | clock gate (`latch_posedge_precontrol`) | CLK to GCLK (`combinational`, `positive_unate`) | GATE high, SCE high, and both high. |
 
-The clear and preset arcs hold SCE and SCD low. With SCE low the scan data pin reaches no storage node, and `tests/test_storage.py` shows SCD moving the clear arc of `sg13g2_sdfrbpq_1` by less than 0.5 ps. With RESET_B and SET_B both low, the transistors of `sg13g2_sdfbbp_1` hold Q high and Q_N low, which its `ff` group states as `clear_preset_var1 : H` and `clear_preset_var2 : L`. The latches and the clock gate come next.
+The clear and preset arcs hold SCE and SCD low. With SCE low the scan data pin reaches no storage node, and `tests/test_storage.py` shows SCD moving the clear arc of `sg13g2_sdfrbpq_1` by less than 0.5 ps. With RESET_B and SET_B both low, the transistors of `sg13g2_sdfbbp_1` hold Q high and Q_N low, which its `ff` group states as `clear_preset_var1 : H` and `clear_preset_var2 : L`.
+
+A latch's D to Q arc is measured only while the latch is open, and a state that closes it is refused. The reset arc of an open latch needs D high, since with D low the output is already low. A deck for the enable arc moves D only after the enable has closed again, so that each phase times the enable's opening edge.
+
+The clock gate's enable latch is written as a `latch` group that is open while CLK is low and stores GATE or SCE, and GCLK carries `function` and `state_function` "CLK * IQ" with the four `clock_gate_*_pin` attributes. Yosys's full Liberty reader takes only `function`, and with it Yosys selects the cell in its `clockgate` pass. With GATE and SCE both low the gate passes no clock edge, and that state is refused. The first release writes no setup or hold arcs, so OpenSTA times the gate's clock arc but not its enable check.
 
 ## Results
 

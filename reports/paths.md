@@ -4,9 +4,9 @@
 
 ## Design
 
-The pipeline in `designs/pipeline.v` has 10 register stages (2 of sg13g2_dfrbp_2, 2 of sg13g2_sdfrbpq_1 D path, 2 of sg13g2_sdfrbpq_1 scan path, 2 of sg13g2_sdfbbp_1 D path, 2 of sg13g2_sdfbbp_1 scan path). Each stage's Q drives an sg13g2_inv_1 to its own output port and another to the next stage's data pin, so the pipeline has 10 endpoints. The last stage drives only its output inverter, so the Q behind out9 carries a lighter load than the others. A D path stage of a scan flip-flop ties SCE and SCD low, and a scan path stage ties SCE high and D low, so that OpenSTA and ngspice see the same constants.
+The pipeline in `designs/pipeline.v` has 14 register stages (2 of sg13g2_dfrbp_2, 2 of sg13g2_sdfrbpq_1 D path, 2 of sg13g2_sdfrbpq_1 scan path, 2 of sg13g2_sdfbbp_1 D path, 2 of sg13g2_sdfbbp_1 scan path, 2 of latch pair, 2 of sg13g2_dfrbp_2 behind sg13g2_slgcp_1). Each stage's Q drives an sg13g2_inv_1 to its own output port and another to the next stage's data pin, so the pipeline has 14 endpoints. The last stage drives only its output inverter, so the Q behind out13 carries a lighter load than the others. A D path stage of a scan flip-flop ties SCE and SCD low, and a scan path stage ties SCE high and D low, so that OpenSTA and ngspice see the same constants. Each latch pair stage holds a master sg13g2_dllrq_1, open while the clock is low, in front of a slave sg13g2_dlhrq_1, open while it is high, so that its Q moves on the rising clock edge as a flip-flop's does. Each sg13g2_dfrbp_2 behind sg13g2_slgcp_1 stage gives its flip-flop an enable port of its own, which Yosys turns into an sg13g2_slgcp_1 clock gate on the flip-flop's clock with SCE tied low, and ngspice holds that port high so that the gate passes every clock edge.
 
-Yosys mapped the pipeline onto each corner's library in `liberty` together with the helper library. OpenSTA timed the rise and the fall at every output port with propagated clocks, a 100 ps transition at the clock port and 20 fF on each output. One ngspice run of each mapped netlist used the corner's flip-flop netlist and the kit's fresh inverter, the same loads, and a straight clock ramp with the same transition between the libraries' slew thresholds, at a 1 ps time step. Both sides time each path from the clock port's input threshold to the output port's output threshold on the same clock edge.
+Yosys mapped the pipeline onto each corner's library in `liberty` together with the helper library. OpenSTA timed the rise and the fall at every output port with propagated clocks, a 100 ps transition at the clock port and 20 fF on each output, and reported each path from the clock port with the clock network expanded, so that a clock gate's delay is part of its path. One ngspice run of each mapped netlist used the corner's netlist of every library cell in it and the kit's fresh inverter, the same loads, and a straight clock ramp with the same transition between the libraries' slew thresholds, at a 1 ps time step. Both sides time each path from the clock port's input threshold to the output port's output threshold on the same clock edge.
 
 ## Paths
 
@@ -32,8 +32,16 @@ The error is the STA arrival against the ngspice delay, and every path must be w
 | typ | out7 | fall | 406.1 | 411.2 | -1.25 |
 | typ | out8 | rise | 365.0 | 366.1 | -0.30 |
 | typ | out8 | fall | 406.1 | 411.2 | -1.25 |
-| typ | out9 | rise | 350.5 | 351.5 | -0.28 |
-| typ | out9 | fall | 388.5 | 391.3 | -0.71 |
+| typ | out9 | rise | 365.0 | 366.0 | -0.26 |
+| typ | out9 | fall | 406.1 | 411.1 | -1.21 |
+| typ | out10 | rise | 293.7 | 292.0 | +0.60 |
+| typ | out10 | fall | 290.6 | 292.6 | -0.67 |
+| typ | out11 | rise | 293.7 | 292.1 | +0.54 |
+| typ | out11 | fall | 290.6 | 292.7 | -0.73 |
+| typ | out12 | rise | 385.6 | 390.6 | -1.28 |
+| typ | out12 | fall | 410.9 | 419.5 | -2.05 |
+| typ | out13 | rise | 378.4 | 381.9 | -0.93 |
+| typ | out13 | fall | 402.0 | 408.3 | -1.55 |
 | aged10y | out0 | rise | 307.6 | 311.4 | -1.22 |
 | aged10y | out0 | fall | 333.2 | 338.8 | -1.66 |
 | aged10y | out1 | rise | 307.6 | 311.3 | -1.18 |
@@ -52,8 +60,16 @@ The error is the STA arrival against the ngspice delay, and every path must be w
 | aged10y | out7 | fall | 407.5 | 412.6 | -1.23 |
 | aged10y | out8 | rise | 365.8 | 366.9 | -0.30 |
 | aged10y | out8 | fall | 407.5 | 412.6 | -1.23 |
-| aged10y | out9 | rise | 351.3 | 352.3 | -0.29 |
-| aged10y | out9 | fall | 389.7 | 392.5 | -0.71 |
+| aged10y | out9 | rise | 365.8 | 366.8 | -0.27 |
+| aged10y | out9 | fall | 407.5 | 412.4 | -1.19 |
+| aged10y | out10 | rise | 294.2 | 292.5 | +0.59 |
+| aged10y | out10 | fall | 291.4 | 293.4 | -0.67 |
+| aged10y | out11 | rise | 294.2 | 292.6 | +0.53 |
+| aged10y | out11 | fall | 291.4 | 293.5 | -0.73 |
+| aged10y | out12 | rise | 386.6 | 391.6 | -1.27 |
+| aged10y | out12 | fall | 412.2 | 420.8 | -2.04 |
+| aged10y | out13 | rise | 379.3 | 382.9 | -0.94 |
+| aged10y | out13 | fall | 403.3 | 409.6 | -1.53 |
 
 ## Ageing
 
@@ -79,9 +95,17 @@ Every aged path must be slower than its fresh twin, in ngspice and in STA.
 | out7 | fall | 411.2 | 412.6 | 406.1 | 407.5 |
 | out8 | rise | 366.1 | 366.9 | 365.0 | 365.8 |
 | out8 | fall | 411.2 | 412.6 | 406.1 | 407.5 |
-| out9 | rise | 351.5 | 352.3 | 350.5 | 351.3 |
-| out9 | fall | 391.3 | 392.5 | 388.5 | 389.7 |
+| out9 | rise | 366.0 | 366.8 | 365.0 | 365.8 |
+| out9 | fall | 411.1 | 412.4 | 406.1 | 407.5 |
+| out10 | rise | 292.0 | 292.5 | 293.7 | 294.2 |
+| out10 | fall | 292.6 | 293.4 | 290.6 | 291.4 |
+| out11 | rise | 292.1 | 292.6 | 293.7 | 294.2 |
+| out11 | fall | 292.7 | 293.5 | 290.6 | 291.4 |
+| out12 | rise | 390.6 | 391.6 | 385.6 | 386.6 |
+| out12 | fall | 419.5 | 420.8 | 410.9 | 412.2 |
+| out13 | rise | 381.9 | 382.9 | 378.4 | 379.3 |
+| out13 | fall | 408.3 | 409.6 | 402.0 | 403.3 |
 
 ## Outcome
 
-The check passed. The largest error is -1.69%, on typ out0 fall.
+The check passed. The largest error is -2.05%, on typ out12 fall.
