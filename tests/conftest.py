@@ -3,6 +3,8 @@ from pathlib import Path
 import pytest
 
 from twinagebench import TwinageError
+from twinagebench.arcs import State
+from twinagebench.kit import Kit
 
 PENDING = Path(__file__).resolve().parent.parent / "signoff" / "pending"
 
@@ -33,3 +35,12 @@ def refused(call, *words):
     for word in words:
         assert str(word) in message, message
     return message
+
+
+def state(**levels):
+    return State(tuple(sorted(levels.items())))
+
+
+@pytest.fixture(scope="session")
+def kit():
+    return Kit()

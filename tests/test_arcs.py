@@ -4,8 +4,7 @@ from dataclasses import replace
 import pytest
 
 from twinagebench import arcs
-from twinagebench.arcs import State
-from conftest import refused
+from conftest import refused, state
 
 CELL = arcs.cell("sg13g2_dfrbp_2")
 CLOCK_TO_Q = CELL.arc("CLK", "Q")
@@ -15,10 +14,6 @@ HIGH_LATCH = arcs.cell("sg13g2_dlhrq_1")
 LOW_LATCH = arcs.cell("sg13g2_dllrq_1")
 CLOCK_GATE = arcs.cell("sg13g2_slgcp_1")
 SCAN_MUX = "(SCE*SCD)+(!SCE*D)"
-
-
-def state(**levels):
-    return State(tuple(sorted(levels.items())))
 
 
 # sensitising states

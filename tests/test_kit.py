@@ -11,11 +11,6 @@ CELL = "sg13g2_dfrbp_2"
 CLOCK_GATE = "sg13g2_slgcp_1"
 
 
-@pytest.fixture(scope="module")
-def kit():
-    return Kit()
-
-
 def kit_files(kit):
     """Where the reader looks for each file, relative to the kit folder."""
     return {

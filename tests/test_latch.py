@@ -8,10 +8,8 @@ import numpy
 import pytest
 
 from twinagebench import arcs, characterise, spice
-from twinagebench.arcs import State
-from twinagebench.kit import Kit
 from twinagebench.raw import read_raw
-from conftest import refused
+from conftest import refused, state
 
 LATCH = arcs.cell("sg13g2_dlhrq_1")
 DATA_TO_Q = LATCH.arc("D", "Q")
@@ -43,27 +41,18 @@ CLOAD GCLK 0 {load:.6e}
 """
 
 
-def state(**levels):
-    return State(tuple(sorted(levels.items())))
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return Kit()
-
-
 def bypass_check(monkeypatch):
     # the arc table refuses the state under test, so the deck can only be built past its check
     monkeypatch.setattr(arcs, "check_state", lambda cell, arc, side: side)
 
 
-def run_deck(kit, folder, cell, arc, side):
-    """The arc's edge deck at the kit's second slew and smallest load, run at the typical corner."""
+def run_deck(kit, folder, cell, arc, side, load_index=0):
+    """The arc's edge deck at the kit's second slew and one load of its index, run at the typical corner."""
     corner = characterise.corners()["typ"]
     header = kit.header("typ")
     index = kit.cell_index(cell.name, arc.pin, arc.related_pin, arc.timing_type)
     slew = index.index_1[1] * header.time_scale
-    loads = [index.index_2[0] * header.capacitance_scale]
+    loads = [index.index_2[load_index] * header.capacitance_scale]
     netlist = characterise.write_netlist(cell.name, corner, kit, folder / "netlist")
     untimed = {output: loads[0] for output in cell.untimed_outputs(arc.pin)}
     job, stim = characterise.edge_job(f"{arc.name}_{side.name}", cell, arc, side, corner, slew, loads, untimed,
@@ -73,19 +62,22 @@ def run_deck(kit, folder, cell, arc, side):
                            plot=read_raw(result.raws[0])[0])
 
 
-def measured(run, arc):
-    return characterise.measure_edge(run.result, arc, run.stim, run.loads, run.header, run.corner.vdd)
+def measured(run, arc, stim=None):
+    return characterise.measure_edge(run.result, arc, stim or run.stim, run.loads, run.header, run.corner.vdd)
+
+
+def run_refused(monkeypatch, kit, folder, cell, arc, side, reason):
+    """The deck of a state that the arc table refuses, built past its check and run."""
+    refused(lambda: arcs.check_state(cell, arc, side), reason)
+    bypass_check(monkeypatch)
+    return run_deck(kit, folder, cell, arc, side)
 
 
 # latch data arc
 
 @pytest.mark.ngspice
 def test_data_edge_into_a_closed_latch_is_not_measured(tmp_path, kit, monkeypatch):
-    closed = state(GATE=0, RESET_B=1)
-    refused(lambda: arcs.check_state(LATCH, DATA_TO_Q, closed), "closes the latch")
-
-    bypass_check(monkeypatch)
-    run = run_deck(kit, tmp_path, LATCH, DATA_TO_Q, closed)
+    run = run_refused(monkeypatch, kit, tmp_path, LATCH, DATA_TO_Q, state(GATE=0, RESET_B=1), "closes the latch")
 
     vdd = run.corner.vdd
     assert run.plot.vector("v(d)").max() > (1 - RAIL_SHARE) * vdd
@@ -109,11 +101,8 @@ def test_data_edge_through_an_open_latch_is_measured(tmp_path, kit):
 
 @pytest.mark.ngspice
 def test_clock_gate_holding_a_zero_passes_no_clock_edge(tmp_path, kit, monkeypatch):
-    closed = state(GATE=0, SCE=0)
-    refused(lambda: arcs.check_state(CLOCK_GATE, CLOCK_TO_GATED, closed), "passes no clock edge")
-
-    bypass_check(monkeypatch)
-    run = run_deck(kit, tmp_path, CLOCK_GATE, CLOCK_TO_GATED, closed)
+    run = run_refused(monkeypatch, kit, tmp_path, CLOCK_GATE, CLOCK_TO_GATED, state(GATE=0, SCE=0),
+                      "passes no clock edge")
 
     vdd = run.corner.vdd
     clock, gated = run.plot.vector("v(clk)"), run.plot.vector("v(gclk)")
@@ -171,23 +160,13 @@ def test_clock_gate_delay_agrees_with_a_plain_ngspice_run(tmp_path, kit):
 @pytest.mark.ngspice
 def test_phase_that_starts_before_the_output_settles_fails(tmp_path, kit):
     arc = LATCH.arc("RESET_B", "Q")
-    closed = state(D=1, GATE=0)
-    corner = characterise.corners()["typ"]
-    header = kit.header("typ")
-    index = kit.cell_index(LATCH.name, arc.pin, arc.related_pin, arc.timing_type)
-    loads = [index.index_2[-1] * header.capacitance_scale]
-    netlist = characterise.write_netlist(LATCH.name, corner, kit, tmp_path / "netlist")
-    job, stim = characterise.edge_job("reset_heavy", LATCH, arc, closed, corner, index.index_1[1] * header.time_scale,
-                                      loads, {}, header, netlist, kit)
-    result = spice.run(job, tmp_path / "runs", kit).check()
+    run = run_deck(kit, tmp_path, LATCH, arc, state(D=1, GATE=0), load_index=-1)
 
-    values = characterise.measure_edge(result, arc, stim, loads, header, corner.vdd)
-    assert values["cell_fall"][0] > 0
+    assert measured(run, arc)["cell_fall"][0] > 0
 
     # the same waveforms, timed from 1 ns after the writing edge while Q still climbs
-    writing = next(start for (start, first), (_, second) in zip(stim.waveforms["GATE"].points,
-                                                                 stim.waveforms["GATE"].points[1:]) if second > first)
-    early = characterise.Phase(writing + 1e-9, stim.phases[0].end, "fall", "fall")
-    hurried = characterise.Stimulus(stim.waveforms, [early], stim.stop, stim.largest_load)
-    refused(lambda: characterise.measure_edge(result, arc, hurried, loads, header, corner.vdd),
-            "not within", "high rail")
+    gate = run.stim.waveforms["GATE"].points
+    writing = next(start for (start, first), (_, second) in zip(gate, gate[1:]) if second > first)
+    early = characterise.Phase(writing + 1e-9, run.stim.phases[0].end, "fall", "fall")
+    hurried = characterise.Stimulus(run.stim.waveforms, [early], run.stim.stop, run.stim.largest_load)
+    refused(lambda: measured(run, arc, hurried), "not within", "high rail")

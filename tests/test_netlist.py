@@ -12,11 +12,6 @@ CELL = "sg13g2_dfrbp_2"
 
 
 @pytest.fixture(scope="module")
-def kit():
-    return Kit()
-
-
-@pytest.fixture(scope="module")
 def cell(kit):
     return kit.subckt(CELL)
 

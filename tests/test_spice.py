@@ -13,11 +13,6 @@ from conftest import refused
 CASES = Path(__file__).parent / "cases"
 
 
-@pytest.fixture(scope="module")
-def kit():
-    return Kit()
-
-
 @pytest.fixture
 def cases_as_decks(monkeypatch):
     monkeypatch.setattr(spice, "DECKS", CASES)

@@ -5,7 +5,6 @@ import pytest
 
 from twinagebench import TwinageError, arcs, characterise
 from twinagebench.arcs import State
-from twinagebench.kit import Kit
 
 CELL = arcs.cell("sg13g2_dfrbp_2")
 SCAN_FLOP = arcs.cell("sg13g2_sdfrbpq_1")
@@ -17,11 +16,6 @@ SLEW = 18.6e-12
 LARGEST_LOAD = 0.6e-12
 VDD = 1.2
 TYP = characterise.Corner("typ", VDD, 25.0, False)
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return Kit()
 
 
 @pytest.fixture(scope="module")
