@@ -85,8 +85,12 @@ First review
      - CI rebuilds ``sg13g2_dfrbp_2`` and ``sg13g2_slgcp_1`` at both corners and a fixed subset of
        interval centres.
        ``signoff`` judges libraries merged from the rebuilt fragments and the committed ones. Every
-       committed file carries the digest of its sources.
-     - ``tests/test_committed.py`` fails on a stale file. The CI wall time is recorded with each
+       committed file carries the digest of the sources that make it, so a change to the path check
+       or a study leaves the libraries current. A build keeps each finished ngspice run and reruns
+       only decks whose inputs changed.
+     - ``tests/test_committed.py`` fails on a stale file. ``tests/test_sources.py`` changes a
+       path-check module and a deck template in a copy, and ``tests/test_resume.py`` stops a build
+       and finds that the second run starts only the rest. The CI wall time is recorded with each
        issue's closing note.
    * - 10
      - No step rule was fixed. Defaults with a 10 ps step put the Q fall slew 2 ps high.

@@ -1,6 +1,7 @@
 import pytest
 
-from twinagebench import build
+from twinagebench import build, cli, spice
+from conftest import refused
 
 
 def centre(error, limit, table="cell_rise", corner="typ", arc="CLK_to_Q"):
@@ -138,3 +139,127 @@ def test_state_spread_skips_arcs_of_one_state_and_reports_equal_states_as_zero()
 
     assert {row["arc"] for row in rows} == {"RESET_B_to_Q", "RESET_B_to_Q_N"}
     assert all(row["spread_ps"] == 0 for row in rows)
+
+
+# one cell or corner by name
+
+def test_an_unknown_cell_is_refused_with_the_known_ones():
+    message = refused(lambda: build.some(["sg13g2_nocell_1"]), "unknown cell sg13g2_nocell_1")
+
+    for name in build.arcs.LIBRARY_CELLS:
+        assert name in message
+
+
+def test_an_unknown_corner_is_refused_with_the_known_ones():
+    refused(lambda: build.some(["sg13g2_dfrbp_2"], ["nocorner"]), "unknown corner nocorner", "typ", "aged10y")
+
+
+def test_the_command_line_refuses_an_unknown_cell(capsys):
+    assert cli.main(["build", "--cells", "sg13g2_nocell_1"]) == 1
+
+    assert "unknown cell sg13g2_nocell_1" in capsys.readouterr().err
+
+
+def test_names_are_kept_in_order_and_once():
+    assert build.chosen(["b", "a", "b"], ["a", "b", "c"], "cell") == ["b", "a"]
+
+
+def test_a_stale_committed_fragment_is_refused_before_any_run(tmp_path, monkeypatch):
+    stale = tmp_path / "cells" / "typ" / "sg13g2_dlhrq_1.lib"
+    stale.parent.mkdir(parents=True)
+    stale.write_text(f"/* sources digest: {'0' * 64} */\n")
+    monkeypatch.setattr(build.characterise, "characterise", None)
+
+    refused(lambda: build.some(["sg13g2_dfrbp_2"], ["typ"], folder=tmp_path), stale, "other sources", "make")
+
+
+def test_stale_grids_are_refused_before_a_cell_is_built_at_every_corner(tmp_path, monkeypatch):
+    grids = tmp_path / "grids.json"
+    grids.write_text(f'{{"digest": "{"0" * 64}", "cells": {{}}}}')
+    monkeypatch.setattr(build, "GRIDS", grids)
+    monkeypatch.setattr(build.characterise, "characterise", None)
+
+    refused(lambda: build.some(["sg13g2_dfrbp_2"], folder=tmp_path / "liberty"), grids, "other sources")
+
+
+def test_a_corner_alone_needs_a_committed_grid(tmp_path, monkeypatch):
+    grids = tmp_path / "grids.json"
+    grids.write_text('{"cells": {}}')
+    monkeypatch.setattr(build, "GRIDS", grids)
+    monkeypatch.setattr(build.characterise, "characterise", None)
+
+    refused(lambda: build.some(["sg13g2_dfrbp_2"], ["typ"], folder=tmp_path / "liberty"), grids,
+            "no grid for sg13g2_dfrbp_2")
+
+
+# benchmark
+
+def stage(label, decks, kept, processor, wall):
+    return spice.Stage(label, decks, kept, processor, wall, 8)
+
+
+def test_the_benchmark_adds_the_rounds_of_a_stage_and_keeps_cells_apart():
+    ledger = [stage("sg13g2_inv_1 grid0", 4, 1, 10.0, 2.0), stage("sg13g2_inv_1 centres0", 2, 0, 5.0, 1.0),
+              stage("sg13g2_inv_1 grid1", 3, 0, 6.0, 1.5), stage("sg13g2_dfrbp_2 grid0", 5, 5, 0.5, 0.25)]
+
+    lines = build.benchmark(ledger, 30.0, 9.0, 8)
+
+    assert lines == [
+        "benchmark: sg13g2_inv_1 grid: decks run 6, kept 1, processor 16 s, wall 4 s",
+        "benchmark: sg13g2_inv_1 centres: decks run 2, kept 0, processor 5 s, wall 1 s",
+        "benchmark: sg13g2_dfrbp_2 grid: decks run 0, kept 5, processor 0 s, wall 0 s",
+        "benchmark: build: decks run 8, kept 6, processor 30 s, wall 9 s, 8 cores",
+    ]
+
+
+def made_up(cell_name, corner_names, value):
+    cell = build.arcs.cell(cell_name)
+    index = {"template": "TIMING_DELAY_7x7ds1", "index_1": [0.02, 0.5], "index_2": [0.001, 0.3]}
+    tables = {arc.name: {state.name: {kind: [[value, 2 * value], [3 * value, 4 * value]] for kind in arc.tables}
+                         for state in arc.states}
+              for arc in cell.arcs}
+    capacitance = {pin: {"rise": 0.002, "fall": 0.0021} for pin in cell.inputs}
+    return {"cell": cell_name, "time_unit": 1e-9, "area": 10.0, "rounds": 1,
+            "indexes": {output: dict(index) for output in cell.outputs},
+            "corners": {corner: {"tables": tables, "capacitance": capacitance} for corner in corner_names},
+            "centres": []}
+
+
+def test_one_cell_at_one_corner_is_merged_with_the_committed_others(tmp_path, monkeypatch):
+    digest = build.library_digest()
+    folder = tmp_path / "liberty"
+    cells = ("sg13g2_dfrbp_2", "sg13g2_dlhrq_1")
+    for corner in ("typ", "aged10y"):
+        (folder / "cells" / corner).mkdir(parents=True)
+        for name in cells:
+            (folder / "cells" / corner / f"{name}.lib").write_text(
+                build.liberty.fragment(name, corner, made_up(name, [corner], 0.1), "make", digest))
+    before = {path: path.read_bytes() for path in folder.rglob("*.lib")}
+    monkeypatch.setattr(build, "GRIDS", folder / "grids.json")
+    build.write_grids({name: build.grid_entry(made_up(name, [], 0.1)) for name in cells}, "make", digest)
+    monkeypatch.setattr(build, "RESULTS", tmp_path / "results")
+    build.save(dict(made_up("sg13g2_dlhrq_1", ["typ", "aged10y"], 0.1), sources=digest))
+    calls = []
+
+    def characterised(name, corner_names=None, indexes=None, rounds=None, **options):
+        calls.append((name, corner_names, indexes, rounds))
+        return made_up(name, corner_names, 0.3)
+
+    monkeypatch.setattr(build.characterise, "characterise", characterised)
+    _, left_out, unwritten = build.some(["sg13g2_dlhrq_1"], ["aged10y"], folder=folder, ledger=[])
+
+    assert calls == [("sg13g2_dlhrq_1", ["aged10y"], build.grid_entry(made_up("sg13g2_dlhrq_1", [], 0.1))["indexes"],
+                      0)]
+    rebuilt = folder / "cells" / "aged10y" / "sg13g2_dlhrq_1.lib"
+    assert rebuilt.read_bytes() != before[rebuilt]
+    assert "0.3" in rebuilt.read_text() and build.liberty.file_digest(rebuilt) == digest
+    assert all(path.read_bytes() == text for path, text in before.items() if path != rebuilt)
+    merged = build.merged_path(folder, build.characterise.corners()["aged10y"]).read_text()
+    assert all(f"cell ({name})" in merged for name in cells)
+    assert not build.merged_path(folder, build.characterise.corners()["typ"]).exists()
+    assert left_out == {}
+    assert "sg13g2_dfrbp_2" in unwritten and "sg13g2_dlhrq_1" not in unwritten
+    saved = build.load("sg13g2_dlhrq_1")
+    assert saved["sources"] == digest
+    assert saved["corners"]["typ"] == made_up("sg13g2_dlhrq_1", ["typ"], 0.1)["corners"]["typ"]
+    assert saved["corners"]["aged10y"] == made_up("sg13g2_dlhrq_1", ["aged10y"], 0.3)["corners"]["aged10y"]

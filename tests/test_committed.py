@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from twinagebench import build, characterise, liberty
+from twinagebench import build, characterise, liberty, paths, sources
 from twinagebench.kit import Kit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,29 +19,43 @@ GENERATED = sorted((ROOT / "liberty").rglob("*.lib")) + [
 
 
 @pytest.fixture(scope="module")
-def sources():
-    return liberty.digest()
+def library_sources():
+    return build.library_digest()
+
+
+def assert_current(path, digest):
+    assert path.is_file(), f"{path} is missing"
+    assert liberty.file_digest(path) == digest, f"{path.name} is stale: run make and commit what it writes"
 
 
 @pytest.mark.parametrize("path", GENERATED, ids=lambda path: path.relative_to(ROOT).as_posix())
-def test_committed_file_was_made_from_current_sources(path, sources):
-    assert path.is_file(), f"{path} is missing"
-    assert liberty.file_digest(path) == sources, f"{path.name} is stale: run make and commit what it writes"
+def test_committed_file_was_made_from_current_sources(path, library_sources):
+    assert_current(path, library_sources)
 
 
-def test_grids_were_made_from_current_sources(sources):
+def test_grids_were_made_from_current_sources(library_sources):
     grids = json.loads(build.GRIDS.read_text())
-    assert grids["digest"] == sources
+    assert grids["digest"] == library_sources
 
 
-def test_merged_libraries_equal_a_fresh_merge_of_the_committed_fragments(sources):
+@pytest.mark.parametrize("name, entry", [("nbti.md", sources.NBTI_REPORT),
+                                         ("drain_current.md", sources.DRAIN_CURRENT_REPORT)])
+def test_committed_report_was_made_from_current_sources(name, entry):
+    assert_current(ROOT / "reports" / name, sources.digest(entry))
+
+
+def test_committed_paths_report_was_made_from_current_sources_and_libraries():
+    assert_current(ROOT / "reports" / "paths.md", paths.report_digest(ROOT / "liberty"))
+
+
+def test_merged_libraries_equal_a_fresh_merge_of_the_committed_fragments(library_sources):
     kit = Kit()
     grids = json.loads(build.GRIDS.read_text())["cells"]
     for corner in characterise.corners().values():
         fragments = sorted((build.liberty.COMMITTED / "cells" / corner.name).glob("*.lib"))
         assert fragments, f"no committed fragment at {corner.name}"
         results = [{"cell": path.stem, "indexes": grids[path.stem]["indexes"]} for path in fragments]
-        text = build.merge_corner(corner, fragments, kit.header("typ"), build.FULL_COMMAND, sources, results)
+        text = build.merge_corner(corner, fragments, kit.header("typ"), build.FULL_COMMAND, library_sources, results)
         committed = build.merged_path(build.liberty.COMMITTED, corner)
         assert committed.read_text() == text, f"{committed.name} differs from a merge of the committed fragments"
 

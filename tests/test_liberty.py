@@ -116,33 +116,6 @@ def test_slowest_refuses_no_state():
 
 # digests
 
-def copy_sources(root):
-    for folder in liberty.SOURCES:
-        shutil.copytree(liberty.ROOT / folder, root / folder, ignore=shutil.ignore_patterns("__pycache__"))
-    return root
-
-
-def test_digest_follows_a_deck_template(tmp_path):
-    root = copy_sources(tmp_path)
-    template = root / "decks" / "edge.sp"
-    before = liberty.digest(root)
-    original = template.read_text()
-
-    template.write_text(original + "* one more comment line\n")
-    changed = liberty.digest(root)
-    template.write_text(original)
-
-    assert changed != before
-    assert liberty.digest(root) == before
-
-
-def test_digest_refuses_missing_source_folder(tmp_path):
-    root = copy_sources(tmp_path)
-    shutil.rmtree(root / "data")
-
-    refused(lambda: liberty.digest(root), "data")
-
-
 def test_file_digest_reads_what_fragment_wrote(tmp_path):
     assert liberty.file_digest(write_fragment(tmp_path, SOURCES)) == SOURCES
 

@@ -227,3 +227,123 @@ def test_workers_defaults_to_the_cores_this_process_may_use(monkeypatch):
     monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 1})
 
     assert spice.workers() == 2
+
+
+# kept runs
+
+def with_include(path):
+    lines = deck("spice_rc.sp").splitlines(keepends=True)
+    return lines[0] + f".include {path}\n" + "".join(lines[1:])
+
+
+@pytest.fixture
+def launches(monkeypatch):
+    """The run folders in which ngspice was started."""
+    started = []
+    simulate = spice.simulate
+
+    def counted(ngspice, folder, kit):
+        started.append(folder.name)
+        return simulate(ngspice, folder, kit)
+
+    monkeypatch.setattr(spice, "simulate", counted)
+    return started
+
+
+@pytest.mark.ngspice
+def test_a_finished_run_is_kept(tmp_path, kit, launches):
+    job = Job("rc", deck("spice_rc.sp"), ["rc.raw"])
+
+    first = spice.run(job, runs=tmp_path, kit=kit)
+    second = spice.run(job, runs=tmp_path, kit=kit)
+
+    assert launches == ["rc"]
+    assert not first.kept and second.kept
+    assert second.check().raws == first.raws
+
+
+@pytest.mark.ngspice
+def test_a_changed_deck_runs_again(tmp_path, kit, launches):
+    spice.run(Job("rc", deck("spice_rc.sp"), ["rc.raw"]), runs=tmp_path, kit=kit)
+
+    result = spice.run(Job("rc", deck("spice_rc.sp").replace("1k", "2k"), ["rc.raw"]), runs=tmp_path, kit=kit)
+
+    assert launches == ["rc", "rc"]
+    assert not result.kept
+
+
+@pytest.mark.ngspice
+def test_a_changed_included_netlist_runs_again(tmp_path, kit, launches):
+    netlist = tmp_path / "part.sp"
+    netlist.write_text("* nothing yet\n")
+    job = Job("rc", with_include(netlist), ["rc.raw"])
+    spice.run(job, runs=tmp_path / "runs", kit=kit)
+
+    netlist.write_text("* a shifted device\n")
+    result = spice.run(job, runs=tmp_path / "runs", kit=kit)
+
+    assert launches == ["rc", "rc"]
+    assert not result.kept
+
+
+@pytest.mark.ngspice
+def test_a_deck_reading_a_file_outside_the_key_always_runs(tmp_path, kit, launches):
+    job = Job("rc", with_include("unknown_part.sp"), ["rc.raw"])
+
+    assert spice.run_key(job, kit, shutil.which("ngspice")) is None
+    spice.run(job, runs=tmp_path, kit=kit)
+    spice.run(job, runs=tmp_path, kit=kit)
+
+    assert launches == ["rc", "rc"]
+
+
+@pytest.mark.ngspice
+def test_a_failed_run_is_not_kept(tmp_path, kit, launches):
+    job = Job("rc", deck("spice_rc.sp"), ["rc.raw", "other.raw"])
+
+    spice.run(job, runs=tmp_path, kit=kit)
+    result = spice.run(job, runs=tmp_path, kit=kit)
+
+    assert launches == ["rc", "rc"]
+    refused(result.check, "raw file other.raw was not written")
+
+
+@pytest.mark.ngspice
+def test_a_kept_run_missing_its_raw_file_runs_again(tmp_path, kit, launches):
+    job = Job("rc", deck("spice_rc.sp"), ["rc.raw"])
+    spice.run(job, runs=tmp_path, kit=kit)
+    (tmp_path / "rc" / "rc.raw").unlink()
+
+    result = spice.run(job, runs=tmp_path, kit=kit)
+
+    assert launches == ["rc", "rc"]
+    assert result.check().raws[0].is_file()
+
+
+def test_the_setup_digest_follows_a_model_file(tmp_path):
+    for folder in ("models", "osdi"):
+        (tmp_path / folder).mkdir()
+    (tmp_path / "ngspice").write_text("simulator")
+    (tmp_path / "spiceinit").write_text("* init\n")
+    model = tmp_path / "models" / "corner.lib"
+    model.write_text("* corner\n")
+    arguments = [str(tmp_path / name) for name in ("ngspice", "spiceinit", "models", "osdi")]
+    before = spice.setup_digest.__wrapped__(*arguments)
+
+    model.write_text("* another corner\n")
+
+    assert spice.setup_digest.__wrapped__(*arguments) != before
+
+
+@pytest.mark.ngspice
+def test_the_ledger_counts_decks_run_and_kept(tmp_path, kit, monkeypatch):
+    monkeypatch.setenv("TWINAGEBENCH_JOBS", "2")
+    jobs = [Job(name, deck("spice_rc.sp"), ["rc.raw"]) for name in ("first", "second")]
+    spice.run(jobs[0], runs=tmp_path, kit=kit)
+    ledger = []
+
+    spice.run_all(jobs, runs=tmp_path, kit=kit, label="rc stage", progress=False, ledger=ledger)
+
+    stage, = ledger
+    assert (stage.label, stage.decks, stage.kept, stage.cores) == ("rc stage", 2, 1, 2)
+    assert stage.processor > 0 and stage.wall > 0

@@ -3,7 +3,7 @@ import json
 import shutil
 from pathlib import Path
 
-from . import TwinageError, arcs, characterise, liberty
+from . import TwinageError, arcs, characterise, liberty, sources
 from .kit import Kit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,15 +26,29 @@ class BuildError(TwinageError):
     pass
 
 
-def save(result, folder=RESULTS):
+def library_digest(root=ROOT):
+    """The digest of what the libraries, their grids and their accuracy and derate reports are made from."""
+    return sources.digest(sources.LIBRARY, root)
+
+
+def chosen(names, known, kind):
+    """The named cells or corners in order, each once. An unknown name is refused with the known ones."""
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        raise BuildError(f"unknown {kind} {unknown[0]}: the known {kind}s are {', '.join(known)}")
+    return list(dict.fromkeys(names))
+
+
+def save(result, folder=None):
+    folder = Path(folder or RESULTS)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{result['cell']}.json"
     path.write_text(json.dumps(result, indent=1))
     return path
 
 
-def load(cell_name, folder=RESULTS):
-    path = Path(folder) / f"{cell_name}.json"
+def load(cell_name, folder=None):
+    path = Path(folder or RESULTS) / f"{cell_name}.json"
     if not path.is_file():
         raise BuildError(f"no characterisation result for {cell_name} ({path})")
     return json.loads(path.read_text())
@@ -249,11 +263,16 @@ def merged_path(folder, corner):
     return Path(folder) / f"{liberty.library_name(corner)}.lib"
 
 
-def write_libraries(folder, results, command, source_digest, kit, committed=None):
-    """Merges the fragments in folder/cells (and, for the sample, the other cells' committed ones)."""
+def write_libraries(folder, results, command, source_digest, kit, committed=None, corner_names=None):
+    """Merges the fragments in folder/cells (and, for the sample, the other cells' committed ones).
+
+    A cell without a result in results takes its grid from the committed grids.json.
+    """
     header = kit.header("typ")
     paths = []
     for corner in characterise.corners().values():
+        if corner_names is not None and corner.name not in corner_names:
+            continue
         own = sorted((Path(folder) / "cells" / corner.name).glob("*.lib"))
         names = {path.name for path in own}
         if committed is not None:
@@ -261,7 +280,9 @@ def write_libraries(folder, results, command, source_digest, kit, committed=None
                     if path.name not in names]
         if not own:
             continue
-        cell_results = [result for result in results if f"{result['cell']}.lib" in {p.name for p in own}]
+        given = {result["cell"]: result for result in results}
+        cell_results = [given.get(path.stem) or {"cell": path.stem, "indexes": committed_indexes(path.stem)}
+                        for path in own]
         text = merge_corner(corner, own, header, command, source_digest, cell_results)
         path = merged_path(folder, corner)
         path.write_text(text)
@@ -284,52 +305,162 @@ def helper_library(result, folder, command, source_digest, kit):
     return path
 
 
-def full(cells=arcs.LIBRARY_CELLS, helpers=arcs.HELPER_CELLS, folder=liberty.COMMITTED, command=FULL_COMMAND):
-    kit = Kit()
-    source_digest = liberty.digest()
-    results, left_out = [], {}
-    for name in cells:
-        result = characterise.characterise(name, kit=kit)
-        save(result)
-        results.append(result)
-        missed = write_fragments(result, folder, command, source_digest)
-        if missed:
-            left_out[name] = missed
-    helper_results = []
-    for name in helpers:
-        result = characterise.characterise(name, ["typ"], kit=kit)
-        save(result)
-        helper_results.append(result)
-        helper_library(result, folder, command, source_digest, kit)
-    write_libraries(folder, results, command, source_digest, kit)
-    GRIDS.write_text(json.dumps({
-        "comment": liberty.GENERATED.format(command=command),
-        "digest": source_digest,
-        "cells": {result["cell"]: {"rounds": result["rounds"], "indexes": result["indexes"]}
-                  for result in results + helper_results},
-    }, indent=1) + "\n")
+def grid_entry(result):
+    return {"rounds": result["rounds"], "indexes": result["indexes"]}
+
+
+def write_grids(cells, command, source_digest):
+    GRIDS.write_text(json.dumps({"comment": liberty.GENERATED.format(command=command), "digest": source_digest,
+                                 "cells": cells}, indent=1) + "\n")
+
+
+def write_reports(results, helper_results, command, source_digest):
+    """grids.json and the accuracy, derate and state-spread reports, from the results of every cell."""
+    write_grids({result["cell"]: grid_entry(result) for result in results + helper_results}, command,
+                source_digest)
     rows = write_centres(results + helper_results, CENTRES_FULL, command, source_digest)
     write_worst_centres(rows, CENTRES, command, source_digest)
     write_accuracy_report(results + helper_results, rows, ROOT / "reports" / "accuracy_centres.md", command,
                           source_digest)
     write_derate(results, DERATE, ROOT / "reports" / "derate_aged10y.md", command, source_digest)
     write_state_spread(results, ROOT / "reports" / "state_spread.md", command, source_digest)
+
+
+def full(cells=arcs.LIBRARY_CELLS, helpers=arcs.HELPER_CELLS, folder=liberty.COMMITTED, command=FULL_COMMAND,
+         ledger=None):
+    kit = Kit()
+    source_digest = library_digest()
+    results, left_out = [], {}
+    for name in cells:
+        result = characterise.characterise(name, kit=kit, ledger=ledger)
+        save(dict(result, sources=source_digest))
+        results.append(result)
+        missed = write_fragments(result, folder, command, source_digest)
+        if missed:
+            left_out[name] = missed
+    helper_results = []
+    for name in helpers:
+        result = characterise.characterise(name, ["typ"], kit=kit, ledger=ledger)
+        save(dict(result, sources=source_digest))
+        helper_results.append(result)
+        helper_library(result, folder, command, source_digest, kit)
+    write_libraries(folder, results, command, source_digest, kit)
+    write_reports(results, helper_results, command, source_digest)
     return results, left_out
 
 
-def committed_indexes(cell_name, path=GRIDS):
-    if not Path(path).is_file():
-        raise BuildError(f"{path} is missing, so the sample has no grid")
-    data = json.loads(Path(path).read_text())
+def current_result(cell_name, source_digest, folder=None):
+    """The saved result of a cell if it was made from the current sources, else None."""
+    try:
+        result = load(cell_name, folder)
+    except BuildError:
+        return None
+    return result if result.get("sources") == source_digest else None
+
+
+def some(cell_names, corner_names=None, folder=liberty.COMMITTED, command=FULL_COMMAND, ledger=None):
+    """Characterises the named cells at the named corners and merges them with the committed others.
+
+    Returns the results, the left-out arcs, and the reports that could not be rewritten with the reason.
+    """
+    known_corners = list(characterise.corners())
+    cell_names = chosen(cell_names, arcs.LIBRARY_CELLS, "cell")
+    corner_names = chosen(corner_names or known_corners, known_corners, "corner")
+    partial = set(corner_names) != set(known_corners)
+    kit = Kit()
+    source_digest = library_digest()
+
+    # the other cells are merged as committed, so they must come from the same sources
+    stale = [path for corner in corner_names for path in sorted((Path(folder) / "cells" / corner).glob("*.lib"))
+             if path.stem not in cell_names and liberty.file_digest(path) != source_digest]
+    if not partial and GRIDS.is_file() and json.loads(GRIDS.read_text()).get("digest") != source_digest:
+        stale.append(GRIDS)
+    if stale:
+        raise BuildError(f"{stale[0]} was made from other sources, so run {FULL_COMMAND} to rebuild every cell")
+
+    results, left_out = [], {}
+    for name in cell_names:
+        if partial:
+            # a corner built alone keeps the grid that every corner was refined on, and is not refined again
+            grid = committed_grid(name)
+            result = characterise.characterise(name, corner_names, indexes=grid["indexes"], rounds=0, kit=kit,
+                                               ledger=ledger)
+            result["rounds"] = grid["rounds"]
+        else:
+            result = characterise.characterise(name, kit=kit, ledger=ledger)
+        results.append(result)
+        missed = write_fragments(result, folder, command, source_digest)
+        if missed:
+            left_out[name] = missed
+        saved = current_result(name, source_digest)
+        if partial and saved is not None and saved["indexes"] == result["indexes"]:
+            saved["corners"].update(result["corners"])
+            saved["centres"] = [check for check in saved["centres"] if check["corner"] not in corner_names]
+            saved["centres"] += result["centres"]
+            save(saved)
+        else:
+            save(dict(result, sources=source_digest))
+    write_libraries(folder, results, command, source_digest, kit, corner_names=corner_names)
+
+    # the reports cover every cell, so they are rewritten only when every cell has a current result
+    expected = {name: known_corners for name in arcs.LIBRARY_CELLS} | {name: ["typ"] for name in arcs.HELPER_CELLS}
+    whole = {name: current_result(name, source_digest) for name in expected}
+    lacking = [name for name, result in whole.items()
+               if result is None or sorted(result["corners"]) != sorted(expected[name])]
+    if lacking:
+        if not partial:
+            update_grids(results, command, source_digest)
+        return results, left_out, f"no current result of {', '.join(lacking)} in {RESULTS}"
+    write_reports([whole[name] for name in arcs.LIBRARY_CELLS], [whole[name] for name in arcs.HELPER_CELLS],
+                  command, source_digest)
+    return results, left_out, None
+
+
+def update_grids(results, command, source_digest):
+    """Rewrites the grids of the given cells in grids.json and keeps the others."""
+    cells = json.loads(GRIDS.read_text())["cells"]
+    write_grids(cells | {result["cell"]: grid_entry(result) for result in results}, command, source_digest)
+
+
+def benchmark(ledger, processor, wall, cores):
+    """Processor and wall time of each cell's stages, the refinement rounds of a stage added together."""
+    totals = {}
+    for stage in ledger:
+        cell, _, tag = stage.label.partition(" ")
+        key = (cell, tag.rstrip("0123456789"))
+        found = totals.setdefault(key, [0, 0, 0.0, 0.0])
+        found[0] += stage.decks
+        found[1] += stage.kept
+        found[2] += stage.processor
+        found[3] += stage.wall
+    lines = [f"benchmark: {cell} {tag}: decks run {decks - kept}, kept {kept}, processor {processor_time:.0f} s, "
+             f"wall {wall_time:.0f} s" for (cell, tag), (decks, kept, processor_time, wall_time) in totals.items()]
+    decks = sum(stage.decks for stage in ledger)
+    kept = sum(stage.kept for stage in ledger)
+    lines.append(f"benchmark: build: decks run {decks - kept}, kept {kept}, processor {processor:.0f} s, "
+                 f"wall {wall:.0f} s, {cores} cores")
+    return lines
+
+
+def committed_grid(cell_name, path=None):
+    """The committed grid of one cell, with the refinement rounds that made it."""
+    path = Path(path or GRIDS)
+    if not path.is_file():
+        raise BuildError(f"{path} is missing, so {cell_name} has no committed grid")
+    data = json.loads(path.read_text())
     if cell_name not in data.get("cells", {}):
         raise BuildError(f"{path} has no grid for {cell_name}")
-    return data["cells"][cell_name]["indexes"]
+    return data["cells"][cell_name]
+
+
+def committed_indexes(cell_name, path=None):
+    return committed_grid(cell_name, path)["indexes"]
 
 
 def sample(cells=SAMPLE_CELLS, folder=liberty.BUILT, command=SAMPLE_COMMAND):
     """CI's rebuild: the sample cells at every corner, the fixed subset of centres, merged libraries."""
     kit = Kit()
-    source_digest = liberty.digest()
+    source_digest = library_digest()
     if Path(folder).exists():
         shutil.rmtree(folder)
     results, failures = [], []

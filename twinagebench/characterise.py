@@ -1,4 +1,3 @@
-import json
 import math
 import tomllib
 from dataclasses import dataclass
@@ -13,7 +12,7 @@ from .table import Table, split
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "twinagebench.limits.toml"
-RESULTS = ROOT / "build" / "characterise"
+READS = ("decks/edge.sp", "decks/capacitance.sp", "signoff/twinagebench.limits.toml")
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
@@ -310,7 +309,7 @@ class Characteriser:
     """Runs the decks of one cell at every corner and holds the tables in library units."""
 
     def __init__(self, cell_name, corner_names=None, kit=None, runs=spice.RUNS, netlists=netlist.NETLISTS,
-                 label=None):
+                 label=None, ledger=None):
         self.kit = kit or Kit()
         self.cell = arcs.cell(cell_name)
         self.header = self.kit.header("typ")
@@ -324,6 +323,7 @@ class Characteriser:
         self.netlists = {corner.name: write_netlist(cell_name, corner, self.kit, netlists)
                          for corner in self.corners}
         self.label = label or cell_name
+        self.ledger = ledger
         self.time = self.header.time_scale
         self.farad = self.header.capacitance_scale
 
@@ -347,7 +347,7 @@ class Characteriser:
                                  self.netlists[corner.name], self.kit, largest=largest)
             jobs.append(job)
             plans.append((point, corner, stim, loads))
-        results = spice.run_all(jobs, self.runs, self.kit, label=f"{self.label} {tag}")
+        results = spice.run_all(jobs, self.runs, self.kit, label=f"{self.label} {tag}", ledger=self.ledger)
         failures, measured = [], {}
         for result, (point, corner, stim, loads) in zip(results, plans):
             try:
@@ -375,7 +375,7 @@ class Characteriser:
                                                self.smallest_loads(indexes), self.netlists[corner.name], self.kit)
                 jobs.append(job)
                 plans.append((corner, pin, windows))
-        results = spice.run_all(jobs, self.runs, self.kit, label=f"{self.label} {tag}")
+        results = spice.run_all(jobs, self.runs, self.kit, label=f"{self.label} {tag}", ledger=self.ledger)
         found, failures = {}, []
         for result, (corner, pin, windows) in zip(results, plans):
             try:
@@ -600,9 +600,9 @@ def refine(indexes, checks, cell):
 
 
 def characterise(cell_name, corner_names=None, indexes=None, subset=False, rounds=REFINEMENT_ROUNDS,
-                 runs=spice.RUNS, kit=None):
+                 runs=spice.RUNS, kit=None, ledger=None):
     """Tables, capacitances and centre checks of one cell at every corner, refined together."""
-    characteriser = Characteriser(cell_name, corner_names, kit=kit, runs=runs)
+    characteriser = Characteriser(cell_name, corner_names, kit=kit, runs=runs, ledger=ledger)
     cell = characteriser.cell
     templates = {}
     if indexes is None:

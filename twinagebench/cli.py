@@ -1,5 +1,6 @@
 import argparse
 import sys
+import time
 
 from . import TwinageError
 
@@ -7,7 +8,11 @@ from . import TwinageError
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m twinagebench")
     commands = parser.add_subparsers(dest="command", required=True)
-    commands.add_parser("build", help="characterise every cell and write the libraries and reports")
+    build_command = commands.add_parser("build", help="characterise every cell and write the libraries and reports")
+    build_command.add_argument("--cells", nargs="+", metavar="CELL",
+                               help="characterise only these cells and merge them with the committed others")
+    build_command.add_argument("--corners", nargs="+", metavar="CORNER",
+                               help="characterise only at these corners, on each cell's committed grid")
     commands.add_parser("sample", help="rebuild CI's sample into build/liberty")
     commands.add_parser("netlists", help="write every cell's netlist at every corner into build/netlist")
     paths = commands.add_parser("paths", help="time the pipeline in OpenSTA against ngspice")
@@ -18,8 +23,18 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "build":
-            from . import build
-            _, left_out = build.full()
+            from . import build, spice
+            ledger = []
+            started, processor = time.monotonic(), spice.processor_seconds()
+            if arguments.cells or arguments.corners:
+                _, left_out, unwritten = build.some(arguments.cells or build.arcs.LIBRARY_CELLS, arguments.corners,
+                                                    ledger=ledger)
+                if unwritten:
+                    print(f"reports not rewritten: {unwritten}")
+            else:
+                _, left_out = build.full(ledger=ledger)
+            print(*build.benchmark(ledger, spice.processor_seconds() - processor, time.monotonic() - started,
+                                   spice.workers()), sep="\n")
             for cell, corners in left_out.items():
                 for corner, missed in corners.items():
                     for arc, check in missed.items():

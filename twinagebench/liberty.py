@@ -1,5 +1,4 @@
 import csv
-import hashlib
 import io
 import re
 import statistics
@@ -10,7 +9,6 @@ from . import TwinageError, arcs
 ROOT = Path(__file__).resolve().parent.parent
 COMMITTED = ROOT / "liberty"
 BUILT = ROOT / "build" / "liberty"
-SOURCES = ("twinagebench", "decks", "data")
 
 TABLE_ORDER = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 HEADER_ORDER = (
@@ -27,21 +25,6 @@ DIGEST = re.compile(r"sources digest: ([0-9a-f]{64})")
 
 class LibertyError(TwinageError):
     pass
-
-
-def digest(root=ROOT):
-    """sha256 over the package, the deck templates and the data files."""
-    hasher = hashlib.sha256()
-    files = []
-    for folder in SOURCES:
-        base = Path(root) / folder
-        if not base.is_dir():
-            raise LibertyError(f"source folder {folder} is missing")
-        files += [path for path in base.rglob("*") if path.is_file() and "__pycache__" not in path.parts]
-    for path in sorted(files, key=lambda item: item.relative_to(root).as_posix()):
-        hasher.update(path.relative_to(root).as_posix().encode() + b"\0")
-        hasher.update(path.read_bytes() + b"\0")
-    return hasher.hexdigest()
 
 
 def file_digest(path):

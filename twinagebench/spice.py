@@ -1,8 +1,12 @@
+import functools
+import hashlib
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
+import time
 from collections import Counter
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
@@ -15,6 +19,9 @@ from .kit import Kit
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "decks"
 RUNS = ROOT / "build" / "runs"
+# a run folder holding this file with the run's key is a finished run of that very deck
+KEY_FILE = "inputs.sha256"
+INCLUDE = re.compile(r"^\s*\.(?:include|inc|lib)\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
 # ngspice reports most failures in its log and still exits 0
 LOG_FAILURES = re.compile(
@@ -44,6 +51,7 @@ class Result:
     job: Job
     folder: Path
     error: str = None
+    kept: bool = False
 
     @property
     def raws(self):
@@ -95,9 +103,53 @@ def environment(kit):
     return env
 
 
+def _hash_files(hasher, paths):
+    for path in paths:
+        hasher.update(str(path).encode() + b"\0" + Path(path).read_bytes() + b"\0")
+
+
+@functools.lru_cache(maxsize=None)
+def setup_digest(ngspice, spiceinit, models, osdi):
+    """The simulator and the kit's model files, which every deck reads."""
+    hasher = hashlib.sha256()
+    _hash_files(hasher, [ngspice, spiceinit])
+    for folder in (models, osdi):
+        _hash_files(hasher, sorted(path for path in Path(folder).rglob("*") if path.is_file()))
+    return hasher.hexdigest()
+
+
+def run_key(job, kit, ngspice):
+    """A digest of the deck and of every file it reads: included netlists, the kit's models and ngspice."""
+    hasher = hashlib.sha256()
+    spiceinit = kit.spiceinit
+    osdi = kit.file("libs.tech", "ngspice", "osdi", "psp103.osdi").parent
+    hasher.update(setup_digest(ngspice, str(spiceinit), str(kit.models), str(osdi)).encode())
+    hasher.update(job.deck.encode() + b"\0" + "\0".join(job.raws).encode() + b"\0")
+
+    # a deck reading a file that is not hashed here has no key and always runs
+    for name in INCLUDE.findall(job.deck):
+        path = Path(name.strip("'\""))
+        if path.is_absolute() and path.is_file():
+            _hash_files(hasher, [path])
+        elif path.is_absolute() or not (kit.models / path).is_file():
+            return None
+    return hasher.hexdigest()
+
+
+def kept(folder, job, key):
+    stamp = folder / KEY_FILE
+    return (key is not None and stamp.is_file() and stamp.read_text().strip() == key
+            and all((folder / name).is_file() for name in job.raws))
+
+
 def run(job, runs=RUNS, kit=None):
+    """Runs one deck, or returns the finished run already in its folder when the key still matches."""
     kit = kit or Kit()
     folder = Path(runs) / job.name
+    ngspice = shutil.which("ngspice")
+    key = None if ngspice is None else run_key(job, kit, ngspice)
+    if kept(folder, job, key):
+        return Result(job, folder, kept=True)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
@@ -110,13 +162,20 @@ def run(job, runs=RUNS, kit=None):
     except RunError as error:
         return Result(job, folder, str(error))
 
-    ngspice = shutil.which("ngspice")
     if ngspice is None:
         return Result(job, folder, "ngspice is not on the path")
+    returncode = simulate(ngspice, folder, kit)
+    result = Result(job, folder, _failure(folder, job, returncode))
+    if result.error is None and key is not None:
+        (folder / KEY_FILE).write_text(key + "\n")
+    return result
+
+
+def simulate(ngspice, folder, kit):
     with open(folder / "ngspice.log", "w") as log:
         process = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, env=environment(kit),
                                  stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
-    return Result(job, folder, _failure(folder, job, process.returncode))
+    return process.returncode
 
 
 def _failure(folder, job, returncode):
@@ -151,18 +210,46 @@ def workers():
     return len(os.sched_getaffinity(0)) or 1
 
 
-def run_all(jobs, runs=RUNS, kit=None, label="runs", progress=True):
-    """Runs every job, one ngspice process per core, and returns the results in job order."""
+@dataclass
+class Stage:
+    label: str
+    decks: int
+    kept: int
+    processor: float
+    wall: float
+    cores: int
+
+
+def processor_seconds():
+    """Processor time of this process and of every child it has waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
+def run_all(jobs, runs=RUNS, kit=None, label="runs", progress=True, ledger=None):
+    """Runs every job, one ngspice process per core, and returns the results in job order.
+
+    With a ledger list, the batch's processor and wall time are appended to it as a Stage.
+    """
     kit = kit or Kit()
     names = [job.name for job in jobs]
     shared = sorted(name for name, count in Counter(names).items() if count > 1)
     if shared:
         raise RunError(f"two jobs share the run folder {shared[0]}")
     results = {}
-    with ThreadPoolExecutor(max_workers=workers()) as pool:
+    cores = workers()
+    started, processor = time.monotonic(), processor_seconds()
+    with ThreadPoolExecutor(max_workers=cores) as pool:
         futures = {pool.submit(run, job, runs, kit): job.name for job in jobs}
         for done, future in enumerate(as_completed(futures), 1):
             results[futures[future]] = future.result()
             if progress:
                 print(f"{label}: {done} of {len(jobs)} done", file=sys.stderr, flush=True)
-    return [results[name] for name in names]
+    found = [results[name] for name in names]
+    if ledger is not None:
+        ledger.append(Stage(label, len(found), sum(result.kept for result in found),
+                            processor_seconds() - processor, time.monotonic() - started, cores))
+    return found
