@@ -313,3 +313,25 @@ def test_latch_and_clock_gate_state_that_cannot_switch_is_refused(cell, arc, lev
     timed = cell.arc(*arc.split("_to_"))
 
     refused(lambda: arcs.check_state(cell, timed, state(**levels)), cell.name, arc, *words)
+
+
+@pytest.mark.parametrize("cell, pins", [
+    (CELL, ("CLK",)), (LOW_LATCH, ("GATE_N",)), (CLOCK_GATE, ("CLK",)), (arcs.cell("sg13g2_inv_1"), ()),
+])
+def test_clock_pins_follow_the_clocked_on_or_enable_function(cell, pins):
+    assert cell.clock_pins == pins
+
+
+def test_clear_acts_on_a_stored_one_and_preset_on_a_stored_zero():
+    cell = arcs.cell("sg13g2_sdfbbp_1")
+
+    assert (cell.acts_on("RESET_B"), cell.acts_on("SET_B")) == (1, 0)
+
+
+@pytest.mark.parametrize("clocked_on, edge", [("CLK", "rising_edge"), ("!CLK", "falling_edge")])
+def test_a_flip_flop_clock_arc_takes_the_edge_of_its_active_level(clocked_on, edge):
+    unbuilt = replace(CELL, storage={**CELL.storage, "clocked_on": clocked_on}, arcs=())
+
+    built = arcs.flip_flop(unbuilt)
+
+    assert {arc.timing_type for arc in built.arcs if arc.related_pin == "CLK"} == {edge}

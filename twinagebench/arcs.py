@@ -156,7 +156,6 @@ class Cell:
     functions: dict
     storage: dict
     arcs: tuple
-    clock_pins: tuple = ()
     scan_enable: str = None
     capacitance_states: dict = field(default_factory=dict)
     clock_gate: dict = None
@@ -174,17 +173,21 @@ class Cell:
         """True where the output carries the storage group's second variable."""
         return self.functions[output] == self.storage["variables"][1]
 
+    def active_pin(self, key, function):
+        """(pin, active level) of a storage group function that reads one pin."""
+        pins = pins_of(function)
+        if len(pins) != 1:
+            raise ArcError(f"{self.name}: {key} function {function!r} must read one pin")
+        active = [level for level in (0, 1) if evaluate(function, {pins[0]: level})]
+        if len(active) != 1:
+            raise ArcError(f"{self.name}: {key} function {function!r} has no single active level")
+        return pins[0], active[0]
+
     def asynchronous(self, key):
         """(pin, active level) of the storage group's clear or preset function, or (None, None)."""
         if key not in self.storage:
             return None, None
-        pins = pins_of(self.storage[key])
-        if len(pins) != 1:
-            raise ArcError(f"{self.name}: {key} function {self.storage[key]!r} must read one pin")
-        active = [level for level in (0, 1) if evaluate(self.storage[key], {pins[0]: level})]
-        if len(active) != 1:
-            raise ArcError(f"{self.name}: {key} function {self.storage[key]!r} has no single active level")
-        return pins[0], active[0]
+        return self.active_pin(key, self.storage[key])
 
     @property
     def latch(self):
@@ -200,13 +203,18 @@ class Cell:
         function = self.storage.get("clocked_on") or self.storage.get("enable")
         if function is None:
             raise ArcError(f"{self.name} has no clocked_on or enable function")
-        pins = pins_of(function)
-        if len(pins) != 1:
-            raise ArcError(f"{self.name}: clock function {function!r} must read one pin")
-        active = [level for level in (0, 1) if evaluate(function, {pins[0]: level})]
-        if len(active) != 1:
-            raise ArcError(f"{self.name}: clock function {function!r} has no single active level")
-        return pins[0], active[0]
+        return self.active_pin("clock", function)
+
+    @property
+    def clock_pins(self):
+        """The pin of the clocked_on or enable function, which Liberty marks as a clock."""
+        if "clocked_on" not in self.storage and "enable" not in self.storage:
+            return ()
+        return (self.clock()[0],)
+
+    def acts_on(self, pin):
+        """The stored level that a clear or preset pin changes: 1 for the clear pin, 0 for the preset pin."""
+        return 1 if pin == self.clear_pin else 0
 
     def transparent(self, levels):
         """True where a latch's enable is active at the given levels."""
@@ -294,12 +302,16 @@ def check_state(cell, arc, state):
         if not cell.follows(arc.related_pin, levels):
             raise ArcError(f"{where}: data_in does not follow {arc.related_pin}, so the output cannot switch")
     elif arc.timing_type in ("clear", "preset") and cell.transparent(levels):
-        # an open latch shows its data, which must stand at the level the asynchronous pin overrides
-        overridden = 1 if arc.related_pin == cell.clear_pin else 0
-        if evaluate(cell.storing_function, levels) != overridden:
-            raise ArcError(f"{where} opens the latch on data {1 - overridden}, which {arc.related_pin} "
-                           "already drives, so the output cannot switch")
+        # an open latch shows its data, which must stand at the level the asynchronous pin changes
+        if not shows(cell, arc.related_pin, levels):
+            raise ArcError(f"{where} opens the latch on data {1 - cell.acts_on(arc.related_pin)}, which "
+                           f"{arc.related_pin} already drives, so the output cannot switch")
     return state
+
+
+def shows(cell, pin, levels):
+    """True where a latch held open at the given levels shows the level that a clear or preset pin changes."""
+    return evaluate(cell.storing_function, levels) == cell.acts_on(pin)
 
 
 def passes_clock(cell, levels):
@@ -352,9 +364,8 @@ def asynchronous_states(cell, related_pin):
              for values in itertools.product((0, 1), repeat=len(others))]
 
     # an open latch whose data already stands where the pin drives it cannot switch
-    overridden = 1 if related_pin == cell.clear_pin else 0
     return tuple(state for state in found if not cell.transparent(dict(state.levels))
-                 or evaluate(cell.storing_function, dict(state.levels)) == overridden)
+                 or shows(cell, related_pin, dict(state.levels)))
 
 
 def transparent_states(cell, data):
@@ -400,19 +411,21 @@ def asynchronous_arcs(cell):
     return found
 
 
+def clock_arcs(cell):
+    """The clock or enable arc to every output, on the edge that makes the storage group active."""
+    clock, active = cell.clock()
+    states = clock_states(cell, clock)
+    return [Arc(clock, output, "rising_edge" if active else "falling_edge", "non_unate", states,
+                inverting=cell.inverted(output)) for output in cell.outputs]
+
+
 def flip_flop(cell):
     """The cell with its clock arcs to every output and its clear and preset arcs."""
-    found = []
-    for clock in cell.clock_pins:
-        states = clock_states(cell, clock)
-        for output in cell.outputs:
-            found.append(Arc(clock, output, "rising_edge", "non_unate", states, inverting=cell.inverted(output)))
-    return replace(cell, arcs=tuple(found + asynchronous_arcs(cell)))
+    return replace(cell, arcs=tuple(clock_arcs(cell) + asynchronous_arcs(cell)))
 
 
 def latch(cell):
     """The cell with its data arcs while open, its enable arcs and its clear and preset arcs."""
-    clock, active = cell.clock()
     found = []
     for data in cell.data_pins():
         states = transparent_states(cell, data)
@@ -420,11 +433,7 @@ def latch(cell):
             found.append(Arc(data, output, "combinational",
                              "negative_unate" if cell.inverted(output) else "positive_unate", states,
                              inverting=cell.inverted(output)))
-    states = clock_states(cell, clock)
-    for output in cell.outputs:
-        found.append(Arc(clock, output, "rising_edge" if active else "falling_edge", "non_unate", states,
-                         inverting=cell.inverted(output)))
-    return replace(cell, arcs=tuple(found + asynchronous_arcs(cell)))
+    return replace(cell, arcs=tuple(found + clock_arcs(cell) + asynchronous_arcs(cell)))
 
 
 def clock_gate(cell):
@@ -442,7 +451,6 @@ CELLS = {cell.name: cell for cell in (
         storage={"group": "ff", "variables": ("IQ", "IQN"), "clocked_on": "CLK", "next_state": "D",
                  "clear": "!RESET_B"},
         arcs=(),
-        clock_pins=("CLK",),
         capacitance_states={
             "CLK": _state(D=0, RESET_B=1),
             "D": _state(CLK=0, RESET_B=1),
@@ -457,7 +465,6 @@ CELLS = {cell.name: cell for cell in (
         storage={"group": "ff", "variables": ("IQ", "IQN"), "clocked_on": "CLK",
                  "next_state": "(SCE*SCD)+(!SCE*D)", "clear": "!RESET_B"},
         arcs=(),
-        clock_pins=("CLK",),
         scan_enable="SCE",
         capacitance_states={
             "CLK": _state(D=0, RESET_B=1, SCD=0, SCE=0),
@@ -477,7 +484,6 @@ CELLS = {cell.name: cell for cell in (
                  "next_state": "(SCE*SCD)+(!SCE*D)", "clear": "!RESET_B", "preset": "!SET_B",
                  "clear_preset_var1": "H", "clear_preset_var2": "L"},
         arcs=(),
-        clock_pins=("CLK",),
         scan_enable="SCE",
         capacitance_states={
             "CLK": _state(D=0, RESET_B=1, SCD=0, SCE=0, SET_B=1),
@@ -497,7 +503,6 @@ CELLS = {cell.name: cell for cell in (
         storage={"group": "latch", "variables": ("IQ", "IQN"), "enable": "GATE", "data_in": "D",
                  "clear": "!RESET_B"},
         arcs=(),
-        clock_pins=("GATE",),
         capacitance_states={
             "D": _state(GATE=0, RESET_B=1),
             "GATE": _state(D=0, RESET_B=1),
@@ -512,7 +517,6 @@ CELLS = {cell.name: cell for cell in (
         storage={"group": "latch", "variables": ("IQ", "IQN"), "enable": "!GATE_N", "data_in": "D",
                  "clear": "!RESET_B"},
         arcs=(),
-        clock_pins=("GATE_N",),
         capacitance_states={
             "D": _state(GATE_N=1, RESET_B=1),
             "GATE_N": _state(D=0, RESET_B=1),
@@ -527,7 +531,6 @@ CELLS = {cell.name: cell for cell in (
         functions={"GCLK": "CLK * IQ"},
         storage={"group": "latch", "variables": ("IQ", "IQN"), "enable": "!CLK", "data_in": "GATE + SCE"},
         arcs=(),
-        clock_pins=("CLK",),
         clock_gate={"kind": "latch_posedge_precontrol", "clock": "CLK", "enable": "GATE", "test": "SCE",
                     "out": "GCLK"},
         capacitance_states={

@@ -198,7 +198,7 @@ def stimulus(cell, arc, state, slew, largest_load, header, vdd):
         active = asynchronous[arc.related_pin]
 
         # the clear pin acts on a stored 1 and the preset pin on a stored 0, written by a clock edge
-        stored = 1 if arc.related_pin == cell.clear_pin else 0
+        stored = cell.acts_on(arc.related_pin)
         clock_pin, clock_active = cell.clock()
         data_pin = cell.selected_data_pin(levels)
         clock = waves[clock_pin] = Waveform(1 - clock_active, vdd)

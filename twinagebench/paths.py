@@ -69,6 +69,21 @@ class Stage:
     def cells(self):
         return (self.cell, *self.other_cells)
 
+    @property
+    def gates(self):
+        """The clock gates among the other cells, which sit on the register's clock pin."""
+        return [cell for cell in self.other_cells if arcs.cell(cell).clock_gate]
+
+    @property
+    def masters(self):
+        """The other cells that are no clock gate: the master latch on the register's data pin."""
+        return [cell for cell in self.other_cells if cell not in self.gates]
+
+
+def _flop_verilog(enabled=False):
+    load = "else if ({enable}) {q} <= {d};\n" if enabled else "else {q} <= {d};\n"
+    return "  always @(posedge clk or negedge rst_n)\n    if (!rst_n) {q} <= 1'b{reset};\n    " + load
+
 
 def _scan_stage(cell, path, extra=""):
     data, scan, enable = ("{d}", "1'b0", "1'b0") if path == "d" else ("1'b0", "{d}", "1'b1")
@@ -82,13 +97,7 @@ SLAVE_LATCH = "sg13g2_dlhrq_1"
 CLOCK_GATE = "sg13g2_slgcp_1"
 
 STAGES = {
-    FLOP: Stage(
-        FLOP,
-        "  always @(posedge clk or negedge rst_n)\n"
-        "    if (!rst_n) {q} <= 1'b{reset};\n"
-        "    else {q} <= {d};\n",
-        inferred=True,
-    ),
+    FLOP: Stage(FLOP, _flop_verilog(), inferred=True),
     "sg13g2_sdfrbpq_1 D path": _scan_stage("sg13g2_sdfrbpq_1", "d"),
     "sg13g2_sdfrbpq_1 scan path": _scan_stage("sg13g2_sdfrbpq_1", "scan"),
     "sg13g2_sdfbbp_1 D path": _scan_stage("sg13g2_sdfbbp_1", "d", ", .SET_B(1'b1), .Q_N()"),
@@ -106,15 +115,8 @@ STAGES = {
         inferred=True,
         other_cells=(MASTER_LATCH,),
     ),
-    f"{FLOP} behind {CLOCK_GATE}": Stage(
-        FLOP,
-        "  always @(posedge clk or negedge rst_n)\n"
-        "    if (!rst_n) {q} <= 1'b{reset};\n"
-        "    else if ({enable}) {q} <= {d};\n",
-        inferred=True,
-        other_cells=(CLOCK_GATE,),
-        enable=True,
-    ),
+    f"{FLOP} behind {CLOCK_GATE}": Stage(FLOP, _flop_verilog(enabled=True), inferred=True,
+                                          other_cells=(CLOCK_GATE,), enable=True),
 }
 CONSTANTS = {"1'b0": 0, "1'b1": 1}
 
@@ -482,11 +484,10 @@ def check_mapping(mapped, pipeline):
             found = ", ".join(f"{item.name} ({item.cell})" for item in drivers) or "nothing"
             raise PathsError(f"{mapped.path.name}: q{number} should come from one {stage.cell}, "
                              f"it comes from {found}")
-        for cell in stage.other_cells:
-            if arcs.cell(cell).clock_gate:
-                _check_clock_gate(mapped, number, drivers[0], cell, pipeline.enables.get(number))
-            else:
-                _check_master(mapped, number, drivers[0], cell)
+        for cell in stage.gates:
+            _check_clock_gate(mapped, number, drivers[0], cell, pipeline.enables.get(number))
+        for cell in stage.masters:
+            _check_master(mapped, number, drivers[0], cell)
 
 
 def _driven_by(mapped, net, cell, pins):
@@ -1024,13 +1025,11 @@ def _stage_sentences(pipeline):
     found = []
     for kind in dict.fromkeys(pipeline.kinds):
         stage = pipeline.stages[kind]
-        gates = [cell for cell in stage.other_cells if arcs.cell(cell).clock_gate]
-        masters = [cell for cell in stage.other_cells if cell not in gates]
-        for cell in masters:
+        for cell in stage.masters:
             found.append(f"Each {kind} stage holds a master {cell}, open while the clock is low, in front of a "
                          f"slave {stage.cell}, open while it is high, so that its Q moves on the rising clock "
                          "edge as a flip-flop's does.")
-        for cell in gates:
+        for cell in stage.gates:
             pins = clock_gate_pins(cell)
             found.append(f"Each {kind} stage gives its flip-flop an enable port of its own, which Yosys turns "
                          f"into an {cell} clock gate on the flip-flop's clock with {pins['test']} tied low, and "
