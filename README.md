@@ -74,18 +74,17 @@ The kit median error of the typical corner is a figure of `signoff run`, in `bui
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest, with `cases/` for inputs we write and `faults/` for planted bugs |
 
-
 ## Building again
 
 Each generated file carries the digest of the sources it is made from, and a test fails when a committed file's digest differs from the current sources. The libraries, `liberty/grids.json`, the derate table and the accuracy, derate and state-spread reports are made from the modules that `twinagebench/build.py` imports, directly or inside a function, and from the files those modules list in their `READS` tuple. These are the deck templates `edge.sp` and `capacitance.sp`, `data/nbti.toml` and the locked limits file. `reports/nbti.md` and `reports/drain_current.md` follow their own modules in the same way, and `reports/paths.md` follows the path check's modules and scripts and the libraries it timed. A change to the path check or to a study module therefore leaves the libraries current, while a change to a deck template that they read makes them stale.
 
-Every ngspice run keeps its folder under `build/runs/`. Once a run ends without error, its folder holds `inputs.sha256`, a digest of the deck, of each netlist it includes, of the kit's model and OSDI files and of the ngspice binary. A later run of the same job with the same digest reuses the raw files and starts no simulator. A build that was stopped part way therefore reruns only the decks that had not finished, and a build after a change to the measurement or Liberty code reruns no deck at all. A failed run leaves no digest and runs again.
+Every ngspice run keeps its folder under `build/runs/`. Once a run ends without error, its folder holds `inputs.sha256`, a digest of the deck, of each netlist it includes, of the kit's model and OSDI files and of the ngspice binary. A later run of the same job with the same digest reuses the raw files and starts no simulator. A build that was stopped part way therefore reruns only the decks that had not finished, and a build after a change to the measurement or Liberty code reruns no deck at all. A failed run leaves no digest and runs again. A run is found by its job's folder, so the same deck under another job name, as in a corner built alone, runs again.
 
 A library engineer who changes one cell names it:
 
     .venv/bin/python -m twinagebench build --cells sg13g2_dlhrq_1 sg13g2_dllrq_1
 
-With only `--cells`, each named cell is characterised at every corner from the kit's grid and refined as in `make`. With `--corners`, each named cell is measured at those corners on its committed grid from `liberty/grids.json`, with every interval centre checked and no further refinement, since one grid serves all corners of a cell. The named fragments are written into `liberty/cells/` and merged with the committed fragments of the other cells. The build refuses to start when another cell's committed fragment was made from other sources, and then only `make` brings the libraries back into step. The reports and `grids.json` are rewritten when `build/characterise/` holds a current result of every cell, and the build says so when it does not.
+With only `--cells`, each named cell is characterised at every corner from the kit's grid and refined as in `make`. With `--corners`, each named cell is measured at those corners on its committed grid from `liberty/grids.json`, with every interval centre checked and no further refinement, since one grid serves all corners of a cell. The named fragments are written into `liberty/cells/` and merged with the committed fragments of the other cells. The build refuses to start when another cell's committed fragment was made from other sources, and then only `make` brings the libraries back into step. A cell built at every corner writes its grid into `grids.json`. The reports are rewritten when `build/characterise/` holds a current result of every cell, and the build says so when it does not.
 
 Every build ends with benchmark lines in its log. They give, for each cell's grid, centre and capacitance stages and for the whole build, the decks run and kept and the processor and wall time, with the cores used.
 
