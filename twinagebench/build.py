@@ -12,6 +12,7 @@ GRIDS = ROOT / "liberty" / "grids.json"
 CENTRES = ROOT / "reports" / "accuracy_centres.csv"
 CENTRES_FULL = ROOT / "build" / "accuracy_centres_full.csv"
 DERATE = ROOT / "liberty" / "derate_aged10y.csv"
+SAMPLE = ROOT / "build" / "sample"
 FULL_COMMAND = "make"
 SAMPLE_COMMAND = "make sample"
 SAMPLE_CELLS = ("sg13g2_dfrbp_2", "sg13g2_slgcp_1")
@@ -465,9 +466,10 @@ def sample(cells=SAMPLE_CELLS, folder=liberty.BUILT, command=SAMPLE_COMMAND):
         shutil.rmtree(folder)
     results, failures = [], []
     for name in cells:
+        # the sample runs in a folder of its own, so that it leaves the full build's kept runs alone
         result = characterise.characterise(name, indexes=committed_indexes(name), subset=True, rounds=0,
-                                           kit=kit)
-        save(result, ROOT / "build" / "sample")
+                                           runs=SAMPLE / "runs", kit=kit)
+        save(result, SAMPLE)
         results.append(result)
         write_fragments(result, folder, command, source_digest)
         picoseconds = result["time_unit"] / 1e-12

@@ -12,7 +12,7 @@ Two commands set up and run everything on a fresh machine with the tools below o
 | `make check` | runs the tests, rebuilds the CI sample into `build/liberty/`, times the pipeline in OpenSTA against ngspice, and runs `signoff run signoff/twinagebench.toml` |
 | `.venv/bin/python -m twinagebench build --cells CELL ... --corners CORNER ...` | characterises the named cells again and merges them with the committed others, as described under "Building again" |
 
-`make check` is the test command, and `.ci/run` calls it. The full `make` whose runs wrote the committed libraries of the six cells took 119 minutes of wall time on eight cores, and its build ran 4027 decks in 879 minutes of processor time, by its benchmark lines. The `make` after the last change to the package ran none of these decks again and took 77 seconds. `make check` rebuilds only `sg13g2_dfrbp_2` and `sg13g2_slgcp_1`, so it fits CI's budget of an hour on two cores.
+`make check` is the test command, and `.ci/run` calls it. The full `make` whose runs wrote the committed libraries of the six cells took 119 minutes of wall time on eight cores, and its build ran 4027 decks in 879 minutes of processor time, by its benchmark lines. The `make` after the last change to the package ran none of these decks again and took 75 seconds. `make check` rebuilds only `sg13g2_dfrbp_2` and `sg13g2_slgcp_1`, so it fits CI's budget of an hour on two cores.
 
 ## Cells and arcs
 
@@ -78,7 +78,7 @@ The kit median error of the typical corner is a figure of `signoff run`, in `bui
 
 Each generated file carries the digest of the sources it is made from, and a test fails when a committed file's digest differs from the current sources. The libraries, `liberty/grids.json`, the derate table and the accuracy, derate and state-spread reports are made from the modules that `twinagebench/build.py` imports, directly or inside a function, and from the files those modules list in their `READS` tuple. These are the deck templates `edge.sp` and `capacitance.sp`, `data/nbti.toml` and the locked limits file. `reports/nbti.md` and `reports/drain_current.md` follow their own modules in the same way, and `reports/paths.md` follows the path check's modules and scripts and the libraries it timed. A change to the path check or to a study module therefore leaves the libraries current, while a change to a deck template that they read makes them stale.
 
-Every ngspice run keeps its folder under `build/runs/`. Once a run ends without error, its folder holds `inputs.sha256`, a digest of the deck, of each netlist it includes, of the kit's model and OSDI files and of the ngspice binary. A later run of the same job with the same digest reuses the raw files and starts no simulator. A build that was stopped part way therefore reruns only the decks that had not finished, and a build after a change to the measurement or Liberty code reruns no deck at all. A failed run leaves no digest and runs again. A run is found by its job's folder, so the same deck under another job name, as in a corner built alone, runs again.
+Every ngspice run keeps its folder under `build/runs/`, and CI's sample keeps its own under `build/sample/runs/`, so that `make check` leaves the full build's runs alone. Once a run ends without error, its folder holds `inputs.sha256`, a digest of the deck, of each netlist it includes, of the kit's model and OSDI files and of the ngspice binary. A later run of the same job with the same digest reuses the raw files and starts no simulator. A build that was stopped part way therefore reruns only the decks that had not finished, and a build after a change to the measurement or Liberty code reruns no deck at all. A failed run leaves no digest and runs again. A run is found by its job's folder, so the same deck under another job name, as in a corner built alone, runs again.
 
 A library engineer who changes one cell names it:
 
