@@ -2,11 +2,12 @@ from pathlib import Path
 
 import pytest
 
-from twinagebench import TwinageError
+from twinagebench import TwinageError, spice
 from twinagebench.arcs import State
 from twinagebench.kit import Kit
 
 PENDING = Path(__file__).resolve().parent.parent / "signoff" / "pending"
+SIMULATE = spice.simulate
 
 
 def listed_misses():
@@ -44,3 +45,21 @@ def state(**levels):
 @pytest.fixture(scope="session")
 def kit():
     return Kit()
+
+
+class Stopped(Exception):
+    pass
+
+
+def launching(monkeypatch, stop_after=None):
+    """The run folders in which ngspice starts. Once stop_after runs have started, the next raises Stopped."""
+    started = []
+
+    def launch(ngspice, folder, kit):
+        if stop_after is not None and len(started) == stop_after:
+            raise Stopped(str(folder))
+        started.append(folder)
+        return SIMULATE(ngspice, folder, kit)
+
+    monkeypatch.setattr(spice, "simulate", launch)
+    return started

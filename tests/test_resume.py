@@ -1,33 +1,16 @@
 import pytest
 
-from twinagebench import characterise, spice
+from twinagebench import characterise
+from conftest import Stopped, launching
 
 CELL = "sg13g2_inv_1"
 GRID = {"Y": {"template": "TIMING_DELAY_7x7ds1", "index_1": [0.0186, 0.3534], "index_2": [0.0011, 0.1]}}
 # two grid slews, one centre slew and one capacitance deck
 DECKS = 4
-SIMULATE = spice.simulate
-
-
-class Stopped(Exception):
-    pass
 
 
 def build(runs, kit):
     return characterise.characterise(CELL, ["typ"], indexes=GRID, subset=True, rounds=0, runs=runs, kit=kit)
-
-
-def launching(monkeypatch, stop_after=None):
-    started = []
-
-    def launch(ngspice, folder, kit):
-        if stop_after is not None and len(started) == stop_after:
-            raise Stopped(folder.name)
-        started.append(folder.relative_to(folder.parents[4]).as_posix())
-        return SIMULATE(ngspice, folder, kit)
-
-    monkeypatch.setattr(spice, "simulate", launch)
-    return started
 
 
 @pytest.mark.ngspice

@@ -8,7 +8,7 @@ from twinagebench import spice
 from twinagebench.kit import KIT, Kit
 from twinagebench.raw import read_raw
 from twinagebench.spice import Job
-from conftest import refused
+from conftest import launching, refused
 
 CASES = Path(__file__).parent / "cases"
 
@@ -238,16 +238,9 @@ def with_include(path):
 
 @pytest.fixture
 def launches(monkeypatch):
-    """The run folders in which ngspice was started."""
-    started = []
-    simulate = spice.simulate
-
-    def counted(ngspice, folder, kit):
-        started.append(folder.name)
-        return simulate(ngspice, folder, kit)
-
-    monkeypatch.setattr(spice, "simulate", counted)
-    return started
+    """The names of the run folders in which ngspice starts."""
+    started = launching(monkeypatch)
+    return lambda: [folder.name for folder in started]
 
 
 @pytest.mark.ngspice
@@ -257,7 +250,7 @@ def test_a_finished_run_is_kept(tmp_path, kit, launches):
     first = spice.run(job, runs=tmp_path, kit=kit)
     second = spice.run(job, runs=tmp_path, kit=kit)
 
-    assert launches == ["rc"]
+    assert launches() == ["rc"]
     assert not first.kept and second.kept
     assert second.check().raws == first.raws
 
@@ -268,7 +261,7 @@ def test_a_changed_deck_runs_again(tmp_path, kit, launches):
 
     result = spice.run(Job("rc", deck("spice_rc.sp").replace("1k", "2k"), ["rc.raw"]), runs=tmp_path, kit=kit)
 
-    assert launches == ["rc", "rc"]
+    assert launches() == ["rc", "rc"]
     assert not result.kept
 
 
@@ -282,7 +275,7 @@ def test_a_changed_included_netlist_runs_again(tmp_path, kit, launches):
     netlist.write_text("* a shifted device\n")
     result = spice.run(job, runs=tmp_path / "runs", kit=kit)
 
-    assert launches == ["rc", "rc"]
+    assert launches() == ["rc", "rc"]
     assert not result.kept
 
 
@@ -294,7 +287,7 @@ def test_a_deck_reading_a_file_outside_the_key_always_runs(tmp_path, kit, launch
     spice.run(job, runs=tmp_path, kit=kit)
     spice.run(job, runs=tmp_path, kit=kit)
 
-    assert launches == ["rc", "rc"]
+    assert launches() == ["rc", "rc"]
 
 
 @pytest.mark.ngspice
@@ -304,7 +297,7 @@ def test_a_failed_run_is_not_kept(tmp_path, kit, launches):
     spice.run(job, runs=tmp_path, kit=kit)
     result = spice.run(job, runs=tmp_path, kit=kit)
 
-    assert launches == ["rc", "rc"]
+    assert launches() == ["rc", "rc"]
     refused(result.check, "raw file other.raw was not written")
 
 
@@ -316,7 +309,7 @@ def test_a_kept_run_missing_its_raw_file_runs_again(tmp_path, kit, launches):
 
     result = spice.run(job, runs=tmp_path, kit=kit)
 
-    assert launches == ["rc", "rc"]
+    assert launches() == ["rc", "rc"]
     assert result.check().raws[0].is_file()
 
 

@@ -270,6 +270,7 @@ def write_libraries(folder, results, command, source_digest, kit, committed=None
     A cell without a result in results takes its grid from the committed grids.json.
     """
     header = kit.header("typ")
+    given = {result["cell"]: result for result in results}
     paths = []
     for corner in characterise.corners().values():
         if corner_names is not None and corner.name not in corner_names:
@@ -281,7 +282,6 @@ def write_libraries(folder, results, command, source_digest, kit, committed=None
                     if path.name not in names]
         if not own:
             continue
-        given = {result["cell"]: result for result in results}
         cell_results = [given.get(path.stem) or {"cell": path.stem, "indexes": committed_indexes(path.stem)}
                         for path in own]
         text = merge_corner(corner, own, header, command, source_digest, cell_results)

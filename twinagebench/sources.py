@@ -86,9 +86,8 @@ def files(entry, root=ROOT):
     return sorted(found)
 
 
-def digest_of(paths, root=ROOT):
-    """sha256 over each file's path relative to root and its bytes, in the given order."""
-    hasher = hashlib.sha256()
+def hash_files(hasher, paths, root=ROOT):
+    """Feeds each file's path as given, relative to root or absolute, and its bytes to hasher, in order."""
     for relative in paths:
         path = Path(root) / relative
         try:
@@ -97,6 +96,12 @@ def digest_of(paths, root=ROOT):
             raise SourcesError(f"source {relative} cannot be read ({error.strerror})") from error
         hasher.update(Path(relative).as_posix().encode() + b"\0")
         hasher.update(content + b"\0")
+
+
+def digest_of(paths, root=ROOT):
+    """sha256 over each file's path relative to root and its bytes, in the given order."""
+    hasher = hashlib.sha256()
+    hash_files(hasher, paths, root)
     return hasher.hexdigest()
 
 

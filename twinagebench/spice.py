@@ -13,7 +13,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
 
-from . import TwinageError
+from . import TwinageError, sources
 from .kit import Kit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -103,18 +103,13 @@ def environment(kit):
     return env
 
 
-def _hash_files(hasher, paths):
-    for path in paths:
-        hasher.update(str(path).encode() + b"\0" + Path(path).read_bytes() + b"\0")
-
-
 @functools.lru_cache(maxsize=None)
 def setup_digest(ngspice, spiceinit, models, osdi):
     """The simulator and the kit's model files, which every deck reads."""
     hasher = hashlib.sha256()
-    _hash_files(hasher, [ngspice, spiceinit])
+    sources.hash_files(hasher, [ngspice, spiceinit])
     for folder in (models, osdi):
-        _hash_files(hasher, sorted(path for path in Path(folder).rglob("*") if path.is_file()))
+        sources.hash_files(hasher, sorted(path for path in Path(folder).rglob("*") if path.is_file()))
     return hasher.hexdigest()
 
 
@@ -130,7 +125,7 @@ def run_key(job, kit, ngspice):
     for name in INCLUDE.findall(job.deck):
         path = Path(name.strip("'\""))
         if path.is_absolute() and path.is_file():
-            _hash_files(hasher, [path])
+            sources.hash_files(hasher, [path])
         elif path.is_absolute() or not (kit.models / path).is_file():
             return None
     return hasher.hexdigest()
