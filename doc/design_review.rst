@@ -25,8 +25,10 @@ First review
      - high
      - Each deck sweeps the load of one timed output. Every other output carries the smallest load
        of its own grid.
-     - ``tests/test_stimulus.py`` reads the load lines of a deck. ``signoff`` arcs on Q and Q_N of
-       ``sg13g2_dfrbp_2`` and ``sg13g2_sdfbbp_1``.
+     - ``tests/test_stimulus.py`` reads the load lines of a deck. ``tests/test_convention.py``
+       simulates aged CLK to Q of ``sg13g2_dfrbp_2`` at one point with Q_N at its smallest load,
+       which gives the committed table value, and with Q_N at Q's load, which is faster.
+       ``signoff`` arcs on Q and Q_N of ``sg13g2_dfrbp_2`` and ``sg13g2_sdfbbp_1``.
    * - 2
      - The 10-year bound depends on an unstated clock period and is no worst case at duty 1.
      - high
@@ -40,7 +42,8 @@ First review
        trips earlier. A whole-table "aged is slower" check fails on a clean copy.
      - high
      - The polarity check runs at the 18.6 ps clock slew. The pipeline's clock transition is 100 ps.
-       Ratios below 1 are reported in ``reports/derate_aged10y.md``.
+       Points faster aged by more than the 0.5 ps step resolution are counted in
+       ``reports/derate_aged10y.md``, apart from those within it.
      - The ``reversed_shift_polarity`` fault of ``signoff`` (``tests/test_polarity.py``). The derate
        report.
    * - 4
@@ -108,8 +111,11 @@ First review
    * - 12
      - A pipeline of all cells fails to link when one cell is left out of one library.
      - medium
-     - The pipeline is generated from the cells present in both libraries.
-     - ``tests/test_paths.py`` with one cell left out of one library.
+     - An arc that misses the accuracy bound is left out alone and its cell stays. A cell is left
+       out of a library only when every arc misses at that corner, and the pipeline is generated
+       from the cells present in both libraries.
+     - ``tests/test_paths.py`` with one cell left out of one library. ``tests/test_build.py`` leaves
+       out one arc and all arcs of a corner.
    * - 13
      - ``ngspice -b`` with a ``.control`` block and no ``quit`` logs an error on every run.
      - medium

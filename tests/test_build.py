@@ -1,3 +1,5 @@
+import csv
+
 import pytest
 
 from twinagebench import build, cli, spice
@@ -100,6 +102,65 @@ def test_written_centres_read_back_as_the_full_list_and_the_worst_of_each_table(
         ("RESET_B1", "rise_transition", 0, 0, pytest.approx(2.5), pytest.approx(2.0), "no", 2),
         ("RESET_B0", "cell_rise", 0, 0, pytest.approx(-1.0), pytest.approx(10.5), "yes", 1)]
     assert build.centre_misses(worst) == [worst[1]]
+
+
+# derate of the 10-year corner
+
+def written_rows(path):
+    lines = path.read_text().splitlines()
+    return [line for line in lines if line.startswith("#")], list(csv.DictReader(
+        line for line in lines if not line.startswith("#")))
+
+
+def test_the_derate_writes_every_point_apart_and_one_summary_row_per_table(tmp_path):
+    def aged_tables(tables):
+        # at every table one point 2 ps faster, two within 0.4 ps, and one 2 ps slower
+        return {arc: {state: {kind: [[grid[0][0] - 0.002, grid[0][1] - 0.0004], [grid[1][0] + 0.0004,
+                                                                                  grid[1][1] + 0.002]]
+                              for kind, grid in kinds.items()} for state, kinds in states.items()}
+                for arc, states in tables.items()}
+
+    results = []
+    for name in ("sg13g2_dfrbp_2", "sg13g2_dlhrq_1"):
+        result = made_up(name, ["typ", "aged10y"], 0.1)
+        result["corners"]["aged10y"] = dict(result["corners"]["aged10y"],
+                                            tables=aged_tables(result["corners"]["typ"]["tables"]))
+        results.append(result)
+    results.append(made_up("sg13g2_inv_1", ["typ"], 0.1))
+    tables = {(result["cell"], arc, state, kind) for result in results[:2]
+              for arc, states in result["corners"]["typ"]["tables"].items()
+              for state, kinds in states.items() for kind in kinds}
+    path, points, report = tmp_path / "liberty" / "derate.csv", tmp_path / "build" / "points.csv", \
+        tmp_path / "reports" / "derate.md"
+    path.parent.mkdir()
+    report.parent.mkdir()
+    digest = "0" * 64
+
+    build.write_derate(results, path, points, report, "make", digest)
+
+    point_comments, point_rows = written_rows(points)
+    assert len(point_rows) == 4 * len(tables)
+    assert {(row["cell"], row["arc"], row["state"], row["table"]) for row in point_rows} == tables
+    assert tuple(point_rows[0]) == build.DERATE_POINT_FIELDS
+    assert sorted(float(row["aged_minus_fresh_ps"]) for row in point_rows[:4]) == pytest.approx([-2, -0.4, 0.4, 2])
+    comments, summary = written_rows(path)
+    assert comments == point_comments == [f"# {line}" for line in build.header_comment("make", digest)]
+    assert tuple(summary[0]) == build.DERATE_FIELDS
+    assert len(summary) == len(tables)
+    assert {(row["cell"], row["arc"], row["state"], row["table"]) for row in summary} == tables
+    assert {(row["faster_beyond_resolution"], row["within_resolution"], row["slower_beyond_resolution"],
+             row["points"]) for row in summary} == {("1", "2", "1", "4")}
+    text = report.read_text()
+    assert f"sources digest: {digest}" in text
+    assert f"{len(tables)} of {4 * len(tables)} table points are faster aged" in text
+    assert f"{2 * len(tables)} of the {4 * len(tables)} points lie within resolution" in text
+    assert points.as_posix() in text.split("## Findings")[1]
+
+
+def test_the_derate_refuses_results_without_both_corners(tmp_path):
+    refused(lambda: build.write_derate([made_up("sg13g2_dfrbp_2", ["typ"], 0.1)], tmp_path / "derate.csv",
+                                       tmp_path / "points.csv", tmp_path / "derate.md", "make", "0" * 64),
+            "both corners")
 
 
 # spread between states
@@ -277,3 +338,64 @@ def test_the_sample_runs_apart_from_the_full_build(tmp_path, monkeypatch):
 
     assert folders == [build.SAMPLE / "runs"]
     assert build.SAMPLE / "runs" != spice.RUNS
+
+
+# arcs left out
+
+def missed_centre(measured, interpolated, corner="typ", arc="CLK_to_Q", table="cell_rise"):
+    limit = build.characterise.accuracy_limit(measured, 1e-9)
+    return {"corner": corner, "arc": arc, "state": "RESET_B1", "table": table, "measured": measured,
+            "interpolated": interpolated, "error": interpolated - measured, "limit": limit, "time_unit": 1e-9,
+            "passed": abs(interpolated - measured) <= limit}
+
+
+def test_a_missed_arc_is_left_out_and_the_rest_of_its_cell_stays(tmp_path):
+    digest = build.library_digest()
+    result = made_up("sg13g2_dfrbp_2", ["typ", "aged10y"], 0.1)
+    arc_names = [arc.name for arc in build.arcs.cell("sg13g2_dfrbp_2").arcs]
+    result["centres"] = [missed_centre(0.200, 0.2112), missed_centre(0.200, 0.2004, arc="CLK_to_Q_N")]
+    result["centres"] += [missed_centre(0.200, 0.2112, "aged10y", arc) for arc in arc_names]
+    stale = tmp_path / "cells" / "aged10y" / "sg13g2_dfrbp_2.lib"
+    stale.parent.mkdir(parents=True)
+    stale.write_text("stale\n")
+
+    left_out = build.write_fragments(result, tmp_path, "make", digest)
+
+    assert {corner: sorted(missed) for corner, missed in left_out.items()} == {
+        "typ": ["CLK_to_Q"], "aged10y": sorted(arc_names)}
+    assert left_out["typ"]["CLK_to_Q"] is result["centres"][0]
+    written = (tmp_path / "cells" / "typ" / "sg13g2_dfrbp_2.lib").read_text()
+    assert written == build.liberty.fragment("sg13g2_dfrbp_2", "typ", result, "make", digest, left_out={"CLK_to_Q"})
+    assert not stale.exists()
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_row_of_a_percent_bound_miss_names_the_worst_centre_in_either_order(order):
+    # the larger error in ps is the smaller share of its own bound
+    checks = [missed_centre(0.200, 0.2112, table="cell_rise"), missed_centre(0.100, 0.0940, table="cell_fall")]
+
+    (check,) = build.misses({"centres": checks[::order]}).values()
+
+    assert build.left_out_row("sg13g2_dfrbp_2", "aged10y", "CLK_to_Q", check) == (
+        "left-out:sg13g2_dfrbp_2/aged10y/CLK_to_Q  worst interval centre -6.0% against a bound of 5%")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_row_of_a_floor_miss_names_the_worst_centre_in_picoseconds_in_either_order(order):
+    checks = [missed_centre(0.030, 0.0322, table="cell_rise"), missed_centre(0.020, 0.0224, table="cell_fall")]
+
+    (check,) = build.misses({"centres": checks[::order]}).values()
+
+    assert build.left_out_row("sg13g2_dlhrq_1", "typ", "D_to_Q", check) == (
+        "left-out:sg13g2_dlhrq_1/typ/D_to_Q  worst interval centre +2.4 ps against a bound of 2 ps")
+
+
+@pytest.mark.parametrize("measured, interpolated, text", [
+    (0.200, 0.210008, "+5.004% against a bound of 5%"),
+    (0.020, 0.017996, "-2.004 ps against a bound of 2 ps"),
+])
+def test_a_miss_just_past_its_bound_is_not_rounded_onto_it(measured, interpolated, text):
+    check = missed_centre(measured, interpolated)
+
+    assert not check["passed"]
+    assert build.left_out_row("sg13g2_dfrbp_2", "typ", "CLK_to_Q", check).endswith(text)

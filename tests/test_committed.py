@@ -2,19 +2,20 @@ import json
 from pathlib import Path
 
 import pytest
+from liberty.parser import parse_liberty
 
-from twinagebench import build, characterise, liberty, paths, sources
+from twinagebench import build, characterise, liberty, paths, pending, sources
 from twinagebench.kit import Kit
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 GENERATED = sorted((ROOT / "liberty").rglob("*.lib")) + [
     ROOT / "liberty" / "derate_aged10y.csv",
-    ROOT / "liberty" / "derate_aged10y_summary.csv",
     ROOT / "reports" / "accuracy_centres.csv",
     ROOT / "reports" / "derate_aged10y.md",
     ROOT / "reports" / "accuracy_centres.md",
     ROOT / "reports" / "state_spread.md",
+    ROOT / "reports" / "pin_capacitance.md",
 ]
 
 
@@ -129,3 +130,24 @@ def test_every_listed_miss_names_a_test():
     text = "\n".join(path.read_text() for path in Path(__file__).parent.glob("test_*.py"))
     for name in listed_misses():
         assert f"def {name}(" in text, f"signoff/pending lists misses:{name}, which is no test"
+
+
+def committed_arcs(path):
+    """(output pin, related pin) of every timing group of a committed fragment."""
+    cell = parse_liberty(path.read_text())
+    return {(str(pin.args[0]), str(timing.get_attribute("related_pin")).strip('"'))
+            for pin in cell.get_groups("pin") for timing in pin.get_groups("timing")}
+
+
+def test_every_arc_absent_from_a_committed_fragment_is_listed_as_left_out_and_no_other():
+    absent = set()
+    for corner in characterise.corners():
+        for name in characterise.arcs.LIBRARY_CELLS:
+            path = liberty.COMMITTED / "cells" / corner / f"{name}.lib"
+            present = committed_arcs(path) if path.is_file() else set()
+            absent |= {(name, corner, arc.name) for arc in characterise.arcs.cell(name).arcs
+                       if (arc.pin, arc.related_pin) not in present}
+    listed = set(pending.left_out_arcs(pending.read(pending.PENDING)))
+
+    assert not absent - listed, f"absent from the committed fragments and not listed: {sorted(absent - listed)}"
+    assert not listed - absent, f"listed in signoff/pending but not absent: {sorted(listed - absent)}"

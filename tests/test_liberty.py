@@ -218,22 +218,72 @@ def test_merged_tables_keep_rows_and_columns(merged, pin, arc):
 
 FRESH = {"tables": {"CLK_to_Q": {"RESET_B1": {"cell_rise": [[0.10, 0.20], [0.40, 0.50]]}}}}
 AGED = {"tables": {"CLK_to_Q": {"RESET_B1": {"cell_rise": [[0.11, 0.19], [0.44, 0.50]]}}}}
+NS = 1e-9
 
 
-def test_derate_rows_give_aged_over_fresh():
-    rows = liberty.derate_rows(CELL, FRESH, AGED)
+def test_derate_rows_give_aged_over_fresh_and_aged_minus_fresh_in_ps():
+    rows = liberty.derate_rows(CELL, FRESH, AGED, NS)
 
     ratios = {(row["slew_index"], row["load_index"]): row["ratio"] for row in rows}
     assert ratios == pytest.approx({(0, 0): 1.1, (0, 1): 0.95, (1, 0): 1.1, (1, 1): 1.0})
+    differences = {(row["slew_index"], row["load_index"]): row["aged_minus_fresh_ps"] for row in rows}
+    assert differences == pytest.approx({(0, 0): 10.0, (0, 1): -10.0, (1, 0): 40.0, (1, 1): 0.0})
     assert {(row["cell"], row["arc"], row["state"], row["table"]) for row in rows} == {
         (CELL, "CLK_to_Q", "RESET_B1", "cell_rise")}
+
+
+def test_derate_rows_take_the_time_unit_given():
+    # the same tables in ps: a difference of 10 units is 10 ps, not 10 ns
+    fresh = {"tables": {"CLK_to_Q": {"RESET_B1": {"cell_rise": [[100.0, 200.0]]}}}}
+    aged = {"tables": {"CLK_to_Q": {"RESET_B1": {"cell_rise": [[110.0, 200.4]]}}}}
+
+    rows = liberty.derate_rows(CELL, fresh, aged, 1e-12)
+
+    assert [row["aged_minus_fresh_ps"] for row in rows] == pytest.approx([10.0, 0.4])
+    assert [row["class"] for row in rows] == ["slower", "within"]
+
+
+def one_point(difference_ps, fresh=0.2):
+    """Fresh and aged tables in ns of one point whose aged value lies difference_ps from the fresh one."""
+    return ({"tables": {"CLK_to_Q": {"RESET_B1": {"cell_rise": [[fresh]]}}}},
+            {"tables": {"CLK_to_Q": {"RESET_B1": {"cell_rise": [[fresh + difference_ps * 1e-3]]}}}})
+
+
+@pytest.mark.parametrize("difference_ps, kind", [
+    (-0.5001, "faster"), (-0.5, "within"), (-0.4999, "within"), (0.0, "within"),
+    (0.4999, "within"), (0.5, "within"), (0.5001, "slower"), (-12.0, "faster"), (12.0, "slower")])
+def test_a_point_is_faster_or_slower_only_beyond_the_resolution(difference_ps, kind):
+    (row,) = liberty.derate_rows(CELL, *one_point(difference_ps), NS)
+
+    assert row["aged_minus_fresh_ps"] == pytest.approx(difference_ps, abs=1e-9)
+    assert row["class"] == kind
+    (summary,) = liberty.derate_summary([row])
+    assert [summary[key] for key in ("faster_beyond_resolution", "within_resolution",
+                                     "slower_beyond_resolution", "points")] == [
+        kind == "faster", kind == "within", kind == "slower", 1]
+
+
+def test_a_ratio_below_1_within_the_resolution_is_no_finding():
+    # 0.9999 on a 2 ns delay is 0.2 ps: below 1, yet within what the step rule resolves
+    (row,) = liberty.derate_rows(CELL, *one_point(-0.2, fresh=2.0), NS)
+
+    assert row["ratio"] == pytest.approx(0.9999)
+    assert row["class"] == "within"
 
 
 @pytest.mark.parametrize("value", [0.0, -0.1])
 def test_derate_rows_refuse_non_positive_fresh_value(value):
     fresh = {"tables": {"CLK_to_Q": {"RESET_B1": {"cell_rise": [[0.10, 0.20], [value, 0.50]]}}}}
 
-    refused(lambda: liberty.derate_rows(CELL, fresh, AGED), CELL, "CLK_to_Q", "cell_rise", "not positive")
+    refused(lambda: liberty.derate_rows(CELL, fresh, AGED, NS), CELL, "CLK_to_Q", "cell_rise", "not positive")
+
+
+@pytest.mark.parametrize("value", [0.0, -0.1, float("nan"), float("inf")])
+def test_derate_rows_refuse_a_garbled_aged_value(value):
+    aged = {"tables": {"CLK_to_Q": {"RESET_B1": {"cell_rise": [[0.11, 0.19], [value, 0.50]]}}}}
+
+    refused(lambda: liberty.derate_rows(CELL, FRESH, aged, NS), CELL, "CLK_to_Q", "cell_rise", "aged value",
+            "slew index 1", "load index 0")
 
 
 @pytest.mark.parametrize("aged", [
@@ -243,12 +293,18 @@ def test_derate_rows_refuse_non_positive_fresh_value(value):
     {"tables": {"CLK_to_Q": {"RESET_B1": {"cell_rise": [[0.11, 0.19, 0.3], [0.44, 0.50, 0.6]]}}}},
 ])
 def test_derate_rows_refuse_missing_or_other_aged_table(aged):
-    refused(lambda: liberty.derate_rows(CELL, FRESH, aged), CELL, "CLK_to_Q", "cell_rise", "aged")
+    refused(lambda: liberty.derate_rows(CELL, FRESH, aged, NS), CELL, "CLK_to_Q", "cell_rise", "aged")
 
 
-def summary_rows(ratios):
-    return [{"cell": CELL, "arc": "CLK_to_Q", "state": "RESET_B1", "table": "cell_rise", "ratio": ratio}
-            for ratio in ratios]
+@pytest.mark.parametrize("time_unit", [0.0, -1e-9, float("nan"), None, "1ns"])
+def test_derate_rows_refuse_a_time_unit_that_is_no_positive_number(time_unit):
+    refused(lambda: liberty.derate_rows(CELL, FRESH, AGED, time_unit), CELL, "time unit")
+
+
+def summary_rows(ratios, differences_ps=None):
+    differences_ps = differences_ps or [0.0] * len(ratios)
+    return [{"cell": CELL, "arc": "CLK_to_Q", "state": "RESET_B1", "table": "cell_rise", "ratio": ratio,
+             "aged_minus_fresh_ps": difference} for ratio, difference in zip(ratios, differences_ps)]
 
 
 @pytest.mark.parametrize("ratios", [[0.9, 1.05, 1.2], [1.2, 1.05, 0.9], [1.05, 1.2, 0.9]])
@@ -258,18 +314,34 @@ def test_derate_summary_least_median_greatest(ratios):
     assert summary["least"] == 0.9
     assert summary["median"] == 1.05
     assert summary["greatest"] == 1.2
-    assert summary["points_below_1"] == 1
+    assert summary["points"] == 3
+
+
+def test_derate_summary_counts_add_up_to_the_points():
+    differences = [-3.0, -0.5001, -0.4999, 0.0, 0.4999, 0.5001, 7.0]
+    rows = summary_rows([1.0 + difference / 1000 for difference in differences], differences)
+
+    (summary,) = liberty.derate_summary(rows)
+
+    assert (summary["faster_beyond_resolution"], summary["within_resolution"],
+            summary["slower_beyond_resolution"]) == (2, 3, 2)
+    assert summary["points"] == len(differences) == (
+        summary["faster_beyond_resolution"] + summary["within_resolution"] + summary["slower_beyond_resolution"])
 
 
 def test_derate_summary_keeps_tables_apart():
-    rows = summary_rows([1.1, 1.3]) + [dict(row, table="cell_fall") for row in summary_rows([0.8, 0.9])]
+    rows = summary_rows([1.1, 1.3], [3.0, 9.0]) + [
+        dict(row, table="cell_fall") for row in summary_rows([0.8, 0.9], [-4.0, -0.3])]
 
     summaries = {summary["table"]: summary for summary in liberty.derate_summary(rows)}
 
     assert (summaries["cell_rise"]["least"], summaries["cell_rise"]["greatest"]) == (1.1, 1.3)
     assert (summaries["cell_fall"]["least"], summaries["cell_fall"]["greatest"]) == (0.8, 0.9)
     assert summaries["cell_fall"]["median"] == pytest.approx(0.85)
-    assert summaries["cell_fall"]["points_below_1"] == 2
+    assert [summaries["cell_fall"][key] for key in ("faster_beyond_resolution", "within_resolution",
+                                                    "slower_beyond_resolution", "points")] == [1, 1, 0, 2]
+    assert [summaries["cell_rise"][key] for key in ("faster_beyond_resolution", "within_resolution",
+                                                    "slower_beyond_resolution", "points")] == [0, 0, 2, 2]
 
 
 @pytest.mark.parametrize("pin, arc, kind, timing_type", [("Q", "RESET_B_to_Q", "cell_fall", "clear"),
@@ -476,3 +548,35 @@ def test_yosys_full_reader_takes_the_latches_and_clock_gate(latch_library):
     assert finished.returncode == 0, log
     assert "ERROR" not in log, log
     assert "Imported 3 cell types" in log, log
+
+
+# arcs left out
+
+def timing_groups(text):
+    """(pin, related pin, when) of every timing group of a fragment, with repeats."""
+    cell = parse_liberty(text)
+    return sorted((str(pin.args[0]), text_of(timing, "related_pin"), text_of(timing, "when"))
+                  for pin in cell.get_groups("pin") for timing in pin.get_groups("timing"))
+
+
+# the clear arc writes four states and the slowest group, the clock arc of one state only the slowest
+@pytest.mark.parametrize("left_out, pin, related_pin, groups", [("RESET_B_to_Q", "Q", "RESET_B", 5),
+                                                                ("CLK_to_Q_N", "Q_N", "CLK", 1)])
+def test_a_left_out_arc_loses_every_timing_group_and_the_others_stay(left_out, pin, related_pin, groups):
+    whole = timing_groups(liberty.fragment(CELL, "typ", result(), COMMAND, SOURCES))
+
+    without = timing_groups(liberty.fragment(CELL, "typ", result(), COMMAND, SOURCES, left_out={left_out}))
+
+    assert len([group for group in whole if group[:2] == (pin, related_pin)]) == groups
+    assert without == [group for group in whole if group[:2] != (pin, related_pin)]
+
+
+def test_a_fragment_refuses_to_leave_out_an_arc_the_cell_lacks():
+    refused(lambda: liberty.fragment(CELL, "typ", result(), COMMAND, SOURCES, left_out={"D_to_Q"}),
+            CELL, "D_to_Q")
+
+
+def test_a_fragment_refuses_to_leave_out_every_arc():
+    every = {arc.name for arc in liberty.arcs.cell(CELL).arcs}
+
+    refused(lambda: liberty.fragment(CELL, "typ", result(), COMMAND, SOURCES, left_out=every), "every arc")

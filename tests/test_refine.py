@@ -3,6 +3,8 @@ import pytest
 from twinagebench import arcs, characterise
 from twinagebench.characterise import CentreCheck
 
+from conftest import refused
+
 NANOSECOND = 1e-9
 CELL = arcs.cell("sg13g2_dfrbp_2")
 INDEXES = {"Q": ([0.0186, 0.0966, 0.174], [0.001, 0.0468, 0.078]),
@@ -58,11 +60,27 @@ def test_refinement_on_the_slew_axis_keeps_the_kit_points():
     assert refined["Q_N"][1] == INDEXES["Q_N"][1]
 
 
-def test_passing_centres_leave_the_grid_alone():
-    refined, changed = characterise.refine(INDEXES, [check(0.100, 0.104)], CELL)
+def test_refinement_aims_at_half_the_bound():
+    assert check(0.100, 0.1025).on_target
+    assert not check(0.100, 0.10251).on_target
+    assert check(0.100, 0.09751).on_target
+    assert not check(0.100, 0.09749).on_target
+    assert check(0.020, 0.020999).on_target
+    assert not check(0.020, 0.02101).on_target
+
+
+def test_centres_on_target_leave_the_grid_alone():
+    refined, changed = characterise.refine(INDEXES, [check(0.100, 0.1024)], CELL)
 
     assert not changed
     assert refined == INDEXES
+
+
+def test_a_centre_inside_the_bound_but_past_the_target_is_refined():
+    refined, changed = characterise.refine(INDEXES, [check(0.100, 0.104, 0.001, 0.004, intervals=(1, 0))], CELL)
+
+    assert changed
+    assert refined["Q_N"][1] == pytest.approx([0.001, 0.0239, 0.0468, 0.078])
 
 
 @pytest.mark.parametrize("count, subset, expected", [(7, True, [0, 3, 5]), (9, True, [0, 4, 7]),
@@ -72,7 +90,7 @@ def test_ci_checks_the_first_middle_and_last_interval(count, subset, expected):
 
 
 def test_a_wide_miss_cuts_its_interval_into_more_parts():
-    # missed by 4.4 times the bound: bilinear error falls with the square of the interval, so three parts
+    # missed by 8.8 times the target: bilinear error falls with the square of the interval, so three parts
     refined, _ = characterise.refine(INDEXES, [check(0.100, 0.122, 0.001, 0.020, intervals=(1, 1))], CELL)
 
     assert refined["Q_N"][1] == pytest.approx([0.001, 0.0468, 0.0572, 0.0676, 0.078])
@@ -86,3 +104,34 @@ def test_the_wider_miss_of_one_interval_sets_its_parts_in_either_order(order):
     refined, _ = characterise.refine(INDEXES, checks, CELL)
 
     assert refined["Q_N"][1] == pytest.approx([0.001, 0.0468, 0.0572, 0.0676, 0.078])
+
+
+@pytest.mark.parametrize("interval, expected", [(0, None), (1, 2), (2, 3)])
+def test_an_interval_keeps_its_check_only_where_no_point_was_added_inside_it(interval, expected):
+    assert characterise.renumbered([0.0, 1.0, 2.0, 3.0], [0.0, 0.5, 1.0, 2.0, 3.0], interval) == expected
+
+
+def test_a_single_point_axis_keeps_its_one_interval_while_it_stays():
+    assert characterise.renumbered([0.5], [0.5], 0) == 0
+    assert characterise.renumbered([0.5], [0.25, 0.5], 0) is None
+
+
+def test_standing_checks_are_renumbered_and_the_cut_ones_dropped():
+    refined = {"Q": INDEXES["Q"], "Q_N": (INDEXES["Q_N"][0], [0.001, 0.0239, 0.0468, 0.078])}
+    checks = [check(0.100, 0.110, intervals=(1, 0)), check(0.100, 0.101, intervals=(1, 1)),
+              check(0.100, 0.101, arc="CLK_to_Q", intervals=(0, 1))]
+
+    kept, pairs = characterise.standing_checks(checks, INDEXES, refined, CELL)
+
+    assert [(found.arc, found.interval_1, found.interval_2) for found in kept] == [("CLK_to_Q_N", 1, 2),
+                                                                                  ("CLK_to_Q", 0, 1)]
+    assert pairs == {"Q_N": {(1, 2)}, "Q": {(0, 1)}}
+
+
+@pytest.mark.parametrize("old, new, interval, words", [
+    ([0.0, 1.0, 2.0], [0.0, 1.0, 2.0], 2, "outside"),
+    ([0.0, 1.0, 2.0], [0.0, 1.0, 2.0], -1, "outside"),
+    ([0.0, 1.0, 2.0], [0.0, 1.5, 2.0], 0, "lost a point"),
+])
+def test_a_garbled_renumbering_is_refused(old, new, interval, words):
+    refused(lambda: characterise.renumbered(old, new, interval), words)

@@ -1,6 +1,6 @@
 import itertools
 import re
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, replace
 
 from . import TwinageError
 
@@ -157,7 +157,6 @@ class Cell:
     storage: dict
     arcs: tuple
     scan_enable: str = None
-    capacitance_states: dict = field(default_factory=dict)
     clock_gate: dict = None
 
     def arc(self, related_pin, pin):
@@ -323,6 +322,119 @@ def passes_clock(cell, levels):
     return outputs == [0, 1]
 
 
+# the storage group as logic, for the pin capacitance states
+
+def held(cell, levels, stored):
+    """(IQ, IQN) once the inputs settle at levels with no clock edge, from a stored IQ."""
+    active = {key: cell.asynchronous(key)[0] is not None
+              and levels[cell.asynchronous(key)[0]] == cell.asynchronous(key)[1] for key in ("clear", "preset")}
+    if active["clear"] and active["preset"]:
+        both = tuple(cell.storage.get(key) for key in ("clear_preset_var1", "clear_preset_var2"))
+        if any(value not in ("H", "L") for value in both):
+            raise ArcError(f"{cell.name}: clear and preset together give {both}, which is no level")
+        return tuple(1 if value == "H" else 0 for value in both)
+    if active["clear"]:
+        return 0, 1
+    if active["preset"]:
+        return 1, 0
+    if cell.transparent(levels):
+        stored = evaluate(cell.storing_function, levels)
+    return stored, 1 - stored
+
+
+def stepped(cell, before, after, stored):
+    """IQ after the inputs move from before to after, with the edge a flip-flop's clock may make."""
+    if "clocked_on" in cell.storage:
+        clock, active = cell.clock()
+        if before[clock] != active and after[clock] == active:
+            stored = evaluate(cell.storing_function, before)
+    return held(cell, after, stored)[0]
+
+
+def outputs(cell, levels, stored):
+    """Every output's level at the given inputs and stored IQ."""
+    variables = dict(zip(cell.storage.get("variables", ()), held(cell, levels, stored) if cell.storage else ()))
+    return {output: evaluate(cell.functions[output], {**levels, **variables}) for output in cell.outputs}
+
+
+def _flipped(levels, pin):
+    return {**levels, pin: 1 - levels[pin]}
+
+
+def writing(cell, target, stored):
+    """The shortest order of single-pin moves from power-up to the target levels that leaves IQ at stored.
+
+    Power-up holds every input low and IQ at either level, so a move counts only where it brings
+    both starting values to the same IQ. Returns the list of levels after each move.
+    """
+    start = {pin: 0 for pin in cell.inputs}
+    first = (tuple(sorted(start.items())), frozenset(held(cell, start, value)[0] for value in (0, 1)))
+    goal = (tuple(sorted(target.items())), frozenset((stored,)))
+    paths = {first: []}
+    frontier = [first]
+    while frontier and goal not in paths:
+        following = []
+        for key in frontier:
+            levels = dict(key[0])
+            for pin in cell.inputs:
+                moved = _flipped(levels, pin)
+                found = (tuple(sorted(moved.items())),
+                         frozenset(stepped(cell, levels, moved, value) for value in key[1]))
+                if found not in paths:
+                    paths[found] = paths[key] + [moved]
+                    following.append(found)
+        frontier = following
+    if goal not in paths:
+        raise ArcError(f"{cell.name}: no order of input moves writes IQ={stored} at "
+                       + ", ".join(f"{pin}={level}" for pin, level in sorted(target.items())))
+    return paths[goal]
+
+
+def check_capacitance_state(cell, pin, state):
+    """Refuses a state in which a rise and fall of pin moves an output or leaves a storage cell changed.
+
+    The state holds every other input and, for a storage cell, the stored IQ; the pin starts low.
+    """
+    levels = dict(state.levels)
+    variable = cell.storage["variables"][0] if cell.storage else None
+    stored = levels.pop(variable, 0) if variable else 0
+    where = f"{cell.name} {pin}: capacitance state {state.name}"
+    if sorted(levels) != sorted(other for other in cell.inputs if other != pin):
+        raise ArcError(f"{where} does not hold every other input")
+    low, high = {**levels, pin: 0}, {**levels, pin: 1}
+    if variable is None:
+        return state
+    if held(cell, low, stored)[0] != stored:
+        raise ArcError(f"{where} cannot hold {variable}={stored} while {pin} is low")
+    risen = stepped(cell, low, high, stored)
+    fallen = stepped(cell, high, low, risen)
+    before = outputs(cell, low, stored)
+    if outputs(cell, high, risen) != before or outputs(cell, low, fallen) != before or fallen != stored:
+        raise ArcError(f"{where} lets an output or the stored value switch")
+    return state
+
+
+def capacitance_states(cell, pin):
+    """Every state in which pin can rise and fall with no output switching.
+
+    Each other input takes both levels and, in a storage cell, the stored IQ takes both levels as well.
+    A cell without storage moves its output with the pin, so only its side inputs are varied.
+    """
+    others = [other for other in cell.inputs if other != pin]
+    variable = [cell.storage["variables"][0]] if cell.storage else []
+    found = []
+    for values in itertools.product((0, 1), repeat=len(others) + len(variable)):
+        state = State(tuple(sorted(zip(others + variable, values))))
+        try:
+            check_capacitance_state(cell, pin, state)
+        except ArcError:
+            continue
+        found.append(state)
+    if not found:
+        raise ArcError(f"{cell.name} {pin}: no state lets the pin move without an output switching")
+    return tuple(found)
+
+
 def _state(**levels):
     return State(tuple(sorted(levels.items())))
 
@@ -451,11 +563,6 @@ CELLS = {cell.name: cell for cell in (
         storage={"group": "ff", "variables": ("IQ", "IQN"), "clocked_on": "CLK", "next_state": "D",
                  "clear": "!RESET_B"},
         arcs=(),
-        capacitance_states={
-            "CLK": _state(D=0, RESET_B=1),
-            "D": _state(CLK=0, RESET_B=1),
-            "RESET_B": _state(CLK=0, D=0),
-        },
     )),
     flip_flop(Cell(
         name="sg13g2_sdfrbpq_1",
@@ -466,13 +573,6 @@ CELLS = {cell.name: cell for cell in (
                  "next_state": "(SCE*SCD)+(!SCE*D)", "clear": "!RESET_B"},
         arcs=(),
         scan_enable="SCE",
-        capacitance_states={
-            "CLK": _state(D=0, RESET_B=1, SCD=0, SCE=0),
-            "D": _state(CLK=0, RESET_B=1, SCD=0, SCE=0),
-            "RESET_B": _state(CLK=0, D=0, SCD=0, SCE=0),
-            "SCD": _state(CLK=0, D=0, RESET_B=1, SCE=1),
-            "SCE": _state(CLK=0, D=0, RESET_B=1, SCD=0),
-        },
     )),
     flip_flop(Cell(
         name="sg13g2_sdfbbp_1",
@@ -485,15 +585,6 @@ CELLS = {cell.name: cell for cell in (
                  "clear_preset_var1": "H", "clear_preset_var2": "L"},
         arcs=(),
         scan_enable="SCE",
-        capacitance_states={
-            "CLK": _state(D=0, RESET_B=1, SCD=0, SCE=0, SET_B=1),
-            "D": _state(CLK=0, RESET_B=1, SCD=0, SCE=0, SET_B=1),
-            "RESET_B": _state(CLK=0, D=0, SCD=0, SCE=0, SET_B=1),
-            "SCD": _state(CLK=0, D=0, RESET_B=1, SCE=1, SET_B=1),
-            "SCE": _state(CLK=0, D=0, RESET_B=1, SCD=0, SET_B=1),
-            # the preset pin starts active, so the stored 1 stays put through its own edges
-            "SET_B": _state(CLK=0, D=0, RESET_B=1, SCD=0, SCE=0),
-        },
     )),
     latch(Cell(
         name="sg13g2_dlhrq_1",
@@ -503,11 +594,6 @@ CELLS = {cell.name: cell for cell in (
         storage={"group": "latch", "variables": ("IQ", "IQN"), "enable": "GATE", "data_in": "D",
                  "clear": "!RESET_B"},
         arcs=(),
-        capacitance_states={
-            "D": _state(GATE=0, RESET_B=1),
-            "GATE": _state(D=0, RESET_B=1),
-            "RESET_B": _state(D=0, GATE=0),
-        },
     )),
     latch(Cell(
         name="sg13g2_dllrq_1",
@@ -517,11 +603,6 @@ CELLS = {cell.name: cell for cell in (
         storage={"group": "latch", "variables": ("IQ", "IQN"), "enable": "!GATE_N", "data_in": "D",
                  "clear": "!RESET_B"},
         arcs=(),
-        capacitance_states={
-            "D": _state(GATE_N=1, RESET_B=1),
-            "GATE_N": _state(D=0, RESET_B=1),
-            "RESET_B": _state(D=0, GATE_N=1),
-        },
     )),
     # the enable latch is open while CLK is low, so GCLK carries whole clock pulses
     clock_gate(Cell(
@@ -533,11 +614,6 @@ CELLS = {cell.name: cell for cell in (
         arcs=(),
         clock_gate={"kind": "latch_posedge_precontrol", "clock": "CLK", "enable": "GATE", "test": "SCE",
                     "out": "GCLK"},
-        capacitance_states={
-            "CLK": _state(GATE=0, SCE=0),
-            "GATE": _state(CLK=0, SCE=0),
-            "SCE": _state(CLK=0, GATE=0),
-        },
     )),
     # the inverter of the pipeline's helper library
     Cell(
@@ -547,7 +623,6 @@ CELLS = {cell.name: cell for cell in (
         functions={"Y": "!A"},
         storage={},
         arcs=(Arc("A", "Y", "combinational", "negative_unate", (_state(),), inverting=True),),
-        capacitance_states={"A": _state()},
     ),
 )}
 

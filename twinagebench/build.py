@@ -12,6 +12,9 @@ GRIDS = ROOT / "liberty" / "grids.json"
 CENTRES = ROOT / "reports" / "accuracy_centres.csv"
 CENTRES_FULL = ROOT / "build" / "accuracy_centres_full.csv"
 DERATE = ROOT / "liberty" / "derate_aged10y.csv"
+PIN_CAPACITANCE = ROOT / "reports" / "pin_capacitance.md"
+DERATE_POINTS = ROOT / "build" / "derate_aged10y_points.csv"
+DERATE_REPORT = ROOT / "reports" / "derate_aged10y.md"
 SAMPLE = ROOT / "build" / "sample"
 FULL_COMMAND = "make"
 SAMPLE_COMMAND = "make sample"
@@ -20,7 +23,10 @@ SAMPLE_CELLS = ("sg13g2_dfrbp_2", "sg13g2_slgcp_1")
 CENTRE_FIELDS = ("cell", "corner", "arc", "state", "table", "interval_1", "interval_2", "slew_ns", "load_pf",
                  "measured_ps", "interpolated_ps", "error_ps", "limit_ps", "passed")
 WORST_FIELDS = CENTRE_FIELDS + ("centres",)
-DERATE_FIELDS = ("cell", "arc", "state", "table", "least", "median", "greatest", "points_below_1")
+DERATE_FIELDS = ("cell", "arc", "state", "table", "least", "median", "greatest", "faster_beyond_resolution",
+                 "within_resolution", "slower_beyond_resolution", "points")
+DERATE_POINT_FIELDS = ("cell", "arc", "state", "table", "slew_index", "load_index", "fresh", "aged", "ratio",
+                       "aged_minus_fresh_ps", "class")
 
 
 class BuildError(TwinageError):
@@ -88,19 +94,41 @@ def misses(result):
 
 
 def write_fragments(result, folder, command, source_digest):
-    """Fragments of every corner whose arcs all pass; returns the corners left out with their worst miss."""
+    """Fragments of every corner without the arcs that miss; returns the left-out arcs with their worst miss.
+
+    A corner at which every arc misses writes no fragment.
+    """
+    cell = arcs.cell(result["cell"])
+    found = misses(result)
     left_out = {}
     for corner_name in result["corners"]:
-        missed = {arc: check for (corner, arc), check in misses(result).items() if corner == corner_name}
+        missed = {arc: check for (corner, arc), check in found.items() if corner == corner_name}
         path = Path(folder) / "cells" / corner_name / f"{result['cell']}.lib"
         if missed:
             left_out[corner_name] = missed
+        if len(missed) == len(cell.arcs):
             if path.exists():
                 path.unlink()
             continue
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(liberty.fragment(result["cell"], corner_name, result, command, source_digest))
+        path.write_text(liberty.fragment(result["cell"], corner_name, result, command, source_digest,
+                                         left_out=set(missed)))
     return left_out
+
+
+def left_out_row(cell_name, corner_name, arc_name, check):
+    """The signoff/pending row of a left-out arc, from its worst interval centre."""
+    if abs(check["measured"]) * characterise.ACCURACY_PERCENT / 100.0 >= check["limit"]:
+        error, bound, unit = 100 * check["error"] / abs(check["measured"]), characterise.ACCURACY_PERCENT, "%"
+    else:
+        error, bound, unit = check["error"] * check["time_unit"] / 1e-12, characterise.ACCURACY_SECONDS / 1e-12, " ps"
+
+    # one decimal, or more where one would round the miss down onto its bound
+    digits = 1
+    while round(abs(error), digits) <= bound and digits < 6:
+        digits += 1
+    return (f"left-out:{cell_name}/{corner_name}/{arc_name}  worst interval centre {error:+.{digits}f}{unit} "
+            f"against a bound of {bound:g}{unit}")
 
 
 def templates_for(kit_header, results):
@@ -114,6 +142,12 @@ def templates_for(kit_header, results):
 def merge_corner(corner, fragment_paths, kit_header, command, source_digest, results):
     return liberty.merge(corner, fragment_paths, kit_header, command, source_digest,
                          templates_for(kit_header, results))
+
+
+def report_head(command, source_digest, title, text, columns):
+    """The opening lines of a generated report: its generator, digest, title, text and table head."""
+    return [f"<!-- {liberty.GENERATED.format(command=command)} -->", f"<!-- sources digest: {source_digest} -->", "",
+            f"# {title}", "", text, "", "| " + " | ".join(columns) + " |", "|" + " --- |" * len(columns)]
 
 
 def header_comment(command, source_digest):
@@ -145,17 +179,15 @@ def write_worst_centres(rows, path, command, source_digest):
 
 def write_accuracy_report(results, rows, path, command, source_digest):
     """The worst interval centre of each cell, corner and arc, and the grid it was checked on."""
-    lines = [f"<!-- {liberty.GENERATED.format(command=command)} -->",
-             f"<!-- sources digest: {source_digest} -->", "",
-             "# Interval centres", "",
-             "Every table was measured at the centre of every interval of both axes and compared with the "
-             "bilinear interpolation that OpenSTA applies. The bound is 5% or 2 ps, whichever is larger. "
-             "Each row below is the worst centre of an arc over its states and tables, taken from every "
-             f"centre. The build writes every centre to `{CENTRES_FULL.relative_to(ROOT).as_posix()}`, and "
-             f"`{CENTRES.relative_to(ROOT).as_posix()}` keeps the worst centre of each state and table.", "",
-             "| cell | corner | arc | grid | refinement rounds | centres | worst error (ps) | worst error (%) | "
-             "worst of bound |",
-             "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    lines = report_head(
+        command, source_digest, "Interval centres",
+        "Every table was measured at the centre of every interval of both axes and compared with the "
+        "bilinear interpolation that OpenSTA applies. The bound is 5% or 2 ps, whichever is larger, and the "
+        "grid was refined where a centre missed half of it. Each row below is the worst centre of an arc over "
+        f"its states and tables, taken from every centre. The build writes every centre to `{shown(CENTRES_FULL)}`, "
+        f"and `{shown(CENTRES)}` keeps the worst centre of each state and table.",
+        ("cell", "corner", "arc", "grid", "refinement rounds", "centres", "worst error (ps)", "worst error (%)",
+         "worst of bound"))
     for result in results:
         cell = arcs.cell(result["cell"])
         for corner in result["corners"]:
@@ -174,38 +206,52 @@ def write_accuracy_report(results, rows, path, command, source_digest):
     path.write_text("\n".join(lines) + "\n")
 
 
-def write_derate(results, path, report, command, source_digest):
+def shown(path):
+    """A path as a report names it: from the repository's root when it lies inside it."""
+    path = Path(path)
+    return path.relative_to(ROOT).as_posix() if path.is_relative_to(ROOT) else path.as_posix()
+
+
+def write_derate(results, path, points, report, command, source_digest):
+    """Every point's ratio into points (not committed), and each table's summary into path and report."""
     rows = []
     for result in results:
         corners = result["corners"]
         if "typ" in corners and "aged10y" in corners:
-            rows += liberty.derate_rows(result["cell"], corners["typ"], corners["aged10y"])
+            rows += liberty.derate_rows(result["cell"], corners["typ"], corners["aged10y"], result["time_unit"])
     if not rows:
         raise BuildError("no cell has both corners, so there is no derate table")
-    fields = ("cell", "arc", "state", "table", "slew_index", "load_index", "fresh", "aged", "ratio")
-    path.write_text(liberty.csv_text(rows, fields, header_comment(command, source_digest)))
+    points = Path(points)
+    points.parent.mkdir(parents=True, exist_ok=True)
+    points.write_text(liberty.csv_text(rows, DERATE_POINT_FIELDS, header_comment(command, source_digest)))
     summary = liberty.derate_summary(rows)
-    path.with_name(path.stem + "_summary.csv").write_text(
-        liberty.csv_text(summary, DERATE_FIELDS, header_comment(command, source_digest)))
-    lines = [f"<!-- {liberty.GENERATED.format(command=command)} -->",
-             f"<!-- sources digest: {source_digest} -->", "",
-             "# Derate of the 10-year corner", "",
-             "Each ratio is the aged table value over the fresh one at the same table point, from "
-             f"`{path.relative_to(ROOT).as_posix()}`. Ratios below 1 are findings: the aged cell is faster there.", "",
-             "| cell | arc | state | table | least | median | greatest | points below 1 |",
-             "| --- | --- | --- | --- | --- | --- | --- | --- |"]
+    path.write_text(liberty.csv_text(summary, DERATE_FIELDS, header_comment(command, source_digest)))
+    resolution = f"{liberty.DERATE_RESOLUTION_PS:g} ps"
+    lines = report_head(
+        command, source_digest, "Derate of the 10-year corner",
+        "Each ratio is the aged table value over the fresh one at the same table point. The decks' step rule "
+        f"holds delay and slew within {resolution} of a {resolution} maximum-step run, so a point counts as faster "
+        f"only where aged minus fresh is below -{resolution} and as slower only where it is above {resolution}. "
+        f"The others are within resolution. This table is `{shown(path)}`. `{command}` writes every point, with "
+        f"its ratio and aged minus fresh in ps, to `{shown(points)}`, which is not committed.",
+        ("cell", "arc", "state", "table", "least", "median", "greatest", "faster", "within", "slower", "points"))
     for row in summary:
         lines.append(f"| {row['cell']} | {row['arc']} | {row['state']} | {row['table']} | {row['least']:.4f} | "
-                     f"{row['median']:.4f} | {row['greatest']:.4f} | {row['points_below_1']} |")
-    below = [row for row in rows if row["ratio"] < 1]
+                     f"{row['median']:.4f} | {row['greatest']:.4f} | {row['faster_beyond_resolution']} | "
+                     f"{row['within_resolution']} | {row['slower_beyond_resolution']} | {row['points']} |")
+    faster = [row for row in rows if row["class"] == "faster"]
+    within = sum(row["class"] == "within" for row in rows)
     lines += ["", "## Findings", ""]
-    if below:
-        worst = min(below, key=lambda row: row["ratio"])
-        lines.append(f"{len(below)} of {len(rows)} table points are faster aged than fresh. The least ratio is "
-                     f"{worst['ratio']:.4f}, on {worst['cell']} {worst['arc']} {worst['table']} at slew index "
-                     f"{worst['slew_index']} and load index {worst['load_index']}.")
+    if faster:
+        worst = min(faster, key=lambda row: row["ratio"])
+        finding = (f"{len(faster)} of {len(rows)} table points are faster aged than fresh by more than "
+                   f"{resolution}. The least ratio among them is {worst['ratio']:.4f} "
+                   f"({worst['aged_minus_fresh_ps']:.2f} ps), on {worst['cell']} {worst['arc']} {worst['state']} "
+                   f"{worst['table']} at slew index {worst['slew_index']} and load index {worst['load_index']}.")
     else:
-        lines.append(f"No table point of the {len(rows)} is faster aged than fresh.")
+        finding = f"No table point of the {len(rows)} is faster aged than fresh by more than {resolution}."
+    lines.append(f"{finding} {within} of the {len(rows)} points lie within resolution ({resolution} or less "
+                 f"either way). The full per-point list is in `{shown(points)}`.")
     report.write_text("\n".join(lines) + "\n")
     return rows, summary
 
@@ -242,20 +288,59 @@ def state_spreads(results):
 
 def write_state_spread(results, path, command, source_digest):
     rows = state_spreads(results)
-    lines = [f"<!-- {liberty.GENERATED.format(command=command)} -->",
-             f"<!-- sources digest: {source_digest} -->", "",
-             "# Spread between sensitising states", "",
-             "An arc measured in several states gets a timing group for each state and a group without `when` "
-             "that carries the slowest state at every table point. Each row gives, over the four corners of "
-             "the grid, the point where the fastest and the slowest state lie furthest apart.", "",
-             "| cell | corner | arc | table | slew (ns) | load (pF) | fastest state | ps | slowest state | ps | "
-             "spread (ps) | spread (%) |",
-             "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    lines = report_head(
+        command, source_digest, "Spread between sensitising states",
+        "An arc measured in several states gets a timing group for each state and a group without `when` "
+        "that carries the slowest state at every table point. Each row gives, over the four corners of "
+        "the grid, the point where the fastest and the slowest state lie furthest apart.",
+        ("cell", "corner", "arc", "table", "slew (ns)", "load (pF)", "fastest state", "ps", "slowest state", "ps",
+         "spread (ps)", "spread (%)"))
     for row in rows:
         lines.append(f"| {row['cell']} | {row['corner']} | {row['arc']} | {row['table']} | {row['slew_ns']:g} | "
                      f"{row['load_pf']:g} | {row['fastest']} | {row['fastest_ps']:.2f} | {row['slowest']} | "
                      f"{row['slowest_ps']:.2f} | {row['spread_ps']:.2f} | "
                      f"{100 * row['spread_ps'] / row['fastest_ps']:.2f} |")
+    path.write_text("\n".join(lines) + "\n")
+    return rows
+
+
+def capacitance_spreads(results):
+    """For each cell, input pin, corner and edge, the least and greatest capacitance over the pin's states."""
+    rows = []
+    for result in results:
+        femtofarads = result["capacitance_unit"] / 1e-15
+        for corner, found in result["corners"].items():
+            for pin, values in found["capacitance"].items():
+                states = values["states"]
+                for edge in ("rise", "fall"):
+                    least = min(states, key=lambda state: states[state][edge])
+                    greatest = max(states, key=lambda state: states[state][edge])
+                    if states[greatest][edge] != values[edge]:
+                        raise BuildError(f"{result['cell']} {corner} {pin}: the written {edge} capacitance is "
+                                         "not the greatest over its states")
+                    rows.append({"cell": result["cell"], "pin": pin, "corner": corner, "edge": edge,
+                                 "least_ff": states[least][edge] * femtofarads, "least_state": least,
+                                 "greatest_ff": states[greatest][edge] * femtofarads, "greatest_state": greatest,
+                                 "states": len(states)})
+    return rows
+
+
+def write_pin_capacitance(results, path, command, source_digest):
+    rows = capacitance_spreads(results)
+    lines = report_head(
+        command, source_digest, "Pin capacitance over states",
+        "Each input pin is driven through a rise and a fall in every state in which no output switches, with "
+        "every other input at both levels and the stored value at both levels where the state can hold it. The "
+        "capacitance is the charge the pin's source delivers over the swing. The library carries the greatest "
+        "rise and the greatest fall value, and `capacitance` is the greater of the two. A state is named by the "
+        "levels of the other inputs and the stored value IQ.",
+        ("cell", "pin", "corner", "edge", "least (fF)", "state of least", "greatest (fF)", "state of greatest",
+         "states"))
+    for row in rows:
+        lines.append(f"| {row['cell']} | {row['pin']} | {row['corner']} | {row['edge']} | {row['least_ff']:.3f} | "
+                     f"{row['least_state']} | {row['greatest_ff']:.3f} | {row['greatest_state']} | "
+                     f"{row['states']} |")
+    path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
     return rows
 
@@ -323,8 +408,9 @@ def write_reports(results, helper_results, command, source_digest):
     write_worst_centres(rows, CENTRES, command, source_digest)
     write_accuracy_report(results + helper_results, rows, ROOT / "reports" / "accuracy_centres.md", command,
                           source_digest)
-    write_derate(results, DERATE, ROOT / "reports" / "derate_aged10y.md", command, source_digest)
+    write_derate(results, DERATE, DERATE_POINTS, DERATE_REPORT, command, source_digest)
     write_state_spread(results, ROOT / "reports" / "state_spread.md", command, source_digest)
+    write_pin_capacitance(results + helper_results, PIN_CAPACITANCE, command, source_digest)
 
 
 def full(cells=arcs.LIBRARY_CELLS, helpers=arcs.HELPER_CELLS, folder=liberty.COMMITTED, command=FULL_COMMAND,

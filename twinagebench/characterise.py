@@ -1,6 +1,6 @@
 import math
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy
@@ -31,6 +31,9 @@ STOP_MARGIN = 50e-12
 
 ACCURACY_PERCENT = 5.0
 ACCURACY_SECONDS = 2e-12
+# Refinement aims at half the bound, so that interpolation and the untimed-output convention fit inside
+# the bound together. The gate on centres stays at the whole bound.
+REFINEMENT_SHARE = 0.5
 # two rounds of midpoints were not enough for the inverter at slow slews and light loads
 REFINEMENT_ROUNDS = 3
 
@@ -366,27 +369,39 @@ class Characteriser:
         return measured
 
     def capacitances(self, indexes, tag="capacitance"):
-        """{corner: {pin: {"rise": pF, "fall": pF}}} for every input."""
+        """{corner: {pin: {"rise": pF, "fall": pF, "states": {state: {"rise": pF, "fall": pF}}}}} for every input.
+
+        Rise and fall are each the greatest over the states in which the pin moves no output.
+        """
         jobs, plans = [], []
         for corner in self.corners:
-            for pin, state in self.cell.capacitance_states.items():
-                name = f"{self.cell.name}/{tag}/{corner.name}/{pin}"
-                job, windows = capacitance_job(name, self.cell, pin, state, corner, self.header,
-                                               self.smallest_loads(indexes), self.netlists[corner.name], self.kit)
-                jobs.append(job)
-                plans.append((corner, pin, windows))
+            for pin in self.cell.inputs:
+                for state in arcs.capacitance_states(self.cell, pin):
+                    name = f"{self.cell.name}/{tag}/{corner.name}/{pin}/{state.name}"
+                    job, windows = capacitance_job(name, self.cell, pin, state, corner, self.header,
+                                                   self.smallest_loads(indexes), self.netlists[corner.name],
+                                                   self.kit)
+                    jobs.append(job)
+                    plans.append((corner, pin, state, windows))
         results = spice.run_all(jobs, self.runs, self.kit, label=f"{self.label} {tag}", ledger=self.ledger)
-        found, failures = {}, []
-        for result, (corner, pin, windows) in zip(results, plans):
+        states, failures = {}, []
+        for result, (corner, pin, state, windows) in zip(results, plans):
             try:
                 values = measure_capacitance(result, self.cell, pin, windows, corner.vdd)
             except TwinageError as error:
                 failures.append(str(error))
                 continue
-            found.setdefault(corner.name, {})[pin] = {edge: value / self.farad for edge, value in values.items()}
+            states.setdefault(corner.name, {}).setdefault(pin, {})[state.name] = {
+                edge: value / self.farad for edge, value in values.items()}
         if failures:
             raise CharacteriseError(f"{len(failures)} capacitance decks of {self.cell.name} failed:\n  "
                                     + "\n  ".join(failures))
+        found = {}
+        for corner, pins in states.items():
+            for pin, values in pins.items():
+                greatest = greatest_capacitance(values)
+                found.setdefault(corner, {})[pin] = {"rise": greatest["rise"][0], "fall": greatest["fall"][0],
+                                                     "states": values}
         return found
 
     def grid_points(self, indexes, known=None):
@@ -428,26 +443,34 @@ def accuracy_limit(value, time_unit):
 # pin capacitance by charge
 
 def capacitance_job(name, cell, pin, state, corner, header, smallest_loads, netlist_path, kit):
-    """Drives one input through a rise and a fall with the others held, so that no output switches."""
+    """Writes the state's stored value, then drives one input through a rise and a fall with the others held."""
+    arcs.check_capacitance_state(cell, pin, state)
     subckt = kit.subckt(cell.name)
     levels = dict(state.levels)
-    swing = SIDE_RAMP
-    waves = {other: Waveform(levels.get(other, 0), corner.vdd) for other in cell.inputs}
+    variable = cell.storage["variables"][0] if cell.storage else None
+    stored = levels.pop(variable, 0) if variable else 0
+    target = {**levels, pin: 0}
+    if variable:
+        moves = arcs.writing(cell, target, stored)
+    else:
+        moves = [{other: target[other] if number <= count else 0 for number, other in enumerate(cell.inputs)}
+                 for count, moved in enumerate(cell.inputs) if target[moved]]
+
+    # one input moves at a time, each given the settling time of the smallest loads
+    waves = {other: Waveform(0, corner.vdd) for other in cell.inputs}
     time = 0.5e-9
-    if cell.clear_pin:
-        waves[cell.clear_pin].points = [(0.0, cell.clear_level * corner.vdd)]
-        waves[cell.clear_pin].to(1 - cell.clear_level if cell.clear_pin == pin else
-                                 levels[cell.clear_pin], time, SIDE_RAMP)
-    start = time + 1e-9
+    for move in moves:
+        for other, wave in waves.items():
+            if move[other] != wave.level:
+                wave.to(move[other], time, SIDE_RAMP)
+        time += SETTLE_BASE
+    start = time
     windows = []
-    first = 1 - waves[pin].level
-    for level in (first, 1 - first):
-        waves[pin].to(level, start, swing)
-        windows.append(("rise" if level else "fall", start, start + swing + SETTLE_BASE))
-        start += swing + SETTLE_BASE
-    sources = []
-    for other, wave in waves.items():
-        sources.append(f"V{other} {other} 0 PWL({wave.pwl()})")
+    for level in (1, 0):
+        waves[pin].to(level, start, SIDE_RAMP)
+        windows.append(("rise" if level else "fall", start, start + SIDE_RAMP + SETTLE_BASE))
+        start += SIDE_RAMP + SETTLE_BASE
+    sources = [f"V{other} {other} 0 PWL({wave.pwl()})" for other, wave in waves.items()]
     capacitors = [f"CLOAD_{output} {output} 0 {smallest_loads[output]:.6e}" for output in cell.outputs]
     deck = spice.render(
         "capacitance.sp",
@@ -458,6 +481,17 @@ def capacitance_job(name, cell, pin, state, corner, header, smallest_loads, netl
         vectors=f"v({pin.lower()}) i(v{pin.lower()}) " + " ".join(f"v({output.lower()})" for output in cell.outputs),
     )
     return spice.Job(name, deck, ["capacitance.raw"]), windows
+
+
+def greatest_capacitance(states):
+    """{edge: (value, state name)} of the greatest rise and fall over {state name: {edge: value}}."""
+    if not states:
+        raise CharacteriseError("no capacitance state to take the greatest of")
+    found = {}
+    for edge in ("rise", "fall"):
+        name = max(states, key=lambda state: states[state][edge])
+        found[edge] = (states[name][edge], name)
+    return found
 
 
 def measure_capacitance(result, cell, pin, windows, vdd):
@@ -513,9 +547,17 @@ class CentreCheck:
     def passed(self):
         return abs(self.error) <= self.limit
 
+    @property
+    def target(self):
+        return self.limit * REFINEMENT_SHARE
+
+    @property
+    def on_target(self):
+        return abs(self.error) <= self.target
+
     def axes(self):
-        """The axes to refine: each whose own share of the error exceeds half the limit, else both."""
-        chosen = [axis for axis, error in ((1, self.slew_error), (2, self.load_error)) if error > self.limit / 2]
+        """The axes to refine: each whose own share of the error exceeds half the target, else both."""
+        chosen = [axis for axis, error in ((1, self.slew_error), (2, self.load_error)) if error > self.target / 2]
         return chosen or [1, 2]
 
 
@@ -526,33 +568,36 @@ def chosen_intervals(index, subset):
     return sorted({0, count // 2, count - 1})
 
 
-def check_centres(characteriser, indexes, tables, subset, tag, pins=None):
+def check_centres(characteriser, indexes, tables, subset, tag, checked=None):
     """Measures the centre of every chosen interval pair and compares with bilinear interpolation.
 
     Each centre deck also runs the grid loads that bound the chosen intervals, so that a miss can be
     put down to the slew axis (the table is wrong at a grid load) or to the load axis (the measured
-    curve bends between two grid loads).
+    curve bends between two grid loads). Interval pairs in checked ({pin: {(interval_1, interval_2)}})
+    are left out, since their checks still stand.
     """
     points, plan = [], {}
-    arcs_checked = [arc for arc in characteriser.cell.arcs if pins is None or arc.pin in pins]
     for corner in characteriser.corners:
-        for arc in arcs_checked:
+        for arc in characteriser.cell.arcs:
             index_1, index_2 = indexes[arc.pin]
             first = Table(index_1, index_2, [[0.0] * len(index_2)] * len(index_1))
-            centres = first.interval_centres(chosen_intervals(index_1, subset), chosen_intervals(index_2, subset))
-            slews = sorted({centre.x1 for centre in centres})
-            loads = sorted({centre.x2 for centre in centres}
-                           | {index_2[min(centre.interval_2 + step, len(index_2) - 1)]
-                              for centre in centres for step in (0, 1)})
+            done = (checked or {}).get(arc.pin, set())
+            centres = [centre for centre in first.interval_centres(chosen_intervals(index_1, subset),
+                                                                   chosen_intervals(index_2, subset))
+                       if (centre.interval_1, centre.interval_2) not in done]
+            rows = {}
+            for centre in centres:
+                rows.setdefault(centre.x1, set()).update(
+                    {centre.x2} | {index_2[min(centre.interval_2 + step, len(index_2) - 1)] for step in (0, 1)})
             for state in arc.states:
-                for slew in slews:
-                    points.append(Point(corner.name, arc, state, slew, loads))
-            plan[(corner.name, arc.name)] = (centres, loads)
-    measured = characteriser.measure(points, indexes, tag)
+                for slew, loads in sorted(rows.items()):
+                    points.append(Point(corner.name, arc, state, slew, sorted(loads)))
+            plan[(corner.name, arc.name)] = centres
+    measured = characteriser.measure(points, indexes, tag) if points else {}
     checks = []
     for corner in characteriser.corners:
-        for arc in arcs_checked:
-            centres, loads = plan[(corner.name, arc.name)]
+        for arc in characteriser.cell.arcs:
+            centres = plan[(corner.name, arc.name)]
             index_2 = indexes[arc.pin][1]
             for state in arc.states:
                 for centre in centres:
@@ -573,17 +618,17 @@ def check_centres(characteriser, indexes, tables, subset, tag, pins=None):
 
 
 def refine(indexes, checks, cell):
-    """Cuts every failing interval of an output's index, for that output in every state and corner.
+    """Cuts every interval of an output's index that misses the target, for that output in every state and corner.
 
     Bilinear error grows with the square of the interval, so an interval whose worst centre misses
-    by a ratio r of the bound is cut into ceil(sqrt(r)) equal parts, and at least two.
+    by a ratio r of the target is cut into ceil(sqrt(r)) equal parts, and at least two.
     """
     pins = {arc.name: arc.pin for arc in cell.arcs}
     failing = {}
     for check in checks:
-        if check.passed:
+        if check.on_target:
             continue
-        parts = max(2, math.ceil(math.sqrt(abs(check.error) / check.limit)))
+        parts = max(2, math.ceil(math.sqrt(abs(check.error) / check.target)))
         slews, loads = failing.setdefault(pins[check.arc], ({}, {}))
         for axis, interval, found in ((1, check.interval_1, slews), (2, check.interval_2, loads)):
             if axis in check.axes():
@@ -597,6 +642,38 @@ def refine(indexes, checks, cell):
             index_2 = [float(value) for value in split(index_2, loads)]
         refined[pin] = (list(index_1), list(index_2))
     return refined, bool(failing)
+
+
+def renumbered(old, new, interval):
+    """The number in the new index of an interval of the old one, or None where a point was added inside it."""
+    old, new = list(old), list(new)
+    if not 0 <= interval < max(len(old) - 1, 1):
+        raise CharacteriseError(f"interval {interval} lies outside the index {old}")
+    if len(old) == 1:
+        return 0 if new == old else None
+    if old[interval] not in new or old[interval + 1] not in new:
+        raise CharacteriseError(f"the refined index {new} lost a point of {old}")
+    position = new.index(old[interval])
+    return position if new[position + 1] == old[interval + 1] else None
+
+
+def standing_checks(checks, indexes, refined, cell):
+    """The checks whose interval the refined grid keeps whole, renumbered, and their pairs by pin.
+
+    Bilinear interpolation inside an interval reads only its four corners, which a refinement leaves
+    measured as they were, so such a check needs no new deck.
+    """
+    pins = {arc.name: arc.pin for arc in cell.arcs}
+    kept, pairs = [], {}
+    for check in checks:
+        (old_1, old_2), (new_1, new_2) = indexes[pins[check.arc]], refined[pins[check.arc]]
+        interval_1 = renumbered(old_1, new_1, check.interval_1)
+        interval_2 = renumbered(old_2, new_2, check.interval_2)
+        if interval_1 is None or interval_2 is None:
+            continue
+        kept.append(replace(check, interval_1=interval_1, interval_2=interval_2))
+        pairs.setdefault(pins[check.arc], set()).add((interval_1, interval_2))
+    return kept, pairs
 
 
 def characterise(cell_name, corner_names=None, indexes=None, subset=False, rounds=REFINEMENT_ROUNDS,
@@ -617,7 +694,7 @@ def characterise(cell_name, corner_names=None, indexes=None, subset=False, round
         templates = {pin: value["template"] for pin, value in indexes.items()}
         indexes = {pin: (value["index_1"], value["index_2"]) for pin, value in indexes.items()}
     round_number = 0
-    measured, checks, changed_pins = {}, [], set(indexes)
+    measured, checks, checked = {}, [], {}
     while True:
         # a refined grid runs only its new points: each load's transient is its own
         found = characteriser.measure(characteriser.grid_points(indexes, measured), indexes, f"grid{round_number}")
@@ -625,23 +702,21 @@ def characterise(cell_name, corner_names=None, indexes=None, subset=False, round
             for table, values in kinds.items():
                 measured.setdefault(key, {}).setdefault(table, {}).update(values)
         tables = characteriser.tables(indexes, measured)
-
-        # an output whose grid did not change keeps its centre checks
-        pins = {arc.name: arc.pin for arc in cell.arcs}
-        checks = [check for check in checks if pins[check.arc] not in changed_pins]
-        checks += check_centres(characteriser, indexes, tables, subset, f"centres{round_number}", changed_pins)
+        checks += check_centres(characteriser, indexes, tables, subset, f"centres{round_number}",
+                                checked=checked)
         if round_number == rounds:
             break
         refined, changed = refine(indexes, checks, cell)
         if not changed:
             break
-        changed_pins = {pin for pin in refined if refined[pin] != indexes[pin]}
+        checks, checked = standing_checks(checks, indexes, refined, cell)
         indexes = refined
         round_number += 1
     capacitance = characteriser.capacitances(indexes)
     return {
         "cell": cell_name,
         "time_unit": characteriser.time,
+        "capacitance_unit": characteriser.farad,
         "area": characteriser.kit.area(cell_name),
         "rounds": round_number,
         "indexes": {pin: {"template": templates[pin], "index_1": list(index[0]), "index_2": list(index[1])}

@@ -18,6 +18,8 @@ def main(argv=None):
     paths = commands.add_parser("paths", help="time the pipeline in OpenSTA against ngspice")
     paths.add_argument("--committed", action="store_true",
                        help="time the committed libraries and rewrite designs/pipeline.v and reports/paths.md")
+    pending_command = commands.add_parser("pending", help="list the accuracy rows that stand on a pending list")
+    pending_command.add_argument("file", nargs="?", metavar="FILE", help="the pending list, signoff/pending if none")
     commands.add_parser("nbti-report", help="write reports/nbti.md")
     commands.add_parser("drain-current-report", help="write reports/drain_current.md")
     arguments = parser.parse_args(argv)
@@ -38,8 +40,7 @@ def main(argv=None):
             for cell, corners in left_out.items():
                 for corner, missed in corners.items():
                     for arc, check in missed.items():
-                        print(f"left out: {cell}/{corner} {arc} {check['table']} off by {check['error']:.6g} "
-                              f"against a limit of {check['limit']:.6g} in library time units")
+                        print(build.left_out_row(cell, corner, arc, check))
         elif arguments.command == "sample":
             from . import build
             _, failures = build.sample()
@@ -59,6 +60,13 @@ def main(argv=None):
                 return paths.main(paths.ROOT / "liberty", "python -m twinagebench paths --committed")
             return paths.main(paths.LIBRARIES, "python -m twinagebench paths", design=paths.OUTPUT / "pipeline.v",
                               report=paths.OUTPUT / "paths.md")
+        elif arguments.command == "pending":
+            from . import pending
+            path = arguments.file or pending.PENDING
+            rows = pending.accuracy_rows_in(path)
+            if rows:
+                print(f"{path} holds accuracy rows:", *rows, sep="\n  ")
+                return 1
         elif arguments.command == "nbti-report":
             from . import nbti
             nbti.write_report("reports/nbti.md", "python -m twinagebench nbti-report")

@@ -29,6 +29,10 @@ The libraries hold the flip-flops, latches and clock gate below. Every arc is me
 
 The clear and preset arcs hold SCE and SCD low. With SCE low the scan data pin reaches no storage node, and `tests/test_storage.py` shows SCD moving the clear arc of `sg13g2_sdfrbpq_1` by less than 0.5 ps. With RESET_B and SET_B both low, the transistors of `sg13g2_sdfbbp_1` hold Q high and Q_N low, which its `ff` group states as `clear_preset_var1 : H` and `clear_preset_var2 : L`.
 
+A deck sweeps the load of one timed output, and every other output of the cell carries the smallest load of its own grid, as the kit's tables do. `tests/test_convention.py` shows what this means at one point. It runs CLK to Q of `sg13g2_dfrbp_2` at `aged10y` with a 0.3294 ns clock slew and 0.216 pF on Q. With Q_N at its smallest load of 0.001 pF the rise delay was 628.64 ps, the committed table's value, and with Q_N also at 0.216 pF it was 608.35 ps, 3.2% faster, because the Q_N driver couples back onto the node that drives Q. A design that loads both outputs should therefore expect the Q table to be slow by up to a few percent against a run with both outputs loaded.
+
+Each input pin's capacitance is the charge its source delivers over a full-swing ramp, divided by the swing, for the rise and the fall apart. The pin is measured in every state in which it moves no output, with each other input at both levels and the stored value at both levels. A deck first writes the stored value through the shortest order of single input moves that reaches the state from either power-up value, then moves the pin. The library carries the greatest rise and the greatest fall value over these states, and `capacitance` is the greater of the two, because a timing engineer reads a pin capacitance as the load it can present to its driver.
+
 A latch's D to Q arc is measured only while the latch is open, and a state that closes it is refused. The reset arc of an open latch needs D high, since with D low the output is already low. A deck for the enable arc moves D only after the enable has closed again, so that each phase times the enable's opening edge.
 
 The clock gate's enable latch is written as a `latch` group that is open while CLK is low and stores GATE or SCE, and GCLK carries `function` and `state_function` "CLK * IQ" with the four `clock_gate_*_pin` attributes. Yosys's full Liberty reader takes only `function`, and with it Yosys selects the cell in its `clockgate` pass. With GATE and SCE both low the gate passes no clock edge, and that state is refused. The first release writes no setup or hold arcs, so OpenSTA times the gate's clock arc but not its enable check.
@@ -42,9 +46,16 @@ Each result lives in one generated report, which names the command that made it.
 | `reports/nbti.md` | the NBTI constants as assumed values and the 10-year shift |
 | `reports/drain_current.md` | the series gate source against the PSP model's own `delvto` |
 | `reports/accuracy_centres.md` | the worst interval centre of each arc against bilinear interpolation |
-| `reports/derate_aged10y.md` | aged over fresh for every arc, with the points where ageing speeds a cell up |
+| `reports/derate_aged10y.md` | aged over fresh for every arc, with the points where ageing speeds a cell up by more than the 0.5 ps resolution counted apart from those within it |
+| `reports/pin_capacitance.md` | the least and greatest capacitance of every input pin over its states |
 | `reports/state_spread.md` | how far apart the fastest and the slowest state of each arc lie at the grid's corners |
 | `reports/paths.md` | the pipeline's paths in OpenSTA against a transistor-level ngspice run |
+
+Every table starts on the kit's grid. The build then measures the centre of every interval of both axes and compares it with the bilinear interpolation that OpenSTA applies. Where a centre misses half the specification's bound, that is 2.5% or 1 ps, whichever is larger, the interval is cut and the table measured again, for at most three rounds. Half the bound leaves room for the untimed-output convention above. The gate on every committed centre stays at the whole bound of 5% or 2 ps. A refinement round runs only the decks of new grid points and of the intervals it cut, since an interval whose four corners stand keeps its check.
+
+Full lists stay in `build/` and the committed reports are short. `make` writes every interval centre to `build/accuracy_centres_full.csv` and every derate point to `build/derate_aged10y_points.csv`, and commits the worst centre of each cell, corner, arc, state and table in `reports/accuracy_centres.csv` and the derate summary of each table in `liberty/derate_aged10y.csv`.
+
+An arc whose interval centres still miss the accuracy bound after refinement is left out of its cell at that corner with all its timing groups, and the rest of the cell stays. A cell whose arcs all miss at a corner has no fragment there. The build prints a `left-out:CELL/CORNER/ARC` row with the worst error for each left-out arc, and `signoff/pending` lists it. A test requires every arc missing from a committed fragment to be listed and every listed arc to be missing. An accuracy row may never stand on the pending list, and `python -m twinagebench pending` fails when one does, as `.ci/run` requires.
 
 The kit median error of the typical corner is a figure of `signoff run`, in `build/signoff/twinagebench/report.json`.
 
@@ -67,7 +78,7 @@ The kit median error of the typical corner is a figure of `signoff run`, in `bui
 | `twinagebench/` | the package: kit reader, NBTI model, netlist ageing, ngspice runner, measurements, tables, characterisation, Liberty writer, timed paths |
 | `decks/` | ngspice deck templates |
 | `data/nbti.toml` | every NBTI constant with its unit and source |
-| `liberty/` | the committed fragments (`cells/CORNER/CELL.lib`), the merged libraries, the helper inverter library, the grids and the derate table |
+| `liberty/` | the committed fragments (`cells/CORNER/CELL.lib`), the merged libraries, the helper inverter library, the grids and the derate summary of each table |
 | `reports/` | short reports, each naming the command that made it |
 | `designs/`, `synth/`, `sta/` | the pipeline, its Yosys script and its OpenSTA script |
 | `doc/design_review.rst` | the findings of the plan's design review and what covers each |
@@ -76,7 +87,7 @@ The kit median error of the typical corner is a figure of `signoff run`, in `bui
 
 ## Building again
 
-Each generated file carries the digest of the sources it is made from, and a test fails when a committed file's digest differs from the current sources. The libraries, `liberty/grids.json`, the derate table and the accuracy, derate and state-spread reports are made from the modules that `twinagebench/build.py` imports, directly or inside a function, and from the files those modules list in their `READS` tuple. These are the deck templates `edge.sp` and `capacitance.sp`, `data/nbti.toml` and the locked limits file. `reports/nbti.md` and `reports/drain_current.md` follow their own modules in the same way, and `reports/paths.md` follows the path check's modules and scripts and the libraries it timed. A change to the path check or to a study module therefore leaves the libraries current, while a change to a deck template that they read makes them stale.
+Each generated file carries the digest of the sources it is made from, and a test fails when a committed file's digest differs from the current sources. The libraries, `liberty/grids.json`, the derate table and the accuracy, derate, state-spread and pin capacitance reports are made from the modules that `twinagebench/build.py` imports, directly or inside a function, and from the files those modules list in their `READS` tuple. These are the deck templates `edge.sp` and `capacitance.sp`, `data/nbti.toml` and the locked limits file. `reports/nbti.md` and `reports/drain_current.md` follow their own modules in the same way, and `reports/paths.md` follows the path check's modules and scripts and the libraries it timed. A change to the path check or to a study module therefore leaves the libraries current, while a change to a deck template that they read makes them stale.
 
 Every ngspice run keeps its folder under `build/runs/`, and CI's sample keeps its own under `build/sample/runs/`, so that `make check` leaves the full build's runs alone. Once a run ends without error, its folder holds `inputs.sha256`, a digest of the deck, of each netlist it includes, of the kit's model and OSDI files and of the ngspice binary. A later run of the same job with the same digest reuses the raw files and starts no simulator. A build that was stopped part way therefore reruns only the decks that had not finished, and a build after a change to the measurement or Liberty code reruns no deck at all. A failed run leaves no digest and runs again. A run is found by its job's folder, so the same deck under another job name, as in a corner built alone, runs again.
 
