@@ -172,11 +172,13 @@ STATES = {
         "D_to_Q": ["GATE1_RESET_B1"],
         "GATE_to_Q": ["RESET_B1"],
         "RESET_B_to_Q": ["D0_GATE0", "D1_GATE0", "D1_GATE1"],
+        "RESET_B_release_to_Q": ["D1_GATE1"],
     },
     "sg13g2_dllrq_1": {
         "D_to_Q": ["GATE_N0_RESET_B1"],
         "GATE_N_to_Q": ["RESET_B1"],
         "RESET_B_to_Q": ["D0_GATE_N1", "D1_GATE_N0", "D1_GATE_N1"],
+        "RESET_B_release_to_Q": ["D1_GATE_N0"],
     },
     "sg13g2_slgcp_1": {
         "CLK_to_GCLK": ["GATE0_SCE1", "GATE1_SCE0", "GATE1_SCE1"],

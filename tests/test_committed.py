@@ -4,8 +4,9 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from twinagebench import build, characterise, liberty, paths, pending, sources
+from twinagebench import build, characterise, liberty, pending, sources
 from twinagebench.kit import Kit
+from twinagebench.paths.comparison import report_digest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -46,7 +47,7 @@ def test_committed_report_was_made_from_current_sources(name, entry):
 
 
 def test_committed_paths_report_was_made_from_current_sources_and_libraries():
-    assert_current(ROOT / "reports" / "paths.md", paths.report_digest(ROOT / "liberty"))
+    assert_current(ROOT / "reports" / "paths.md", report_digest(ROOT / "liberty"))
 
 
 def test_merged_libraries_equal_a_fresh_merge_of_the_committed_fragments(library_sources):

@@ -170,3 +170,89 @@ def test_phase_that_starts_before_the_output_settles_fails(tmp_path, kit):
     early = characterise.Phase(writing + 1e-9, run.stim.phases[0].end, "fall", "fall")
     hurried = characterise.Stimulus(run.stim.waveforms, [early], run.stim.stop, run.stim.largest_load)
     refused(lambda: measured(run, arc, hurried), "not within", "high rail")
+
+
+# release of the clear while the latch is open
+
+RELEASE_LATCH = arcs.cell("sg13g2_dllrq_1")
+(RELEASE,) = [arc for arc in RELEASE_LATCH.arcs if arc.release]
+
+RELEASE_DECK = """* {cell} RESET_B release to Q, a plain netlist measured by .meas
+.lib cornerMOSlv.lib mos_tt
+.include {cell}.sp
+.temp {temperature:g}
+.option noinit
+
+VVDD VDD 0 {vdd:g}
+VVSS VSS 0 0
+VD D 0 {vdd:g}
+VGATE_N GATE_N 0 0
+VRESET_B RESET_B 0 PWL(0 0 {rise_start:.6e} 0 {rise_end:.6e} {vdd:g})
+XDUT {ports} {cell}
+CLOAD Q 0 {load:.6e}
+
+.tran 1p {stop:.6e} 0 1p
+.meas tran cell_rise trig v(reset_b) val={half:g} rise=1 targ v(q) val={half:g} rise=1
+.end
+"""
+
+
+@pytest.mark.parametrize("side, words", [(state(D=0, GATE_N=0), "also drives"),
+                                         (state(D=1, GATE_N=1), "closes the latch"),
+                                         (state(D=0, GATE_N=1), "closes the latch")])
+def test_a_release_that_cannot_raise_the_output_is_refused(side, words):
+    refused(lambda: arcs.check_state(RELEASE_LATCH, RELEASE, side), RELEASE.name, words)
+
+
+def test_the_release_is_a_positive_preset_arc_of_the_open_latch_with_data_high():
+    for cell in (LATCH, RELEASE_LATCH):
+        (release,) = [arc for arc in cell.arcs if arc.release]
+        clock, active = cell.clock()
+        assert (release.name, release.timing_type, release.timing_sense) == (
+            "RESET_B_release_to_Q", "preset", "positive_unate")
+        assert release.states == (state(D=1, **{clock: active}),)
+        assert release.conditional
+
+
+def test_the_release_waits_as_long_as_a_clear_for_the_largest_load(kit):
+    header = kit.header("typ")
+    clear = LATCH.arc("RESET_B", "Q")
+    (release,) = [arc for arc in LATCH.arcs if arc.release]
+    timed = [characteriser_stimulus(LATCH, arc, arc.states[-1], header) for arc in (clear, release)]
+
+    assert timed[0].phases[0].start == pytest.approx(timed[1].phases[0].start)
+    assert timed[1].phases[0].input_direction == "rise" and timed[1].phases[0].output_direction == "rise"
+
+
+def characteriser_stimulus(cell, arc, side, header):
+    return characterise.stimulus(cell, arc, side, 18.6e-12, 0.3e-12, header, 1.2)
+
+
+@pytest.mark.ngspice
+def test_release_delay_agrees_with_a_plain_ngspice_run(tmp_path, kit):
+    (side,) = RELEASE.states
+    run = run_deck(kit, tmp_path, RELEASE_LATCH, RELEASE, side)
+    (deck,) = measured(run, RELEASE)["cell_rise"]
+
+    reset = run.stim.waveforms["RESET_B"].points
+    ((start, end),) = [(first[0], second[0]) for first, second in zip(reset, reset[1:]) if second[1] > first[1]]
+    folder = tmp_path / "plain"
+    folder.mkdir()
+    shutil.copy(kit.spiceinit, folder / ".spiceinit")
+    subckt = kit.subckt(RELEASE_LATCH.name)
+    (folder / f"{RELEASE_LATCH.name}.sp").write_text(subckt.text)
+    corner = run.corner
+    (folder / "plain.sp").write_text(RELEASE_DECK.format(
+        cell=RELEASE_LATCH.name, temperature=corner.temperature, vdd=corner.vdd, half=corner.vdd / 2,
+        ports=" ".join(subckt.ports), load=run.loads[0], rise_start=5e-9, rise_end=5e-9 + end - start,
+        stop=8e-9))
+    finished = subprocess.run([shutil.which("ngspice"), "-b", "plain.sp"], cwd=folder, stdin=subprocess.DEVNULL,
+                              env=dict(os.environ, PDK_ROOT=str(kit.root.parent), PDK=kit.name,
+                                       OMP_NUM_THREADS="1"), capture_output=True, text=True, timeout=120)
+    log = finished.stdout + finished.stderr
+    assert finished.returncode == 0, log
+    match = re.search(r"^\s*cell_rise\s*=\s*([-+0-9.eE]+)\s", log, re.M)
+    assert match, f"no cell_rise measurement in the log\n{log}"
+
+    assert abs(deck - float(match.group(1))) < AGREEMENT_SECONDS, \
+        f"deck {deck * 1e12:.3f} ps, plain run {float(match.group(1)) * 1e12:.3f} ps"

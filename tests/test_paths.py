@@ -6,6 +6,10 @@ import pytest
 
 from twinagebench import TwinageError, characterise, paths
 from twinagebench.kit import Kit
+from twinagebench.paths import comparison, simulation, synthesis, timing
+from twinagebench.paths.pipeline import (DATA_SEQUENCE, STAGES, STAGES_PER_KIND, Library, Pipeline, Stage,
+                                         choose_stages, expected_edges, generate, library_paths,
+                                         read_library, verilog)
 
 CASES = Path(__file__).parent / "cases"
 COMMITTED = Path(__file__).parent.parent / "liberty"
@@ -38,7 +42,7 @@ def cell_group(text, cell):
 
 def libraries_with_extra_cell(folder, corner):
     """The committed libraries in folder, where one corner's library also holds a copy of FLOP named OTHER."""
-    corner_paths, helper = paths.library_paths(COMMITTED)
+    corner_paths, helper = library_paths(COMMITTED)
     folder.mkdir()
     for name, path in corner_paths.items():
         text = path.read_text()
@@ -53,7 +57,7 @@ def libraries_with_extra_cell(folder, corner):
 
 def libraries_without_cell(folder, cell):
     """The committed libraries in folder, with cell taken out of every corner's library."""
-    corner_paths, helper = paths.library_paths(COMMITTED)
+    corner_paths, helper = library_paths(COMMITTED)
     folder.mkdir()
     for path in corner_paths.values():
         text = path.read_text()
@@ -67,9 +71,9 @@ def libraries_without_cell(folder, cell):
 # the OpenSTA report
 
 def test_report_gives_every_endpoint_on_both_edges():
-    found = paths.parse_report(report("paths_report.rpt"), "paths_report.rpt")
+    found = timing.parse_report(report("paths_report.rpt"), "paths_report.rpt")
     assert len(found) == 8
-    arrivals = paths.arrivals(found, ENDPOINTS, "paths_report.rpt")
+    arrivals = timing.arrivals(found, ENDPOINTS, "paths_report.rpt")
     assert sorted(arrivals) == ENDPOINTS
     for edges in arrivals.values():
         assert set(edges) == {"rise", "fall"}
@@ -84,66 +88,66 @@ def test_report_gives_every_endpoint_on_both_edges():
 ])
 def test_report_that_cannot_be_read_fails(case, message):
     with pytest.raises(TwinageError, match=message) as error:
-        paths.parse_report(report(case), case)
+        timing.parse_report(report(case), case)
     assert case in str(error.value)
 
 
 def test_report_with_one_endpoint_short_fails_the_count():
-    found = paths.parse_report(report("paths_report.rpt"), "paths_report.rpt")
+    found = timing.parse_report(report("paths_report.rpt"), "paths_report.rpt")
     for edge in ("rise", "fall"):
         with pytest.raises(TwinageError, match=f"3 {edge} paths for the pipeline's 4 known endpoints"):
-            paths.arrivals([path for path in found if not (path.endpoint == "out2" and path.edge == edge)],
-                           ENDPOINTS, "paths_report.rpt")
+            timing.arrivals([path for path in found if not (path.endpoint == "out2" and path.edge == edge)],
+                            ENDPOINTS, "paths_report.rpt")
     with pytest.raises(TwinageError, match="4 rise paths for the pipeline's 5 known endpoints"):
-        paths.arrivals(found, ENDPOINTS + ["out4"], "paths_report.rpt")
+        timing.arrivals(found, ENDPOINTS + ["out4"], "paths_report.rpt")
 
 
 def test_report_must_start_on_the_stated_clock_transition():
-    found = paths.parse_report(report("paths_report.rpt"), "paths_report.rpt")
-    paths.check_clock(found, 0.1, "paths_report.rpt")
-    paths.check_clock(found, 0.10004, "paths_report.rpt")
+    found = timing.parse_report(report("paths_report.rpt"), "paths_report.rpt")
+    timing.check_clock(found, 0.1, "paths_report.rpt")
+    timing.check_clock(found, 0.10004, "paths_report.rpt")
     for transition in (0.10006, 0.09994):
         with pytest.raises(TwinageError, match="not a rising clock"):
-            paths.check_clock(found, transition, "paths_report.rpt")
+            timing.check_clock(found, transition, "paths_report.rpt")
 
 
 def test_report_must_start_at_the_clock_port():
     text = report("paths_report.rpt").replace("^ clk (in)", "^ rst_n (in)", 1)
-    found = paths.parse_report(text, "paths_report.rpt")
+    found = timing.parse_report(text, "paths_report.rpt")
     with pytest.raises(TwinageError, match="path to out0 starts at rst_n \\(in\\), not at the clock port clk"):
-        paths.check_clock(found, 0.1, "paths_report.rpt")
+        timing.check_clock(found, 0.1, "paths_report.rpt")
 
     # the clock pin row first, as the default format prints it
     text = re.sub(r"^.*\^ clk \(in\)\n", "", report("paths_report.rpt"), flags=re.M)
-    found = paths.parse_report(text, "paths_report.rpt")
+    found = timing.parse_report(text, "paths_report.rpt")
     with pytest.raises(TwinageError, match="starts at _7_/CLK \\(sg13g2_dfrbp_2\\)"):
-        paths.check_clock(found, 0.1, "paths_report.rpt")
+        timing.check_clock(found, 0.1, "paths_report.rpt")
 
 
 def test_report_with_an_endpoint_twice_fails():
-    found = paths.parse_report(report("paths_report.rpt"), "paths_report.rpt")
+    found = timing.parse_report(report("paths_report.rpt"), "paths_report.rpt")
     twice = [path for path in found if path.endpoint != "out3"]
     twice += [path for path in found if path.endpoint == "out2"]
     with pytest.raises(TwinageError, match="not at out0, out1, out2, out3"):
-        paths.arrivals(twice, ENDPOINTS, "paths_report.rpt")
+        timing.arrivals(twice, ENDPOINTS, "paths_report.rpt")
 
 
 def stage_pipeline(kinds, per_kind=1):
     """A pipeline of the given stage kinds, from a library that holds every cell they use."""
-    stages = {kind: paths.STAGES[kind] for kind in kinds}
+    stages = {kind: STAGES[kind] for kind in kinds}
     cells = sorted({cell for stage in stages.values() for cell in stage.cells})
-    return paths.choose_stages([library("typ.lib", cells)], stages, per_kind)
+    return choose_stages([library("typ.lib", cells)], stages, per_kind)
 
 
 def test_report_passes_each_stage_through_its_clock_pins():
-    flops = paths.parse_report(report("paths_report.rpt"), "paths_report.rpt")
-    paths.check_stages(flops, stage_pipeline([FLOP], 4), "paths_report.rpt")
+    flops = timing.parse_report(report("paths_report.rpt"), "paths_report.rpt")
+    timing.check_stages(flops, stage_pipeline([FLOP], 4), "paths_report.rpt")
 
-    found = paths.parse_report(report("paths_report_stages.rpt"), "paths_report_stages.rpt")
+    found = timing.parse_report(report("paths_report_stages.rpt"), "paths_report_stages.rpt")
     pipeline = stage_pipeline([FLOP, LATCH_PAIR, GATED])
-    paths.check_clock(found, 0.1, "paths_report_stages.rpt")
-    arrivals = paths.arrivals(found, pipeline.endpoints, "paths_report_stages.rpt")
-    paths.check_stages(found, pipeline, "paths_report_stages.rpt")
+    timing.check_clock(found, 0.1, "paths_report_stages.rpt")
+    arrivals = timing.arrivals(found, pipeline.endpoints, "paths_report_stages.rpt")
+    timing.check_stages(found, pipeline, "paths_report_stages.rpt")
     gated = next(path for path in found if path.endpoint == "out2")
     assert [row["pin"] for row in gated.rows[:3]] == ["clk", "_1_/GCLK", "_2_/CLK"]
     assert arrivals["out2"]["rise"] > arrivals["out0"]["rise"]
@@ -159,9 +163,9 @@ def test_report_passes_each_stage_through_its_clock_pins():
      "rise path to out0 passes no rising CLK of a sg13g2_dfrbp_2"),
 ])
 def test_report_without_a_stage_clock_row_fails(change, message):
-    found = paths.parse_report(change(report("paths_report_stages.rpt")), "paths_report_stages.rpt")
+    found = timing.parse_report(change(report("paths_report_stages.rpt")), "paths_report_stages.rpt")
     with pytest.raises(TwinageError, match=message):
-        paths.check_stages(found, stage_pipeline([FLOP, LATCH_PAIR, GATED]), "paths_report_stages.rpt")
+        timing.check_stages(found, stage_pipeline([FLOP, LATCH_PAIR, GATED]), "paths_report_stages.rpt")
 
 
 def test_report_of_a_path_through_the_master_latch_fails():
@@ -170,36 +174,36 @@ def test_report_of_a_path_through_the_master_latch_fails():
         "             0.1000    0.0000    0.0000 ^ _4_/GATE (sg13g2_dlhrq_1)\n",
         "                       0.0500    0.0500   time given to startpoint\n", 1)
     with pytest.raises(TwinageError, match="line 26 is not understood .*time given to startpoint"):
-        paths.parse_report(text, "paths_report_stages.rpt")
+        timing.parse_report(text, "paths_report_stages.rpt")
 
 
 # the generated pipeline
 
 def library(name, cells):
-    return paths.Library(Path(name), name, cells, {})
+    return Library(Path(name), name, cells, {})
 
 
 def other_stages():
     """The pipeline's own stage kinds and a copy of the flip-flop's kind under the name OTHER."""
-    return {**paths.STAGES, OTHER: paths.Stage(OTHER, paths.STAGES[FLOP].verilog, inferred=True)}
+    return {**STAGES, OTHER: Stage(OTHER, STAGES[FLOP].verilog, inferred=True)}
 
 
 def test_pipeline_takes_only_cells_in_every_library():
     for first, second in (([FLOP, OTHER], [FLOP]), ([FLOP], [FLOP, OTHER])):
-        pipeline = paths.choose_stages([library("typ.lib", first), library("aged.lib", second)], other_stages())
-        assert pipeline.kinds == [FLOP] * paths.STAGES_PER_KIND
+        pipeline = choose_stages([library("typ.lib", first), library("aged.lib", second)], other_stages())
+        assert pipeline.kinds == [FLOP] * STAGES_PER_KIND
         assert pipeline.left_out[OTHER] == ["aged.lib" if OTHER in first else "typ.lib"]
-        assert pipeline.endpoints == ENDPOINTS[:paths.STAGES_PER_KIND]
+        assert pipeline.endpoints == ENDPOINTS[:STAGES_PER_KIND]
 
 
 def test_pipeline_gives_each_scan_flip_flop_a_d_path_and_a_scan_path():
     cells = [FLOP, "sg13g2_sdfrbpq_1", "sg13g2_sdfbbp_1"]
-    pipeline = paths.choose_stages([library("typ.lib", cells), library("aged.lib", cells)])
+    pipeline = choose_stages([library("typ.lib", cells), library("aged.lib", cells)])
 
     assert pipeline.cells == sorted(cells)
     assert pipeline.inferred_cells == [FLOP]
     assert not set(pipeline.left_out) & set(cells)
-    text = paths.verilog(pipeline)
+    text = verilog(pipeline)
     for number, kind in enumerate(pipeline.kinds):
         stage = pipeline.stage(number)
         declared = "reg" if stage.inferred else "wire"
@@ -208,13 +212,13 @@ def test_pipeline_gives_each_scan_flip_flop_a_d_path_and_a_scan_path():
             assert f".D(d{number}), .SCD(1'b0), .SCE(1'b0)" in text
         elif kind.endswith("scan path"):
             assert f".D(1'b0), .SCD(d{number}), .SCE(1'b1)" in text
-    assert sum(kind.endswith("scan path") for kind in pipeline.kinds) == 2 * paths.STAGES_PER_KIND
+    assert sum(kind.endswith("scan path") for kind in pipeline.kinds) == 2 * STAGES_PER_KIND
     assert ".SET_B(1'b1)" in text
 
 
 def test_pipeline_of_every_cell_adds_latch_pairs_and_gated_stages_last():
     cells = [FLOP, *SCAN_CELLS, SLAVE, MASTER, GATE]
-    pipeline = paths.choose_stages([library("typ.lib", cells), library("aged.lib", cells)])
+    pipeline = choose_stages([library("typ.lib", cells), library("aged.lib", cells)])
 
     assert len(pipeline.endpoints) == 14
     assert pipeline.kinds == [kind for kind in (FLOP, "sg13g2_sdfrbpq_1 D path", "sg13g2_sdfrbpq_1 scan path",
@@ -224,7 +228,7 @@ def test_pipeline_of_every_cell_adds_latch_pairs_and_gated_stages_last():
     assert pipeline.inferred_cells == sorted([FLOP, SLAVE, MASTER, GATE])
     assert pipeline.enables == {12: "en12", 13: "en13"}
     assert not pipeline.left_out and not pipeline.left_out_kinds
-    text = paths.verilog(pipeline)
+    text = verilog(pipeline)
     assert "module pipeline (clk, rst_n, din, en12, en13, out0, " in text
     assert "  input en12;\n  input en13;\n" in text
     assert "  reg q10_master;\n" in text
@@ -232,13 +236,13 @@ def test_pipeline_of_every_cell_adds_latch_pairs_and_gated_stages_last():
     assert "    else if (clk) q10 = q10_master;\n" in text
     assert "    else if (en13) q13 <= d13;\n" in text
     assert "en11" not in text
-    assert len(paths.expected_edges(pipeline)) == len(paths.DATA_SEQUENCE)
+    assert len(expected_edges(pipeline)) == len(DATA_SEQUENCE)
 
 
 def test_pipeline_takes_a_kind_only_with_all_its_cells_in_every_library():
     cells = [FLOP, SLAVE, MASTER, GATE]
-    pipeline = paths.choose_stages([library("typ.lib", cells),
-                                    library("aged.lib", [cell for cell in cells if cell != MASTER])])
+    pipeline = choose_stages([library("typ.lib", cells),
+                              library("aged.lib", [cell for cell in cells if cell != MASTER])])
     assert pipeline.kinds == [FLOP] * 2 + [GATED] * 2
     assert pipeline.left_out[MASTER] == ["aged.lib"]
     assert SLAVE not in pipeline.left_out
@@ -248,17 +252,17 @@ def test_pipeline_takes_a_kind_only_with_all_its_cells_in_every_library():
 
 def test_pipeline_without_a_common_flip_flop_fails():
     with pytest.raises(TwinageError, match=f"{FLOP} is missing from aged.lib"):
-        paths.choose_stages([library("typ.lib", [FLOP]), library("aged.lib", ["sg13g2_inv_1"])])
+        choose_stages([library("typ.lib", [FLOP]), library("aged.lib", ["sg13g2_inv_1"])])
 
 
 def test_every_output_toggles_on_both_measured_edges():
     cells = [FLOP, "sg13g2_sdfrbpq_1", "sg13g2_sdfbbp_1"]
-    pipeline = paths.choose_stages([library("typ.lib", cells), library("aged.lib", cells)])
-    first, second = paths.expected_edges(pipeline)
+    pipeline = choose_stages([library("typ.lib", cells), library("aged.lib", cells)])
+    first, second = expected_edges(pipeline)
     assert first == {endpoint: "fall" for endpoint in pipeline.endpoints}
     assert second == {endpoint: "rise" for endpoint in pipeline.endpoints}
     with pytest.raises(TwinageError, match="out0 does not toggle on clock edge 2"):
-        paths.expected_edges(pipeline, sequence=(1, 1))
+        expected_edges(pipeline, sequence=(1, 1))
 
 
 def test_missing_library_fails_with_its_name(tmp_path):
@@ -268,31 +272,31 @@ def test_missing_library_fails_with_its_name(tmp_path):
 
 def test_mapped_netlist_with_an_unknown_statement_fails():
     with pytest.raises(TwinageError, match="paths_mapped_garbled.v: statement 'always"):
-        paths.read_netlist(CASES / "paths_mapped_garbled.v")
+        synthesis.read_netlist(CASES / "paths_mapped_garbled.v")
 
 
 def test_tied_pins_of_a_mapped_netlist_reach_the_supplies():
-    mapped = paths.read_netlist(CASES / "paths_mapped_tied.v")
+    mapped = synthesis.read_netlist(CASES / "paths_mapped_tied.v")
 
     (register,) = [instance for instance in mapped.instances if instance.cell == "sg13g2_sdfrbpq_1"]
     assert (register.pins["D"], register.pins["SCE"]) == ("1'b0", "1'b1")
-    line = next(line for line in paths.instance_lines(mapped, Kit()) if line.startswith("Xq0_register "))
+    line = next(line for line in simulation.instance_lines(mapped, Kit()) if line.startswith("Xq0_register "))
     nodes = dict(zip(Kit().subckt("sg13g2_sdfrbpq_1").ports, line.split()[1:-1]))
     assert (nodes["D"], nodes["SCD"], nodes["SCE"]) == ("VSS", "d0", "VDD")
-    paths.check_mapping(mapped, paths.choose_stages([library("typ.lib", ["sg13g2_sdfrbpq_1"])],
-                                                     {"scan": paths.STAGES["sg13g2_sdfrbpq_1 scan path"]}, 1))
+    synthesis.check_mapping(mapped, choose_stages([library("typ.lib", ["sg13g2_sdfrbpq_1"])],
+                                                  {"scan": STAGES["sg13g2_sdfrbpq_1 scan path"]}, 1))
 
 
 def test_mapped_netlist_with_an_unknown_constant_fails(tmp_path):
     path = tmp_path / "paths_mapped_unknown_constant.v"
     path.write_text((CASES / "paths_mapped_tied.v").read_text().replace(".SCE(1'b1)", ".SCE(1'bx)"))
     with pytest.raises(TwinageError, match="connection \".SCE\\(1'bx\\)\" of q0_register is not understood"):
-        paths.read_netlist(path)
+        synthesis.read_netlist(path)
 
 
 def test_mapped_latch_pair_and_gated_stage_pass():
-    mapped = paths.read_netlist(CASES / "paths_mapped_stages.v")
-    paths.check_mapping(mapped, stage_pipeline([LATCH_PAIR, GATED]))
+    mapped = synthesis.read_netlist(CASES / "paths_mapped_stages.v")
+    synthesis.check_mapping(mapped, stage_pipeline([LATCH_PAIR, GATED]))
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -310,36 +314,36 @@ def test_mapped_stage_without_its_clock_gate_or_master_fails(tmp_path, old, new,
     assert old in text
     path.write_text(text.replace(old, new, 1))
     with pytest.raises(TwinageError, match=message):
-        paths.check_mapping(paths.read_netlist(path), stage_pipeline([LATCH_PAIR, GATED]))
+        synthesis.check_mapping(synthesis.read_netlist(path), stage_pipeline([LATCH_PAIR, GATED]))
 
 
 def test_stimulus_holds_every_enable_high(monkeypatch):
-    corner_paths, helper_path = paths.library_paths(COMMITTED)
-    header = paths._header(paths.read_library(corner_paths["typ"]), paths.read_library(helper_path))
+    corner_paths, helper_path = library_paths(COMMITTED)
+    header = simulation._header(read_library(corner_paths["typ"]), read_library(helper_path))
     corner = characterise.corners()["typ"]
     pipeline = stage_pipeline([LATCH_PAIR, GATED])
 
-    waves, phases, stop = paths.stimulus(header, corner.vdd, paths.expected_edges(pipeline), ["en1"])
+    waves, phases, stop = simulation.stimulus(header, corner.vdd, expected_edges(pipeline), ["en1"])
     assert waves["en1"].points == [(0.0, corner.vdd)]
     assert waves["en1"].pwl() == f"0.000000e+00 {corner.vdd:g}"
     assert stop > phases[-1].end
 
     # the deck drives the enable, and refuses an input it has no waveform for
-    monkeypatch.setattr(paths, "write_cell_netlists", lambda *arguments: {})
-    mapped = paths.read_netlist(CASES / "paths_mapped_stages.v")
-    job, _ = paths.simulation_job("stages", mapped, corner, pipeline, header, Kit(), None)
+    monkeypatch.setattr(simulation, "write_cell_netlists", lambda *arguments: {})
+    mapped = synthesis.read_netlist(CASES / "paths_mapped_stages.v")
+    job, _ = simulation.simulation_job("stages", mapped, corner, pipeline, header, Kit(), None)
     assert f"Ven1 en1 0 PWL(0.000000e+00 {corner.vdd:g})" in job.deck.splitlines()
     mapped.inputs.append("en2")
     with pytest.raises(TwinageError, match="input en2 has no waveform"):
-        paths.simulation_job("stages", mapped, corner, pipeline, header, Kit(), None)
+        simulation.simulation_job("stages", mapped, corner, pipeline, header, Kit(), None)
 
 
 # pairing and limits
 
 def test_comparison_pairs_each_edge_with_its_own_arrival():
     for rise, fall in ((300 * PS, 400 * PS), (400 * PS, 300 * PS)):
-        rows = paths.compare("typ", {"out0": {"rise": rise, "fall": fall}},
-                             {"out0": {"fall": fall, "rise": rise}})
+        rows = comparison.compare("typ", {"out0": {"rise": rise, "fall": fall}},
+                                  {"out0": {"fall": fall, "rise": rise}})
         assert [(row.edge, row.sta, row.simulated) for row in rows] == [("rise", rise, rise), ("fall", fall, fall)]
         assert all(row.error == 0 and row.passed for row in rows)
 
@@ -347,8 +351,8 @@ def test_comparison_pairs_each_edge_with_its_own_arrival():
 def test_error_just_past_the_limit_fails():
     simulated = 300 * PS
     for sign in (1, -1):
-        inside = paths.Row("typ", "out0", "rise", simulated * (1 + sign * 0.0999), simulated)
-        outside = paths.Row("typ", "out0", "rise", simulated * (1 + sign * 0.1001), simulated)
+        inside = comparison.Row("typ", "out0", "rise", simulated * (1 + sign * 0.0999), simulated)
+        outside = comparison.Row("typ", "out0", "rise", simulated * (1 + sign * 0.1001), simulated)
         assert inside.passed
         assert not outside.passed
 
@@ -356,9 +360,9 @@ def test_error_just_past_the_limit_fails():
 def outcome(fresh, aged):
     """Rows of one endpoint at both corners, from (sta, simulated) pairs of each corner."""
     corners = characterise.corners()
-    rows = [paths.Row("typ", "out0", "rise", *fresh), paths.Row("aged10y", "out0", "rise", *aged)]
-    pipeline = paths.Pipeline([FLOP], dict(paths.STAGES), {}, [])
-    return paths.Outcome(pipeline, rows, paths.twins(rows, corners), {})
+    rows = [comparison.Row("typ", "out0", "rise", *fresh), comparison.Row("aged10y", "out0", "rise", *aged)]
+    pipeline = Pipeline([FLOP], dict(STAGES), {}, [])
+    return comparison.Outcome(pipeline, rows, comparison.twins(rows, corners), {})
 
 
 def test_aged_path_no_slower_than_fresh_fails():
@@ -373,25 +377,25 @@ def test_aged_path_no_slower_than_fresh_fails():
 
 # yosys, OpenSTA and ngspice
 
-def mapped_pipeline(folder, corner="typ", library_folder=COMMITTED, stages=paths.STAGES):
-    corner_paths, helper_path = paths.library_paths(library_folder)
-    libraries = [paths.read_library(path) for path in corner_paths.values()]
-    helper = paths.read_library(helper_path)
-    pipeline = paths.generate(libraries, folder / "pipeline.v", stages)
-    chosen = paths.read_library(corner_paths[corner])
-    mapped = paths.synthesise(folder / "pipeline.v", chosen, helper, folder / corner, pipeline)
+def mapped_pipeline(folder, corner="typ", library_folder=COMMITTED, stages=STAGES):
+    corner_paths, helper_path = library_paths(library_folder)
+    libraries = [read_library(path) for path in corner_paths.values()]
+    helper = read_library(helper_path)
+    pipeline = generate(libraries, folder / "pipeline.v", stages)
+    chosen = read_library(corner_paths[corner])
+    mapped = synthesis.synthesise(folder / "pipeline.v", chosen, helper, folder / corner, pipeline)
     return pipeline, mapped, chosen, helper
 
 
 def test_latch_pairs_and_gated_stages_map_onto_their_cells(tmp_path):
-    cells = paths.read_library(CELLS_LIBRARY)
-    helper = paths.read_library(paths.library_paths(COMMITTED)[1])
-    pipeline = paths.generate([cells], tmp_path / "pipeline.v")
+    cells = read_library(CELLS_LIBRARY)
+    helper = read_library(library_paths(COMMITTED)[1])
+    pipeline = generate([cells], tmp_path / "pipeline.v")
     assert pipeline.kinds == [FLOP] * 2 + [LATCH_PAIR] * 2 + [GATED] * 2
 
-    mapped = paths.read_netlist(paths.synthesise(tmp_path / "pipeline.v", cells, helper, tmp_path / "typ",
-                                                 pipeline))
-    paths.check_mapping(mapped, pipeline)
+    mapped = synthesis.read_netlist(synthesis.synthesise(tmp_path / "pipeline.v", cells, helper, tmp_path / "typ",
+                                                         pipeline))
+    synthesis.check_mapping(mapped, pipeline)
     counts = {cell: [instance.cell for instance in mapped.instances].count(cell)
               for cell in (FLOP, SLAVE, MASTER, GATE)}
     assert counts == {FLOP: 4, SLAVE: 2, MASTER: 2, GATE: 2}
@@ -417,27 +421,27 @@ def test_library_without_the_clock_gate_leaves_the_gated_stages_out(tmp_path):
     pipeline, mapped, chosen, helper = mapped_pipeline(tmp_path, "typ", folder)
 
     assert GATED in pipeline.left_out_kinds and GATED not in pipeline.kinds
-    assert sorted(pipeline.left_out[GATE]) == sorted(path.name for path in paths.library_paths(folder)[0].values())
+    assert sorted(pipeline.left_out[GATE]) == sorted(path.name for path in library_paths(folder)[0].values())
     assert not pipeline.enables and "input en" not in pipeline.text
-    netlist = paths.read_netlist(mapped)
-    paths.check_mapping(netlist, pipeline)
+    netlist = synthesis.read_netlist(mapped)
+    synthesis.check_mapping(netlist, pipeline)
     assert GATE not in {instance.cell for instance in netlist.instances}
-    timed = paths.time_paths(mapped, chosen, helper, pipeline, tmp_path / "sta")
-    assert sorted(timed, key=paths._natural) == pipeline.endpoints
+    timed = timing.time_paths(mapped, chosen, helper, pipeline, tmp_path / "sta")
+    assert sorted(timed, key=comparison._natural) == pipeline.endpoints
 
 
 @pytest.mark.ngspice
 def test_netlist_without_an_endpoint_driver_fails_the_count(tmp_path):
     pipeline, mapped, chosen, helper = mapped_pipeline(tmp_path)
     count = len(pipeline.endpoints)
-    assert len(paths.time_paths(mapped, chosen, helper, pipeline, tmp_path / "whole")) == count
+    assert len(timing.time_paths(mapped, chosen, helper, pipeline, tmp_path / "whole")) == count
 
     text = mapped.read_text()
     driver = re.search(r"^\s*sg13g2_inv_1 out1_inverter \(.*?\);\n", text, re.M | re.S)
     assert driver
     mapped.write_text(text[:driver.start()] + text[driver.end():])
     with pytest.raises(TwinageError, match=f"{count - 1} rise paths for the pipeline's {count} known endpoints"):
-        paths.time_paths(mapped, chosen, helper, pipeline, tmp_path / "short")
+        timing.time_paths(mapped, chosen, helper, pipeline, tmp_path / "short")
 
 
 @pytest.mark.ngspice
@@ -447,16 +451,16 @@ def test_cell_left_out_of_one_library_still_maps_and_times(tmp_path, corner):
     stages = other_stages()
     for mapped_corner in characterise.corners():
         pipeline, mapped, chosen, helper = mapped_pipeline(tmp_path / mapped_corner, mapped_corner, folder, stages)
-        assert pipeline.left_out[OTHER] == [paths.library_paths(folder)[0][
+        assert pipeline.left_out[OTHER] == [library_paths(folder)[0][
             "aged10y" if corner == "typ" else "typ"].name]
-        netlist = paths.read_netlist(mapped)
-        paths.check_mapping(netlist, pipeline)
+        netlist = synthesis.read_netlist(mapped)
+        synthesis.check_mapping(netlist, pipeline)
         registers = sorted(cell for number in range(len(pipeline.kinds)) for cell in pipeline.stage(number).cells)
         count = len(pipeline.endpoints)
         assert sorted(instance.cell for instance in netlist.instances) == sorted(
             registers + ["sg13g2_inv_1"] * (2 * count - 1))
-        timed = paths.time_paths(mapped, chosen, helper, pipeline, tmp_path / mapped_corner / "sta")
-        assert sorted(timed, key=paths._natural) == pipeline.endpoints
+        timed = timing.time_paths(mapped, chosen, helper, pipeline, tmp_path / mapped_corner / "sta")
+        assert sorted(timed, key=comparison._natural) == pipeline.endpoints
 
 
 @pytest.mark.ngspice

@@ -4,10 +4,13 @@ from pathlib import Path
 
 import pytest
 
-from twinagebench import build, paths, sources
+from twinagebench import build, sources
+from twinagebench.paths.comparison import report_digest
 from conftest import refused
 
 ROOT = sources.ROOT
+PATH_CHECK = sorted(path.name for path in (ROOT / "twinagebench" / "paths").glob("*.py"))
+MODULES = sorted((ROOT / "twinagebench").rglob("*.py"))
 
 
 @pytest.fixture
@@ -27,11 +30,12 @@ def append(path, text):
 
 # what each output is made from
 
-def test_a_change_to_the_path_check_leaves_the_libraries_current(copy):
+@pytest.mark.parametrize("module", PATH_CHECK)
+def test_a_change_to_the_path_check_leaves_the_libraries_current(copy, module):
     before = build.library_digest(copy)
     paths_before = sources.digest(sources.PATHS_REPORT, copy)
 
-    append(copy / "twinagebench" / "paths.py", "\n# one more comment line\n")
+    append(copy / "twinagebench" / "paths" / module, "\n# one more comment line\n")
 
     assert build.library_digest(copy) == before
     assert sources.digest(sources.PATHS_REPORT, copy) != paths_before
@@ -68,23 +72,91 @@ def test_the_library_is_made_from_the_modules_the_build_imports():
 
     assert "twinagebench/characterise.py" in found
     assert "decks/edge.sp" in found
-    assert "twinagebench/paths.py" not in found
+    assert not [name for name in found if name.startswith("twinagebench/paths/")]
     assert "twinagebench/cli.py" not in found
+
+
+def test_the_paths_report_is_made_from_every_module_of_the_path_check():
+    found = sources.files(sources.PATHS_REPORT)
+
+    assert [name for name in found if name.startswith("twinagebench/paths/")] == [
+        f"twinagebench/paths/{module}" for module in PATH_CHECK]
+    assert {"decks/pipeline.sp", "synth/map.tcl", "sta/paths.tcl", "twinagebench/characterise.py"} <= set(found)
 
 
 def test_an_import_inside_a_function_counts(copy):
     append(copy / "twinagebench" / "table.py", "\n\ndef later():\n    from . import paths\n    return paths\n")
 
-    assert "twinagebench/paths.py" in sources.files(sources.LIBRARY, copy)
+    found = sources.files(sources.LIBRARY, copy)
+
+    assert "twinagebench/paths/__init__.py" in found
+    assert "twinagebench/paths/timing.py" in found
 
 
 def test_the_paths_report_follows_the_timed_libraries(tmp_path):
     shutil.copy(ROOT / "liberty" / "twinagebench_typ_1p20V_25C.lib", tmp_path)
-    before = paths.report_digest(tmp_path)
+    before = report_digest(tmp_path)
 
     append(tmp_path / "twinagebench_typ_1p20V_25C.lib", "/* one more comment */\n")
 
-    assert paths.report_digest(tmp_path) != before
+    assert report_digest(tmp_path) != before
+
+
+# modules of a subpackage
+
+def project(root, modules):
+    """A package of its own in root, holding each module's text under its file name inside the package."""
+    for name, text in {"__init__.py": "class TwinageError(Exception):\n    pass\n", **modules}.items():
+        path = root / "twinagebench" / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+    return root
+
+
+def test_a_subpackage_follows_relative_imports_of_its_siblings(tmp_path):
+    project(tmp_path, {
+        "study/__init__.py": "from .first import run\n",
+        "study/first.py": "from . import second\n\n\ndef run():\n    from .third import later\n    return later\n",
+        "study/second.py": "READS = ('decks/second.sp',)\n",
+        "study/third.py": "later = 1\n",
+        "study/unused.py": "",
+    })
+    (tmp_path / "decks").mkdir()
+    (tmp_path / "decks" / "second.sp").write_text("* second\n")
+    closure = ["decks/second.sp", "twinagebench/__init__.py", "twinagebench/study/__init__.py",
+               "twinagebench/study/first.py", "twinagebench/study/second.py", "twinagebench/study/third.py"]
+
+    assert sources.files("study", tmp_path) == closure
+    assert sources.files("study.third", tmp_path) == closure
+
+
+def test_a_subpackage_module_follows_imports_of_the_parent_package(tmp_path):
+    project(tmp_path, {
+        "arcs.py": "from . import table\n",
+        "table.py": "",
+        "kit.py": "",
+        "spice.py": "",
+        "study/__init__.py": "from .. import TwinageError, arcs\nfrom ..kit import Kit\n",
+        "study/first.py": "import twinagebench.spice\n",
+    })
+
+    assert sources.files("study", tmp_path) == [
+        "twinagebench/__init__.py", "twinagebench/arcs.py", "twinagebench/kit.py", "twinagebench/study/__init__.py",
+        "twinagebench/table.py"]
+    assert "twinagebench/spice.py" in sources.files("study.first", tmp_path)
+
+
+def test_a_flat_module_that_imports_a_subpackage_module_counts_the_package(tmp_path):
+    project(tmp_path, {
+        "build.py": "from .study.first import run\n",
+        "study/__init__.py": "",
+        "study/first.py": "run = 1\n",
+        "study/second.py": "",
+    })
+
+    assert sources.files("build", tmp_path) == [
+        "twinagebench/__init__.py", "twinagebench/build.py", "twinagebench/study/__init__.py",
+        "twinagebench/study/first.py"]
 
 
 # every file a module reads is declared
@@ -98,9 +170,9 @@ def rendered_templates(tree):
     return found
 
 
-@pytest.mark.parametrize("module", sorted(path.stem for path in (ROOT / "twinagebench").glob("*.py")))
-def test_every_rendered_deck_template_is_declared(module):
-    path = ROOT / "twinagebench" / f"{module}.py"
+@pytest.mark.parametrize("path", MODULES, ids=lambda path: path.relative_to(ROOT / "twinagebench").as_posix())
+def test_every_rendered_deck_template_is_declared(path):
+    module = path.relative_to(ROOT / "twinagebench").as_posix()
     tree = ast.parse(path.read_text())
 
     declared = sources.declared_reads(tree, path)
@@ -111,7 +183,7 @@ def test_every_rendered_deck_template_is_declared(module):
 
 def test_every_deck_template_and_data_file_is_read_by_some_module():
     declared = set()
-    for path in (ROOT / "twinagebench").glob("*.py"):
+    for path in MODULES:
         declared.update(sources.declared_reads(ast.parse(path.read_text()), path))
 
     for folder in ("decks", "data"):
@@ -149,6 +221,30 @@ def test_a_missing_module_is_refused(tmp_path):
     (tmp_path / "twinagebench").mkdir()
 
     refused(lambda: sources.files(sources.LIBRARY, tmp_path), "module build", "cannot be read")
+
+
+def test_a_subpackage_module_that_cannot_be_parsed_is_refused(tmp_path):
+    project(tmp_path, {"study/__init__.py": "from . import first\n", "study/first.py": "def broken(:\n"})
+
+    refused(lambda: sources.files("study", tmp_path), "module study.first", "parsed")
+
+
+def test_a_relative_import_of_a_missing_module_is_refused(tmp_path):
+    project(tmp_path, {"study/__init__.py": "from .absent import run\n"})
+
+    refused(lambda: sources.files("study", tmp_path), "module study", "imports study.absent", "missing")
+
+
+def test_a_subpackage_without_its_init_is_refused(tmp_path):
+    project(tmp_path, {"study/first.py": ""})
+
+    refused(lambda: sources.files("study.first", tmp_path), "module study", "cannot be read")
+
+
+def test_a_relative_import_beyond_the_package_is_refused(tmp_path):
+    project(tmp_path, {"study/__init__.py": "from ... import arcs\n"})
+
+    refused(lambda: sources.files("study", tmp_path), "module study", "beyond")
 
 
 def test_digest_follows_content_and_name(tmp_path):

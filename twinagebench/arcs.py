@@ -124,10 +124,17 @@ class Arc:
     timing_sense: str
     states: tuple
     inverting: bool = False
+    # the output follows an open latch's data once the clear or preset pin lets go
+    release: bool = False
 
     @property
     def name(self):
-        return f"{self.related_pin}_to_{self.pin}"
+        return f"{self.related_pin}_{'release_' if self.release else ''}to_{self.pin}"
+
+    @property
+    def conditional(self):
+        """True where the arc needs its state's when even alone: a release exists only while the latch is open."""
+        return len(self.states) > 1 or self.release
 
     @property
     def edges(self):
@@ -300,6 +307,12 @@ def check_state(cell, arc, state):
             raise ArcError(f"{where} closes the latch, so {arc.related_pin} cannot reach {arc.pin}")
         if not cell.follows(arc.related_pin, levels):
             raise ArcError(f"{where}: data_in does not follow {arc.related_pin}, so the output cannot switch")
+    elif arc.release:
+        if not cell.transparent(levels):
+            raise ArcError(f"{where} closes the latch, so releasing {arc.related_pin} leaves {arc.pin} where it is")
+        if not shows(cell, arc.related_pin, levels):
+            raise ArcError(f"{where} opens the latch on data {1 - cell.acts_on(arc.related_pin)}, which "
+                           f"{arc.related_pin} also drives, so its release cannot switch the output")
     elif arc.timing_type in ("clear", "preset") and cell.transparent(levels):
         # an open latch shows its data, which must stand at the level the asynchronous pin changes
         if not shows(cell, arc.related_pin, levels):
@@ -523,6 +536,28 @@ def asynchronous_arcs(cell):
     return found
 
 
+def release_arcs(cell):
+    """The release of each clear or preset pin of a latch to every output, in the states that open the latch.
+
+    The output then moves from the level the pin forced to the data's level, so a released clear is
+    timed as a preset arc, as the kit writes it.
+    """
+    if not cell.latch:
+        return []
+    found = []
+    for key in ("clear", "preset"):
+        pin, active = cell.asynchronous(key)
+        if pin is None:
+            continue
+        states = tuple(state for state in asynchronous_states(cell, pin) if cell.transparent(dict(state.levels)))
+        for output in cell.outputs:
+            rises = (key == "clear") != cell.inverted(output)
+            found.append(Arc(pin, output, "preset" if rises else "clear",
+                             "positive_unate" if rises == (active == 0) else "negative_unate", states,
+                             inverting=cell.inverted(output), release=True))
+    return found
+
+
 def clock_arcs(cell):
     """The clock or enable arc to every output, on the edge that makes the storage group active."""
     clock, active = cell.clock()
@@ -545,7 +580,7 @@ def latch(cell):
             found.append(Arc(data, output, "combinational",
                              "negative_unate" if cell.inverted(output) else "positive_unate", states,
                              inverting=cell.inverted(output)))
-    return replace(cell, arcs=tuple(found + clock_arcs(cell) + asynchronous_arcs(cell)))
+    return replace(cell, arcs=tuple(found + clock_arcs(cell) + asynchronous_arcs(cell) + release_arcs(cell)))
 
 
 def clock_gate(cell):

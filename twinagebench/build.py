@@ -33,9 +33,9 @@ class BuildError(TwinageError):
     pass
 
 
-def library_digest(root=ROOT):
-    """The digest of what the libraries, their grids and their accuracy and derate reports are made from."""
-    return sources.digest(sources.LIBRARY, root)
+def library_digest(root=ROOT, kit=None):
+    """The digest of what the libraries, their grids and their reports are made from, the kit's files included."""
+    return sources.digest(sources.LIBRARY, root, kit or Kit())
 
 
 def chosen(names, known, kind):
@@ -300,6 +300,11 @@ def write_state_spread(results, path, command, source_digest):
                      f"{row['load_pf']:g} | {row['fastest']} | {row['fastest_ps']:.2f} | {row['slowest']} | "
                      f"{row['slowest_ps']:.2f} | {row['spread_ps']:.2f} | "
                      f"{100 * row['spread_ps'] / row['fastest_ps']:.2f} |")
+    single = [f"{result['cell']} {arc.name} ({arc.states[0].name})" for result in results
+              for arc in arcs.cell(result["cell"]).arcs if len(arc.states) == 1 and arc.conditional]
+    if single:
+        lines += ["", "These arcs are sensitised in one state only, so they have no spread. Each keeps a timing group "
+                  "with that state's `when` beside its group without: " + ", ".join(single) + "."]
     path.write_text("\n".join(lines) + "\n")
     return rows
 
@@ -416,7 +421,7 @@ def write_reports(results, helper_results, command, source_digest):
 def full(cells=arcs.LIBRARY_CELLS, helpers=arcs.HELPER_CELLS, folder=liberty.COMMITTED, command=FULL_COMMAND,
          ledger=None):
     kit = Kit()
-    source_digest = library_digest()
+    source_digest = library_digest(kit=kit)
     results, left_out = [], {}
     for name in cells:
         result = characterise.characterise(name, kit=kit, ledger=ledger)
@@ -455,7 +460,7 @@ def some(cell_names, corner_names=None, folder=liberty.COMMITTED, command=FULL_C
     corner_names = chosen(corner_names or known_corners, known_corners, "corner")
     partial = set(corner_names) != set(known_corners)
     kit = Kit()
-    source_digest = library_digest()
+    source_digest = library_digest(kit=kit)
 
     # the other cells are merged as committed, so they must come from the same sources
     stale = [path for corner in corner_names for path in sorted((Path(folder) / "cells" / corner).glob("*.lib"))
@@ -547,7 +552,7 @@ def committed_indexes(cell_name, path=None):
 def sample(cells=SAMPLE_CELLS, folder=liberty.BUILT, command=SAMPLE_COMMAND):
     """CI's rebuild: the sample cells at every corner, the fixed subset of centres, merged libraries."""
     kit = Kit()
-    source_digest = library_digest()
+    source_digest = library_digest(kit=kit)
     if Path(folder).exists():
         shutil.rmtree(folder)
     results, failures = [], []

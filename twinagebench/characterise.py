@@ -195,6 +195,19 @@ def stimulus(cell, arc, state, slew, largest_load, header, vdd):
             phases.append(Phase(start, start + phase_length(swing, largest_load), direction, output))
             start = phases[-1].end
         stop = phases[-1].end
+    elif arc.release:
+        if arc.related_pin not in asynchronous:
+            raise CharacteriseError(f"{cell.name} {arc.name}: {arc.related_pin} is no clear or preset pin")
+        active = asynchronous[arc.related_pin]
+
+        # the pin holds the open latch from power-up until the output has reached its rail at the largest load
+        waves[arc.related_pin] = Waveform(active, vdd)
+        start = time + 0.5e-9 + phase_length(SIDE_RAMP, largest_load) + 0.5e-9 + SETUP
+        direction = "rise" if active == 0 else "fall"
+        swing = rise if direction == "rise" else fall
+        waves[arc.related_pin].to(1 - active, start, swing)
+        phases.append(Phase(start, start + phase_length(swing, largest_load), direction, arc.edges[0]))
+        stop = phases[-1].end
     elif arc.timing_type in ("clear", "preset"):
         if arc.related_pin not in asynchronous:
             raise CharacteriseError(f"{cell.name} {arc.name}: {arc.related_pin} is no clear or preset pin")
@@ -331,6 +344,9 @@ class Characteriser:
         self.farad = self.header.capacitance_scale
 
     def kit_index(self, arc):
+        # the kit writes the release of an open latch for sg13g2_dllrq_1 only, so a release takes its output's grid
+        if arc.release:
+            return self.kit.output_index(self.cell.name, arc.pin)
         return self.kit.cell_index(self.cell.name, arc.pin, arc.related_pin, arc.timing_type)
 
     def smallest_loads(self, indexes):

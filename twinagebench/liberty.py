@@ -177,7 +177,7 @@ def fragment(cell_name, corner_name, result, command, source_digest, left_out=()
                 continue
             states = corner["tables"][arc.name]
             grid = (index["index_1"], index["index_2"])
-            if len(arc.states) > 1:
+            if arc.conditional:
                 for state in arc.states:
                     lines.append(timing_text(arc, state, states[state.name], index["template"], grid))
             lines.append(timing_text(arc, None, slowest(states), index["template"], grid))

@@ -18,8 +18,15 @@ class SourcesError(TwinageError):
     pass
 
 
+def _module_file(root, name):
+    """The file of a module named relative to the package, such as paths.timing, or of a subpackage's __init__.py."""
+    folder = Path(root) / PACKAGE / Path(*name.split("."))
+    package = folder / "__init__.py"
+    return package if package.is_file() else folder.with_suffix(".py")
+
+
 def _tree(root, name):
-    path = Path(root) / PACKAGE / f"{name}.py"
+    path = _module_file(root, name)
     try:
         return path, ast.parse(path.read_text(), str(path))
     except OSError as error:
@@ -28,28 +35,41 @@ def _tree(root, name):
         raise SourcesError(f"module {name} cannot be parsed ({error.msg}, line {error.lineno})") from error
 
 
-def imported(tree, root):
-    """Package modules that a module imports anywhere in its text, including inside functions."""
+def imported(tree, root, name):
+    """Package modules that module name imports anywhere in its text, including inside functions.
+
+    A relative import resolves from the module's own package, and a module counts with the packages above it,
+    since importing it runs their __init__.py first.
+    """
+    parts = [] if name == "__init__" else name.split(".")
+    package = parts if _module_file(root, name).name == "__init__.py" else parts[:-1]
     names = set()
     for node in ast.walk(tree):
-        if isinstance(node, ast.ImportFrom):
-            if node.level == 1 and node.module is None:
-                names.update(alias.name for alias in node.names)
-            elif node.level == 1:
-                names.add(node.module.split(".")[0])
-            elif node.level == 0 and node.module and node.module.split(".")[0] == PACKAGE:
-                parts = node.module.split(".")
-                if len(parts) > 1:
-                    names.add(parts[1])
-                else:
-                    names.update(alias.name for alias in node.names)
+        if isinstance(node, ast.ImportFrom) and node.level > 0:
+            if node.level - 1 > len(package):
+                raise SourcesError(f"module {name} imports from beyond the {PACKAGE} package")
+            base = package[:len(package) - node.level + 1]
+            targets = [(base + node.module.split(".") if node.module else base, node.names)]
+        elif isinstance(node, ast.ImportFrom) and node.module and node.module.split(".")[0] == PACKAGE:
+            targets = [(node.module.split(".")[1:], node.names)]
         elif isinstance(node, ast.Import):
-            for alias in node.names:
-                parts = alias.name.split(".")
-                if parts[0] == PACKAGE and len(parts) > 1:
-                    names.add(parts[1])
-    # a name imported from the package itself may be a class of __init__, not a module
-    return {name for name in names if (Path(root) / PACKAGE / f"{name}.py").is_file()}
+            targets = [(alias.name.split(".")[1:], []) for alias in node.names
+                       if alias.name.split(".")[0] == PACKAGE]
+        else:
+            continue
+        for target, aliases in targets:
+            for end in range(1, len(target) + 1):
+                module = ".".join(target[:end])
+                if not _module_file(root, module).is_file():
+                    raise SourcesError(f"module {name} imports {module}, which is missing")
+                names.add(module)
+
+            # a name imported from a package may be a class of its __init__, not a module
+            for alias in aliases:
+                module = ".".join([*target, alias.name])
+                if alias.name != "*" and _module_file(root, module).is_file():
+                    names.add(module)
+    return names
 
 
 def declared_reads(tree, path):
@@ -82,7 +102,9 @@ def files(entry, root=ROOT):
             if not (root / read).is_file():
                 raise SourcesError(f"module {name} reads {read}, which is missing")
             found.add(read)
-        waiting += sorted(imported(tree, root) - modules)
+        parts = name.split(".")
+        packages = {".".join(parts[:end]) for end in range(1, len(parts))}
+        waiting += sorted((imported(tree, root, name) | packages) - modules)
     return sorted(found)
 
 
@@ -105,6 +127,26 @@ def digest_of(paths, root=ROOT):
     return hasher.hexdigest()
 
 
-def digest(entry, root=ROOT):
-    return digest_of(files(entry, root), root)
+def kit_files(kit):
+    """The kit files that the decks and the build read: models, OSDI, cell netlists, LEF and Liberty."""
+    osdi = kit.file("libs.tech", "ngspice", "osdi", "psp103.osdi").parent
+    found = [kit.spiceinit, kit.cell_spice, kit.lef, kit.liberty("typ")]
+    for folder in (kit.models, osdi):
+        found += sorted(path for path in folder.rglob("*") if path.is_file())
+    return found
+
+
+def kit_digest(kit):
+    """sha256 over the kit files the build reads, each named relative to the kit so that its place does not count."""
+    hasher = hashlib.sha256()
+    hash_files(hasher, [path.relative_to(kit.root) for path in kit_files(kit)], kit.root)
+    return hasher.hexdigest()
+
+
+def digest(entry, root=ROOT, kit=None):
+    """The digest of an entry module's sources, and of the kit's files where the outputs read the kit."""
+    own = digest_of(files(entry, root), root)
+    if kit is None:
+        return own
+    return hashlib.sha256(f"{own}\0{kit_digest(kit)}".encode()).hexdigest()
 

@@ -23,8 +23,8 @@ The libraries hold the flip-flops, latches and clock gate below. Every arc is me
 | `sg13g2_dfrbp_2` | `ff`, clear | CLK to Q and Q_N (`rising_edge`), RESET_B to Q (`clear`) and Q_N (`preset`) | Clock arcs with RESET_B high. Reset arcs with CLK and D at both levels. |
 | `sg13g2_sdfrbpq_1` | `ff`, clear, scan mux | CLK to Q (`rising_edge`), RESET_B to Q (`clear`) | Clock arcs with SCE low and D clocked, SCD at both levels, and with SCE high and SCD clocked, D at both levels. The reset arc with CLK and D at both levels. |
 | `sg13g2_sdfbbp_1` | `ff`, clear and preset, scan mux | CLK to Q and Q_N (`rising_edge`), RESET_B and SET_B to Q and Q_N (`clear` or `preset`) | As for `sg13g2_sdfrbpq_1`, with the other of SET_B and RESET_B held high. |
-| `sg13g2_dlhrq_1` | `latch`, clear | D to Q (`combinational`), GATE to Q (`rising_edge`), RESET_B to Q (`clear`) | D to Q with GATE and RESET_B high. GATE to Q with RESET_B high. The reset arc with GATE low and D at both levels, and with GATE and D high. |
-| `sg13g2_dllrq_1` | `latch`, clear | D to Q (`combinational`), GATE_N to Q (`falling_edge`), RESET_B to Q (`clear`) | As for `sg13g2_dlhrq_1`, with GATE_N at the opposite level. |
+| `sg13g2_dlhrq_1` | `latch`, clear | D to Q (`combinational`), GATE to Q (`rising_edge`), RESET_B to Q (`clear`), the release of RESET_B to Q (`preset`) | D to Q with GATE and RESET_B high. GATE to Q with RESET_B high. The reset arc with GATE low and D at both levels, and with GATE and D high. The release with GATE and D high. |
+| `sg13g2_dllrq_1` | `latch`, clear | D to Q (`combinational`), GATE_N to Q (`falling_edge`), RESET_B to Q (`clear`), the release of RESET_B to Q (`preset`) | As for `sg13g2_dlhrq_1`, with GATE_N at the opposite level. |
 | `sg13g2_slgcp_1` | clock gate (`latch_posedge_precontrol`) | CLK to GCLK (`combinational`, `positive_unate`) | GATE high, SCE high, and both high. |
 
 The clear and preset arcs hold SCE and SCD low. With SCE low the scan data pin reaches no storage node, and `tests/test_storage.py` shows SCD moving the clear arc of `sg13g2_sdfrbpq_1` by less than 0.5 ps. With RESET_B and SET_B both low, the transistors of `sg13g2_sdfbbp_1` hold Q high and Q_N low, which its `ff` group states as `clear_preset_var1 : H` and `clear_preset_var2 : L`.
@@ -33,7 +33,7 @@ A deck sweeps the load of one timed output, and every other output of the cell c
 
 Each input pin's capacitance is the charge its source delivers over a full-swing ramp, divided by the swing, for the rise and the fall apart. The pin is measured in every state in which it moves no output, with each other input at both levels and the stored value at both levels. A deck first writes the stored value through the shortest order of single input moves that reaches the state from either power-up value, then moves the pin. The library carries the greatest rise and the greatest fall value over these states, and `capacitance` is the greater of the two, because a timing engineer reads a pin capacitance as the load it can present to its driver.
 
-A latch's D to Q arc is measured only while the latch is open, and a state that closes it is refused. The reset arc of an open latch needs D high, since with D low the output is already low. A deck for the enable arc moves D only after the enable has closed again, so that each phase times the enable's opening edge.
+A latch's D to Q arc is measured only while the latch is open, and a state that closes it is refused. The reset arc of an open latch needs D high, since with D low the output is already low. While the latch is open and D is high, RESET_B rising lets Q rise, and this release is written as a `preset` arc with `positive_unate` sense, as the kit writes it for `sg13g2_dllrq_1`. It exists only in that state, so it has a timing group with its `when` beside the group without. Its deck holds RESET_B low from power-up for the settling time of the largest load that the other clear arcs use, then releases it. A state with D low or the latch closed is refused. In the reports and tables the release is named `RESET_B_release_to_Q`. A deck for the enable arc moves D only after the enable has closed again, so that each phase times the enable's opening edge.
 
 The clock gate's enable latch is written as a `latch` group that is open while CLK is low and stores GATE or SCE, and GCLK carries `function` and `state_function` "CLK * IQ" with the four `clock_gate_*_pin` attributes. Yosys's full Liberty reader takes only `function`, and with it Yosys selects the cell in its `clockgate` pass. With GATE and SCE both low the gate passes no clock edge, and that state is refused. The first release writes no setup or hold arcs, so OpenSTA times the gate's clock arc but not its enable check.
 
@@ -87,7 +87,7 @@ The kit median error of the typical corner is a figure of `signoff run`, in `bui
 
 ## Building again
 
-Each generated file carries the digest of the sources it is made from, and a test fails when a committed file's digest differs from the current sources. The libraries, `liberty/grids.json`, the derate table and the accuracy, derate, state-spread and pin capacitance reports are made from the modules that `twinagebench/build.py` imports, directly or inside a function, and from the files those modules list in their `READS` tuple. These are the deck templates `edge.sp` and `capacitance.sp`, `data/nbti.toml` and the locked limits file. `reports/nbti.md` and `reports/drain_current.md` follow their own modules in the same way, and `reports/paths.md` follows the path check's modules and scripts and the libraries it timed. A change to the path check or to a study module therefore leaves the libraries current, while a change to a deck template that they read makes them stale.
+Each generated file carries the digest of the sources it is made from, and a test fails when a committed file's digest differs from the current sources. The libraries, `liberty/grids.json`, the derate table and the accuracy, derate, state-spread and pin capacitance reports are made from the modules that `twinagebench/build.py` imports, directly or inside a function, and from the files those modules list in their `READS` tuple. These are the deck templates `edge.sp` and `capacitance.sp`, `data/nbti.toml` and the locked limits file. The digest also covers the kit files that the build reads, which are the `.spiceinit`, the model library and OSDI files, the cells' netlists, the LEF and the typical Liberty file whose header and grids it takes, so a library built from one kit install goes stale when another is installed. `reports/nbti.md` and `reports/drain_current.md` follow their own modules in the same way, and `reports/paths.md` follows the path check's modules and scripts and the libraries it timed. A change to the path check or to a study module therefore leaves the libraries current, while a change to a deck template that they read makes them stale.
 
 Every ngspice run keeps its folder under `build/runs/`, and CI's sample keeps its own under `build/sample/runs/`, so that `make check` leaves the full build's runs alone. Once a run ends without error, its folder holds `inputs.sha256`, a digest of the deck, of each netlist it includes, of the kit's model and OSDI files and of the ngspice binary. A later run of the same job with the same digest reuses the raw files and starts no simulator. A build that was stopped part way therefore reruns only the decks that had not finished, and a build after a change to the measurement or Liberty code reruns no deck at all. A failed run leaves no digest and runs again. A run is found by its job's folder, so the same deck under another job name, as in a corner built alone, runs again.
 
