@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from twinagebench import TwinageError, build, liberty, sources
+from twinagebench.paths import comparison
 from twinagebench.kit import Kit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -59,3 +60,13 @@ def test_a_kit_without_its_cell_netlists_cannot_be_digested(copied):
 
     with pytest.raises(TwinageError, match="sg13g2_stdcell.spice"):
         sources.kit_digest(Kit(copied))
+
+
+def test_a_changed_model_line_makes_the_paths_report_stale(copied):
+    report = ROOT / "reports" / "paths.md"
+    assert comparison.report_digest(ROOT / "liberty", kit=Kit(copied)) == liberty.file_digest(report)
+
+    edited(copied / "libs.tech/ngspice/models/sg13g2_moslv_parm.lib", "toxovdo       =  2e-09",
+           "toxovdo       =  2.1e-09")
+
+    assert comparison.report_digest(ROOT / "liberty", kit=Kit(copied)) != liberty.file_digest(report)

@@ -4,6 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import sources
+from ..kit import Kit
 from ..sources import ROOT
 from .pipeline import INVERTER, PathsError, Pipeline, library_paths
 from .simulation import SIMULATION_STEP
@@ -147,11 +148,11 @@ def _stage_sentences(pipeline):
     return "".join(f" {sentence}" for sentence in found)
 
 
-def report_digest(library_folder, root=ROOT):
-    """The path check's own sources and the content of every library it timed."""
+def report_digest(library_folder, root=ROOT, kit=None):
+    """The path check's own sources, the kit files it reads and the content of every library it timed."""
     corner_paths, helper_path = library_paths(library_folder)
     timed = [path.name for path in [*corner_paths.values(), helper_path] if path.is_file()]
-    both = sources.digest(sources.PATHS_REPORT, root) + sources.digest_of(timed, library_folder)
+    both = sources.digest(sources.PATHS_REPORT, root, kit or Kit()) + sources.digest_of(timed, library_folder)
     return hashlib.sha256(both.encode()).hexdigest()
 
 

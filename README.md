@@ -87,7 +87,7 @@ The kit median error of the typical corner is a figure of `signoff run`, in `bui
 
 ## Building again
 
-Each generated file carries the digest of the sources it is made from, and a test fails when a committed file's digest differs from the current sources. The libraries, `liberty/grids.json`, the derate table and the accuracy, derate, state-spread and pin capacitance reports are made from the modules that `twinagebench/build.py` imports, directly or inside a function, and from the files those modules list in their `READS` tuple. These are the deck templates `edge.sp` and `capacitance.sp`, `data/nbti.toml` and the locked limits file. The digest also covers the kit files that the build reads, which are the `.spiceinit`, the model library and OSDI files, the cells' netlists, the LEF and the typical Liberty file whose header and grids it takes, so a library built from one kit install goes stale when another is installed. `reports/nbti.md` and `reports/drain_current.md` follow their own modules in the same way, and `reports/paths.md` follows the path check's modules and scripts and the libraries it timed. A change to the path check or to a study module therefore leaves the libraries current, while a change to a deck template that they read makes them stale.
+Each generated file carries the digest of the sources it is made from, and a test fails when a committed file's digest differs from the current sources. The libraries, `liberty/grids.json`, the derate table and the accuracy, derate, state-spread and pin capacitance reports are made from the modules that `twinagebench/build.py` imports, directly or inside a function, and from the files those modules list in their `READS` tuple. These are the deck templates `edge.sp` and `capacitance.sp`, `data/nbti.toml` and the locked limits file. The digest also covers the kit files that the build reads, which are the `.spiceinit`, the model library and OSDI files, the cells' netlists, the LEF and the typical Liberty file whose header and grids it takes, so a library built from one kit install goes stale when another is installed. `reports/nbti.md` and `reports/drain_current.md` follow their own modules in the same way, and `reports/paths.md` follows the path check's modules and scripts, the same kit files and the libraries it timed. A change to the path check or to a study module therefore leaves the libraries current, while a change to a deck template that they read makes them stale.
 
 Every ngspice run keeps its folder under `build/runs/`, and CI's sample keeps its own under `build/sample/runs/`, so that `make check` leaves the full build's runs alone. Once a run ends without error, its folder holds `inputs.sha256`, a digest of the deck, of each netlist it includes, of the kit's model and OSDI files and of the ngspice binary. A later run of the same job with the same digest reuses the raw files and starts no simulator. A build that was stopped part way therefore reruns only the decks that had not finished, and a build after a change to the measurement or Liberty code reruns no deck at all. A failed run leaves no digest and runs again. A run is found by its job's folder, so the same deck under another job name, as in a corner built alone, runs again.
 
