@@ -1,8 +1,9 @@
+import functools
 from pathlib import Path
 
 import pytest
 
-from twinagebench import TwinageError, spice
+from twinagebench import TwinageError, cells, spice
 from twinagebench.arcs import State
 from twinagebench.kit import Kit
 
@@ -45,6 +46,12 @@ def state(**levels):
 @pytest.fixture(scope="session")
 def kit():
     return Kit()
+
+
+@functools.cache
+def resolved(name):
+    """A cell of the arc table, resolved once for the whole run."""
+    return cells.resolve(name, Kit())
 
 
 class Stopped(Exception):

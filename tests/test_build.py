@@ -3,7 +3,7 @@ import csv
 import pytest
 
 from twinagebench import build, cli, spice
-from conftest import refused
+from conftest import refused, resolved
 
 
 def centre(error, limit, table="cell_rise", corner="typ", arc="CLK_to_Q"):
@@ -183,7 +183,8 @@ def test_state_spread_takes_the_widest_grid_corner_in_either_order(order):
     first, second = [[0.30, 0.50], [0.40, 0.60]], [[0.29, 0.52], [0.41, 0.66]]
     result, arc = spread_result(*[first, second][::order])
 
-    (row,) = [row for row in build.state_spreads([result]) if row["table"] == "cell_fall"]
+    (row,) = [row for row in build.state_spreads([result], {result["cell"]: resolved(result["cell"])})
+              if row["table"] == "cell_fall"]
 
     assert (row["slew_ns"], row["load_pf"]) == (2.5, 0.6)
     assert row["spread_ps"] == pytest.approx(60.0)
@@ -196,7 +197,7 @@ def test_state_spread_skips_arcs_of_one_state_and_reports_equal_states_as_zero()
     first = [[0.30, 0.50], [0.40, 0.60]]
     result, _ = spread_result(first, first)
 
-    rows = build.state_spreads([result])
+    rows = build.state_spreads([result], {result["cell"]: resolved(result["cell"])})
 
     assert {row["arc"] for row in rows} == {"RESET_B_to_Q", "RESET_B_to_Q_N"}
     assert all(row["spread_ps"] == 0 for row in rows)
@@ -294,7 +295,7 @@ def test_one_cell_at_one_corner_is_merged_with_the_committed_others(tmp_path, mo
         (folder / "cells" / corner).mkdir(parents=True)
         for name in cells:
             (folder / "cells" / corner / f"{name}.lib").write_text(
-                build.liberty.fragment(name, corner, made_up(name, [corner], 0.1), "make", digest))
+                build.liberty.fragment(resolved(name), corner, made_up(name, [corner], 0.1), "make", digest))
     before = {path: path.read_bytes() for path in folder.rglob("*.lib")}
     monkeypatch.setattr(build, "GRIDS", folder / "grids.json")
     build.write_grids({name: build.grid_entry(made_up(name, [], 0.1)) for name in cells}, "make", digest)
@@ -302,9 +303,9 @@ def test_one_cell_at_one_corner_is_merged_with_the_committed_others(tmp_path, mo
     build.save(dict(made_up("sg13g2_dlhrq_1", ["typ", "aged10y"], 0.1), sources=digest))
     calls = []
 
-    def characterised(name, corner_names=None, indexes=None, rounds=None, **options):
-        calls.append((name, corner_names, indexes, rounds))
-        return made_up(name, corner_names, 0.3)
+    def characterised(cell, corner_names=None, indexes=None, rounds=None, **options):
+        calls.append((cell.name, corner_names, indexes, rounds))
+        return made_up(cell.name, corner_names, 0.3)
 
     monkeypatch.setattr(build.characterise, "characterise", characterised)
     _, left_out, unwritten = build.some(["sg13g2_dlhrq_1"], ["aged10y"], folder=folder, ledger=[])
@@ -359,13 +360,14 @@ def test_a_missed_arc_is_left_out_and_the_rest_of_its_cell_stays(tmp_path):
     stale.parent.mkdir(parents=True)
     stale.write_text("stale\n")
 
-    left_out = build.write_fragments(result, tmp_path, "make", digest)
+    left_out = build.write_fragments(resolved("sg13g2_dfrbp_2"), result, tmp_path, "make", digest)
 
     assert {corner: sorted(missed) for corner, missed in left_out.items()} == {
         "typ": ["CLK_to_Q"], "aged10y": sorted(arc_names)}
     assert left_out["typ"]["CLK_to_Q"] is result["centres"][0]
     written = (tmp_path / "cells" / "typ" / "sg13g2_dfrbp_2.lib").read_text()
-    assert written == build.liberty.fragment("sg13g2_dfrbp_2", "typ", result, "make", digest, left_out={"CLK_to_Q"})
+    assert written == build.liberty.fragment(resolved("sg13g2_dfrbp_2"), "typ", result, "make", digest,
+                                             left_out={"CLK_to_Q"})
     assert not stale.exists()
 
 

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from twinagebench import TwinageError, arcs, build, characterise, spice
+from twinagebench import TwinageError, arcs, build, cells, characterise, netlist, spice
 from twinagebench.kit import Kit, Subckt
 
 from conftest import refused, state
@@ -20,14 +20,16 @@ class CaseKit(Kit):
 def test_charge_over_swing_gives_a_known_capacitor(tmp_path):
     # 3 fF to ground and 2 fF to an output held at ground through 1 kohm add up to 5 fF
     kit = CaseKit()
-    cell = arcs.Cell("case_capacitor", ("A",), ("Y",), {"Y": "A"}, {}, ())
+    entry = arcs.Cell("case_capacitor", ("A",), ("Y",), {"Y": "A"}, {}, ())
+    subckt = kit.subckt(entry.name)
+    cell = cells.ResolvedCell(entry, subckt, tuple(netlist.transistors(subckt)), {})
     corner = characterise.corners()["typ"]
     header = kit.header("typ")
     job, windows = characterise.capacitance_job("case", cell, "A", arcs.State(()), corner, header,
-                                                {"Y": 1e-15}, CASES / "capacitance_plain.sp", kit)
+                                                {"Y": 1e-15}, CASES / "capacitance_plain.sp")
     result = spice.run(job, tmp_path, kit)
 
-    found = characterise.measure_capacitance(result, cell, "A", windows, corner.vdd)
+    found = characterise.measure_capacitance(result, entry, "A", windows, corner.vdd)
 
     assert found["rise"] == pytest.approx(5e-15, rel=0.01)
     assert found["fall"] == pytest.approx(5e-15, rel=0.01)
@@ -143,10 +145,11 @@ def test_a_written_capacitance_below_the_greatest_state_is_refused():
 def test_a_switching_output_fails_the_capacitance_deck(tmp_path, kit, monkeypatch):
     # the logic check is passed over here, so that the deck's own check of the outputs is what refuses
     corner = characterise.corners()["typ"]
-    netlist = characterise.write_netlist(FLIP_FLOP.name, corner, kit, tmp_path / "netlist")
+    cell = cells.resolve(FLIP_FLOP.name, kit)
+    path = characterise.write_netlist(cell, corner, tmp_path / "netlist")
     monkeypatch.setattr(arcs, "check_capacitance_state", lambda cell, pin, found: found)
-    job, windows = characterise.capacitance_job("switching", FLIP_FLOP, "CLK", state(D=1, IQ=0, RESET_B=1), corner,
-                                                kit.header("typ"), {"Q": 1e-15, "Q_N": 1e-15}, netlist, kit)
+    job, windows = characterise.capacitance_job("switching", cell, "CLK", state(D=1, IQ=0, RESET_B=1), corner,
+                                                kit.header("typ"), {"Q": 1e-15, "Q_N": 1e-15}, path)
     result = spice.run(job, tmp_path / "runs", kit)
 
     refused(lambda: characterise.measure_capacitance(result, FLIP_FLOP, "CLK", windows, corner.vdd),

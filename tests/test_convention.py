@@ -1,7 +1,7 @@
 import pytest
 from liberty.parser import parse_liberty
 
-from twinagebench import arcs, build, characterise, liberty, spice
+from twinagebench import arcs, cells, characterise, liberty, spice
 
 CELL = arcs.cell("sg13g2_dfrbp_2")
 ARC = CELL.arc("CLK", "Q")
@@ -38,17 +38,18 @@ def clock_to_q_rise(kit, folder, untimed_load):
     """CLK to Q cell_rise (s) of one deck at the point, with Q_N at untimed_load (library units)."""
     corner = characterise.corners()[CORNER]
     header = kit.header("typ")
-    indexes = build.committed_indexes(CELL.name)
+    cell = cells.resolve(CELL.name, kit)
+    indexes = cell.committed_grid()["indexes"]
     assert SLEW in indexes["Q"]["index_1"] and LOAD in indexes["Q"]["index_2"]
     (state,) = [state for state in ARC.states if state.name == STATE]
 
     # the phases are laid out for the grid's largest load, as in the build's decks
     loads = [LOAD * header.capacitance_scale]
     largest = indexes["Q"]["index_2"][-1] * header.capacitance_scale
-    netlist = characterise.write_netlist(CELL.name, corner, kit, folder / "netlist")
+    netlist = characterise.write_netlist(cell, corner, folder / "netlist")
     untimed = {"Q_N": untimed_load * header.capacitance_scale}
-    job, stim = characterise.edge_job(f"Q_N_{untimed_load:g}pF", CELL, ARC, state, corner, SLEW * header.time_scale,
-                                      loads, untimed, header, netlist, kit, largest=largest)
+    job, stim = characterise.edge_job(f"Q_N_{untimed_load:g}pF", cell, ARC, state, corner, SLEW * header.time_scale,
+                                      loads, untimed, header, netlist, largest=largest)
     result = spice.run(job, folder / "runs", kit)
     return characterise.measure_edge(result, ARC, stim, loads, header, corner.vdd)["cell_rise"][0]
 
@@ -56,7 +57,7 @@ def clock_to_q_rise(kit, folder, untimed_load):
 @pytest.mark.ngspice
 def test_untimed_output_at_its_smallest_load_gives_the_table_and_loading_it_speeds_q(tmp_path, kit):
     header = kit.header("typ")
-    smallest = build.committed_indexes(CELL.name)["Q_N"]["index_2"][0]
+    smallest = cells.resolve(CELL.name, kit).committed_grid()["indexes"]["Q_N"]["index_2"][0]
     assert CELL.untimed_outputs(ARC.pin) == ["Q_N"]
 
     convention = clock_to_q_rise(kit, tmp_path, smallest)

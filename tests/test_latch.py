@@ -7,7 +7,7 @@ from types import SimpleNamespace
 import numpy
 import pytest
 
-from twinagebench import arcs, characterise, spice
+from twinagebench import arcs, cells, characterise, spice
 from twinagebench.raw import read_raw
 from conftest import refused, state
 
@@ -53,10 +53,11 @@ def run_deck(kit, folder, cell, arc, side, load_index=0):
     index = kit.cell_index(cell.name, arc.pin, arc.related_pin, arc.timing_type)
     slew = index.index_1[1] * header.time_scale
     loads = [index.index_2[load_index] * header.capacitance_scale]
-    netlist = characterise.write_netlist(cell.name, corner, kit, folder / "netlist")
+    resolved = cells.resolve(cell.name, kit)
+    netlist = characterise.write_netlist(resolved, corner, folder / "netlist")
     untimed = {output: loads[0] for output in cell.untimed_outputs(arc.pin)}
-    job, stim = characterise.edge_job(f"{arc.name}_{side.name}", cell, arc, side, corner, slew, loads, untimed,
-                                      header, netlist, kit)
+    job, stim = characterise.edge_job(f"{arc.name}_{side.name}", resolved, arc, side, corner, slew, loads, untimed,
+                                      header, netlist)
     result = spice.run(job, folder / "runs", kit).check()
     return SimpleNamespace(result=result, stim=stim, loads=loads, header=header, corner=corner,
                            plot=read_raw(result.raws[0])[0])

@@ -6,10 +6,10 @@ import numpy
 import pytest
 from liberty.parser import parse_liberty
 
-from twinagebench import liberty
+from twinagebench import arcs, liberty
 from twinagebench.characterise import Corner
 from twinagebench.kit import Kit, Template
-from conftest import refused
+from conftest import refused, resolved
 
 CASES = Path(__file__).parent / "cases"
 CELL = "sg13g2_dfrbp_2"
@@ -62,7 +62,7 @@ def result():
 def write_fragment(folder, source_digest, name=CELL):
     path = Path(folder) / f"{name}.lib"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(liberty.fragment(CELL, "typ", result(), COMMAND, source_digest))
+    path.write_text(liberty.fragment(resolved(CELL), "typ", result(), COMMAND, source_digest))
     return path
 
 
@@ -369,7 +369,7 @@ def test_clear_arcs_give_each_state_and_the_slowest(merged, pin, arc, kind, timi
 
 def scan_result():
     """sg13g2_sdfbbp_1 with made-up tables whose value grows with the state's place in its arc."""
-    cell = liberty.arcs.cell("sg13g2_sdfbbp_1")
+    cell = arcs.cell("sg13g2_sdfbbp_1")
     index = {"template": TEMPLATE.name, "index_1": TEMPLATE.index_1, "index_2": TEMPLATE.index_2}
     tables = {}
     for arc in cell.arcs:
@@ -384,7 +384,7 @@ def scan_result():
 def test_scan_flip_flop_fragment_states_its_storage_and_every_state(tmp_path, header):
     cell, found = scan_result()
     path = tmp_path / f"{cell.name}.lib"
-    path.write_text(liberty.fragment(cell.name, "typ", found, COMMAND, SOURCES))
+    path.write_text(liberty.fragment(resolved(cell.name), "typ", found, COMMAND, SOURCES))
     library = parse_liberty(liberty.merge(TYP, [path], header, COMMAND, SOURCES, [TEMPLATE]))
     group = named(library.get_groups("cell"), cell.name)
 
@@ -434,7 +434,7 @@ def made_up_result(cell):
 
 def write_cell_fragment(folder, name):
     path = Path(folder) / f"{name}.lib"
-    path.write_text(liberty.fragment(name, "typ", made_up_result(liberty.arcs.cell(name)), COMMAND, SOURCES))
+    path.write_text(liberty.fragment(resolved(name), "typ", made_up_result(arcs.cell(name)), COMMAND, SOURCES))
     return path
 
 
@@ -479,8 +479,8 @@ def test_latch_fragment_states_its_latch_group_and_arcs(tmp_path, header, name, 
 def test_clock_gate_fragment_names_its_pins_and_passing_states(tmp_path, header):
     cell = merged_cell(tmp_path, header, CLOCK_GATE)
     pins = {str(pin.args[0]): pin for pin in cell.get_groups("pin")}
-    arc = liberty.arcs.cell(CLOCK_GATE).arc("CLK", "GCLK")
-    tables = made_up_result(liberty.arcs.cell(CLOCK_GATE))["corners"]["typ"]["tables"][arc.name]
+    arc = arcs.cell(CLOCK_GATE).arc("CLK", "GCLK")
+    tables = made_up_result(arcs.cell(CLOCK_GATE))["corners"]["typ"]["tables"][arc.name]
 
     assert text_of(cell, "clock_gating_integrated_cell") == "latch_posedge_precontrol"
     assert set(pins) == set(GATE_ROLES)
@@ -563,20 +563,21 @@ def timing_groups(text):
 @pytest.mark.parametrize("left_out, pin, related_pin, groups", [("RESET_B_to_Q", "Q", "RESET_B", 5),
                                                                 ("CLK_to_Q_N", "Q_N", "CLK", 1)])
 def test_a_left_out_arc_loses_every_timing_group_and_the_others_stay(left_out, pin, related_pin, groups):
-    whole = timing_groups(liberty.fragment(CELL, "typ", result(), COMMAND, SOURCES))
+    whole = timing_groups(liberty.fragment(resolved(CELL), "typ", result(), COMMAND, SOURCES))
 
-    without = timing_groups(liberty.fragment(CELL, "typ", result(), COMMAND, SOURCES, left_out={left_out}))
+    without = timing_groups(liberty.fragment(resolved(CELL), "typ", result(), COMMAND, SOURCES, left_out={left_out}))
 
     assert len([group for group in whole if group[:2] == (pin, related_pin)]) == groups
     assert without == [group for group in whole if group[:2] != (pin, related_pin)]
 
 
 def test_a_fragment_refuses_to_leave_out_an_arc_the_cell_lacks():
-    refused(lambda: liberty.fragment(CELL, "typ", result(), COMMAND, SOURCES, left_out={"D_to_Q"}),
+    refused(lambda: liberty.fragment(resolved(CELL), "typ", result(), COMMAND, SOURCES, left_out={"D_to_Q"}),
             CELL, "D_to_Q")
 
 
 def test_a_fragment_refuses_to_leave_out_every_arc():
-    every = {arc.name for arc in liberty.arcs.cell(CELL).arcs}
+    every = {arc.name for arc in arcs.cell(CELL).arcs}
 
-    refused(lambda: liberty.fragment(CELL, "typ", result(), COMMAND, SOURCES, left_out=every), "every arc")
+    refused(lambda: liberty.fragment(resolved(CELL), "typ", result(), COMMAND, SOURCES, left_out=every),
+            "every arc")

@@ -6,6 +6,7 @@ import pytest
 
 from twinagebench import TwinageError, netlist
 from twinagebench.kit import KIT, Kit
+from conftest import resolved
 
 CASES = Path(__file__).parent / "cases"
 CELL = "sg13g2_dfrbp_2"
@@ -122,9 +123,9 @@ def test_port_list_and_order_are_the_kit_ones(kit, cell):
     assert header[2:] == ["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"]
 
 
-def test_write_places_cell_under_corner(kit, cell, tmp_path):
-    aged = netlist.write(CELL, "aged10y", pmos_shifts(cell), kit=kit, folder=tmp_path)
-    fresh = netlist.write(CELL, "typ", kit=kit, folder=tmp_path)
+def test_write_places_cell_under_corner(cell, tmp_path):
+    aged = netlist.write(resolved(CELL), "aged10y", pmos_shifts(cell), folder=tmp_path)
+    fresh = netlist.write(resolved(CELL), "typ", folder=tmp_path)
     assert aged == tmp_path / "aged10y" / f"{CELL}.sp"
     assert aged.read_text() == netlist.aged_text(cell, pmos_shifts(cell))
     assert fresh.read_text() == cell.text
@@ -169,11 +170,6 @@ def test_non_numeric_shift_names_device(cell, value):
 def test_non_numeric_offset_names_device(cell, value):
     with pytest.raises(TwinageError, match=r"\bXN2\b"):
         netlist.gate_sources(cell, {"XN2": value})
-
-
-def test_unknown_cell_names_it(kit, tmp_path):
-    with pytest.raises(TwinageError, match="sg13g2_nocell"):
-        netlist.write("sg13g2_nocell", "typ", kit=kit, folder=tmp_path)
 
 
 def test_wrong_kit_names_it(tmp_path):

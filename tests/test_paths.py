@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from twinagebench import TwinageError, characterise, paths
+from twinagebench import TwinageError, cells, characterise, paths
 from twinagebench.kit import Kit
 from twinagebench.paths import comparison, simulation, synthesis, timing
 from twinagebench.paths.pipeline import (DATA_SEQUENCE, STAGES, STAGES_PER_KIND, Library, Pipeline, Stage,
@@ -27,6 +27,13 @@ PS = 1e-12
 
 def report(case):
     return (CASES / case).read_text()
+
+
+@pytest.fixture(scope="module")
+def stage_cells(kit):
+    """Every cell of the stage kinds and the inverter, resolved as the check resolves them."""
+    names = sorted({cell for stage in STAGES.values() for cell in stage.cells})
+    return cells.resolve_all([*names, "sg13g2_inv_1"], kit)
 
 
 def cell_group(text, cell):
@@ -139,15 +146,15 @@ def stage_pipeline(kinds, per_kind=1):
     return choose_stages([library("typ.lib", cells)], stages, per_kind)
 
 
-def test_report_passes_each_stage_through_its_clock_pins():
+def test_report_passes_each_stage_through_its_clock_pins(stage_cells):
     flops = timing.parse_report(report("paths_report.rpt"), "paths_report.rpt")
-    timing.check_stages(flops, stage_pipeline([FLOP], 4), "paths_report.rpt")
+    timing.check_stages(flops, stage_pipeline([FLOP], 4), stage_cells, "paths_report.rpt")
 
     found = timing.parse_report(report("paths_report_stages.rpt"), "paths_report_stages.rpt")
     pipeline = stage_pipeline([FLOP, LATCH_PAIR, GATED])
     timing.check_clock(found, 0.1, "paths_report_stages.rpt")
     arrivals = timing.arrivals(found, pipeline.endpoints, "paths_report_stages.rpt")
-    timing.check_stages(found, pipeline, "paths_report_stages.rpt")
+    timing.check_stages(found, pipeline, stage_cells, "paths_report_stages.rpt")
     gated = next(path for path in found if path.endpoint == "out2")
     assert [row["pin"] for row in gated.rows[:3]] == ["clk", "_1_/GCLK", "_2_/CLK"]
     assert arrivals["out2"]["rise"] > arrivals["out0"]["rise"]
@@ -162,10 +169,11 @@ def test_report_passes_each_stage_through_its_clock_pins():
     (lambda text: text.replace("^ _5_/CLK (sg13g2_dfrbp_2)", "^ _5_/CLK (sg13g2_dfrbp_1)"),
      "rise path to out0 passes no rising CLK of a sg13g2_dfrbp_2"),
 ])
-def test_report_without_a_stage_clock_row_fails(change, message):
+def test_report_without_a_stage_clock_row_fails(stage_cells, change, message):
     found = timing.parse_report(change(report("paths_report_stages.rpt")), "paths_report_stages.rpt")
     with pytest.raises(TwinageError, match=message):
-        timing.check_stages(found, stage_pipeline([FLOP, LATCH_PAIR, GATED]), "paths_report_stages.rpt")
+        timing.check_stages(found, stage_pipeline([FLOP, LATCH_PAIR, GATED]), stage_cells,
+                            "paths_report_stages.rpt")
 
 
 def test_report_of_a_path_through_the_master_latch_fails():
@@ -275,16 +283,24 @@ def test_mapped_netlist_with_an_unknown_statement_fails():
         synthesis.read_netlist(CASES / "paths_mapped_garbled.v")
 
 
-def test_tied_pins_of_a_mapped_netlist_reach_the_supplies():
+def test_tied_pins_of_a_mapped_netlist_reach_the_supplies(stage_cells):
     mapped = synthesis.read_netlist(CASES / "paths_mapped_tied.v")
 
     (register,) = [instance for instance in mapped.instances if instance.cell == "sg13g2_sdfrbpq_1"]
     assert (register.pins["D"], register.pins["SCE"]) == ("1'b0", "1'b1")
-    line = next(line for line in simulation.instance_lines(mapped, Kit()) if line.startswith("Xq0_register "))
+    line = next(line for line in simulation.instance_lines(mapped, stage_cells) if line.startswith("Xq0_register "))
     nodes = dict(zip(Kit().subckt("sg13g2_sdfrbpq_1").ports, line.split()[1:-1]))
     assert (nodes["D"], nodes["SCD"], nodes["SCE"]) == ("VSS", "d0", "VDD")
     synthesis.check_mapping(mapped, choose_stages([library("typ.lib", ["sg13g2_sdfrbpq_1"])],
-                                                  {"scan": STAGES["sg13g2_sdfrbpq_1 scan path"]}, 1))
+                                                  {"scan": STAGES["sg13g2_sdfrbpq_1 scan path"]}, 1), stage_cells)
+
+
+def test_instance_of_a_cell_the_check_did_not_resolve_is_refused(stage_cells):
+    mapped = synthesis.read_netlist(CASES / "paths_mapped_tied.v")
+    others = {name: cell for name, cell in stage_cells.items() if name != "sg13g2_sdfrbpq_1"}
+
+    with pytest.raises(TwinageError, match="q0_register is a sg13g2_sdfrbpq_1, which the check did not resolve"):
+        simulation.instance_lines(mapped, others)
 
 
 def test_mapped_netlist_with_an_unknown_constant_fails(tmp_path):
@@ -294,9 +310,9 @@ def test_mapped_netlist_with_an_unknown_constant_fails(tmp_path):
         synthesis.read_netlist(path)
 
 
-def test_mapped_latch_pair_and_gated_stage_pass():
+def test_mapped_latch_pair_and_gated_stage_pass(stage_cells):
     mapped = synthesis.read_netlist(CASES / "paths_mapped_stages.v")
-    synthesis.check_mapping(mapped, stage_pipeline([LATCH_PAIR, GATED]))
+    synthesis.check_mapping(mapped, stage_pipeline([LATCH_PAIR, GATED]), stage_cells)
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -308,16 +324,16 @@ def test_mapped_latch_pair_and_gated_stage_pass():
     (".D(q0_master)", ".D(din)", "q0: D of _5_ \\(sg13g2_dlhrq_1\\) is on din, which 0 sg13g2_dllrq_1 drive"),
     ("sg13g2_dllrq_1 _4_", "sg13g2_dlhrq_1 _4_", "holds 2 sg13g2_dlhrq_1, the pipeline's stages need 1"),
 ])
-def test_mapped_stage_without_its_clock_gate_or_master_fails(tmp_path, old, new, message):
+def test_mapped_stage_without_its_clock_gate_or_master_fails(tmp_path, stage_cells, old, new, message):
     path = tmp_path / "paths_mapped_stages.v"
     text = (CASES / "paths_mapped_stages.v").read_text()
     assert old in text
     path.write_text(text.replace(old, new, 1))
     with pytest.raises(TwinageError, match=message):
-        synthesis.check_mapping(synthesis.read_netlist(path), stage_pipeline([LATCH_PAIR, GATED]))
+        synthesis.check_mapping(synthesis.read_netlist(path), stage_pipeline([LATCH_PAIR, GATED]), stage_cells)
 
 
-def test_stimulus_holds_every_enable_high(monkeypatch):
+def test_stimulus_holds_every_enable_high(monkeypatch, stage_cells):
     corner_paths, helper_path = library_paths(COMMITTED)
     header = simulation._header(read_library(corner_paths["typ"]), read_library(helper_path))
     corner = characterise.corners()["typ"]
@@ -331,11 +347,11 @@ def test_stimulus_holds_every_enable_high(monkeypatch):
     # the deck drives the enable, and refuses an input it has no waveform for
     monkeypatch.setattr(simulation, "write_cell_netlists", lambda *arguments: {})
     mapped = synthesis.read_netlist(CASES / "paths_mapped_stages.v")
-    job, _ = simulation.simulation_job("stages", mapped, corner, pipeline, header, Kit(), None)
+    job, _ = simulation.simulation_job("stages", mapped, corner, pipeline, header, stage_cells, None)
     assert f"Ven1 en1 0 PWL(0.000000e+00 {corner.vdd:g})" in job.deck.splitlines()
     mapped.inputs.append("en2")
     with pytest.raises(TwinageError, match="input en2 has no waveform"):
-        simulation.simulation_job("stages", mapped, corner, pipeline, header, Kit(), None)
+        simulation.simulation_job("stages", mapped, corner, pipeline, header, stage_cells, None)
 
 
 # pairing and limits
@@ -362,7 +378,7 @@ def outcome(fresh, aged):
     corners = characterise.corners()
     rows = [comparison.Row("typ", "out0", "rise", *fresh), comparison.Row("aged10y", "out0", "rise", *aged)]
     pipeline = Pipeline([FLOP], dict(STAGES), {}, [])
-    return comparison.Outcome(pipeline, rows, comparison.twins(rows, corners), {})
+    return comparison.Outcome(pipeline, rows, comparison.twins(rows, corners), {}, {})
 
 
 def test_aged_path_no_slower_than_fresh_fails():
@@ -377,25 +393,25 @@ def test_aged_path_no_slower_than_fresh_fails():
 
 # yosys, OpenSTA and ngspice
 
-def mapped_pipeline(folder, corner="typ", library_folder=COMMITTED, stages=STAGES):
+def mapped_pipeline(folder, resolved, corner="typ", library_folder=COMMITTED, stages=STAGES):
     corner_paths, helper_path = library_paths(library_folder)
     libraries = [read_library(path) for path in corner_paths.values()]
     helper = read_library(helper_path)
     pipeline = generate(libraries, folder / "pipeline.v", stages)
     chosen = read_library(corner_paths[corner])
-    mapped = synthesis.synthesise(folder / "pipeline.v", chosen, helper, folder / corner, pipeline)
+    mapped = synthesis.synthesise(folder / "pipeline.v", chosen, helper, folder / corner, pipeline, resolved)
     return pipeline, mapped, chosen, helper
 
 
-def test_latch_pairs_and_gated_stages_map_onto_their_cells(tmp_path):
+def test_latch_pairs_and_gated_stages_map_onto_their_cells(tmp_path, stage_cells):
     cells = read_library(CELLS_LIBRARY)
     helper = read_library(library_paths(COMMITTED)[1])
     pipeline = generate([cells], tmp_path / "pipeline.v")
     assert pipeline.kinds == [FLOP] * 2 + [LATCH_PAIR] * 2 + [GATED] * 2
 
     mapped = synthesis.read_netlist(synthesis.synthesise(tmp_path / "pipeline.v", cells, helper, tmp_path / "typ",
-                                                         pipeline))
-    synthesis.check_mapping(mapped, pipeline)
+                                                         pipeline, stage_cells))
+    synthesis.check_mapping(mapped, pipeline, stage_cells)
     counts = {cell: [instance.cell for instance in mapped.instances].count(cell)
               for cell in (FLOP, SLAVE, MASTER, GATE)}
     assert counts == {FLOP: 4, SLAVE: 2, MASTER: 2, GATE: 2}
@@ -416,50 +432,51 @@ def test_latch_pairs_and_gated_stages_map_onto_their_cells(tmp_path):
             assert (register.cell, register.pins["CLK"]) == (FLOP, "clk")
 
 
-def test_library_without_the_clock_gate_leaves_the_gated_stages_out(tmp_path):
+def test_library_without_the_clock_gate_leaves_the_gated_stages_out(tmp_path, stage_cells):
     folder = libraries_without_cell(tmp_path / "liberty", GATE)
-    pipeline, mapped, chosen, helper = mapped_pipeline(tmp_path, "typ", folder)
+    pipeline, mapped, chosen, helper = mapped_pipeline(tmp_path, stage_cells, "typ", folder)
 
     assert GATED in pipeline.left_out_kinds and GATED not in pipeline.kinds
     assert sorted(pipeline.left_out[GATE]) == sorted(path.name for path in library_paths(folder)[0].values())
     assert not pipeline.enables and "input en" not in pipeline.text
     netlist = synthesis.read_netlist(mapped)
-    synthesis.check_mapping(netlist, pipeline)
+    synthesis.check_mapping(netlist, pipeline, stage_cells)
     assert GATE not in {instance.cell for instance in netlist.instances}
-    timed = timing.time_paths(mapped, chosen, helper, pipeline, tmp_path / "sta")
+    timed = timing.time_paths(mapped, chosen, helper, pipeline, stage_cells, tmp_path / "sta")
     assert sorted(timed, key=comparison._natural) == pipeline.endpoints
 
 
 @pytest.mark.ngspice
-def test_netlist_without_an_endpoint_driver_fails_the_count(tmp_path):
-    pipeline, mapped, chosen, helper = mapped_pipeline(tmp_path)
+def test_netlist_without_an_endpoint_driver_fails_the_count(tmp_path, stage_cells):
+    pipeline, mapped, chosen, helper = mapped_pipeline(tmp_path, stage_cells)
     count = len(pipeline.endpoints)
-    assert len(timing.time_paths(mapped, chosen, helper, pipeline, tmp_path / "whole")) == count
+    assert len(timing.time_paths(mapped, chosen, helper, pipeline, stage_cells, tmp_path / "whole")) == count
 
     text = mapped.read_text()
     driver = re.search(r"^\s*sg13g2_inv_1 out1_inverter \(.*?\);\n", text, re.M | re.S)
     assert driver
     mapped.write_text(text[:driver.start()] + text[driver.end():])
     with pytest.raises(TwinageError, match=f"{count - 1} rise paths for the pipeline's {count} known endpoints"):
-        timing.time_paths(mapped, chosen, helper, pipeline, tmp_path / "short")
+        timing.time_paths(mapped, chosen, helper, pipeline, stage_cells, tmp_path / "short")
 
 
 @pytest.mark.ngspice
 @pytest.mark.parametrize("corner", ["typ", "aged10y"])
-def test_cell_left_out_of_one_library_still_maps_and_times(tmp_path, corner):
+def test_cell_left_out_of_one_library_still_maps_and_times(tmp_path, stage_cells, corner):
     folder = libraries_with_extra_cell(tmp_path / "liberty", corner)
     stages = other_stages()
     for mapped_corner in characterise.corners():
-        pipeline, mapped, chosen, helper = mapped_pipeline(tmp_path / mapped_corner, mapped_corner, folder, stages)
+        pipeline, mapped, chosen, helper = mapped_pipeline(tmp_path / mapped_corner, stage_cells, mapped_corner,
+                                                           folder, stages)
         assert pipeline.left_out[OTHER] == [library_paths(folder)[0][
             "aged10y" if corner == "typ" else "typ"].name]
         netlist = synthesis.read_netlist(mapped)
-        synthesis.check_mapping(netlist, pipeline)
+        synthesis.check_mapping(netlist, pipeline, stage_cells)
         registers = sorted(cell for number in range(len(pipeline.kinds)) for cell in pipeline.stage(number).cells)
         count = len(pipeline.endpoints)
         assert sorted(instance.cell for instance in netlist.instances) == sorted(
             registers + ["sg13g2_inv_1"] * (2 * count - 1))
-        timed = timing.time_paths(mapped, chosen, helper, pipeline, tmp_path / mapped_corner / "sta")
+        timed = timing.time_paths(mapped, chosen, helper, pipeline, stage_cells, tmp_path / mapped_corner / "sta")
         assert sorted(timed, key=comparison._natural) == pipeline.endpoints
 
 

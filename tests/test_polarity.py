@@ -1,6 +1,6 @@
 import pytest
 
-from twinagebench import characterise
+from twinagebench import cells, characterise
 from twinagebench.kit import Kit
 
 SLEW = 0.0186
@@ -11,11 +11,12 @@ LOAD = 0.001
 def test_aged_clock_to_q_is_slower_at_fast_clock(tmp_path):
     kit = Kit()
     corners = characterise.corners()
+    cell = cells.resolve("sg13g2_dfrbp_2", kit)
     found = {}
     for name in ("typ", "aged10y"):
-        path = characterise.write_netlist("sg13g2_dfrbp_2", corners[name], kit, tmp_path / "netlist")
-        found[name] = characterise.single_point("sg13g2_dfrbp_2", "CLK_to_Q", name, SLEW, LOAD, path,
-                                                tmp_path / "runs", kit=kit)
+        path = characterise.write_netlist(cell, corners[name], tmp_path / "netlist")
+        found[name] = characterise.single_point(cell, "CLK_to_Q", name, SLEW, LOAD, path, tmp_path / "runs",
+                                                kit=kit)
 
     for table in ("cell_rise", "cell_fall"):
         change = found["aged10y"][table] - found["typ"][table]

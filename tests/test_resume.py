@@ -1,6 +1,6 @@
 import pytest
 
-from twinagebench import characterise
+from twinagebench import cells, characterise
 from conftest import Stopped, launching
 
 CELL = "sg13g2_inv_1"
@@ -10,7 +10,8 @@ DECKS = 4
 
 
 def build(runs, kit):
-    return characterise.characterise(CELL, ["typ"], indexes=GRID, subset=True, rounds=0, runs=runs, kit=kit)
+    return characterise.characterise(cells.resolve(CELL, kit), ["typ"], indexes=GRID, subset=True, rounds=0,
+                                     runs=runs, kit=kit)
 
 
 @pytest.mark.ngspice

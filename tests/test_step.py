@@ -1,6 +1,6 @@
 import pytest
 
-from twinagebench import characterise
+from twinagebench import cells, characterise
 from twinagebench.kit import Kit
 
 FASTEST_SLEW = 0.0186
@@ -14,12 +14,13 @@ AGREEMENT = 0.5e-12
 def test_template_step_agrees_with_half_picosecond_run(tmp_path, arc):
     kit = Kit()
     corner = characterise.corners()["typ"]
-    path = characterise.write_netlist("sg13g2_dfrbp_2", corner, kit, tmp_path / "netlist")
+    cell = cells.resolve("sg13g2_dfrbp_2", kit)
+    path = characterise.write_netlist(cell, corner, tmp_path / "netlist")
 
-    template = characterise.single_point("sg13g2_dfrbp_2", arc, "typ", FASTEST_SLEW, SMALLEST_LOAD, path,
-                                         tmp_path / "runs", kit=kit)
-    reference = characterise.single_point("sg13g2_dfrbp_2", arc, "typ", FASTEST_SLEW, SMALLEST_LOAD, path,
-                                          tmp_path / "runs", step=REFERENCE_STEP, kit=kit)
+    template = characterise.single_point(cell, arc, "typ", FASTEST_SLEW, SMALLEST_LOAD, path, tmp_path / "runs",
+                                         kit=kit)
+    reference = characterise.single_point(cell, arc, "typ", FASTEST_SLEW, SMALLEST_LOAD, path, tmp_path / "runs",
+                                          step=REFERENCE_STEP, kit=kit)
 
     for table in characterise.TABLES:
         difference = template[table] - reference[table]

@@ -3,7 +3,7 @@ from types import SimpleNamespace
 import numpy
 import pytest
 
-from twinagebench import TwinageError, arcs, characterise
+from twinagebench import TwinageError, arcs, cells, characterise
 from twinagebench.arcs import State
 
 CELL = arcs.cell("sg13g2_dfrbp_2")
@@ -295,8 +295,8 @@ def test_deck_sweeps_only_the_timed_output(kit, header, grids, pin, other, first
     arc = CELL.arc("CLK", pin)
     loads = [load * header.capacitance_scale for load in grids[pin].index_2[first_load:]]
 
-    job, _ = characterise.edge_job("case", CELL, arc, arc.states[0], TYP, SLEW, loads,
-                                   smallest_loads(header, grids), header, "cell.sp", kit)
+    job, _ = characterise.edge_job("case", cells.resolve(CELL.name, kit), arc, arc.states[0], TYP, SLEW, loads,
+                                   smallest_loads(header, grids), header, "cell.sp")
 
     found = capacitors(job.deck)
     assert set(found) == {f"CLOAD_{pin}", f"CLOAD_{other}"}

@@ -1,6 +1,6 @@
 import pytest
 
-from twinagebench import arcs, characterise, spice
+from twinagebench import arcs, cells, characterise, spice
 from twinagebench.kit import Kit
 from twinagebench.raw import read_raw
 
@@ -11,7 +11,8 @@ RAMP = 50e-12
 
 def both_active(kit, corner, folder, first):
     """Output levels once clear and preset are both held active, the pin named first going low first."""
-    netlist = characterise.write_netlist(CELL.name, corner, kit, folder / "netlist")
+    resolved = cells.resolve(CELL.name, kit)
+    netlist = characterise.write_netlist(resolved, corner, folder / "netlist")
     waves = {pin: characterise.Waveform(1 if pin in CELL.asynchronous_pins() else 0, corner.vdd)
              for pin in CELL.inputs}
     second = "SET_B" if first == "RESET_B" else "RESET_B"
@@ -19,9 +20,8 @@ def both_active(kit, corner, folder, first):
     waves[second].to(0, 1.5e-9, RAMP)
     deck = spice.render(
         "capacitance.sp",
-        **characterise._cell_fields(f"{CELL.name} clear and preset active", CELL, kit.subckt(CELL.name), corner,
-                                    netlist, "\n".join(f"V{pin} {pin} 0 PWL({wave.pwl()})"
-                                                       for pin, wave in waves.items()),
+        **characterise._cell_fields(f"{CELL.name} clear and preset active", resolved, corner, netlist,
+                                    "\n".join(f"V{pin} {pin} 0 PWL({wave.pwl()})" for pin, wave in waves.items()),
                                     [f"CLOAD_{output} {output} 0 1e-15" for output in CELL.outputs]),
         step="3e-12", stop="3e-9", vectors="v(q) v(q_n)")
     result = spice.run(spice.Job(f"both_active_{first}", deck, ["capacitance.raw"]), folder / "runs", kit).check()
@@ -52,11 +52,11 @@ def test_clear_and_preset_together_give_the_stored_levels_of_the_ff_group(tmp_pa
 def test_unselected_scan_data_pin_leaves_the_clear_arc_alone(tmp_path):
     # the clear and preset arcs hold SCD low with SCE low, which this comparison justifies
     kit = Kit()
-    cell = arcs.cell("sg13g2_sdfrbpq_1")
-    arc = cell.arc("RESET_B", "Q")
-    characteriser = characterise.Characteriser(cell.name, ["typ"], kit=kit, runs=tmp_path / "runs",
+    cell = cells.resolve("sg13g2_sdfrbpq_1", kit)
+    arc = cell.entry.arc("RESET_B", "Q")
+    characteriser = characterise.Characteriser(cell, ["typ"], kit=kit, runs=tmp_path / "runs",
                                                netlists=tmp_path / "netlist")
-    index = characteriser.kit_index(arc)
+    index = cell.kit_grids[arc.pin]
     slew, load = index.index_1[2], index.index_2[2]
     states = {scan: arcs.State(tuple(sorted({**dict(arc.states[0].levels), "SCD": scan}.items())))
               for scan in (0, 1)}

@@ -4,11 +4,11 @@ import shutil
 from pathlib import Path
 
 from . import TwinageError, arcs, characterise, liberty, sources
+from .cells import GRIDS, committed_grid, resolve_all
 from .kit import Kit
 
 ROOT = Path(__file__).resolve().parent.parent
 RESULTS = ROOT / "build" / "characterise"
-GRIDS = ROOT / "liberty" / "grids.json"
 CENTRES = ROOT / "reports" / "accuracy_centres.csv"
 CENTRES_FULL = ROOT / "build" / "accuracy_centres_full.csv"
 DERATE = ROOT / "liberty" / "derate_aged10y.csv"
@@ -93,12 +93,11 @@ def misses(result):
     return found
 
 
-def write_fragments(result, folder, command, source_digest):
+def write_fragments(cell, result, folder, command, source_digest):
     """Fragments of every corner without the arcs that miss; returns the left-out arcs with their worst miss.
 
     A corner at which every arc misses writes no fragment.
     """
-    cell = arcs.cell(result["cell"])
     found = misses(result)
     left_out = {}
     for corner_name in result["corners"]:
@@ -106,13 +105,12 @@ def write_fragments(result, folder, command, source_digest):
         path = Path(folder) / "cells" / corner_name / f"{result['cell']}.lib"
         if missed:
             left_out[corner_name] = missed
-        if len(missed) == len(cell.arcs):
+        if len(missed) == len(cell.entry.arcs):
             if path.exists():
                 path.unlink()
             continue
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(liberty.fragment(result["cell"], corner_name, result, command, source_digest,
-                                         left_out=set(missed)))
+        path.write_text(liberty.fragment(cell, corner_name, result, command, source_digest, left_out=set(missed)))
     return left_out
 
 
@@ -177,7 +175,7 @@ def write_worst_centres(rows, path, command, source_digest):
     return worst
 
 
-def write_accuracy_report(results, rows, path, command, source_digest):
+def write_accuracy_report(results, resolved, rows, path, command, source_digest):
     """The worst interval centre of each cell, corner and arc, and the grid it was checked on."""
     lines = report_head(
         command, source_digest, "Interval centres",
@@ -189,9 +187,8 @@ def write_accuracy_report(results, rows, path, command, source_digest):
         ("cell", "corner", "arc", "grid", "refinement rounds", "centres", "worst error (ps)", "worst error (%)",
          "worst of bound"))
     for result in results:
-        cell = arcs.cell(result["cell"])
         for corner in result["corners"]:
-            for arc in cell.arcs:
+            for arc in resolved[result["cell"]].entry.arcs:
                 found = [row for row in rows if row["cell"] == result["cell"] and row["corner"] == corner
                          and row["arc"] == arc.name]
                 if not found:
@@ -256,14 +253,13 @@ def write_derate(results, path, points, report, command, source_digest):
     return rows, summary
 
 
-def state_spreads(results):
+def state_spreads(results, resolved):
     """For each arc with more than one state, the greatest spread between its states at the grid's corners."""
     rows = []
     for result in results:
-        cell = arcs.cell(result["cell"])
         picoseconds = result["time_unit"] / 1e-12
         for corner, found in result["corners"].items():
-            for arc in cell.arcs:
+            for arc in resolved[result["cell"]].entry.arcs:
                 if len(arc.states) < 2:
                     continue
                 index = result["indexes"][arc.pin]
@@ -286,8 +282,8 @@ def state_spreads(results):
     return rows
 
 
-def write_state_spread(results, path, command, source_digest):
-    rows = state_spreads(results)
+def write_state_spread(results, resolved, path, command, source_digest):
+    rows = state_spreads(results, resolved)
     lines = report_head(
         command, source_digest, "Spread between sensitising states",
         "An arc measured in several states gets a timing group for each state and a group without `when` "
@@ -301,7 +297,7 @@ def write_state_spread(results, path, command, source_digest):
                      f"{row['slowest_ps']:.2f} | {row['spread_ps']:.2f} | "
                      f"{100 * row['spread_ps'] / row['fastest_ps']:.2f} |")
     single = [f"{result['cell']} {arc.name} ({arc.states[0].name})" for result in results
-              for arc in arcs.cell(result["cell"]).arcs if len(arc.states) == 1 and arc.conditional]
+              for arc in resolved[result["cell"]].entry.arcs if len(arc.states) == 1 and arc.conditional]
     if single:
         lines += ["", "These arcs are sensitised in one state only, so they have no spread. Each keeps a timing group "
                   "with that state's `when` beside its group without: " + ", ".join(single) + "."]
@@ -372,7 +368,8 @@ def write_libraries(folder, results, command, source_digest, kit, committed=None
                     if path.name not in names]
         if not own:
             continue
-        cell_results = [given.get(path.stem) or {"cell": path.stem, "indexes": committed_indexes(path.stem)}
+        cell_results = [given.get(path.stem)
+                        or {"cell": path.stem, "indexes": committed_grid(path.stem, GRIDS)["indexes"]}
                         for path in own]
         text = merge_corner(corner, own, header, command, source_digest, cell_results)
         path = merged_path(folder, corner)
@@ -381,10 +378,10 @@ def write_libraries(folder, results, command, source_digest, kit, committed=None
     return paths
 
 
-def helper_library(result, folder, command, source_digest, kit):
+def helper_library(cell, result, folder, command, source_digest, kit):
     """The kit inverters of the timed paths, characterised by our own engine, at the typical corner."""
     corner = characterise.corners()["typ"]
-    left_out = write_fragments(result, Path(folder) / "helper", command, source_digest)
+    left_out = write_fragments(cell, result, Path(folder) / "helper", command, source_digest)
     if left_out:
         raise BuildError(f"helper cell {result['cell']} misses an interval centre: {left_out}")
     fragments = sorted((Path(folder) / "helper" / "cells" / "typ").glob("*.lib"))
@@ -405,16 +402,16 @@ def write_grids(cells, command, source_digest):
                                  "cells": cells}, indent=1) + "\n")
 
 
-def write_reports(results, helper_results, command, source_digest):
+def write_reports(results, helper_results, resolved, command, source_digest):
     """grids.json and the accuracy, derate and state-spread reports, from the results of every cell."""
     write_grids({result["cell"]: grid_entry(result) for result in results + helper_results}, command,
                 source_digest)
     rows = write_centres(results + helper_results, CENTRES_FULL, command, source_digest)
     write_worst_centres(rows, CENTRES, command, source_digest)
-    write_accuracy_report(results + helper_results, rows, ROOT / "reports" / "accuracy_centres.md", command,
-                          source_digest)
+    write_accuracy_report(results + helper_results, resolved, rows, ROOT / "reports" / "accuracy_centres.md",
+                          command, source_digest)
     write_derate(results, DERATE, DERATE_POINTS, DERATE_REPORT, command, source_digest)
-    write_state_spread(results, ROOT / "reports" / "state_spread.md", command, source_digest)
+    write_state_spread(results, resolved, ROOT / "reports" / "state_spread.md", command, source_digest)
     write_pin_capacitance(results + helper_results, PIN_CAPACITANCE, command, source_digest)
 
 
@@ -422,22 +419,23 @@ def full(cells=arcs.LIBRARY_CELLS, helpers=arcs.HELPER_CELLS, folder=liberty.COM
          ledger=None):
     kit = Kit()
     source_digest = library_digest(kit=kit)
+    resolved = resolve_all([*cells, *helpers], kit, GRIDS)
     results, left_out = [], {}
     for name in cells:
-        result = characterise.characterise(name, kit=kit, ledger=ledger)
+        result = characterise.characterise(resolved[name], kit=kit, ledger=ledger)
         save(dict(result, sources=source_digest))
         results.append(result)
-        missed = write_fragments(result, folder, command, source_digest)
+        missed = write_fragments(resolved[name], result, folder, command, source_digest)
         if missed:
             left_out[name] = missed
     helper_results = []
     for name in helpers:
-        result = characterise.characterise(name, ["typ"], kit=kit, ledger=ledger)
+        result = characterise.characterise(resolved[name], ["typ"], kit=kit, ledger=ledger)
         save(dict(result, sources=source_digest))
         helper_results.append(result)
-        helper_library(result, folder, command, source_digest, kit)
+        helper_library(resolved[name], result, folder, command, source_digest, kit)
     write_libraries(folder, results, command, source_digest, kit)
-    write_reports(results, helper_results, command, source_digest)
+    write_reports(results, helper_results, resolved, command, source_digest)
     return results, left_out
 
 
@@ -470,18 +468,20 @@ def some(cell_names, corner_names=None, folder=liberty.COMMITTED, command=FULL_C
     if stale:
         raise BuildError(f"{stale[0]} was made from other sources, so run {FULL_COMMAND} to rebuild every cell")
 
+    # the reports cover every cell, so every cell is resolved
+    resolved = resolve_all([*arcs.LIBRARY_CELLS, *arcs.HELPER_CELLS], kit, GRIDS)
     results, left_out = [], {}
     for name in cell_names:
         if partial:
             # a corner built alone keeps the grid that every corner was refined on, and is not refined again
-            grid = committed_grid(name)
-            result = characterise.characterise(name, corner_names, indexes=grid["indexes"], rounds=0, kit=kit,
-                                               ledger=ledger)
+            grid = resolved[name].committed_grid()
+            result = characterise.characterise(resolved[name], corner_names, indexes=grid["indexes"], rounds=0,
+                                               kit=kit, ledger=ledger)
             result["rounds"] = grid["rounds"]
         else:
-            result = characterise.characterise(name, kit=kit, ledger=ledger)
+            result = characterise.characterise(resolved[name], kit=kit, ledger=ledger)
         results.append(result)
-        missed = write_fragments(result, folder, command, source_digest)
+        missed = write_fragments(resolved[name], result, folder, command, source_digest)
         if missed:
             left_out[name] = missed
         saved = current_result(name, source_digest)
@@ -504,7 +504,7 @@ def some(cell_names, corner_names=None, folder=liberty.COMMITTED, command=FULL_C
             update_grids(results, command, source_digest)
         return results, left_out, f"no current result of {', '.join(lacking)} in {RESULTS}"
     write_reports([whole[name] for name in arcs.LIBRARY_CELLS], [whole[name] for name in arcs.HELPER_CELLS],
-                  command, source_digest)
+                  resolved, command, source_digest)
     return results, left_out, None
 
 
@@ -534,35 +534,21 @@ def benchmark(ledger, processor, wall, cores):
     return lines
 
 
-def committed_grid(cell_name, path=None):
-    """The committed grid of one cell, with the refinement rounds that made it."""
-    path = Path(path or GRIDS)
-    if not path.is_file():
-        raise BuildError(f"{path} is missing, so {cell_name} has no committed grid")
-    data = json.loads(path.read_text())
-    if cell_name not in data.get("cells", {}):
-        raise BuildError(f"{path} has no grid for {cell_name}")
-    return data["cells"][cell_name]
-
-
-def committed_indexes(cell_name, path=None):
-    return committed_grid(cell_name, path)["indexes"]
-
-
 def sample(cells=SAMPLE_CELLS, folder=liberty.BUILT, command=SAMPLE_COMMAND):
     """CI's rebuild: the sample cells at every corner, the fixed subset of centres, merged libraries."""
     kit = Kit()
     source_digest = library_digest(kit=kit)
+    resolved = resolve_all(cells, kit, GRIDS)
     if Path(folder).exists():
         shutil.rmtree(folder)
     results, failures = [], []
     for name in cells:
         # the sample runs in a folder of its own, so that it leaves the full build's kept runs alone
-        result = characterise.characterise(name, indexes=committed_indexes(name), subset=True, rounds=0,
-                                           runs=SAMPLE / "runs", kit=kit)
+        result = characterise.characterise(resolved[name], indexes=resolved[name].committed_grid()["indexes"],
+                                           subset=True, rounds=0, runs=SAMPLE / "runs", kit=kit)
         save(result, SAMPLE)
         results.append(result)
-        write_fragments(result, folder, command, source_digest)
+        write_fragments(resolved[name], result, folder, command, source_digest)
         picoseconds = result["time_unit"] / 1e-12
         for (corner, arc), check in misses(result).items():
             failures.append(f"{name} {corner} {arc} {check['table']}: interpolation off by "

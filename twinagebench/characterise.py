@@ -68,17 +68,16 @@ def corners(limits=LIMITS):
     return found
 
 
-def shifts(cell_name, corner, kit):
+def shifts(cell, corner):
     """Threshold shift of every PMOS: the bound at duty 0.5 until the activity profiles exist."""
     if not corner.aged:
         return None
-    subckt = kit.subckt(cell_name)
     value = nbti.shift(duty=0.5, vgs=corner.vdd)
-    return {device: value for device, _, kind in netlist.transistors(subckt) if kind == "pmos"}
+    return {device: value for device, _, kind in cell.transistors if kind == "pmos"}
 
 
-def write_netlist(cell_name, corner, kit, folder=netlist.NETLISTS):
-    return netlist.write(cell_name, corner.name, shifts(cell_name, corner, kit), kit=kit, folder=folder)
+def write_netlist(cell, corner, folder=netlist.NETLISTS):
+    return netlist.write(cell, corner.name, shifts(cell, corner), folder=folder)
 
 
 # stimulus
@@ -242,26 +241,25 @@ def _format(values):
     return " ".join(f"{value:.6e}" for value in values)
 
 
-def _cell_fields(title, cell, subckt, corner, netlist_path, sources, capacitors):
+def _cell_fields(title, cell, corner, netlist_path, sources, capacitors):
     """Fields that every deck of one cell instance shares."""
     return {"title": title, "netlist": str(netlist_path), "temperature": f"{corner.temperature:g}",
-            "vdd": f"{corner.vdd:g}", "sources": sources, "ports": " ".join(subckt.ports), "cell": cell.name,
+            "vdd": f"{corner.vdd:g}", "sources": sources, "ports": " ".join(cell.ports), "cell": cell.name,
             "loads": "\n".join(capacitors)}
 
 
-def edge_job(name, cell, arc, state, corner, slew, loads, smallest_loads, header, netlist_path, kit, steps=None,
+def edge_job(name, cell, arc, state, corner, slew, loads, smallest_loads, header, netlist_path, steps=None,
              largest=None):
     """One deck: one arc, one state, one input slew, every load of the timed output."""
-    subckt = kit.subckt(cell.name)
-    stim = stimulus(cell, arc, state, slew, max(loads) if largest is None else largest, header, corner.vdd)
+    stim = stimulus(cell.entry, arc, state, slew, max(loads) if largest is None else largest, header, corner.vdd)
     sources = "\n".join(f"V{pin} {pin} 0 PWL({wave.pwl()})" for pin, wave in stim.waveforms.items())
     capacitors = [f"CLOAD_{arc.pin} {arc.pin} 0 {loads[0]:.6e}"]
-    for output in cell.untimed_outputs(arc.pin):
+    for output in cell.entry.untimed_outputs(arc.pin):
         capacitors.append(f"CLOAD_{output} {output} 0 {smallest_loads[output]:.6e}")
     steps = steps or [largest_step(load) for load in loads]
     deck = spice.render(
         "edge.sp",
-        **_cell_fields(f"{cell.name} {arc.name} {state.name} {corner.name} slew {slew:.4e}", cell, subckt, corner,
+        **_cell_fields(f"{cell.name} {arc.name} {state.name} {corner.name} slew {slew:.4e}", cell, corner,
                        netlist_path, sources, capacitors),
         timed_loads=_format(loads),
         stops=_format([stim.phases_at(load)[-1].end + STOP_MARGIN for load in loads]),
@@ -322,12 +320,12 @@ class Point:
 
 
 class Characteriser:
-    """Runs the decks of one cell at every corner and holds the tables in library units."""
+    """Runs the decks of one resolved cell at every corner and holds the tables in library units."""
 
-    def __init__(self, cell_name, corner_names=None, kit=None, runs=spice.RUNS, netlists=netlist.NETLISTS,
+    def __init__(self, cell, corner_names=None, kit=None, runs=spice.RUNS, netlists=netlist.NETLISTS,
                  label=None, ledger=None):
         self.kit = kit or Kit()
-        self.cell = arcs.cell(cell_name)
+        self.cell = cell
         self.header = self.kit.header("typ")
         all_corners = corners()
         names = corner_names or list(all_corners)
@@ -336,18 +334,11 @@ class Characteriser:
             raise CharacteriseError(f"corner {unknown[0]} is not in the specification")
         self.corners = [all_corners[name] for name in names]
         self.runs = Path(runs)
-        self.netlists = {corner.name: write_netlist(cell_name, corner, self.kit, netlists)
-                         for corner in self.corners}
-        self.label = label or cell_name
+        self.netlists = {corner.name: write_netlist(cell, corner, netlists) for corner in self.corners}
+        self.label = label or cell.name
         self.ledger = ledger
         self.time = self.header.time_scale
         self.farad = self.header.capacitance_scale
-
-    def kit_index(self, arc):
-        # the kit writes the release of an open latch for sg13g2_dllrq_1 only, so a release takes its output's grid
-        if arc.release:
-            return self.kit.output_index(self.cell.name, arc.pin)
-        return self.kit.cell_index(self.cell.name, arc.pin, arc.related_pin, arc.timing_type)
 
     def smallest_loads(self, indexes):
         return {pin: index[1][0] * self.farad for pin, index in indexes.items()}
@@ -363,7 +354,7 @@ class Characteriser:
             largest = None if point.largest is None else point.largest * self.farad
             job, stim = edge_job(name, self.cell, point.arc, point.state, corner, point.slew * self.time,
                                  loads, self.smallest_loads(indexes), self.header,
-                                 self.netlists[corner.name], self.kit, largest=largest)
+                                 self.netlists[corner.name], largest=largest)
             jobs.append(job)
             plans.append((point, corner, stim, loads))
         results = spice.run_all(jobs, self.runs, self.kit, label=f"{self.label} {tag}", ledger=self.ledger)
@@ -391,19 +382,18 @@ class Characteriser:
         """
         jobs, plans = [], []
         for corner in self.corners:
-            for pin in self.cell.inputs:
-                for state in arcs.capacitance_states(self.cell, pin):
+            for pin in self.cell.entry.inputs:
+                for state in arcs.capacitance_states(self.cell.entry, pin):
                     name = f"{self.cell.name}/{tag}/{corner.name}/{pin}/{state.name}"
                     job, windows = capacitance_job(name, self.cell, pin, state, corner, self.header,
-                                                   self.smallest_loads(indexes), self.netlists[corner.name],
-                                                   self.kit)
+                                                   self.smallest_loads(indexes), self.netlists[corner.name])
                     jobs.append(job)
                     plans.append((corner, pin, state, windows))
         results = spice.run_all(jobs, self.runs, self.kit, label=f"{self.label} {tag}", ledger=self.ledger)
         states, failures = {}, []
         for result, (corner, pin, state, windows) in zip(results, plans):
             try:
-                values = measure_capacitance(result, self.cell, pin, windows, corner.vdd)
+                values = measure_capacitance(result, self.cell.entry, pin, windows, corner.vdd)
             except TwinageError as error:
                 failures.append(str(error))
                 continue
@@ -424,7 +414,7 @@ class Characteriser:
         """A deck for every slew of every table, holding only the loads not in known yet."""
         points = []
         for corner in self.corners:
-            for arc in self.cell.arcs:
+            for arc in self.cell.entry.arcs:
                 index_1, index_2 = indexes[arc.pin]
                 for state in arc.states:
                     for slew in index_1:
@@ -439,7 +429,7 @@ class Characteriser:
         """{corner: {arc name: {state name: {table: Table}}}} from grid measurements."""
         found = {}
         for corner in self.corners:
-            for arc in self.cell.arcs:
+            for arc in self.cell.entry.arcs:
                 index_1, index_2 = indexes[arc.pin]
                 for state in arc.states:
                     tables = {}
@@ -458,22 +448,22 @@ def accuracy_limit(value, time_unit):
 
 # pin capacitance by charge
 
-def capacitance_job(name, cell, pin, state, corner, header, smallest_loads, netlist_path, kit):
+def capacitance_job(name, cell, pin, state, corner, header, smallest_loads, netlist_path):
     """Writes the state's stored value, then drives one input through a rise and a fall with the others held."""
-    arcs.check_capacitance_state(cell, pin, state)
-    subckt = kit.subckt(cell.name)
+    entry = cell.entry
+    arcs.check_capacitance_state(entry, pin, state)
     levels = dict(state.levels)
-    variable = cell.storage["variables"][0] if cell.storage else None
+    variable = entry.storage["variables"][0] if entry.storage else None
     stored = levels.pop(variable, 0) if variable else 0
     target = {**levels, pin: 0}
     if variable:
-        moves = arcs.writing(cell, target, stored)
+        moves = arcs.writing(entry, target, stored)
     else:
-        moves = [{other: target[other] if number <= count else 0 for number, other in enumerate(cell.inputs)}
-                 for count, moved in enumerate(cell.inputs) if target[moved]]
+        moves = [{other: target[other] if number <= count else 0 for number, other in enumerate(entry.inputs)}
+                 for count, moved in enumerate(entry.inputs) if target[moved]]
 
     # one input moves at a time, each given the settling time of the smallest loads
-    waves = {other: Waveform(0, corner.vdd) for other in cell.inputs}
+    waves = {other: Waveform(0, corner.vdd) for other in entry.inputs}
     time = 0.5e-9
     for move in moves:
         for other, wave in waves.items():
@@ -487,14 +477,14 @@ def capacitance_job(name, cell, pin, state, corner, header, smallest_loads, netl
         windows.append(("rise" if level else "fall", start, start + SIDE_RAMP + SETTLE_BASE))
         start += SIDE_RAMP + SETTLE_BASE
     sources = [f"V{other} {other} 0 PWL({wave.pwl()})" for other, wave in waves.items()]
-    capacitors = [f"CLOAD_{output} {output} 0 {smallest_loads[output]:.6e}" for output in cell.outputs]
+    capacitors = [f"CLOAD_{output} {output} 0 {smallest_loads[output]:.6e}" for output in entry.outputs]
     deck = spice.render(
         "capacitance.sp",
-        **_cell_fields(f"{cell.name} {pin} capacitance {state.name} {corner.name}", cell, subckt, corner,
+        **_cell_fields(f"{cell.name} {pin} capacitance {state.name} {corner.name}", cell, corner,
                        netlist_path, "\n".join(sources), capacitors),
         step=f"{STEP_BASE:.3e}",
         stop=f"{start + 0.1e-9:.6e}",
-        vectors=f"v({pin.lower()}) i(v{pin.lower()}) " + " ".join(f"v({output.lower()})" for output in cell.outputs),
+        vectors=f"v({pin.lower()}) i(v{pin.lower()}) " + " ".join(f"v({output.lower()})" for output in entry.outputs),
     )
     return spice.Job(name, deck, ["capacitance.raw"]), windows
 
@@ -594,7 +584,7 @@ def check_centres(characteriser, indexes, tables, subset, tag, checked=None):
     """
     points, plan = [], {}
     for corner in characteriser.corners:
-        for arc in characteriser.cell.arcs:
+        for arc in characteriser.cell.entry.arcs:
             index_1, index_2 = indexes[arc.pin]
             first = Table(index_1, index_2, [[0.0] * len(index_2)] * len(index_1))
             done = (checked or {}).get(arc.pin, set())
@@ -612,7 +602,7 @@ def check_centres(characteriser, indexes, tables, subset, tag, checked=None):
     measured = characteriser.measure(points, indexes, tag) if points else {}
     checks = []
     for corner in characteriser.corners:
-        for arc in characteriser.cell.arcs:
+        for arc in characteriser.cell.entry.arcs:
             centres = plan[(corner.name, arc.name)]
             index_2 = indexes[arc.pin][1]
             for state in arc.states:
@@ -692,20 +682,13 @@ def standing_checks(checks, indexes, refined, cell):
     return kept, pairs
 
 
-def characterise(cell_name, corner_names=None, indexes=None, subset=False, rounds=REFINEMENT_ROUNDS,
+def characterise(cell, corner_names=None, indexes=None, subset=False, rounds=REFINEMENT_ROUNDS,
                  runs=spice.RUNS, kit=None, ledger=None):
-    """Tables, capacitances and centre checks of one cell at every corner, refined together."""
-    characteriser = Characteriser(cell_name, corner_names, kit=kit, runs=runs, ledger=ledger)
-    cell = characteriser.cell
-    templates = {}
+    """Tables, capacitances and centre checks of one resolved cell at every corner, refined together."""
+    characteriser = Characteriser(cell, corner_names, kit=kit, runs=runs, ledger=ledger)
     if indexes is None:
-        indexes = {}
-        for arc in cell.arcs:
-            found = characteriser.kit_index(arc)
-            templates[arc.pin] = found.template
-            if arc.pin in indexes and indexes[arc.pin] != (found.index_1, found.index_2):
-                raise CharacteriseError(f"{cell_name}: arcs of {arc.pin} use different kit grids")
-            indexes[arc.pin] = (found.index_1, found.index_2)
+        templates = {pin: found.template for pin, found in cell.kit_grids.items()}
+        indexes = {pin: (found.index_1, found.index_2) for pin, found in cell.kit_grids.items()}
     else:
         templates = {pin: value["template"] for pin, value in indexes.items()}
         indexes = {pin: (value["index_1"], value["index_2"]) for pin, value in indexes.items()}
@@ -722,18 +705,18 @@ def characterise(cell_name, corner_names=None, indexes=None, subset=False, round
                                 checked=checked)
         if round_number == rounds:
             break
-        refined, changed = refine(indexes, checks, cell)
+        refined, changed = refine(indexes, checks, cell.entry)
         if not changed:
             break
-        checks, checked = standing_checks(checks, indexes, refined, cell)
+        checks, checked = standing_checks(checks, indexes, refined, cell.entry)
         indexes = refined
         round_number += 1
     capacitance = characteriser.capacitances(indexes)
     return {
-        "cell": cell_name,
+        "cell": cell.name,
         "time_unit": characteriser.time,
         "capacitance_unit": characteriser.farad,
-        "area": characteriser.kit.area(cell_name),
+        "area": characteriser.kit.area(cell.name),
         "rounds": round_number,
         "indexes": {pin: {"template": templates[pin], "index_1": list(index[0]), "index_2": list(index[1])}
                     for pin, index in indexes.items()},
@@ -751,23 +734,20 @@ def characterise(cell_name, corner_names=None, indexes=None, subset=False, round
     }
 
 
-def single_point(cell_name, arc_name, corner_name, slew, load, netlist_path, runs, step=None, kit=None):
+def single_point(cell, arc_name, corner_name, slew, load, netlist_path, runs, step=None, kit=None):
     """Delay and transition (s) of one arc in its first state at one slew and load (library units)."""
     kit = kit or Kit()
-    cell = arcs.cell(cell_name)
-    arc = next((arc for arc in cell.arcs if arc.name == arc_name), None)
+    arc = next((arc for arc in cell.entry.arcs if arc.name == arc_name), None)
     if arc is None:
-        raise CharacteriseError(f"{cell_name} has no arc {arc_name}")
+        raise CharacteriseError(f"{cell.name} has no arc {arc_name}")
     corner = corners()[corner_name]
     header = kit.header("typ")
-    smallest = {}
-    for output in cell.outputs:
-        found = kit.output_index(cell_name, output)
-        smallest[output] = found.index_2[0] * header.capacitance_scale
+    smallest = {output: cell.kit_grids[output].index_2[0] * header.capacitance_scale
+                for output in cell.entry.outputs}
     loads = [load * header.capacitance_scale]
-    name = f"{cell_name}/point/{corner_name}/{arc.name}/{'step' if step else 'template'}"
+    name = f"{cell.name}/point/{corner_name}/{arc.name}/{'step' if step else 'template'}"
     job, stim = edge_job(name, cell, arc, arc.states[0], corner, slew * header.time_scale, loads, smallest,
-                         header, netlist_path, kit, steps=[step] if step else None)
+                         header, netlist_path, steps=[step] if step else None)
     result = spice.run(job, runs, kit)
     values = measure_edge(result, arc, stim, loads, header, corner.vdd)
     return {table: column[0] for table, column in values.items()}

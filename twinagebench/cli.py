@@ -48,12 +48,12 @@ def main(argv=None):
                 print("interval centres of the sample over the accuracy bound:", *failures, sep="\n  ")
                 return 1
         elif arguments.command == "netlists":
-            from . import arcs, characterise
+            from . import arcs, cells, characterise
             from .kit import Kit
-            kit = Kit()
+            resolved = cells.resolve_all(arcs.LIBRARY_CELLS, Kit())
             for corner in characterise.corners().values():
-                for cell in arcs.LIBRARY_CELLS:
-                    print(characterise.write_netlist(cell, corner, kit))
+                for cell in resolved.values():
+                    print(characterise.write_netlist(cell, corner))
         elif arguments.command == "paths":
             from . import paths
             if arguments.committed:

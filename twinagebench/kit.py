@@ -124,6 +124,7 @@ class Kit:
         if self.name != KIT:
             raise KitError(f"kit {self.name!r} is not {KIT}")
         self._liberty_text = {}
+        self._parsed = {}
 
     def file(self, *parts):
         path = self.root.joinpath(*parts)
@@ -186,6 +187,13 @@ class Kit:
         return self._liberty_text[corner]
 
     def _parse(self, corner, cells=()):
+        # a cell's arcs are looked up one by one, so each parse is kept
+        key = (corner, tuple(cells))
+        if key not in self._parsed:
+            self._parsed[key] = self._parse_text(corner, cells)
+        return self._parsed[key]
+
+    def _parse_text(self, corner, cells):
         text = self._text(corner)
         first_cell = re.search(r"^\s*cell\s*\(", text, re.M)
         if not first_cell:

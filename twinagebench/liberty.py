@@ -5,7 +5,7 @@ import re
 import statistics
 from pathlib import Path
 
-from . import TwinageError, arcs
+from . import TwinageError
 
 ROOT = Path(__file__).resolve().parent.parent
 COMMITTED = ROOT / "liberty"
@@ -116,33 +116,33 @@ def timing_text(arc, state, tables, template, index, indent=4):
     return "\n".join(lines)
 
 
-def fragment(cell_name, corner_name, result, command, source_digest, left_out=()):
-    """One cell group of one corner, from a characterisation result, without the arcs named in left_out."""
-    cell = arcs.cell(cell_name)
+def fragment(cell, corner_name, result, command, source_digest, left_out=()):
+    """One cell group of a resolved cell at one corner, from its result, without the arcs named in left_out."""
+    cell_name, entry = cell.name, cell.entry
     corner = result["corners"].get(corner_name)
     if corner is None:
         raise LibertyError(f"{cell_name} has no results at corner {corner_name}")
-    unknown = sorted(set(left_out) - {arc.name for arc in cell.arcs})
+    unknown = sorted(set(left_out) - {arc.name for arc in entry.arcs})
     if unknown:
         raise LibertyError(f"{cell_name} has no arc {unknown[0]} to leave out")
-    if len(set(left_out)) == len(cell.arcs):
+    if len(set(left_out)) == len(entry.arcs):
         raise LibertyError(f"{cell_name} {corner_name}: every arc is left out, so the cell has no fragment")
     lines = [f"/* {GENERATED.format(command=command)} */",
              f"/* sources digest: {source_digest} */",
              f"cell ({cell_name}) {{",
              f"  area : {_number(result['area'])};"]
-    gate = cell.clock_gate or {}
+    gate = entry.clock_gate or {}
     if gate:
         lines.append(f"  clock_gating_integrated_cell : {_quoted(gate['kind'])};")
     roles = {gate[role]: f"clock_gate_{role}_pin" for role in ("clock", "enable", "test", "out")} if gate else {}
     capacitance = corner["capacitance"]
-    for pin in cell.inputs:
+    for pin in entry.inputs:
         if pin not in capacitance:
             raise LibertyError(f"{cell_name} {corner_name}: no capacitance for pin {pin}")
         rise, fall = capacitance[pin]["rise"], capacitance[pin]["fall"]
         lines.append(f"  pin ({pin}) {{")
         lines.append("    direction : input;")
-        if pin in cell.clock_pins:
+        if pin in entry.clock_pins:
             lines.append("    clock : true;")
         if pin in roles:
             lines.append(f"    {roles[pin]} : true;")
@@ -150,7 +150,7 @@ def fragment(cell_name, corner_name, result, command, source_digest, left_out=()
         lines.append(f"    rise_capacitance : {_number(rise)};")
         lines.append(f"    fall_capacitance : {_number(fall)};")
         lines.append("  }")
-    storage = cell.storage
+    storage = entry.storage
     if storage:
         variables = ", ".join(storage["variables"])
         lines.append(f"  {storage['group']} ({variables}) {{")
@@ -160,19 +160,19 @@ def fragment(cell_name, corner_name, result, command, source_digest, left_out=()
                 value = storage[key]
                 lines.append(f"    {key} : {value if key.startswith('clear_preset') else _quoted(value)};")
         lines.append("  }")
-    for output in cell.outputs:
+    for output in entry.outputs:
         index = result["indexes"][output]
         lines.append(f"  pin ({output}) {{")
         lines.append("    direction : output;")
         if output in roles:
             lines.append(f"    {roles[output]} : true;")
-        lines.append(f"    function : {_quoted(cell.functions[output])};")
+        lines.append(f"    function : {_quoted(entry.functions[output])};")
 
         # Yosys reads only function, so the clock gate's output carries both
         if output in roles:
-            lines.append(f"    state_function : {_quoted(cell.functions[output])};")
+            lines.append(f"    state_function : {_quoted(entry.functions[output])};")
         lines.append(f"    max_capacitance : {_number(index['index_2'][-1])};")
-        for arc in cell.arcs:
+        for arc in entry.arcs:
             if arc.pin != output or arc.name in left_out:
                 continue
             states = corner["tables"][arc.name]

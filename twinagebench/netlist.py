@@ -2,7 +2,7 @@ import math
 from pathlib import Path
 
 from . import TwinageError
-from .kit import Kit, Subckt
+from .kit import Subckt
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLISTS = ROOT / "build" / "netlist"
@@ -94,12 +94,10 @@ def aged_text(subckt, shifts):
     return gate_sources(subckt, shifts)
 
 
-def write(cell, corner, shifts=None, kit=None, folder=NETLISTS):
-    """Writes build/netlist/CORNER/CELL.sp: the kit's subcircuit, aged where shifts are given."""
-    kit = kit or Kit()
-    subckt = kit.subckt(cell)
-    text = subckt.text if shifts is None else aged_text(subckt, shifts)
-    path = Path(folder) / corner / f"{cell}.sp"
+def write(cell, corner, shifts=None, folder=NETLISTS):
+    """Writes build/netlist/CORNER/CELL.sp of a resolved cell: the kit's subcircuit, aged where shifts are given."""
+    text = cell.subckt.text if shifts is None else aged_text(cell.subckt, shifts)
+    path = Path(folder) / corner / f"{cell.name}.sp"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path

@@ -2,6 +2,7 @@ import sys
 from pathlib import Path
 
 from .. import TwinageError, characterise, spice
+from ..cells import resolve_all
 from ..kit import Kit
 from ..sources import ROOT
 from .comparison import Outcome, compare, table, twins, write_report
@@ -25,18 +26,19 @@ def check(library_folder=LIBRARIES, design=DESIGN, output=OUTPUT, command=COMMAN
     if INVERTER not in helper.cells:
         raise PathsError(f"{INVERTER} is missing from {helper.path.name}")
     pipeline = generate(list(libraries.values()), design, command=command)
+    resolved = resolve_all([*pipeline.cells, INVERTER], kit)
 
     output = Path(output)
     timed, jobs, plans = {}, [], {}
     for name, corner in corners.items():
         library = libraries[name]
         folder = output / name
-        mapped_path = synthesise(design, library, helper, folder, pipeline)
+        mapped_path = synthesise(design, library, helper, folder, pipeline, resolved)
         mapped = read_netlist(mapped_path)
-        check_mapping(mapped, pipeline)
-        timed[name] = time_paths(mapped_path, library, helper, pipeline, folder)
+        check_mapping(mapped, pipeline, resolved)
+        timed[name] = time_paths(mapped_path, library, helper, pipeline, resolved, folder)
         job, phases = simulation_job(f"paths/{name}", mapped, corner, pipeline, _header(library, helper),
-                                     kit, output / "netlist")
+                                     resolved, output / "netlist")
         jobs.append(job)
         plans[name] = (mapped, phases)
 
@@ -47,7 +49,7 @@ def check(library_folder=LIBRARIES, design=DESIGN, output=OUTPUT, command=COMMAN
         simulated = measure_delays(result, mapped, pipeline, phases, _header(libraries[name], helper), corner.vdd,
                                    name)
         rows += compare(name, timed[name], simulated)
-    return Outcome(pipeline, rows, twins(rows, corners), libraries)
+    return Outcome(pipeline, rows, twins(rows, corners), libraries, resolved)
 
 
 def main(library_folder=LIBRARIES, command=COMMAND, design=DESIGN, report=REPORT, output=OUTPUT, runs=spice.RUNS):

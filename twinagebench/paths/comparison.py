@@ -90,6 +90,7 @@ class Outcome:
     rows: list
     twins: list
     libraries: dict
+    resolved: dict
 
     @property
     def failures(self):
@@ -131,17 +132,17 @@ def _shown(path):
     return path.relative_to(ROOT).as_posix() if path.is_relative_to(ROOT) else path.name
 
 
-def _stage_sentences(pipeline):
+def _stage_sentences(pipeline, resolved):
     """One sentence on each latch pair and gated stage kind of the pipeline."""
     found = []
     for kind in dict.fromkeys(pipeline.kinds):
         stage = pipeline.stages[kind]
-        for cell in stage.masters:
+        for cell in stage.masters(resolved):
             found.append(f"Each {kind} stage holds a master {cell}, open while the clock is low, in front of a "
                          f"slave {stage.cell}, open while it is high, so that its Q moves on the rising clock "
                          "edge as a flip-flop's does.")
-        for cell in stage.gates:
-            pins = clock_gate_pins(cell)
+        for cell in stage.gates(resolved):
+            pins = clock_gate_pins(resolved[cell])
             found.append(f"Each {kind} stage gives its flip-flop an enable port of its own, which Yosys turns "
                          f"into an {cell} clock gate on the flip-flop's clock with {pins['test']} tied low, and "
                          "ngspice holds that port high so that the gate passes every clock edge.")
@@ -170,7 +171,7 @@ def write_report(outcome, path, command, library_folder, design):
              f"pin, so the pipeline has {len(pipeline.endpoints)} endpoints. The last stage drives only its output "
              f"inverter, so the Q behind {last} carries a lighter load than the others. A D path stage of a scan "
              "flip-flop ties SCE and SCD low, and a scan path stage ties SCE high and D low, so that OpenSTA and "
-             f"ngspice see the same constants.{_stage_sentences(pipeline)}", "",
+             f"ngspice see the same constants.{_stage_sentences(pipeline, outcome.resolved)}", "",
              f"Yosys mapped the pipeline onto each corner's library in `{_shown(library_folder)}` together with "
              "the helper library. OpenSTA timed the rise and the fall at every output port with propagated "
              f"clocks, a {CLOCK_TRANSITION * 1e12:g} ps transition at the clock port and "

@@ -3,7 +3,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from .. import TwinageError, arcs, characterise, liberty
+from .. import TwinageError, characterise, liberty
 from ..kit import unit_scale
 
 COMMAND = "python -m twinagebench paths"
@@ -43,15 +43,13 @@ class Stage:
     def cells(self):
         return (self.cell, *self.other_cells)
 
-    @property
-    def gates(self):
+    def gates(self, resolved):
         """The clock gates among the other cells, which sit on the register's clock pin."""
-        return [cell for cell in self.other_cells if arcs.cell(cell).clock_gate]
+        return [cell for cell in self.other_cells if resolved[cell].entry.clock_gate]
 
-    @property
-    def masters(self):
+    def masters(self, resolved):
         """The other cells that are no clock gate: the master latch on the register's data pin."""
-        return [cell for cell in self.other_cells if cell not in self.gates]
+        return [cell for cell in self.other_cells if cell not in self.gates(resolved)]
 
 
 def _flop_verilog(enabled=False):

@@ -30,20 +30,20 @@ def _header(library, helper):
     return found
 
 
-def write_cell_netlists(mapped, corner, pipeline, kit, folder):
+def write_cell_netlists(mapped, corner, pipeline, resolved, folder):
     """Netlist of every cell: the corner's flip-flops, and the kit's fresh inverter as in the helper."""
     paths = {}
     for cell in sorted({instance.cell for instance in mapped.instances}):
         if cell in arcs.HELPER_CELLS:
-            paths[cell] = netlist.write(cell, "typ", None, kit=kit, folder=folder)
+            paths[cell] = netlist.write(resolved[cell], "typ", None, folder=folder)
         elif cell in pipeline.cells:
-            paths[cell] = characterise.write_netlist(cell, corner, kit, folder)
+            paths[cell] = characterise.write_netlist(resolved[cell], corner, folder)
         else:
             raise PathsError(f"{mapped.path.name}: no netlist for cell {cell}")
     return paths
 
 
-def instance_lines(mapped, kit):
+def instance_lines(mapped, resolved):
     taken = {name.lower() for name in SUPPLIES} | {"0"}
     nets = {mapped.net(net) for instance in mapped.instances for net in instance.pins.values()
             if net not in CONSTANTS}
@@ -52,7 +52,11 @@ def instance_lines(mapped, kit):
         raise PathsError(f"{mapped.path.name}: net {clashes[0]} collides with a supply node")
     lines = []
     for instance in mapped.instances:
-        ports = kit.subckt(instance.cell).ports
+        if instance.cell not in resolved:
+            raise PathsError(f"{mapped.path.name}: {instance.name} is a {instance.cell}, which the check did not "
+                             "resolve")
+        cell = resolved[instance.cell]
+        ports = cell.ports
         unknown = sorted(set(instance.pins) - set(ports))
         if unknown:
             raise PathsError(f"{mapped.path.name}: {instance.name} connects {unknown[0]}, "
@@ -65,7 +69,7 @@ def instance_lines(mapped, kit):
                 nodes.append("VDD" if CONSTANTS[instance.pins[port]] else "VSS")
             elif port in instance.pins:
                 nodes.append(mapped.net(instance.pins[port]))
-            elif port in arcs.cell(instance.cell).outputs:
+            elif port in cell.entry.outputs:
                 nodes.append(f"open_{instance.name}_{port}")
             else:
                 raise PathsError(f"{mapped.path.name}: input {port} of {instance.name} is not connected")
@@ -112,7 +116,7 @@ def stimulus(header, vdd, edges, enables=()):
     return waves, phases, time + CLOCK_LOW
 
 
-def simulation_job(name, mapped, corner, pipeline, header, kit, netlists):
+def simulation_job(name, mapped, corner, pipeline, header, resolved, netlists):
     edges = expected_edges(pipeline)
     waves, phases, stop = stimulus(header, corner.vdd, edges, pipeline.enables.values())
     for port in waves:
@@ -121,7 +125,7 @@ def simulation_job(name, mapped, corner, pipeline, header, kit, netlists):
     for port in mapped.inputs:
         if port not in waves:
             raise PathsError(f"{mapped.path.name}: input {port} has no waveform in the stimulus")
-    cell_netlists = write_cell_netlists(mapped, corner, pipeline, kit, netlists)
+    cell_netlists = write_cell_netlists(mapped, corner, pipeline, resolved, netlists)
     deck = spice.render(
         "pipeline.sp",
         title=f"{TOP} {corner.name}, mapped from {mapped.path.name}",
@@ -129,7 +133,7 @@ def simulation_job(name, mapped, corner, pipeline, header, kit, netlists):
         temperature=f"{corner.temperature:g}",
         vdd=f"{corner.vdd:g}",
         sources="\n".join(f"V{port} {port} 0 PWL({wave.pwl()})" for port, wave in waves.items()),
-        instances="\n".join(instance_lines(mapped, kit)),
+        instances="\n".join(instance_lines(mapped, resolved)),
         loads="\n".join(f"CLOAD_{port} {mapped.net(port)} 0 {OUTPUT_LOAD:.6e}" for port in mapped.outputs),
         step=f"{SIMULATION_STEP:.3e}",
         stop=f"{stop:.6e}",

@@ -6,7 +6,6 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import arcs
 from ..sources import ROOT
 from .pipeline import INVERTER, TOP, PathsError
 
@@ -33,20 +32,20 @@ def _run_tool(command, log, env, what):
 
 
 def clock_gate_pins(cell):
-    """The clock-gate pins of a cell of the arc table: clock, enable, test and out."""
-    pins = arcs.cell(cell).clock_gate
+    """The clock-gate pins of a resolved cell: clock, enable, test and out."""
+    pins = cell.entry.clock_gate
     if not pins:
-        raise PathsError(f"{cell} is no clock gate in the arc table")
+        raise PathsError(f"{cell.name} is no clock gate in the arc table")
     return pins
 
 
-def clock_gates(pipeline):
+def clock_gates(pipeline, resolved):
     """{cell: clock-gate pins} of the clock gates that the chosen stages use."""
-    return {cell: clock_gate_pins(cell) for number in pipeline.enables
+    return {cell: clock_gate_pins(resolved[cell]) for number in pipeline.enables
             for cell in pipeline.stage(number).other_cells}
 
 
-def synthesise(design, library, helper, folder, pipeline):
+def synthesise(design, library, helper, folder, pipeline, resolved):
     """Maps the pipeline onto one corner's library and the helper library."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -59,7 +58,7 @@ def synthesise(design, library, helper, folder, pipeline):
 
     # the scan flip-flops are instantiated, so dfflibmap and clockgate may take only the inferred kinds
     dont_use = [cell for cell in library.cells if cell not in pipeline.inferred_cells]
-    tests = sorted({pins["test"] for pins in clock_gates(pipeline).values()})
+    tests = sorted({pins["test"] for pins in clock_gates(pipeline, resolved).values()})
     if len(tests) > 1:
         raise PathsError(f"the pipeline's clock gates name their test pins {', '.join(tests)}, "
                          "and the mapping ties only one")
@@ -159,7 +158,7 @@ def read_netlist(path):
     return Netlist(path, module, inputs, outputs, instances, aliases)
 
 
-def check_mapping(mapped, pipeline):
+def check_mapping(mapped, pipeline, resolved):
     """Every register went to its own stage's cells, and nothing but the pipeline's cells is left.
 
     A stage's other cells sit in front of the cell that drives q: a clock gate on its clock pin, any other
@@ -186,10 +185,11 @@ def check_mapping(mapped, pipeline):
             found = ", ".join(f"{item.name} ({item.cell})" for item in drivers) or "nothing"
             raise PathsError(f"{mapped.path.name}: q{number} should come from one {stage.cell}, "
                              f"it comes from {found}")
-        for cell in stage.gates:
-            _check_clock_gate(mapped, number, drivers[0], cell, pipeline.enables.get(number))
-        for cell in stage.masters:
-            _check_master(mapped, number, drivers[0], cell)
+        for cell in stage.gates(resolved):
+            _check_clock_gate(mapped, number, drivers[0], resolved[stage.cell], resolved[cell],
+                              pipeline.enables.get(number))
+        for cell in stage.masters(resolved):
+            _check_master(mapped, number, drivers[0], resolved[stage.cell], resolved[cell])
 
 
 def _driven_by(mapped, net, cell, pins):
@@ -198,12 +198,13 @@ def _driven_by(mapped, net, cell, pins):
             and any(pin in instance.pins and mapped.net(instance.pins[pin]) == mapped.net(net) for pin in pins)]
 
 
-def _check_clock_gate(mapped, number, register, cell, enable):
+def _check_clock_gate(mapped, number, register, register_cell, gate_cell, enable):
     where = f"{mapped.path.name}: q{number}"
+    cell = gate_cell.name
     if enable is None:
         raise PathsError(f"{where} sits behind a {cell} but has no enable port")
-    pins = clock_gate_pins(cell)
-    clock = arcs.cell(register.cell).clock_pins[0]
+    pins = clock_gate_pins(gate_cell)
+    clock = register_cell.entry.clock_pins[0]
     net = register.pins.get(clock, "nothing")
     gates = _driven_by(mapped, net, cell, [pins["out"]])
     if len(gates) != 1:
@@ -219,14 +220,15 @@ def _check_clock_gate(mapped, number, register, cell, enable):
                          f"{gate.pins.get(pins['test'], 'nothing')}, not tied to 1'b0")
 
 
-def _check_master(mapped, number, register, cell):
+def _check_master(mapped, number, register, register_cell, master_cell):
     where = f"{mapped.path.name}: q{number}"
-    data = arcs.cell(register.cell).data_pins()
+    cell = master_cell.name
+    data = register_cell.entry.data_pins()
     if len(data) != 1:
         raise PathsError(f"{where}: {register.cell} has data pins {', '.join(data)}, so no single master sits "
                          "in front of it")
     net = register.pins.get(data[0], "nothing")
-    masters = _driven_by(mapped, net, cell, arcs.cell(cell).outputs)
+    masters = _driven_by(mapped, net, cell, master_cell.entry.outputs)
     if len(masters) != 1:
         raise PathsError(f"{where}: {data[0]} of {register.name} ({register.cell}) is on {net}, which "
                          f"{len(masters)} {cell} drive, not one")

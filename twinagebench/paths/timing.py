@@ -3,7 +3,6 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import arcs
 from ..sources import ROOT
 from .pipeline import TOP, PathsError
 from .synthesis import _run_tool, _tool, clock_gate_pins
@@ -129,7 +128,7 @@ def _rising_row(rows, cell, pin):
     return None
 
 
-def check_stages(paths, pipeline, name):
+def check_stages(paths, pipeline, resolved, name):
     """Every path passes the rising clock pin of its stage's register, behind the out pin of its clock gate.
 
     The slave of a latch pair counts as the register, so its path starts at the enable that opens it, and
@@ -141,21 +140,19 @@ def check_stages(paths, pipeline, name):
         number = pipeline.endpoints.index(path.endpoint)
         stage = pipeline.stage(number)
         where = f"report {name}: {path.edge} path to {path.endpoint}"
-        clock = arcs.cell(stage.cell).clock_pins[0]
+        clock = resolved[stage.cell].entry.clock_pins[0]
         register = _rising_row(path.rows, stage.cell, clock)
         if register is None:
             raise PathsError(f"{where} passes no rising {clock} of a {stage.cell}")
-        for cell in stage.other_cells:
-            if not arcs.cell(cell).clock_gate:
-                continue
-            out = clock_gate_pins(cell)["out"]
+        for cell in stage.gates(resolved):
+            out = clock_gate_pins(resolved[cell])["out"]
             gate = _rising_row(path.rows, cell, out)
             if gate is None or gate > register:
                 raise PathsError(f"{where} has no rising {out} of a {cell} in front of its {stage.cell}, "
                                  "so the clock gate is not timed")
 
 
-def time_paths(mapped, library, helper, pipeline, folder):
+def time_paths(mapped, library, helper, pipeline, resolved, folder):
     """OpenSTA arrivals (s) of the rise and the fall at every endpoint."""
     endpoints = pipeline.endpoints
     folder = Path(folder)
@@ -189,7 +186,7 @@ def time_paths(mapped, library, helper, pipeline, folder):
     paths = parse_report(report.read_text(), report.name)
     check_clock(paths, CLOCK_TRANSITION / library.time_scale, report.name)
     found = arrivals(paths, endpoints, report.name)
-    check_stages(paths, pipeline, report.name)
+    check_stages(paths, pipeline, resolved, report.name)
     return {endpoint: {edge: value * library.time_scale for edge, value in edges.items()}
             for endpoint, edges in found.items()}
 

@@ -75,7 +75,7 @@ The kit median error of the typical corner is a figure of `signoff run`, in `bui
 
 | path | holds |
 | --- | --- |
-| `twinagebench/` | the package: kit reader, NBTI model, netlist ageing, ngspice runner, measurements, tables, characterisation, Liberty writer, timed paths |
+| `twinagebench/` | the package: kit reader, cell resolution, NBTI model, netlist ageing, ngspice runner, measurements, tables, characterisation, Liberty writer, timed paths |
 | `decks/` | ngspice deck templates |
 | `data/nbti.toml` | every NBTI constant with its unit and source |
 | `liberty/` | the committed fragments (`cells/CORNER/CELL.lib`), the merged libraries, the helper inverter library, the grids and the derate summary of each table |
