@@ -182,3 +182,60 @@ Second review
      - ``tests/test_arcs.py`` and ``tests/test_liberty.py``. ``tests/test_storage.py`` simulates
        both pins active from either stored value, and shows SCD moving the clear arc of
        ``sg13g2_sdfrbpq_1`` by less than 0.5 ps. ``signoff`` arcs on both outputs.
+
+Review of the built libraries
+-----------------------------
+
+The libraries of the first cell were reviewed by running CI on a clean clone, a full build on a second
+clone, and reading the generated libraries and reports. These findings were repaired before the
+activity profiles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Each input pin's capacitance was measured in one state. RESET_B of ``sg13g2_dfrbp_2`` gave
+       3.78 fF there, while other states reach 4.70 fF, so the library under-loaded the pin's driver.
+     - high
+     - Every input is measured in every state in which it moves no output, with each other input
+       and the stored value at both levels. The greatest rise and fall are written, and
+       ``reports/pin_capacitance.md`` gives the least and greatest of each pin with their states.
+     - ``tests/test_capacitance.py``, whose known capacitor of 5 fF is the hand calculation.
+       ``signoff`` capacitance.
+   * - L2
+     - The decks load the untimed output at its smallest load, as the kit does, while ``signoff``
+       loads it as the timed output, so the Q tables of a two-output cell read up to 3.4% slow to
+       ``signoff`` and a drawn point off the grid reached the whole bound.
+     - high
+     - The convention stays the kit's. Every table is refined until each interval centre is within
+       half the bound, so interpolation and the convention fit inside the bound together. The gate
+       on centres stays at the whole bound, and an arc that still misses is left out.
+     - ``tests/test_convention.py`` runs both loadings at one point. ``tests/test_refine.py``.
+       ``signoff`` arcs.
+   * - L3
+     - Points whose aged and fresh values differ by a ratio of 0.9999 were counted as aged faster,
+       below the 0.5 ps that the step rule resolves.
+     - medium
+     - A point counts as aged faster or slower only beyond 0.5 ps, and the points within it are
+       counted apart.
+     - ``tests/test_liberty.py``, with points just inside and just past the resolution in both signs.
+   * - L4
+     - The committed list of every interval centre and every derate point was a bulk result of
+       hundreds of kilobytes.
+     - medium
+     - Full lists stay in ``build/``. The committed files keep the worst centre of each table and
+       the derate summary of each table.
+     - ``tests/test_committed.py`` checks every committed row and its digest.
+   * - L5
+     - An arc that missed its bound took its whole cell corner out of the library, and the CI check
+       of the pending list would have refused the row that names it.
+     - medium
+     - A missed arc alone is left out, and the build prints its ``left-out:`` row with the measured
+       error. ``python -m twinagebench pending`` tells such a row from an accuracy row.
+     - ``tests/test_pending.py``, ``tests/test_build.py`` and ``tests/test_committed.py``.
