@@ -239,3 +239,37 @@ activity profiles.
      - A missed arc alone is left out, and the build prints its ``left-out:`` row with the measured
        error. ``python -m twinagebench pending`` tells such a row from an accuracy row.
      - ``tests/test_pending.py``, ``tests/test_build.py`` and ``tests/test_committed.py``.
+
+Review of the latches, the clock gate and the build
+---------------------------------------------------
+
+The scan flip-flops, the latches, the clock gate and the resumable build were reviewed by running CI on a
+clean clone, building both latches by name on a second clone, and comparing every typical table with the
+kit's. These findings were repaired before the activity profiles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L6
+     - With the latch open and D high, RESET_B rising lets Q rise. The kit writes this as a ``preset``
+       arc of ``sg13g2_dllrq_1``, and ``signoff`` listed it among the arcs our latch libraries leave out.
+     - medium
+     - Both latches carry the release of RESET_B to Q as a ``preset`` arc with ``positive_unate``
+       sense in the one state that sensitises it, with its ``when`` beside the group without. Its deck
+       holds the clear for the settling time of the largest load before the release. A state with D
+       low or the latch closed is refused.
+     - ``tests/test_latch.py`` refuses those states and compares one point with a plain deck measured
+       with ``.meas``. ``signoff`` arcs.
+   * - L7
+     - A changed kit install changed every run digest but left the committed libraries looking current.
+     - medium
+     - The digest of every file the build writes, and of ``reports/paths.md``, covers the kit files
+       that the build reads.
+     - ``tests/test_kit_digest.py`` with a copied kit, unchanged, with one changed model line, and with
+       one changed cell netlist.
