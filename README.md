@@ -12,7 +12,7 @@ Two commands set up and run everything on a fresh machine with the tools below o
 | `make check` | runs the tests, rebuilds the CI sample into `build/liberty/`, times the pipeline in OpenSTA against ngspice, and runs `signoff run signoff/twinagebench.toml` |
 | `.venv/bin/python -m twinagebench build --cells CELL ... --corners CORNER ...` | characterises the named cells again and merges them with the committed others, as described under "Building again" |
 
-`make check` is the test command, and `.ci/run` calls it. The full `make` whose runs wrote the committed libraries of the six cells ran its 5770 edge decks in 842 minutes of processor time and took 114 minutes of wall time on eight cores, by its benchmark lines. The `make` after the last change to the package kept every edge deck, ran the 707 pin capacitance decks in 20 minutes of processor time, and took 4 minutes. `make check` rebuilds only `sg13g2_dfrbp_2` and `sg13g2_slgcp_1`, so it fits CI's budget of an hour on two cores.
+`make check` is the test command, and `.ci/run` calls it. The full `make` whose runs wrote the committed libraries of the six cells ran its 5770 edge decks in 842 minutes of processor time and took 114 minutes of wall time on eight cores, by its benchmark lines. Two later makes added the 707 pin capacitance decks (20 minutes of processor time) and the latches' release arcs (714 decks, 63 minutes of processor time on six cores). The `make` after the last change to the package ran no deck and took 81 seconds. `make check` rebuilds only `sg13g2_dfrbp_2` and `sg13g2_slgcp_1`, so it fits CI's budget of an hour on two cores.
 
 ## Cells and arcs
 
