@@ -19,16 +19,17 @@ CLOCK_TO_GATED = CLOCK_GATE.arc("CLK", "GCLK")
 RAIL_SHARE = 0.1
 AGREEMENT_SECONDS = 1e-12
 
-# The instance line names the ports in the kit's order, which the test checks before the run.
-PLAIN_DECK = """* {cell} CLK to GCLK, a plain netlist measured by .meas
-.lib cornerMOSlv.lib mos_tt
+PLAIN_HEAD = """.lib cornerMOSlv.lib mos_tt
 .include {cell}.sp
 .temp {temperature:g}
 .option noinit
 
 VVDD VDD 0 {vdd:g}
 VVSS VSS 0 0
-VCLK CLK 0 PWL(0 0 {rise_start:.6e} 0 {rise_end:.6e} {vdd:g} {fall_start:.6e} {vdd:g} {fall_end:.6e} 0)
+"""
+
+# The instance line names the ports in the kit's order, which the test checks before the run.
+PLAIN_DECK = "* {cell} CLK to GCLK, a plain netlist measured by .meas\n" + PLAIN_HEAD + """VCLK CLK 0 PWL(0 0 {rise_start:.6e} 0 {rise_end:.6e} {vdd:g} {fall_start:.6e} {vdd:g} {fall_end:.6e} 0)
 VGATE GATE 0 {vdd:g}
 VSCE SCE 0 0
 XDUT GCLK CLK GATE SCE VDD VSS {cell}
@@ -116,12 +117,18 @@ def plain_delays(kit, folder, corner, swings, load):
     subckt = kit.subckt(CLOCK_GATE.name)
     assert subckt.ports == ["GCLK", "CLK", "GATE", "SCE", "VDD", "VSS"]
     rise_swing, fall_swing = swings
+    deck = PLAIN_DECK.format(
+        cell=CLOCK_GATE.name, temperature=corner.temperature, vdd=corner.vdd, half=corner.vdd / 2, load=load,
+        rise_start=2e-9, rise_end=2e-9 + rise_swing, fall_start=4e-9, fall_end=4e-9 + fall_swing, stop=5.5e-9)
+    return plain_measurements(kit, folder, subckt, deck, ("cell_rise", "cell_fall"))
+
+
+def plain_measurements(kit, folder, subckt, deck, names):
+    """The named .meas results (s) of a plain deck run by ngspice beside the cell's kit subcircuit."""
     folder.mkdir(parents=True)
     shutil.copy(kit.spiceinit, folder / ".spiceinit")
-    (folder / f"{CLOCK_GATE.name}.sp").write_text(subckt.text)
-    (folder / "plain.sp").write_text(PLAIN_DECK.format(
-        cell=CLOCK_GATE.name, temperature=corner.temperature, vdd=corner.vdd, half=corner.vdd / 2, load=load,
-        rise_start=2e-9, rise_end=2e-9 + rise_swing, fall_start=4e-9, fall_end=4e-9 + fall_swing, stop=5.5e-9))
+    (folder / f"{subckt.name}.sp").write_text(subckt.text)
+    (folder / "plain.sp").write_text(deck)
 
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not on the path"
@@ -131,10 +138,10 @@ def plain_delays(kit, folder, corner, swings, load):
     log = finished.stdout + finished.stderr
     assert finished.returncode == 0, log
     found = {}
-    for table in ("cell_rise", "cell_fall"):
-        match = re.search(rf"^\s*{table}\s*=\s*([-+0-9.eE]+)\s", log, re.M)
-        assert match, f"no {table} measurement in the log\n{log}"
-        found[table] = float(match.group(1))
+    for name in names:
+        match = re.search(rf"^\s*{name}\s*=\s*([-+0-9.eE]+)\s", log, re.M)
+        assert match, f"no {name} measurement in the log\n{log}"
+        found[name] = float(match.group(1))
     return found
 
 
@@ -178,15 +185,7 @@ def test_phase_that_starts_before_the_output_settles_fails(tmp_path, kit):
 RELEASE_LATCH = arcs.cell("sg13g2_dllrq_1")
 (RELEASE,) = [arc for arc in RELEASE_LATCH.arcs if arc.release]
 
-RELEASE_DECK = """* {cell} RESET_B release to Q, a plain netlist measured by .meas
-.lib cornerMOSlv.lib mos_tt
-.include {cell}.sp
-.temp {temperature:g}
-.option noinit
-
-VVDD VDD 0 {vdd:g}
-VVSS VSS 0 0
-VD D 0 {vdd:g}
+RELEASE_DECK = "* {cell} RESET_B release to Q, a plain netlist measured by .meas\n" + PLAIN_HEAD + """VD D 0 {vdd:g}
 VGATE_N GATE_N 0 0
 VRESET_B RESET_B 0 PWL(0 0 {rise_start:.6e} 0 {rise_end:.6e} {vdd:g})
 XDUT {ports} {cell}
@@ -237,23 +236,12 @@ def test_release_delay_agrees_with_a_plain_ngspice_run(tmp_path, kit):
 
     reset = run.stim.waveforms["RESET_B"].points
     ((start, end),) = [(first[0], second[0]) for first, second in zip(reset, reset[1:]) if second[1] > first[1]]
-    folder = tmp_path / "plain"
-    folder.mkdir()
-    shutil.copy(kit.spiceinit, folder / ".spiceinit")
-    subckt = kit.subckt(RELEASE_LATCH.name)
-    (folder / f"{RELEASE_LATCH.name}.sp").write_text(subckt.text)
     corner = run.corner
-    (folder / "plain.sp").write_text(RELEASE_DECK.format(
+    subckt = kit.subckt(RELEASE_LATCH.name)
+    plain = plain_measurements(kit, tmp_path / "plain", subckt, RELEASE_DECK.format(
         cell=RELEASE_LATCH.name, temperature=corner.temperature, vdd=corner.vdd, half=corner.vdd / 2,
         ports=" ".join(subckt.ports), load=run.loads[0], rise_start=5e-9, rise_end=5e-9 + end - start,
-        stop=8e-9))
-    finished = subprocess.run([shutil.which("ngspice"), "-b", "plain.sp"], cwd=folder, stdin=subprocess.DEVNULL,
-                              env=dict(os.environ, PDK_ROOT=str(kit.root.parent), PDK=kit.name,
-                                       OMP_NUM_THREADS="1"), capture_output=True, text=True, timeout=120)
-    log = finished.stdout + finished.stderr
-    assert finished.returncode == 0, log
-    match = re.search(r"^\s*cell_rise\s*=\s*([-+0-9.eE]+)\s", log, re.M)
-    assert match, f"no cell_rise measurement in the log\n{log}"
+        stop=8e-9), ("cell_rise",))["cell_rise"]
 
-    assert abs(deck - float(match.group(1))) < AGREEMENT_SECONDS, \
-        f"deck {deck * 1e12:.3f} ps, plain run {float(match.group(1)) * 1e12:.3f} ps"
+    assert abs(deck - plain) < AGREEMENT_SECONDS, \
+        f"deck {deck * 1e12:.3f} ps, plain run {plain * 1e12:.3f} ps"
