@@ -339,8 +339,10 @@ def passes_clock(cell, levels):
 
 def held(cell, levels, stored):
     """(IQ, IQN) once the inputs settle at levels with no clock edge, from a stored IQ."""
-    active = {key: cell.asynchronous(key)[0] is not None
-              and levels[cell.asynchronous(key)[0]] == cell.asynchronous(key)[1] for key in ("clear", "preset")}
+    active = {}
+    for key in ("clear", "preset"):
+        pin, level = cell.asynchronous(key)
+        active[key] = pin is not None and levels[pin] == level
     if active["clear"] and active["preset"]:
         both = tuple(cell.storage.get(key) for key in ("clear_preset_var1", "clear_preset_var2"))
         if any(value not in ("H", "L") for value in both):
@@ -406,7 +408,7 @@ def writing(cell, target, stored):
 def check_capacitance_state(cell, pin, state):
     """Refuses a state in which a rise and fall of pin moves an output or leaves a storage cell changed.
 
-    The state holds every other input and, for a storage cell, the stored IQ; the pin starts low.
+    The state holds every other input and, for a storage cell, the stored IQ. The pin starts low.
     """
     levels = dict(state.levels)
     variable = cell.storage["variables"][0] if cell.storage else None

@@ -313,9 +313,10 @@ def capacitance_spreads(results):
         for corner, found in result["corners"].items():
             for pin, values in found["capacitance"].items():
                 states = values["states"]
+                greatest_states = characterise.greatest_capacitance(states)
                 for edge in ("rise", "fall"):
                     least = min(states, key=lambda state: states[state][edge])
-                    greatest = max(states, key=lambda state: states[state][edge])
+                    greatest = greatest_states[edge][1]
                     if states[greatest][edge] != values[edge]:
                         raise BuildError(f"{result['cell']} {corner} {pin}: the written {edge} capacitance is "
                                          "not the greatest over its states")
@@ -403,7 +404,7 @@ def write_grids(cells, command, source_digest):
 
 
 def write_reports(results, helper_results, resolved, command, source_digest):
-    """grids.json and the accuracy, derate and state-spread reports, from the results of every cell."""
+    """grids.json and the accuracy, derate, state-spread and pin capacitance reports, from every cell's result."""
     write_grids({result["cell"]: grid_entry(result) for result in results + helper_results}, command,
                 source_digest)
     rows = write_centres(results + helper_results, CENTRES_FULL, command, source_digest)

@@ -194,40 +194,31 @@ def stimulus(cell, arc, state, slew, largest_load, header, vdd):
             phases.append(Phase(start, start + phase_length(swing, largest_load), direction, output))
             start = phases[-1].end
         stop = phases[-1].end
-    elif arc.release:
-        if arc.related_pin not in asynchronous:
-            raise CharacteriseError(f"{cell.name} {arc.name}: {arc.related_pin} is no clear or preset pin")
-        active = asynchronous[arc.related_pin]
-
-        # the pin holds the open latch from power-up until the output has reached its rail at the largest load
-        waves[arc.related_pin] = Waveform(active, vdd)
-        start = time + 0.5e-9 + phase_length(SIDE_RAMP, largest_load) + 0.5e-9 + SETUP
-        direction = "rise" if active == 0 else "fall"
-        swing = rise if direction == "rise" else fall
-        waves[arc.related_pin].to(1 - active, start, swing)
-        phases.append(Phase(start, start + phase_length(swing, largest_load), direction, arc.edges[0]))
-        stop = phases[-1].end
     elif arc.timing_type in ("clear", "preset"):
         if arc.related_pin not in asynchronous:
             raise CharacteriseError(f"{cell.name} {arc.name}: {arc.related_pin} is no clear or preset pin")
         active = asynchronous[arc.related_pin]
 
-        # the clear pin acts on a stored 1 and the preset pin on a stored 0, written by a clock edge
-        stored = cell.acts_on(arc.related_pin)
-        clock_pin, clock_active = cell.clock()
-        data_pin = cell.selected_data_pin(levels)
-        clock = waves[clock_pin] = Waveform(1 - clock_active, vdd)
-        data = waves[data_pin] = Waveform(stored, vdd)
-        clock.to(clock_active, time + 0.5e-9, SIDE_RAMP)
-
-        # the written value must reach the rail at the largest load before the pin acts on it
+        # the output must reach its rail at the largest load before the pin moves
         settle = time + 0.5e-9 + phase_length(SIDE_RAMP, largest_load)
-        clock.to(levels[clock_pin], settle, SIDE_RAMP)
-        data.to(levels[data_pin], settle + 0.5e-9, SIDE_RAMP)
+        if arc.release:
+            # the pin holds the open latch from power-up and then lets go
+            waves[arc.related_pin] = Waveform(active, vdd)
+            level = 1 - active
+        else:
+            # the clear pin acts on a stored 1 and the preset pin on a stored 0, written by a clock edge
+            stored = cell.acts_on(arc.related_pin)
+            clock_pin, clock_active = cell.clock()
+            data_pin = cell.selected_data_pin(levels)
+            clock = waves[clock_pin] = Waveform(1 - clock_active, vdd)
+            data = waves[data_pin] = Waveform(stored, vdd)
+            clock.to(clock_active, time + 0.5e-9, SIDE_RAMP)
+            clock.to(levels[clock_pin], settle, SIDE_RAMP)
+            data.to(levels[data_pin], settle + 0.5e-9, SIDE_RAMP)
+            level = active
         start = settle + 0.5e-9 + SETUP
-        direction = "fall" if active == 0 else "rise"
-        swing = fall if direction == "fall" else rise
-        waves[arc.related_pin].to(active, start, swing)
+        direction, swing = ("rise", rise) if level else ("fall", fall)
+        waves[arc.related_pin].to(level, start, swing)
         phases.append(Phase(start, start + phase_length(swing, largest_load), direction, arc.edges[0]))
         stop = phases[-1].end
     else:

@@ -141,6 +141,10 @@ class Kit:
         return self.file("libs.tech", "ngspice", "models", "cornerMOSlv.lib").parent
 
     @property
+    def osdi(self):
+        return self.file("libs.tech", "ngspice", "osdi", "psp103.osdi").parent
+
+    @property
     def cell_spice(self):
         return self.file("libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
 

@@ -129,9 +129,8 @@ def digest_of(paths, root=ROOT):
 
 def kit_files(kit):
     """The kit files that the decks and the build read: models, OSDI, cell netlists, LEF and Liberty."""
-    osdi = kit.file("libs.tech", "ngspice", "osdi", "psp103.osdi").parent
     found = [kit.spiceinit, kit.cell_spice, kit.lef, kit.liberty("typ")]
-    for folder in (kit.models, osdi):
+    for folder in (kit.models, kit.osdi):
         found += sorted(path for path in folder.rglob("*") if path.is_file())
     return found
 

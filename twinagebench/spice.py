@@ -117,8 +117,7 @@ def run_key(job, kit, ngspice):
     """A digest of the deck and of every file it reads: included netlists, the kit's models and ngspice."""
     hasher = hashlib.sha256()
     spiceinit = kit.spiceinit
-    osdi = kit.file("libs.tech", "ngspice", "osdi", "psp103.osdi").parent
-    hasher.update(setup_digest(ngspice, str(spiceinit), str(kit.models), str(osdi)).encode())
+    hasher.update(setup_digest(ngspice, str(spiceinit), str(kit.models), str(kit.osdi)).encode())
     hasher.update(job.deck.encode() + b"\0" + "\0".join(job.raws).encode() + b"\0")
 
     # a deck reading a file that is not hashed here has no key and always runs
