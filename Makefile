@@ -1,7 +1,7 @@
 PYTHON := .venv/bin/python
 VENV := .venv/.installed
 
-.PHONY: all libraries reports check test sample netlists paths signoff
+.PHONY: all stress libraries reports check test stress-check sample netlists paths signoff
 
 all: libraries reports
 
@@ -11,7 +11,10 @@ $(VENV): pyproject.toml
 	.venv/bin/pip install --quiet -e .
 	touch $@
 
-libraries: $(VENV)
+stress: $(VENV)
+	$(PYTHON) -m twinagebench stress
+
+libraries: $(VENV) stress
 	$(PYTHON) -m twinagebench build
 
 reports: libraries
@@ -19,10 +22,13 @@ reports: libraries
 	$(PYTHON) -m twinagebench drain-current-report
 	$(PYTHON) -m twinagebench paths --committed
 
-check: test sample netlists paths signoff
+check: test stress-check sample netlists paths signoff
 
 test: $(VENV)
 	$(PYTHON) -m pytest -q
+
+stress-check: $(VENV)
+	$(PYTHON) -m twinagebench stress --check
 
 sample: $(VENV)
 	$(PYTHON) -m twinagebench sample

@@ -145,10 +145,14 @@ Second review
      - Each PMOS's shift uses its stress fraction with one common clock period, so a device that
        stays stressed for many cycles ages too little by the bound's ``Tclk^(1/4)`` law.
      - high
-     - Open. The activity profiles are not built. When they are, each PMOS's stress and release
-       intervals are recorded over the profile and the bound takes that device's own mean period
-       as well as its fraction.
-     - ``spec:profiles:stress-fractions``, which names this rule.
+     - Each PMOS's stress and release intervals are recorded over the profile's transient, and the
+       bound takes that device's own mean stress period, the window over its count of stress
+       intervals, as well as its fraction.
+     - The run of ``python -m twinagebench stress`` whose table is committed. Under ``toggle``, XP1
+       of ``sg13g2_dfrbp_2`` (gate D) has a fraction of 0.442 and a period of 3.76 clock periods,
+       which gives 4.403 mV against 3.161 mV at the clock period alone, 1.39 times more.
+       ``reports/stress_fractions.md`` prints both. ``tests/test_profiles.py`` checks the shift
+       at a device's own fraction and period against a hand calculation of the bound.
    * - R2
      - Refining the fresh and aged grids apart can reverse the sign of the ageing between them.
      - high
@@ -273,3 +277,53 @@ kit's. These findings were repaired before the activity profiles.
        that the build reads.
      - ``tests/test_kit_digest.py`` with a copied kit, unchanged, with one changed model line, and with
        one changed cell netlist.
+
+Second round of the plan review
+-------------------------------
+
+The plan's sections on activity profiles, the methods study and the spread were reviewed once more
+after the first cell landed. Its findings keep the plan review's numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The switch-level evaluation refuses normal clocking, because the master transmission gate and
+       its clocked feedback conduct together for one pass on many clock edges.
+     - high
+     - Open. The computed stress fractions are not built. A node in conflict during a pass will be
+       carried as unknown, and only a settled contention refused.
+     - The computed stress fractions, ``spec:methods:per-transistor``.
+   * - 16
+     - CI had no source for the aged netlists of the cells it does not rebuild once the aged corner
+       uses measured stress. Under ``toggle``, ``sg13g2_sdfbbp_1`` holds four PMOS on for life, so a
+       netlist rebuilt from the duty 0.5 fallback would be far faster than the committed table.
+     - high
+     - The fraction, period and shift of every PMOS of every cell under every profile are committed
+       in ``liberty/stress.csv`` with the digest of its sources. Every aged netlist is built from its
+       ``toggle`` rows, and a cell or PMOS without a row is refused. The profile deck's step of 10 ps
+       is set by the fractions it must resolve.
+     - ``tests/test_committed.py`` fails on a stale stress table. ``make check`` runs the ``toggle``
+       transients of ``sg13g2_dfrbp_2`` and ``sg13g2_slgcp_1`` again and fails when a fraction
+       moves more than 0.01 from its row. ``tests/test_profiles.py`` refuses a table that lacks a
+       PMOS, and ``tests/test_profiles_run.py`` runs the template's step against a 1 ps step.
+   * - 17
+     - ``clock_stopped`` could not have random data, since data was drawn at each active clock edge
+       and the clock never moves.
+     - medium
+     - Random data is drawn once every stress clock period, a quarter period after the period
+       starts, whatever the cell's clock does.
+     - ``tests/test_profiles.py`` finds D of ``sg13g2_dlhrq_1`` moving inside the ``clock_stopped``
+       window.
+   * - 18
+     - One Monte Carlo deck that measures every arc would load Q and Q_N together.
+     - medium
+     - Open. The Monte Carlo run is not built. Its deck will hold one instance for each timed
+       output.
+     - The Monte Carlo run, ``spec:spread:monte-carlo``.

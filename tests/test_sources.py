@@ -21,6 +21,8 @@ def copy(tmp_path):
         shutil.copytree(ROOT / folder, tmp_path / folder)
     (tmp_path / "signoff").mkdir()
     shutil.copy(ROOT / "signoff" / "twinagebench.limits.toml", tmp_path / "signoff")
+    (tmp_path / "liberty").mkdir()
+    shutil.copy(ROOT / "liberty" / "stress.csv", tmp_path / "liberty")
     return tmp_path
 
 
@@ -44,12 +46,12 @@ def test_a_change_to_the_path_check_leaves_the_libraries_current(copy, module):
 def test_a_new_study_module_leaves_the_libraries_current(copy):
     before = build.library_digest(copy)
 
-    (copy / "twinagebench" / "profiles.py").write_text("from . import arcs, nbti\n\nREADS = ()\n")
+    (copy / "twinagebench" / "methods.py").write_text("from . import arcs, nbti, profiles\n\nREADS = ()\n")
 
     assert build.library_digest(copy) == before
 
 
-@pytest.mark.parametrize("changed", ["decks/edge.sp", "decks/capacitance.sp", "data/nbti.toml",
+@pytest.mark.parametrize("changed", ["decks/edge.sp", "decks/capacitance.sp", "liberty/stress.csv",
                                      "twinagebench/measure.py"])
 def test_a_change_to_what_a_measurement_reads_makes_the_libraries_stale(copy, changed):
     before = build.library_digest(copy)
@@ -57,6 +59,19 @@ def test_a_change_to_what_a_measurement_reads_makes_the_libraries_stale(copy, ch
     append(copy / changed, "\n* one more comment line\n" if changed.endswith(".sp") else "\n# one more line\n")
 
     assert build.library_digest(copy) != before
+
+
+# The libraries follow the stress table itself, so a new stress file goes stale first and the libraries after it.
+@pytest.mark.parametrize("changed", ["data/nbti.toml", "data/profiles.toml", "decks/profile.sp",
+                                     "twinagebench/profiles.py"])
+def test_a_change_to_the_stress_measurement_makes_the_stress_table_stale(copy, changed):
+    before = build.library_digest(copy)
+    stress_before = sources.digest(sources.STRESS_TABLE, copy)
+
+    append(copy / changed, "\n* one more comment line\n" if changed.endswith(".sp") else "\n# one more line\n")
+
+    assert sources.digest(sources.STRESS_TABLE, copy) != stress_before
+    assert build.library_digest(copy) == before
 
 
 def test_a_deck_template_of_the_path_check_leaves_the_libraries_current(copy):

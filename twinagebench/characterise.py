@@ -5,14 +5,14 @@ from pathlib import Path
 
 import numpy
 
-from . import TwinageError, arcs, measure, netlist, nbti, spice
+from . import TwinageError, arcs, measure, netlist, spice, stress
 from .kit import Kit
 from .raw import read_raw
 from .table import Table, split
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "twinagebench.limits.toml"
-READS = ("decks/edge.sp", "decks/capacitance.sp", "signoff/twinagebench.limits.toml")
+READS = ("decks/edge.sp", "decks/capacitance.sp", "signoff/twinagebench.limits.toml", "liberty/stress.csv")
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
@@ -68,12 +68,11 @@ def corners(limits=LIMITS):
     return found
 
 
-def shifts(cell, corner):
-    """Threshold shift of every PMOS: the bound at duty 0.5 until the activity profiles exist."""
+def shifts(cell, corner, table=stress.STRESS):
+    """Threshold shift of every PMOS of an aged corner, from its row of the default profile in the stress table."""
     if not corner.aged:
         return None
-    value = nbti.shift(duty=0.5, vgs=corner.vdd)
-    return {device: value for device, _, kind in cell.transistors if kind == "pmos"}
+    return stress.shifts(cell, stress.DEFAULT, table)
 
 
 def write_netlist(cell, corner, folder=netlist.NETLISTS):

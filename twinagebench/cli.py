@@ -20,6 +20,10 @@ def main(argv=None):
                        help="time the committed libraries and rewrite designs/pipeline.v and reports/paths.md")
     pending_command = commands.add_parser("pending", help="list the accuracy rows that stand on a pending list")
     pending_command.add_argument("file", nargs="?", metavar="FILE", help="the pending list, signoff/pending if none")
+    stress_command = commands.add_parser("stress", help="run every activity profile and write liberty/stress.csv")
+    stress_command.add_argument("--cells", nargs="+", metavar="CELL", help="the cells of --check, CI's sample if none")
+    stress_command.add_argument("--check", action="store_true",
+                                help="run the default profile of the cells again against their committed rows")
     commands.add_parser("nbti-report", help="write reports/nbti.md")
     commands.add_parser("drain-current-report", help="write reports/drain_current.md")
     arguments = parser.parse_args(argv)
@@ -67,6 +71,18 @@ def main(argv=None):
             if rows:
                 print(f"{path} holds accuracy rows:", *rows, sep="\n  ")
                 return 1
+        elif arguments.command == "stress":
+            from . import arcs, build, profiles
+            if arguments.check:
+                failures = profiles.check(arguments.cells or build.SAMPLE_CELLS)
+                if failures:
+                    print("stress fractions that moved from liberty/stress.csv:", *failures, sep="\n  ")
+                    return 1
+            elif arguments.cells:
+                print("error: --cells goes with --check, since the stress table holds every cell", file=sys.stderr)
+                return 1
+            else:
+                profiles.build(arcs.LIBRARY_CELLS)
         elif arguments.command == "nbti-report":
             from . import nbti
             nbti.write_report("reports/nbti.md", "python -m twinagebench nbti-report")

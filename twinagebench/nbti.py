@@ -388,6 +388,11 @@ def write_report(path: str | Path, command: str, constants: Constants | None = N
         "The published constants and the kit's oxide thickness are used as they are. None was "
         "changed to move the default shift toward the tens of millivolts that the project had expected.",
         "",
+        "The shipped `aged10y` library was made by the `toggle` activity profile, not by this default. Each "
+        "PMOS takes the bound at the stress fraction and mean stress period that the profile measured on it, "
+        "the static shift where the profile holds it on, or none where it is never stressed. "
+        "`reports/stress_fractions.md` lists every PMOS.",
+        "",
         constants_table(constants).rstrip("\n"),
         "",
         "The reaction-diffusion constants were taken from two public implementations of the model "

@@ -12,6 +12,7 @@ LIBRARY = "build"
 NBTI_REPORT = "nbti"
 DRAIN_CURRENT_REPORT = "devices"
 PATHS_REPORT = "paths"
+STRESS_TABLE = "profiles"
 
 
 class SourcesError(TwinageError):

@@ -8,11 +8,11 @@ Two commands set up and run everything on a fresh machine with the tools below o
 
 | command | what it does |
 | --- | --- |
-| `make` | creates the virtual environment, characterises every cell at both corners, refines the grids, and writes the libraries, the derate table and the reports |
-| `make check` | runs the tests, rebuilds the CI sample into `build/liberty/`, times the pipeline in OpenSTA against ngspice, and runs `signoff run signoff/twinagebench.toml` |
+| `make` | creates the virtual environment, runs the activity profiles into the stress table, characterises every cell at both corners, refines the grids, and writes the libraries, the derate table and the reports |
+| `make check` | runs the tests, runs the sample's `toggle` transients against the stress table, rebuilds the CI sample into `build/liberty/`, times the pipeline in OpenSTA against ngspice, and runs `signoff run signoff/twinagebench.toml` |
 | `.venv/bin/python -m twinagebench build --cells CELL ... --corners CORNER ...` | characterises the named cells again and merges them with the committed others, as described under "Building again" |
 
-`make check` is the test command, and `.ci/run` calls it. The full `make` whose runs wrote the committed libraries of the six cells ran its 5770 edge decks in 842 minutes of processor time and took 114 minutes of wall time on eight cores, by its benchmark lines. Two later makes added the 707 pin capacitance decks (20 minutes of processor time) and the latches' release arcs (714 decks, 63 minutes of processor time on six cores). The `make` after the last change to the package ran no deck and took 81 seconds. `make check` rebuilds only `sg13g2_dfrbp_2` and `sg13g2_slgcp_1`, so it fits CI's budget of an hour on two cores.
+`make check` is the test command, and `.ci/run` calls it. The full `make` whose runs wrote the committed libraries of the six cells ran its 5770 edge decks in 842 minutes of processor time and took 114 minutes of wall time on eight cores, by its benchmark lines. Two later makes added the 707 pin capacitance decks (20 minutes of processor time) and the latches' release arcs (714 decks, 63 minutes of processor time on six cores). The activity profiles then moved the aged corner onto measured stress, and the `make` that followed ran the 25 profile transients and then 3283 aged decks again, whose build took 378 minutes of processor time and 58 minutes of wall time on seven cores by its benchmark line. The `make` after the last change to the package ran no deck, and its build took 85 seconds. `make check` rebuilds only `sg13g2_dfrbp_2` and `sg13g2_slgcp_1`, so it fits CI's budget of an hour on two cores.
 
 ## Cells and arcs
 
@@ -29,7 +29,7 @@ The libraries hold the flip-flops, latches and clock gate below. Every arc is me
 
 The clear and preset arcs hold SCE and SCD low. With SCE low the scan data pin reaches no storage node, and `tests/test_storage.py` shows SCD moving the clear arc of `sg13g2_sdfrbpq_1` by less than 0.5 ps. With RESET_B and SET_B both low, the transistors of `sg13g2_sdfbbp_1` hold Q high and Q_N low, which its `ff` group states as `clear_preset_var1 : H` and `clear_preset_var2 : L`.
 
-A deck sweeps the load of one timed output, and every other output of the cell carries the smallest load of its own grid, as the kit's tables do. `tests/test_convention.py` shows what this means at one point. It runs CLK to Q of `sg13g2_dfrbp_2` at `aged10y` with a 0.3294 ns clock slew and 0.216 pF on Q. With Q_N at its smallest load of 0.001 pF the rise delay was 628.64 ps, the committed table's value, and with Q_N also at 0.216 pF it was 608.35 ps, 3.2% faster, because the Q_N driver couples back onto the node that drives Q. A design that loads both outputs should therefore expect the Q table to be slow by up to a few percent against a run with both outputs loaded.
+A deck sweeps the load of one timed output, and every other output of the cell carries the smallest load of its own grid, as the kit's tables do. `tests/test_convention.py` shows what this means at one point. It runs CLK to Q of `sg13g2_dfrbp_2` at `aged10y` with a 0.3294 ns clock slew and 0.216 pF on Q. With Q_N at its smallest load of 0.001 pF the rise delay was 629.66 ps, the committed table's value, and with Q_N also at 0.216 pF it was 609.35 ps, 3.2% faster, because the Q_N driver couples back onto the node that drives Q. A design that loads both outputs should therefore expect the Q table to be slow by up to a few percent against a run with both outputs loaded.
 
 Each input pin's capacitance is the charge its source delivers over a full-swing ramp, divided by the swing, for the rise and the fall apart. The pin is measured in every state in which it moves no output, with each other input at both levels and the stored value at both levels. A deck first writes the stored value through the shortest order of single input moves that reaches the state from either power-up value, then moves the pin. The library carries the greatest rise and the greatest fall value over these states, and `capacitance` is the greater of the two, because a timing engineer reads a pin capacitance as the load it can present to its driver.
 
@@ -44,6 +44,7 @@ Each result lives in one generated report, which names the command that made it.
 | report | what it holds |
 | --- | --- |
 | `reports/nbti.md` | the NBTI constants as assumed values and the 10-year shift |
+| `reports/stress_fractions.md` | the stress fraction, period and shift of every PMOS under every activity profile |
 | `reports/drain_current.md` | the series gate source against the PSP model's own `delvto` |
 | `reports/accuracy_centres.md` | the worst interval centre of each arc against bilinear interpolation |
 | `reports/derate_aged10y.md` | aged over fresh for every arc, with the points where ageing speeds a cell up by more than the 0.5 ps resolution counted apart from those within it |
@@ -78,7 +79,8 @@ The kit median error of the typical corner is a figure of `signoff run`, in `bui
 | `twinagebench/` | the package: kit reader, cell resolution, NBTI model, netlist ageing, ngspice runner, measurements, tables, characterisation, Liberty writer, timed paths |
 | `decks/` | ngspice deck templates |
 | `data/nbti.toml` | every NBTI constant with its unit and source |
-| `liberty/` | the committed fragments (`cells/CORNER/CELL.lib`), the merged libraries, the helper inverter library, the grids and the derate summary of each table |
+| `data/profiles.toml` | the activity profiles |
+| `liberty/` | the committed fragments (`cells/CORNER/CELL.lib`), the merged libraries, the helper inverter library, the grids, the derate summary of each table and the stress table |
 | `reports/` | short reports, each naming the command that made it |
 | `designs/`, `synth/`, `sta/` | the pipeline, its Yosys script and its OpenSTA script |
 | `doc/design_review.rst` | the findings of the plan's design review and what covers each |
@@ -87,7 +89,7 @@ The kit median error of the typical corner is a figure of `signoff run`, in `bui
 
 ## Building again
 
-Each generated file carries the digest of the sources it is made from, and a test fails when a committed file's digest differs from the current sources. The libraries, `liberty/grids.json`, the derate table and the accuracy, derate, state-spread and pin capacitance reports are made from the modules that `twinagebench/build.py` imports, directly or inside a function, and from the files those modules list in their `READS` tuple. These are the deck templates `edge.sp` and `capacitance.sp`, `data/nbti.toml` and the locked limits file. The digest also covers the kit files that the build reads, which are the `.spiceinit`, the model library and OSDI files, the cells' netlists, the LEF and the typical Liberty file whose header and grids it takes, so a library built from one kit install goes stale when another is installed. `reports/nbti.md` and `reports/drain_current.md` follow their own modules in the same way, and `reports/paths.md` follows the path check's modules and scripts, the same kit files and the libraries it timed. A change to the path check or to a study module therefore leaves the libraries current, while a change to a deck template that they read makes them stale.
+Each generated file carries the digest of the sources it is made from, and a test fails when a committed file's digest differs from the current sources. The libraries, `liberty/grids.json`, the derate table and the accuracy, derate, state-spread and pin capacitance reports are made from the modules that `twinagebench/build.py` imports, directly or inside a function, and from the files those modules list in their `READS` tuple. These are the deck templates `edge.sp` and `capacitance.sp`, the locked limits file and the stress table `liberty/stress.csv`. The stress table and its report are made in the same way from `twinagebench/profiles.py`, `data/nbti.toml`, `data/profiles.toml` and `decks/profile.sp`, so a change to a profile or an NBTI constant makes the stress table stale first, and the table written again makes the libraries stale. The digest also covers the kit files that the build reads, which are the `.spiceinit`, the model library and OSDI files, the cells' netlists, the LEF and the typical Liberty file whose header and grids it takes, so a library built from one kit install goes stale when another is installed. `reports/nbti.md` and `reports/drain_current.md` follow their own modules in the same way, and `reports/paths.md` follows the path check's modules and scripts, the same kit files and the libraries it timed. A change to the path check or to a study module therefore leaves the libraries current, while a change to a deck template that they read makes them stale.
 
 Every ngspice run keeps its folder under `build/runs/`, and CI's sample keeps its own under `build/sample/runs/`, so that `make check` leaves the full build's runs alone. Once a run ends without error, its folder holds `inputs.sha256`, a digest of the deck, of each netlist it includes, of the kit's model and OSDI files and of the ngspice binary. A later run of the same job with the same digest reuses the raw files and starts no simulator. A build that was stopped part way therefore reruns only the decks that had not finished, and a build after a change to the measurement or Liberty code reruns no deck at all. A failed run leaves no digest and runs again. A run is found by its job's folder, so the same deck under another job name, as in a corner built alone, runs again.
 
@@ -104,6 +106,26 @@ Every build ends with benchmark lines in its log. They give, for each cell's gri
 | corner | netlist | supply | temperature |
 | --- | --- | --- | --- |
 | `typ` | the kit's schematic | 1.20 V | 25 C |
-| `aged10y` | the kit's schematic with a 10-year shift on every PMOS | 1.20 V | 25 C |
+| `aged10y` | the kit's schematic with each PMOS's 10-year shift under the `toggle` profile | 1.20 V | 25 C |
 
-The aged corner differs from `typ` only by the shifts. The stress that produced them (10 years at 125 C, duty 0.5, gate bias at the supply, an assumed stress clock period) is stated in `data/nbti.toml` and `reports/nbti.md`.
+The aged corner differs from `typ` only by the shifts. The stress that produced them (10 years at 125 C, gate bias at the supply, an assumed stress clock period of 10 ns) is stated in `data/nbti.toml` and `reports/nbti.md`, and the stress fraction and period of each PMOS come from the activity profile below.
+
+## Activity profiles
+
+A PMOS ages by the share of its life that it spends stressed, so the aged corner takes each PMOS's shift from the workload that the default profile, `toggle`, puts on it. `data/profiles.toml` names seven profiles. Each drives every input pin of each cell it applies to for 64 stress clock periods, with a fixed seed.
+
+| profile | cells | inputs |
+| --- | --- | --- |
+| `toggle` | all six | The clock runs and every data pin is random with probability 0.5. Set and reset stay inactive and scan enable stays low. The clock gate's GATE is random. |
+| `hold_high` | flip-flops and latches | The clock runs and every data pin is held high. |
+| `hold_low` | flip-flops and latches | The clock runs and every data pin is held low. |
+| `clock_stopped` | flip-flops and latches | The clock or enable is held at its idle level while the data stays random. |
+| `scan_shift` | the two scan flip-flops | Scan enable is high, and the scan data and D are random. |
+| `gate_open` | the clock gate | GATE is held high. |
+| `gate_closed` | the clock gate | GATE and SCE are held low. |
+
+A random pin takes a new value once every stress clock period, a quarter period after the clock's falling edge, whether or not the cell's clock runs. `python -m twinagebench stress` runs each profile once on the fresh cell in ngspice, at the stress temperature and bias, after a first period that writes every storage node. A PMOS is stressed while the higher of its two diffusions stands more than half the supply above its gate. Stress and release intervals shorter than 2% of the clock period are edge glitches and are merged into their neighbours, and the window is read as a ring because the profile repeats for the lifetime. A PMOS stressed throughout takes the static shift, one never stressed takes none, and every other takes the bound at its own stress fraction and mean stress period, capped by the static shift. The mean period matters. Under `toggle`, XP1 of `sg13g2_dfrbp_2` is stressed for a fraction of 0.44 with a period of 3.76 clock periods, and the bound at the clock period alone would age it 1.39 times too little.
+
+The profile deck's largest step is 10 ps, set by the fractions it must resolve rather than by the delay decks' step rule, and `tests/test_profiles_run.py` holds it within 0.005 of a 2 ps step in every fraction.
+
+The fraction, period and shift of every PMOS of every cell under every profile are written to `liberty/stress.csv`, and `reports/stress_fractions.md` lists them with the count of PMOS that each profile holds on, switches and never stresses. Every aged netlist, for the characterisation, the path check and `signoff`, is built from the `toggle` rows of that table, and a cell or PMOS without a row is refused. `make check` runs the `toggle` transients of its two sample cells again and fails when a fraction moves more than 0.01 from its row.
