@@ -1,7 +1,7 @@
 PYTHON := .venv/bin/python
 VENV := .venv/.installed
 
-.PHONY: all stress libraries reports check test stress-check sample netlists paths signoff
+.PHONY: all stress libraries reports check test stress-check methods-sample sample netlists paths signoff
 
 all: libraries reports
 
@@ -21,14 +21,18 @@ reports: libraries
 	$(PYTHON) -m twinagebench nbti-report
 	$(PYTHON) -m twinagebench drain-current-report
 	$(PYTHON) -m twinagebench paths --committed
+	$(PYTHON) -m twinagebench methods
 
-check: test stress-check sample netlists paths signoff
+check: test stress-check methods-sample sample netlists paths signoff
 
 test: $(VENV)
 	$(PYTHON) -m pytest -q
 
 stress-check: $(VENV)
 	$(PYTHON) -m twinagebench stress --check
+
+methods-sample: $(VENV)
+	$(PYTHON) -m twinagebench methods --sample
 
 sample: $(VENV)
 	$(PYTHON) -m twinagebench sample

@@ -72,8 +72,13 @@ First review
    * - 7
      - The methods study could not tell the methods apart.
      - medium
-     - Open. The ageing methods study is not built.
-     - The study sample, ``spec:methods:*``.
+     - Each method builds one aged cell from information fixed before any workload is known, the
+       static shift or the ``toggle`` profile's computed stress, and is judged against each
+       profile's reference at four table points, both clock slew ends among them. The equivalent
+       gate shift is not built yet.
+     - ``reports/methods.md`` from ``python -m twinagebench methods`` in ``make``, and its sample of
+       two profiles and two points in ``make check``. ``tests/test_methods.py``. The equivalent
+       gate shift stays open as ``spec:methods:equivalent-gate-shift``.
    * - 8
      - The OpenSTA path check could pass on no paths.
      - medium
@@ -297,9 +302,15 @@ after the first cell landed. Its findings keep the plan review's numbers.
      - The switch-level evaluation refuses normal clocking, because the master transmission gate and
        its clocked feedback conduct together for one pass on many clock edges.
      - high
-     - Open. The computed stress fractions are not built. A node in conflict during a pass will be
-       carried as unknown, and only a settled contention refused.
-     - The computed stress fractions, ``spec:methods:per-transistor``.
+     - A node in conflict during a pass is carried as unknown, a switch whose gate is unknown
+       conducts in no pass, and only a node still unknown once the passes settle, inside the
+       measured window, is refused. A group that reaches no rail keeps the charge of its gate and
+       port nodes.
+     - ``tests/test_profiles.py``: ``sg13g2_dfrbp_2`` with random data stores D at each of its 64
+       rising edges, a settled contention and a ring that never settles are refused, and a write
+       against a feedback gate that conducts for one pass settles. Every cell evaluates under every
+       profile in ``reports/stress_fractions.md``, whose computed fractions lie within 0.0026 of
+       the measured ones.
    * - 16
      - CI had no source for the aged netlists of the cells it does not rebuild once the aged corner
        uses measured stress. Under ``toggle``, ``sg13g2_sdfbbp_1`` holds four PMOS on for life, so a

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from twinagebench import build, characterise, liberty, pending, profiles, sources
+from twinagebench import build, characterise, liberty, methods, pending, profiles, sources
 from twinagebench.kit import Kit
 from twinagebench.paths.comparison import report_digest
 
@@ -49,6 +49,10 @@ def test_committed_report_was_made_from_current_sources(name, entry):
 @pytest.mark.parametrize("path", [profiles.STRESS, profiles.REPORT], ids=lambda path: path.name)
 def test_committed_stress_table_was_made_from_current_sources(path):
     assert_current(path, profiles.stress_digest())
+
+
+def test_committed_methods_report_was_made_from_current_sources():
+    assert_current(methods.REPORT, methods.report_digest())
 
 
 def test_committed_paths_report_was_made_from_current_sources_and_libraries():

@@ -347,3 +347,87 @@ def test_ci_refuses_a_measured_pmos_without_a_committed_row():
     committed = [{"cell": "sg13g2_dfrbp_2", "profile": "toggle", "device": "XP3", "fraction": 0.5}]
     failures = profiles.moved({("sg13g2_dfrbp_2", "toggle"): [measured_fraction(0.5)]}, committed)
     assert failures == ["sg13g2_dfrbp_2 XP2: no committed row under toggle"]
+
+
+# computed stress
+
+def test_a_flip_flop_evaluated_with_random_data_stores_d_at_each_rising_edge(committed):
+    cell = resolved("sg13g2_dfrbp_2")
+    toggle = committed["toggle"]
+    data = profiles.levels(toggle, cell.name, "D", toggle.drivers(cell.entry)["D"])
+    measured = profiles.window(toggle, PERIOD)
+
+    start, stored = measured.start, {}
+    for length, levels in profiles.evaluation(cell, toggle, PERIOD):
+        cycle, phase = divmod(round((start - measured.start) / PERIOD, 6), 1)
+        if phase == 0.5:
+            stored[int(cycle)] = (levels["Q"], levels["Q_N"])
+        start += length
+
+    assert len(stored) == toggle.cycles
+    assert stored == {cycle: (value, 1 - value) for cycle, value in enumerate(data)}
+    assert 0 < sum(data) < len(data)
+
+
+def switch(device, kind, drain, gate, source):
+    return profiles.Switch(device, kind, drain, gate, source)
+
+
+def inverter(name, into, out):
+    return [switch(f"XP{name}", "pmos", out, into, "VDD"), switch(f"XN{name}", "nmos", out, into, "VSS")]
+
+
+def test_a_settled_contention_is_refused():
+    network = [switch("XP0", "pmos", "fight", "A", "VDD"), switch("XN0", "nmos", "fight", "B", "VSS")]
+    fixed = {**profiles.SUPPLIES, "A": 0, "B": 1}
+
+    assert profiles.settle(network, {}, fixed) == {"fight": None}
+    refused(lambda: profiles.settle(network, {}, fixed, strict=True), "fight still unknown once the evaluation settled")
+
+
+def test_a_network_that_never_settles_is_refused():
+    ring = inverter(0, "a", "b") + inverter(1, "b", "c") + inverter(2, "c", "a")
+    refused(lambda: profiles.settle(ring, {"a": 0, "b": 0, "c": 0}, dict(profiles.SUPPLIES), passes=8),
+            "did not settle within 8 passes")
+
+
+def test_a_contention_during_one_pass_clears_once_the_clocked_feedback_opens():
+    # a latch node written through a pass gate while its feedback gate still conducts for one pass
+    network = [switch("XN0", "nmos", "store", "write", "D"), switch("XN1", "nmos", "store", "hold", "feedback"),
+               *inverter(2, "store", "inverse"), *inverter(3, "inverse", "feedback"), *inverter(4, "write", "hold")]
+    settled = profiles.settle(network, {"store": 0, "inverse": 1, "feedback": 0, "hold": 1},
+                              {**profiles.SUPPLIES, "D": 1, "write": 1}, strict=True)
+    assert (settled["store"], settled["inverse"], settled["hold"]) == (1, 0, 0)
+
+
+def test_a_group_without_a_rail_keeps_the_charge_of_its_gate_node():
+    network = [switch("XN0", "nmos", "store", "A", "stack"), switch("XN1", "nmos", "stack", "B", "VSS"),
+               switch("XN2", "nmos", "out", "store", "VSS")]
+    fixed = {**profiles.SUPPLIES, "A": 1, "B": 0}
+    for store, stack in ((1, 0), (0, 1)):
+        found = profiles.one_pass(network, {"store": store, "stack": stack, "out": 1 - store, **fixed}, fixed)
+        assert (found["store"], found["stack"]) == (store, store)
+
+
+def test_a_switch_whose_gate_is_unknown_conducts_in_no_pass():
+    network = [switch("XP0", "pmos", "node", "A", "VDD"), switch("XN0", "nmos", "node", "B", "VSS")]
+    fixed = {**profiles.SUPPLIES, "A": 1, "B": None}
+    assert profiles.one_pass(network, {"node": 1, **fixed}, fixed) == {"node": 1}
+
+
+def test_a_never_driven_diffusion_leaves_a_pmos_undecided_only_where_it_matters(committed):
+    device = switch("XP0", "pmos", "floating", "G", "VDD")
+    cell = resolved("sg13g2_dfrbp_2")
+    assert profiles._stressed(device, {"G": 0, "VDD": 1}, cell, committed["toggle"]) is True
+    assert profiles._stressed(device, {"G": 1, "VDD": 1}, cell, committed["toggle"]) is False
+    floating = switch("XP1", "pmos", "floating", "G", "inner")
+    refused(lambda: profiles._stressed(floating, {"G": 0, "inner": 0}, cell, committed["toggle"]), "undecided")
+
+
+def test_computed_fractions_of_the_flip_flop_agree_with_the_measured_table(committed, table, constants):
+    found = profiles.computed(resolved("sg13g2_dfrbp_2"), committed["toggle"], constants["Tclk"])
+    measured = {row["device"]: row for row in table if (row["cell"], row["profile"]) == ("sg13g2_dfrbp_2", "toggle")}
+    assert len(found) == len(measured) == 17
+    for stress in found:
+        assert stress.kind == measured[stress.device]["kind"], stress.device
+        assert abs(stress.fraction - measured[stress.device]["fraction"]) <= profiles.DIFFERENCE, stress.device

@@ -116,12 +116,14 @@ class Stimulus:
     phases: list
     stop: float
     largest_load: float
+    # the last phase settles as this many times its load would
+    settling: float = 1.0
 
     def phases_at(self, load):
         """The phases at one load. Nothing follows the last phase, so it ends as soon as that load allows."""
         last = self.phases[-1]
         swing = last.end - last.start - phase_length(0.0, self.largest_load)
-        return self.phases[:-1] + [Phase(last.start, last.start + phase_length(swing, load),
+        return self.phases[:-1] + [Phase(last.start, last.start + phase_length(swing, self.settling * load),
                                          last.input_direction, last.output_direction)]
 
 
@@ -239,9 +241,10 @@ def _cell_fields(title, cell, corner, netlist_path, sources, capacitors):
 
 
 def edge_job(name, cell, arc, state, corner, slew, loads, smallest_loads, header, netlist_path, steps=None,
-             largest=None):
+             largest=None, settling=1.0):
     """One deck: one arc, one state, one input slew, every load of the timed output."""
     stim = stimulus(cell.entry, arc, state, slew, max(loads) if largest is None else largest, header, corner.vdd)
+    stim.settling = settling
     sources = "\n".join(f"V{pin} {pin} 0 PWL({wave.pwl()})" for pin, wave in stim.waveforms.items())
     capacitors = [f"CLOAD_{arc.pin} {arc.pin} 0 {loads[0]:.6e}"]
     for output in cell.entry.untimed_outputs(arc.pin):

@@ -24,6 +24,9 @@ def main(argv=None):
     stress_command.add_argument("--cells", nargs="+", metavar="CELL", help="the cells of --check, CI's sample if none")
     stress_command.add_argument("--check", action="store_true",
                                 help="run the default profile of the cells again against their committed rows")
+    methods_command = commands.add_parser("methods", help="run the ageing methods study and write reports/methods.md")
+    methods_command.add_argument("--sample", action="store_true",
+                                 help="run CI's sample into build/ and write no report")
     commands.add_parser("nbti-report", help="write reports/nbti.md")
     commands.add_parser("drain-current-report", help="write reports/drain_current.md")
     arguments = parser.parse_args(argv)
@@ -72,9 +75,12 @@ def main(argv=None):
                 print(f"{path} holds accuracy rows:", *rows, sep="\n  ")
                 return 1
         elif arguments.command == "stress":
-            from . import arcs, build, profiles
+            from . import arcs, build, cells, profiles
+            from .kit import Kit
             if arguments.check:
-                failures = profiles.check(arguments.cells or build.SAMPLE_CELLS)
+                kit = Kit()
+                failures = profiles.check(list(cells.resolve_all(arguments.cells or build.SAMPLE_CELLS, kit).values()),
+                                          kit=kit)
                 if failures:
                     print("stress fractions that moved from liberty/stress.csv:", *failures, sep="\n  ")
                     return 1
@@ -82,7 +88,18 @@ def main(argv=None):
                 print("error: --cells goes with --check, since the stress table holds every cell", file=sys.stderr)
                 return 1
             else:
-                profiles.build(arcs.LIBRARY_CELLS)
+                kit = Kit()
+                profiles.build(list(cells.resolve_all(arcs.LIBRARY_CELLS, kit).values()), kit=kit)
+        elif arguments.command == "methods":
+            from . import methods
+            found, failures, points = methods.study(sample=arguments.sample)
+            if arguments.sample:
+                path = methods.write_report(found, failures, points, methods.ROOT / "build" / "methods_sample.md",
+                                            "python -m twinagebench methods --sample")
+                print(f"methods sample of {len(found)} errors written to {path}")
+            else:
+                methods.write_points(found)
+                methods.write_report(found, failures, points)
         elif arguments.command == "nbti-report":
             from . import nbti
             nbti.write_report("reports/nbti.md", "python -m twinagebench nbti-report")

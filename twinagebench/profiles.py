@@ -446,37 +446,197 @@ def write_stress(rows, path=STRESS, command=COMMAND, digest=None):
     return path
 
 
+# computed stress
+
+# a switch-level evaluation that has not settled after this many passes is refused
+PASS_LIMIT = 64
+SUPPLIES = {"VDD": 1, "VSS": 0}
+
+
+@dataclass(frozen=True)
+class Switch:
+    device: str
+    kind: str
+    drain: str
+    gate: str
+    source: str
+
+    def state(self, gate):
+        """True where the channel conducts, False where it is off, None where the gate is unknown."""
+        if gate is None:
+            return None
+        return gate == (1 if self.kind == "nmos" else 0)
+
+
+def switches(cell):
+    """Every transistor of a resolved cell as a switch between its drain and source."""
+    kinds = {device: kind for device, _, kind in cell.transistors}
+    found = []
+    for line in cell.subckt.body:
+        words = line.split()
+        if words and words[0] in kinds:
+            found.append(Switch(words[0], kinds[words[0]], words[1], words[2], words[3]))
+    return found
+
+
+def _groups(nodes, edges):
+    """{node: group} of the nodes joined by edges, found by union of their roots."""
+    parent = {node: node for node in nodes}
+
+    def root(node):
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    for first, second in edges:
+        parent[root(first)] = root(second)
+    return {node: root(node) for node in nodes}
+
+
+def one_pass(network, values, fixed, ports=()):
+    """Every free node's value after one pass from the given values, None where it is unknown.
+
+    A free node takes the rail that its channel-connected group reaches through conducting switches,
+    and is unknown where it reaches both. A switch whose gate is unknown or never driven conducts in no
+    pass. A group that reaches no rail keeps its value where its nodes agree.
+    """
+    free = sorted({node for switch in network for node in (switch.drain, switch.source)} - set(fixed))
+    edges, reached = [], {}
+    for switch in network:
+        if not switch.state(values.get(switch.gate)):
+            continue
+        inner = [node for node in (switch.drain, switch.source) if node not in fixed]
+        if len(inner) == 2:
+            edges.append(tuple(inner))
+        elif len(inner) == 1:
+            rail = fixed[switch.drain if switch.drain in fixed else switch.source]
+            reached.setdefault(inner[0], set()).add(rail)
+
+    groups = _groups(free, edges)
+    rails, members = {}, {}
+    for node in free:
+        rails.setdefault(groups[node], set()).update(reached.get(node, ()))
+        members.setdefault(groups[node], []).append(node)
+
+    # In a group that reaches no rail, a node that loads a gate or a port outweighs a bare diffusion node
+    # between two switches, and a node never driven since power-up holds no charge.
+    large = {switch.gate for switch in network} | set(ports)
+    new = {}
+    for node in free:
+        found = rails[groups[node]]
+        group = [member for member in members[groups[node]] if member in values]
+        held = {values[member] for member in group if member in large} or {values[member] for member in group}
+        if len(found) == 1:
+            new[node] = next(iter(found))
+        elif found:
+            new[node] = None
+        elif held:
+            new[node] = next(iter(held)) if len(held) == 1 else None
+    return new
+
+
+def settle(network, values, fixed, ports=(), passes=PASS_LIMIT, strict=False):
+    """The free nodes' values once a pass changes nothing, from the given values at the fixed inputs.
+
+    Strict, a node that is still unknown once settled is refused, since it is driven to both rails or
+    decided only by such a node.
+    """
+    current = {node: value for node, value in values.items() if node not in fixed}
+    for _ in range(passes):
+        following = one_pass(network, {**current, **fixed}, fixed, ports)
+        if following == current:
+            unknown = sorted(node for node, value in current.items() if value is None)
+            if strict and unknown:
+                raise ProfileError(f"{', '.join(unknown)} still unknown once the evaluation settled at "
+                                   + ", ".join(f"{pin}={level}" for pin, level in sorted(fixed.items())))
+            return current
+        current = following
+    raise ProfileError(f"the switch-level evaluation did not settle within {passes} passes at "
+                       + ", ".join(f"{pin}={level}" for pin, level in sorted(fixed.items())))
+
+
+def evaluation(cell, profile, period):
+    """(length, levels) of each span of the measured window between input moves, from a zero-delay evaluation.
+
+    The first phase may leave nodes unknown, and inside the window a node still unknown once settled is refused.
+    """
+    network = switches(cell)
+    changes = events(profile, cell.entry, period)
+    measured = window(profile, period)
+    moments = sorted({time for pins in changes.values() for time, _ in pins} | {measured.start, measured.end})
+    levels = {pin: pins[0][1] for pin, pins in changes.items()}
+    values, spans = {}, []
+    for index, moment in enumerate(moments[:-1]):
+        for pin, pins in changes.items():
+            levels.update({pin: level for time, level in pins if time == moment})
+        fixed = {**SUPPLIES, **levels}
+        try:
+            values = settle(network, values, fixed, cell.ports, strict=moment >= measured.start)
+        except ProfileError as error:
+            raise ProfileError(f"{cell.name} under {profile.name} at {moment:.4g} s: {error}") from None
+        if moment >= measured.start:
+            spans.append((moments[index + 1] - moment, {**values, **fixed}))
+    return spans
+
+
+def computed(cell, profile, period):
+    """The stress of every PMOS of a resolved cell from the zero-delay evaluation of the profile."""
+    spans = evaluation(cell, profile, period)
+    length = window(profile, period).length
+    found = []
+    for switch in switches(cell):
+        if switch.kind == "pmos":
+            pieces = [[_stressed(switch, levels, cell, profile), span] for span, levels in spans]
+            found.append(stress_of(switch.device, switch.gate, pieces, length, period))
+    return found
+
+
+def _stressed(switch, levels, cell, profile):
+    """True where a PMOS's gate is low and one of its diffusions high. An undecided device is refused."""
+    gate = levels.get(switch.gate)
+    ends = [levels.get(switch.drain), levels.get(switch.source)]
+    if gate == 1 or (gate == 0 and 1 in ends):
+        return True if gate == 0 else False
+    if gate == 0 and ends == [0, 0]:
+        return False
+    raise ProfileError(f"{cell.name} under {profile.name}: the stress of {switch.device} is undecided, since its "
+                       "gate or a diffusion was never driven")
+
+
 # the whole table, its report and CI's check
 
 def fresh_netlists(cells, folder):
-    from . import netlist
-    return {cell.name: netlist.write(cell, "typ", folder=folder) for cell in cells}
+    """The kit's subcircuit of each resolved cell, written as the profile decks include it."""
+    found = {}
+    for cell in cells:
+        path = Path(folder) / "typ" / f"{cell.name}.sp"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(cell.subckt.text)
+        found[cell.name] = path
+    return found
 
 
-def build(names, path=STRESS, report=REPORT, command=COMMAND, kit=None, ledger=None):
-    """Runs every profile of the named cells and writes the stress table and its report."""
-    from . import cells as resolution
+def build(resolved, path=STRESS, report=REPORT, command=COMMAND, kit=None, ledger=None):
+    """Runs every profile of each resolved cell and writes the stress table and its report."""
     kit = kit or Kit()
     constants = nbti.load_constants()
     profiles = load_profiles()
-    resolved = list(resolution.resolve_all(names, kit).values())
     measured = run(resolved, profiles, fresh_netlists(resolved, RUNS / "netlist"), kit, constants, ledger=ledger)
     rows = stress_rows(measured, constants)
     digest = stress_digest(kit)
     write_stress(rows, path, command, digest)
     rows = read_stress(path, digest)
-    write_report(rows, profiles, constants, report, command, digest)
+    write_report(rows, profiles, constants, computed_all(resolved, profiles, constants), report, command, digest)
     return rows
 
 
-def check(names, path=STRESS, kit=None, tolerance=FRACTION_TOLERANCE):
-    """Runs the default profile of the named cells again and returns each fraction that moved from its row."""
-    from . import cells as resolution
+def check(resolved, path=STRESS, kit=None, tolerance=FRACTION_TOLERANCE):
+    """Runs the default profile of each resolved cell again and returns each fraction that moved from its row."""
     kit = kit or Kit()
     constants = nbti.load_constants()
     default = profile(load_profiles(), DEFAULT)
     committed = read_stress(path, stress_digest(kit))
-    resolved = list(resolution.resolve_all(names, kit).values())
     measured = run(resolved, {DEFAULT: default}, fresh_netlists(resolved, RUNS / "check" / "netlist"), kit,
                    constants, runs=RUNS / "check")
     return moved(measured, committed, tolerance)
@@ -497,12 +657,33 @@ def moved(measured, committed, tolerance=FRACTION_TOLERANCE):
     return failures
 
 
-def _entry(row):
-    if row["kind"] == "static":
-        return f"1 / static / {row['shift_mv']:.1f}"
-    if row["kind"] == "never":
-        return "0 / never / 0"
-    return f"{row['fraction']:.3f} / {row['period_cycles']:.2f} / {row['shift_mv']:.2f}"
+# a computed fraction this far from the measured one is a finding of the per-transistor method
+DIFFERENCE = 0.05
+
+
+def _entry(row, computed):
+    fraction = f"{row['fraction']:.3f} ({computed.fraction:.3f})"
+    if row["kind"] == "switching":
+        period = f"{row['period_cycles']:.2f}"
+    else:
+        period = row["kind"]
+    if computed.kind == "switching":
+        period += f" ({computed.period_cycles:.2f})"
+    elif computed.kind != row["kind"]:
+        period += f" ({computed.kind})"
+    marker = " differs" if abs(computed.fraction - row["fraction"]) > DIFFERENCE else ""
+    return f"{fraction} / {period} / {row['shift_mv']:.2f}{marker}"
+
+
+def computed_all(cells, profiles, constants):
+    """{(cell, profile, device): Stress} of the zero-delay evaluation of every profile of each resolved cell."""
+    found = {}
+    for cell in cells:
+        for item in profiles.values():
+            if cell.name in item.cells:
+                for stress in computed(cell, item, constants["Tclk"]):
+                    found[(cell.name, item.name, stress.device)] = stress
+    return found
 
 
 def own_period_case(rows, constants, cell="sg13g2_dfrbp_2", gate="D"):
@@ -518,7 +699,7 @@ def own_period_case(rows, constants, cell="sg13g2_dfrbp_2", gate="D"):
     return row, own, common
 
 
-def write_report(rows, profiles, constants, path=REPORT, command=COMMAND, digest=None):
+def write_report(rows, profiles, constants, computed_stress, path=REPORT, command=COMMAND, digest=None):
     clock = constants["Tclk"]
     cells = list(dict.fromkeys(row["cell"] for row in rows))
     names = [name for name in profiles if any(row["profile"] == name for row in rows)]
@@ -564,23 +745,44 @@ def write_report(rows, profiles, constants, path=REPORT, command=COMMAND, digest
         f"{row['fraction']:.3f} with a mean period of {row['period_cycles']:.2f} clock periods. The bound "
         f"at its own period gives {own * 1e3:.3f} mV and at the clock period alone {common * 1e3:.3f} mV, so "
         f"the clock period alone would age it {own / common:.3f} times too little.",
+        "",
+        "## Computed against measured",
+        "",
+        "The computed fractions come from a zero-delay switch-level evaluation of the same input sequence "
+        "through the cell's transistors, with no analog run. Each channel-connected group takes the rail that "
+        "its conducting switches reach, a group that reaches no rail keeps its charge, and a node driven to both "
+        "rails during a pass is carried as unknown until the passes settle. "
+        f"{_differences(rows, computed_stress)}",
     ]
 
     for cell in cells:
         devices = list(dict.fromkeys(row["device"] for row in rows if row["cell"] == cell))
         present = [name for name in names if any(row["cell"] == cell and row["profile"] == name for row in rows)]
-        text += ["", f"## {cell}", "", "Each entry is the fraction, the period in clock periods and the shift in mV.",
+        text += ["", f"## {cell}", "", "Each entry is the measured fraction with the computed one in brackets, the measured period in clock "
+                 "periods with the computed one in brackets, and the shift in mV. An entry marked differs has a "
+                 f"computed fraction more than {DIFFERENCE} from the measured one.",
                  "", "| PMOS | gate | " + " | ".join(f"`{name}`" for name in present) + " |",
                  "|" + " --- |" * (2 + len(present))]
         for device in devices:
             found = {row["profile"]: row for row in rows if row["cell"] == cell and row["device"] == device}
             gate = next(iter(found.values()))["gate"]
-            text.append(f"| {device} | {gate} | " + " | ".join(_entry(found[name]) for name in present) + " |")
+            text.append(f"| {device} | {gate} | " + " | ".join(
+                _entry(found[name], computed_stress[(cell, name, device)]) for name in present) + " |")
     text.append("")
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(text))
     return path
+
+
+def _differences(rows, computed_stress):
+    gaps = [(abs(computed_stress[(row["cell"], row["profile"], row["device"])].fraction - row["fraction"]), row)
+            for row in rows]
+    gap, row = max(gaps, key=lambda item: item[0])
+    count = sum(item[0] > DIFFERENCE for item in gaps)
+    return (f"Over {len(rows)} PMOS rows, {count} differ by more than {DIFFERENCE} in fraction. The greatest "
+            f"difference is {gap:.4f}, on {row['device']} of `{row['cell']}` (gate {row['gate']}) under "
+            f"`{row['profile']}`.")
 
 
 def _cycles(profiles, names):

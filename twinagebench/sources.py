@@ -13,6 +13,7 @@ NBTI_REPORT = "nbti"
 DRAIN_CURRENT_REPORT = "devices"
 PATHS_REPORT = "paths"
 STRESS_TABLE = "profiles"
+METHODS_REPORT = "methods"
 
 
 class SourcesError(TwinageError):

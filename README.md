@@ -9,7 +9,7 @@ Two commands set up and run everything on a fresh machine with the tools below o
 | command | what it does |
 | --- | --- |
 | `make` | creates the virtual environment, runs the activity profiles into the stress table, characterises every cell at both corners, refines the grids, and writes the libraries, the derate table and the reports |
-| `make check` | runs the tests, runs the sample's `toggle` transients against the stress table, rebuilds the CI sample into `build/liberty/`, times the pipeline in OpenSTA against ngspice, and runs `signoff run signoff/twinagebench.toml` |
+| `make check` | runs the tests, runs the sample's `toggle` transients against the stress table and the methods study's sample, rebuilds the CI sample into `build/liberty/`, times the pipeline in OpenSTA against ngspice, and runs `signoff run signoff/twinagebench.toml` |
 | `.venv/bin/python -m twinagebench build --cells CELL ... --corners CORNER ...` | characterises the named cells again and merges them with the committed others, as described under "Building again" |
 
 `make check` is the test command, and `.ci/run` calls it. The full `make` whose runs wrote the committed libraries of the six cells ran its 5770 edge decks in 842 minutes of processor time and took 114 minutes of wall time on eight cores, by its benchmark lines. Two later makes added the 707 pin capacitance decks (20 minutes of processor time) and the latches' release arcs (714 decks, 63 minutes of processor time on six cores). The activity profiles then moved the aged corner onto measured stress, and the `make` that followed ran the 25 profile transients and then 3283 aged decks again, whose build took 378 minutes of processor time and 58 minutes of wall time on seven cores by its benchmark line. The `make` after the last change to the package ran no deck, and its build took 85 seconds. `make check` rebuilds only `sg13g2_dfrbp_2` and `sg13g2_slgcp_1`, so it fits CI's budget of an hour on two cores.
@@ -45,6 +45,7 @@ Each result lives in one generated report, which names the command that made it.
 | --- | --- |
 | `reports/nbti.md` | the NBTI constants as assumed values and the 10-year shift |
 | `reports/stress_fractions.md` | the stress fraction, period and shift of every PMOS under every activity profile |
+| `reports/methods.md` | the ageing methods against the direct-simulation reference of each profile |
 | `reports/drain_current.md` | the series gate source against the PSP model's own `delvto` |
 | `reports/accuracy_centres.md` | the worst interval centre of each arc against bilinear interpolation |
 | `reports/derate_aged10y.md` | aged over fresh for every arc, with the points where ageing speeds a cell up by more than the 0.5 ps resolution counted apart from those within it |
@@ -129,3 +130,16 @@ A random pin takes a new value once every stress clock period, a quarter period 
 The profile deck's largest step is 10 ps, set by the fractions it must resolve rather than by the delay decks' step rule, and `tests/test_profiles_run.py` holds it within 0.005 of a 2 ps step in every fraction.
 
 The fraction, period and shift of every PMOS of every cell under every profile are written to `liberty/stress.csv`, and `reports/stress_fractions.md` lists them with the count of PMOS that each profile holds on, switches and never stresses. Every aged netlist, for the characterisation, the path check and `signoff`, is built from the `toggle` rows of that table, and a cell or PMOS without a row is refused. `make check` runs the `toggle` transients of its two sample cells again and fails when a fraction moves more than 0.01 from its row.
+
+The stress fractions are also computed without an analog run, by a zero-delay switch-level evaluation of the same input sequence through each cell's transistors. Each channel-connected group takes the rail that its conducting switches reach, and a group that reaches no rail keeps its charge. A node driven to both rails during one pass, as where the master pass gate and its clocked feedback conduct together while the clock buffers settle, is carried as unknown, and only a node still unknown once the passes settle is refused. `reports/stress_fractions.md` gives the computed fraction and period beside the measured ones.
+
+## Ageing methods
+
+A library team ships one aged corner for every workload, so the study asks which way of building that corner is honest. Each method builds one aged cell before any workload is known.
+
+| method | shift on each PMOS |
+| --- | --- |
+| uniform worst case | the static shift |
+| per transistor | the bound at the fraction and period that the switch-level evaluation computes under `toggle` |
+
+The reference for each profile is a direct simulation with each PMOS's shift from that profile's measured fraction and period in `liberty/stress.csv`. The study runs every clock-to-Q, latch D-to-Q and gated clock arc in every sensitising state at four points of the kit's grid: the fastest slew at the smallest load, the slowest slew at the smallest and at the largest load, and the third point of each axis. `reports/methods.md` gives, per method, profile, arc class and cell, the error of the aged delay against the reference and the error of the ageing itself, the method's aged minus fresh delay less the reference's. A method is optimistic at a point where its ageing falls short of the reference's by more than 0.5 ps. These errors are findings, not a gate. `make` runs the whole study, and `make check` runs a sample of `sg13g2_dfrbp_2` under `toggle` and `hold_low` at the fastest and slowest clock slew and the smallest load into `build/methods_sample.md`.
