@@ -245,17 +245,6 @@ def node(net, ports):
     return net.lower() if net in ports else f"xdut.{net.lower()}"
 
 
-def pmos_terminals(cell):
-    """(device, drain, gate, source) of every PMOS of a resolved cell, in netlist order."""
-    kinds = {device: kind for device, _, kind in cell.transistors}
-    found = []
-    for line in cell.subckt.body:
-        words = line.split()
-        if words and kinds.get(words[0]) == "pmos":
-            found.append((words[0], words[1], words[2], words[3]))
-    return found
-
-
 def job(cell, profile, netlist_path, kit, constants, name=None, step=STEP):
     """The profile deck of a resolved cell: the fresh cell at the stress temperature and bias."""
     period = constants["Tclk"]
@@ -268,7 +257,8 @@ def job(cell, profile, netlist_path, kit, constants, name=None, step=STEP):
     farad = kit.header("typ").capacitance_scale
     loads = [f"CLOAD_{pin} {pin} 0 {cell.kit_grids[pin].index_2[0] * farad:.6e}" for pin in cell.entry.outputs]
 
-    nets = sorted({net for _, drain, gate, source in pmos_terminals(cell) for net in (drain, gate, source)})
+    nets = sorted({net for switch in switches(cell) if switch.kind == "pmos"
+                   for net in (switch.drain, switch.gate, switch.source)})
     deck = spice.render(
         "profile.sp",
         title=f"{cell.name} profile {profile.name}", netlist=str(netlist_path),
@@ -394,10 +384,12 @@ def measure(result, cell, profile, constants):
         return plot.vector(f"v({node(net, cell.ports)})").real
 
     found = []
-    for device, drain, gate, source in pmos_terminals(cell):
+    for switch in switches(cell):
+        if switch.kind != "pmos":
+            continue
         # the higher of the two diffusions acts as source, which matters in a transmission gate
-        margin = numpy.maximum(voltage(drain), voltage(source)) - voltage(gate) - 0.5 * vdd
-        found.append(stress_of(device, gate, intervals(time, margin, measured.start, measured.end),
+        margin = numpy.maximum(voltage(switch.drain), voltage(switch.source)) - voltage(switch.gate) - 0.5 * vdd
+        found.append(stress_of(switch.device, switch.gate, intervals(time, margin, measured.start, measured.end),
                                measured.length, period))
     return found
 
