@@ -102,10 +102,10 @@ def test_the_release_and_reset_arcs_are_not_studied():
     assert classes["RESET_B_release_to_Q"] is None
 
 
-def test_the_committed_report_works_its_point_by_hand():
+def test_the_ageing_error_of_the_committed_report_point_matches_its_three_delays():
     text = (ROOT / "reports" / "methods.md").read_text()
     match = re.search(r"is \(([-\d.]+) - ([-\d.]+)\) - \(([-\d.]+) - ([-\d.]+)\) = ([-\d.]+) ps", text)
-    assert match, "reports/methods.md has no point worked by hand"
+    assert match, "reports/methods.md has no point given in full"
     method, fresh, reference, fresh_again, stated = (float(value) for value in match.groups())
     assert fresh == fresh_again
     assert (method - fresh) - (reference - fresh) == pytest.approx(stated, abs=0.0015)

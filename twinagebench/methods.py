@@ -80,6 +80,7 @@ def variants(cell, names, profile_names, constants, catalogue):
     for name in names:
         found[name] = method_shifts(name, cell, constants, toggle)
     for name in profile_names:
+        # an unknown profile is refused by name
         profiles.profile(catalogue, name)
         found[f"reference_{name}"] = stress.shifts(cell, name)
     return found
@@ -339,7 +340,7 @@ def write_report(found, failures, points, path=REPORT, command=COMMAND, digest=N
     example = next(item for item in found if item.method == "uniform" and item.profile == stress.DEFAULT)
     text += [
         "",
-        "## One point worked by hand",
+        "## One point in full",
         "",
         f"At `{example.cell}` {example.arc} ({example.state}) {example.edge}, slew {example.slew:g} ns and load "
         f"{example.load:g} pF, the fresh delay is {example.fresh * 1e12:.3f} ps, the {TITLES[example.method]} method's "
