@@ -62,8 +62,12 @@ First review
    * - 5
      - The equivalent gate shift divides by a sensitivity sum that changes sign.
      - high
-     - Open. The ageing methods study is not built.
-     - The equivalent gate shift method, ``spec:methods:equivalent-gate-shift``.
+     - Where ``|sum(S_i)|`` is below 0.2 of ``sum(|S_i|)`` a table's equivalent shift is undefined.
+       The report lists the table and the method's errors leave its points out, so the sum is never
+       divided.
+     - ``tests/test_methods.py``: sensitivities of both signs in both orders, sums just inside and
+       just past 0.2, and a zero sum. The run of ``python -m twinagebench methods`` in ``make`` that
+       wrote ``reports/methods.md`` found none of its 42 tables undefined at the third point.
    * - 6
      - The full-dimension fit has more unknowns than training samples.
      - high
@@ -73,12 +77,13 @@ First review
      - The methods study could not tell the methods apart.
      - medium
      - Each method builds one aged cell from information fixed before any workload is known, the
-       static shift or the ``toggle`` profile's computed stress, and is judged against each
-       profile's reference at four table points, both clock slew ends among them. The equivalent
-       gate shift is not built yet.
-     - ``reports/methods.md`` from ``python -m twinagebench methods`` in ``make``, and its sample of
-       two profiles and two points in ``make check``. ``tests/test_methods.py``. The equivalent
-       gate shift stays open as ``spec:methods:equivalent-gate-shift``.
+       static shift, the ``toggle`` profile's computed stress, or that stress weighted by
+       sensitivities taken at the third point of each axis. Each is judged against each profile's
+       reference at four table points, both clock slew ends among them.
+     - ``reports/methods.md`` from ``python -m twinagebench methods`` in ``make``. Under
+       ``hold_low`` its median ageing errors are +86.8 ps for the uniform worst case, -19.0 ps for
+       the per-transistor method and -92.8 ps for the equivalent gate shift. Its sample of two
+       profiles and two points runs in ``make check``. ``tests/test_methods.py``.
    * - 8
      - The OpenSTA path check could pass on no paths.
      - medium

@@ -55,6 +55,17 @@ def test_committed_methods_report_was_made_from_current_sources():
     assert_current(methods.REPORT, methods.report_digest())
 
 
+@pytest.mark.parametrize("method", methods.METHODS)
+def test_committed_methods_histograms_were_made_from_current_sources(method):
+    from PIL import Image
+
+    path = methods.FIGURES / f"{method}.png"
+    assert path.is_file(), f"{path} is missing"
+    with Image.open(path) as image:
+        description = image.text.get("Description", "")
+    assert f"sources digest: {methods.report_digest()}" in description, f"{path.name} is stale: run make"
+
+
 def test_committed_paths_report_was_made_from_current_sources_and_libraries():
     assert_current(ROOT / "reports" / "paths.md", report_digest(ROOT / "liberty"))
 

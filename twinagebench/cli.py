@@ -92,14 +92,11 @@ def main(argv=None):
                 profiles.build(list(cells.resolve_all(arcs.LIBRARY_CELLS, kit).values()), kit=kit)
         elif arguments.command == "methods":
             from . import methods
-            found, failures, points = methods.study(sample=arguments.sample)
-            if arguments.sample:
-                path = methods.write_report(found, failures, points, methods.ROOT / "build" / "methods_sample.md",
-                                            "python -m twinagebench methods --sample")
-                print(f"methods sample of {len(found)} errors written to {path}")
-            else:
-                methods.write_points(found)
-                methods.write_report(found, failures, points)
+            study = methods.study(sample=arguments.sample)
+            path = methods.write(study, sample=arguments.sample)
+            undefined = sum(item.shift is None for item in study.equivalents)
+            print(f"methods: {len(study.errors)} errors, {undefined} of {len(study.equivalents)} equivalent shifts "
+                  f"undefined, written to {path}")
         elif arguments.command == "nbti-report":
             from . import nbti
             nbti.write_report("reports/nbti.md", "python -m twinagebench nbti-report")

@@ -9,7 +9,7 @@ Two commands set up and run everything on a fresh machine with the tools below o
 | command | what it does |
 | --- | --- |
 | `make` | creates the virtual environment, runs the activity profiles into the stress table, characterises every cell at both corners, refines the grids, and writes the libraries, the derate table and the reports |
-| `make check` | runs the tests, runs the sample's `toggle` transients against the stress table and the methods study's sample, rebuilds the CI sample into `build/liberty/`, times the pipeline in OpenSTA against ngspice, and runs `signoff run signoff/twinagebench.toml` |
+| `make check` | runs the tests, runs the sample's `toggle` transients against the stress table and the methods study's sample with its sensitivity check, rebuilds the CI sample into `build/liberty/`, times the pipeline in OpenSTA against ngspice, and runs `signoff run signoff/twinagebench.toml` |
 | `.venv/bin/python -m twinagebench build --cells CELL ... --corners CORNER ...` | characterises the named cells again and merges them with the committed others, as described under "Building again" |
 
 `make check` is the test command, and `.ci/run` calls it. The full `make` whose runs wrote the committed libraries of the six cells ran its 5770 edge decks in 842 minutes of processor time and took 114 minutes of wall time on eight cores, by its benchmark lines. Two later makes added the 707 pin capacitance decks (20 minutes of processor time) and the latches' release arcs (714 decks, 63 minutes of processor time on six cores). The activity profiles then moved the aged corner onto measured stress, and the `make` that followed ran the 25 profile transients and then 3283 aged decks again, whose build took 378 minutes of processor time and 58 minutes of wall time on seven cores by its benchmark line. The `make` after the last change to the package ran no deck, and its build took 85 seconds. `make check` rebuilds only `sg13g2_dfrbp_2` and `sg13g2_slgcp_1`, so it fits CI's budget of an hour on two cores.
@@ -45,7 +45,7 @@ Each result lives in one generated report, which names the command that made it.
 | --- | --- |
 | `reports/nbti.md` | the NBTI constants as assumed values and the 10-year shift |
 | `reports/stress_fractions.md` | the stress fraction, period and shift of every PMOS under every activity profile |
-| `reports/methods.md` | the ageing methods against the direct-simulation reference of each profile |
+| `reports/methods.md` | the ageing methods against the direct-simulation reference of each profile, with the histograms of `reports/methods/` |
 | `reports/drain_current.md` | the series gate source against the PSP model's own `delvto` |
 | `reports/accuracy_centres.md` | the worst interval centre of each arc against bilinear interpolation |
 | `reports/derate_aged10y.md` | aged over fresh for every arc, with the points where ageing speeds a cell up by more than the 0.5 ps resolution counted apart from those within it |
@@ -140,6 +140,13 @@ A library team ships one aged corner for every workload, so the study asks which
 | method | shift on each PMOS |
 | --- | --- |
 | uniform worst case | the static shift |
-| per transistor | the bound at the fraction and period that the switch-level evaluation computes under `toggle` |
+| per-transistor | the bound at the fraction and period that the switch-level evaluation computes under `toggle` |
+| equivalent gate shift | for each Liberty table, `dVgate = sum(S_i dV_i) / sum(S_i)` on every PMOS, with `dV_i` the per-transistor shift and `S_i` the table's sensitivity to that PMOS |
 
-The reference for each profile is a direct simulation with each PMOS's shift from that profile's measured fraction and period in `liberty/stress.csv`. The study runs every clock-to-Q, latch D-to-Q and gated clock arc in every sensitising state at four points of the kit's grid: the fastest slew at the smallest load, the slowest slew at the smallest and at the largest load, and the third point of each axis. `reports/methods.md` gives, per method, profile, arc class and cell, the error of the aged delay against the reference and the error of the ageing itself, the method's aged minus fresh delay less the reference's. A method is optimistic at a point where its ageing falls short of the reference's by more than 0.5 ps. These errors are findings, not a gate. `make` runs the whole study, and `make check` runs a sample of `sg13g2_dfrbp_2` under `toggle` and `hold_low` at the fastest and slowest clock slew and the smallest load into `build/methods_sample.md`.
+The reference for each profile is a direct simulation with each PMOS's shift from that profile's measured fraction and period in `liberty/stress.csv`. The study runs every clock-to-Q, latch D-to-Q and gated clock arc in every sensitising state at four points of the kit's grid: the fastest slew at the smallest load, the slowest slew at the smallest and at the largest load, and the third point of each axis. `reports/methods.md` gives, per method, profile, arc class and cell, the error of the aged delay against the reference and the error of the ageing itself, the method's aged minus fresh delay less the reference's. A method is optimistic at a point where its ageing falls short of the reference's by more than 0.5 ps. These errors are findings, not a gate.
+
+The sensitivity of a table to one PMOS is the central difference of its delay over that PMOS's threshold raised and lowered by 10 mV, in the fresh cell at the third point of each axis. Each Liberty table (arc, state and edge) is characterised on its own, so the equivalent shift is set per table, and its aged cell carries that one shift on every PMOS. The shift may come out negative where some sensitivities are, and it is then applied as it is. Where the sensitivities nearly cancel, the normalised weights grow without bound, so where `|sum(S_i)|` is below 0.2 of `sum(|S_i|)` the table's shift is undefined and the report lists the table instead. The study also measures the PMOS of greatest sensitivity in its first table at 20 mV and stops unless the two sensitivities agree in sign and within 20%.
+
+The report ends with histograms of both errors for each method and arc class, drawn as PNG files in `reports/methods/` with the counts in a table beside each, the paper's averaged delay of equation 1 for each cell, method and profile, and an answer drawn from the same run: which method is closest under each profile, and where and by how much each is optimistic. The averaged delay is the mean of the cell's rising delays and the mean of its falling delays, averaged, over every studied arc and state at one study point. The full lists of points, sensitivities and averaged delays go to `build/`.
+
+`make` runs the whole study. `make check` runs a sample of `sg13g2_dfrbp_2`, its CLK to Q arc only, into `build/methods_sample.md`. The sample takes the sensitivities and equivalent shifts of that arc and runs every method under `toggle` and `hold_low` at the fastest and slowest clock slew and the smallest load. It gates nothing but the sensitivity check.
