@@ -71,8 +71,12 @@ First review
    * - 6
      - The full-dimension fit has more unknowns than training samples.
      - high
-     - Open. The spread study is not built.
-     - The full-dimension fit, ``spec:spread:full-dimension-fit``.
+     - The full-dimension fit is a ridge regression whose penalty five-fold cross-validation picks
+       inside the training samples. An unregularised fit with fewer samples than unknowns is
+       refused, and the report gives each fit's unknowns and samples and a five-fold figure.
+     - ``tests/test_spread_fits.py``: known coefficients recovered from synthetic samples, 90
+       unknowns on 70 samples fitted by ridge and refused by the plain fit, and a plain fit
+       refused one sample short. ``reports/spread.md`` from ``python -m twinagebench spread``.
    * - 7
      - The methods study could not tell the methods apart.
      - medium
@@ -136,8 +140,8 @@ First review
    * - 14
      - "Nearest to 20 fF" picks 1 fF on ``sg13g2_dfrbp_2``.
      - medium
-     - Open. The Monte Carlo run is not built. Its point will be the third of each axis.
-     - The Monte Carlo report, ``spec:spread:monte-carlo``.
+     - The sample point is the third slew and the third load of the grid of each timed output.
+     - ``reports/spread.md`` names the point of every cell and output.
 
 Second review
 -------------
@@ -340,6 +344,9 @@ after the first cell landed. Its findings keep the plan review's numbers.
    * - 18
      - One Monte Carlo deck that measures every arc would load Q and Q_N together.
      - medium
-     - Open. The Monte Carlo run is not built. Its deck will hold one instance for each timed
-       output.
-     - The Monte Carlo run, ``spec:spread:monte-carlo``.
+     - The sample deck holds one instance for each timed output, fresh and aged, with the same
+       offsets. Each loads its timed output at the sample point and every other output at the
+       smallest load of its grid.
+     - ``tests/test_spread_run.py``: the nominal sample of ``sg13g2_dlhrq_1`` agrees with the
+       shipped tables within 0.5 ps. ``tests/test_spread.py`` reads the loads of a
+       ``sg13g2_dfrbp_2`` deck. The study of every cell stops where its nominal sample misses.

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from twinagebench import build, characterise, liberty, methods, pending, profiles, sources
+from twinagebench import build, characterise, liberty, methods, pending, profiles, sources, spread
 from twinagebench.kit import Kit
 from twinagebench.paths.comparison import report_digest
 
@@ -53,6 +53,10 @@ def test_committed_stress_table_was_made_from_current_sources(path):
 
 def test_committed_methods_report_was_made_from_current_sources():
     assert_current(methods.REPORT, methods.report_digest())
+
+
+def test_committed_spread_report_was_made_from_current_sources():
+    assert_current(spread.REPORT, spread.report_digest())
 
 
 @pytest.mark.parametrize("method", methods.METHODS)

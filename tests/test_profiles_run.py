@@ -20,11 +20,11 @@ def test_the_profile_step_gives_the_fractions_of_a_fine_step(tmp_path):
     toggle = replace(profiles.profile(profiles.load_profiles(), profiles.DEFAULT), cycles=CYCLES)
     netlist = profiles.fresh_netlists([cell], tmp_path / "netlist")[CELL]
 
-    found = {}
-    for label, step in (("coarse", profiles.STEP), ("fine", FINE_STEP)):
-        job = profiles.job(cell, toggle, netlist, kit, constants, name=label, step=step)
-        found[label] = {stress.device: stress for stress in
-                        profiles.measure(spice.run(job, tmp_path, kit), cell, toggle, constants)}
+    # both steps at once, one core each
+    labels = {"coarse": profiles.STEP, "fine": FINE_STEP}
+    jobs = [profiles.job(cell, toggle, netlist, kit, constants, name=label, step=step) for label, step in labels.items()]
+    found = {label: {stress.device: stress for stress in profiles.measure(result, cell, toggle, constants)}
+             for label, result in zip(labels, spice.run_all(jobs, tmp_path, kit, progress=False))}
 
     assert any(stress.kind == "switching" for stress in found["fine"].values())
     for device, fine in found["fine"].items():

@@ -27,6 +27,9 @@ def main(argv=None):
     methods_command = commands.add_parser("methods", help="run the ageing methods study and write reports/methods.md")
     methods_command.add_argument("--sample", action="store_true",
                                  help="run CI's sample into build/ and write no report")
+    spread_command = commands.add_parser("spread", help="run the Monte Carlo spread study and write reports/spread.md")
+    spread_command.add_argument("--sample", action="store_true",
+                                help="run CI's sample cell into build/ and write no report")
     commands.add_parser("nbti-report", help="write reports/nbti.md")
     commands.add_parser("drain-current-report", help="write reports/drain_current.md")
     arguments = parser.parse_args(argv)
@@ -97,6 +100,18 @@ def main(argv=None):
             undefined = sum(item.shift is None for item in study.equivalents)
             print(f"methods: {len(study.errors)} errors, {undefined} of {len(study.equivalents)} equivalent shifts "
                   f"undefined, written to {path}")
+        elif arguments.command == "spread":
+            from . import arcs, spread
+            names = [spread.SAMPLE_CELL] if arguments.sample else arcs.LIBRARY_CELLS
+            resolved, found, variation, header = spread.study(names)
+            if arguments.sample:
+                samples = spread.write_samples(found, spread.ROOT / "build" / "spread_sample_samples.csv")
+                path = spread.write_report(resolved, found, variation, header, spread.ROOT / "build" / "spread_sample.md",
+                                           f"{spread.COMMAND} --sample", samples=samples)
+            else:
+                spread.write_samples(found)
+                path = spread.write_report(resolved, found, variation, header)
+            print(f"spread of {len(resolved)} cells written to {path}")
         elif arguments.command == "nbti-report":
             from . import nbti
             nbti.write_report("reports/nbti.md", "python -m twinagebench nbti-report")

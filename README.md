@@ -9,7 +9,7 @@ Two commands set up and run everything on a fresh machine with the tools below o
 | command | what it does |
 | --- | --- |
 | `make` | creates the virtual environment, runs the activity profiles into the stress table, characterises every cell at both corners, refines the grids, and writes the libraries, the derate table and the reports |
-| `make check` | runs the tests, runs the sample's `toggle` transients against the stress table and the methods study's sample with its sensitivity check, rebuilds the CI sample into `build/liberty/`, times the pipeline in OpenSTA against ngspice, and runs `signoff run signoff/twinagebench.toml` |
+| `make check` | runs the tests, runs the sample's `toggle` transients against the stress table, the methods study's sample with its sensitivity check and the Monte Carlo of `sg13g2_dlhrq_1` with its fits, rebuilds the CI sample into `build/liberty/`, times the pipeline in OpenSTA against ngspice, and runs `signoff run signoff/twinagebench.toml` |
 | `.venv/bin/python -m twinagebench build --cells CELL ... --corners CORNER ...` | characterises the named cells again and merges them with the committed others, as described under "Building again" |
 
 `make check` is the test command, and `.ci/run` calls it. The full `make` whose runs wrote the committed libraries of the six cells ran its 5770 edge decks in 842 minutes of processor time and took 114 minutes of wall time on eight cores, by its benchmark lines. Two later makes added the 707 pin capacitance decks (20 minutes of processor time) and the latches' release arcs (714 decks, 63 minutes of processor time on six cores). The activity profiles then moved the aged corner onto measured stress, and the `make` that followed ran the 25 profile transients and then 3283 aged decks again, whose build took 378 minutes of processor time and 58 minutes of wall time on seven cores by its benchmark line. The `make` after the last change to the package ran no deck, and its build took 85 seconds. `make check` rebuilds only `sg13g2_dfrbp_2` and `sg13g2_slgcp_1`, so it fits CI's budget of an hour on two cores.
@@ -46,6 +46,7 @@ Each result lives in one generated report, which names the command that made it.
 | `reports/nbti.md` | the NBTI constants as assumed values and the 10-year shift |
 | `reports/stress_fractions.md` | the stress fraction, period and shift of every PMOS under every activity profile |
 | `reports/methods.md` | the ageing methods against the direct-simulation reference of each profile, with the histograms of `reports/methods/` |
+| `reports/spread.md` | the Monte Carlo spread of every arc, fresh and aged, and the reduced-dimension response surface against a full-dimension fit |
 | `reports/drain_current.md` | the series gate source against the PSP model's own `delvto` |
 | `reports/accuracy_centres.md` | the worst interval centre of each arc against bilinear interpolation |
 | `reports/derate_aged10y.md` | aged over fresh for every arc, with the points where ageing speeds a cell up by more than the 0.5 ps resolution counted apart from those within it |
@@ -150,3 +151,21 @@ The sensitivity of a table to one PMOS is the central difference of its delay ov
 The report ends with histograms of both errors for each method and arc class, drawn as PNG files in `reports/methods/` with the counts in a table beside each, the paper's averaged delay of equation 1 for each cell, method and profile, and an answer drawn from the same run: which method is closest under each profile, and where and by how much each is optimistic. The averaged delay is the mean of the cell's rising delays and the mean of its falling delays, averaged, over every studied arc and state at one study point. The full lists of points, sensitivities and averaged delays go to `build/`.
 
 `make` runs the whole study. `make check` runs a sample of `sg13g2_dfrbp_2`, its CLK to Q arc only, into `build/methods_sample.md`. The sample takes the sensitivities and equivalent shifts of that arc and runs every method under `toggle` and `hold_low` at the fastest and slowest clock slew and the smallest load. It gates nothing but the sensitivity check.
+
+## Spread
+
+The spread study asks how far process variation spreads each arc, with and without ten years of ageing, and whether the paper's reduced-dimension model predicts that spread as well as a fit on every transistor. Each cell is drawn 100 times from the seed in `data/variation.toml`. Every transistor gets a Gaussian threshold offset and a Gaussian length offset with the kit's own mismatch parameters, which the file states with their source.
+
+| offset | sigma | enters the netlist through |
+| --- | --- | --- |
+| threshold | `A / sqrt(W L m)`, with `A` of 2.2 mV um for the lv PMOS and 3.9 mV um for the lv NMOS | the series gate source, raising a PMOS gate and lowering an NMOS gate so that a positive offset weakens either |
+| length | 2 nm | the instance's `l` |
+
+One deck per sample holds an instance of the cell for each timed output, fresh and aged as the shipped library, all with the same offsets. Each instance loads its timed output at the sample point and every other output at the smallest load of its grid, as the library's decks do. The sample point is the third slew and the third load of the grid of each output, and the report names it. Every arc runs in its first state, as its own transient from the operating point, and arcs with the same input waveforms share one transient. An earlier arrangement ran the arcs one after another in a single transient, and the release of `sg13g2_dlhrq_1` then came out 1 ps fast, because a floating node kept what the arc before it had left. With every offset at zero the sample must agree with the committed table at its point within 0.5 ps, and the study stops where it does not.
+
+The reduced-dimension model follows section 2.4 of the paper. The cell splits into channel-connected components, each with its pull-up paths (PMOS chains from VDD to an output node of the component) and pull-down paths (NMOS chains from such a node to VSS). A path's value is the sum of its devices' offsets. The worst equivalent threshold is the greatest pull-up path plus the greatest pull-down path, and the best is the least of each, summed over the components that a zero-delay switch-level evaluation of the arc's input sequence shows switching. The length is treated the same way. The four equivalent variables go through the PCA of equation 12 into the linear response surface of equation 13.
+
+The full-dimension fit takes every transistor's two offsets, 41 to 97 unknowns, against 70 training samples. Least squares would then only measure the shortage of samples, so the fit is a ridge regression whose penalty five-fold cross-validation picks inside the training samples, and an unregularised fit with fewer samples than unknowns is refused. Both fits train on the first 70 samples and are judged on the last 30 by R squared and the worst error, and the report gives the unknowns and samples of each fit and a five-fold figure over all 100 samples. It also gives the paper's Table 3 figures for each arc: the nominal delay, the worst delay under variation alone, and the worst under variation and ageing.
+
+`make` runs the study of every cell into `reports/spread.md`, and `make check` runs `sg13g2_dlhrq_1` into `build/spread_sample.md`. The tests check the drawn offsets against their sigmas, the nominal sample against the shipped tables, and a length offset against a second simulation of a netlist copy with that length written in. A planted fault, `tests/faults/swapped_min_max.patch`, swaps the greatest and least path values, and the `swapped_min_max` entry of `signoff` runs the unit test that catches it.
+
