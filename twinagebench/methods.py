@@ -27,7 +27,7 @@ EDGES = ("cell_rise", "cell_fall")
 RESOLUTION = liberty.DERATE_RESOLUTION_PS * 1e-12
 
 # A static shift drives an output far more weakly than the shipped corner, so the study's phases settle as
-# this many times their load would, on every variant alike.
+# this many times the greatest load of their deck would, on every variant alike.
 SETTLING_LOADS = 10.0
 
 # CI's sample of the study, which gates nothing but its sensitivity check
@@ -209,7 +209,7 @@ def plans(cell, variant, netlist_path, corner, points, kit, method=None, tables=
             name = f"{variant}/{cell.name}/{arc.name}/{state.name}/slew{number}"
             job, stim = characterise.edge_job(name, cell, arc, state, corner, slew * second,
                                               [load * farad for load in loads], smallest, header, netlist_path,
-                                              largest=settling * grid.index_2[-1] * farad, settling=settling)
+                                              largest=settling * loads[-1] * farad, settling=settling)
             found.append(Plan(cell, variant, method or variant, arc, state, slew, loads, job, stim))
     return found
 

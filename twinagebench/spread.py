@@ -127,13 +127,13 @@ class Sample:
 
 def draw(cell, variation):
     """Every sample of a resolved cell, drawn from the seed in netlist order."""
-    spread = sigmas(cell, variation)
-    devices = list(spread)
+    sigma = sigmas(cell, variation)
+    devices = list(sigma)
     generator = numpy.random.default_rng(variation.seed)
     normal = generator.standard_normal((variation.samples, len(devices), 2))
-    return [Sample(number, {device: float(normal[number, index, 0] * spread[device][0])
+    return [Sample(number, {device: float(normal[number, index, 0] * sigma[device][0])
                             for index, device in enumerate(devices)},
-                   {device: float(normal[number, index, 1] * spread[device][1])
+                   {device: float(normal[number, index, 1] * sigma[device][1])
                     for index, device in enumerate(devices)})
             for number in range(variation.samples)]
 
@@ -830,9 +830,9 @@ def delays_of(found, numbers, arc, variant, edge):
 
 
 def fitted(name, fit, values, delays, training):
-    model = fit(values[:training], delays[:training])
-    correlation, worst = held_out(fit, values, delays, training)
-    return Fit(name, model.unknowns, model.samples, correlation, worst, cross_validated(fit, values, delays))
+    """Both fits take an intercept and one slope for each variable."""
+    score, worst = held_out(fit, values, delays, training)
+    return Fit(name, values.shape[1] + 1, training, score, worst, cross_validated(fit, values, delays))
 
 
 def run(cell, variation=None, kit=None, runs=RUNS, ledger=None):
