@@ -165,7 +165,9 @@ One deck per sample holds an instance of the cell for each timed output, fresh a
 
 The reduced-dimension model follows section 2.4 of the paper. The cell splits into channel-connected components, each with its pull-up paths (PMOS chains from VDD to an output node of the component) and pull-down paths (NMOS chains from such a node to VSS). A path's value is the sum of its devices' offsets. The worst equivalent threshold is the greatest pull-up path plus the greatest pull-down path, and the best is the least of each, summed over the components that a zero-delay switch-level evaluation of the arc's input sequence shows switching. The length is treated the same way. The four equivalent variables go through the PCA of equation 12 into the linear response surface of equation 13.
 
-The full-dimension fit takes every transistor's two offsets, 41 to 97 unknowns, against 70 training samples. Least squares would then only measure the shortage of samples, so the fit is a ridge regression whose penalty five-fold cross-validation picks inside the training samples, and an unregularised fit with fewer samples than unknowns is refused. Both fits train on the first 70 samples and are judged on the last 30 by R squared and the worst error, and the report gives the unknowns and samples of each fit and a five-fold figure over all 100 samples. It also gives the paper's Table 3 figures for each arc: the nominal delay, the worst delay under variation alone, and the worst under variation and ageing.
+The full-dimension fit takes every transistor's two offsets, 41 to 97 unknowns, against 70 training samples. For the flip-flops, with 69 to 97 unknowns, least squares would only measure the shortage of samples, so the fit is a ridge regression whose penalty five-fold cross-validation picks inside the training samples, and an unregularised fit with fewer samples than unknowns is refused. Both fits train on the first 70 samples and are judged on the last 30 by R squared and the worst error, and the report gives the unknowns and samples of each fit and a five-fold figure over all 100 samples. It also gives the paper's Table 3 figures for each arc: the nominal delay, the worst delay under variation alone, and the worst under variation and ageing.
+
+In the run of `python -m twinagebench spread` that wrote `reports/spread.md`, the response surface's held-out R squared stayed at or below 0.46 for every arc, edge and instance, while the ridge fit's median over each cell's arcs lay between 0.68 (`sg13g2_sdfbbp_1`) and 0.999 (the latches and the clock gate). The four equivalent variables sum the worst and best paths of every switching component, including paths that the timed edge does not use, so in these cells they carry little of the delay's spread. Variation alone put the worst sample 2.7% to 7.4% above the nominal delay. Ten years of `toggle` ageing moved that worst sample by -0.1 to +1.8 ps, except on `sg13g2_sdfbbp_1`, where it slowed CLK to Q rise by 90 ps and CLK to Q_N fall by 84 ps and sped both RESET_B arcs up by about 3 ps.
 
 `make` runs the study of every cell into `reports/spread.md`, and `make check` runs `sg13g2_dlhrq_1` into `build/spread_sample.md`. The tests check the drawn offsets against their sigmas, the nominal sample against the shipped tables, and a length offset against a second simulation of a netlist copy with that length written in. A planted fault, `tests/faults/swapped_min_max.patch`, swaps the greatest and least path values, and the `swapped_min_max` entry of `signoff` runs the unit test that catches it.
 
