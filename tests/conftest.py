@@ -59,13 +59,16 @@ class Stopped(Exception):
 
 
 def launching(monkeypatch, stop_after=None):
-    """The run folders in which ngspice starts. Once stop_after runs have started, the next raises Stopped."""
+    """The job names, as the scratch folders spell them, with which ngspice starts.
+
+    Once stop_after runs have started, the next raises Stopped.
+    """
     started = []
 
     def launch(ngspice, folder, kit):
         if stop_after is not None and len(started) == stop_after:
             raise Stopped(str(folder))
-        started.append(folder)
+        started.append(Path(folder).name.rsplit("-", 1)[0])
         return SIMULATE(ngspice, folder, kit)
 
     monkeypatch.setattr(spice, "simulate", launch)

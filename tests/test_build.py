@@ -327,20 +327,6 @@ def test_one_cell_at_one_corner_is_merged_with_the_committed_others(tmp_path, mo
     assert saved["corners"]["aged10y"] == made_up("sg13g2_dlhrq_1", ["aged10y"], 0.3)["corners"]["aged10y"]
 
 
-def test_the_sample_runs_apart_from_the_full_build(tmp_path, monkeypatch):
-    folders = []
-
-    def characterised(name, runs=None, **options):
-        folders.append(runs)
-        raise build.BuildError("stopped after the first cell")
-
-    monkeypatch.setattr(build.characterise, "characterise", characterised)
-    refused(lambda: build.sample(folder=tmp_path / "liberty"), "stopped")
-
-    assert folders == [build.SAMPLE / "runs"]
-    assert build.SAMPLE / "runs" != spice.RUNS
-
-
 # arcs left out
 
 def missed_centre(measured, interpolated, corner="typ", arc="CLK_to_Q", table="cell_rise"):

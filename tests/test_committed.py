@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from twinagebench import build, characterise, liberty, methods, pending, profiles, sources, spread
+from twinagebench import build, characterise, devices, liberty, methods, pending, profiles, sources, spread
 from twinagebench.kit import Kit
 from twinagebench.paths.comparison import report_digest
 
@@ -40,10 +40,12 @@ def test_grids_were_made_from_current_sources(library_sources):
     assert grids["digest"] == library_sources
 
 
-@pytest.mark.parametrize("name, entry", [("nbti.md", sources.NBTI_REPORT),
-                                         ("drain_current.md", sources.DRAIN_CURRENT_REPORT)])
-def test_committed_report_was_made_from_current_sources(name, entry):
-    assert_current(ROOT / "reports" / name, sources.digest(entry))
+def test_committed_nbti_report_was_made_from_current_sources():
+    assert_current(ROOT / "reports" / "nbti.md", sources.digest(sources.NBTI_REPORT))
+
+
+def test_committed_drain_current_report_was_made_from_current_sources_and_kit():
+    assert_current(ROOT / "reports" / "drain_current.md", devices.report_digest())
 
 
 @pytest.mark.parametrize("path", [profiles.STRESS, profiles.REPORT], ids=lambda path: path.name)

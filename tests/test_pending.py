@@ -39,10 +39,20 @@ def test_beside_left_out_rows_only_the_accuracy_row_is_found():
     ("pending_no_key.txt", ["line 3", "no key"]),
     ("pending_left_out_short_key.txt", ["line 2", "left-out:CELL/CORNER/ARC"]),
     ("pending_left_out_no_error.txt", ["line 2", "no measured error"]),
-    ("pending_no_row.txt", ["holds no row"]),
 ])
 def test_a_garbled_pending_list_fails(name, words):
     refused(lambda: rows_of(name), *words)
+
+
+def test_a_list_of_comments_alone_holds_no_accuracy_row():
+    assert rows_of("pending_no_row.txt") == []
+
+
+def test_an_empty_list_holds_no_accuracy_row(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("")
+
+    assert pending.accuracy_rows_in(path) == []
 
 
 def test_a_missing_pending_list_fails(tmp_path):
@@ -51,6 +61,7 @@ def test_a_missing_pending_list_fails(tmp_path):
 
 @pytest.mark.parametrize("name, code", [
     ("pending_left_out.txt", 0),
+    ("pending_no_row.txt", 0),
     ("pending_left_out_and_accuracy.txt", 1),
     ("pending_left_out_no_error.txt", 1),
     ("absent.txt", 1),

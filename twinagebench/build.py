@@ -544,9 +544,8 @@ def sample(cells=SAMPLE_CELLS, folder=liberty.BUILT, command=SAMPLE_COMMAND):
         shutil.rmtree(folder)
     results, failures = [], []
     for name in cells:
-        # the sample runs in a folder of its own, so that it leaves the full build's kept runs alone
         result = characterise.characterise(resolved[name], indexes=resolved[name].committed_grid()["indexes"],
-                                           subset=True, rounds=0, runs=SAMPLE / "runs", kit=kit)
+                                           subset=True, rounds=0, kit=kit)
         save(result, SAMPLE)
         results.append(result)
         write_fragments(resolved[name], result, folder, command, source_digest)

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy
 
-from . import TwinageError, arcs, measure, netlist, spice, stress
+from . import TwinageError, arcs, measure, netlist, pool, spice, stress
 from .kit import Kit
 from .raw import read_raw
 from .table import Table, split
@@ -235,7 +235,7 @@ def _format(values):
 
 def _cell_fields(title, cell, corner, netlist_path, sources, capacitors):
     """Fields that every deck of one cell instance shares."""
-    return {"title": title, "netlist": str(netlist_path), "temperature": f"{corner.temperature:g}",
+    return {"title": title, "netlist": Path(netlist_path).name, "temperature": f"{corner.temperature:g}",
             "vdd": f"{corner.vdd:g}", "sources": sources, "ports": " ".join(cell.ports), "cell": cell.name,
             "loads": "\n".join(capacitors)}
 
@@ -260,7 +260,7 @@ def edge_job(name, cell, arc, state, corner, slew, loads, smallest_loads, header
         timed_capacitor=f"CLOAD_{arc.pin}",
         vectors=f"v({arc.related_pin.lower()}) v({arc.pin.lower()})",
     )
-    return spice.Job(name, deck, [f"load_{index}.raw" for index in range(len(loads))]), stim
+    return spice.Job(name, deck, [f"load_{index}.raw" for index in range(len(loads))], [netlist_path]), stim
 
 
 def measure_edge(result, arc, stim, loads, header, vdd):
@@ -350,7 +350,7 @@ class Characteriser:
                                  self.netlists[corner.name], largest=largest)
             jobs.append(job)
             plans.append((point, corner, stim, loads))
-        results = spice.run_all(jobs, self.runs, self.kit, label=f"{self.label} {tag}", ledger=self.ledger)
+        results = pool.run_all(jobs, self.runs, self.kit, label=f"{self.label} {tag}", ledger=self.ledger)
         failures, measured = [], {}
         for result, (point, corner, stim, loads) in zip(results, plans):
             try:
@@ -382,7 +382,7 @@ class Characteriser:
                                                    self.smallest_loads(indexes), self.netlists[corner.name])
                     jobs.append(job)
                     plans.append((corner, pin, state, windows))
-        results = spice.run_all(jobs, self.runs, self.kit, label=f"{self.label} {tag}", ledger=self.ledger)
+        results = pool.run_all(jobs, self.runs, self.kit, label=f"{self.label} {tag}", ledger=self.ledger)
         states, failures = {}, []
         for result, (corner, pin, state, windows) in zip(results, plans):
             try:
@@ -479,7 +479,7 @@ def capacitance_job(name, cell, pin, state, corner, header, smallest_loads, netl
         stop=f"{start + 0.1e-9:.6e}",
         vectors=f"v({pin.lower()}) i(v{pin.lower()}) " + " ".join(f"v({output.lower()})" for output in entry.outputs),
     )
-    return spice.Job(name, deck, ["capacitance.raw"]), windows
+    return spice.Job(name, deck, ["capacitance.raw"], [netlist_path]), windows
 
 
 def greatest_capacitance(states):
@@ -741,6 +741,6 @@ def single_point(cell, arc_name, corner_name, slew, load, netlist_path, runs, st
     name = f"{cell.name}/point/{corner_name}/{arc.name}/{'step' if step else 'template'}"
     job, stim = edge_job(name, cell, arc, arc.states[0], corner, slew * header.time_scale, loads, smallest,
                          header, netlist_path, steps=[step] if step else None)
-    result = spice.run(job, runs, kit)
+    result = pool.run(job, runs, kit)
     values = measure_edge(result, arc, stim, loads, header, corner.vdd)
     return {table: column[0] for table, column in values.items()}

@@ -17,7 +17,10 @@ class PendingError(TwinageError):
 
 
 def rows(text, source="the pending list"):
-    """(key, reason, row) of every row. A row without a key or reason, or a garbled left-out row, is refused."""
+    """(key, reason, row) of every row, none for a list that holds only comments.
+
+    A row without a key or reason, or a garbled left-out row, is refused.
+    """
     found = []
     for number, line in enumerate(text.splitlines(), 1):
         row = line.strip()
@@ -33,8 +36,6 @@ def rows(text, source="the pending list"):
             if key != "left-out:*" and not MEASURED_ERROR.search(reason):
                 raise PendingError(f"{where}: {key} gives no measured error")
         found.append((key, reason, row))
-    if not found:
-        raise PendingError(f"{source} holds no row")
     return found
 
 

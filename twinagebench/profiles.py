@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy
 
-from . import TwinageError, liberty, nbti, spice
+from . import TwinageError, liberty, nbti, pool, spice
 from .stress import COMMAND, DEFAULT, FIELDS, KINDS, STRESS, read_stress, stress_digest
 from .kit import Kit
 from .raw import read_raw
@@ -14,7 +14,8 @@ from .raw import read_raw
 ROOT = Path(__file__).resolve().parent.parent
 PROFILES = ROOT / "data" / "profiles.toml"
 REPORT = ROOT / "reports" / "stress_fractions.md"
-RUNS = spice.RUNS / "profiles"
+RUNS = spice.RUNS
+NETLISTS = spice.ROOT / "build" / "profiles" / "netlist"
 READS = ("data/profiles.toml", "decks/profile.sp")
 PROFILE_KEYS = {"description", "cycles", "seed", "cells"}
 
@@ -261,13 +262,13 @@ def job(cell, profile, netlist_path, kit, constants, name=None, step=STEP):
                    for net in (switch.drain, switch.gate, switch.source)})
     deck = spice.render(
         "profile.sp",
-        title=f"{cell.name} profile {profile.name}", netlist=str(netlist_path),
+        title=f"{cell.name} profile {profile.name}", netlist=Path(netlist_path).name,
         temperature=f"{constants['temperature']:g}", vdd=f"{vdd:g}", sources=sources_text,
         ports=" ".join(cell.ports), cell=cell.name, loads="\n".join(loads),
         step=f"{step:.6e}", stop=f"{measured.end + RAMP:.6e}",
         vectors=" ".join(f"v({node(net, cell.ports)})" for net in nets),
     )
-    return spice.Job(name or f"{profile.name}/{cell.name}", deck, ["stress.raw"])
+    return spice.Job(name or f"{profile.name}/{cell.name}", deck, ["stress.raw"], [netlist_path])
 
 
 # measurement
@@ -409,7 +410,7 @@ def run(cells, profiles, netlists, kit=None, constants=None, runs=RUNS, ledger=N
     constants = constants or nbti.load_constants()
     plans = [(cell, item) for cell in cells for item in profiles.values() if cell.name in item.cells]
     jobs = [job(cell, item, netlists[cell.name], kit, constants) for cell, item in plans]
-    results = spice.run_all(jobs, runs, kit, label="profiles", ledger=ledger)
+    results = pool.run_all(jobs, runs, kit, label="profiles", ledger=ledger)
     return {(cell.name, item.name): measure(result, cell, item, constants)
             for (cell, item), result in zip(plans, results)}
 
@@ -614,7 +615,7 @@ def build(resolved, path=STRESS, report=REPORT, command=COMMAND, kit=None, ledge
     kit = kit or Kit()
     constants = nbti.load_constants()
     profiles = load_profiles()
-    measured = run(resolved, profiles, fresh_netlists(resolved, RUNS / "netlist"), kit, constants, ledger=ledger)
+    measured = run(resolved, profiles, fresh_netlists(resolved, NETLISTS), kit, constants, ledger=ledger)
     rows = stress_rows(measured, constants)
     digest = stress_digest(kit)
     write_stress(rows, path, command, digest)
@@ -629,8 +630,8 @@ def check(resolved, path=STRESS, kit=None, tolerance=FRACTION_TOLERANCE):
     constants = nbti.load_constants()
     default = profile(load_profiles(), DEFAULT)
     committed = read_stress(path, stress_digest(kit))
-    measured = run(resolved, {DEFAULT: default}, fresh_netlists(resolved, RUNS / "check" / "netlist"), kit,
-                   constants, runs=RUNS / "check")
+    measured = run(resolved, {DEFAULT: default}, fresh_netlists(resolved, NETLISTS.parent / "check"), kit,
+                   constants)
     return moved(measured, committed, tolerance)
 
 

@@ -8,12 +8,12 @@ from types import SimpleNamespace
 
 import numpy
 
-from . import TwinageError, characterise, netlist, profiles, sources, spice, stress
+from . import TwinageError, characterise, netlist, pool, profiles, sources, spice, stress
 from .kit import Kit
 
 ROOT = Path(__file__).resolve().parent.parent
 VARIATION = ROOT / "data" / "variation.toml"
-RUNS = spice.RUNS / "spread"
+RUNS = spice.RUNS
 NETLISTS = ROOT / "build" / "spread" / "netlist"
 REPORT = ROOT / "reports" / "spread.md"
 SAMPLES = ROOT / "build" / "spread_samples.csv"
@@ -253,11 +253,11 @@ def sample_job(cell, sample, name, netlist_path, corner, header):
         analyses += [f"tran {step:.3e} {stop:.6e} 0 {step:.3e}",
                      f"write transient{number}.raw " + " ".join(f"v({vector})" for vector in vectors)]
     first = segments[0].stimulus.waveforms
-    deck = spice.render("sample.sp", title=f"{cell.name} spread sample {sample.number}", netlist=str(netlist_path),
+    deck = spice.render("sample.sp", title=f"{cell.name} spread sample {sample.number}", netlist=Path(netlist_path).name,
                         temperature=f"{corner.temperature:g}", vdd=f"{corner.vdd:g}",
                         sources="\n".join(f"V{pin} {pin} 0 PWL({wave.pwl()})" for pin, wave in first.items()),
                         instances="\n".join(instances), loads="\n".join(capacitors), analyses="\n".join(analyses))
-    return spice.Job(name, deck, [f"transient{number}.raw" for number in range(len(stops))]), segments
+    return spice.Job(name, deck, [f"transient{number}.raw" for number in range(len(stops))], [netlist_path]), segments
 
 
 def write_sample(cell, sample, folder, shifts):
@@ -304,7 +304,7 @@ def simulate(cell, samples, kit=None, runs=RUNS, folder=NETLISTS, ledger=None):
         job, segments = sample_job(cell, sample, f"{cell.name}/{label}", path, fresh, header)
         jobs.append(job)
         plans.append((sample, segments))
-    results = spice.run_all(jobs, runs, kit, label=f"{cell.name} spread", ledger=ledger)
+    results = pool.run_all(jobs, runs, kit, label=f"{cell.name} spread", ledger=ledger)
     found = {}
     for result, (sample, segments) in zip(results, plans):
         try:

@@ -1,7 +1,7 @@
 import sys
 from pathlib import Path
 
-from .. import TwinageError, characterise, spice
+from .. import TwinageError, characterise, pool, spice
 from ..cells import resolve_all
 from ..kit import Kit
 from ..sources import ROOT
@@ -42,7 +42,7 @@ def check(library_folder=LIBRARIES, design=DESIGN, output=OUTPUT, command=COMMAN
         jobs.append(job)
         plans[name] = (mapped, phases)
 
-    results = spice.run_all(jobs, runs, kit, label="paths")
+    results = pool.run_all(jobs, runs, kit, label="paths")
     rows = []
     for (name, corner), result in zip(corners.items(), results):
         mapped, phases = plans[name]

@@ -1,4 +1,5 @@
 from dataclasses import dataclass
+from pathlib import Path
 
 from .. import TwinageError, arcs, characterise, measure, netlist, spice
 from ..kit import HEADER_ATTRIBUTES
@@ -129,7 +130,7 @@ def simulation_job(name, mapped, corner, pipeline, header, resolved, netlists):
     deck = spice.render(
         "pipeline.sp",
         title=f"{TOP} {corner.name}, mapped from {mapped.path.name}",
-        includes="\n".join(f".include {path}" for path in cell_netlists.values()),
+        includes="\n".join(f".include {Path(path).name}" for path in cell_netlists.values()),
         temperature=f"{corner.temperature:g}",
         vdd=f"{corner.vdd:g}",
         sources="\n".join(f"V{port} {port} 0 PWL({wave.pwl()})" for port, wave in waves.items()),
@@ -139,7 +140,7 @@ def simulation_job(name, mapped, corner, pipeline, header, resolved, netlists):
         stop=f"{stop:.6e}",
         vectors=" ".join(["v(clk)"] + [f"v({mapped.net(port).lower()})" for port in pipeline.endpoints]),
     )
-    return spice.Job(name, deck, ["pipeline.raw"]), phases
+    return spice.Job(name, deck, ["pipeline.raw"], list(cell_netlists.values())), phases
 
 
 def measure_delays(result, mapped, pipeline, phases, header, vdd, corner_name):
