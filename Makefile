@@ -1,7 +1,7 @@
 PYTHON := .venv/bin/python
 VENV := .venv/.installed
 
-.PHONY: all stress libraries reports check test stress-check methods-sample spread-sample sample netlists paths signoff
+.PHONY: all stress libraries reports check test stress-check sample netlists paths signoff
 
 all: libraries reports
 
@@ -24,19 +24,13 @@ reports: libraries
 	$(PYTHON) -m twinagebench methods
 	$(PYTHON) -m twinagebench spread
 
-check: test stress-check methods-sample spread-sample sample netlists paths signoff
+check: test stress-check sample netlists paths signoff
 
 test: $(VENV)
 	$(PYTHON) -m pytest -q
 
 stress-check: $(VENV)
 	$(PYTHON) -m twinagebench stress --check
-
-methods-sample: $(VENV)
-	$(PYTHON) -m twinagebench methods --sample
-
-spread-sample: $(VENV)
-	$(PYTHON) -m twinagebench spread --sample
 
 sample: $(VENV)
 	$(PYTHON) -m twinagebench sample

@@ -350,3 +350,101 @@ after the first cell landed. Its findings keep the plan review's numbers.
      - ``tests/test_spread_run.py``: the nominal sample of ``sg13g2_dlhrq_1`` agrees with the
        shipped tables within 0.5 ps. ``tests/test_spread.py`` reads the loads of a
        ``sg13g2_dfrbp_2`` deck. The study of every cell stops where its nominal sample misses.
+
+Third round of the plan review
+------------------------------
+
+The next release's sections on constraints, the hot corner, sizing and running beyond one machine were
+reviewed before they were planned into issues. Its findings keep the plan review's numbers. None of
+their parts is built yet, so each is open, and ``spec:next:setup-hold`` and ``spec:next:sizing`` stand
+in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - A pass test written for a flip-flop fails the safe end of every bracket of a latch setup, a
+       latch recovery and a clock-gate hold.
+     - high
+     - One pass test for every cell, judged against the outputs at a 2 ns skew.
+     - Open: the bisection's tests on a latch setup, a clock-gate hold and a flip-flop setup.
+   * - 20
+     - A second simulation that requires capture to fail 1 ps short of the written setup can never
+       pass, since the written value carries the 10% push-out.
+     - high
+     - The second simulation judges plain ``.meas`` decks by the bisection's own pass test.
+     - Open: the second simulation of one setup point.
+   * - 21
+     - Full constraint tables in CI would take it past 140 minutes on 2 cores.
+     - high
+     - Constraint tables are committed fragments of their own. CI bisects the fastest-slew point of
+       each table of its sample, and the study samples leave CI.
+     - The study samples left ``make check`` with finding 26's repair. Open: the constraint points
+       of CI's sample.
+   * - 22
+     - The sizing search had no model at three of its four study points, 25 sizings of 100 samples
+       would cost about 900 processor minutes for ``sg13g2_dlhrq_1`` alone, and its check reused the
+       seed that trained the model.
+     - high
+     - Each candidate's worst delay comes from a surface fitted on a design of experiments that
+       measures every arc at the four study points. The chosen sizing is checked by 100 direct
+       samples with a second seed within 5% or 2 ps.
+     - Open: the sizing report's run counts and the direct check with its seed.
+   * - 23
+     - A ratio misreads constraint ageing: a hold of -300 ps that ages to -270 ps reads 0.90.
+     - medium
+     - Constraint ageing is aged minus fresh in ps.
+     - Open: a test with a negative hold that grows and one that crosses zero.
+
+Fourth round of the plan review
+-------------------------------
+
+The per-stage reduced model, the rewritten sizing, the run store and the Dask executor were reviewed
+once more. Its findings keep the plan review's numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - The sizing compared a worst of 1,000 surface draws with a worst of 100 samples, which differ
+       by about 0.7 standard deviations for a Gaussian delay.
+     - high
+     - Every worst is the mean plus three standard deviations, and the check compares standard
+       deviations within 25%.
+     - Open: the sizing's test with a known linear delay and a surface scaled by 2.
+   * - 25
+     - ``t0`` existed only at the spread study's point, while the sizing's constraint holds at four
+       study points.
+     - high
+     - ``t0`` is taken at each study point from the design-of-experiments surface.
+     - Open: the sizing report's ``t0`` per study point.
+   * - 26
+     - The run store's key described the building machine's ngspice and kit, while a Dask worker
+       runs its own. A worker with another ngspice or kit release would file its raw files under the
+       build's key, and a second clone would then print ``decks run 0`` over tables from another
+       simulator.
+     - high
+     - Each worker hashes its own ngspice, ``.spiceinit``, model and OSDI files when it starts. Each
+       task carries the setup digest that the build expects, and a worker whose digest differs
+       fails the task, names both digests and returns nothing to store.
+     - ``tests/test_cluster.py``: a ``LocalCluster`` whose workers find an ngspice that differs from
+       the build's by one byte fails the task with both digests and leaves the store empty.
+       ``tests/test_pool.py`` runs the same refusal through the local pool.
+   * - 27
+     - A bisection kept in one ngspice process, with Python choosing each next skew, is neither a
+       task that a worker can run alone nor a run that the store can key.
+     - medium
+     - Each bisection step is its own deck, task and store entry.
+     - Open: a test that tightens the pass test's bound and finds the bisected value follow it.

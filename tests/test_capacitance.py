@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from twinagebench import TwinageError, arcs, build, cells, characterise, netlist, spice
+from twinagebench import TwinageError, arcs, build, cells, characterise, netlist, pool, spice
 from twinagebench.kit import Kit, Subckt
 
 from conftest import refused, state
@@ -27,7 +27,7 @@ def test_charge_over_swing_gives_a_known_capacitor(tmp_path):
     header = kit.header("typ")
     job, windows = characterise.capacitance_job("case", cell, "A", arcs.State(()), corner, header,
                                                 {"Y": 1e-15}, CASES / "capacitance_plain.sp")
-    result = spice.run(job, tmp_path, kit)
+    result = pool.run(job, tmp_path, kit)
 
     found = characterise.measure_capacitance(result, entry, "A", windows, corner.vdd)
 
@@ -150,7 +150,7 @@ def test_a_switching_output_fails_the_capacitance_deck(tmp_path, kit, monkeypatc
     monkeypatch.setattr(arcs, "check_capacitance_state", lambda cell, pin, found: found)
     job, windows = characterise.capacitance_job("switching", cell, "CLK", state(D=1, IQ=0, RESET_B=1), corner,
                                                 kit.header("typ"), {"Q": 1e-15, "Q_N": 1e-15}, path)
-    result = spice.run(job, tmp_path / "runs", kit)
+    result = pool.run(job, tmp_path / "runs", kit)
 
     refused(lambda: characterise.measure_capacitance(result, FLIP_FLOP, "CLK", windows, corner.vdd),
             "switched while CLK was measured")

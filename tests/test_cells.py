@@ -55,7 +55,7 @@ def test_the_sample_of_a_cell_without_a_committed_grid_fails_before_any_deck(tmp
     monkeypatch.setattr(build, "GRIDS", ONE_CELL)
     monkeypatch.setattr(build.characterise, "characterise", None)
 
-    refused(lambda: build.sample(cells=(INVERTER,), folder=tmp_path / "liberty"), ONE_CELL,
+    refused(lambda: build.sample(cells={INVERTER: None}, folder=tmp_path / "liberty"), ONE_CELL,
             f"has no grid for {INVERTER}")
 
 

@@ -1,7 +1,7 @@
 import pytest
 from liberty.parser import parse_liberty
 
-from twinagebench import arcs, cells, characterise, liberty, spice
+from twinagebench import arcs, cells, characterise, liberty, pool
 
 CELL = arcs.cell("sg13g2_dfrbp_2")
 ARC = CELL.arc("CLK", "Q")
@@ -50,7 +50,7 @@ def clock_to_q_rise(kit, folder, untimed_load):
     untimed = {"Q_N": untimed_load * header.capacitance_scale}
     job, stim = characterise.edge_job(f"Q_N_{untimed_load:g}pF", cell, ARC, state, corner, SLEW * header.time_scale,
                                       loads, untimed, header, netlist, largest=largest)
-    result = spice.run(job, folder / "runs", kit)
+    result = pool.run(job, folder / "runs", kit)
     return characterise.measure_edge(result, ARC, stim, loads, header, corner.vdd)["cell_rise"][0]
 
 

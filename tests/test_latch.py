@@ -7,7 +7,7 @@ from types import SimpleNamespace
 import numpy
 import pytest
 
-from twinagebench import arcs, cells, characterise, spice
+from twinagebench import arcs, cells, characterise, pool
 from twinagebench.raw import read_raw
 from conftest import refused, state
 
@@ -59,7 +59,7 @@ def run_deck(kit, folder, cell, arc, side, load_index=0):
     untimed = {output: loads[0] for output in cell.untimed_outputs(arc.pin)}
     job, stim = characterise.edge_job(f"{arc.name}_{side.name}", resolved, arc, side, corner, slew, loads, untimed,
                                       header, netlist)
-    result = spice.run(job, folder / "runs", kit).check()
+    result = pool.run(job, folder / "runs", kit).check()
     return SimpleNamespace(result=result, stim=stim, loads=loads, header=header, corner=corner,
                            plot=read_raw(result.raws[0])[0])
 

@@ -2,7 +2,7 @@ from dataclasses import replace
 
 import pytest
 
-from twinagebench import cells, nbti, profiles, spice
+from twinagebench import cells, nbti, pool, profiles
 from twinagebench.kit import Kit
 
 pytestmark = pytest.mark.ngspice
@@ -24,7 +24,7 @@ def test_the_profile_step_gives_the_fractions_of_a_fine_step(tmp_path):
     labels = {"coarse": profiles.STEP, "fine": FINE_STEP}
     jobs = [profiles.job(cell, toggle, netlist, kit, constants, name=label, step=step) for label, step in labels.items()]
     found = {label: {stress.device: stress for stress in profiles.measure(result, cell, toggle, constants)}
-             for label, result in zip(labels, spice.run_all(jobs, tmp_path, kit, progress=False))}
+             for label, result in zip(labels, pool.run_all(jobs, tmp_path, kit, progress=False))}
 
     assert any(stress.kind == "switching" for stress in found["fine"].values())
     for device, fine in found["fine"].items():

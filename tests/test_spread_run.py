@@ -47,7 +47,7 @@ def test_a_length_offset_gives_the_delay_of_a_netlist_with_that_length(tmp_path)
                                           grid["index_1"][spread.POINT] * header.time_scale, [load],
                                           {"Q": grid["index_2"][0] * farad}, header, copy,
                                           largest=grid["index_2"][-1] * farad)
-    (result,) = characterise.spice.run_all([job], tmp_path / "plain", kit, progress=False)
+    (result,) = characterise.pool.run_all([job], tmp_path / "plain", kit, progress=False)
     plain = characterise.measure_edge(result, arc, stimulus, [load], header, corner.vdd)["cell_rise"][0]
 
     assert found[0][key] - found[-1][key] > 2e-12, "20 nm on the Q driver should slow Q's rise by over 2 ps"

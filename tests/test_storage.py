@@ -1,6 +1,6 @@
 import pytest
 
-from twinagebench import arcs, cells, characterise, spice
+from twinagebench import arcs, cells, characterise, pool, spice
 from twinagebench.kit import Kit
 from twinagebench.raw import read_raw
 
@@ -24,7 +24,7 @@ def both_active(kit, corner, folder, first):
                                     "\n".join(f"V{pin} {pin} 0 PWL({wave.pwl()})" for pin, wave in waves.items()),
                                     [f"CLOAD_{output} {output} 0 1e-15" for output in CELL.outputs]),
         step="3e-12", stop="3e-9", vectors="v(q) v(q_n)")
-    result = spice.run(spice.Job(f"both_active_{first}", deck, ["capacitance.raw"]), folder / "runs", kit).check()
+    result = pool.run(spice.Job(f"both_active_{first}", deck, ["capacitance.raw"], [netlist]), folder / "runs", kit).check()
     plot = read_raw(result.raws[0])[0]
     time = plot.vector("time")
     found = {}

@@ -18,7 +18,9 @@ DERATE_REPORT = ROOT / "reports" / "derate_aged10y.md"
 SAMPLE = ROOT / "build" / "sample"
 FULL_COMMAND = "make"
 SAMPLE_COMMAND = "make sample"
-SAMPLE_CELLS = ("sg13g2_dfrbp_2", "sg13g2_slgcp_1")
+# the flip-flop where ageing acts, and the clock gate at every corner
+SAMPLE_CORNERS = {"sg13g2_dfrbp_2": ("aged10y",), "sg13g2_slgcp_1": ("typ", "aged10y")}
+SAMPLE_CELLS = tuple(SAMPLE_CORNERS)
 
 CENTRE_FIELDS = ("cell", "corner", "arc", "state", "table", "interval_1", "interval_2", "slew_ns", "load_pf",
                  "measured_ps", "interpolated_ps", "error_ps", "limit_ps", "passed")
@@ -535,8 +537,11 @@ def benchmark(ledger, processor, wall, cores):
     return lines
 
 
-def sample(cells=SAMPLE_CELLS, folder=liberty.BUILT, command=SAMPLE_COMMAND):
-    """CI's rebuild: the sample cells at every corner, the fixed subset of centres, merged libraries."""
+def sample(cells=SAMPLE_CORNERS, folder=liberty.BUILT, command=SAMPLE_COMMAND):
+    """CI's rebuild: each sample cell at its corners, the fixed subset of centres, merged libraries.
+
+    cells maps each cell to its corner names, or to None for every corner.
+    """
     kit = Kit()
     source_digest = library_digest(kit=kit)
     resolved = resolve_all(cells, kit, GRIDS)
@@ -544,7 +549,8 @@ def sample(cells=SAMPLE_CELLS, folder=liberty.BUILT, command=SAMPLE_COMMAND):
         shutil.rmtree(folder)
     results, failures = [], []
     for name in cells:
-        result = characterise.characterise(resolved[name], indexes=resolved[name].committed_grid()["indexes"],
+        result = characterise.characterise(resolved[name], cells[name],
+                                           indexes=resolved[name].committed_grid()["indexes"],
                                            subset=True, rounds=0, kit=kit)
         save(result, SAMPLE)
         results.append(result)

@@ -1,4 +1,5 @@
 import argparse
+import os
 import sys
 import time
 
@@ -13,6 +14,13 @@ def main(argv=None):
                                help="characterise only these cells and merge them with the committed others")
     build_command.add_argument("--corners", nargs="+", metavar="CORNER",
                                help="characterise only at these corners, on each cell's committed grid")
+    build_command.add_argument("--scheduler", metavar="ADDRESS",
+                               help="run the decks on the Dask cluster of this scheduler, as TWINAGEBENCH_SCHEDULER does")
+    benchmark_command = commands.add_parser(
+        "pool-benchmark", help="time build --cells through the local pool and through a Dask LocalCluster")
+    benchmark_command.add_argument("--cells", nargs="+", metavar="CELL", required=True)
+    benchmark_command.add_argument("--cores", type=int, metavar="COUNT",
+                                   help="workers of each side, the cores this process may use if none")
     commands.add_parser("sample", help="rebuild CI's sample into build/liberty")
     commands.add_parser("netlists", help="write every cell's netlist at every corner into build/netlist")
     paths = commands.add_parser("paths", help="time the pipeline in OpenSTA against ngspice")
@@ -26,16 +34,18 @@ def main(argv=None):
                                 help="run the default profile of the cells again against their committed rows")
     methods_command = commands.add_parser("methods", help="run the ageing methods study and write reports/methods.md")
     methods_command.add_argument("--sample", action="store_true",
-                                 help="run CI's sample into build/ and write no report")
+                                 help="run a sample of the study into build/ and write no report")
     spread_command = commands.add_parser("spread", help="run the Monte Carlo spread study and write reports/spread.md")
     spread_command.add_argument("--sample", action="store_true",
-                                help="run CI's sample cell into build/ and write no report")
+                                help="run the study of one cell into build/ and write no report")
     commands.add_parser("nbti-report", help="write reports/nbti.md")
     commands.add_parser("drain-current-report", help="write reports/drain_current.md")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "build":
-            from . import build, spice
+            from . import build, pool, spice
+            if arguments.scheduler:
+                os.environ[pool.SCHEDULER] = arguments.scheduler
             ledger = []
             started, processor = time.monotonic(), spice.processor_seconds()
             if arguments.cells or arguments.corners:
@@ -51,6 +61,9 @@ def main(argv=None):
                 for corner, missed in corners.items():
                     for arc, check in missed.items():
                         print(build.left_out_row(cell, corner, arc, check))
+        elif arguments.command == "pool-benchmark":
+            from . import benchmark
+            return benchmark.main(arguments.cells, arguments.cores)
         elif arguments.command == "sample":
             from . import build
             _, failures = build.sample()

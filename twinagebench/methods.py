@@ -30,7 +30,7 @@ RESOLUTION = liberty.DERATE_RESOLUTION_PS * 1e-12
 # this many times the greatest load of their deck would, on every variant alike.
 SETTLING_LOADS = 10.0
 
-# CI's sample of the study, which gates nothing but its sensitivity check
+# a small sample of the study for a quick run; its sensitivity check is also a test
 SAMPLE_CELL = "sg13g2_dfrbp_2"
 SAMPLE_ARCS = ("CLK_to_Q",)
 SAMPLE_PROFILES = ("toggle", "hold_low")
@@ -905,7 +905,7 @@ def write_report(study, path=REPORT, command=COMMAND, digest=None, figures=FIGUR
 
 
 def study(names=None, sample=False, kit=None, ledger=None):
-    """Runs the study: every built cell and profile, or CI's sample."""
+    """Runs the study: every built cell and profile, or its small sample."""
     from . import arcs, cells as resolution
     kit = kit or Kit()
     if sample:

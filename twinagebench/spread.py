@@ -26,7 +26,7 @@ POINT = 2
 VARIANTS = ("fresh", "aged")
 EDGES = ("cell_rise", "cell_fall")
 
-# CI's sample of the spread study
+# the cell of the spread study's small sample
 SAMPLE_CELL = "sg13g2_dlhrq_1"
 
 # the rail each kind of chain starts from

@@ -9,7 +9,7 @@ Two commands set up and run everything on a fresh machine with the tools below o
 | command | what it does |
 | --- | --- |
 | `make` | creates the virtual environment, runs the activity profiles into the stress table, characterises every cell at both corners, refines the grids, and writes the libraries, the derate table and the reports |
-| `make check` | runs the tests, runs the sample's `toggle` transients against the stress table, the methods study's sample with its sensitivity check and the Monte Carlo of `sg13g2_dlhrq_1` with its fits, rebuilds the CI sample into `build/liberty/`, times the pipeline in OpenSTA against ngspice, and runs `signoff run signoff/twinagebench.toml` |
+| `make check` | runs the tests, runs the sample's `toggle` transients against the stress table, rebuilds the CI sample into `build/liberty/`, times the pipeline in OpenSTA against ngspice, and runs `signoff run signoff/twinagebench.toml` |
 | `.venv/bin/python -m twinagebench build --cells CELL ... --corners CORNER ...` | characterises the named cells again and merges them with the committed others, as described under "Building again" |
 
 `make check` is the test command, and `.ci/run` calls it. The full `make` whose runs wrote the committed libraries of the six cells ran its 5770 edge decks in 842 minutes of processor time and took 114 minutes of wall time on eight cores, by its benchmark lines. Two later makes added the 707 pin capacitance decks (20 minutes of processor time) and the latches' release arcs (714 decks, 63 minutes of processor time on six cores). The activity profiles then moved the aged corner onto measured stress, and the `make` that followed ran the 25 profile transients and then 3283 aged decks again, whose build took 378 minutes of processor time and 58 minutes of wall time on seven cores by its benchmark line. The `make` after the last change to the package ran no deck, and its build took 85 seconds. `make check` rebuilds only `sg13g2_dfrbp_2` and `sg13g2_slgcp_1`, so it fits CI's budget of an hour on two cores.
@@ -78,7 +78,7 @@ The kit median error of the typical corner is a figure of `signoff run`, in `bui
 
 | path | holds |
 | --- | --- |
-| `twinagebench/` | the package: kit reader, cell resolution, NBTI model, netlist ageing, ngspice runner, measurements, tables, characterisation, Liberty writer, timed paths |
+| `twinagebench/` | the package: kit reader, cell resolution, NBTI model, netlist ageing, ngspice runner, run store and worker pool, measurements, tables, characterisation, Liberty writer, timed paths |
 | `decks/` | ngspice deck templates |
 | `data/nbti.toml` | every NBTI constant with its unit and source |
 | `data/profiles.toml` | the activity profiles |
@@ -93,7 +93,7 @@ The kit median error of the typical corner is a figure of `signoff run`, in `bui
 
 Each generated file carries the digest of the sources it is made from, and a test fails when a committed file's digest differs from the current sources. The libraries, `liberty/grids.json`, the derate table and the accuracy, derate, state-spread and pin capacitance reports are made from the modules that `twinagebench/build.py` imports, directly or inside a function, and from the files those modules list in their `READS` tuple. These are the deck templates `edge.sp` and `capacitance.sp`, the locked limits file and the stress table `liberty/stress.csv`. The stress table and its report are made in the same way from `twinagebench/profiles.py`, `data/nbti.toml`, `data/profiles.toml` and `decks/profile.sp`, so a change to a profile or an NBTI constant makes the stress table stale first, and the table written again makes the libraries stale. The digest also covers the kit files that the build reads, which are the `.spiceinit`, the model library and OSDI files, the cells' netlists, the LEF and the typical Liberty file whose header and grids it takes, so a library built from one kit install goes stale when another is installed. `reports/nbti.md` and `reports/drain_current.md` follow their own modules in the same way, and `reports/paths.md` follows the path check's modules and scripts, the same kit files and the libraries it timed. A change to the path check or to a study module therefore leaves the libraries current, while a change to a deck template that they read makes them stale.
 
-Every ngspice run keeps its folder under `build/runs/`, and CI's sample keeps its own under `build/sample/runs/`, so that `make check` leaves the full build's runs alone. Once a run ends without error, its folder holds `inputs.sha256`, a digest of the deck, of each netlist it includes, of the kit's model and OSDI files and of the ngspice binary. A later run of the same job with the same digest reuses the raw files and starts no simulator. A build that was stopped part way therefore reruns only the decks that had not finished, and a build after a change to the measurement or Liberty code reruns no deck at all. A failed run leaves no digest and runs again. A run is found by its job's folder, so the same deck under another job name, as in a corner built alone, runs again.
+Every finished ngspice run is kept in a run store, `build/runs/` unless `TWINAGEBENCH_RUNS` names another folder, so that clones and machines can share one store. A run is filed under its key, the digest of the deck's text, of the raw files it writes, of each file it includes and of the simulator setup that ran it. The setup is the ngspice binary and the kit's `.spiceinit`, model and OSDI files. A deck names each netlist it includes by its file name alone, and the netlist is copied beside the deck when it runs, so that two clones holding the same files give the same key. A deck that reads any other file, except the kit's models, is refused before it runs. A later deck with a key that the store holds starts no simulator and reads the stored raw files. A build that was stopped part way therefore reruns only the decks that had not finished, a build after a change to the measurement or Liberty code reruns no deck at all, and a job that is renumbered or a second clone finds the runs that another made. A job's name serves only its progress lines and errors. A failed run is kept for reading under `failed/` in the store and is never found again, so it runs again next time, and so does a stored run whose key file is garbled or whose raw file is missing.
 
 A library engineer who changes one cell names it:
 
@@ -102,6 +102,24 @@ A library engineer who changes one cell names it:
 With only `--cells`, each named cell is characterised at every corner from the kit's grid and refined as in `make`. With `--corners`, each named cell is measured at those corners on its committed grid from `liberty/grids.json`, with every interval centre checked and no further refinement, since one grid serves all corners of a cell. The named fragments are written into `liberty/cells/` and merged with the committed fragments of the other cells. The build refuses to start when another cell's committed fragment was made from other sources, and then only `make` brings the libraries back into step. A cell built at every corner writes its grid into `grids.json`. The reports are rewritten when `build/characterise/` holds a current result of every cell, and the build says so when it does not.
 
 Every build ends with benchmark lines in its log. They give, for each cell's grid, centre and capacitance stages and for the whole build, the decks run and kept and the processor and wall time, with the cores used.
+
+## Running on several machines
+
+Every deck is an independent run, so the build can hand its decks to a Dask cluster instead of its local pool. Each machine of the cluster needs ngspice on its path, the kit under its own `PDK_ROOT` and a clone of this project with its virtual environment, since the workers import `twinagebench` to run a task. No file system is shared. A task carries the deck and the files it includes, runs ngspice in a scratch folder on the worker, and returns the raw files and the log, which the build files in its own run store.
+
+Start the scheduler on one machine and the workers on every machine, one thread to a worker process and as many processes as the machine has cores:
+
+    .venv/bin/dask scheduler --port 8786 --no-dashboard
+    .venv/bin/dask worker tcp://SCHEDULER:8786 --nworkers 8 --nthreads 1 --no-dashboard
+
+Then point the build at the scheduler, either for one build or for the whole `make`:
+
+    .venv/bin/python -m twinagebench build --scheduler tcp://SCHEDULER:8786
+    TWINAGEBENCH_SCHEDULER=tcp://SCHEDULER:8786 make
+
+Each worker hashes its own ngspice and kit when it starts, and every task carries the digest of the setup that the build itself has. A worker whose setup differs fails the task with both digests and returns nothing, so a run from another simulator or kit release never enters the store under this one's key. A scheduler that cannot be reached stops the build with an error that names its address, and no deck runs locally in its place.
+
+`python -m twinagebench pool-benchmark --cells CELL` characterises the named cells as `build --cells` does, once through the local pool and once through a Dask `LocalCluster` with the same number of single-thread workers, each from an empty run store. It checks that both give the same tables and prints both wall times. It writes no library.
 
 ## Corners
 
@@ -130,7 +148,7 @@ A random pin takes a new value once every stress clock period, a quarter period 
 
 The profile deck's largest step is 10 ps, set by the fractions it must resolve rather than by the delay decks' step rule, and `tests/test_profiles_run.py` holds it within 0.005 of a 2 ps step in every fraction.
 
-The fraction, period and shift of every PMOS of every cell under every profile are written to `liberty/stress.csv`, and `reports/stress_fractions.md` lists them with the count of PMOS that each profile holds on, switches and never stresses. Every aged netlist, for the characterisation, the path check and `signoff`, is built from the `toggle` rows of that table, and a cell or PMOS without a row is refused. `make check` runs the `toggle` transients of its two sample cells again and fails when a fraction moves more than 0.01 from its row.
+The fraction, period and shift of every PMOS of every cell under every profile are written to `liberty/stress.csv`, and `reports/stress_fractions.md` lists them with the count of PMOS that each profile holds on, switches and never stresses. Every aged netlist, for the characterisation, the path check and `signoff`, is built from the `toggle` rows of that table, and a cell or PMOS without a row is refused. `make check` runs the `toggle` transients of its two sample cells and fails when a fraction moves more than 0.01 from its row. On a clean clone the run store is empty and the transients run again, while a store that already holds them returns the same runs.
 
 The stress fractions are also computed without an analog run, by a zero-delay switch-level evaluation of the same input sequence through each cell's transistors. Each channel-connected group takes the rail that its conducting switches reach, and a group that reaches no rail keeps its charge. A node driven to both rails during one pass, as where the master pass gate and its clocked feedback conduct together while the clock buffers settle, is carried as unknown, and only a node still unknown once the passes settle is refused. `reports/stress_fractions.md` gives the computed fraction and period beside the measured ones.
 
@@ -150,7 +168,7 @@ The sensitivity of a table to one PMOS is the central difference of its delay ov
 
 The report ends with histograms of both errors for each method and arc class, drawn as PNG files in `reports/methods/` with the counts in a table beside each, the paper's averaged delay of equation 1 for each cell, method and profile, and an answer drawn from the same run: which method is closest under each profile, and where and by how much each is optimistic. The averaged delay is the mean of the cell's rising delays and the mean of its falling delays, averaged, over every studied arc and state at one study point. The full lists of points, sensitivities and averaged delays go to `build/`.
 
-`make` runs the whole study. `make check` runs a sample of `sg13g2_dfrbp_2`, its CLK to Q arc only, into `build/methods_sample.md`. The sample takes the sensitivities and equivalent shifts of that arc and runs every method under `toggle` and `hold_low` at the fastest and slowest clock slew and the smallest load. It gates nothing but the sensitivity check.
+`make` runs the whole study. `tests/test_methods_run.py` runs the sensitivity check on its own, on the first table of `sg13g2_dfrbp_2`. `python -m twinagebench methods --sample` runs a small sample of the study into `build/methods_sample.md`, for a quick look. It takes the CLK to Q arc of `sg13g2_dfrbp_2` and runs every method under `toggle` and `hold_low` at the fastest and slowest clock slew and the smallest load.
 
 ## Spread
 
@@ -169,5 +187,5 @@ The full-dimension fit takes every transistor's two offsets, 41 to 97 unknowns, 
 
 In the run of `python -m twinagebench spread` that wrote `reports/spread.md`, the response surface's held-out R squared stayed at or below 0.46 for every arc, edge and instance, while the ridge fit's median over each cell's arcs lay between 0.68 (`sg13g2_sdfbbp_1`) and 0.999 (the latches and the clock gate). The four equivalent variables sum the worst and best paths of every switching component, including paths that the timed edge does not use, so in these cells they carry little of the delay's spread. Variation alone put the worst sample 2.7% to 7.4% above the nominal delay. Ten years of `toggle` ageing moved that worst sample by -0.1 to +1.8 ps, except on `sg13g2_sdfbbp_1`, where it slowed CLK to Q rise by 90 ps and CLK to Q_N fall by 84 ps and sped both RESET_B arcs up by about 3 ps.
 
-`make` runs the study of every cell into `reports/spread.md`, and `make check` runs `sg13g2_dlhrq_1` into `build/spread_sample.md`. The tests check the drawn offsets against their sigmas, the nominal sample against the shipped tables, and a length offset against a second simulation of a netlist copy with that length written in. A planted fault, `tests/faults/swapped_min_max.patch`, swaps the greatest and least path values, and the `swapped_min_max` entry of `signoff` runs the unit test that catches it.
+`make` runs the study of every cell into `reports/spread.md`, and `python -m twinagebench spread --sample` runs `sg13g2_dlhrq_1` alone into `build/spread_sample.md`. The tests check the drawn offsets against their sigmas, the nominal sample against the shipped tables, and a length offset against a second simulation of a netlist copy with that length written in. A planted fault, `tests/faults/swapped_min_max.patch`, swaps the greatest and least path values, and the `swapped_min_max` entry of `signoff` runs the unit test that catches it.
 
