@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from twinagebench import arcs, nbti, profiles
+from twinagebench import arcs, nbti, profiles, switch_level
 from twinagebench.stress import read_stress
 from conftest import resolved
 
@@ -33,8 +33,8 @@ def case(name):
     return profiles.load_profiles(CASES / name)
 
 
-def refused(call, text):
-    with pytest.raises(profiles.ProfileError, match=re.escape(text)):
+def refused(call, text, error=profiles.ProfileError):
+    with pytest.raises(error, match=re.escape(text)):
         call()
 
 
@@ -370,7 +370,7 @@ def test_a_flip_flop_evaluated_with_random_data_stores_d_at_each_rising_edge(com
 
 
 def switch(device, kind, drain, gate, source):
-    return profiles.Switch(device, kind, drain, gate, source)
+    return switch_level.Switch(device, kind, drain, gate, source)
 
 
 def inverter(name, into, out):
@@ -379,40 +379,41 @@ def inverter(name, into, out):
 
 def test_a_settled_contention_is_refused():
     network = [switch("XP0", "pmos", "fight", "A", "VDD"), switch("XN0", "nmos", "fight", "B", "VSS")]
-    fixed = {**profiles.SUPPLIES, "A": 0, "B": 1}
+    fixed = {**switch_level.SUPPLIES, "A": 0, "B": 1}
 
-    assert profiles.settle(network, {}, fixed) == {"fight": None}
-    refused(lambda: profiles.settle(network, {}, fixed, strict=True), "fight still unknown once the evaluation settled")
+    assert switch_level.settle(network, {}, fixed) == {"fight": None}
+    refused(lambda: switch_level.settle(network, {}, fixed, strict=True), "fight still unknown once the evaluation settled",
+            switch_level.EvaluationError)
 
 
 def test_a_network_that_never_settles_is_refused():
     ring = inverter(0, "a", "b") + inverter(1, "b", "c") + inverter(2, "c", "a")
-    refused(lambda: profiles.settle(ring, {"a": 0, "b": 0, "c": 0}, dict(profiles.SUPPLIES), passes=8),
-            "did not settle within 8 passes")
+    refused(lambda: switch_level.settle(ring, {"a": 0, "b": 0, "c": 0}, dict(switch_level.SUPPLIES), passes=8),
+            "did not settle within 8 passes", switch_level.EvaluationError)
 
 
 def test_a_contention_during_one_pass_clears_once_the_clocked_feedback_opens():
     # a latch node written through a pass gate while its feedback gate still conducts for one pass
     network = [switch("XN0", "nmos", "store", "write", "D"), switch("XN1", "nmos", "store", "hold", "feedback"),
                *inverter(2, "store", "inverse"), *inverter(3, "inverse", "feedback"), *inverter(4, "write", "hold")]
-    settled = profiles.settle(network, {"store": 0, "inverse": 1, "feedback": 0, "hold": 1},
-                              {**profiles.SUPPLIES, "D": 1, "write": 1}, strict=True)
+    settled = switch_level.settle(network, {"store": 0, "inverse": 1, "feedback": 0, "hold": 1},
+                              {**switch_level.SUPPLIES, "D": 1, "write": 1}, strict=True)
     assert (settled["store"], settled["inverse"], settled["hold"]) == (1, 0, 0)
 
 
 def test_a_group_without_a_rail_keeps_the_charge_of_its_gate_node():
     network = [switch("XN0", "nmos", "store", "A", "stack"), switch("XN1", "nmos", "stack", "B", "VSS"),
                switch("XN2", "nmos", "out", "store", "VSS")]
-    fixed = {**profiles.SUPPLIES, "A": 1, "B": 0}
+    fixed = {**switch_level.SUPPLIES, "A": 1, "B": 0}
     for store, stack in ((1, 0), (0, 1)):
-        found = profiles.one_pass(network, {"store": store, "stack": stack, "out": 1 - store, **fixed}, fixed)
+        found = switch_level.one_pass(network, {"store": store, "stack": stack, "out": 1 - store, **fixed}, fixed)
         assert (found["store"], found["stack"]) == (store, store)
 
 
 def test_a_switch_whose_gate_is_unknown_conducts_in_no_pass():
     network = [switch("XP0", "pmos", "node", "A", "VDD"), switch("XN0", "nmos", "node", "B", "VSS")]
-    fixed = {**profiles.SUPPLIES, "A": 1, "B": None}
-    assert profiles.one_pass(network, {"node": 1, **fixed}, fixed) == {"node": 1}
+    fixed = {**switch_level.SUPPLIES, "A": 1, "B": None}
+    assert switch_level.one_pass(network, {"node": 1, **fixed}, fixed) == {"node": 1}
 
 
 def test_a_never_driven_diffusion_leaves_a_pmos_undecided_only_where_it_matters(committed):

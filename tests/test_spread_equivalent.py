@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from twinagebench import cells, profiles
+from twinagebench import cells, switch_level
 from twinagebench.kit import Kit
 from twinagebench.spread import SpreadError, components, equivalent, paths_of, pull_down, pull_up, split, switching
 
@@ -17,7 +17,7 @@ def latch():
 
 
 def switch(device, kind, drain, gate, source):
-    return profiles.Switch(device, kind, drain, gate, source)
+    return switch_level.Switch(device, kind, drain, gate, source)
 
 
 def refused(call, text):
@@ -107,7 +107,7 @@ def test_the_rails_join_no_components():
 
 
 def test_every_transistor_of_the_latch_sits_in_one_component(latch):
-    network = profiles.switches(latch)
+    network = switch_level.switches(latch)
     found = components(latch)
     listed = [device for component in found for device in component.devices]
     pulled_up = {device for component in found for path in pull_up(component, network) for device in path}
