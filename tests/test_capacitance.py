@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from twinagebench import TwinageError, arcs, build, cells, characterise, netlist, pool, spice
+from twinagebench import TwinageError, arcs, build, capacitance, cells, characterise, netlist, pool, spice
 from twinagebench.kit import Kit, Subckt
 
 from conftest import refused, state
@@ -25,11 +25,11 @@ def test_charge_over_swing_gives_a_known_capacitor(tmp_path):
     cell = cells.ResolvedCell(entry, subckt, tuple(netlist.transistors(subckt)), {})
     corner = characterise.corners()["typ"]
     header = kit.header("typ")
-    job, windows = characterise.capacitance_job("case", cell, "A", arcs.State(()), corner, header,
-                                                {"Y": 1e-15}, CASES / "capacitance_plain.sp")
+    job, windows = capacitance.capacitance_job("case", cell, "A", arcs.State(()), corner, header,
+                                               {"Y": 1e-15}, CASES / "capacitance_plain.sp")
     result = pool.run(job, tmp_path, kit)
 
-    found = characterise.measure_capacitance(result, entry, "A", windows, corner.vdd)
+    found = capacitance.measure_capacitance(result, entry, "A", windows, corner.vdd)
 
     assert found["rise"] == pytest.approx(5e-15, rel=0.01)
     assert found["fall"] == pytest.approx(5e-15, rel=0.01)
@@ -40,7 +40,7 @@ def test_capacitance_of_a_failed_run_is_refused(tmp_path):
     result = spice.Result(job, tmp_path, "ngspice exited with 1")
     cell = characterise.arcs.cell("sg13g2_dfrbp_2")
     with pytest.raises(spice.RunError, match="exited"):
-        characterise.measure_capacitance(result, cell, "CLK", [("rise", 0.0, 1e-9)], 1.2)
+        capacitance.measure_capacitance(result, cell, "CLK", [("rise", 0.0, 1e-9)], 1.2)
 
 
 # states of the pin capacitance
@@ -108,13 +108,13 @@ def test_the_greatest_rise_and_fall_are_picked_over_states_in_either_order(order
     values = [("CLK0_D0_IQ0", {"rise": 0.0039, "fall": 0.0045}),
               ("CLK0_D1_IQ0", {"rise": 0.0044, "fall": 0.0041})][::order]
 
-    found = characterise.greatest_capacitance(dict(values))
+    found = capacitance.greatest_capacitance(dict(values))
 
     assert found == {"rise": (0.0044, "CLK0_D1_IQ0"), "fall": (0.0045, "CLK0_D0_IQ0")}
 
 
 def test_no_state_gives_no_greatest():
-    refused(lambda: characterise.greatest_capacitance({}), "no capacitance state")
+    refused(lambda: capacitance.greatest_capacitance({}), "no capacitance state")
 
 
 def spread_result(states, rise):
@@ -148,9 +148,9 @@ def test_a_switching_output_fails_the_capacitance_deck(tmp_path, kit, monkeypatc
     cell = cells.resolve(FLIP_FLOP.name, kit)
     path = characterise.write_netlist(cell, corner, tmp_path / "netlist")
     monkeypatch.setattr(arcs, "check_capacitance_state", lambda cell, pin, found: found)
-    job, windows = characterise.capacitance_job("switching", cell, "CLK", state(D=1, IQ=0, RESET_B=1), corner,
-                                                kit.header("typ"), {"Q": 1e-15, "Q_N": 1e-15}, path)
+    job, windows = capacitance.capacitance_job("switching", cell, "CLK", state(D=1, IQ=0, RESET_B=1), corner,
+                                               kit.header("typ"), {"Q": 1e-15, "Q_N": 1e-15}, path)
     result = pool.run(job, tmp_path / "runs", kit)
 
-    refused(lambda: characterise.measure_capacitance(result, FLIP_FLOP, "CLK", windows, corner.vdd),
+    refused(lambda: capacitance.measure_capacitance(result, FLIP_FLOP, "CLK", windows, corner.vdd),
             "switched while CLK was measured")

@@ -1,6 +1,7 @@
 import pytest
 
 from twinagebench import characterise, methods, pool
+from twinagebench.methods import simulation
 from conftest import resolved
 
 
@@ -13,7 +14,7 @@ def sensitivities(plans, kit, runs, corner):
 def test_the_greatest_sensitivity_of_the_first_table_agrees_with_its_check_at_the_wider_step(tmp_path, kit,
                                                                                             monkeypatch):
     # the study's own check, on the first table of the methods sample's cell
-    monkeypatch.setattr(methods, "NETLISTS", tmp_path / "netlist")
+    monkeypatch.setattr(simulation, "NETLISTS", tmp_path / "netlist")
     cell = resolved(methods.SAMPLE_CELL)
     fresh = characterise.corners()["typ"]
     arc, state = next(methods.studied(cell))

@@ -46,7 +46,7 @@ def test_a_change_to_the_path_check_leaves_the_libraries_current(copy, module):
 def test_a_new_study_module_leaves_the_libraries_current(copy):
     before = build.library_digest(copy)
 
-    (copy / "twinagebench" / "methods.py").write_text("from . import arcs, nbti, profiles\n\nREADS = ()\n")
+    (copy / "twinagebench" / "sizing.py").write_text("from . import arcs, nbti, profiles\n\nREADS = ()\n")
 
     assert build.library_digest(copy) == before
 

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from twinagebench import spread
+from twinagebench import characterise, spread
 from twinagebench.kit import Kit
 from conftest import refused, resolved
 
@@ -148,7 +148,7 @@ def test_the_deck_loads_each_instance_as_the_decks_require():
     kit = Kit()
     cell = resolved("sg13g2_dfrbp_2")
     header = kit.header("typ")
-    job, _ = spread.sample_job(cell, spread.nominal(cell), "deck", Path("cell.sp"), spread.characterise.corners()["typ"],
+    job, _ = spread.sample_job(cell, spread.nominal(cell), "deck", Path("cell.sp"), characterise.corners()["typ"],
                                header)
     grids = cell.committed_grid()["indexes"]
     farad = header.capacitance_scale

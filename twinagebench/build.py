@@ -3,7 +3,7 @@ import json
 import shutil
 from pathlib import Path
 
-from . import TwinageError, arcs, characterise, liberty, sources
+from . import TwinageError, arcs, capacitance, characterise, liberty, sources
 from .cells import GRIDS, committed_grid, resolve_all
 from .kit import Kit
 
@@ -315,7 +315,7 @@ def capacitance_spreads(results):
         for corner, found in result["corners"].items():
             for pin, values in found["capacitance"].items():
                 states = values["states"]
-                greatest_states = characterise.greatest_capacitance(states)
+                greatest_states = capacitance.greatest_capacitance(states)
                 for edge in ("rise", "fall"):
                     least = min(states, key=lambda state: states[state][edge])
                     greatest = greatest_states[edge][1]

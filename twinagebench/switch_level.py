@@ -101,15 +101,33 @@ def settle(network, values, fixed, ports=(), passes=PASS_LIMIT, strict=False):
     Strict, a node that is still unknown once settled is refused, since it is driven to both rails or
     decided only by such a node.
     """
-    current = {node: value for node, value in values.items() if node not in fixed}
+    return settling(network, values, fixed, ports, passes, strict)[0]
+
+
+def settling(network, values, fixed, ports=(), passes=PASS_LIMIT, strict=False):
+    """(settled values, {node: the pass from which it holds its settled value}), as settle finds them.
+
+    A node that ends at the value it started from holds it from pass 0.
+    """
+    history = [{node: value for node, value in values.items() if node not in fixed}]
     for _ in range(passes):
-        following = one_pass(network, {**current, **fixed}, fixed, ports)
-        if following == current:
-            unknown = sorted(node for node, value in current.items() if value is None)
-            if strict and unknown:
-                raise EvaluationError(f"{', '.join(unknown)} still unknown once the evaluation settled at "
-                                   + ", ".join(f"{pin}={level}" for pin, level in sorted(fixed.items())))
-            return current
-        current = following
-    raise EvaluationError(f"the switch-level evaluation did not settle within {passes} passes at "
-                       + ", ".join(f"{pin}={level}" for pin, level in sorted(fixed.items())))
+        following = one_pass(network, {**history[-1], **fixed}, fixed, ports)
+        if following == history[-1]:
+            break
+        history.append(following)
+    else:
+        raise EvaluationError(f"the switch-level evaluation did not settle within {passes} passes at "
+                              + ", ".join(f"{pin}={level}" for pin, level in sorted(fixed.items())))
+
+    current = history[-1]
+    unknown = sorted(node for node, value in current.items() if value is None)
+    if strict and unknown:
+        raise EvaluationError(f"{', '.join(unknown)} still unknown once the evaluation settled at "
+                              + ", ".join(f"{pin}={level}" for pin, level in sorted(fixed.items())))
+    settled = {}
+    for node, value in current.items():
+        number = len(history) - 1
+        while number > 0 and node in history[number - 1] and history[number - 1][node] == value:
+            number -= 1
+        settled[node] = number
+    return current, settled

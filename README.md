@@ -181,9 +181,17 @@ The spread study asks how far process variation spreads each arc, with and witho
 
 One deck per sample holds an instance of the cell for each timed output, fresh and aged as the shipped library, all with the same offsets. Each instance loads its timed output at the sample point and every other output at the smallest load of its grid, as the library's decks do. The sample point is the third slew and the third load of the grid of each output, and the report names it. Every arc runs in its first state, as its own transient from the operating point, and arcs with the same input waveforms share one transient. An earlier arrangement ran the arcs one after another in a single transient, and the release of `sg13g2_dlhrq_1` then came out 1 ps fast, because a floating node kept what the arc before it had left. With every offset at zero the sample must agree with the committed table at its point within 0.5 ps, and the study stops where it does not.
 
-The reduced-dimension model follows section 2.4 of the paper. The cell splits into channel-connected components, each with its pull-up paths (PMOS chains from VDD to an output node of the component) and pull-down paths (NMOS chains from such a node to VSS). A path's value is the sum of its devices' offsets. The worst equivalent threshold is the greatest pull-up path plus the greatest pull-down path, and the best is the least of each, summed over the components that a zero-delay switch-level evaluation of the arc's input sequence shows switching. The length is treated the same way. The four equivalent variables go through the PCA of equation 12 into the linear response surface of equation 13.
+The reduced-dimension model follows section 2.4 of the paper. The cell splits into channel-connected components, each with its pull-up paths (PMOS chains from VDD to an output node of the component) and pull-down paths (NMOS chains from such a node to VSS). A path's value is the sum of its devices' offsets. The paper leaves open which components and which paths enter the equivalent parameters of one delay, so the study fits three readings of it on the same samples and split, each through the PCA of equation 12 into the linear response surface of equation 13.
 
-The full-dimension fit takes every transistor's two offsets, 41 to 97 unknowns, against 70 training samples. For the flip-flops, with 69 to 97 unknowns, least squares would only measure the shortage of samples, so the fit is a ridge regression whose penalty five-fold cross-validation picks inside the training samples, and an unregularised fit with fewer samples than unknowns is refused. Both fits train on the first 70 samples and are judged on the last 30 by R squared and the worst error, and the report gives the unknowns and samples of each fit and a five-fold figure over all 100 samples. It also gives the paper's Table 3 figures for each arc: the nominal delay, the worst delay under variation alone, and the worst under variation and ageing.
+| reading | variables of one edge |
+| --- | --- |
+| literal | the worst threshold (the greatest pull-up path plus the greatest pull-down path) and the best (the least of each), and the same two of the length, summed over every component that the zero-delay evaluation of the arc's input sequence shows switching |
+| edge-aware | the same four, summed over the components on the edge's path, each over the chains of the one network that drives its node to its new level |
+| per stage | a worst threshold and a worst length for each component on the path, each the greatest over the chains of that network that conduct once the edge has settled |
+
+A component is on the edge's path when a chain of gate connections runs from the switching pin to the timed output through nodes that settle one after another, pass by pass, in the zero-delay evaluation of the edge. The network that drives a node to its new level is the pull-up where the node rises and the pull-down where it falls, and a chain conducts when each of its devices is on once the edge has settled. On `sg13g2_dfrbp_2` the rise of Q after CLK rises passes through `clkneg`, `net5`, `net1` and Q, so its per-stage surface has eight variables. The report also fits the averaged delay of equation 1 over every arc of the cell, with each reading's variables of every edge side by side, less any column that repeats earlier ones or is their linear sum.
+
+The full-dimension fit takes every transistor's two offsets, 41 to 97 unknowns, against 70 training samples. For the flip-flops, with 69 to 97 unknowns, least squares would only measure the shortage of samples, so the fit is a ridge regression whose penalty five-fold cross-validation picks inside the training samples, and an unregularised fit with fewer samples than unknowns is refused. Every fit trains on the first 70 samples and is judged on the last 30 by R squared and the worst error, and the report gives the unknowns and samples of each fit and a five-fold figure over all 100 samples. It also gives the paper's Table 3 figures for each arc: the nominal delay, the worst delay under variation alone, and the worst under variation and ageing.
 
 In the run of `python -m twinagebench spread` that wrote `reports/spread.md`, the response surface's held-out R squared stayed at or below 0.46 for every arc, edge and instance, while the ridge fit's median over each cell's arcs lay between 0.68 (`sg13g2_sdfbbp_1`) and 0.999 (the latches and the clock gate). The four equivalent variables sum the worst and best paths of every switching component, including paths that the timed edge does not use, so in these cells they carry little of the delay's spread. Variation alone put the worst sample 2.7% to 7.4% above the nominal delay. Ten years of `toggle` ageing moved that worst sample by -0.1 to +1.8 ps, except on `sg13g2_sdfbbp_1`, where it slowed CLK to Q rise by 90 ps and CLK to Q_N fall by 84 ps and sped both RESET_B arcs up by about 3 ps.
 
