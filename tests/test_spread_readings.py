@@ -45,7 +45,7 @@ def test_the_per_stage_reading_gives_a_threshold_and_a_length_for_each_stage():
     rising = Edge(stages(chain(), PORTS, [{"A": 0, "B": 1}], {"A": 1}, "A", "Y"))
     drawn = samples()
 
-    found = variables("per stage", rising, drawn)
+    found = variables("per-stage", rising, drawn)
 
     assert found.shape == (12, 4)
     assert found[0].tolist() == [drawn[0].threshold["XN1"], drawn[0].threshold["XP2"], drawn[0].length["XN1"],
@@ -61,7 +61,7 @@ def test_joined_variables_leave_out_a_repeated_column_and_a_linear_sum():
     drawn = samples()
 
     # the rising edge's four columns again, then the falling edge's, whose NAND column is the sum of apart's two
-    found = joined_variables("per stage", [rising, rising, apart, falling], drawn)
+    found = joined_variables("per-stage", [rising, rising, apart, falling], drawn)
 
     assert found.shape == (12, 10)
     assert found[:, 4].tolist() == [sample.threshold["XN4"] for sample in drawn]
@@ -71,4 +71,18 @@ def test_joined_variables_leave_out_a_repeated_column_and_a_linear_sum():
 
 def test_an_unknown_reading_is_refused():
     refused(lambda: variables("sideways", Edge(()), samples()), "'sideways' is no reading")
-    assert READINGS == ("literal", "edge-aware", "per stage")
+    assert READINGS == ("literal", "edge-aware", "per-stage")
+
+
+def test_an_edge_aware_reading_with_one_chain_a_stage_keeps_one_column_of_each_offset():
+    falling = Edge(stages(chain(), PORTS, [{"A": 1, "B": 1}], {"A": 0}, "A", "Y"))
+    rising = Edge(stages(chain(), PORTS, [{"A": 0, "B": 1}], {"A": 1}, "A", "Y"))
+    drawn = samples()
+
+    found = variables("edge-aware", falling, drawn)
+
+    # worst and best are the same sum, so each kind of offset keeps one column
+    assert found.shape == (12, 2)
+    assert found[0, 0] == pytest.approx(drawn[0].threshold["XP1"] + drawn[0].threshold["XN4"]
+                                        + drawn[0].threshold["XN2"])
+    assert variables("edge-aware", rising, drawn).shape == (12, 4)

@@ -10,7 +10,7 @@ from .network import cell_stages, paths_of, sequence, switching
 from .variation import EDGES, SpreadError
 
 # the reduced readings of section 2.4, each fitted by the PCA of equation 12 and the surface of equation 13
-LITERAL, EDGE_AWARE, PER_STAGE = "literal", "edge-aware", "per stage"
+LITERAL, EDGE_AWARE, PER_STAGE = "literal", "edge-aware", "per-stage"
 READINGS = (LITERAL, EDGE_AWARE, PER_STAGE)
 
 
@@ -107,7 +107,11 @@ def study_arcs(cell, header, vdd):
 
 
 def variables(reading, arc, samples):
-    """Samples by variables of one reading of one arc's edge."""
+    """Samples by variables of one reading of one arc's edge, less any column that depends on earlier ones.
+
+    Where every stage has a single chain, the edge-aware worst and best are the same sum, and a surface on
+    both would stop at its principal components.
+    """
     if reading == LITERAL:
         rows = [[*equivalent(arc.components, arc.paths, sample.threshold),
                  *equivalent(arc.components, arc.paths, sample.length)] for sample in samples]
@@ -119,16 +123,16 @@ def variables(reading, arc, samples):
                 for sample in samples]
     else:
         raise SpreadError(f"{reading!r} is no reading of {', '.join(READINGS)}")
-    return numpy.array(rows)
+    return independent(numpy.array(rows))
 
 
 def joined_variables(reading, arcs, samples):
-    """One reading's variables of every arc's edge side by side, for the averaged delay.
+    """One reading's variables of every arc's edge side by side, for the averaged delay."""
+    return independent(numpy.column_stack([variables(reading, arc, samples) for arc in arcs]))
 
-    A column that repeats an earlier one or is a linear sum of earlier ones adds nothing to a linear surface
-    and would stop its principal components, so it is left out.
-    """
-    columns = numpy.column_stack([variables(reading, arc, samples) for arc in arcs])
+
+def independent(columns):
+    """The columns in order, less each that repeats earlier ones, is their linear sum or never moves."""
     kept, rank = [], 0
     for index in range(columns.shape[1]):
         trial = kept + [index]

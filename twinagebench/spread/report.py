@@ -116,14 +116,16 @@ def _readings(cells, cell_results, variation):
             f"out-of-fold predictions over all {variation.samples} samples. For the averaged delay, each reading "
             "puts the variables of every arc's edge side by side and leaves out a column that repeats earlier ones "
             "or is their linear sum.", "",
-            "| cell | transistors | components | literal and edge-aware unknowns | per-stage unknowns "
-            "| ridge unknowns | training samples |", "| --- | --- | --- | --- | --- | --- | --- |"]
+            "| cell | transistors | components | " + " | ".join(f"{name} unknowns" for name in FITS)
+            + " | training samples |", "| --- | --- | --- | " + " | ".join("---" for _ in FITS) + " | --- |"]
     for cell in cells:
         results = arc_results(cell_results, cell)
-        stage = sorted({fit_of(result, PER_STAGE).unknowns for result in results})
-        text.append(f"| `{cell.name}` | {len(cell.transistors)} | {len(components(cell))} | "
-                    f"{fit_of(results[0], LITERAL).unknowns} | {stage[0]} to {stage[-1]} | "
-                    f"{fit_of(results[0], RIDGE).unknowns} | {fit_of(results[0], RIDGE).samples} |")
+        counts = []
+        for name in FITS:
+            found = sorted({fit_of(result, name).unknowns for result in results})
+            counts.append(f"{found[0]}" if len(found) == 1 else f"{found[0]} to {found[-1]}")
+        text.append(f"| `{cell.name}` | {len(cell.transistors)} | {len(components(cell))} | " + " | ".join(counts)
+                    + f" | {fit_of(results[0], RIDGE).samples} |")
     return text
 
 
@@ -177,11 +179,12 @@ def _answer(cells, cell_results):
     best = {cell: max(READINGS, key=lambda name: table[cell][name][0]) for cell in table}
     wins = sum(reading == chosen for reading in best.values())
     text = ["## Which reading predicts a cell's worst delay", "",
-            f"The {chosen} reading is the one fit for predicting a cell's worst delay in this run. Its median held-out "
-            f"R squared is at least {poorest[chosen]:.3f} in every cell, against "
-            + ", ".join(f"{poorest[name]:.3f} for the {name} reading" for name in READINGS if name != chosen)
-            + f" and {poorest[RIDGE]:.3f} for the ridge fit on every transistor. It has the highest median of the "
-            f"three readings in {wins} of {len(table)} cells.", "",
+            f"Of the three readings of the reduced model, the {chosen} reading is the one fit for predicting a "
+            f"cell's worst delay in this run. Its median held-out R squared is at least {poorest[chosen]:.3f} in "
+            "every cell, against "
+            + " and ".join(f"{poorest[name]:.3f} for the {name} reading" for name in READINGS if name != chosen)
+            + f". It has the highest median of the three in {wins} of {len(table)} cells. The ridge fit on every "
+            f"transistor's offsets, with many more unknowns, reaches at least {poorest[RIDGE]:.3f}.", "",
             "| cell | best reading | its median | its least | ridge median |", "| --- | --- | --- | --- | --- |"]
     for cell, name in best.items():
         text.append(f"| `{cell}` | {name} | {table[cell][name][0]:.3f} | {table[cell][name][1]:.3f} | "

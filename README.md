@@ -187,7 +187,7 @@ The reduced-dimension model follows section 2.4 of the paper. The cell splits in
 | --- | --- |
 | literal | the worst threshold (the greatest pull-up path plus the greatest pull-down path) and the best (the least of each), and the same two of the length, summed over every component that the zero-delay evaluation of the arc's input sequence shows switching |
 | edge-aware | the same four, summed over the components on the edge's path, each over the chains of the one network that drives its node to its new level |
-| per stage | a worst threshold and a worst length for each component on the path, each the greatest over the chains of that network that conduct once the edge has settled |
+| per-stage | a worst threshold and a worst length for each component on the path, each the greatest over the chains of that network that conduct once the edge has settled |
 
 A component is on the edge's path when a chain of gate connections runs from the switching pin to the timed output through nodes that settle one after another, pass by pass, in the zero-delay evaluation of the edge. The network that drives a node to its new level is the pull-up where the node rises and the pull-down where it falls, and a chain conducts when each of its devices is on once the edge has settled. On `sg13g2_dfrbp_2` the rise of Q after CLK rises passes through `clkneg`, `net5`, `net1` and Q, so its per-stage surface has eight variables. The report also fits the averaged delay of equation 1 over every arc of the cell, with each reading's variables of every edge side by side, less any column that repeats earlier ones or is their linear sum.
 
