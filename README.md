@@ -195,5 +195,5 @@ The full-dimension fit takes every transistor's two offsets, 41 to 97 unknowns, 
 
 In the run of `python -m twinagebench spread` that wrote `reports/spread.md`, the response surface's held-out R squared stayed at or below 0.46 for every arc, edge and instance, while the ridge fit's median over each cell's arcs lay between 0.68 (`sg13g2_sdfbbp_1`) and 0.999 (the latches and the clock gate). The four equivalent variables sum the worst and best paths of every switching component, including paths that the timed edge does not use, so in these cells they carry little of the delay's spread. Variation alone put the worst sample 2.7% to 7.4% above the nominal delay. Ten years of `toggle` ageing moved that worst sample by -0.1 to +1.8 ps, except on `sg13g2_sdfbbp_1`, where it slowed CLK to Q rise by 90 ps and CLK to Q_N fall by 84 ps and sped both RESET_B arcs up by about 3 ps.
 
-`make` runs the study of every cell into `reports/spread.md`, and `python -m twinagebench spread --sample` runs `sg13g2_dlhrq_1` alone into `build/spread_sample.md`. The tests check the drawn offsets against their sigmas, the nominal sample against the shipped tables, and a length offset against a second simulation of a netlist copy with that length written in. A planted fault, `tests/faults/swapped_min_max.patch`, swaps the greatest and least path values, and the `swapped_min_max` entry of `signoff` runs the unit test that catches it.
+`make` runs the study of every cell into `reports/spread.md`, and `python -m twinagebench spread --sample` runs `sg13g2_dlhrq_1` alone into `build/spread_sample.md`. The tests check the drawn offsets against their sigmas, the nominal sample against the shipped tables, and a length offset against a second simulation of a netlist copy with that length written in. `tests/test_spread_stages.py` finds the stages of a two-stage chain whose path, driving networks and conducting chains are known, on both edges, leaves out a component off the path and refuses an edge that reaches no timed output. A planted fault, `tests/faults/swapped_min_max.patch`, swaps the greatest and least path values of the literal reading, and the `swapped_min_max` entry of `signoff` runs the unit test that catches it.
 
