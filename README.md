@@ -12,7 +12,7 @@ Two commands set up and run everything on a fresh machine with the tools below o
 | `make check` | runs the tests, runs the sample's `toggle` transients against the stress table, rebuilds the CI sample into `build/liberty/`, times the pipeline in OpenSTA against ngspice, and runs `signoff run signoff/twinagebench.toml` |
 | `.venv/bin/python -m twinagebench build --cells CELL ... --corners CORNER ...` | characterises the named cells again and merges them with the committed others, as described under "Building again" |
 
-`make check` is the test command, and `.ci/run` calls it. The full `make` whose runs wrote the committed libraries of the six cells ran its 5770 edge decks in 842 minutes of processor time and took 114 minutes of wall time on eight cores, by its benchmark lines. Two later makes added the 707 pin capacitance decks (20 minutes of processor time) and the latches' release arcs (714 decks, 63 minutes of processor time on six cores). The activity profiles then moved the aged corner onto measured stress, and the `make` that followed ran the 25 profile transients and then 3283 aged decks again, whose build took 378 minutes of processor time and 58 minutes of wall time on seven cores by its benchmark line. The `make` after the last change to the package ran no deck, and its build took 85 seconds. `make check` rebuilds only `sg13g2_dfrbp_2` and `sg13g2_slgcp_1`, so it fits CI's budget of an hour on two cores.
+`make check` is the test command, and `.ci/run` calls it. It rebuilds `sg13g2_dfrbp_2` at `aged10y`, where ageing acts, and `sg13g2_slgcp_1` at both corners, so that every corner is rebuilt in CI and the whole run fits CI's budget of an hour on two cores. The committed libraries come from a `make` that started from an empty run store, after the runs came to be found by their key. Its build ran 6681 decks in 1079 minutes of processor time and took 160 minutes of wall time on eight cores, which it shared with other work, by its benchmark line. Every committed table came out as before, and only the digests changed.
 
 ## Cells and arcs
 
@@ -193,7 +193,7 @@ A component is on the edge's path when a chain of gate connections runs from the
 
 The full-dimension fit takes every transistor's two offsets, 41 to 97 unknowns, against 70 training samples. For the flip-flops, with 69 to 97 unknowns, least squares would only measure the shortage of samples, so the fit is a ridge regression whose penalty five-fold cross-validation picks inside the training samples, and an unregularised fit with fewer samples than unknowns is refused. Every fit trains on the first 70 samples and is judged on the last 30 by R squared and the worst error, and the report gives the unknowns and samples of each fit and a five-fold figure over all 100 samples. It also gives the paper's Table 3 figures for each arc: the nominal delay, the worst delay under variation alone, and the worst under variation and ageing.
 
-In the run of `python -m twinagebench spread` that wrote `reports/spread.md`, the response surface's held-out R squared stayed at or below 0.46 for every arc, edge and instance, while the ridge fit's median over each cell's arcs lay between 0.68 (`sg13g2_sdfbbp_1`) and 0.999 (the latches and the clock gate). The four equivalent variables sum the worst and best paths of every switching component, including paths that the timed edge does not use, so in these cells they carry little of the delay's spread. Variation alone put the worst sample 2.7% to 7.4% above the nominal delay. Ten years of `toggle` ageing moved that worst sample by -0.1 to +1.8 ps, except on `sg13g2_sdfbbp_1`, where it slowed CLK to Q rise by 90 ps and CLK to Q_N fall by 84 ps and sped both RESET_B arcs up by about 3 ps.
+In the run of `python -m twinagebench spread` that wrote `reports/spread.md`, the per-stage reading had the highest median held-out R squared of the three readings in every cell, from 0.706 (`sg13g2_slgcp_1`) to 0.920 (`sg13g2_dfrbp_2`), against 0.022 to 0.261 for the literal reading and 0.321 to 0.596 for the edge-aware one. The ridge fit on every transistor's offsets lay between 0.676 (`sg13g2_sdfbbp_1`, 97 unknowns) and 0.999 (the latches and the clock gate). So the report names the per-stage reading as the one fit for predicting a cell's worst delay, and on `sg13g2_sdfbbp_1` it is ahead of the ridge fit. Its weakest fits are asynchronous arcs with two stages, such as 0.004 on SET_B to Q_N fall of `sg13g2_sdfbbp_1`. Variation alone put the worst sample 2.7% to 7.4% above the nominal delay. Ten years of `toggle` ageing moved that worst sample by -0.1 to +1.8 ps, except on `sg13g2_sdfbbp_1`, where it slowed CLK to Q rise by 90 ps and CLK to Q_N fall by 84 ps and sped both RESET_B arcs up by about 3 ps.
 
 `make` runs the study of every cell into `reports/spread.md`, and `python -m twinagebench spread --sample` runs `sg13g2_dlhrq_1` alone into `build/spread_sample.md`. The tests check the drawn offsets against their sigmas, the nominal sample against the shipped tables, and a length offset against a second simulation of a netlist copy with that length written in. `tests/test_spread_stages.py` finds the stages of a two-stage chain whose path, driving networks and conducting chains are known, on both edges, leaves out a component off the path and refuses an edge that reaches no timed output. A planted fault, `tests/faults/swapped_min_max.patch`, swaps the greatest and least path values of the literal reading, and the `swapped_min_max` entry of `signoff` runs the unit test that catches it.
 
