@@ -133,3 +133,15 @@ def test_the_clock_to_q_rise_of_the_flip_flop_ends_in_its_output_driver():
     assert (fall.stages[-1].node, fall.stages[-1].kind) == ("Q", "nmos")
     assert all(stage.conducting for stage in rise.stages + fall.stages)
     assert {stage.component for stage in rise.stages} <= set(rise.components)
+
+
+def test_a_node_reached_from_two_earlier_nodes_keeps_both_on_the_path():
+    # A drives middle and later, both of which gate the NAND onto Y
+    network = (inverter(1, "A", "middle") + inverter(6, "A", "later")
+               + [switch("XP2", "pmos", "Y", "middle", "VDD"), switch("XP4", "pmos", "Y", "later", "VDD"),
+                  switch("XN2", "nmos", "Y", "middle", "stack"), switch("XN4", "nmos", "stack", "later", "VSS")])
+
+    found = stages(network, ("A", "Y", "VDD", "VSS"), [{"A": 0}], {"A": 1}, "A", "Y")
+
+    assert [stage.node for stage in found] == ["middle", "later", "Y"]
+    assert found[-1].conducting == (("XP2",), ("XP4",))

@@ -255,8 +255,12 @@ def stages(network, ports, before, after, pin, output):
                 for gate in gates:
                     if gate == pin or (gate in moved and passes[gate] < passes[node]):
                         following.setdefault(gate, set()).add(node)
+    preceding = {}
+    for gate, nodes in following.items():
+        for node in nodes:
+            preceding.setdefault(node, set()).add(gate)
     reached = _reach(following, {pin})
-    leading = _reach({node: {gate} for gate, nodes in following.items() for node in nodes}, {output})
+    leading = _reach(preceding, {output})
     on_path = (reached & leading) - {pin}
     if output not in on_path:
         raise SpreadError(f"no chain of gate connections carries the edge of {pin} to {output}")

@@ -193,7 +193,7 @@ A component is on the edge's path when a chain of gate connections runs from the
 
 The full-dimension fit takes every transistor's two offsets, 41 to 97 unknowns, against 70 training samples. For the flip-flops, with 69 to 97 unknowns, least squares would only measure the shortage of samples, so the fit is a ridge regression whose penalty five-fold cross-validation picks inside the training samples, and an unregularised fit with fewer samples than unknowns is refused. Every fit trains on the first 70 samples and is judged on the last 30 by R squared and the worst error, and the report gives the unknowns and samples of each fit and a five-fold figure over all 100 samples. It also gives the paper's Table 3 figures for each arc: the nominal delay, the worst delay under variation alone, and the worst under variation and ageing.
 
-In the run of `python -m twinagebench spread` that wrote `reports/spread.md`, the per-stage reading had the highest median held-out R squared of the three readings in every cell, from 0.706 (`sg13g2_slgcp_1`) to 0.920 (`sg13g2_dfrbp_2`), against 0.022 to 0.261 for the literal reading and 0.321 to 0.596 for the edge-aware one. The ridge fit on every transistor's offsets lay between 0.676 (`sg13g2_sdfbbp_1`, 97 unknowns) and 0.999 (the latches and the clock gate). So the report names the per-stage reading as the one fit for predicting a cell's worst delay, and on `sg13g2_sdfbbp_1` it is ahead of the ridge fit. Its weakest fits are asynchronous arcs with two stages, such as 0.004 on SET_B to Q_N fall of `sg13g2_sdfbbp_1`. Variation alone put the worst sample 2.7% to 7.4% above the nominal delay. Ten years of `toggle` ageing moved that worst sample by -0.1 to +1.8 ps, except on `sg13g2_sdfbbp_1`, where it slowed CLK to Q rise by 90 ps and CLK to Q_N fall by 84 ps and sped both RESET_B arcs up by about 3 ps.
+In the run of `python -m twinagebench spread` that wrote `reports/spread.md`, the per-stage reading had the highest median held-out R squared of the three readings in every cell, from 0.706 (`sg13g2_slgcp_1`) to 0.927 (`sg13g2_dfrbp_2`), against 0.022 to 0.261 for the literal reading and 0.321 to 0.619 for the edge-aware one. The ridge fit on every transistor's offsets lay between 0.676 (`sg13g2_sdfbbp_1`, 97 unknowns) and 0.999 (the latches and the clock gate). So the report names the per-stage reading as the one fit for predicting a cell's worst delay, and on `sg13g2_sdfbbp_1` it is ahead of the ridge fit. Its weakest fits are asynchronous arcs with two stages, such as 0.004 on SET_B to Q_N fall of `sg13g2_sdfbbp_1`. Variation alone put the worst sample 2.7% to 7.4% above the nominal delay. Ten years of `toggle` ageing moved that worst sample by -0.1 to +1.8 ps, except on `sg13g2_sdfbbp_1`, where it slowed CLK to Q rise by 90 ps and CLK to Q_N fall by 84 ps and sped both RESET_B arcs up by about 3 ps.
 
 `make` runs the study of every cell into `reports/spread.md`, and `python -m twinagebench spread --sample` runs `sg13g2_dlhrq_1` alone into `build/spread_sample.md`. The tests check the drawn offsets against their sigmas, the nominal sample against the shipped tables, and a length offset against a second simulation of a netlist copy with that length written in. `tests/test_spread_stages.py` finds the stages of a two-stage chain whose path, driving networks and conducting chains are known, on both edges, leaves out a component off the path and refuses an edge that reaches no timed output. A planted fault, `tests/faults/swapped_min_max.patch`, swaps the greatest and least path values of the literal reading, and the `swapped_min_max` entry of `signoff` runs the unit test that catches it.
 
