@@ -2,7 +2,7 @@ import numpy
 import pytest
 
 from twinagebench.spread.network import Stage
-from twinagebench.spread.readings import READINGS, joined_variables, variables
+from twinagebench.spread.readings import READINGS, independent, joined_variables, variables
 from twinagebench.spread.study import averaged_delays
 from twinagebench.spread.variation import Sample
 from test_spread_stages import PORTS, chain, refused, stages
@@ -86,3 +86,13 @@ def test_an_edge_aware_reading_with_one_chain_a_stage_keeps_one_column_of_each_o
     assert found[0, 0] == pytest.approx(drawn[0].threshold["XP1"] + drawn[0].threshold["XN4"]
                                         + drawn[0].threshold["XN2"])
     assert variables("edge-aware", rising, drawn).shape == (12, 4)
+
+
+def test_a_column_that_never_moves_is_left_out_and_moving_ones_stay_in_order():
+    moving = numpy.arange(12.0)
+    columns = numpy.column_stack([numpy.full(12, 0.5), moving, moving ** 2, 2 * moving])
+
+    found = independent(columns)
+
+    assert found.shape == (12, 2)
+    assert found[:, 0].tolist() == moving.tolist() and found[:, 1].tolist() == (moving ** 2).tolist()
