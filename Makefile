@@ -1,7 +1,7 @@
 PYTHON := .venv/bin/python
 VENV := .venv/.installed
 
-.PHONY: all stress libraries reports check test stress-check sample netlists paths signoff
+.PHONY: all stress libraries reports check test stress-check sample constraint-check netlists paths signoff
 
 all: libraries reports
 
@@ -24,7 +24,7 @@ reports: libraries
 	$(PYTHON) -m twinagebench methods
 	$(PYTHON) -m twinagebench spread
 
-check: test stress-check sample netlists paths signoff
+check: test stress-check sample constraint-check netlists paths signoff
 
 test: $(VENV)
 	$(PYTHON) -m pytest -q
@@ -34,6 +34,9 @@ stress-check: $(VENV)
 
 sample: $(VENV)
 	$(PYTHON) -m twinagebench sample
+
+constraint-check: $(VENV)
+	$(PYTHON) -m twinagebench constraint-check
 
 netlists: $(VENV)
 	$(PYTHON) -m twinagebench netlists

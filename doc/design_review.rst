@@ -355,9 +355,11 @@ Third round of the plan review
 ------------------------------
 
 The next release's sections on constraints, the hot corner, sizing and running beyond one machine were
-reviewed before they were planned into issues. Its findings keep the plan review's numbers. None of
-their parts is built yet, so each is open, and ``spec:next:setup-hold`` and ``spec:next:sizing`` stand
-in ``signoff/pending``.
+reviewed before they were planned into issues. Its findings keep the plan review's numbers. The
+constraints of ``sg13g2_dfrbp_2`` and ``sg13g2_slgcp_1`` are built, and findings 19 to 21 and 23 are
+covered by their tests and runs. Sizing is not built, so finding 22 is open, and
+``spec:next:setup-hold``, narrowed to the other four cells, and ``spec:next:sizing`` stand in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -373,20 +375,28 @@ in ``signoff/pending``.
        latch recovery and a clock-gate hold.
      - high
      - One pass test for every cell, judged against the outputs at a 2 ns skew.
-     - Open: the bisection's tests on a latch setup, a clock-gate hold and a flip-flop setup.
+     - ``tests/test_constraint_run.py``: the setup of D of ``sg13g2_dfrbp_2``, both holds of GATE
+       of ``sg13g2_slgcp_1``, and the setup of D and recovery of RESET_B of ``sg13g2_dlhrq_1``
+       straddle their brackets at the fastest point. The falling GATE setup of the clock gate
+       keeps GCLK low at 2 ns and passes at its safe end. ``tests/test_constraint_bisection.py``
+       judges made-up traces just inside and just past each bound.
    * - 20
      - A second simulation that requires capture to fail 1 ps short of the written setup can never
        pass, since the written value carries the 10% push-out.
      - high
      - The second simulation judges plain ``.meas`` decks by the bisection's own pass test.
-     - Open: the second simulation of one setup point.
+     - ``tests/test_constraint_run.py``: decks whose crossings and levels come from ngspice's
+       ``.meas`` pass at the committed setup of D of ``sg13g2_dfrbp_2`` at its fastest point and
+       fail 1 ps short of it.
    * - 21
      - Full constraint tables in CI would take it past 140 minutes on 2 cores.
      - high
      - Constraint tables are committed fragments of their own. CI bisects the fastest-slew point of
        each table of its sample, and the study samples leave CI.
-     - The study samples left ``make check`` with finding 26's repair. Open: the constraint points
-       of CI's sample.
+     - The study samples left ``make check`` with finding 26's repair. ``make check`` bisects the
+       fastest-slew point of every constraint table and state of the sample cells at both corners
+       and compares each with its committed entry within 0.5 ps. CI's wall time on 2 cores is in
+       each closing note.
    * - 22
      - The sizing search had no model at three of its four study points, 25 sizings of 100 samples
        would cost about 900 processor minutes for ``sg13g2_dlhrq_1`` alone, and its check reused the
@@ -400,7 +410,8 @@ in ``signoff/pending``.
      - A ratio misreads constraint ageing: a hold of -300 ps that ages to -270 ps reads 0.90.
      - medium
      - Constraint ageing is aged minus fresh in ps.
-     - Open: a test with a negative hold that grows and one that crosses zero.
+     - ``tests/test_constraint_ageing.py``: a hold of -300 ps that ages to -270 ps gives +30 ps,
+       and one of -5 ps that ages to +3 ps gives +8 ps.
 
 Fourth round of the plan review
 -------------------------------
@@ -447,4 +458,6 @@ once more. Its findings keep the plan review's numbers.
        task that a worker can run alone nor a run that the store can key.
      - medium
      - Each bisection step is its own deck, task and store entry.
-     - Open: a test that tightens the pass test's bound and finds the bisected value follow it.
+     - ``tests/test_constraint_run.py``: with the bound tightened from 10% to 5%, the setup of D of
+       ``sg13g2_dfrbp_2`` grows, the steps both searches share come from the run store, and the
+       steps where they part run new decks.

@@ -23,7 +23,8 @@ set_input_transition $clock_transition [get_ports clk]
 # outputs
 set_load $load [all_outputs]
 
-# The library has no setup arcs, so only unconstrained paths reach an endpoint.
+# The outputs carry no output delay, so their paths are unconstrained whatever
+# setup checks the library holds, and -unconstrained reports them.
 # The group count is far above the pipeline's, so that an extra endpoint shows.
 # The expanded clock starts every path at the clock port and lists the clock
 # network, where a clock gate's delay would otherwise hide in the latency.

@@ -5,6 +5,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from twinagebench import build, characterise, devices, liberty, methods, pending, profiles, sources, spread
+from twinagebench.constraints import check
 from twinagebench.kit import Kit
 from twinagebench.paths.comparison import report_digest
 
@@ -17,6 +18,7 @@ GENERATED = sorted((ROOT / "liberty").rglob("*.lib")) + [
     ROOT / "reports" / "accuracy_centres.md",
     ROOT / "reports" / "state_spread.md",
     ROOT / "reports" / "pin_capacitance.md",
+    ROOT / "reports" / "constraints.md",
 ]
 
 
@@ -83,9 +85,23 @@ def test_merged_libraries_equal_a_fresh_merge_of_the_committed_fragments(library
         fragments = sorted((build.liberty.COMMITTED / "cells" / corner.name).glob("*.lib"))
         assert fragments, f"no committed fragment at {corner.name}"
         results = [{"cell": path.stem, "indexes": grids[path.stem]["indexes"]} for path in fragments]
-        text = build.merge_corner(corner, fragments, kit.header("typ"), build.FULL_COMMAND, library_sources, results)
+        text = build.merge_corner(corner, fragments, kit.header("typ"), build.FULL_COMMAND, library_sources, results,
+                                  build.constraints.fragment_paths(build.liberty.COMMITTED, corner.name))
         committed = build.merged_path(build.liberty.COMMITTED, corner)
         assert committed.read_text() == text, f"{committed.name} differs from a merge of the committed fragments"
+
+
+def test_every_kit_constraint_table_of_a_measured_cell_is_committed_or_left_out():
+    kit = Kit()
+    listed = {key for key, _, _ in pending.rows(pending.read(pending.PENDING))}
+    for name in build.constraints.CELLS:
+        for corner in characterise.corners():
+            path = build.liberty.COMMITTED / "constraints" / corner / f"{name}.lib"
+            committed = check.committed_values(path)
+            for table in kit.constraint_tables(name):
+                key = (table.pin, table.related_pin, table.timing_type, table.kind, None)
+                row = f"left-out:{name}/{corner}/{table.pin}_{table.timing_type}_{table.related_pin}_{table.kind}"
+                assert (key in committed) != (row in listed), f"{name} {corner} {key}: committed and listed, or neither"
 
 
 def test_every_committed_interval_centre_is_within_the_bound():

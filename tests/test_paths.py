@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from twinagebench import TwinageError, cells, characterise, paths
+from twinagebench import TwinageError, cells, characterise, paths, spice
 from twinagebench.kit import Kit
 from twinagebench.paths import comparison, simulation, synthesis, timing
 from twinagebench.paths.pipeline import (DATA_SEQUENCE, STAGES, STAGES_PER_KIND, Library, Pipeline, Stage,
@@ -482,8 +482,10 @@ def test_cell_left_out_of_one_library_still_maps_and_times(tmp_path, stage_cells
 
 @pytest.mark.ngspice
 def test_committed_libraries_pass_the_path_check(tmp_path, capsys):
+    # The pipeline's transistor-level runs go to the project's run store, where the path check of
+    # make check finds them again.
     code = paths.main(COMMITTED, "pytest", tmp_path / "pipeline.v", tmp_path / "paths.md", tmp_path / "build",
-                      tmp_path / "runs")
+                      spice.RUNS)
     printed = capsys.readouterr()
     assert code == 0, printed.out + printed.err
     rows = [line for line in printed.out.splitlines() if line.startswith(("| typ", "| aged10y"))]

@@ -89,6 +89,15 @@ def test_ci_checks_the_first_middle_and_last_interval(count, subset, expected):
     assert characterise.chosen_intervals(list(range(count)), subset) == expected
 
 
+@pytest.mark.parametrize("count_1, count_2, expected", [(7, 7, {(0, 0), (3, 3), (5, 5)}),
+                                                       (7, 2, {(0, 0), (3, 0), (5, 0)}),
+                                                       (2, 9, {(0, 0), (0, 4), (0, 7)})])
+def test_ci_checks_each_chosen_interval_of_either_axis_once(count_1, count_2, expected):
+    assert characterise.chosen_pairs(list(range(count_1)), list(range(count_2)), True) == expected
+    assert len(characterise.chosen_pairs(list(range(count_1)), list(range(count_2)), False)) == \
+        max(count_1 - 1, 1) * max(count_2 - 1, 1)
+
+
 def test_a_wide_miss_cuts_its_interval_into_more_parts():
     # missed by 8.8 times the target: bilinear error falls with the square of the interval, so three parts
     refined, _ = characterise.refine(INDEXES, [check(0.100, 0.122, 0.001, 0.020, intervals=(1, 1))], CELL)

@@ -3,7 +3,7 @@ import json
 import shutil
 from pathlib import Path
 
-from . import TwinageError, arcs, capacitance, characterise, liberty, sources
+from . import TwinageError, arcs, capacitance, characterise, constraints, liberty, sources
 from .cells import GRIDS, committed_grid, resolve_all
 from .kit import Kit
 
@@ -25,7 +25,8 @@ SAMPLE_CELLS = tuple(SAMPLE_CORNERS)
 CENTRE_FIELDS = ("cell", "corner", "arc", "state", "table", "interval_1", "interval_2", "slew_ns", "load_pf",
                  "measured_ps", "interpolated_ps", "error_ps", "limit_ps", "passed")
 WORST_FIELDS = CENTRE_FIELDS + ("centres",)
-DERATE_FIELDS = ("cell", "arc", "state", "table", "least", "median", "greatest", "faster_beyond_resolution",
+DERATE_FIELDS = ("cell", "arc", "state", "table", "least", "median", "greatest", "least_ps", "median_ps",
+                 "greatest_ps", "faster_beyond_resolution",
                  "within_resolution", "slower_beyond_resolution", "points")
 DERATE_POINT_FIELDS = ("cell", "arc", "state", "table", "slew_index", "load_index", "fresh", "aged", "ratio",
                        "aged_minus_fresh_ps", "class")
@@ -139,9 +140,16 @@ def templates_for(kit_header, results):
     return [kit_header.templates[name] for name in sorted(names)]
 
 
-def merge_corner(corner, fragment_paths, kit_header, command, source_digest, results):
-    return liberty.merge(corner, fragment_paths, kit_header, command, source_digest,
-                         templates_for(kit_header, results))
+def merge_corner(corner, fragment_paths, kit_header, command, source_digest, results, constraint_paths=()):
+    templates = templates_for(kit_header, results)
+    names = {template.name for template in templates}
+    extra = sorted(liberty.constraint_templates(constraint_paths) - names)
+    missing = [name for name in extra if name not in kit_header.templates]
+    if missing:
+        raise BuildError(f"template {missing[0]} is not in the kit's header")
+    templates = sorted(templates + [kit_header.templates[name] for name in extra], key=lambda template: template.name)
+    return liberty.merge(corner, fragment_paths, kit_header, command, source_digest, templates,
+                         constraints={Path(path).stem: path for path in constraint_paths})
 
 
 def report_head(command, source_digest, title, text, columns):
@@ -224,14 +232,16 @@ def write_derate(results, path, points, report, command, source_digest):
     points.parent.mkdir(parents=True, exist_ok=True)
     points.write_text(liberty.csv_text(rows, DERATE_POINT_FIELDS, header_comment(command, source_digest)))
     summary = liberty.derate_summary(rows)
-    path.write_text(liberty.csv_text(summary, DERATE_FIELDS, header_comment(command, source_digest)))
+    timing = constraints.derate_rows(results, lambda result: result["time_unit"])
+    path.write_text(liberty.csv_text(summary + timing, DERATE_FIELDS, header_comment(command, source_digest)))
     resolution = f"{liberty.DERATE_RESOLUTION_PS:g} ps"
     lines = report_head(
         command, source_digest, "Derate of the 10-year corner",
         "Each ratio is the aged table value over the fresh one at the same table point. The decks' step rule "
         f"holds delay and slew within {resolution} of a {resolution} maximum-step run, so a point counts as faster "
         f"only where aged minus fresh is below -{resolution} and as slower only where it is above {resolution}. "
-        f"The others are within resolution. This table is `{shown(path)}`. `{command}` writes every point, with "
+        f"The others are within resolution. This table is `{shown(path)}`, which also holds the ageing of the "
+        f"constraints in ps. `{command}` writes every point, with "
         f"its ratio and aged minus fresh in ps, to `{shown(points)}`, which is not committed.",
         ("cell", "arc", "state", "table", "least", "median", "greatest", "faster", "within", "slower", "points"))
     for row in summary:
@@ -251,6 +261,15 @@ def write_derate(results, path, points, report, command, source_digest):
         finding = f"No table point of the {len(rows)} is faster aged than fresh by more than {resolution}."
     lines.append(f"{finding} {within} of the {len(rows)} points lie within resolution ({resolution} or less "
                  f"either way). The full per-point list is in `{shown(points)}`.")
+    if timing:
+        lines += ["", "## Constraints", "",
+                  "A constraint's ageing is the aged value less the fresh one in ps at each table point, never a "
+                  "ratio, since a hold near zero gives a ratio of any size. The state `greatest` is the group "
+                  "without `when`, which carries the greatest value over states.", "",
+                  "| cell | constraint | state | table | least (ps) | median (ps) | greatest (ps) | points |",
+                  "|" + " --- |" * 8]
+        lines += [f"| {row['cell']} | {row['arc']} | {row['state']} | {row['table']} | {row['least_ps']:+.2f} | "
+                  f"{row['median_ps']:+.2f} | {row['greatest_ps']:+.2f} | {row['points']} |" for row in timing]
     report.write_text("\n".join(lines) + "\n")
     return rows, summary
 
@@ -365,16 +384,19 @@ def write_libraries(folder, results, command, source_digest, kit, committed=None
         if corner_names is not None and corner.name not in corner_names:
             continue
         own = sorted((Path(folder) / "cells" / corner.name).glob("*.lib"))
+        timing = constraints.fragment_paths(folder, corner.name)
         names = {path.name for path in own}
         if committed is not None:
             own += [path for path in sorted((Path(committed) / "cells" / corner.name).glob("*.lib"))
                     if path.name not in names]
+            timing += [path for path in constraints.fragment_paths(committed, corner.name)
+                       if path.name not in {found.name for found in timing}]
         if not own:
             continue
         cell_results = [given.get(path.stem)
                         or {"cell": path.stem, "indexes": committed_grid(path.stem, GRIDS)["indexes"]}
                         for path in own]
-        text = merge_corner(corner, own, header, command, source_digest, cell_results)
+        text = merge_corner(corner, own, header, command, source_digest, cell_results, timing)
         path = merged_path(folder, corner)
         path.write_text(text)
         paths.append(path)
@@ -416,6 +438,7 @@ def write_reports(results, helper_results, resolved, command, source_digest):
     write_derate(results, DERATE, DERATE_POINTS, DERATE_REPORT, command, source_digest)
     write_state_spread(results, resolved, ROOT / "reports" / "state_spread.md", command, source_digest)
     write_pin_capacitance(results + helper_results, PIN_CAPACITANCE, command, source_digest)
+    constraints.write_report(results, resolved, Kit(), command, source_digest)
 
 
 def full(cells=arcs.LIBRARY_CELLS, helpers=arcs.HELPER_CELLS, folder=liberty.COMMITTED, command=FULL_COMMAND,
@@ -426,6 +449,9 @@ def full(cells=arcs.LIBRARY_CELLS, helpers=arcs.HELPER_CELLS, folder=liberty.COM
     results, left_out = [], {}
     for name in cells:
         result = characterise.characterise(resolved[name], kit=kit, ledger=ledger)
+        if name in constraints.CELLS:
+            found, rows = constraints.stage(resolved[name], None, kit, folder, command, source_digest, ledger)
+            result["constraints"] = dict(found, left_out=rows)
         save(dict(result, sources=source_digest))
         results.append(result)
         missed = write_fragments(resolved[name], result, folder, command, source_digest)
@@ -464,7 +490,8 @@ def some(cell_names, corner_names=None, folder=liberty.COMMITTED, command=FULL_C
     source_digest = library_digest(kit=kit)
 
     # the other cells are merged as committed, so they must come from the same sources
-    stale = [path for corner in corner_names for path in sorted((Path(folder) / "cells" / corner).glob("*.lib"))
+    stale = [path for corner in corner_names
+             for path in sorted((Path(folder) / "cells" / corner).glob("*.lib")) + constraints.fragment_paths(folder, corner)
              if path.stem not in cell_names and liberty.file_digest(path) != source_digest]
     if not partial and GRIDS.is_file() and json.loads(GRIDS.read_text()).get("digest") != source_digest:
         stale.append(GRIDS)
@@ -483,6 +510,9 @@ def some(cell_names, corner_names=None, folder=liberty.COMMITTED, command=FULL_C
             result["rounds"] = grid["rounds"]
         else:
             result = characterise.characterise(resolved[name], kit=kit, ledger=ledger)
+        if name in constraints.CELLS:
+            found, rows = constraints.stage(resolved[name], corner_names, kit, folder, command, source_digest, ledger)
+            result["constraints"] = dict(found, left_out=rows)
         results.append(result)
         missed = write_fragments(resolved[name], result, folder, command, source_digest)
         if missed:
@@ -492,6 +522,8 @@ def some(cell_names, corner_names=None, folder=liberty.COMMITTED, command=FULL_C
             saved["corners"].update(result["corners"])
             saved["centres"] = [check for check in saved["centres"] if check["corner"] not in corner_names]
             saved["centres"] += result["centres"]
+            if "constraints" in result:
+                saved.setdefault("constraints", {"corners": {}})["corners"].update(result["constraints"]["corners"])
             save(saved)
         else:
             save(dict(result, sources=source_digest))

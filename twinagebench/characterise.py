@@ -453,6 +453,16 @@ def chosen_intervals(index, subset):
     return sorted({0, count // 2, count - 1})
 
 
+def chosen_pairs(index_1, index_2, subset):
+    """The interval pairs whose centres are measured: every pair, or in CI's subset the first, middle and last
+    interval of each axis taken together, so that each chosen interval of either axis is checked once."""
+    first, second = chosen_intervals(index_1, subset), chosen_intervals(index_2, subset)
+    if not subset:
+        return {(one, two) for one in first for two in second}
+    return {(first[min(step, len(first) - 1)], second[min(step, len(second) - 1)])
+            for step in range(max(len(first), len(second)))}
+
+
 def check_centres(characteriser, indexes, tables, subset, tag, checked=None):
     """Measures the centre of every chosen interval pair and compares with bilinear interpolation.
 
@@ -467,9 +477,10 @@ def check_centres(characteriser, indexes, tables, subset, tag, checked=None):
             index_1, index_2 = indexes[arc.pin]
             first = Table(index_1, index_2, [[0.0] * len(index_2)] * len(index_1))
             done = (checked or {}).get(arc.pin, set())
+            pairs = chosen_pairs(index_1, index_2, subset)
             centres = [centre for centre in first.interval_centres(chosen_intervals(index_1, subset),
                                                                    chosen_intervals(index_2, subset))
-                       if (centre.interval_1, centre.interval_2) not in done]
+                       if (centre.interval_1, centre.interval_2) in pairs - done]
             rows = {}
             for centre in centres:
                 rows.setdefault(centre.x1, set()).update(

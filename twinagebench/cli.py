@@ -22,6 +22,8 @@ def main(argv=None):
     benchmark_command.add_argument("--cores", type=int, metavar="COUNT",
                                    help="workers of each side, the cores this process may use if none")
     commands.add_parser("sample", help="rebuild CI's sample into build/liberty")
+    commands.add_parser("constraint-check",
+                        help="bisect the fastest-slew point of every constraint table of CI's sample cells again")
     commands.add_parser("netlists", help="write every cell's netlist at every corner into build/netlist")
     paths = commands.add_parser("paths", help="time the pipeline in OpenSTA against ngspice")
     paths.add_argument("--committed", action="store_true",
@@ -49,14 +51,17 @@ def main(argv=None):
             ledger = []
             started, processor = time.monotonic(), spice.processor_seconds()
             if arguments.cells or arguments.corners:
-                _, left_out, unwritten = build.some(arguments.cells or build.arcs.LIBRARY_CELLS, arguments.corners,
+                results, left_out, unwritten = build.some(arguments.cells or build.arcs.LIBRARY_CELLS, arguments.corners,
                                                     ledger=ledger)
                 if unwritten:
                     print(f"reports not rewritten: {unwritten}")
             else:
-                _, left_out = build.full(ledger=ledger)
+                results, left_out = build.full(ledger=ledger)
             print(*build.benchmark(ledger, spice.processor_seconds() - processor, time.monotonic() - started,
                                    spice.workers()), sep="\n")
+            for result in results:
+                for row in result.get("constraints", {}).get("left_out", []):
+                    print(row)
             for cell, corners in left_out.items():
                 for corner, missed in corners.items():
                     for arc, check in missed.items():
@@ -70,6 +75,15 @@ def main(argv=None):
             if failures:
                 print("interval centres of the sample over the accuracy bound:", *failures, sep="\n  ")
                 return 1
+        elif arguments.command == "constraint-check":
+            from . import build
+            from .constraints import check
+            lines, problems = check.compare(build.SAMPLE_CELLS)
+            print(*lines, sep="\n")
+            if problems:
+                print("constraint points that differ from the committed fragments or failed:", *problems, sep="\n  ")
+                return 1
+            print(f"constraint-check: {len(lines)} points within {check.TOLERANCE_PS} ps of the committed fragments")
         elif arguments.command == "netlists":
             from . import arcs, cells, characterise
             from .kit import Kit

@@ -32,6 +32,9 @@ HEADER_ATTRIBUTES = (
 )
 
 
+CONSTRAINT_KINDS = ("rise_constraint", "fall_constraint")
+
+
 class KitError(TwinageError):
     pass
 
@@ -75,6 +78,22 @@ class Header:
         if str(unit).lower() not in ("ff", "pf"):
             raise KitError(f"{self.source}: capacitive_load_unit {unit!r} is not understood")
         return unit_scale(f"{number}{str(unit).lower()}", "f")
+
+
+@dataclass(frozen=True)
+class KitConstraint:
+    """One constraint table of a kit cell: the constrained pin, its timing group and the table's kind and axes.
+
+    index_2 is None for a pulse width, whose template has one axis.
+    """
+    pin: str
+    related_pin: str
+    timing_type: str
+    kind: str
+    template: str
+    index_1: tuple
+    index_2: tuple
+    values: tuple
 
 
 @dataclass
@@ -280,6 +299,27 @@ class Kit:
                                               _numbers(table.get_attribute("index_1")),
                                               _numbers(table.get_attribute("index_2")))
         raise KitError(f"{cell}: the kit has no timing table on pin {pin}")
+
+    def constraint_tables(self, cell, corner="typ"):
+        """Every rise_constraint and fall_constraint table of a kit cell, in the order the kit writes them."""
+        library = self._parse(corner, [cell])
+        group = library.get_groups("cell")[0]
+        found = []
+        for pin in group.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                for kind in CONSTRAINT_KINDS:
+                    for table in timing.get_groups(kind):
+                        try:
+                            index_2 = table.get_attribute("index_2")
+                            values = tuple(tuple(_numbers(row)) for row in table.get_attribute("values"))
+                            found.append(KitConstraint(
+                                str(pin.args[0]).strip('"'), str(timing.get_attribute("related_pin")).strip('"'),
+                                str(timing.get_attribute("timing_type")), kind, str(table.args[0]).strip('"'),
+                                tuple(_numbers(table.get_attribute("index_1"))),
+                                tuple(_numbers(index_2)) if index_2 is not None else None, values))
+                        except (TypeError, ValueError) as error:
+                            raise KitError(f"{cell}: a {kind} table of pin {pin.args[0]} cannot be read") from error
+        return found
 
     # LEF
 

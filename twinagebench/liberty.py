@@ -64,12 +64,13 @@ def _quoted(text):
 
 
 def table_text(kind, template, index_1, index_2, values, indent):
+    """A table group; a pulse width's template has one axis, so its index_2 is None."""
     pad = " " * indent
     rows = [f'{pad}    "{_list(row)}"' for row in values]
-    return "\n".join([
-        f"{pad}{kind} ({template}) {{",
-        f'{pad}  index_1 ("{_list(index_1)}");',
-        f'{pad}  index_2 ("{_list(index_2)}");',
+    lines = [f"{pad}{kind} ({template}) {{", f'{pad}  index_1 ("{_list(index_1)}");']
+    if index_2 is not None:
+        lines.append(f'{pad}  index_2 ("{_list(index_2)}");')
+    return "\n".join(lines + [
         f"{pad}  values ( \\",
         ", \\\n".join(rows) + " \\",
         f"{pad}  );",
@@ -209,25 +210,109 @@ def header_text(name, corner, kit_header, templates, command, source_digest):
     for template in templates:
         lines.append(f"  lu_table_template ({template.name}) {{")
         lines.append(f"    variable_1 : {template.variable_1};")
-        lines.append(f"    variable_2 : {template.variable_2};")
+        if template.variable_2:
+            lines.append(f"    variable_2 : {template.variable_2};")
         lines.append(f'    index_1 ("{_list(template.index_1)}");')
-        lines.append(f'    index_2 ("{_list(template.index_2)}");')
+        if template.variable_2:
+            lines.append(f'    index_2 ("{_list(template.index_2)}");')
         lines.append("  }")
     return "\n".join(lines) + "\n"
 
 
-def merge(corner, fragments, kit_header, command, source_digest, templates_used, name=None):
-    """A whole library from cell fragments. A fragment made from other sources is refused."""
+def _current(path, source_digest):
+    found = file_digest(path)
+    if found != source_digest:
+        raise LibertyError(f"fragment {path} was made from other sources (digest {found[:12]}, "
+                           f"sources {source_digest[:12]})")
+    return Path(path).read_text()
+
+
+def _body(text):
+    return "\n".join(line for line in text.splitlines() if not line.startswith("/*"))
+
+
+def _closing(text, start, what):
+    """The position of the brace that closes the group opening at or after start."""
+    depth = 0
+    for position in range(text.index("{", start), len(text)):
+        if text[position] == "{":
+            depth += 1
+        elif text[position] == "}":
+            depth -= 1
+            if depth == 0:
+                return position
+    raise LibertyError(f"{what} has unbalanced braces")
+
+
+CELL_GROUP = re.compile(r"^cell \((\w+)\) \{\s*$", re.M)
+PIN_GROUP = re.compile(r"^  pin \((\w+)\) \{\s*$", re.M)
+CONSTRAINT_TABLE = re.compile(r"^\s*(?:rise|fall)_constraint \((\w+)\) \{", re.M)
+
+
+def constraint_pins(text, path):
+    """{pin: its timing groups' lines} of a constraint fragment, whose cell group holds only pins of timing groups."""
+    body = _body(text)
+    cell = CELL_GROUP.search(body)
+    if cell is None:
+        raise LibertyError(f"constraint fragment {path} holds no cell group")
+    end = _closing(body, cell.start(), f"constraint fragment {path}")
+    if body[end + 1:].strip():
+        raise LibertyError(f"constraint fragment {path} holds text after its cell group")
+    found, position = {}, cell.end()
+    for pin in PIN_GROUP.finditer(body, cell.end(), end):
+        if body[position:pin.start()].strip():
+            raise LibertyError(f"constraint fragment {path} holds text outside a pin group")
+        close = _closing(body, pin.start(), f"constraint fragment {path}")
+        inner = body[pin.end():close]
+        if "timing ()" not in inner or not CONSTRAINT_TABLE.search(inner):
+            raise LibertyError(f"constraint fragment {path}: pin {pin.group(1)} holds no constraint table")
+        found[pin.group(1)] = inner.strip("\n")
+        position = close + 1
+    if body[position:end].strip() or not found:
+        raise LibertyError(f"constraint fragment {path} holds no pin group, or text outside one")
+    return cell.group(1), found
+
+
+def constraint_templates(paths):
+    """The templates that the constraint fragments' tables name."""
+    return {name for path in paths for name in CONSTRAINT_TABLE.findall(Path(path).read_text())}
+
+
+def fold(text, constraint_text, path):
+    """A cell fragment with the timing groups of its constraint fragment added to the end of each pin group."""
+    cell = CELL_GROUP.search(text)
+    name, pins = constraint_pins(constraint_text, path)
+    if cell is None or cell.group(1) != name:
+        raise LibertyError(f"constraint fragment {path} is of cell {name}, not of its cell fragment's")
+    for pin, inner in pins.items():
+        group = next((match for match in PIN_GROUP.finditer(text) if match.group(1) == pin), None)
+        if group is None:
+            raise LibertyError(f"constraint fragment {path}: cell {name} has no pin {pin}")
+        close = _closing(text, group.start(), f"cell fragment of {name}")
+        if "direction : input;" not in text[group.end():close]:
+            raise LibertyError(f"constraint fragment {path}: pin {pin} of {name} is no input")
+        line = text.rfind("\n", 0, close) + 1
+        text = text[:line] + inner + "\n" + text[line:]
+    return text
+
+
+def merge(corner, fragments, kit_header, command, source_digest, templates_used, name=None, constraints=None):
+    """A whole library from cell fragments, with each cell's constraint fragment folded into its group.
+
+    constraints maps a cell's name to its constraint fragment. A fragment made from other sources is refused.
+    """
+    constraints = dict(constraints or {})
     parts = [header_text(name or library_name(corner), corner, kit_header, templates_used, command,
                          source_digest)]
     for path in sorted(fragments, key=lambda item: Path(item).name):
-        found = file_digest(path)
-        if found != source_digest:
-            raise LibertyError(f"fragment {path} was made from other sources (digest {found[:12]}, "
-                               f"sources {source_digest[:12]})")
-        text = Path(path).read_text()
-        body = "\n".join(line for line in text.splitlines() if not line.startswith("/*"))
+        text = _current(path, source_digest)
+        extra = constraints.pop(Path(path).stem, None)
+        if extra is not None:
+            text = fold(text, _current(extra, source_digest), extra)
+        body = _body(text)
         parts.append("\n".join("  " + line if line else line for line in body.splitlines()) + "\n")
+    if constraints:
+        raise LibertyError(f"constraint fragment {next(iter(constraints.values()))} has no cell fragment to fold into")
     parts.append("}\n")
     return "".join(parts)
 
@@ -276,16 +361,20 @@ def derate_rows(cell_name, fresh, aged, time_unit):
 
 
 def derate_summary(rows):
-    """Least, median and greatest ratio and the points of each class, per cell, arc, state and table."""
+    """Least, median and greatest ratio and aged minus fresh in ps, and the points of each class, per cell, arc,
+    state and table."""
     groups = {}
     for row in rows:
         groups.setdefault((row["cell"], row["arc"], row["state"], row["table"]), []).append(row)
     summary = []
     for key, found in sorted(groups.items()):
         ratios = [row["ratio"] for row in found]
-        classes = [derate_class(row["aged_minus_fresh_ps"]) for row in found]
+        differences = [row["aged_minus_fresh_ps"] for row in found]
+        classes = [derate_class(difference) for difference in differences]
         summary.append({"cell": key[0], "arc": key[1], "state": key[2], "table": key[3],
                         "least": min(ratios), "median": statistics.median(ratios), "greatest": max(ratios),
+                        "least_ps": min(differences), "median_ps": statistics.median(differences),
+                        "greatest_ps": max(differences),
                         "faster_beyond_resolution": classes.count("faster"),
                         "within_resolution": classes.count("within"),
                         "slower_beyond_resolution": classes.count("slower"),

@@ -1,0 +1,73 @@
+from pathlib import Path
+
+from .. import liberty
+from .groups import ConstraintError
+
+
+def greatest(states):
+    """The greatest value over the states at every table point."""
+    if not states:
+        raise ConstraintError("no state to take the greatest of")
+    grids = list(states.values())
+    shape = [len(row) for row in grids[0]]
+    for grid in grids[1:]:
+        if [len(row) for row in grid] != shape:
+            raise ConstraintError("the states' tables differ in shape")
+    return [[max(grid[row][column] for grid in grids) for column in range(len(values))]
+            for row, values in enumerate(grids[0])]
+
+
+def timing_group(group, when, tables, indent=4):
+    """One constraint timing group: group is the first of its constraints, tables {constraint: rows}."""
+    pad = " " * indent
+    lines = [f"{pad}timing () {{",
+             f'{pad}  related_pin : "{group.related_pin}";',
+             f"{pad}  timing_type : {group.timing_type};"]
+    if when is not None:
+        lines.append(f'{pad}  when : "{when.when}";')
+        lines.append(f'{pad}  sdf_cond : "{when.sdf_cond}";')
+    for constraint, rows in tables:
+        lines.append(liberty.table_text(constraint.kind, constraint.template, constraint.index_1, constraint.index_2,
+                                        rows, indent + 2))
+    lines.append(f"{pad}}}")
+    return "\n".join(lines)
+
+
+def text(cell_name, constraints, tables, command, source_digest):
+    """The constraint fragment of one cell at one corner, from its tables {constraint name: {state name: rows}}.
+
+    Each timing group of the kit becomes one group without when, which carries the greatest value over the
+    states, and one group with when for each state where a table of the group has more than one state.
+    """
+    lines = [f"/* {liberty.GENERATED.format(command=command)} */",
+             f"/* sources digest: {source_digest} */",
+             f"cell ({cell_name}) {{"]
+    pins = {}
+    for constraint in constraints:
+        if constraint.name in tables:
+            pins.setdefault(constraint.pin, {}).setdefault(constraint.group, []).append(constraint)
+    if not pins:
+        raise ConstraintError(f"{cell_name}: no constraint table to write")
+    for pin, groups in pins.items():
+        lines.append(f"  pin ({pin}) {{")
+        for members in groups.values():
+            states = {}
+            for constraint in members:
+                if constraint.conditional:
+                    for setting in constraint.settings:
+                        states.setdefault(setting.name, (setting.state, []))[1].append(constraint)
+            for state, conditioned in states.values():
+                lines.append(timing_group(members[0], state, [(constraint, tables[constraint.name][state.name])
+                                                              for constraint in conditioned]))
+            lines.append(timing_group(members[0], None, [(constraint, greatest(tables[constraint.name]))
+                                                         for constraint in members]))
+        lines.append("  }")
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+def write(folder, cell_name, corner_name, constraints, tables, command, source_digest):
+    path = Path(folder) / "constraints" / corner_name / f"{cell_name}.lib"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text(cell_name, constraints, tables, command, source_digest))
+    return path

@@ -1,0 +1,200 @@
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import TwinageError, netlist, pool, spice
+from ..characterise import corners, write_netlist
+from ..kit import Kit
+from ..raw import read_raw
+from . import bisection, groups, pulse_width, recovery_removal, setup_hold, trial as trials
+from .groups import ConstraintError
+
+# the step of a written value in seconds
+WRITTEN_STEP = 10e-15
+PROCEDURES = {**setup_hold.PROCEDURES, **recovery_removal.PROCEDURES, **pulse_width.PROCEDURES}
+
+
+@dataclass(frozen=True)
+class Point:
+    """One table point of one constraint in one state at one corner; a pulse width's column is 0."""
+    corner: str
+    constraint: groups.Constraint
+    setting: groups.Setting
+    row: int
+    column: int
+
+    @property
+    def key(self):
+        return (self.corner, self.constraint.name, self.setting.name, self.row, self.column)
+
+    @property
+    def procedure(self):
+        return PROCEDURES[self.constraint.timing_type]
+
+    def describe(self):
+        return (f"{self.constraint.cell} {self.corner} {self.constraint.name} state {self.setting.name} "
+                f"at index ({self.row}, {self.column})")
+
+
+class Measurer:
+    """Runs the constraint trials of one resolved cell at its corners and bisects its points."""
+
+    def __init__(self, cell, corner_names=None, kit=None, runs=spice.RUNS, netlists=netlist.NETLISTS, ledger=None,
+                 bound=bisection.BOUND):
+        self.kit = kit or Kit()
+        self.cell = cell
+        self.header = self.kit.header("typ")
+        known = corners()
+        names = corner_names or list(known)
+        unknown = [name for name in names if name not in known]
+        if unknown:
+            raise ConstraintError(f"corner {unknown[0]} is not in the specification")
+        self.corners = {name: known[name] for name in names}
+        self.runs = Path(runs)
+        self.netlists = {name: write_netlist(cell, corner, netlists) for name, corner in self.corners.items()}
+        self.ledger = ledger
+        self.bound = bound
+        self.time = self.header.time_scale
+        self.loads = {output: cell.kit_grids[output].index_2[0] * self.header.capacitance_scale
+                      for output in cell.entry.outputs}
+        self.levels = {edge: self.header[f"output_threshold_pct_{edge}"] / 100.0 for edge in ("rise", "fall")}
+        self.constraints = groups.constraints(cell, self.kit, PROCEDURES)
+        self.references = {}
+
+    def points(self, positions=None):
+        """Every point of every constraint, state and corner, or only those at the given (row, column) positions."""
+        found = []
+        for corner in self.corners:
+            for constraint in self.constraints:
+                for setting in constraint.settings:
+                    for row, column in constraint.points():
+                        if positions is None or (row, column) in positions:
+                            found.append(Point(corner, constraint, setting, row, column))
+        return found
+
+    def slews(self, point):
+        related = point.constraint.index_2[point.column] if point.constraint.index_2 else point.constraint.index_1[point.row]
+        return point.constraint.index_1[point.row] * self.time, related * self.time
+
+    def trial(self, point, skew):
+        return trials.trial(self.cell, point.constraint, point.setting, point.procedure, self.corners[point.corner],
+                            skew, self.slews(point), self.header, self.loads)
+
+    def run(self, asked, tag):
+        """{(key, skew): Observation, or the reason its run gave nothing} of every (point, skew) asked."""
+        jobs, plans = [], []
+        for point, skew in asked:
+            found = self.trial(point, skew)
+            name = "/".join([self.cell.name, "constraints", point.corner, point.constraint.name, point.setting.name,
+                             f"p{point.row}{point.column}", f"{skew:.6e}"])
+            jobs.append(trials.job(name, self.cell, self.corners[point.corner], found,
+                                   self.netlists[point.corner]))
+            plans.append((point, skew, found))
+        results = pool.run_all(jobs, self.runs, self.kit, label=f"{self.cell.name} {tag}", progress=False,
+                               ledger=self.ledger)
+        observed = {}
+        for result, (point, skew, found) in zip(results, plans):
+            try:
+                observed[(point.key, skew)] = self.observe(result.check(), found, point.corner)
+            except TwinageError as error:
+                observed[(point.key, skew)] = f"the run at {skew * 1e12:.2f} ps gives nothing to judge ({error})"
+        return observed
+
+    def observe(self, result, found, corner):
+        plot = read_raw(result.raws[0])[0]
+        time = plot.vector("time")
+        vdd = self.corners[corner].vdd
+        levels = {edge: share * vdd for edge, share in self.levels.items()}
+        outputs = {output: bisection.trace(time, plot.vector(trials.OUTPUT_VECTORS.format(output.lower())), levels,
+                                           found.start, found.stop, output)
+                   for output in self.cell.entry.outputs}
+        return bisection.Observation(outputs, found.measured)
+
+    def reference(self, points):
+        """Runs each point at 2 ns and checks it against the storage group's logic. Returns the failures."""
+        observed = self.run([(point, point.procedure.reference) for point in points], "constraints")
+        failures = {}
+        for point in points:
+            found = observed[(point.key, point.procedure.reference)]
+            if isinstance(found, str):
+                failures[point.key] = f"{point.describe()}: {found}"
+                continue
+            ends, starts = groups.expected(self.cell.entry, point.constraint, point.setting, point.procedure)
+            vdd = self.corners[point.corner].vdd
+            for output, trace in found.outputs.items():
+                for when, value, wanted in (("starts", trace.first, starts[output]), ("ends", trace.last, ends[output])):
+                    if bisection.settled_level(value, vdd, self.bound) != wanted:
+                        failures[point.key] = (f"{point.describe()}: at 2 ns {output} {when} at {value:.3f} V where "
+                                               f"the storage group gives {wanted}")
+            if point.key not in failures:
+                self.references[point.key] = found
+        return failures
+
+    def measure(self, points, halvings=bisection.HALVINGS):
+        """({key: least passing skew in seconds}, {key: reason}) of every point."""
+        failures = self.reference(points)
+        live = [point for point in points if point.key not in failures]
+        by_key = {point.key: point for point in live}
+        step = [0]
+
+        def ask(asked):
+            step[0] += 1
+            print(f"{self.cell.name} constraints: step {step[0]}, {len(asked)} trials", file=sys.stderr, flush=True)
+            observed = self.run([(by_key[key], skew) for key, skew in asked], "constraints")
+            verdicts = {}
+            for key, skew in asked:
+                found = observed[(key, skew)]
+                if isinstance(found, str):
+                    verdicts[(key, skew)] = bisection.Verdict(False, found, broken=True)
+                    continue
+                try:
+                    verdicts[(key, skew)] = bisection.judge(self.references[key], found,
+                                                            self.corners[key[0]].vdd, self.bound)
+                except TwinageError as error:
+                    verdicts[(key, skew)] = bisection.Verdict(False, str(error), broken=True)
+            return verdicts
+
+        values, missed = bisection.bisect({point.key: point.procedure.bracket for point in live}, ask, halvings)
+        failures.update({key: f"{by_key[key].describe()}: {reason}" for key, reason in missed.items()})
+        return values, failures
+
+
+def tables(measurer, values):
+    """{corner: {constraint name: {state name: rows}}} in library time units, for every table all of whose points have values."""
+    found = {}
+    for corner in measurer.corners:
+        for constraint in measurer.constraints:
+            states = {}
+            for setting in constraint.settings:
+                found_at = {(row, column): values.get((corner, constraint.name, setting.name, row, column))
+                            for row, column in constraint.points()}
+                states[setting.name] = layout(constraint, found_at)
+            if all(value is not None for rows in states.values() for row in rows for value in row):
+                found.setdefault(corner, {})[constraint.name] = {
+                    state: [[written(value, measurer.time) for value in row] for row in rows]
+                    for state, rows in states.items()}
+    return found
+
+
+def layout(constraint, found_at):
+    """The rows of a table from its values by (row, column): a pulse width's one axis is a single row."""
+    if constraint.index_2 is None:
+        return [[found_at[(row, 0)] for row in range(len(constraint.index_1))]]
+    return [[found_at[(row, column)] for column in range(len(constraint.index_2))]
+            for row in range(len(constraint.index_1))]
+
+
+def written(value, time_unit):
+    """A value in library units, rounded up to 10 fs, so that the written value never lies below a skew that passed.
+
+    Six significant digits of a value under 10 ns in ns hold 10 fs exactly.
+    """
+    return math.ceil(value / WRITTEN_STEP - 1e-6) * (WRITTEN_STEP / time_unit)
+
+
+def measure_cell(cell, corner_names=None, kit=None, runs=spice.RUNS, ledger=None, positions=None):
+    """The constraint tables of one resolved cell, and the failed points that keep a table out, each with its reason."""
+    measurer = Measurer(cell, corner_names, kit=kit, runs=runs, ledger=ledger)
+    values, failures = measurer.measure(measurer.points(positions))
+    return measurer, tables(measurer, values), values, failures

@@ -8,8 +8,8 @@ Two commands set up and run everything on a fresh machine with the tools below o
 
 | command | what it does |
 | --- | --- |
-| `make` | creates the virtual environment, runs the activity profiles into the stress table, characterises every cell at both corners, refines the grids, and writes the libraries, the derate table and the reports |
-| `make check` | runs the tests, runs the sample's `toggle` transients against the stress table, rebuilds the CI sample into `build/liberty/`, times the pipeline in OpenSTA against ngspice, and runs `signoff run signoff/twinagebench.toml` |
+| `make` | creates the virtual environment, runs the activity profiles into the stress table, characterises every cell at both corners, refines the grids, bisects the constraints, and writes the libraries, the derate table and the reports |
+| `make check` | runs the tests, runs the sample's `toggle` transients against the stress table, rebuilds the CI sample into `build/liberty/`, bisects the sample's fastest constraint points again, times the pipeline in OpenSTA against ngspice, and runs `signoff run signoff/twinagebench.toml` |
 | `.venv/bin/python -m twinagebench build --cells CELL ... --corners CORNER ...` | characterises the named cells again and merges them with the committed others, as described under "Building again" |
 
 `make check` is the test command, and `.ci/run` calls it. It rebuilds `sg13g2_dfrbp_2` at `aged10y`, where ageing acts, and `sg13g2_slgcp_1` at both corners, so that every corner is rebuilt in CI and the whole run fits CI's budget of an hour on two cores. The committed libraries come from a `make` that started from an empty run store, after the runs came to be found by their key. Its build ran 6681 decks in 1079 minutes of processor time and took 160 minutes of wall time on eight cores, which it shared with other work, by its benchmark line. Every committed table came out as before, and only the digests changed.
@@ -35,7 +35,36 @@ Each input pin's capacitance is the charge its source delivers over a full-swing
 
 A latch's D to Q arc is measured only while the latch is open, and a state that closes it is refused. The reset arc of an open latch needs D high, since with D low the output is already low. While the latch is open and D is high, RESET_B rising lets Q rise, and this release is written as a `preset` arc with `positive_unate` sense, as the kit writes it for `sg13g2_dllrq_1`. It exists only in that state, so it has a timing group with its `when` beside the group without. Its deck holds RESET_B low from power-up for the settling time of the largest load that the other clear arcs use, then releases it. A state with D low or the latch closed is refused. In the reports and tables the release is named `RESET_B_release_to_Q`. A deck for the enable arc moves D only after the enable has closed again, so that each phase times the enable's opening edge.
 
-The clock gate's enable latch is written as a `latch` group that is open while CLK is low and stores GATE or SCE, and GCLK carries `function` and `state_function` "CLK * IQ" with the four `clock_gate_*_pin` attributes. Yosys's full Liberty reader takes only `function`, and with it Yosys selects the cell in its `clockgate` pass. With GATE and SCE both low the gate passes no clock edge, and that state is refused. The first release writes no setup or hold arcs, so OpenSTA times the gate's clock arc but not its enable check.
+The clock gate's enable latch is written as a `latch` group that is open while CLK is low and stores GATE or SCE, and GCLK carries `function` and `state_function` "CLK * IQ" with the four `clock_gate_*_pin` attributes. Yosys's full Liberty reader takes only `function`, and with it Yosys selects the cell in its `clockgate` pass. With GATE and SCE both low the gate passes no clock edge, and that state is refused. Its setup and hold of GATE and SCE, below, let OpenSTA time the enable check as well.
+
+## Constraints
+
+Setup, hold, recovery, removal and minimum pulse width are measured by bisection for the cells below, at both corners. Each table takes the kit's `timing_type`, template and `rise_constraint` or `fall_constraint` groups. A setup or hold table is `CONSTRAINT_4x4`, with the constrained pin's transition on `index_1` and the related pin's on `index_2`, and a pulse width is `mpw_CONSTRAINT_4x4` with one axis. The scan flip-flops and the latches follow in the next release.
+
+| cell | constraints |
+| --- | --- |
+| `sg13g2_dfrbp_2` | setup and hold of D to CLK rising, recovery and removal of RESET_B to CLK rising, pulse width of CLK high and low and of RESET_B low |
+| `sg13g2_slgcp_1` | setup and hold of GATE and of SCE to CLK rising, pulse width of CLK high and low |
+
+A trial is one short transient. Its deck first writes the state through the shortest order of single input moves from power-up, one move every 0.5 ns, as the capacitance decks do. Then it moves the two measured edges: the constrained pin's edge before the related edge by the skew for a setup or recovery, or after it for a hold or removal, and for a pulse width the pin's two edges the width apart at their input thresholds. The trial ends 1 ns after the last ramp. A pulse narrower than its own edges turns back where the two ramps meet, as a driver does, and a width of zero is no pulse. Each output carries the smallest load of its grid, and the largest step follows the delay decks' rule at that load.
+
+A trial passes when the cell's outputs do what they do at a skew or width of 2 ns. The same test serves every cell.
+
+| output at 2 ns | the trial passes when |
+| --- | --- |
+| crosses its threshold | it crosses as often and in the same directions, and each crossing lies within 10% of its delay at 2 ns, the delay counted from the measured edge that moves it there |
+| stands still | it moves by less than 10% of the supply over the trial |
+| either | it ends within 10% of the supply from the same rail |
+
+The delay is counted from the edge that moves the output, so a latch whose D moves Q while it is open is judged on its D to Q crossing, and a clock gate whose enable falls before CLK must keep GCLK low. Each value is the least passing skew found by 14 halvings of a 4 ns bracket, which leaves 0.244 ps. A skew runs from -2 ns to 2 ns and a width from 0 to 4 ns. A bracket whose safe end fails or whose unsafe end passes is a failed point. The build prints it as a `left-out:` row with the cell, corner, constraint, state and point, and writes no table for it. A value is rounded up to 10 fs before it is written, so that the written value is never shorter than a skew that passed, and a negative value is written as it is. Every step is a deck of its own, so each is a task of the pool and an entry of the run store.
+
+The states follow the delay arcs. The clear and preset pins that a constraint does not move are held inactive, and every other side input takes both levels. A state is measured where the two edges in the safe order and in the unsafe order, or the pulse and no pulse, leave the storage group's outputs different. Its trial writes the stored value for which the safe order moves an output, or else changes the stored value, so that a flip-flop setup captures the opposite of what it holds. The group without `when` carries the greatest value over states, and each state also has a group with its `when` and `sdf_cond` where a table has more than one. Before the bisection the run at 2 ns must start and end at the outputs that the storage group's logic gives, or the point fails.
+
+The constraint tables of each cell and corner are a committed fragment of their own, `liberty/constraints/CORNER/CELL.lib`, and the merge folds them into the pins of the cell's group. They carry the sources digest like every generated file, and the merge refuses one that is stale, garbled, of another cell or of a pin that the cell does not have. The ageing of a constraint is the aged value less the fresh one in ps at each point, never a ratio, since a hold of -300 ps that ages to -270 ps has grown by 30 ps. `liberty/derate_aged10y.csv` gives its least, median and greatest per constraint and state beside the ratios of the delays, and `reports/constraints.md` gives the same for the group without `when`, with each table's median error against the kit's own.
+
+In the `make` that wrote the committed fragments, the setup, hold, recovery and removal of `sg13g2_dfrbp_2` lay within a median magnitude of 3.3 to 16.0 ps of the kit's tables, and those of `sg13g2_slgcp_1` within 10.3 to 42.9 ps, by `reports/constraints.md`. The pulse widths differ by about a nanosecond at the median, because the kit's value at each slower slew lies close to the full-swing time of the pin's own edge (0.852 ns against 0.861 ns at a 0.516 ns slew, 4.138 ns against 4.179 ns at 2.507 ns), while ours is the narrowest pulse that still does what a 2 ns pulse does, which at those slews never reaches the rail. Ten years of `toggle` moved the flip-flop's constraints by -13.2 to +15.1 ps. The clock gate's SCE checks moved the most: its falling SCE setup grew by +93 to +1150 ps and its falling SCE hold fell by as much, because XP2, the PMOS on SCE in series with the one on GATE, stays stressed under `toggle` and takes the static shift of 367 mV by `liberty/stress.csv`, so the pull-up that lets the enable latch see SCE fall is slow. The falling GATE setup, through the same pull-up, grew by +57 to +94 ps.
+
+`make check` bisects the fastest-slew point of every constraint table and state of the two cells at both corners and requires each within 0.5 ps of its committed entry (`python -m twinagebench constraint-check`). `tests/test_constraint_run.py` checks that a flip-flop setup, a clock-gate hold, a latch setup and a latch recovery straddle their brackets at the fastest point, that the clock gate's enable latch passes at its safe end, and that tightening the pass test to 5% moves the setup of D of `sg13g2_dfrbp_2` and runs new decks for the steps where the searches part. It also runs the second simulation: plain decks whose crossings and levels come from ngspice's own `.meas`, judged by the same pass test, pass at the written setup of D of `sg13g2_dfrbp_2` and fail 1 ps short of it. `signoff run` simulates each constraint at one grid point. It finds no input sequence that shows the high pulse of CLK on `sg13g2_slgcp_1` and says so in a note, so a second simulation with plain `.meas` decks stands in for that table too: the clock gate passes at its written high pulse with GATE high and fails 1 ps short of it.
 
 ## Results
 
@@ -49,7 +78,8 @@ Each result lives in one generated report, which names the command that made it.
 | `reports/spread.md` | the Monte Carlo spread of every arc, fresh and aged, and the reduced-dimension response surface against a full-dimension fit |
 | `reports/drain_current.md` | the series gate source against the PSP model's own `delvto` |
 | `reports/accuracy_centres.md` | the worst interval centre of each arc against bilinear interpolation |
-| `reports/derate_aged10y.md` | aged over fresh for every arc, with the points where ageing speeds a cell up by more than the 0.5 ps resolution counted apart from those within it |
+| `reports/derate_aged10y.md` | aged over fresh for every arc, with the points where ageing speeds a cell up by more than the 0.5 ps resolution counted apart from those within it, and aged minus fresh for every constraint |
+| `reports/constraints.md` | every constraint table fresh and aged, its ageing in ps and its error against the kit |
 | `reports/pin_capacitance.md` | the least and greatest capacitance of every input pin over its states |
 | `reports/state_spread.md` | how far apart the fastest and the slowest state of each arc lie at the grid's corners |
 | `reports/paths.md` | the pipeline's paths in OpenSTA against a transistor-level ngspice run |
@@ -82,7 +112,7 @@ The kit median error of the typical corner is a figure of `signoff run`, in `bui
 | `decks/` | ngspice deck templates |
 | `data/nbti.toml` | every NBTI constant with its unit and source |
 | `data/profiles.toml` | the activity profiles |
-| `liberty/` | the committed fragments (`cells/CORNER/CELL.lib`), the merged libraries, the helper inverter library, the grids, the derate summary of each table and the stress table |
+| `liberty/` | the committed fragments (`cells/CORNER/CELL.lib` and `constraints/CORNER/CELL.lib`), the merged libraries, the helper inverter library, the grids, the derate summary of each table and the stress table |
 | `reports/` | short reports, each naming the command that made it |
 | `designs/`, `synth/`, `sta/` | the pipeline, its Yosys script and its OpenSTA script |
 | `doc/design_review.rst` | the findings of the plan's design review and what covers each |
@@ -91,7 +121,7 @@ The kit median error of the typical corner is a figure of `signoff run`, in `bui
 
 ## Building again
 
-Each generated file carries the digest of the sources it is made from, and a test fails when a committed file's digest differs from the current sources. The libraries, `liberty/grids.json`, the derate table and the accuracy, derate, state-spread and pin capacitance reports are made from the modules that `twinagebench/build.py` imports, directly or inside a function, and from the files those modules list in their `READS` tuple. These are the deck templates `edge.sp` and `capacitance.sp`, the locked limits file and the stress table `liberty/stress.csv`. The stress table and its report are made in the same way from `twinagebench/profiles.py`, `data/nbti.toml`, `data/profiles.toml` and `decks/profile.sp`, so a change to a profile or an NBTI constant makes the stress table stale first, and the table written again makes the libraries stale. The digest also covers the kit files that the build reads, which are the `.spiceinit`, the model library and OSDI files, the cells' netlists, the LEF and the typical Liberty file whose header and grids it takes, so a library built from one kit install goes stale when another is installed. `reports/nbti.md` and `reports/drain_current.md` follow their own modules in the same way, and `reports/paths.md` follows the path check's modules and scripts, the same kit files and the libraries it timed. A change to the path check or to a study module therefore leaves the libraries current, while a change to a deck template that they read makes them stale.
+Each generated file carries the digest of the sources it is made from, and a test fails when a committed file's digest differs from the current sources. The libraries, `liberty/grids.json`, the derate table and the accuracy, derate, state-spread and pin capacitance reports are made from the modules that `twinagebench/build.py` imports, directly or inside a function, and from the files those modules list in their `READS` tuple. These are the deck templates `edge.sp`, `capacitance.sp` and `constraint.sp`, the locked limits file and the stress table `liberty/stress.csv`. The stress table and its report are made in the same way from `twinagebench/profiles.py`, `data/nbti.toml`, `data/profiles.toml` and `decks/profile.sp`, so a change to a profile or an NBTI constant makes the stress table stale first, and the table written again makes the libraries stale. The digest also covers the kit files that the build reads, which are the `.spiceinit`, the model library and OSDI files, the cells' netlists, the LEF and the typical Liberty file whose header and grids it takes, so a library built from one kit install goes stale when another is installed. `reports/nbti.md` and `reports/drain_current.md` follow their own modules in the same way, and `reports/paths.md` follows the path check's modules and scripts, the same kit files and the libraries it timed. A change to the path check or to a study module therefore leaves the libraries current, while a change to a deck template that they read makes them stale.
 
 Every finished ngspice run is kept in a run store, `build/runs/` unless `TWINAGEBENCH_RUNS` names another folder, so that clones and machines can share one store. A run is filed under its key, the digest of the deck's text, of the raw files it writes, of each file it includes and of the simulator setup that ran it. The setup is the ngspice binary and the kit's `.spiceinit`, model and OSDI files. A deck names each netlist it includes by its file name alone, and the netlist is copied beside the deck when it runs, so that two clones holding the same files give the same key. A deck that reads any other file, except the kit's models, is refused before it runs. A later deck with a key that the store holds starts no simulator and reads the stored raw files. A build that was stopped part way therefore reruns only the decks that had not finished, a build after a change to the measurement or Liberty code reruns no deck at all, and a job that is renumbered or a second clone finds the runs that another made. A job's name serves only its progress lines and errors. A failed run is kept for reading under `failed/` in the store and is never found again, so it runs again next time, and so does a stored run whose key file is garbled or whose raw file is missing.
 
@@ -101,7 +131,7 @@ A library engineer who changes one cell names it:
 
 With only `--cells`, each named cell is characterised at every corner from the kit's grid and refined as in `make`. With `--corners`, each named cell is measured at those corners on its committed grid from `liberty/grids.json`, with every interval centre checked and no further refinement, since one grid serves all corners of a cell. The named fragments are written into `liberty/cells/` and merged with the committed fragments of the other cells. The build refuses to start when another cell's committed fragment was made from other sources, and then only `make` brings the libraries back into step. A cell built at every corner writes its grid into `grids.json`. The reports are rewritten when `build/characterise/` holds a current result of every cell, and the build says so when it does not.
 
-Every build ends with benchmark lines in its log. They give, for each cell's grid, centre and capacitance stages and for the whole build, the decks run and kept and the processor and wall time, with the cores used.
+Every build ends with benchmark lines in its log. They give, for each cell's grid, centre, capacitance and constraint stages and for the whole build, the decks run and kept and the processor and wall time, with the cores used.
 
 ## Running on several machines
 
