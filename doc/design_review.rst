@@ -99,8 +99,8 @@ First review
    * - 9
      - CI was undercounted about twofold.
      - high
-     - CI rebuilds ``sg13g2_dfrbp_2`` and ``sg13g2_slgcp_1`` at both corners and a fixed subset of
-       interval centres.
+     - CI rebuilds a sample of the cells' delay tables, now ``sg13g2_slgcp_1`` at both corners, and a
+       fixed subset of interval centres.
        ``signoff`` judges libraries merged from the rebuilt fragments and the committed ones. Every
        committed file carries the digest of the sources that make it, so a change to the path check
        or a study leaves the libraries current. A build keeps each finished ngspice run and reruns
@@ -395,8 +395,11 @@ covered by their tests and runs. Sizing is not built, so finding 22 is open, and
        each table of its sample, and the study samples leave CI.
      - The study samples left ``make check`` with finding 26's repair. ``make check`` bisects the
        fastest-slew point of every constraint table and state of the sample cells at both corners
-       and compares each with its committed entry within 0.5 ps. CI's wall time on 2 cores is in
-       each closing note.
+       and compares each with its committed entry within 0.5 ps. With these points CI took 2575 s
+       on 2 idle cores, so the aged delay tables of ``sg13g2_dfrbp_2`` left CI's rebuild, which
+       keeps ``sg13g2_slgcp_1`` at both corners, and the sample's interval centres narrowed to the
+       first, middle and last interval of both axes together. CI's wall time on 2 cores is in each
+       closing note.
    * - 22
      - The sizing search had no model at three of its four study points, 25 sizings of 100 samples
        would cost about 900 processor minutes for ``sg13g2_dlhrq_1`` alone, and its check reused the

@@ -112,3 +112,10 @@ def test_a_trial_writes_its_state_before_the_measured_edges(kit):
         levels = after
     assert levels == {"CLK": 0, "D": 0, "RESET_B": 1} and stored == 1
     assert stop > measured["constrained"].crossing + 1e-9
+
+
+def test_an_unknown_corner_or_a_timing_type_without_procedure_is_refused(kit):
+    from twinagebench.constraints.tables import Measurer
+    refused(lambda: Measurer(resolved("sg13g2_dfrbp_2"), ["nocorner"], kit=kit), "corner nocorner")
+    partial = {key: value for key, value in PROCEDURES.items() if key != "min_pulse_width"}
+    refused(lambda: groups.constraints(resolved("sg13g2_dfrbp_2"), kit, partial), "min_pulse_width", "no procedure")

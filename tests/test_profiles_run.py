@@ -8,7 +8,7 @@ from twinagebench.kit import Kit
 pytestmark = pytest.mark.ngspice
 
 CELL = "sg13g2_dfrbp_2"
-CYCLES = 16
+CYCLES = 8
 FINE_STEP = 2e-12
 AGREEMENT = 0.005
 

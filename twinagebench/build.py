@@ -18,9 +18,11 @@ DERATE_REPORT = ROOT / "reports" / "derate_aged10y.md"
 SAMPLE = ROOT / "build" / "sample"
 FULL_COMMAND = "make"
 SAMPLE_COMMAND = "make sample"
-# the flip-flop where ageing acts, and the clock gate at every corner
-SAMPLE_CORNERS = {"sg13g2_dfrbp_2": ("aged10y",), "sg13g2_slgcp_1": ("typ", "aged10y")}
-SAMPLE_CELLS = tuple(SAMPLE_CORNERS)
+# CI runs the toggle transients and the fastest constraint points of these cells at every corner
+SAMPLE_CELLS = ("sg13g2_dfrbp_2", "sg13g2_slgcp_1")
+# CI rebuilds the delay tables of the clock gate at every corner. The flip-flop's aged delay tables left this
+# sample when its constraint points came into CI, which would otherwise pass 40 minutes on two idle cores.
+SAMPLE_CORNERS = {"sg13g2_slgcp_1": ("typ", "aged10y")}
 
 CENTRE_FIELDS = ("cell", "corner", "arc", "state", "table", "interval_1", "interval_2", "slew_ns", "load_pf",
                  "measured_ps", "interpolated_ps", "error_ps", "limit_ps", "passed")

@@ -160,7 +160,7 @@ class Measurer:
         return values, failures
 
 
-def tables(measurer, values):
+def written_tables(measurer, values):
     """{corner: {constraint name: {state name: rows}}} in library time units, for every table all of whose points have values."""
     found = {}
     for corner in measurer.corners:
@@ -197,4 +197,4 @@ def measure_cell(cell, corner_names=None, kit=None, runs=spice.RUNS, ledger=None
     """The constraint tables of one resolved cell, and the failed points that keep a table out, each with its reason."""
     measurer = Measurer(cell, corner_names, kit=kit, runs=runs, ledger=ledger)
     values, failures = measurer.measure(measurer.points(positions))
-    return measurer, tables(measurer, values), values, failures
+    return measurer, written_tables(measurer, values), values, failures

@@ -12,7 +12,7 @@ Two commands set up and run everything on a fresh machine with the tools below o
 | `make check` | runs the tests, runs the sample's `toggle` transients against the stress table, rebuilds the CI sample into `build/liberty/`, bisects the sample's fastest constraint points again, times the pipeline in OpenSTA against ngspice, and runs `signoff run signoff/twinagebench.toml` |
 | `.venv/bin/python -m twinagebench build --cells CELL ... --corners CORNER ...` | characterises the named cells again and merges them with the committed others, as described under "Building again" |
 
-`make check` is the test command, and `.ci/run` calls it. It rebuilds `sg13g2_dfrbp_2` at `aged10y`, where ageing acts, and `sg13g2_slgcp_1` at both corners, so that every corner is rebuilt in CI and the whole run fits CI's budget of an hour on two cores. The committed libraries come from a `make` that started from an empty run store, after the runs came to be found by their key. Its build ran 6681 decks in 1079 minutes of processor time and took 160 minutes of wall time on eight cores, which it shared with other work, by its benchmark line. Every committed table came out as before, and only the digests changed.
+`make check` is the test command, and `.ci/run` calls it. It rebuilds the delay tables of `sg13g2_slgcp_1` at both corners, with the interval centres of the first, middle and last interval of both axes taken together, and it runs the `toggle` transients and bisects the fastest constraint points of `sg13g2_dfrbp_2` and `sg13g2_slgcp_1` at both corners. So every corner is rebuilt in CI, and the flip-flop is rebuilt where ageing acts, in its constraints. The flip-flop's aged delay tables left CI's rebuild when the constraint points came in, since with them a clean clone of 368e69f took 2575 s on two idle cores, past the 40 minutes that leave room for a busy machine within CI's hour. The committed libraries come from a `make` that started from an empty run store, after the runs came to be found by their key. Its build ran 6681 decks in 1079 minutes of processor time and took 160 minutes of wall time on eight cores, which it shared with other work, by its benchmark line. Every committed table came out as before, and only the digests changed.
 
 ## Cells and arcs
 
