@@ -387,7 +387,8 @@ covered by their tests and runs. Sizing is not built, so finding 22 is open, and
      - The second simulation judges plain ``.meas`` decks by the bisection's own pass test.
      - ``tests/test_constraint_run.py``: decks whose crossings and levels come from ngspice's
        ``.meas`` pass at the committed setup of D of ``sg13g2_dfrbp_2`` at its fastest point and
-       fail 1 ps short of it.
+       fail 1 ps short of it. The same holds for the committed CLK high pulse of
+       ``sg13g2_slgcp_1``, which ``signoff`` does not simulate.
    * - 21
      - Full constraint tables in CI would take it past 140 minutes on 2 cores.
      - high

@@ -97,3 +97,13 @@ def test_the_report_gives_each_table_its_ageing_and_kit_error():
     assert "grows the most with age is sg13g2_dfrbp_2 D_hold_rising_CLK rise_constraint, by up to +30.00 ps" in text
     assert "falls the most is sg13g2_dfrbp_2 D_hold_rising_CLK rise_constraint, by -1.00 ps" in text
     refused(lambda: ageing.report([([setup], {"typ": corners["typ"]}, NS)], "pytest", "d" * 64), "no constraint")
+
+
+def test_the_derate_table_takes_each_constraint_in_ps_without_a_ratio():
+    from twinagebench.constraints import derate_rows
+    result = {"cell": "sg13g2_dfrbp_2", "time_unit": NS, "constraints": {"corners": {
+        "typ": {HOLD: {"RESET_B1": [[-0.300, 0.010]]}}, "aged10y": {HOLD: {"RESET_B1": [[-0.270, 0.004]]}}}}}
+    (row,) = derate_rows([result, {"cell": "sg13g2_dlhrq_1", "time_unit": NS}])
+    assert (row["arc"], row["state"], row["table"]) == ("D_hold_rising_CLK", "RESET_B1", "rise_constraint")
+    assert (row["least_ps"], row["greatest_ps"]) == pytest.approx((-6.0, 30.0))
+    assert "least" not in row and "median" not in row

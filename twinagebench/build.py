@@ -234,7 +234,7 @@ def write_derate(results, path, points, report, command, source_digest):
     points.parent.mkdir(parents=True, exist_ok=True)
     points.write_text(liberty.csv_text(rows, DERATE_POINT_FIELDS, header_comment(command, source_digest)))
     summary = liberty.derate_summary(rows)
-    timing = constraints.derate_rows(results, lambda result: result["time_unit"])
+    timing = constraints.derate_rows(results)
     path.write_text(liberty.csv_text(summary + timing, DERATE_FIELDS, header_comment(command, source_digest)))
     resolution = f"{liberty.DERATE_RESOLUTION_PS:g} ps"
     lines = report_head(
@@ -443,6 +443,13 @@ def write_reports(results, helper_results, resolved, command, source_digest):
     constraints.write_report(results, resolved, Kit(), command, source_digest)
 
 
+def constraint_stage(result, cell, corner_names, kit, folder, command, source_digest, ledger):
+    """Adds a cell's constraint tables and left-out rows to its result, where its constraints are measured."""
+    if cell.name in constraints.CELLS:
+        found, rows = constraints.stage(cell, corner_names, kit, folder, command, source_digest, ledger)
+        result["constraints"] = dict(found, left_out=rows)
+
+
 def full(cells=arcs.LIBRARY_CELLS, helpers=arcs.HELPER_CELLS, folder=liberty.COMMITTED, command=FULL_COMMAND,
          ledger=None):
     kit = Kit()
@@ -451,9 +458,7 @@ def full(cells=arcs.LIBRARY_CELLS, helpers=arcs.HELPER_CELLS, folder=liberty.COM
     results, left_out = [], {}
     for name in cells:
         result = characterise.characterise(resolved[name], kit=kit, ledger=ledger)
-        if name in constraints.CELLS:
-            found, rows = constraints.stage(resolved[name], None, kit, folder, command, source_digest, ledger)
-            result["constraints"] = dict(found, left_out=rows)
+        constraint_stage(result, resolved[name], None, kit, folder, command, source_digest, ledger)
         save(dict(result, sources=source_digest))
         results.append(result)
         missed = write_fragments(resolved[name], result, folder, command, source_digest)
@@ -512,9 +517,7 @@ def some(cell_names, corner_names=None, folder=liberty.COMMITTED, command=FULL_C
             result["rounds"] = grid["rounds"]
         else:
             result = characterise.characterise(resolved[name], kit=kit, ledger=ledger)
-        if name in constraints.CELLS:
-            found, rows = constraints.stage(resolved[name], corner_names, kit, folder, command, source_digest, ledger)
-            result["constraints"] = dict(found, left_out=rows)
+        constraint_stage(result, resolved[name], corner_names, kit, folder, command, source_digest, ledger)
         results.append(result)
         missed = write_fragments(resolved[name], result, folder, command, source_digest)
         if missed:

@@ -144,7 +144,7 @@ def settings(cell, constraint, procedure):
 
 
 def expected(cell, constraint, setting, procedure):
-    """The outputs after the safe order of the trial, which the reference run must reach."""
+    """The outputs at the end of the trial's safe order and before it, which the run at 2 ns must show."""
     safe, _ = procedure.sequences(constraint)
     start = {**dict(setting.state.levels), **procedure.before(constraint)}
     seen, _ = outcome(cell, start, setting.stored, safe)

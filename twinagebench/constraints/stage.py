@@ -32,14 +32,14 @@ def stage(cell, corner_names, kit, folder, command, source_digest, ledger=None, 
     return {"corners": found}, list(rows.values())
 
 
-def derate_rows(results, time_unit_of):
+def derate_rows(results):
     """Rows of the derate table for the constraints of every result with both corners: aged minus fresh in ps."""
     rows = []
     for result in results:
         corners = result.get("constraints", {}).get("corners", {})
         if "typ" not in corners or "aged10y" not in corners:
             continue
-        found = ageing.differences(result["cell"], corners["typ"], corners["aged10y"], time_unit_of(result))
+        found = ageing.differences(result["cell"], corners["typ"], corners["aged10y"], result["time_unit"])
         for row in ageing.summary(found):
             name = row["constraint"]
             kind = next(kind for kind in ("rise_constraint", "fall_constraint") if name.endswith(kind))

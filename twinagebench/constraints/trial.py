@@ -25,7 +25,6 @@ class Edge:
 @dataclass(frozen=True)
 class Trial:
     """One transient of a constraint point at one skew or width: every input edge, the measured window and loads."""
-    name: str
     title: str
     edges: tuple
     start: float
@@ -115,7 +114,7 @@ def trial(cell, constraint, setting, procedure, corner, skew, slews, header, loa
     edges, start, stop = layout(cell.entry, constraint, setting, procedure, skew, slews, header, corner.vdd, loads)
     title = (f"{cell.name} {constraint.name} {setting.name} {corner.name} slews {slews[0]:.4e} {slews[1]:.4e} "
              f"skew {skew:.6e}")
-    return Trial(title, title, tuple(edges), start, stop, tuple(sorted(loads.items())),
+    return Trial(title, tuple(edges), start, stop, tuple(sorted(loads.items())),
                  largest_step(max(loads.values())))
 
 

@@ -108,7 +108,7 @@ The kit median error of the typical corner is a figure of `signoff run`, in `bui
 
 | path | holds |
 | --- | --- |
-| `twinagebench/` | the package: kit reader, cell resolution, NBTI model, netlist ageing, ngspice runner, run store and worker pool, measurements, tables, characterisation, Liberty writer, timed paths |
+| `twinagebench/` | the package: kit reader, cell resolution, NBTI model, netlist ageing, ngspice runner, run store and worker pool, measurements, tables, characterisation, constraints by bisection (`constraints/`), Liberty writer, timed paths |
 | `decks/` | ngspice deck templates |
 | `data/nbti.toml` | every NBTI constant with its unit and source |
 | `data/profiles.toml` | the activity profiles |
