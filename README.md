@@ -62,7 +62,7 @@ The states follow the delay arcs. The clear and preset pins that a constraint do
 
 The constraint tables of each cell and corner are a committed fragment of their own, `liberty/constraints/CORNER/CELL.lib`, and the merge folds them into the pins of the cell's group. They carry the sources digest like every generated file, and the merge refuses one that is stale, garbled, of another cell or of a pin that the cell does not have. The ageing of a constraint is the aged value less the fresh one in ps at each point, never a ratio, since a hold of -300 ps that ages to -270 ps has grown by 30 ps. `liberty/derate_aged10y.csv` gives its least, median and greatest per constraint and state beside the ratios of the delays, and `reports/constraints.md` gives the same for the group without `when`, with each table's median error against the kit's own.
 
-In the `make` that wrote the committed fragments, the setup, hold, recovery and removal of `sg13g2_dfrbp_2` lay within a median magnitude of 3.3 to 16.0 ps of the kit's tables, and those of `sg13g2_slgcp_1` within 10.3 to 42.9 ps, by `reports/constraints.md`. The pulse widths differ by about a nanosecond at the median, because the kit's value at each slower slew lies close to the full-swing time of the pin's own edge (0.852 ns against 0.861 ns at a 0.516 ns slew, 4.138 ns against 4.179 ns at 2.507 ns), while ours is the narrowest pulse that still does what a 2 ns pulse does, which at those slews never reaches the rail. Ten years of `toggle` moved the flip-flop's constraints by -13.2 to +15.1 ps. The clock gate's SCE checks moved the most: its falling SCE setup grew by +93 to +1150 ps and its falling SCE hold fell by as much, because XP2, the PMOS on SCE in series with the one on GATE, stays stressed under `toggle` and takes the static shift of 367 mV by `liberty/stress.csv`, so the pull-up that lets the enable latch see SCE fall is slow. The falling GATE setup, through the same pull-up, grew by +57 to +94 ps.
+A build of the two cells from a run store that held their delay runs but no constraint run, `build --cells sg13g2_dfrbp_2 sg13g2_slgcp_1` at 24e1f27 on six cores, ran 9088 constraint decks in 14675 s of processor time and 2552 s of wall time by its benchmark lines, and wrote the committed constraint fragments again byte for byte. In the `make` that wrote the committed fragments, the setup, hold, recovery and removal of `sg13g2_dfrbp_2` lay within a median magnitude of 3.3 to 16.0 ps of the kit's tables, and those of `sg13g2_slgcp_1` within 10.3 to 42.9 ps, by `reports/constraints.md`. The pulse widths differ by about a nanosecond at the median, because the kit's value at each slower slew lies close to the full-swing time of the pin's own edge (0.852 ns against 0.861 ns at a 0.516 ns slew, 4.138 ns against 4.179 ns at 2.507 ns), while ours is the narrowest pulse that still does what a 2 ns pulse does, which at those slews never reaches the rail. Ten years of `toggle` moved the flip-flop's constraints by -13.2 to +15.1 ps. The clock gate's SCE checks moved the most: its falling SCE setup grew by +93 to +1150 ps and its falling SCE hold fell by as much, because XP2, the PMOS on SCE in series with the one on GATE, stays stressed under `toggle` and takes the static shift of 367 mV by `liberty/stress.csv`, so the pull-up that lets the enable latch see SCE fall is slow. The falling GATE setup, through the same pull-up, grew by +57 to +94 ps.
 
 `make check` bisects the fastest-slew point of every constraint table and state of the two cells at both corners and requires each within 0.5 ps of its committed entry (`python -m twinagebench constraint-check`). `tests/test_constraint_run.py` checks that a flip-flop setup, a clock-gate hold, a latch setup and a latch recovery straddle their brackets at the fastest point, that the clock gate's enable latch passes at its safe end, and that tightening the pass test to 5% moves the setup of D of `sg13g2_dfrbp_2` and runs new decks for the steps where the searches part. It also runs the second simulation: plain decks whose crossings and levels come from ngspice's own `.meas`, judged by the same pass test, pass at the written setup of D of `sg13g2_dfrbp_2` and fail 1 ps short of it. `signoff run` simulates each constraint at one grid point. It finds no input sequence that shows the high pulse of CLK on `sg13g2_slgcp_1` and says so in a note, so a second simulation with plain `.meas` decks stands in for that table too: the clock gate passes at its written high pulse with GATE high and fails 1 ps short of it.
 
