@@ -356,9 +356,8 @@ Third round of the plan review
 
 The next release's sections on constraints, the hot corner, sizing and running beyond one machine were
 reviewed before they were planned into issues. Its findings keep the plan review's numbers. The
-constraints of ``sg13g2_dfrbp_2`` and ``sg13g2_slgcp_1`` are built, and findings 19 to 21 and 23 are
-covered by their tests and runs. Sizing is not built, so finding 22 is open, and
-``spec:next:setup-hold``, narrowed to the other four cells, and ``spec:next:sizing`` stand in
+constraints of all six cells are built, and findings 19 to 21 and 23 are covered by their tests and
+runs. Sizing is not built, so finding 22 is open and ``spec:next:sizing`` stands in
 ``signoff/pending``.
 
 .. list-table::
@@ -376,8 +375,9 @@ covered by their tests and runs. Sizing is not built, so finding 22 is open, and
      - high
      - One pass test for every cell, judged against the outputs at a 2 ns skew.
      - ``tests/test_constraint_run.py``: the setup of D of ``sg13g2_dfrbp_2``, both holds of GATE
-       of ``sg13g2_slgcp_1``, and the setup of D and recovery of RESET_B of ``sg13g2_dlhrq_1``
-       straddle their brackets at the fastest point. The falling GATE setup of the clock gate
+       of ``sg13g2_slgcp_1``, the setup of D and recovery of RESET_B of both latches, the setup of
+       SCE of ``sg13g2_sdfrbpq_1`` capturing either level, and the non-sequential setup and hold of
+       SET_B to RESET_B of ``sg13g2_sdfbbp_1`` straddle their brackets at the fastest point. The falling GATE setup of the clock gate
        keeps GCLK low at 2 ns and passes at its safe end. ``tests/test_constraint_bisection.py``
        judges made-up traces just inside and just past each bound.
    * - 20
@@ -388,7 +388,8 @@ covered by their tests and runs. Sizing is not built, so finding 22 is open, and
      - ``tests/test_constraint_run.py``: decks whose crossings and levels come from ngspice's
        ``.meas`` pass at the committed setup of D of ``sg13g2_dfrbp_2`` at its fastest point and
        fail 1 ps short of it. The same holds for the committed CLK high pulse of
-       ``sg13g2_slgcp_1``, which ``signoff`` does not simulate.
+       ``sg13g2_slgcp_1``, which ``signoff`` does not simulate. The committed SET_B low pulse of
+       ``sg13g2_sdfbbp_1`` passes and fails 0.25 ps short of it.
    * - 21
      - Full constraint tables in CI would take it past 140 minutes on 2 cores.
      - high
@@ -464,4 +465,7 @@ once more. Its findings keep the plan review's numbers.
      - Each bisection step is its own deck, task and store entry.
      - ``tests/test_constraint_run.py``: with the bound tightened from 10% to 5%, the setup of D of
        ``sg13g2_dfrbp_2`` grows, the steps both searches share come from the run store, and the
-       steps where they part run new decks.
+       steps where they part run new decks. A search that starts from an earlier wave's value
+       computes each skew as the whole bracket's halvings do, so it writes the same decks, and
+       ``tests/test_constraint_bisection.py`` shows it ending on the whole search's value. The count
+       of runs per point is then bounded rather than fixed.

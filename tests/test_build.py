@@ -387,3 +387,14 @@ def test_a_miss_just_past_its_bound_is_not_rounded_onto_it(measured, interpolate
 
     assert not check["passed"]
     assert build.left_out_row("sg13g2_dfrbp_2", "typ", "CLK_to_Q", check).endswith(text)
+
+
+def test_the_derate_report_shows_each_constraint_by_the_group_that_carries_its_greatest():
+    def row(arc, state):
+        return {"cell": "sg13g2_dlhrq_1", "arc": arc, "state": state, "table": "fall_constraint"}
+    pulse = [row("RESET_B_min_pulse_width_RESET_B", state) for state in ("GATE0", "D1_GATE1", "greatest")]
+    setup = [row("D_setup_falling_GATE", "RESET_B1")]
+    for timing in (pulse + setup, setup + pulse[::-1]):
+        carried = build.carried_rows(timing)
+        assert sorted((found["arc"], found["state"]) for found in carried) == [
+            ("D_setup_falling_GATE", "RESET_B1"), ("RESET_B_min_pulse_width_RESET_B", "greatest")]

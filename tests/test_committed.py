@@ -91,6 +91,30 @@ def test_merged_libraries_equal_a_fresh_merge_of_the_committed_fragments(library
         assert committed.read_text() == text, f"{committed.name} differs from a merge of the committed fragments"
 
 
+@pytest.mark.parametrize("name", ["sg13g2_sdfrbpq_1", "sg13g2_sdfbbp_1", "sg13g2_dlhrq_1", "sg13g2_dllrq_1"])
+def test_a_missing_or_garbled_fragment_of_a_scan_flop_or_latch_fails_the_merge(name, tmp_path, library_sources):
+    kit = Kit()
+    corner = characterise.corners()["typ"]
+    grids = json.loads(build.GRIDS.read_text())["cells"]
+    fragments = sorted((build.liberty.COMMITTED / "cells" / corner.name).glob("*.lib"))
+    results = [{"cell": path.stem, "indexes": grids[path.stem]["indexes"]} for path in fragments]
+    timing = build.constraints.fragment_paths(build.liberty.COMMITTED, corner.name)
+    own = build.liberty.COMMITTED / "constraints" / corner.name / f"{name}.lib"
+    assert own in timing
+    good = own.read_text()
+    for label, text in [("missing", None), ("cut", good[:len(good) // 2]), ("unclosed", good.replace("  }\n}\n", "}\n")),
+                        ("other cell", good.replace(f"cell ({name})", "cell (sg13g2_dfrbp_2)"))]:
+        path = tmp_path / label.replace(" ", "_") / f"{name}.lib"
+        path.parent.mkdir()
+        if text is not None:
+            path.write_text(text)
+        paths = [path if found == own else found for found in timing]
+        # a missing path fails as the file system's error, before the merge reads any fragment
+        with pytest.raises((build.liberty.LibertyError, OSError), match="constraint fragment|No such file"):
+            build.merge_corner(corner, fragments, kit.header("typ"), build.FULL_COMMAND, library_sources, results,
+                               paths)
+
+
 def test_every_kit_constraint_table_of_a_measured_cell_is_committed_or_left_out():
     kit = Kit()
     listed = {key for key, _, _ in pending.rows(pending.read(pending.PENDING))}

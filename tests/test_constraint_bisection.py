@@ -57,6 +57,41 @@ def test_a_bracket_that_is_no_interval_is_refused():
     refused(lambda: bisect({"point": (math.nan, 2e-9)}, boundary_judge({"point": 0})), "not an interval")
 
 
+
+@pytest.mark.parametrize("boundary, guess", [
+    (123.4e-12, 120e-12), (123.4e-12, 130e-12), (-56.78e-12, -400e-12), (-56.78e-12, 300e-12),
+    (1.9998e-9, 1.99e-9), (-1.9998e-9, -1.99e-9), (0.0, 0.0)])
+def test_a_guessed_search_ends_where_the_whole_search_ends(boundary, guess):
+    whole, _ = bisect({"point": (-2e-9, 2e-9)}, boundary_judge({"point": boundary}))
+    guessed, failures = bisect({"point": (-2e-9, 2e-9)}, boundary_judge({"point": boundary}),
+                               guesses={"point": guess})
+    assert failures == {}
+    assert guessed["point"] == whole["point"]
+
+
+def test_a_close_guess_takes_fewer_runs_and_a_far_one_no_value():
+    close, far = [], []
+    bisect({"point": (-2e-9, 2e-9)}, boundary_judge({"point": 0.3e-9}, close), guesses={"point": 0.31e-9})
+    bisect({"point": (-2e-9, 2e-9)}, boundary_judge({"point": 0.3e-9}, far), guesses={"point": -1.9e-9})
+    assert sum(len(step) for step in close) == 2 + bisection.HALVINGS - bisection.GUESS_DEPTH
+    assert sum(len(step) for step in far) > sum(len(step) for step in close)
+
+
+def test_a_guessed_search_past_either_end_is_refused():
+    values, failures = bisect({"early": (-2e-9, 2e-9), "late": (-2e-9, 2e-9)},
+                              boundary_judge({"early": -2.1e-9, "late": 2.1e-9}),
+                              guesses={"early": -1.95e-9, "late": 1.95e-9})
+    assert values == {}
+    assert "unsafe end -2000.0 ps passes" in failures["early"]
+    assert "safe end 2000.0 ps fails" in failures["late"]
+
+
+def test_a_garbled_guess_is_refused():
+    refused(lambda: bisect({"point": (-2e-9, 2e-9)}, boundary_judge({"point": 0}), guesses={"point": math.nan}),
+            "not a number")
+    refused(lambda: bisect({"point": (-2e-9, 2e-9)}, boundary_judge({"point": 0}), guesses={"other": 0.0}),
+            "belongs to no bracket")
+
 # the pass test
 
 def observation(crossings=(), last=0.0, low=None, high=None, edges=EDGES, first=None):

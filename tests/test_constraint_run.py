@@ -53,6 +53,37 @@ def test_a_latch_setup_and_recovery_straddle_at_their_fastest_point(runs, kit):
     assert bisection.moving_edge(found.references[setup.key], crossing.time) == "constrained"
 
 
+def test_a_scan_select_setup_and_a_low_latch_setup_and_recovery_straddle_at_their_fastest_point(runs, kit):
+    # the scan enable's setup is measured capturing either level, with D and SCD apart
+    for name, constraints in [("sg13g2_sdfrbpq_1", ["SCE_setup_rising_CLK_rise_constraint",
+                                                    "SCE_setup_rising_CLK_fall_constraint"]),
+                              ("sg13g2_dllrq_1", ["D_setup_rising_GATE_N_rise_constraint",
+                                                  "RESET_B_recovery_rising_GATE_N_rise_constraint"])]:
+        found = measurer(name, runs, kit)
+        points = fastest(found, *constraints)
+        assert len(points) == {"sg13g2_sdfrbpq_1": 4, "sg13g2_dllrq_1": 2}[name]
+        values, failures = found.measure(points, halvings=0)
+        assert failures == {}
+        assert sorted(values.values()) == [2e-9] * len(points)
+
+
+def test_the_release_of_set_against_reset_straddles_at_its_fastest_point(runs, kit):
+    found = measurer("sg13g2_sdfbbp_1", runs, kit)
+    points = [point for point in fastest(found, "SET_B_non_seq_setup_rising_RESET_B_rise_constraint",
+                                         "SET_B_non_seq_hold_rising_RESET_B_rise_constraint")
+              if point.setting.name == "CLK1"]
+    values, failures = found.measure(points, halvings=0)
+    assert failures == {} and sorted(values.values()) == [2e-9, 2e-9]
+
+    # the setup's safe order releases SET_B first, so the reset wins and Q falls at that release
+    setup = next(point for point in points if point.constraint.timing_type == "non_seq_setup_rising")
+    (crossing,) = found.references[setup.key].outputs["Q"].crossings
+    assert crossing.direction == "fall"
+    assert bisection.moving_edge(found.references[setup.key], crossing.time) == "constrained"
+    hold = next(point for point in points if point.constraint.timing_type == "non_seq_hold_rising")
+    assert found.references[hold.key].outputs["Q"].crossings == ()
+
+
 def test_the_clock_gates_enable_latch_passes_at_its_safe_end(runs, kit):
     # an enable that falls before CLK keeps GCLK low at 2 ns, and the trial must keep it low as well
     found = measurer("sg13g2_slgcp_1", runs, kit)
@@ -98,15 +129,22 @@ def meas_observation(found, point, skew, runs, kit):
     return bisection.Observation(outputs, made.measured)
 
 
-def test_plain_meas_decks_pass_at_the_written_setup_and_fail_a_picosecond_short(runs, kit):
-    found = measurer("sg13g2_dfrbp_2", runs, kit)
-    (point,) = fastest(found, SETUP)
-    committed = check.committed_values(COMMITTED / "constraints" / "typ" / "sg13g2_dfrbp_2.lib")
+def judged_at_written(name, constraint, state, output, short, runs, kit):
+    """The reference's crossing directions, and the pass test of plain .meas decks at the written value and short of it."""
+    found = measurer(name, runs, kit)
+    point = next(point for point in fastest(found, constraint) if state in (None, point.setting.name))
+    committed = check.committed_values(COMMITTED / "constraints" / "typ" / f"{name}.lib")
     written = check.entry(committed, point) * found.time
     reference = meas_observation(found, point, 2e-9, runs, kit)
-    assert [crossing.direction for crossing in reference.outputs["Q"].crossings] == ["rise"]
+    directions = [crossing.direction for crossing in reference.outputs[output].crossings]
     at = bisection.judge(reference, meas_observation(found, point, written, runs, kit), 1.2)
-    short = bisection.judge(reference, meas_observation(found, point, written - 1e-12, runs, kit), 1.2)
+    before = bisection.judge(reference, meas_observation(found, point, written - short, runs, kit), 1.2)
+    return directions, at, before
+
+
+def test_plain_meas_decks_pass_at_the_written_setup_and_fail_a_picosecond_short(runs, kit):
+    directions, at, short = judged_at_written("sg13g2_dfrbp_2", SETUP, None, "Q", 1e-12, runs, kit)
+    assert directions == ["rise"]
     assert at.passed, at.reason
     assert not short.passed
     assert "beyond 10%" in short.reason
@@ -131,14 +169,16 @@ def test_a_tighter_pass_test_moves_the_setup_and_runs_its_own_steps(runs, kit):
 
 def test_plain_meas_decks_pass_at_the_clock_gates_written_high_pulse_and_fail_a_picosecond_short(runs, kit):
     # signoff finds no input sequence that shows this pulse, so this second simulation stands in for it
-    found = measurer("sg13g2_slgcp_1", runs, kit)
-    point = next(point for point in fastest(found, "CLK_min_pulse_width_CLK_rise_constraint")
-                 if point.setting.name == "GATE1_SCE0")
-    committed = check.committed_values(COMMITTED / "constraints" / "typ" / "sg13g2_slgcp_1.lib")
-    written = check.entry(committed, point) * found.time
-    reference = meas_observation(found, point, 2e-9, runs, kit)
-    assert [crossing.direction for crossing in reference.outputs["GCLK"].crossings] == ["rise", "fall"]
-    at = bisection.judge(reference, meas_observation(found, point, written, runs, kit), 1.2)
-    short = bisection.judge(reference, meas_observation(found, point, written - 1e-12, runs, kit), 1.2)
+    directions, at, short = judged_at_written("sg13g2_slgcp_1", "CLK_min_pulse_width_CLK_rise_constraint",
+                                              "GATE1_SCE0", "GCLK", 1e-12, runs, kit)
+    assert directions == ["rise", "fall"]
+    assert at.passed, at.reason
+    assert not short.passed
+
+
+def test_plain_meas_decks_find_the_written_preset_pulse_within_a_quarter_picosecond(runs, kit):
+    directions, at, short = judged_at_written("sg13g2_sdfbbp_1", "SET_B_min_pulse_width_SET_B_fall_constraint",
+                                              "CLK1_RESET_B1", "Q", 0.25e-12, runs, kit)
+    assert directions == ["rise"]
     assert at.passed, at.reason
     assert not short.passed

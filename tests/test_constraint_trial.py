@@ -62,8 +62,28 @@ def test_the_flip_flop_states_write_the_value_that_the_clock_edge_changes():
     assert found[("hold_rising", "rise_constraint")] == (Setting(state(RESET_B=1), 1),)
     assert found[("setup_rising", "fall_constraint")] == (Setting(state(RESET_B=1), 1),)
     clear = constraint(cell.name, "RESET_B", "RESET_B", "min_pulse_width", "fall_constraint")
-    assert [setting.name for setting in groups.settings(cell, clear, pulse_width.PULSE)] == [
-        "CLK0_D0", "CLK0_D1", "CLK1_D0", "CLK1_D1"]
+    # with CLK low the master latch reads D during a clear pulse, and with CLK high nothing does
+    pulses = groups.settings(cell, clear, pulse_width.PULSE)
+    assert [(setting.name, setting.applied, setting.unread) for setting in pulses] == [
+        ("CLK0_D0", "CLK0_D0", ()), ("CLK0_D1", "CLK0_D1", ()), ("CLK1", "CLK1_D0", ("D",))]
+
+
+def test_the_scan_flop_holds_the_unselected_data_pin_low():
+    cell = resolved("sg13g2_sdfbbp_1").entry
+    high = constraint(cell.name, "CLK", "CLK", "min_pulse_width", "rise_constraint")
+    assert sorted(setting.name for setting in groups.settings(cell, high, pulse_width.PULSE)) == [
+        "D0_RESET_B1_SCE0_SET_B1", "D1_RESET_B1_SCE0_SET_B1", "RESET_B1_SCD0_SCE1_SET_B1",
+        "RESET_B1_SCD1_SCE1_SET_B1"]
+    # the scan enable's own edge selects both data pins, so both stay, at opposite levels
+    select = constraint(cell.name, "SCE", "CLK", "setup_rising", "rise_constraint")
+    assert [(setting.name, setting.unread) for setting in groups.settings(cell, select, setup_hold.SETUP)] == [
+        ("D0_RESET_B1_SCD1_SET_B1", ()), ("D1_RESET_B1_SCD0_SET_B1", ())]
+    # the two releases reach data only through the master latch, open while CLK is low
+    order = constraint(cell.name, "SET_B", "RESET_B", "non_seq_setup_rising", "rise_constraint")
+    found = groups.settings(cell, order, PROCEDURES["non_seq_setup_rising"])
+    assert [(setting.name, setting.unread) for setting in found] == [
+        ("CLK0_D0_SCE0", ("SCD",)), ("CLK0_SCD0_SCE1", ("D",)), ("CLK0_SCD1_SCE1", ("D",)),
+        ("CLK0_D1_SCE0", ("SCD",)), ("CLK1", ("D", "SCD", "SCE"))]
 
 
 def test_the_clock_gate_measures_its_enable_only_while_the_test_pin_is_low():
@@ -93,6 +113,33 @@ def test_a_recovery_of_a_data_pin_or_an_assertion_is_refused():
                                                                       "rise_constraint")), "recovery or removal")
 
 
+def test_a_non_sequential_check_relates_two_releases():
+    cell = resolved("sg13g2_sdfbbp_1").entry
+    check = PROCEDURES["non_seq_setup_rising"].check
+    check(cell, constraint(cell.name, "SET_B", "RESET_B", "non_seq_setup_rising", "rise_constraint"))
+    refused(lambda: check(cell, constraint(cell.name, "D", "RESET_B", "non_seq_setup_rising", "rise_constraint")),
+            "D is no clear or preset pin")
+    refused(lambda: check(cell, constraint(cell.name, "SET_B", "CLK", "non_seq_setup_rising", "rise_constraint")),
+            "CLK is no clear or preset pin")
+    refused(lambda: check(cell, constraint(cell.name, "SET_B", "RESET_B", "non_seq_setup_rising", "fall_constraint")),
+            "two releases")
+    refused(lambda: check(cell, constraint(cell.name, "SET_B", "RESET_B", "non_seq_setup_falling", "rise_constraint")),
+            "two releases")
+
+
+def test_the_order_of_the_two_releases_decides_the_stored_value():
+    cell = resolved("sg13g2_sdfbbp_1").entry
+    setup = constraint(cell.name, "SET_B", "RESET_B", "non_seq_setup_rising", "rise_constraint")
+    hold = constraint(cell.name, "SET_B", "RESET_B", "non_seq_hold_rising", "rise_constraint")
+    for item, level in ((setup, 0), (hold, 1)):
+        procedure = PROCEDURES[item.timing_type]
+        setting = groups.settings(cell, item, procedure)[0]
+        ends, starts = groups.expected(cell, item, setting, procedure)
+        # both pins low hold Q high; the setup's safe order releases SET_B first and so leaves the reset
+        assert starts == {"Q": 1, "Q_N": 0}
+        assert ends == {"Q": level, "Q_N": 1 - level}
+
+
 def test_a_trial_writes_its_state_before_the_measured_edges(kit):
     cell = resolved("sg13g2_dfrbp_2")
     header = kit.header("typ")
@@ -119,3 +166,17 @@ def test_an_unknown_corner_or_a_timing_type_without_procedure_is_refused(kit):
     refused(lambda: Measurer(resolved("sg13g2_dfrbp_2"), ["nocorner"], kit=kit), "corner nocorner")
     partial = {key: value for key, value in PROCEDURES.items() if key != "min_pulse_width"}
     refused(lambda: groups.constraints(resolved("sg13g2_dfrbp_2"), kit, partial), "min_pulse_width", "no procedure")
+
+
+def test_each_search_starts_from_the_value_of_an_earlier_wave(kit, tmp_path):
+    from twinagebench.constraints.tables import Measurer
+    found = Measurer(resolved("sg13g2_dlhrq_1"), ["typ", "aged10y"], kit=kit, runs=tmp_path, netlists=tmp_path)
+    pulses = {(point.corner, point.setting.name): point for point in found.points({(2, 0)})
+              if point.constraint.name == "RESET_B_min_pulse_width_RESET_B_fall_constraint"}
+    assert sorted(pulses) == [("aged10y", "D1_GATE1"), ("aged10y", "GATE0"), ("typ", "D1_GATE1"), ("typ", "GATE0")]
+    first = pulses[("typ", "GATE0")]
+    assert found.wave(first) == 0 and found.source(first) is None
+    assert found.wave(pulses[("typ", "D1_GATE1")]) == 1
+    assert found.source(pulses[("typ", "D1_GATE1")]) == first.key
+    assert found.wave(pulses[("aged10y", "D1_GATE1")]) == 2
+    assert found.source(pulses[("aged10y", "D1_GATE1")]) == pulses[("typ", "D1_GATE1")].key

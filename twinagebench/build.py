@@ -266,14 +266,26 @@ def write_derate(results, path, points, report, command, source_digest):
     if timing:
         lines += ["", "## Constraints", "",
                   "A constraint's ageing is the aged value less the fresh one in ps at each table point, never a "
-                  "ratio, since a hold near zero gives a ratio of any size. The state `greatest` is the group "
-                  "without `when`, which carries the greatest value over states.", "",
+                  "ratio, since a hold near zero gives a ratio of any size. Each table is shown by the group "
+                  "that carries the greatest value over states, named `greatest` where there are several, and "
+                  f"`{shown(path)}` holds every state.", "",
                   "| cell | constraint | state | table | least (ps) | median (ps) | greatest (ps) | points |",
                   "|" + " --- |" * 8]
         lines += [f"| {row['cell']} | {row['arc']} | {row['state']} | {row['table']} | {row['least_ps']:+.2f} | "
-                  f"{row['median_ps']:+.2f} | {row['greatest_ps']:+.2f} | {row['points']} |" for row in timing]
+                  f"{row['median_ps']:+.2f} | {row['greatest_ps']:+.2f} | {row['points']} |"
+                  for row in carried_rows(timing)]
     report.write_text("\n".join(lines) + "\n")
     return rows, summary
+
+
+def carried_rows(timing):
+    """The derate rows of the groups without when: the greatest over states, or a table's only state."""
+    counts = {}
+    for row in timing:
+        key = (row["cell"], row["arc"], row["table"])
+        counts[key] = counts.get(key, 0) + 1
+    return [row for row in timing if row["state"] == constraints.ageing.GREATEST
+            or counts[(row["cell"], row["arc"], row["table"])] == 1]
 
 
 def state_spreads(results, resolved):

@@ -131,42 +131,115 @@ def judge(reference, trial, vdd, bound=BOUND):
     return Verdict(True)
 
 
-def bisect(brackets, ask, halvings=HALVINGS):
+def bisect(brackets, ask, halvings=HALVINGS, guesses=None):
     """The least passing skew of every point, searched together step by step.
 
     brackets maps each point's key to its (unsafe, safe) ends. ask takes a list of (key, skew) and returns
     {(key, skew): Verdict}. A point whose ends do not fail and pass as they should, or one of whose runs
     gives nothing to judge, is a failure with its reason and gets no value.
+
+    guesses maps a key to a skew near its value, such as the fresh value of an aged point. Its search starts
+    from the cell of GUESS_DEPTH halvings that holds the guess, and moves or widens that cell until it
+    straddles. Every cell is one that the halvings of the whole bracket reach, so on a pass test that is
+    monotonic in the skew a guessed search ends on the same value as a whole one, in fewer runs.
     """
-    values, failures = {}, {}
+    guesses = guesses or {}
     for key, (unsafe, safe) in brackets.items():
         if not (math.isfinite(unsafe) and math.isfinite(safe) and unsafe < safe):
             raise ConstraintError(f"point {key}: bracket ({unsafe}, {safe}) is not an interval")
-    verdicts = ask([(key, ends[1]) for key, ends in brackets.items()] + [(key, ends[0]) for key, ends in brackets.items()])
-    live = {}
-    for key, (unsafe, safe) in brackets.items():
-        at_safe, at_unsafe = verdicts[(key, safe)], verdicts[(key, unsafe)]
-        broken = [verdict for verdict in (at_safe, at_unsafe) if verdict.broken]
-        if broken:
-            failures[key] = broken[0].reason
-        elif not at_safe.passed:
-            failures[key] = f"the safe end {safe * 1e12:.1f} ps fails ({at_safe.reason}), so the bracket does not straddle"
-        elif at_unsafe.passed:
-            failures[key] = f"the unsafe end {unsafe * 1e12:.1f} ps passes, so the bracket does not straddle"
-        else:
-            live[key] = [unsafe, safe]
-    for _ in range(halvings):
-        asked = [(key, (ends[0] + ends[1]) / 2) for key, ends in live.items()]
-        if not asked:
-            break
-        verdicts = ask(asked)
-        for key, skew in asked:
-            verdict = verdicts[(key, skew)]
-            if verdict.broken:
-                failures[key] = verdict.reason
-                del live[key]
+    for key, guess in guesses.items():
+        if key not in brackets or not (isinstance(guess, (int, float)) and math.isfinite(guess)):
+            raise ConstraintError(f"point {key}: guess {guess!r} belongs to no bracket or is not a number")
+    searches = {key: Search(bracket, halvings, guesses.get(key)) for key, bracket in brackets.items()}
+    values, failures = {}, {}
+    while True:
+        for key in list(searches):
+            outcome = searches[key].advance()
+            if outcome is not None:
+                del searches[key]
+                if isinstance(outcome, str):
+                    failures[key] = outcome
+                else:
+                    values[key] = outcome
+        if not searches:
+            return values, failures
+        asked = [(key, index) for key, search in searches.items() for index in search.wanted()]
+        verdicts = ask([(key, searches[key].skew(index)) for key, index in asked])
+        for key, index in asked:
+            searches[key].known[index] = verdicts[(key, searches[key].skew(index))]
+
+
+# a guessed search starts from a cell of 2 ** -7 of the bracket, 31.25 ps of a 4 ns bracket
+GUESS_DEPTH = 7
+
+
+class Search:
+    """The search of one point on a grid of 2 ** halvings steps across its bracket.
+
+    low and high are grid indices of the cell in hand, and known holds the verdict at each index asked.
+    """
+
+    def __init__(self, bracket, halvings, guess=None, depth=GUESS_DEPTH):
+        self.unsafe, self.safe = bracket
+        self.top = 2 ** halvings
+        self.known = {}
+        if guess is None:
+            self.low, self.high = 0, self.top
+            return
+        width = self.top >> min(depth, halvings)
+        nearest = min(max(round((guess - self.unsafe) / (self.safe - self.unsafe) * self.top), 1), self.top)
+        self.high = ((nearest - 1) // width + 1) * width
+        self.low = self.high - width
+
+    def skew(self, index):
+        """The skew at a grid index, as the halvings reach it from the bracket's ends.
+
+        Each skew is the mean of its cell's two ends, as a plain bisection computes it, so that a run
+        of the same point and skew writes the same deck text and the run store holds it once.
+        """
+        low, high = 0, self.top
+        low_skew, high_skew = self.unsafe, self.safe
+        while index not in (low, high):
+            middle, middle_skew = (low + high) // 2, (low_skew + high_skew) / 2
+            if index < middle:
+                high, high_skew = middle, middle_skew
             else:
-                live[key][1 if verdict.passed else 0] = skew
-    for key, (_, safe) in live.items():
-        values[key] = safe
-    return values, failures
+                low, low_skew = middle, middle_skew
+        return low_skew if index == low else high_skew
+
+    def wanted(self):
+        """The indices whose verdicts the search needs next."""
+        missing = [index for index in (self.low, self.high) if index not in self.known]
+        return missing or [(self.low + self.high) // 2]
+
+    def advance(self):
+        """None while the search goes on, else its value in seconds or a failure's reason."""
+        while self.low in self.known and self.high in self.known:
+            low, high = self.known[self.low], self.known[self.high]
+            if low.broken or high.broken:
+                return (low if low.broken else high).reason
+            width = self.high - self.low
+            if not high.passed:
+                if self.high == self.top:
+                    return (f"the safe end {self.safe * 1e12:.1f} ps fails ({high.reason}), so the bracket "
+                            "does not straddle")
+                grown = 2 * width if self.high % (2 * width) == 0 and self.high + 2 * width <= self.top else width
+                self.low, self.high = self.high, self.high + grown
+            elif low.passed:
+                if self.low == 0:
+                    return f"the unsafe end {self.unsafe * 1e12:.1f} ps passes, so the bracket does not straddle"
+                grown = 2 * width if self.low % (2 * width) == 0 and self.low >= 2 * width else width
+                self.low, self.high = self.low - grown, self.low
+            elif width == 1:
+                return self.skew(self.high)
+            else:
+                middle = (self.low + self.high) // 2
+                if middle not in self.known:
+                    return None
+                if self.known[middle].broken:
+                    return self.known[middle].reason
+                if self.known[middle].passed:
+                    self.high = middle
+                else:
+                    self.low = middle
+        return None

@@ -17,13 +17,27 @@ class Move:
 
 @dataclass(frozen=True)
 class Setting:
-    """A state of a constraint: the side inputs' levels, and the stored value that the trial writes before it."""
+    """A state of a constraint: the side inputs' levels, and the stored value that the trial writes before it.
+
+    unread names the data pins that the trial holds low because the storage group never reads them. They
+    stay out of the state, so its when covers both of their levels.
+    """
     state: arcs.State
     stored: int
+    unread: tuple = ()
 
     @property
     def name(self):
         return self.state.name
+
+    @property
+    def levels(self):
+        return {**dict(self.state.levels), **{pin: 0 for pin in self.unread}}
+
+    @property
+    def applied(self):
+        """The name of every level that the trial applies, unread pins included."""
+        return arcs.State(tuple(sorted(self.levels.items()))).name
 
 
 @dataclass(frozen=True)
@@ -122,11 +136,46 @@ def choose_stored(cell, start, safe, unsafe):
     return max(found)[1]
 
 
+def readings(cell, start, orders):
+    """The levels at which a latch of the cell stands open in a trial, and so reads its data.
+
+    A latch reads while its enable is active. A flip-flop's master latch reads while the clock is
+    inactive, up to each active edge, so its data pins matter even in a trial without a clock edge.
+    """
+    clock, active = cell.clock()
+    found = []
+    for order in orders:
+        levels = dict(start)
+        for move in (None, *order):
+            if move is not None:
+                levels = {**levels, move.pin: move.level}
+            if (levels[clock] == active) == cell.latch:
+                found.append(levels)
+    return found
+
+
+def unread(cell, free, start, orders):
+    """The free data pins that the trial never reads, which it holds low.
+
+    A trial that reads no data, such as a flip-flop's clear pulse with the clock held active, holds every
+    data pin and the scan enable low. Where a scan enable selects between two data pins, the one that no
+    reading selects is held low.
+    """
+    read = readings(cell, start, orders)
+    data = [pin for pin in cell.data_pins() if pin in free]
+    if not read:
+        return tuple(data + [pin for pin in (cell.scan_enable,) if pin in free])
+    if cell.scan_enable is None:
+        return ()
+    return tuple(pin for pin in data if not any(cell.follows(pin, levels) for levels in read))
+
+
 def settings(cell, constraint, procedure):
     """Every state in which the constraint acts, each with the stored value its trial writes first.
 
     The clear and preset pins that the constraint does not move are held inactive, and every other side
-    input takes both levels.
+    input takes both levels, apart from the data pins that the trial never reads. Those are held low and
+    left out of the state.
     """
     moving = {constraint.pin, constraint.related_pin}
     held = {pin: 1 - active for pin, active in cell.asynchronous_pins().items() if pin not in moving}
@@ -135,9 +184,15 @@ def settings(cell, constraint, procedure):
     found = []
     for values in itertools.product((0, 1), repeat=len(free)):
         levels = {**held, **dict(zip(free, values))}
+        low = unread(cell, free, {**levels, **procedure.before(constraint)}, (safe, unsafe))
+        levels = {**levels, **{pin: 0 for pin in low}}
         stored = choose_stored(cell, {**levels, **procedure.before(constraint)}, safe, unsafe)
-        if stored is not None:
-            found.append(Setting(arcs.State(tuple(sorted(levels.items()))), stored))
+        if stored is None:
+            continue
+        kept = tuple(sorted((pin, level) for pin, level in levels.items() if pin not in low))
+        setting = Setting(arcs.State(kept), stored, low)
+        if setting not in found:
+            found.append(setting)
     if not found:
         raise ConstraintError(f"{cell.name} {constraint.name}: no state lets the constraint act")
     return tuple(found)
@@ -146,7 +201,7 @@ def settings(cell, constraint, procedure):
 def expected(cell, constraint, setting, procedure):
     """The outputs at the end of the trial's safe order and before it, which the run at 2 ns must show."""
     safe, _ = procedure.sequences(constraint)
-    start = {**dict(setting.state.levels), **procedure.before(constraint)}
+    start = {**setting.levels, **procedure.before(constraint)}
     seen, _ = outcome(cell, start, setting.stored, safe)
     return dict(zip(cell.outputs, seen[-1])), dict(zip(cell.outputs, seen[0]))
 

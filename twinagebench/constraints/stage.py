@@ -1,13 +1,12 @@
 from pathlib import Path
 
-from .. import spice
-from . import ageing, fragment, groups
+from .. import arcs, spice, stress
+from . import ageing, causes, fragment, groups
 from .tables import PROCEDURES, measure_cell
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 REPORT = ROOT / "reports" / "constraints.md"
-# the cells whose constraints are measured so far; the scan flops and the latches follow
-CELLS = ("sg13g2_dfrbp_2", "sg13g2_slgcp_1")
+CELLS = arcs.LIBRARY_CELLS
 
 
 def fragment_paths(folder, corner_name):
@@ -55,6 +54,7 @@ def write_report(results, resolved, kit, command, source_digest, path=REPORT):
         corners = result.get("constraints", {}).get("corners")
         if corners:
             cells.append((groups.constraints(resolved[result["cell"]], kit, PROCEDURES), corners, result["time_unit"]))
-    text, _ = ageing.report(cells, command, source_digest)
-    Path(path).write_text(text)
+    text, found = ageing.report(cells, command, source_digest)
+    rows = stress.read_stress(stress.STRESS, stress.stress_digest(kit))
+    Path(path).write_text(text + "\n".join(causes.section(found, resolved, rows)) + "\n")
     return path

@@ -7,12 +7,13 @@ from .. import TwinageError, netlist, pool, spice
 from ..characterise import corners, write_netlist
 from ..kit import Kit
 from ..raw import read_raw
-from . import bisection, groups, pulse_width, recovery_removal, setup_hold, trial as trials
+from . import bisection, groups, non_sequential, pulse_width, recovery_removal, setup_hold, trial as trials
 from .groups import ConstraintError
 
 # the step of a written value in seconds
 WRITTEN_STEP = 10e-15
-PROCEDURES = {**setup_hold.PROCEDURES, **recovery_removal.PROCEDURES, **pulse_width.PROCEDURES}
+PROCEDURES = {**setup_hold.PROCEDURES, **recovery_removal.PROCEDURES, **non_sequential.PROCEDURES,
+              **pulse_width.PROCEDURES}
 
 
 @dataclass(frozen=True)
@@ -132,7 +133,11 @@ class Measurer:
         return failures
 
     def measure(self, points, halvings=bisection.HALVINGS):
-        """({key: least passing skew in seconds}, {key: reason}) of every point."""
+        """({key: least passing skew in seconds}, {key: reason}) of every point.
+
+        The first corner's first state is searched across the whole bracket. Its other states then start
+        from its value at the same point, and the other corners from the first corner's value.
+        """
         failures = self.reference(points)
         live = [point for point in points if point.key not in failures]
         by_key = {point.key: point for point in live}
@@ -155,9 +160,31 @@ class Measurer:
                     verdicts[(key, skew)] = bisection.Verdict(False, str(error), broken=True)
             return verdicts
 
-        values, missed = bisection.bisect({point.key: point.procedure.bracket for point in live}, ask, halvings)
-        failures.update({key: f"{by_key[key].describe()}: {reason}" for key, reason in missed.items()})
+        values = {}
+        for wave in range(3):
+            members = [point for point in live if self.wave(point) == wave]
+            guesses = {point.key: values[self.source(point)] for point in members
+                       if self.source(point) in values}
+            found, missed = bisection.bisect({point.key: point.procedure.bracket for point in members}, ask, halvings,
+                                             guesses)
+            values.update(found)
+            failures.update({key: f"{by_key[key].describe()}: {reason}" for key, reason in missed.items()})
         return values, failures
+
+    def wave(self, point):
+        """0 for the first corner's first state, 1 for its other states, 2 for the other corners."""
+        if point.corner != next(iter(self.corners)):
+            return 2
+        return 0 if point.setting == point.constraint.settings[0] else 1
+
+    def source(self, point):
+        """The key of the point of an earlier wave whose value starts this point's search."""
+        wave = self.wave(point)
+        if wave == 2:
+            return (next(iter(self.corners)),) + point.key[1:]
+        if wave == 1:
+            return (point.corner, point.constraint.name, point.constraint.settings[0].name, point.row, point.column)
+        return None
 
 
 def written_tables(measurer, values):

@@ -81,7 +81,7 @@ def layout(cell, constraint, setting, procedure, skew, slews, header, vdd, loads
     slews are the constrained and related pins' transitions in seconds. The measured edges are shifted
     so that the first ramp begins once the state is written.
     """
-    before = {**dict(setting.state.levels), **procedure.before(constraint)}
+    before = {**setting.levels, **procedure.before(constraint)}
     try:
         moves = arcs.writing(cell, before, setting.stored)
     except arcs.ArcError as error:
@@ -112,7 +112,7 @@ def layout(cell, constraint, setting, procedure, skew, slews, header, vdd, loads
 def trial(cell, constraint, setting, procedure, corner, skew, slews, header, loads):
     """The trial of one point at one skew or width. loads are each output's capacitance in farads."""
     edges, start, stop = layout(cell.entry, constraint, setting, procedure, skew, slews, header, corner.vdd, loads)
-    title = (f"{cell.name} {constraint.name} {setting.name} {corner.name} slews {slews[0]:.4e} {slews[1]:.4e} "
+    title = (f"{cell.name} {constraint.name} {setting.applied} {corner.name} slews {slews[0]:.4e} {slews[1]:.4e} "
              f"skew {skew:.6e}")
     return Trial(title, tuple(edges), start, stop, tuple(sorted(loads.items())),
                  largest_step(max(loads.values())))

@@ -39,11 +39,15 @@ The clock gate's enable latch is written as a `latch` group that is open while C
 
 ## Constraints
 
-Setup, hold, recovery, removal and minimum pulse width are measured by bisection for the cells below, at both corners. Each table takes the kit's `timing_type`, template and `rise_constraint` or `fall_constraint` groups. A setup or hold table is `CONSTRAINT_4x4`, with the constrained pin's transition on `index_1` and the related pin's on `index_2`, and a pulse width is `mpw_CONSTRAINT_4x4` with one axis. The scan flip-flops and the latches follow in the next release.
+Setup, hold, recovery, removal, the non-sequential checks and minimum pulse width are measured by bisection for every cell of the library, at both corners. Each table takes the kit's `timing_type`, template and `rise_constraint` or `fall_constraint` groups. A setup or hold table is `CONSTRAINT_4x4`, with the constrained pin's transition on `index_1` and the related pin's on `index_2`, and a pulse width is `mpw_CONSTRAINT_4x4` with one axis.
 
 | cell | constraints |
 | --- | --- |
 | `sg13g2_dfrbp_2` | setup and hold of D to CLK rising, recovery and removal of RESET_B to CLK rising, pulse width of CLK high and low and of RESET_B low |
+| `sg13g2_sdfrbpq_1` | setup and hold of D, SCD and SCE to CLK rising, recovery and removal of RESET_B to CLK rising, pulse width of CLK high and low and of RESET_B low |
+| `sg13g2_sdfbbp_1` | as `sg13g2_sdfrbpq_1`, with recovery and removal of SET_B to CLK rising, `non_seq_setup_rising` and `non_seq_hold_rising` of SET_B to RESET_B, and pulse width of SET_B low |
+| `sg13g2_dlhrq_1` | setup and hold of D to GATE falling, recovery and removal of RESET_B to GATE falling, pulse width of GATE high and of RESET_B low |
+| `sg13g2_dllrq_1` | setup and hold of D to GATE_N rising, recovery and removal of RESET_B to GATE_N rising, pulse width of GATE_N low and of RESET_B low |
 | `sg13g2_slgcp_1` | setup and hold of GATE and of SCE to CLK rising, pulse width of CLK high and low |
 
 A trial is one short transient. Its deck first writes the state through the shortest order of single input moves from power-up, one move every 0.5 ns, as the capacitance decks do. Then it moves the two measured edges: the constrained pin's edge before the related edge by the skew for a setup or recovery, or after it for a hold or removal, and for a pulse width the pin's two edges the width apart at their input thresholds. The trial ends 1 ns after the last ramp. A pulse narrower than its own edges turns back where the two ramps meet, as a driver does, and a width of zero is no pulse. Each output carries the smallest load of its grid, and the largest step follows the delay decks' rule at that load.
@@ -56,15 +60,17 @@ A trial passes when the cell's outputs do what they do at a skew or width of 2 n
 | stands still | it moves by less than 10% of the supply over the trial |
 | either | it ends within 10% of the supply from the same rail |
 
-The delay is counted from the edge that moves the output, so a latch whose D moves Q while it is open is judged on its D to Q crossing, and a clock gate whose enable falls before CLK must keep GCLK low. Each value is the least passing skew found by 14 halvings of a 4 ns bracket, which leaves 0.244 ps. A skew runs from -2 ns to 2 ns and a width from 0 to 4 ns. A bracket whose safe end fails or whose unsafe end passes is a failed point. The build prints it as a `left-out:` row with the cell, corner, constraint, state and point, and writes no table for it. A value is rounded up to 10 fs before it is written, so that the written value is never shorter than a skew that passed, and a negative value is written as it is. Every step is a deck of its own, so each is a task of the pool and an entry of the run store.
+The delay is counted from the edge that moves the output, so a latch whose D moves Q while it is open is judged on its D to Q crossing, and a clock gate whose enable falls before CLK must keep GCLK low. Each value is the least passing skew found by 14 halvings of a 4 ns bracket, which leaves 0.244 ps. The first corner's first state of each constraint is searched across the whole bracket. Its other states, and the aged corner, start from the cell of 31.25 ps, seven halvings deep, that holds the value already found at the same point, and move or widen that cell until its ends fail and pass. Every such cell is one that the halvings of the whole bracket reach, and each skew is computed as the mean of its cell's ends, so a search that starts from a guess ends on the same value and writes the same decks as a whole one where the pass test is monotonic in the skew. An aged point within a few picoseconds of its fresh value then takes 9 runs instead of 15. A skew runs from -2 ns to 2 ns and a width from 0 to 4 ns. A bracket whose safe end fails or whose unsafe end passes is a failed point. The build prints it as a `left-out:` row with the cell, corner, constraint, state and point, and writes no table for it. A value is rounded up to 10 fs before it is written, so that the written value is never shorter than a skew that passed, and a negative value is written as it is. Every step is a deck of its own, so each is a task of the pool and an entry of the run store.
 
-The states follow the delay arcs. The clear and preset pins that a constraint does not move are held inactive, and every other side input takes both levels. A state is measured where the two edges in the safe order and in the unsafe order, or the pulse and no pulse, leave the storage group's outputs different. Its trial writes the stored value for which the safe order moves an output, or else changes the stored value, so that a flip-flop setup captures the opposite of what it holds. The group without `when` carries the greatest value over states, and each state also has a group with its `when` and `sdf_cond` where a table has more than one. Before the bisection the run at 2 ns must start and end at the outputs that the storage group's logic gives, or the point fails.
+The states follow the delay arcs. The clear and preset pins that a constraint does not move are held inactive, and every other side input takes both levels, apart from the data pins that the trial never reads. A latch reads its data while its enable is active, and a flip-flop's master latch reads them while the clock is inactive. A trial in which no latch stands open, such as a clear pulse of a flip-flop with CLK held high, holds D, SCD and SCE low and keeps only the clock's level in the state. Where the scan enable selects one data pin throughout, the other is held low, so a clock pulse of a scan flip-flop is measured capturing either level through D and through SCD. The setup and hold of SCE move the selection and so keep D and SCD, at opposite levels. A held pin is left out of the state's `when`, since the value holds for either of its levels. Data that reach no open latch move a constraint little. In the fragments that the `make` at d3569b6 wrote with D at both levels, the reset pulse of `sg13g2_dfrbp_2` with CLK high lay within 0.49 ps between D high and D low at every point of both corners, two steps of the bisection, while its CLK-high and CLK-low tables lay up to 228 ps apart. A state is measured where the two edges in the safe order and in the unsafe order, or the pulse and no pulse, leave the storage group's outputs different. Its trial writes the stored value for which the safe order moves an output, or else changes the stored value, so that a flip-flop setup captures the opposite of what it holds. The group without `when` carries the greatest value over states, and each state also has a group with its `when` and `sdf_cond` where a table has more than one. Before the bisection the run at 2 ns must start and end at the outputs that the storage group's logic gives, or the point fails.
+
+The non-sequential checks of `sg13g2_sdfbbp_1` place the release of SET_B against the release of RESET_B, both from low, where the transistors hold Q high and Q_N low. Released first, SET_B leaves RESET_B active alone, so the flip-flop clears at SET_B's edge and stays cleared when RESET_B follows. Released second, it leaves Q high throughout, since RESET_B's release leaves SET_B active alone. The `non_seq_setup_rising` of SET_B is thus the least lead of SET_B's release over RESET_B's for which the clear wins cleanly. Its pass test requires Q to fall and Q_N to rise once each, within 10% of their 2 ns delays counted from SET_B's edge, and to end at their rails. The `non_seq_hold_rising` is the least lag of SET_B's release behind RESET_B's for which the preset holds, and its pass test requires Q and Q_N to stand still within 10% of the supply. With CLK low the master latch stands open through both releases, so those states keep the data pins, and with CLK high they are held low.
 
 The constraint tables of each cell and corner are a committed fragment of their own, `liberty/constraints/CORNER/CELL.lib`, and the merge folds them into the pins of the cell's group. They carry the sources digest like every generated file, and the merge refuses one that is stale, garbled, of another cell or of a pin that the cell does not have. The ageing of a constraint is the aged value less the fresh one in ps at each point, never a ratio, since a hold of -300 ps that ages to -270 ps has grown by 30 ps. `liberty/derate_aged10y.csv` gives its least, median and greatest per constraint and state beside the ratios of the delays, and `reports/constraints.md` gives the same for the group without `when`, with each table's median error against the kit's own.
 
 A build of the two cells from a run store that held their delay runs but no constraint run, `build --cells sg13g2_dfrbp_2 sg13g2_slgcp_1` at 24e1f27 on six cores, ran 9088 constraint decks in 14675 s of processor time and 2552 s of wall time by its benchmark lines, and wrote the committed constraint fragments again byte for byte. In the `make` that wrote the committed fragments, the setup, hold, recovery and removal of `sg13g2_dfrbp_2` lay within a median magnitude of 3.3 to 16.0 ps of the kit's tables, and those of `sg13g2_slgcp_1` within 10.3 to 42.9 ps, by `reports/constraints.md`. The pulse widths differ by about a nanosecond at the median, because the kit's value at each slower slew lies close to the full-swing time of the pin's own edge (0.852 ns against 0.861 ns at a 0.516 ns slew, 4.138 ns against 4.179 ns at 2.507 ns), while ours is the narrowest pulse that still does what a 2 ns pulse does, which at those slews never reaches the rail. Ten years of `toggle` moved the flip-flop's constraints by -13.2 to +15.1 ps. The clock gate's SCE checks moved the most: its falling SCE setup grew by +93 to +1150 ps and its falling SCE hold fell by as much, because XP2, the PMOS on SCE in series with the one on GATE, stays stressed under `toggle` and takes the static shift of 367 mV by `liberty/stress.csv`, so the pull-up that lets the enable latch see SCE fall is slow. The falling GATE setup, through the same pull-up, grew by +57 to +94 ps.
 
-`make check` bisects the fastest-slew point of every constraint table and state of the two cells at both corners and requires each within 0.5 ps of its committed entry (`python -m twinagebench constraint-check`). `tests/test_constraint_run.py` checks that a flip-flop setup, a clock-gate hold, a latch setup and a latch recovery straddle their brackets at the fastest point, that the clock gate's enable latch passes at its safe end, and that tightening the pass test to 5% moves the setup of D of `sg13g2_dfrbp_2` and runs new decks for the steps where the searches part. It also runs the second simulation: plain decks whose crossings and levels come from ngspice's own `.meas`, judged by the same pass test, pass at the written setup of D of `sg13g2_dfrbp_2` and fail 1 ps short of it. `signoff run` simulates each constraint at one grid point. It finds no input sequence that shows the high pulse of CLK on `sg13g2_slgcp_1` and says so in a note, so a second simulation with plain `.meas` decks stands in for that table too: the clock gate passes at its written high pulse with GATE high and fails 1 ps short of it.
+`make check` bisects the fastest-slew point of every constraint table and state of `sg13g2_dfrbp_2` and `sg13g2_slgcp_1` at both corners and requires each within 0.5 ps of its committed entry (`python -m twinagebench constraint-check`). `tests/test_constraint_run.py` checks that a flip-flop setup, a clock-gate hold, the setup of D and the recovery of RESET_B of both latches, the setup of SCE of `sg13g2_sdfrbpq_1` capturing either level, and the non-sequential setup and hold of SET_B to RESET_B of `sg13g2_sdfbbp_1` straddle their brackets at the fastest point, that the clock gate's enable latch passes at its safe end, and that tightening the pass test to 5% moves the setup of D of `sg13g2_dfrbp_2` and runs new decks for the steps where the searches part. It also runs the second simulation: plain decks whose crossings and levels come from ngspice's own `.meas`, judged by the same pass test, pass at the written setup of D of `sg13g2_dfrbp_2` and fail 1 ps short of it, and they pass at the written low pulse of SET_B of `sg13g2_sdfbbp_1` and fail 0.25 ps short of it. `signoff run` simulates each constraint at one grid point. It finds no input sequence that shows the high pulse of CLK on `sg13g2_slgcp_1` and says so in a note, so a second simulation with plain `.meas` decks stands in for that table too: the clock gate passes at its written high pulse with GATE high and fails 1 ps short of it.
 
 ## Results
 
