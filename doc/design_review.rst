@@ -388,8 +388,9 @@ runs. Sizing is not built, so finding 22 is open and ``spec:next:sizing`` stands
      - ``tests/test_constraint_run.py``: decks whose crossings and levels come from ngspice's
        ``.meas`` pass at the committed setup of D of ``sg13g2_dfrbp_2`` at its fastest point and
        fail 1 ps short of it. The same holds for the committed CLK high pulse of
-       ``sg13g2_slgcp_1``, which ``signoff`` does not simulate. The committed SET_B low pulse of
-       ``sg13g2_sdfbbp_1`` passes and fails 0.25 ps short of it.
+       ``sg13g2_slgcp_1``, which ``signoff`` does not simulate. The committed non-sequential setup of
+       SET_B to RESET_B of ``sg13g2_sdfbbp_1`` passes and fails 1 ps short of it. Its committed SET_B
+       low pulse passes, but still passes 0.25 ps short of it and fails 0.5 ps short, a listed miss.
    * - 21
      - Full constraint tables in CI would take it past 140 minutes on 2 cores.
      - high

@@ -182,3 +182,12 @@ def test_plain_meas_decks_find_the_written_preset_pulse_within_a_quarter_picosec
     assert directions == ["rise"]
     assert at.passed, at.reason
     assert not short.passed
+
+
+def test_plain_meas_decks_pass_at_the_written_release_of_set_against_reset_and_fail_a_picosecond_short(runs, kit):
+    # the clear wins where SET_B is released first, so Q falls at SET_B's edge
+    directions, at, short = judged_at_written("sg13g2_sdfbbp_1", "SET_B_non_seq_setup_rising_RESET_B_rise_constraint",
+                                              "CLK1", "Q", 1e-12, runs, kit)
+    assert directions == ["fall"]
+    assert at.passed, at.reason
+    assert not short.passed

@@ -68,9 +68,11 @@ The non-sequential checks of `sg13g2_sdfbbp_1` place the release of SET_B agains
 
 The constraint tables of each cell and corner are a committed fragment of their own, `liberty/constraints/CORNER/CELL.lib`, and the merge folds them into the pins of the cell's group. They carry the sources digest like every generated file, and the merge refuses one that is stale, garbled, of another cell or of a pin that the cell does not have. The ageing of a constraint is the aged value less the fresh one in ps at each point, never a ratio, since a hold of -300 ps that ages to -270 ps has grown by 30 ps. `liberty/derate_aged10y.csv` gives its least, median and greatest per constraint and state beside the ratios of the delays, and `reports/constraints.md` gives the same for the group without `when`, with each table's median error against the kit's own.
 
-A build of the two cells from a run store that held their delay runs but no constraint run, `build --cells sg13g2_dfrbp_2 sg13g2_slgcp_1` at 24e1f27 on six cores, ran 9088 constraint decks in 14675 s of processor time and 2552 s of wall time by its benchmark lines, and wrote the committed constraint fragments again byte for byte. In the `make` that wrote the committed fragments, the setup, hold, recovery and removal of `sg13g2_dfrbp_2` lay within a median magnitude of 3.3 to 16.0 ps of the kit's tables, and those of `sg13g2_slgcp_1` within 10.3 to 42.9 ps, by `reports/constraints.md`. The pulse widths differ by about a nanosecond at the median, because the kit's value at each slower slew lies close to the full-swing time of the pin's own edge (0.852 ns against 0.861 ns at a 0.516 ns slew, 4.138 ns against 4.179 ns at 2.507 ns), while ours is the narrowest pulse that still does what a 2 ns pulse does, which at those slews never reaches the rail. Ten years of `toggle` moved the flip-flop's constraints by -13.2 to +15.1 ps. The clock gate's SCE checks moved the most: its falling SCE setup grew by +93 to +1150 ps and its falling SCE hold fell by as much, because XP2, the PMOS on SCE in series with the one on GATE, stays stressed under `toggle` and takes the static shift of 367 mV by `liberty/stress.csv`, so the pull-up that lets the enable latch see SCE fall is slow. The falling GATE setup, through the same pull-up, grew by +57 to +94 ps.
+The committed libraries come from a `make libraries` at 4f6a6cf whose run store held the constraint runs of the four cells added here, the stress profiles and the delay runs of `sg13g2_dfrbp_2` from a `make` stopped after that cell, and no other run. By its benchmark lines the whole build ran 12584 decks in 42385 s of processor time and 6000 s of wall time on eight cores, of which the constraint stages of `sg13g2_dfrbp_2` and `sg13g2_slgcp_1` ran 2527 and 4314 decks in 3607 s and 3274 s of processor time. The four cells' constraint runs came before it from the build's own `measure_cell` through the pool on the same eight cores, 16498 decks at `typ` and then 15128 more for `aged10y` and the states that the rule above added, in 25830 s of processor time. Every delay table, and every constraint value of the two earlier cells, came out as before.
 
-`make check` bisects the fastest-slew point of every constraint table and state of `sg13g2_dfrbp_2` and `sg13g2_slgcp_1` at both corners and requires each within 0.5 ps of its committed entry (`python -m twinagebench constraint-check`). `tests/test_constraint_run.py` checks that a flip-flop setup, a clock-gate hold, the setup of D and the recovery of RESET_B of both latches, the setup of SCE of `sg13g2_sdfrbpq_1` capturing either level, and the non-sequential setup and hold of SET_B to RESET_B of `sg13g2_sdfbbp_1` straddle their brackets at the fastest point, that the clock gate's enable latch passes at its safe end, and that tightening the pass test to 5% moves the setup of D of `sg13g2_dfrbp_2` and runs new decks for the steps where the searches part. It also runs the second simulation: plain decks whose crossings and levels come from ngspice's own `.meas`, judged by the same pass test, pass at the written setup of D of `sg13g2_dfrbp_2` and fail 1 ps short of it, and they pass at the written low pulse of SET_B of `sg13g2_sdfbbp_1` and fail 0.25 ps short of it. `signoff run` simulates each constraint at one grid point. It finds no input sequence that shows the high pulse of CLK on `sg13g2_slgcp_1` and says so in a note, so a second simulation with plain `.meas` decks stands in for that table too: the clock gate passes at its written high pulse with GATE high and fails 1 ps short of it.
+By `reports/constraints.md` of that build, the setup, hold, recovery, removal and non-sequential tables lie within a median magnitude of the kit's tables of 1.7 to 58.9 ps on `sg13g2_sdfrbpq_1`, 3.9 to 108.3 ps on `sg13g2_sdfbbp_1`, 4.6 to 29.7 ps on `sg13g2_dlhrq_1`, 2.1 to 16.4 ps on `sg13g2_dllrq_1`, 3.3 to 16.0 ps on `sg13g2_dfrbp_2` and 10.3 to 42.9 ps on `sg13g2_slgcp_1`. The pulse widths differ by about a nanosecond at the median, because the kit's value at each slower slew lies close to the full-swing time of the pin's own edge (0.852 ns against 0.861 ns at a 0.516 ns slew, 4.138 ns against 4.179 ns at 2.507 ns), while ours is the narrowest pulse that still does what a 2 ns pulse does, which at those slews never reaches the rail. Ten years of `toggle` moved the constraints of both latches and of `sg13g2_dfrbp_2` by -14.2 to +15.1 ps. The scan enable moves the most. Its falling setup grew by up to +1167 ps on `sg13g2_sdfbbp_1`, +1121 ps on `sg13g2_sdfrbpq_1` and +1150 ps on `sg13g2_slgcp_1`, and its falling hold fell by as much, because the PMOS on SCE (XP0 and XP6, XP0 and XP1, XP2) stay on under `toggle`, which holds SCE low, and take the static shift of 367 mV by `liberty/stress.csv`. The report's last section names them. The recovery and removal of RESET_B on `sg13g2_sdfbbp_1` moved by up to +146 and -138 ps, through its internal reset net, whose PMOS XP9 and XP18 are held on in the same way by `liberty/stress.csv`.
+
+`make check` bisects the fastest-slew point of every constraint table and state of `sg13g2_dfrbp_2` and `sg13g2_slgcp_1` at both corners and requires each within 0.5 ps of its committed entry (`python -m twinagebench constraint-check`). `tests/test_constraint_run.py` checks that a flip-flop setup, a clock-gate hold, the setup of D and the recovery of RESET_B of both latches, the setup of SCE of `sg13g2_sdfrbpq_1` capturing either level, and the non-sequential setup and hold of SET_B to RESET_B of `sg13g2_sdfbbp_1` straddle their brackets at the fastest point, that the clock gate's enable latch passes at its safe end, and that tightening the pass test to 5% moves the setup of D of `sg13g2_dfrbp_2` and runs new decks for the steps where the searches part. It also runs the second simulation: plain decks whose crossings and levels come from ngspice's own `.meas`, judged by the same pass test, pass at the written setup of D of `sg13g2_dfrbp_2` and fail 1 ps short of it, and they pass at the written non-sequential setup of SET_B to RESET_B of `sg13g2_sdfbbp_1` and fail 1 ps short of it. At its written low pulse of SET_B they pass, but they still pass 0.25 ps short of it and fail only 0.5 ps short, so the test that asks for 0.25 ps stands as a listed miss in `signoff/pending`. `signoff run` simulates each constraint at one grid point. It finds no input sequence that shows the high pulse of CLK on `sg13g2_slgcp_1` and says so in a note, so a second simulation with plain `.meas` decks stands in for that table too: the clock gate passes at its written high pulse with GATE high and fails 1 ps short of it.
 
 ## Results
 
