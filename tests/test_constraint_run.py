@@ -191,3 +191,12 @@ def test_plain_meas_decks_pass_at_the_written_release_of_set_against_reset_and_f
     assert directions == ["fall"]
     assert at.passed, at.reason
     assert not short.passed
+
+
+def test_plain_meas_decks_pass_at_the_written_reset_pulse_of_an_open_latch_and_fail_a_picosecond_short(runs, kit):
+    # signoff finds no input sequence that shows this pulse, so this second simulation stands in for it
+    directions, at, short = judged_at_written("sg13g2_dlhrq_1", "RESET_B_min_pulse_width_RESET_B_fall_constraint",
+                                              "D1_GATE1", "Q", 1e-12, runs, kit)
+    assert directions == ["fall", "rise"]
+    assert at.passed, at.reason
+    assert not short.passed

@@ -72,7 +72,7 @@ The committed libraries come from a `make libraries` at 4f6a6cf whose run store 
 
 By `reports/constraints.md` of that build, the setup, hold, recovery, removal and non-sequential tables lie within a median magnitude of the kit's tables of 1.7 to 58.9 ps on `sg13g2_sdfrbpq_1`, 3.9 to 108.3 ps on `sg13g2_sdfbbp_1`, 4.6 to 29.7 ps on `sg13g2_dlhrq_1`, 2.1 to 16.4 ps on `sg13g2_dllrq_1`, 3.3 to 16.0 ps on `sg13g2_dfrbp_2` and 10.3 to 42.9 ps on `sg13g2_slgcp_1`. The pulse widths differ by about a nanosecond at the median, because the kit's value at each slower slew lies close to the full-swing time of the pin's own edge (0.852 ns against 0.861 ns at a 0.516 ns slew, 4.138 ns against 4.179 ns at 2.507 ns), while ours is the narrowest pulse that still does what a 2 ns pulse does, which at those slews never reaches the rail. Ten years of `toggle` moved the constraints of both latches and of `sg13g2_dfrbp_2` by -14.2 to +15.1 ps. The scan enable moves the most. Its falling setup grew by up to +1167 ps on `sg13g2_sdfbbp_1`, +1121 ps on `sg13g2_sdfrbpq_1` and +1150 ps on `sg13g2_slgcp_1`, and its falling hold fell by as much, because the PMOS on SCE (XP0 and XP6, XP0 and XP1, XP2) stay on under `toggle`, which holds SCE low, and take the static shift of 367 mV by `liberty/stress.csv`. The report's last section names them. The recovery and removal of RESET_B on `sg13g2_sdfbbp_1` moved by up to +146 and -138 ps, through its internal reset net, whose PMOS XP9 and XP18 are held on in the same way by `liberty/stress.csv`.
 
-`make check` bisects the fastest-slew point of every constraint table and state of `sg13g2_dfrbp_2` and `sg13g2_slgcp_1` at both corners and requires each within 0.5 ps of its committed entry (`python -m twinagebench constraint-check`). `tests/test_constraint_run.py` checks that a flip-flop setup, a clock-gate hold, the setup of D and the recovery of RESET_B of both latches, the setup of SCE of `sg13g2_sdfrbpq_1` capturing either level, and the non-sequential setup and hold of SET_B to RESET_B of `sg13g2_sdfbbp_1` straddle their brackets at the fastest point, that the clock gate's enable latch passes at its safe end, and that tightening the pass test to 5% moves the setup of D of `sg13g2_dfrbp_2` and runs new decks for the steps where the searches part. It also runs the second simulation: plain decks whose crossings and levels come from ngspice's own `.meas`, judged by the same pass test, pass at the written setup of D of `sg13g2_dfrbp_2` and fail 1 ps short of it, and they pass at the written non-sequential setup of SET_B to RESET_B of `sg13g2_sdfbbp_1` and fail 1 ps short of it. At its written low pulse of SET_B they pass, but they still pass 0.25 ps short of it and fail only 0.5 ps short, so the test that asks for 0.25 ps stands as a listed miss in `signoff/pending`. `signoff run` simulates each constraint at one grid point. It finds no input sequence that shows the high pulse of CLK on `sg13g2_slgcp_1` and says so in a note, so a second simulation with plain `.meas` decks stands in for that table too: the clock gate passes at its written high pulse with GATE high and fails 1 ps short of it.
+`make check` bisects the fastest-slew point of every constraint table and state of `sg13g2_dfrbp_2` and `sg13g2_slgcp_1` at both corners and requires each within 0.5 ps of its committed entry (`python -m twinagebench constraint-check`). `tests/test_constraint_run.py` checks that a flip-flop setup, a clock-gate hold, the setup of D and the recovery of RESET_B of both latches, the setup of SCE of `sg13g2_sdfrbpq_1` capturing either level, and the non-sequential setup and hold of SET_B to RESET_B of `sg13g2_sdfbbp_1` straddle their brackets at the fastest point, that the clock gate's enable latch passes at its safe end, and that tightening the pass test to 5% moves the setup of D of `sg13g2_dfrbp_2` and runs new decks for the steps where the searches part. It also runs the second simulation: plain decks whose crossings and levels come from ngspice's own `.meas`, judged by the same pass test, pass at the written setup of D of `sg13g2_dfrbp_2` and fail 1 ps short of it, and they pass at the written non-sequential setup of SET_B to RESET_B of `sg13g2_sdfbbp_1` and fail 1 ps short of it. At its written low pulse of SET_B they pass, but they still pass 0.25 ps short of it and fail only 0.5 ps short, so the test that asks for 0.25 ps stands as a listed miss in `signoff/pending`. `signoff run` simulates each constraint at one grid point. It finds no input sequence that shows the high pulse of CLK on `sg13g2_slgcp_1` and says so in a note, so a second simulation with plain `.meas` decks stands in for that table too: the clock gate passes at its written high pulse with GATE high and fails 1 ps short of it. It does not simulate the non-sequential checks, nor the RESET_B pulse of a latch held open on D high, and the second simulation covers the non-sequential setup above and the open-latch RESET_B pulse of `sg13g2_dlhrq_1`, which passes at its written value and fails 1 ps short of it.
 
 ## Results
 
