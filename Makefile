@@ -1,7 +1,7 @@
 PYTHON := .venv/bin/python
 VENV := .venv/.installed
 
-.PHONY: all stress libraries reports check test stress-check sample constraint-check netlists paths signoff
+.PHONY: all stress libraries reports current check test stress-check sample constraint-check netlists paths signoff
 
 all: libraries reports
 
@@ -11,18 +11,22 @@ $(VENV): pyproject.toml
 	.venv/bin/pip install --quiet -e .
 	touch $@
 
+# each step runs only where the currency check finds its files stale
 stress: $(VENV)
-	$(PYTHON) -m twinagebench stress
+	$(PYTHON) -m twinagebench current liberty/stress.csv reports/stress_fractions.md || $(PYTHON) -m twinagebench stress
 
 libraries: $(VENV) stress
 	$(PYTHON) -m twinagebench build
 
 reports: libraries
-	$(PYTHON) -m twinagebench nbti-report
-	$(PYTHON) -m twinagebench drain-current-report
-	$(PYTHON) -m twinagebench paths --committed
-	$(PYTHON) -m twinagebench methods
-	$(PYTHON) -m twinagebench spread
+	$(PYTHON) -m twinagebench current reports/nbti.md || $(PYTHON) -m twinagebench nbti-report
+	$(PYTHON) -m twinagebench current reports/drain_current.md || $(PYTHON) -m twinagebench drain-current-report
+	$(PYTHON) -m twinagebench current reports/paths.md || $(PYTHON) -m twinagebench paths --committed
+	$(PYTHON) -m twinagebench current reports/methods.md reports/methods_sensitivities.csv || $(PYTHON) -m twinagebench methods
+	$(PYTHON) -m twinagebench current reports/spread.md || $(PYTHON) -m twinagebench spread
+
+current: $(VENV)
+	$(PYTHON) -m twinagebench current
 
 check: test stress-check sample constraint-check netlists paths signoff
 

@@ -470,3 +470,42 @@ once more. Its findings keep the plan review's numbers.
        computes each skew as the whole bracket's halvings do, so it writes the same decks, and
        ``tests/test_constraint_bisection.py`` shows it ending on the whole search's value. The count
        of runs per point is then bounded rather than fixed.
+
+Fifth round of the plan review
+------------------------------
+
+The built constraints were reviewed with decks written from scratch, a trial of the slow corner and the
+real design timed on the libraries. Its findings keep the plan review's numbers, and each is entered
+here with the part that builds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 30
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - A committed file was stale whenever any module of its generator's import closure changed. The
+       library's closure held the constraint code, so the constraints staled every delay table, and
+       on a machine with an empty run store the tables had to be simulated again (6681 decks, about
+       18 hours of processor time) to come out unchanged.
+     - high
+     - Each generated file carries a runs digest over the store keys of the decks it read and a
+       reading digest over the code from raw file to written file, which ``twinagebench/sources.py``
+       names for each kind of file. The currency check renders every deck without running it: the
+       delay decks from each cell's refinement history in ``liberty/grids.json``, the study decks from
+       their inputs and seeds, and each bisection from its written value, with the outcome each
+       trial gave. A stale file is named with the first deck or module that differs.
+     - ``tests/test_currency.py``: an empty run store with no ngspice on the path shows every
+       committed file current and runs no deck; a template that renders the same decks, and a
+       change to the pool, the store or the deck rendering, stale nothing; a change to the raw
+       reader stales every kind that reads raw files; a load moved in one cell's history changes
+       that cell's decks at both corners and no other cell's, and is named by its first deck; the
+       planned delay decks are those that a characterisation runs; replayed searches render the
+       trials of the searches they replay; a value moved one step either way renders other
+       trials; a written value is read as its step from just above it to just under 10 fs past it
+       and refused beyond; a missing, repeated or garbled digest line is refused with the file
+       named.

@@ -2,10 +2,11 @@ from pathlib import Path
 
 import pytest
 
-from twinagebench import TwinageError, arcs, build, capacitance, cells, characterise, netlist, pool, spice
+from twinagebench import TwinageError, arcs, build, capacitance, cells, characterise, delay_reports, netlist, pool, spice
 from twinagebench.kit import Kit, Subckt
 
 from conftest import refused, state
+from twinagebench.corners import built_corners, write_netlist
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -23,7 +24,7 @@ def test_charge_over_swing_gives_a_known_capacitor(tmp_path):
     entry = arcs.Cell("case_capacitor", ("A",), ("Y",), {"Y": "A"}, {}, ())
     subckt = kit.subckt(entry.name)
     cell = cells.ResolvedCell(entry, subckt, tuple(netlist.transistors(subckt)), {})
-    corner = characterise.corners()["typ"]
+    corner = built_corners()["typ"]
     header = kit.header("typ")
     job, windows = capacitance.capacitance_job("case", cell, "A", arcs.State(()), corner, header,
                                                {"Y": 1e-15}, CASES / "capacitance_plain.sp")
@@ -38,7 +39,7 @@ def test_charge_over_swing_gives_a_known_capacitor(tmp_path):
 def test_capacitance_of_a_failed_run_is_refused(tmp_path):
     job = spice.Job("failed", "* deck\n.end\n", ["capacitance.raw"])
     result = spice.Result(job, tmp_path, "ngspice exited with 1")
-    cell = characterise.arcs.cell("sg13g2_dfrbp_2")
+    cell = arcs.cell("sg13g2_dfrbp_2")
     with pytest.raises(spice.RunError, match="exited"):
         capacitance.measure_capacitance(result, cell, "CLK", [("rise", 0.0, 1e-9)], 1.2)
 
@@ -127,7 +128,7 @@ def test_the_report_gives_the_least_and_greatest_state_in_either_order(order):
     states = dict([("CLK0_D0_IQ0", {"rise": 0.00393, "fall": 0.004}),
                    ("CLK0_D1_IQ0", {"rise": 0.00444, "fall": 0.0038})][::order])
 
-    rise, fall = build.capacitance_spreads([spread_result(states, 0.00444)])
+    rise, fall = delay_reports.capacitance_spreads([spread_result(states, 0.00444)])
 
     assert (rise["least_state"], rise["greatest_state"]) == ("CLK0_D0_IQ0", "CLK0_D1_IQ0")
     assert (rise["least_ff"], rise["greatest_ff"]) == pytest.approx((3.93, 4.44))
@@ -138,15 +139,15 @@ def test_the_report_gives_the_least_and_greatest_state_in_either_order(order):
 def test_a_written_capacitance_below_the_greatest_state_is_refused():
     states = {"CLK0_D0_IQ0": {"rise": 0.00393, "fall": 0.004}, "CLK0_D1_IQ0": {"rise": 0.00444, "fall": 0.0038}}
 
-    refused(lambda: build.capacitance_spreads([spread_result(states, 0.00393)]), "RESET_B", "not the greatest")
+    refused(lambda: delay_reports.capacitance_spreads([spread_result(states, 0.00393)]), "RESET_B", "not the greatest")
 
 
 @pytest.mark.ngspice
 def test_a_switching_output_fails_the_capacitance_deck(tmp_path, kit, monkeypatch):
     # the logic check is passed over here, so that the deck's own check of the outputs is what refuses
-    corner = characterise.corners()["typ"]
+    corner = built_corners()["typ"]
     cell = cells.resolve(FLIP_FLOP.name, kit)
-    path = characterise.write_netlist(cell, corner, tmp_path / "netlist")
+    path = write_netlist(cell, corner, tmp_path / "netlist")
     monkeypatch.setattr(arcs, "check_capacitance_state", lambda cell, pin, found: found)
     job, windows = capacitance.capacitance_job("switching", cell, "CLK", state(D=1, IQ=0, RESET_B=1), corner,
                                                kit.header("typ"), {"Q": 1e-15, "Q_N": 1e-15}, path)

@@ -4,100 +4,55 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from twinagebench import build, characterise, devices, liberty, methods, pending, profiles, sources, spread
+from twinagebench import arcs, build, characterise, delay_reports, devices, fragments, liberty, methods, pending, profiles, sources, spread
 from twinagebench.constraints import check
 from twinagebench.kit import Kit
-from twinagebench.paths.comparison import report_digest
+from twinagebench.currency.check import Currency
+from twinagebench.currency.files import catalogue
+from twinagebench.corners import built_corners
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
-GENERATED = sorted((ROOT / "liberty").rglob("*.lib")) + [
-    ROOT / "liberty" / "derate_aged10y.csv",
-    ROOT / "reports" / "accuracy_centres.csv",
-    ROOT / "reports" / "derate_aged10y.md",
-    ROOT / "reports" / "accuracy_centres.md",
-    ROOT / "reports" / "state_spread.md",
-    ROOT / "reports" / "pin_capacitance.md",
-    ROOT / "reports" / "constraints.md",
-]
+GENERATED = list(catalogue())
 
 
 @pytest.fixture(scope="module")
-def library_sources():
-    return build.library_digest()
-
-
-def assert_current(path, digest):
-    assert path.is_file(), f"{path} is missing"
-    assert liberty.file_digest(path) == digest, f"{path.name} is stale: run make and commit what it writes"
+def currency():
+    return Currency()
 
 
 @pytest.mark.parametrize("path", GENERATED, ids=lambda path: path.relative_to(ROOT).as_posix())
-def test_committed_file_was_made_from_current_sources(path, library_sources):
-    assert_current(path, library_sources)
-
-
-def test_grids_were_made_from_current_sources(library_sources):
-    grids = json.loads(build.GRIDS.read_text())
-    assert grids["digest"] == library_sources
-
-
-def test_committed_nbti_report_was_made_from_current_sources():
-    assert_current(ROOT / "reports" / "nbti.md", sources.digest(sources.NBTI_REPORT))
-
-
-def test_committed_drain_current_report_was_made_from_current_sources_and_kit():
-    assert_current(ROOT / "reports" / "drain_current.md", devices.report_digest())
-
-
-@pytest.mark.parametrize("path", [profiles.STRESS, profiles.REPORT], ids=lambda path: path.name)
-def test_committed_stress_table_was_made_from_current_sources(path):
-    assert_current(path, profiles.stress_digest())
-
-
-def test_committed_methods_report_was_made_from_current_sources():
-    assert_current(methods.REPORT, methods.report_digest())
-
-
-def test_committed_spread_report_was_made_from_current_sources():
-    assert_current(spread.REPORT, spread.report_digest())
-
-
-@pytest.mark.parametrize("method", methods.METHODS)
-def test_committed_methods_histograms_were_made_from_current_sources(method):
-    from PIL import Image
-
-    path = methods.FIGURES / f"{method}.png"
+def test_committed_file_is_current(path, currency):
     assert path.is_file(), f"{path} is missing"
-    with Image.open(path) as image:
-        description = image.text.get("Description", "")
-    assert f"sources digest: {methods.report_digest()}" in description, f"{path.name} is stale: run make"
+    verdict = currency.verdict(path)
+    assert verdict.current, f"{path.relative_to(ROOT)} is stale: {verdict.reason}; run make and commit what it writes"
 
 
-def test_committed_paths_report_was_made_from_current_sources_and_libraries():
-    assert_current(ROOT / "reports" / "paths.md", report_digest(ROOT / "liberty"))
+@pytest.fixture(scope="module")
+def library_reading():
+    return sources.reading_digest("library", kit=Kit())
 
 
-def test_merged_libraries_equal_a_fresh_merge_of_the_committed_fragments(library_sources):
+def test_merged_libraries_equal_a_fresh_merge_of_the_committed_fragments(library_reading):
     kit = Kit()
     grids = json.loads(build.GRIDS.read_text())["cells"]
-    for corner in characterise.corners().values():
-        fragments = sorted((build.liberty.COMMITTED / "cells" / corner.name).glob("*.lib"))
+    for corner in built_corners().values():
+        cell_paths = sorted((build.liberty.COMMITTED / "cells" / corner.name).glob("*.lib"))
         assert fragments, f"no committed fragment at {corner.name}"
-        results = [{"cell": path.stem, "indexes": grids[path.stem]["indexes"]} for path in fragments]
-        text = build.merge_corner(corner, fragments, kit.header("typ"), build.FULL_COMMAND, library_sources, results,
+        results = [{"cell": path.stem, "indexes": grids[path.stem]["indexes"]} for path in cell_paths]
+        text = fragments.merge_corner(corner, cell_paths, kit.header("typ"), build.FULL_COMMAND, library_reading, results,
                                   build.constraints.fragment_paths(build.liberty.COMMITTED, corner.name))
-        committed = build.merged_path(build.liberty.COMMITTED, corner)
+        committed = fragments.merged_path(build.liberty.COMMITTED, corner)
         assert committed.read_text() == text, f"{committed.name} differs from a merge of the committed fragments"
 
 
 @pytest.mark.parametrize("name", ["sg13g2_sdfrbpq_1", "sg13g2_sdfbbp_1", "sg13g2_dlhrq_1", "sg13g2_dllrq_1"])
-def test_a_missing_or_garbled_fragment_of_a_scan_flop_or_latch_fails_the_merge(name, tmp_path, library_sources):
+def test_a_missing_or_garbled_fragment_of_a_scan_flop_or_latch_fails_the_merge(name, tmp_path, library_reading):
     kit = Kit()
-    corner = characterise.corners()["typ"]
+    corner = built_corners()["typ"]
     grids = json.loads(build.GRIDS.read_text())["cells"]
-    fragments = sorted((build.liberty.COMMITTED / "cells" / corner.name).glob("*.lib"))
-    results = [{"cell": path.stem, "indexes": grids[path.stem]["indexes"]} for path in fragments]
+    cell_paths = sorted((build.liberty.COMMITTED / "cells" / corner.name).glob("*.lib"))
+    results = [{"cell": path.stem, "indexes": grids[path.stem]["indexes"]} for path in cell_paths]
     timing = build.constraints.fragment_paths(build.liberty.COMMITTED, corner.name)
     own = build.liberty.COMMITTED / "constraints" / corner.name / f"{name}.lib"
     assert own in timing
@@ -109,9 +64,8 @@ def test_a_missing_or_garbled_fragment_of_a_scan_flop_or_latch_fails_the_merge(n
         if text is not None:
             path.write_text(text)
         paths = [path if found == own else found for found in timing]
-        # a missing path fails as the file system's error, before the merge reads any fragment
-        with pytest.raises((build.liberty.LibertyError, OSError), match="constraint fragment|No such file"):
-            build.merge_corner(corner, fragments, kit.header("typ"), build.FULL_COMMAND, library_sources, results,
+        with pytest.raises(build.liberty.LibertyError, match="constraint fragment"):
+            fragments.merge_corner(corner, cell_paths, kit.header("typ"), build.FULL_COMMAND, library_reading, results,
                                paths)
 
 
@@ -119,7 +73,7 @@ def test_every_kit_constraint_table_of_a_measured_cell_is_committed_or_left_out(
     kit = Kit()
     listed = {key for key, _, _ in pending.rows(pending.read(pending.PENDING))}
     for name in build.constraints.CELLS:
-        for corner in characterise.corners():
+        for corner in built_corners():
             path = build.liberty.COMMITTED / "constraints" / corner / f"{name}.lib"
             committed = check.committed_values(path)
             for table in kit.constraint_tables(name):
@@ -129,22 +83,22 @@ def test_every_kit_constraint_table_of_a_measured_cell_is_committed_or_left_out(
 
 
 def test_every_committed_interval_centre_is_within_the_bound():
-    _, rows = build.read_centres(build.CENTRES)
-    misses = build.centre_misses(rows)
+    _, rows = delay_reports.read_centres(delay_reports.CENTRES)
+    misses = delay_reports.centre_misses(rows)
     assert not misses, "interval centres over the bound: " + "; ".join(
         f"{row['cell']} {row['corner']} {row['arc']} {row['table']} at {row['slew_ns']} ns, {row['load_pf']} pF"
         for row in misses)
 
 
 def test_every_state_and_table_of_every_committed_fragment_has_its_worst_centre():
-    _, rows = build.read_centres(build.CENTRES)
+    _, rows = delay_reports.read_centres(delay_reports.CENTRES)
     grids = json.loads(build.GRIDS.read_text())["cells"]
     fragments = sorted(build.liberty.COMMITTED.glob("cells/*/*.lib")) + sorted(
         build.liberty.COMMITTED.glob("helper/cells/*/*.lib"))
     assert fragments, "no committed fragment"
     for path in fragments:
         corner = path.parent.name
-        for arc in characterise.arcs.cell(path.stem).arcs:
+        for arc in arcs.cell(path.stem).arcs:
             index = grids[path.stem]["indexes"][arc.pin]
             centres = (len(index["index_1"]) - 1) * (len(index["index_2"]) - 1)
             for state in arc.states:
@@ -158,37 +112,37 @@ def test_every_state_and_table_of_every_committed_fragment_has_its_worst_centre(
 
 def test_centre_bound_is_five_percent_or_two_picoseconds():
     row = {"measured_ps": 100.0, "interpolated_ps": 105.0}
-    assert not build.centre_misses([row])
-    assert build.centre_misses([dict(row, interpolated_ps=105.001)])
+    assert not delay_reports.centre_misses([row])
+    assert delay_reports.centre_misses([dict(row, interpolated_ps=105.001)])
     small = {"measured_ps": 20.0, "interpolated_ps": 22.0}
-    assert not build.centre_misses([small])
-    assert build.centre_misses([dict(small, interpolated_ps=17.999)])
+    assert not delay_reports.centre_misses([small])
+    assert delay_reports.centre_misses([dict(small, interpolated_ps=17.999)])
 
 
 @pytest.mark.parametrize("name, words", [
     ("centres_garbled.csv", "row 2 cannot be read"),
     ("centres_text_count.csv", "row 2 cannot be read"),
     ("centres_zero_count.csv", "stands for no centre"),
-    ("centres_no_digest.csv", "no sources digest"),
+    ("centres_no_digest.csv", "carries no runs digest"),
     ("centres_missing_column.csv", "columns are"),
     ("centres_no_row.csv", "holds no row"),
 ])
 def test_garbled_centre_file_fails(name, words):
-    with pytest.raises(build.BuildError, match=words):
-        build.read_centres(CASES / name)
+    with pytest.raises(delay_reports.ReportError, match=words):
+        delay_reports.read_centres(CASES / name)
 
 
 def test_empty_centre_file_fails(tmp_path):
     path = tmp_path / "accuracy_centres.csv"
     path.write_text("")
 
-    with pytest.raises(build.BuildError):
-        build.read_centres(path)
+    with pytest.raises(delay_reports.ReportError):
+        delay_reports.read_centres(path)
 
 
 def test_missing_centre_file_fails(tmp_path):
-    with pytest.raises(build.BuildError, match="missing"):
-        build.read_centres(tmp_path / "accuracy_centres.csv")
+    with pytest.raises(delay_reports.ReportError, match="missing"):
+        delay_reports.read_centres(tmp_path / "accuracy_centres.csv")
 
 
 def test_every_listed_miss_names_a_test():
@@ -208,11 +162,11 @@ def committed_arcs(path):
 
 def test_every_arc_absent_from_a_committed_fragment_is_listed_as_left_out_and_no_other():
     absent = set()
-    for corner in characterise.corners():
-        for name in characterise.arcs.LIBRARY_CELLS:
+    for corner in built_corners():
+        for name in arcs.LIBRARY_CELLS:
             path = liberty.COMMITTED / "cells" / corner / f"{name}.lib"
             present = committed_arcs(path) if path.is_file() else set()
-            absent |= {(name, corner, arc.name) for arc in characterise.arcs.cell(name).arcs
+            absent |= {(name, corner, arc.name) for arc in arcs.cell(name).arcs
                        if (arc.pin, arc.related_pin) not in present}
     listed = set(pending.left_out_arcs(pending.read(pending.PENDING)))
 

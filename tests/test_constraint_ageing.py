@@ -4,6 +4,7 @@ import pytest
 
 from twinagebench.constraints import ageing, check
 from twinagebench.constraints.groups import Constraint, Setting
+from twinagebench.stamp import Stamp
 
 from conftest import refused, state
 
@@ -71,7 +72,7 @@ def test_a_bisected_point_may_differ_from_its_entry_by_half_a_picosecond(tmp_pat
     for corner in ("typ", "aged10y"):
         path = tmp_path / "constraints" / corner / "sg13g2_dfrbp_2.lib"
         path.parent.mkdir(parents=True)
-        path.write_text("/* sources digest: x */\ncell (sg13g2_dfrbp_2) {\n  pin (D) {\n    timing () {\n"
+        path.write_text("/* runs digest: x */\ncell (sg13g2_dfrbp_2) {\n  pin (D) {\n    timing () {\n"
                         '      related_pin : "CLK";\n      timing_type : setup_rising;\n'
                         '      rise_constraint (CONSTRAINT_4x4) {\n        index_1 ("0.0186");\n'
                         '        index_2 ("0.0186");\n        values ( \\\n          "0.12" \\\n        );\n'
@@ -91,12 +92,12 @@ def test_the_report_gives_each_table_its_ageing_and_kit_error():
                       (0.1, 0.2), ((-0.300, -0.100),), (setting,))
     corners = {"typ": {setup.name: {"RESET_B1": [[0.110, 0.060]]}, hold.name: {"RESET_B1": [[-0.300, -0.090]]}},
                "aged10y": {setup.name: {"RESET_B1": [[0.114, 0.061]]}, hold.name: {"RESET_B1": [[-0.270, -0.091]]}}}
-    text, found = ageing.report([([setup, hold], corners, NS)], "pytest", "d" * 64)
+    text, found = ageing.report([([setup, hold], corners, NS)], "pytest", Stamp("d" * 64, "e" * 64, "f" * 64))
     assert ("| sg13g2_dfrbp_2 | D_setup_rising_CLK | rise_constraint | 1 | 60.0 | 110.0 | 61.0 | 114.0 | +1.00 | "
             "+2.50 | +4.00 | +10.0 | 10.0 |") in text
     assert "grows the most with age is sg13g2_dfrbp_2 D_hold_rising_CLK rise_constraint, by up to +30.00 ps" in text
     assert "falls the most is sg13g2_dfrbp_2 D_hold_rising_CLK rise_constraint, by -1.00 ps" in text
-    refused(lambda: ageing.report([([setup], {"typ": corners["typ"]}, NS)], "pytest", "d" * 64), "no constraint")
+    refused(lambda: ageing.report([([setup], {"typ": corners["typ"]}, NS)], "pytest", Stamp("d" * 64, "e" * 64, "f" * 64)), "no constraint")
 
 
 def test_the_derate_table_takes_each_constraint_in_ps_without_a_ratio():

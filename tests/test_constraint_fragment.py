@@ -7,7 +7,7 @@ import pytest
 from twinagebench import liberty
 from twinagebench.constraints import check, fragment
 from twinagebench.constraints.groups import Constraint, Setting
-from test_liberty import COMMAND, SOURCES, STALE, TEMPLATE, TYP, result
+from test_liberty import COMMAND, READING, STAMP, TEMPLATE, TYP, result
 
 from conftest import refused, resolved, state
 
@@ -23,8 +23,8 @@ TABLES = {SETUP.name: {"RESET_B1": [[0.12476, 0.05011], [0.28133, 0.19902]]},
           PULSE.name: {"D0_RESET_B1": [[0.14282, 0.61]], "D1_RESET_B1": [[0.08936, 0.64014]]}}
 
 
-def constraint_fragment(tmp_path, tables=TABLES, digest=SOURCES):
-    text = fragment.text("sg13g2_dfrbp_2", [PULSE, SETUP], tables, COMMAND, digest)
+def constraint_fragment(tmp_path, tables=TABLES, stamp=STAMP):
+    text = fragment.text("sg13g2_dfrbp_2", [PULSE, SETUP], tables, COMMAND, stamp, ["typ", "aged10y"])
     path = tmp_path / "constraints" / "typ" / "sg13g2_dfrbp_2.lib"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
@@ -34,7 +34,7 @@ def constraint_fragment(tmp_path, tables=TABLES, digest=SOURCES):
 def cell_fragment(tmp_path):
     path = tmp_path / "cells" / "typ" / "sg13g2_dfrbp_2.lib"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(liberty.fragment(resolved("sg13g2_dfrbp_2"), "typ", result(), COMMAND, SOURCES))
+    path.write_text(liberty.fragment(resolved("sg13g2_dfrbp_2"), "typ", result(), COMMAND, STAMP))
     return path
 
 
@@ -65,7 +65,7 @@ def test_a_fragment_writes_each_state_and_the_greatest(tmp_path):
 def test_the_merge_folds_the_constraints_into_their_pins(tmp_path, kit):
     header = kit.header("typ")
     templates = [TEMPLATE, header.templates["CONSTRAINT_4x4"], header.templates["mpw_CONSTRAINT_4x4"]]
-    text = liberty.merge(TYP, [cell_fragment(tmp_path)], header, COMMAND, SOURCES, templates,
+    text = liberty.merge(TYP, [cell_fragment(tmp_path)], header, COMMAND, READING, templates,
                          constraints={"sg13g2_dfrbp_2": constraint_fragment(tmp_path)})
     pin = text[text.index("pin (CLK)"):]
     assert pin.index("min_pulse_width") < pin.index("pin (D)")
@@ -84,10 +84,13 @@ def test_a_missing_or_garbled_constraint_fragment_fails_the_merge(tmp_path, kit)
     cells = [cell_fragment(tmp_path)]
 
     def merged(path):
-        return liberty.merge(TYP, cells, header, COMMAND, SOURCES, [TEMPLATE], constraints={"sg13g2_dfrbp_2": path})
+        return liberty.merge(TYP, cells, header, COMMAND, READING, [TEMPLATE], constraints={"sg13g2_dfrbp_2": path})
 
     refused(lambda: merged(tmp_path / "absent.lib"), "cannot be read")
-    refused(lambda: merged(constraint_fragment(tmp_path, digest=STALE)), "other sources")
+    unstamped = tmp_path / "unstamped.lib"
+    unstamped.write_text("\n".join(line for line in constraint_fragment(tmp_path).read_text().splitlines()
+                                   if "digest" not in line) + "\n")
+    refused(lambda: merged(unstamped), unstamped, "runs digest")
     good = constraint_fragment(tmp_path).read_text()
     for name, text in [("unbalanced", good.replace("  }\n}\n", "}\n")),
                        ("no pin", good.replace("pin (D)", "pin (SCD)")),
@@ -99,7 +102,7 @@ def test_a_missing_or_garbled_constraint_fragment_fails_the_merge(tmp_path, kit)
         refused(lambda: merged(path), "constraint fragment")
     alone = tmp_path / "alone.lib"
     alone.write_text(good)
-    refused(lambda: liberty.merge(TYP, cells, header, COMMAND, SOURCES, [TEMPLATE],
+    refused(lambda: liberty.merge(TYP, cells, header, COMMAND, READING, [TEMPLATE],
                                   constraints={"sg13g2_slgcp_1": alone}), "no cell fragment")
     refused(lambda: merged(CASES / "constraints_garbled.lib"), "constraint fragment")
 

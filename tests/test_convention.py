@@ -1,7 +1,8 @@
 import pytest
 from liberty.parser import parse_liberty
 
-from twinagebench import arcs, cells, characterise, liberty, pool
+from twinagebench import arcs, cells, characterise, liberty, pool, stimulus
+from twinagebench.corners import built_corners, write_netlist
 
 CELL = arcs.cell("sg13g2_dfrbp_2")
 ARC = CELL.arc("CLK", "Q")
@@ -36,7 +37,7 @@ def committed_cell_rise(slew, load):
 
 def clock_to_q_rise(kit, folder, untimed_load):
     """CLK to Q cell_rise (s) of one deck at the point, with Q_N at untimed_load (library units)."""
-    corner = characterise.corners()[CORNER]
+    corner = built_corners()[CORNER]
     header = kit.header("typ")
     cell = cells.resolve(CELL.name, kit)
     indexes = cell.committed_grid()["indexes"]
@@ -46,9 +47,9 @@ def clock_to_q_rise(kit, folder, untimed_load):
     # the phases are laid out for the grid's largest load, as in the build's decks
     loads = [LOAD * header.capacitance_scale]
     largest = indexes["Q"]["index_2"][-1] * header.capacitance_scale
-    netlist = characterise.write_netlist(cell, corner, folder / "netlist")
+    netlist = write_netlist(cell, corner, folder / "netlist")
     untimed = {"Q_N": untimed_load * header.capacitance_scale}
-    job, stim = characterise.edge_job(f"Q_N_{untimed_load:g}pF", cell, ARC, state, corner, SLEW * header.time_scale,
+    job, stim = stimulus.edge_job(f"Q_N_{untimed_load:g}pF", cell, ARC, state, corner, SLEW * header.time_scale,
                                       loads, untimed, header, netlist, largest=largest)
     result = pool.run(job, folder / "runs", kit)
     return characterise.measure_edge(result, ARC, stim, loads, header, corner.vdd)["cell_rise"][0]

@@ -3,15 +3,16 @@ from pathlib import Path
 
 import pytest
 
-from twinagebench import TwinageError, build, liberty, sources
-from twinagebench.paths import comparison
+from twinagebench import TwinageError, cells, netlist, pool, sources, store
+from twinagebench.corners import built_corners
 from twinagebench.kit import Kit
+from twinagebench.spice import Job
 
 ROOT = Path(__file__).resolve().parent.parent
-FRAGMENT = ROOT / "liberty" / "cells" / "typ" / "sg13g2_dlhrq_1.lib"
 COPIED = ("libs.tech/ngspice/.spiceinit", "libs.tech/ngspice/models", "libs.tech/ngspice/osdi",
           "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice", "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef",
           "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib")
+NGSPICE = shutil.which("ngspice")
 
 
 @pytest.fixture
@@ -34,39 +35,55 @@ def edited(path, old, new):
     path.write_text(text.replace(old, new, 1))
 
 
-def test_an_unchanged_copy_of_the_kit_leaves_the_committed_fragments_current(copied):
-    assert build.library_digest(kit=Kit(copied)) == liberty.file_digest(FRAGMENT)
+def key_of(kit, folder):
+    cell = cells.resolve("sg13g2_dlhrq_1", kit)
+    path = netlist.write(cell, "typ", None, folder=folder)
+    job = Job("case", ".include sg13g2_dlhrq_1.sp\n", [], [path])
+    return store.key(job, "0" * 64, kit)
 
 
-def test_a_changed_model_line_makes_the_committed_fragments_stale(copied):
+def test_an_unchanged_copy_of_the_kit_reads_and_runs_as_the_kit(copied, kit, tmp_path):
+    assert sources.reading_digest("delay", kit=Kit(copied)) == sources.reading_digest("delay", kit=kit)
+    assert pool.setup_digest(Kit(copied), NGSPICE) == pool.setup_digest(kit, NGSPICE)
+    assert key_of(Kit(copied), tmp_path / "copied") == key_of(kit, tmp_path / "installed")
+
+
+def test_a_changed_model_line_changes_the_simulator_setup(copied, kit):
     edited(copied / "libs.tech/ngspice/models/sg13g2_moslv_parm.lib", "toxovdo       =  2e-09",
            "toxovdo       =  2.1e-09")
 
-    assert build.library_digest(kit=Kit(copied)) != liberty.file_digest(FRAGMENT)
+    assert pool.setup_digest(Kit(copied), NGSPICE) != pool.setup_digest(kit, NGSPICE)
+    assert sources.reading_digest("delay", kit=Kit(copied)) == sources.reading_digest("delay", kit=kit)
 
 
-def test_a_changed_cell_netlist_makes_the_committed_fragments_stale(copied):
-    edited(copied / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice", "w=420.00n", "w=430.00n")
+def test_a_changed_cell_netlist_changes_the_key_of_its_decks(copied, kit, tmp_path):
+    path = copied / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    text = path.read_text()
+    start = text.index(".subckt sg13g2_dlhrq_1")
+    width = text.index("w=", start)
+    path.write_text(text[:width] + "w=1" + text[width + 2:])
 
-    assert build.library_digest(kit=Kit(copied)) != liberty.file_digest(FRAGMENT)
-
-
-def test_the_kit_digest_ignores_where_the_kit_is_installed(copied, kit):
-    assert sources.kit_digest(Kit(copied)) == sources.kit_digest(kit)
-
-
-def test_a_kit_without_its_cell_netlists_cannot_be_digested(copied):
-    (copied / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice").unlink()
-
-    with pytest.raises(TwinageError, match="sg13g2_stdcell.spice"):
-        sources.kit_digest(Kit(copied))
+    assert key_of(Kit(copied), tmp_path / "copied") != key_of(kit, tmp_path / "installed")
 
 
-def test_a_changed_model_line_makes_the_paths_report_stale(copied):
-    report = ROOT / "reports" / "paths.md"
-    assert comparison.report_digest(ROOT / "liberty", kit=Kit(copied)) == liberty.file_digest(report)
+@pytest.mark.parametrize("relative, old, new", [
+    ("libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef", "SIZE", "SIZE  "),
+    ("libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib", "slew_derate_from_library",
+     "slew_derate_from_library "),
+])
+def test_a_changed_kit_header_or_lef_changes_the_reading_digest(copied, kit, relative, old, new):
+    edited(copied / relative, old, new)
 
-    edited(copied / "libs.tech/ngspice/models/sg13g2_moslv_parm.lib", "toxovdo       =  2e-09",
-           "toxovdo       =  2.1e-09")
+    assert sources.reading_digest("delay", kit=Kit(copied)) != sources.reading_digest("delay", kit=kit)
+    assert sources.reading_digest("nbti", kit=Kit(copied)) == sources.reading_digest("nbti", kit=kit)
 
-    assert comparison.report_digest(ROOT / "liberty", kit=Kit(copied)) != liberty.file_digest(report)
+
+def test_a_kit_without_its_lef_cannot_be_read(copied):
+    (copied / "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef").unlink()
+
+    with pytest.raises(TwinageError, match="sg13g2_stdcell.lef"):
+        sources.reading_digest("delay", kit=Kit(copied))
+
+
+def test_the_corners_built_are_those_of_the_tt_process():
+    assert list(built_corners()) == ["typ", "aged10y"]

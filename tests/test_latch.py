@@ -7,9 +7,10 @@ from types import SimpleNamespace
 import numpy
 import pytest
 
-from twinagebench import arcs, cells, characterise, pool
+from twinagebench import arcs, cells, characterise, pool, stimulus
 from twinagebench.raw import read_raw
 from conftest import refused, state
+from twinagebench.corners import built_corners, write_netlist
 
 LATCH = arcs.cell("sg13g2_dlhrq_1")
 DATA_TO_Q = LATCH.arc("D", "Q")
@@ -49,15 +50,15 @@ def bypass_check(monkeypatch):
 
 def run_deck(kit, folder, cell, arc, side, load_index=0):
     """The arc's edge deck at the kit's second slew and one load of its index, run at the typical corner."""
-    corner = characterise.corners()["typ"]
+    corner = built_corners()["typ"]
     header = kit.header("typ")
     index = kit.cell_index(cell.name, arc.pin, arc.related_pin, arc.timing_type)
     slew = index.index_1[1] * header.time_scale
     loads = [index.index_2[load_index] * header.capacitance_scale]
     resolved = cells.resolve(cell.name, kit)
-    netlist = characterise.write_netlist(resolved, corner, folder / "netlist")
+    netlist = write_netlist(resolved, corner, folder / "netlist")
     untimed = {output: loads[0] for output in cell.untimed_outputs(arc.pin)}
-    job, stim = characterise.edge_job(f"{arc.name}_{side.name}", resolved, arc, side, corner, slew, loads, untimed,
+    job, stim = stimulus.edge_job(f"{arc.name}_{side.name}", resolved, arc, side, corner, slew, loads, untimed,
                                       header, netlist)
     result = pool.run(job, folder / "runs", kit).check()
     return SimpleNamespace(result=result, stim=stim, loads=loads, header=header, corner=corner,
@@ -175,8 +176,8 @@ def test_phase_that_starts_before_the_output_settles_fails(tmp_path, kit):
     # the same waveforms, timed from 1 ns after the writing edge while Q still climbs
     gate = run.stim.waveforms["GATE"].points
     writing = next(start for (start, first), (_, second) in zip(gate, gate[1:]) if second > first)
-    early = characterise.Phase(writing + 1e-9, run.stim.phases[0].end, "fall", "fall")
-    hurried = characterise.Stimulus(run.stim.waveforms, [early], run.stim.stop, run.stim.largest_load)
+    early = stimulus.Phase(writing + 1e-9, run.stim.phases[0].end, "fall", "fall")
+    hurried = stimulus.Stimulus(run.stim.waveforms, [early], run.stim.stop, run.stim.largest_load)
     refused(lambda: measured(run, arc, hurried), "not within", "high rail")
 
 
@@ -225,7 +226,7 @@ def test_the_release_waits_as_long_as_a_clear_for_the_largest_load(kit):
 
 
 def characteriser_stimulus(cell, arc, side, header):
-    return characterise.stimulus(cell, arc, side, 18.6e-12, 0.3e-12, header, 1.2)
+    return stimulus.stimulus(cell, arc, side, 18.6e-12, 0.3e-12, header, 1.2)
 
 
 @pytest.mark.ngspice

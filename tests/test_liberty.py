@@ -6,16 +6,18 @@ import numpy
 import pytest
 from liberty.parser import parse_liberty
 
-from twinagebench import arcs, liberty
-from twinagebench.characterise import Corner
+from twinagebench import arcs, liberty, stamp
+from twinagebench.corners import Corner
 from twinagebench.kit import Kit, Template
+from twinagebench.stamp import Stamp
 from conftest import refused, resolved
 
 CASES = Path(__file__).parent / "cases"
 CELL = "sg13g2_dfrbp_2"
 COMMAND = "pytest tests/test_liberty.py"
-SOURCES = "d" * 64
-STALE = "e" * 64
+STAMP = Stamp("d" * 64, "e" * 64, "f" * 64)
+OTHER = Stamp("a" * 64, "e" * 64, "f" * 64)
+READING = "c" * 64
 TYP = Corner("typ", 1.2, 25.0, False)
 TEMPLATE = Template("case_delay_2x2", "input_net_transition", "total_output_net_capacitance",
                     [0.02, 0.5], [0.001, 0.3])
@@ -114,42 +116,55 @@ def test_slowest_refuses_no_state():
     refused(lambda: liberty.slowest({}), "no state")
 
 
-# digests
+# stamps
 
-def test_file_digest_reads_what_fragment_wrote(tmp_path):
-    assert liberty.file_digest(write_fragment(tmp_path, SOURCES)) == SOURCES
+def test_the_stamp_reads_what_fragment_wrote(tmp_path):
+    assert stamp.read(write_fragment(tmp_path, STAMP)) == STAMP
 
 
-def test_file_digest_refuses_file_without_digest():
+def test_a_file_without_a_runs_digest_is_refused():
     path = CASES / "liberty_no_digest.lib"
 
-    refused(lambda: liberty.file_digest(path), path, "digest")
+    refused(lambda: stamp.read(path), path, "runs digest")
 
 
-def test_file_digest_refuses_missing_file(tmp_path):
-    refused(lambda: liberty.file_digest(tmp_path / "absent.lib"), tmp_path / "absent.lib")
+def test_a_missing_file_has_no_stamp(tmp_path):
+    refused(lambda: stamp.read(tmp_path / "absent.lib"), tmp_path / "absent.lib")
 
 
 # merge
 
-def test_merge_refuses_stale_fragment(tmp_path, header):
-    fresh = write_fragment(tmp_path / "fresh", SOURCES)
-    stale = write_fragment(tmp_path / "stale", STALE)
+def test_the_merged_stamp_follows_each_fragment(tmp_path, header):
+    first = write_fragment(tmp_path / "first", STAMP)
+    other = write_fragment(tmp_path / "other", OTHER)
 
-    message = refused(lambda: liberty.merge(TYP, [fresh, stale], header, COMMAND, SOURCES, [TEMPLATE]),
-                      stale, "other sources")
-    assert str(fresh) not in message
+    one = stamp.parse(liberty.merge(TYP, [first], header, COMMAND, READING, [TEMPLATE]), "one")
+    two = stamp.parse(liberty.merge(TYP, [other], header, COMMAND, READING, [TEMPLATE]), "two")
+
+    assert one.runs != two.runs
+    assert one.reading == two.reading
+    assert one.setup == two.setup == STAMP.setup
+    assert one == Stamp.derived(READING, [STAMP])
 
 
-def test_merge_refuses_fragment_without_digest(header):
+def test_merge_refuses_fragment_without_stamp(header):
     path = CASES / "liberty_no_digest.lib"
 
-    refused(lambda: liberty.merge(TYP, [path], header, COMMAND, SOURCES, [TEMPLATE]), path)
+    refused(lambda: liberty.merge(TYP, [path], header, COMMAND, READING, [TEMPLATE]), path, "runs digest")
+
+
+def test_merge_refuses_a_missing_constraint_fragment(tmp_path, header):
+    cell = write_fragment(tmp_path, STAMP)
+    missing = tmp_path / "constraints" / f"{CELL}.lib"
+
+    refused(lambda: liberty.constraint_templates([missing]), missing, "cannot be read")
+    refused(lambda: liberty.merge(TYP, [cell], header, COMMAND, READING, [TEMPLATE], constraints={CELL: missing}),
+            missing, "cannot be read")
 
 
 @pytest.fixture
 def merged(tmp_path, header):
-    text = liberty.merge(TYP, [write_fragment(tmp_path, SOURCES)], header, COMMAND, SOURCES, [TEMPLATE])
+    text = liberty.merge(TYP, [write_fragment(tmp_path, STAMP)], header, COMMAND, READING, [TEMPLATE])
     path = tmp_path / "merged.lib"
     path.write_text(text)
     return path
@@ -165,7 +180,7 @@ def test_merged_library_names_corner_and_sources(merged):
     library = parse_liberty(merged.read_text())
 
     assert str(library.args[0]) == "twinagebench_typ_1p20V_25C"
-    assert liberty.file_digest(merged) == SOURCES
+    assert stamp.read(merged) == Stamp.derived(READING, [STAMP])
     assert COMMAND in merged.read_text().splitlines()[0]
     template = named(library.get_groups("lu_table_template"), TEMPLATE.name)
     assert template.get_array("index_1").tolist() == [TEMPLATE.index_1]
@@ -384,8 +399,8 @@ def scan_result():
 def test_scan_flip_flop_fragment_states_its_storage_and_every_state(tmp_path, header):
     cell, found = scan_result()
     path = tmp_path / f"{cell.name}.lib"
-    path.write_text(liberty.fragment(resolved(cell.name), "typ", found, COMMAND, SOURCES))
-    library = parse_liberty(liberty.merge(TYP, [path], header, COMMAND, SOURCES, [TEMPLATE]))
+    path.write_text(liberty.fragment(resolved(cell.name), "typ", found, COMMAND, STAMP))
+    library = parse_liberty(liberty.merge(TYP, [path], header, COMMAND, READING, [TEMPLATE]))
     group = named(library.get_groups("cell"), cell.name)
 
     (storage,) = group.get_groups("ff")
@@ -434,12 +449,12 @@ def made_up_result(cell):
 
 def write_cell_fragment(folder, name):
     path = Path(folder) / f"{name}.lib"
-    path.write_text(liberty.fragment(resolved(name), "typ", made_up_result(arcs.cell(name)), COMMAND, SOURCES))
+    path.write_text(liberty.fragment(resolved(name), "typ", made_up_result(arcs.cell(name)), COMMAND, STAMP))
     return path
 
 
 def merged_cell(folder, header, name):
-    text = liberty.merge(TYP, [write_cell_fragment(folder, name)], header, COMMAND, SOURCES, [TEMPLATE])
+    text = liberty.merge(TYP, [write_cell_fragment(folder, name)], header, COMMAND, READING, [TEMPLATE])
     return named(parse_liberty(text).get_groups("cell"), name)
 
 
@@ -515,7 +530,7 @@ def test_clock_gate_fragment_names_its_pins_and_passing_states(tmp_path, header)
 def latch_library(tmp_path, header):
     fragments = [write_cell_fragment(tmp_path, name) for name in (*LATCHES, CLOCK_GATE)]
     path = tmp_path / "latches.lib"
-    path.write_text(liberty.merge(TYP, fragments, header, COMMAND, SOURCES, [TEMPLATE]))
+    path.write_text(liberty.merge(TYP, fragments, header, COMMAND, READING, [TEMPLATE]))
     return path
 
 
@@ -563,21 +578,21 @@ def timing_groups(text):
 @pytest.mark.parametrize("left_out, pin, related_pin, groups", [("RESET_B_to_Q", "Q", "RESET_B", 5),
                                                                 ("CLK_to_Q_N", "Q_N", "CLK", 1)])
 def test_a_left_out_arc_loses_every_timing_group_and_the_others_stay(left_out, pin, related_pin, groups):
-    whole = timing_groups(liberty.fragment(resolved(CELL), "typ", result(), COMMAND, SOURCES))
+    whole = timing_groups(liberty.fragment(resolved(CELL), "typ", result(), COMMAND, STAMP))
 
-    without = timing_groups(liberty.fragment(resolved(CELL), "typ", result(), COMMAND, SOURCES, left_out={left_out}))
+    without = timing_groups(liberty.fragment(resolved(CELL), "typ", result(), COMMAND, STAMP, left_out={left_out}))
 
     assert len([group for group in whole if group[:2] == (pin, related_pin)]) == groups
     assert without == [group for group in whole if group[:2] != (pin, related_pin)]
 
 
 def test_a_fragment_refuses_to_leave_out_an_arc_the_cell_lacks():
-    refused(lambda: liberty.fragment(resolved(CELL), "typ", result(), COMMAND, SOURCES, left_out={"D_to_Q"}),
+    refused(lambda: liberty.fragment(resolved(CELL), "typ", result(), COMMAND, STAMP, left_out={"D_to_Q"}),
             CELL, "D_to_Q")
 
 
 def test_a_fragment_refuses_to_leave_out_every_arc():
     every = {arc.name for arc in arcs.cell(CELL).arcs}
 
-    refused(lambda: liberty.fragment(resolved(CELL), "typ", result(), COMMAND, SOURCES, left_out=every),
+    refused(lambda: liberty.fragment(resolved(CELL), "typ", result(), COMMAND, STAMP, left_out=every),
             "every arc")

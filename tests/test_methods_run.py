@@ -1,8 +1,9 @@
 import pytest
 
-from twinagebench import characterise, methods, pool
+from twinagebench import methods, pool
 from twinagebench.methods import simulation
 from conftest import resolved
+from twinagebench.corners import built_corners
 
 
 def sensitivities(plans, kit, runs, corner):
@@ -16,7 +17,7 @@ def test_the_greatest_sensitivity_of_the_first_table_agrees_with_its_check_at_th
     # the study's own check, on the first table of the methods sample's cell
     monkeypatch.setattr(simulation, "NETLISTS", tmp_path / "netlist")
     cell = resolved(methods.SAMPLE_CELL)
-    fresh = characterise.corners()["typ"]
+    fresh = built_corners()["typ"]
     arc, state = next(methods.studied(cell))
     tables = {(arc.name, state.name)}
     pmos = [device for device, _, kind in cell.transistors if kind == "pmos"]

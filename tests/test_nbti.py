@@ -250,6 +250,8 @@ def test_missing_file():
         ("nbti_no_unit_ea.toml", "Ea has no unit"),
         ("nbti_no_source_e0.toml", "E0 has no source"),
         ("nbti_garbled.toml", "nbti_garbled.toml is not valid TOML"),
+        ("nbti_tox_in_metres.toml", r"tox has unit 'm' where the model expects 'nm' \(.*nbti_tox_in_metres.toml\)"),
+        ("nbti_garbled_unit_tox.toml", r"tox has unit 'nm;' where the model expects 'nm' \(.*nbti_garbled_unit_tox"),
     ],
 )
 def test_broken_files(case, name):
@@ -289,6 +291,21 @@ def test_document_shapes():
     blank["constants"]["Vt"]["source"] = "  "
     with pytest.raises(TwinageError, match="Vt has no source"):
         nbti.parse_constants(blank, "memory")
+
+
+@pytest.mark.parametrize("unit", (1e-9, ["nm"], "n m", " nm", "NM"))
+def test_garbled_unit(unit):
+    document = _document()
+    document["constants"]["tox"]["unit"] = unit
+    with pytest.raises(TwinageError, match=r"tox has unit .* where the model expects 'nm' \(constants.tox in memory\)"):
+        nbti.parse_constants(document, "memory")
+
+
+def test_committed_units():
+    constants = nbti.load_constants(ROOT / "data" / "nbti.toml")
+    assert set(nbti.UNITS) == {*nbti.CONSTANT_NAMES, *nbti.DEFAULT_NAMES}
+    for entry in (*constants.constants.values(), *constants.defaults.values()):
+        assert entry.unit == nbti.UNITS[entry.name]
 
 
 def test_unknown_constant(constants):
@@ -371,4 +388,8 @@ def test_report_figures(constants, tmp_path):
 def test_committed_report_is_current(constants, tmp_path):
     path = tmp_path / "nbti.md"
     nbti.write_report(path, COMMAND, constants)
-    assert (ROOT / "reports" / "nbti.md").read_text() == path.read_text()
+
+    # the committed report carries the stamp of the currency check where a new one carries the placeholder
+    def unstamped(text):
+        return [line for line in text.splitlines() if "digest:" not in line and "simulator setup:" not in line]
+    assert unstamped((ROOT / "reports" / "nbti.md").read_text()) == unstamped(path.read_text())

@@ -4,12 +4,13 @@ from pathlib import Path
 
 import pytest
 
-from twinagebench import TwinageError, cells, characterise, paths, spice
+from twinagebench import TwinageError, cells, paths, spice
 from twinagebench.kit import Kit
 from twinagebench.paths import comparison, simulation, synthesis, timing
 from twinagebench.paths.pipeline import (DATA_SEQUENCE, STAGES, STAGES_PER_KIND, Library, Pipeline, Stage,
                                          choose_stages, expected_edges, generate, library_paths,
                                          read_library, verilog)
+from twinagebench.corners import built_corners
 
 CASES = Path(__file__).parent / "cases"
 COMMITTED = Path(__file__).parent.parent / "liberty"
@@ -336,7 +337,7 @@ def test_mapped_stage_without_its_clock_gate_or_master_fails(tmp_path, stage_cel
 def test_stimulus_holds_every_enable_high(monkeypatch, stage_cells):
     corner_paths, helper_path = library_paths(COMMITTED)
     header = simulation._header(read_library(corner_paths["typ"]), read_library(helper_path))
-    corner = characterise.corners()["typ"]
+    corner = built_corners()["typ"]
     pipeline = stage_pipeline([LATCH_PAIR, GATED])
 
     waves, phases, stop = simulation.stimulus(header, corner.vdd, expected_edges(pipeline), ["en1"])
@@ -375,7 +376,7 @@ def test_error_just_past_the_limit_fails():
 
 def outcome(fresh, aged):
     """Rows of one endpoint at both corners, from (sta, simulated) pairs of each corner."""
-    corners = characterise.corners()
+    corners = built_corners()
     rows = [comparison.Row("typ", "out0", "rise", *fresh), comparison.Row("aged10y", "out0", "rise", *aged)]
     pipeline = Pipeline([FLOP], dict(STAGES), {}, [])
     return comparison.Outcome(pipeline, rows, comparison.twins(rows, corners), {}, {})
@@ -465,7 +466,7 @@ def test_netlist_without_an_endpoint_driver_fails_the_count(tmp_path, stage_cell
 def test_cell_left_out_of_one_library_still_maps_and_times(tmp_path, stage_cells, corner):
     folder = libraries_with_extra_cell(tmp_path / "liberty", corner)
     stages = other_stages()
-    for mapped_corner in characterise.corners():
+    for mapped_corner in built_corners():
         pipeline, mapped, chosen, helper = mapped_pipeline(tmp_path / mapped_corner, stage_cells, mapped_corner,
                                                            folder, stages)
         assert pipeline.left_out[OTHER] == [library_paths(folder)[0][

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from twinagebench import build, characterise, cli, pending
+from twinagebench import build, cli, fragments, pending, refinement
 from conftest import refused
 
 CASES = Path(__file__).parent / "cases"
@@ -76,12 +76,12 @@ def test_the_command_fails_on_an_accuracy_row_or_an_unread_list(name, code, caps
 
 def missed(measured, interpolated):
     return {"error": interpolated - measured, "measured": measured, "time_unit": 1e-9,
-            "limit": characterise.accuracy_limit(measured, 1e-9)}
+            "limit": refinement.accuracy_limit(measured, 1e-9)}
 
 
 @pytest.mark.parametrize("check", [missed(0.200, 0.2112), missed(0.020, 0.0176)])
 def test_the_build_writes_left_out_rows_that_the_list_takes(check):
-    row = build.left_out_row("sg13g2_dfrbp_2", "aged10y", "CLK_to_Q", check)
+    row = fragments.left_out_row("sg13g2_dfrbp_2", "aged10y", "CLK_to_Q", check)
 
     assert pending.accuracy_rows(row) == []
     assert pending.left_out_arcs(row) == [("sg13g2_dfrbp_2", "aged10y", "CLK_to_Q")]

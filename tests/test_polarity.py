@@ -2,6 +2,7 @@ import pytest
 
 from twinagebench import cells, characterise
 from twinagebench.kit import Kit
+from twinagebench.corners import built_corners, write_netlist
 
 SLEW = 0.0186
 LOAD = 0.001
@@ -10,11 +11,11 @@ LOAD = 0.001
 @pytest.mark.ngspice
 def test_aged_clock_to_q_is_slower_at_fast_clock(tmp_path):
     kit = Kit()
-    corners = characterise.corners()
+    corners = built_corners()
     cell = cells.resolve("sg13g2_dfrbp_2", kit)
     found = {}
     for name in ("typ", "aged10y"):
-        path = characterise.write_netlist(cell, corners[name], tmp_path / "netlist")
+        path = write_netlist(cell, corners[name], tmp_path / "netlist")
         found[name] = characterise.single_point(cell, "CLK_to_Q", name, SLEW, LOAD, path, tmp_path / "runs",
                                                 kit=kit)
 

@@ -1,7 +1,7 @@
 import pytest
 
-from twinagebench import arcs, characterise
-from twinagebench.characterise import CentreCheck
+from twinagebench import arcs, refinement
+from twinagebench.refinement import CentreCheck
 
 from conftest import refused
 
@@ -17,11 +17,11 @@ def check(measured, interpolated, slew_error=0.0, load_error=0.0, arc="CLK_to_Q_
 
 
 def test_bound_is_two_picoseconds_below_forty_and_five_percent_above():
-    assert characterise.accuracy_limit(0.020, NANOSECOND) == pytest.approx(0.002)
-    assert characterise.accuracy_limit(0.040, NANOSECOND) == pytest.approx(0.002)
-    assert characterise.accuracy_limit(0.100, NANOSECOND) == pytest.approx(0.005)
-    assert characterise.accuracy_limit(-0.100, NANOSECOND) == pytest.approx(0.005)
-    assert characterise.accuracy_limit(20e-12, 1.0) == pytest.approx(2e-12)
+    assert refinement.accuracy_limit(0.020, NANOSECOND) == pytest.approx(0.002)
+    assert refinement.accuracy_limit(0.040, NANOSECOND) == pytest.approx(0.002)
+    assert refinement.accuracy_limit(0.100, NANOSECOND) == pytest.approx(0.005)
+    assert refinement.accuracy_limit(-0.100, NANOSECOND) == pytest.approx(0.005)
+    assert refinement.accuracy_limit(20e-12, 1.0) == pytest.approx(2e-12)
 
 
 def test_centre_passes_just_inside_the_bound_and_fails_just_past_it():
@@ -44,7 +44,7 @@ def test_a_miss_is_put_down_to_the_axis_that_bends(slew_error, load_error, axes)
 
 
 def test_refinement_splits_only_the_failing_interval_of_its_own_output():
-    refined, changed = characterise.refine(INDEXES, [check(0.100, 0.110, 0.001, 0.004, intervals=(1, 0)),
+    refined, changed = refinement.refine(INDEXES, [check(0.100, 0.110, 0.001, 0.004, intervals=(1, 0)),
                                                      check(0.100, 0.101, arc="CLK_to_Q", intervals=(0, 1))], CELL)
 
     assert changed
@@ -54,7 +54,7 @@ def test_refinement_splits_only_the_failing_interval_of_its_own_output():
 
 
 def test_refinement_on_the_slew_axis_keeps_the_kit_points():
-    refined, _ = characterise.refine(INDEXES, [check(0.100, 0.110, 0.004, 0.001, intervals=(1, 0))], CELL)
+    refined, _ = refinement.refine(INDEXES, [check(0.100, 0.110, 0.004, 0.001, intervals=(1, 0))], CELL)
 
     assert refined["Q_N"][0] == pytest.approx([0.0186, 0.0966, 0.1353, 0.174])
     assert refined["Q_N"][1] == INDEXES["Q_N"][1]
@@ -70,14 +70,14 @@ def test_refinement_aims_at_half_the_bound():
 
 
 def test_centres_on_target_leave_the_grid_alone():
-    refined, changed = characterise.refine(INDEXES, [check(0.100, 0.1024)], CELL)
+    refined, changed = refinement.refine(INDEXES, [check(0.100, 0.1024)], CELL)
 
     assert not changed
     assert refined == INDEXES
 
 
 def test_a_centre_inside_the_bound_but_past_the_target_is_refined():
-    refined, changed = characterise.refine(INDEXES, [check(0.100, 0.104, 0.001, 0.004, intervals=(1, 0))], CELL)
+    refined, changed = refinement.refine(INDEXES, [check(0.100, 0.104, 0.001, 0.004, intervals=(1, 0))], CELL)
 
     assert changed
     assert refined["Q_N"][1] == pytest.approx([0.001, 0.0239, 0.0468, 0.078])
@@ -86,21 +86,21 @@ def test_a_centre_inside_the_bound_but_past_the_target_is_refined():
 @pytest.mark.parametrize("count, subset, expected", [(7, True, [0, 3, 5]), (9, True, [0, 4, 7]),
                                                      (7, False, [0, 1, 2, 3, 4, 5]), (2, True, [0])])
 def test_ci_checks_the_first_middle_and_last_interval(count, subset, expected):
-    assert characterise.chosen_intervals(list(range(count)), subset) == expected
+    assert refinement.chosen_intervals(list(range(count)), subset) == expected
 
 
 @pytest.mark.parametrize("count_1, count_2, expected", [(7, 7, {(0, 0), (3, 3), (5, 5)}),
                                                        (7, 2, {(0, 0), (3, 0), (5, 0)}),
                                                        (2, 9, {(0, 0), (0, 4), (0, 7)})])
 def test_ci_checks_each_chosen_interval_of_either_axis_once(count_1, count_2, expected):
-    assert characterise.chosen_pairs(list(range(count_1)), list(range(count_2)), True) == expected
-    assert len(characterise.chosen_pairs(list(range(count_1)), list(range(count_2)), False)) == \
+    assert refinement.chosen_pairs(list(range(count_1)), list(range(count_2)), True) == expected
+    assert len(refinement.chosen_pairs(list(range(count_1)), list(range(count_2)), False)) == \
         max(count_1 - 1, 1) * max(count_2 - 1, 1)
 
 
 def test_a_wide_miss_cuts_its_interval_into_more_parts():
     # missed by 8.8 times the target: bilinear error falls with the square of the interval, so three parts
-    refined, _ = characterise.refine(INDEXES, [check(0.100, 0.122, 0.001, 0.020, intervals=(1, 1))], CELL)
+    refined, _ = refinement.refine(INDEXES, [check(0.100, 0.122, 0.001, 0.020, intervals=(1, 1))], CELL)
 
     assert refined["Q_N"][1] == pytest.approx([0.001, 0.0468, 0.0572, 0.0676, 0.078])
 
@@ -110,19 +110,19 @@ def test_the_wider_miss_of_one_interval_sets_its_parts_in_either_order(order):
     checks = [check(0.100, 0.106, 0.001, 0.006, intervals=(1, 1)),
               check(0.100, 0.122, 0.001, 0.020, intervals=(1, 1))][::order]
 
-    refined, _ = characterise.refine(INDEXES, checks, CELL)
+    refined, _ = refinement.refine(INDEXES, checks, CELL)
 
     assert refined["Q_N"][1] == pytest.approx([0.001, 0.0468, 0.0572, 0.0676, 0.078])
 
 
 @pytest.mark.parametrize("interval, expected", [(0, None), (1, 2), (2, 3)])
 def test_an_interval_keeps_its_check_only_where_no_point_was_added_inside_it(interval, expected):
-    assert characterise.renumbered([0.0, 1.0, 2.0, 3.0], [0.0, 0.5, 1.0, 2.0, 3.0], interval) == expected
+    assert refinement.renumbered([0.0, 1.0, 2.0, 3.0], [0.0, 0.5, 1.0, 2.0, 3.0], interval) == expected
 
 
 def test_a_single_point_axis_keeps_its_one_interval_while_it_stays():
-    assert characterise.renumbered([0.5], [0.5], 0) == 0
-    assert characterise.renumbered([0.5], [0.25, 0.5], 0) is None
+    assert refinement.renumbered([0.5], [0.5], 0) == 0
+    assert refinement.renumbered([0.5], [0.25, 0.5], 0) is None
 
 
 def test_standing_checks_are_renumbered_and_the_cut_ones_dropped():
@@ -130,7 +130,7 @@ def test_standing_checks_are_renumbered_and_the_cut_ones_dropped():
     checks = [check(0.100, 0.110, intervals=(1, 0)), check(0.100, 0.101, intervals=(1, 1)),
               check(0.100, 0.101, arc="CLK_to_Q", intervals=(0, 1))]
 
-    kept, pairs = characterise.standing_checks(checks, INDEXES, refined, CELL)
+    kept, pairs = refinement.standing_checks(checks, INDEXES, refined, CELL)
 
     assert [(found.arc, found.interval_1, found.interval_2) for found in kept] == [("CLK_to_Q_N", 1, 2),
                                                                                   ("CLK_to_Q", 0, 1)]
@@ -143,4 +143,4 @@ def test_standing_checks_are_renumbered_and_the_cut_ones_dropped():
     ([0.0, 1.0, 2.0], [0.0, 1.5, 2.0], 0, "lost a point"),
 ])
 def test_a_garbled_renumbering_is_refused(old, new, interval, words):
-    refused(lambda: characterise.renumbered(old, new, interval), words)
+    refused(lambda: refinement.renumbered(old, new, interval), words)

@@ -4,12 +4,10 @@ from pathlib import Path
 
 import pytest
 
-from twinagebench import build, sources
-from twinagebench.paths.comparison import report_digest
+from twinagebench import sources
 from conftest import refused
 
 ROOT = sources.ROOT
-PATH_CHECK = sorted(path.name for path in (ROOT / "twinagebench" / "paths").glob("*.py"))
 MODULES = sorted((ROOT / "twinagebench").rglob("*.py"))
 
 
@@ -30,148 +28,57 @@ def append(path, text):
     path.write_text(path.read_text() + text)
 
 
-# what each output is made from
+# what each kind of file is read by
 
-@pytest.mark.parametrize("module", PATH_CHECK)
-def test_a_change_to_the_path_check_leaves_the_libraries_current(copy, module):
-    before = build.library_digest(copy)
-    paths_before = sources.digest(sources.PATHS_REPORT, copy)
-
-    append(copy / "twinagebench" / "paths" / module, "\n# one more comment line\n")
-
-    assert build.library_digest(copy) == before
-    assert sources.digest(sources.PATHS_REPORT, copy) != paths_before
+def test_every_listed_reading_module_exists():
+    for kind, modules in sources.READING.items():
+        found = sources.reading_files(kind)
+        for name in modules:
+            assert f"twinagebench/{name.replace('.', '/')}" in " ".join(found), f"{kind}: {name}"
 
 
-def test_a_new_study_module_leaves_the_libraries_current(copy):
-    before = build.library_digest(copy)
+def test_the_delay_tables_are_read_by_no_constraint_or_study_code():
+    found = sources.reading_files("delay")
 
-    (copy / "twinagebench" / "sizing.py").write_text("from . import arcs, nbti, profiles\n\nREADS = ()\n")
-
-    assert build.library_digest(copy) == before
-
-
-@pytest.mark.parametrize("changed", ["decks/edge.sp", "decks/capacitance.sp", "liberty/stress.csv",
-                                     "twinagebench/measure.py"])
-def test_a_change_to_what_a_measurement_reads_makes_the_libraries_stale(copy, changed):
-    before = build.library_digest(copy)
-
-    append(copy / changed, "\n* one more comment line\n" if changed.endswith(".sp") else "\n# one more line\n")
-
-    assert build.library_digest(copy) != before
+    assert "twinagebench/characterise.py" in found and "twinagebench/raw.py" in found
+    assert not [name for name in found if name.startswith(("twinagebench/constraints/", "twinagebench/methods/",
+                                                             "twinagebench/spread/", "twinagebench/paths/"))]
 
 
-# The libraries follow the stress table itself, so a new stress file goes stale first and the libraries after it.
-@pytest.mark.parametrize("changed", ["data/nbti.toml", "data/profiles.toml", "decks/profile.sp",
-                                     "twinagebench/profiles.py"])
-def test_a_change_to_the_stress_measurement_makes_the_stress_table_stale(copy, changed):
-    before = build.library_digest(copy)
-    stress_before = sources.digest(sources.STRESS_TABLE, copy)
+def test_the_constraint_code_reads_no_delay_table():
+    found = sources.reading_files("constraints")
 
-    append(copy / changed, "\n* one more comment line\n" if changed.endswith(".sp") else "\n# one more line\n")
-
-    assert sources.digest(sources.STRESS_TABLE, copy) != stress_before
-    assert build.library_digest(copy) == before
+    assert "twinagebench/constraints/bisection.py" in found
+    assert "twinagebench/characterise.py" not in found and "twinagebench/refinement.py" not in found
 
 
-def test_a_deck_template_of_the_path_check_leaves_the_libraries_current(copy):
-    before = build.library_digest(copy)
-
-    append(copy / "decks" / "pipeline.sp", "* one more comment line\n")
-
-    assert build.library_digest(copy) == before
-
-
-def test_the_library_is_made_from_the_modules_the_build_imports():
-    found = sources.files(sources.LIBRARY)
-
-    assert "twinagebench/characterise.py" in found
-    assert "decks/edge.sp" in found
-    assert not [name for name in found if name.startswith("twinagebench/paths/")]
-    assert "twinagebench/cli.py" not in found
+def test_a_data_file_of_a_reading_module_is_covered():
+    assert "data/nbti.toml" in sources.reading_files("nbti")
+    assert {"data/nbti.toml", "data/profiles.toml"} <= set(sources.reading_files("stress"))
+    assert "data/variation.toml" in sources.reading_files("spread")
+    assert {"synth/map.tcl", "sta/paths.tcl"} <= set(sources.reading_files("paths"))
 
 
-def test_the_paths_report_is_made_from_every_module_of_the_path_check():
-    found = sources.files(sources.PATHS_REPORT)
+def test_a_generated_data_file_is_read_without_its_comment_lines(tmp_path):
+    path = tmp_path / "table.csv"
+    path.write_text("# runs digest: 1\na,b\n1,2\n")
+    first = sources.rows_digest(path)
 
-    assert [name for name in found if name.startswith("twinagebench/paths/")] == [
-        f"twinagebench/paths/{module}" for module in PATH_CHECK]
-    assert {"decks/pipeline.sp", "synth/map.tcl", "sta/paths.tcl", "twinagebench/characterise.py"} <= set(found)
-
-
-def test_an_import_inside_a_function_counts(copy):
-    append(copy / "twinagebench" / "table.py", "\n\ndef later():\n    from . import paths\n    return paths\n")
-
-    found = sources.files(sources.LIBRARY, copy)
-
-    assert "twinagebench/paths/__init__.py" in found
-    assert "twinagebench/paths/timing.py" in found
+    path.write_text("# runs digest: 2\na,b\n1,2\n")
+    assert sources.rows_digest(path) == first
+    path.write_text("# runs digest: 2\na,b\n1,3\n")
+    assert sources.rows_digest(path) != first
 
 
-def test_the_paths_report_follows_the_timed_libraries(tmp_path):
-    shutil.copy(ROOT / "liberty" / "twinagebench_typ_1p20V_25C.lib", tmp_path)
-    before = report_digest(tmp_path)
+def test_the_kit_files_read_are_the_typical_header_and_the_lef(kit):
+    names = [name for name, _ in sources.reading_parts("delay", kit=kit) if name.startswith("kit ")]
 
-    append(tmp_path / "twinagebench_typ_1p20V_25C.lib", "/* one more comment */\n")
-
-    assert report_digest(tmp_path) != before
+    assert len(names) == 2 and any(name.endswith(".lef") for name in names)
+    assert any("typ_1p20V_25C" in name for name in names)
 
 
-# modules of a subpackage
-
-def project(root, modules):
-    """A package of its own in root, holding each module's text under its file name inside the package."""
-    for name, text in {"__init__.py": "class TwinageError(Exception):\n    pass\n", **modules}.items():
-        path = root / "twinagebench" / name
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(text)
-    return root
-
-
-def test_a_subpackage_follows_relative_imports_of_its_siblings(tmp_path):
-    project(tmp_path, {
-        "study/__init__.py": "from .first import run\n",
-        "study/first.py": "from . import second\n\n\ndef run():\n    from .third import later\n    return later\n",
-        "study/second.py": "READS = ('decks/second.sp',)\n",
-        "study/third.py": "later = 1\n",
-        "study/unused.py": "",
-    })
-    (tmp_path / "decks").mkdir()
-    (tmp_path / "decks" / "second.sp").write_text("* second\n")
-    closure = ["decks/second.sp", "twinagebench/__init__.py", "twinagebench/study/__init__.py",
-               "twinagebench/study/first.py", "twinagebench/study/second.py", "twinagebench/study/third.py"]
-
-    assert sources.files("study", tmp_path) == closure
-    assert sources.files("study.third", tmp_path) == closure
-
-
-def test_a_subpackage_module_follows_imports_of_the_parent_package(tmp_path):
-    project(tmp_path, {
-        "arcs.py": "from . import table\n",
-        "table.py": "",
-        "kit.py": "",
-        "spice.py": "",
-        "study/__init__.py": "from .. import TwinageError, arcs\nfrom ..kit import Kit\n",
-        "study/first.py": "import twinagebench.spice\n",
-    })
-
-    assert sources.files("study", tmp_path) == [
-        "twinagebench/__init__.py", "twinagebench/arcs.py", "twinagebench/kit.py", "twinagebench/study/__init__.py",
-        "twinagebench/table.py"]
-    assert "twinagebench/spice.py" in sources.files("study.first", tmp_path)
-
-
-def test_a_flat_module_that_imports_a_subpackage_module_counts_the_package(tmp_path):
-    project(tmp_path, {
-        "build.py": "from .study.first import run\n",
-        "study/__init__.py": "",
-        "study/first.py": "run = 1\n",
-        "study/second.py": "",
-    })
-
-    assert sources.files("build", tmp_path) == [
-        "twinagebench/__init__.py", "twinagebench/build.py", "twinagebench/study/__init__.py",
-        "twinagebench/study/first.py"]
+def test_an_unknown_kind_is_refused():
+    refused(lambda: sources.reading_files("nokit"), "nokit")
 
 
 # every file a module reads is declared
@@ -209,76 +116,46 @@ def test_every_deck_template_and_data_file_is_read_by_some_module():
 # refusals
 
 def test_a_declared_file_that_is_missing_is_refused(copy):
-    (copy / "decks" / "edge.sp").unlink()
+    (copy / "data" / "nbti.toml").unlink()
 
-    refused(lambda: sources.files(sources.LIBRARY, copy), "characterise", "decks/edge.sp", "missing")
+    refused(lambda: sources.reading_files("nbti", copy), "nbti", "data/nbti.toml", "missing")
 
 
 def test_reads_that_are_not_a_tuple_of_paths_are_refused(copy):
-    append(copy / "twinagebench" / "table.py", "\nREADS = ('decks/edge.sp', 3)\n")
+    append(copy / "twinagebench" / "table.py", "\nREADS = ('data/nbti.toml', 3)\n")
 
-    refused(lambda: sources.files(sources.LIBRARY, copy), "table.py", "READS")
+    refused(lambda: sources.reading_files("delay", copy), "table.py", "READS")
 
 
 def test_reads_that_are_not_a_literal_are_refused(copy):
-    append(copy / "twinagebench" / "table.py", "\nREADS = tuple(['decks/edge.sp'])\n")
+    append(copy / "twinagebench" / "table.py", "\nREADS = tuple(['data/nbti.toml'])\n")
 
-    refused(lambda: sources.files(sources.LIBRARY, copy), "table.py", "READS", "literal")
+    refused(lambda: sources.reading_files("delay", copy), "table.py", "READS", "literal")
 
 
 def test_a_module_that_cannot_be_parsed_is_refused(copy):
     append(copy / "twinagebench" / "table.py", "\ndef broken(:\n")
 
-    refused(lambda: sources.files(sources.LIBRARY, copy), "table", "parsed")
+    refused(lambda: sources.reading_files("delay", copy), "table", "parsed")
 
 
 def test_a_missing_module_is_refused(tmp_path):
     (tmp_path / "twinagebench").mkdir()
 
-    refused(lambda: sources.files(sources.LIBRARY, tmp_path), "module build", "cannot be read")
+    refused(lambda: sources.reading_files("nbti", tmp_path), "module nbti", "cannot be read")
 
 
-def test_a_subpackage_module_that_cannot_be_parsed_is_refused(tmp_path):
-    project(tmp_path, {"study/__init__.py": "from . import first\n", "study/first.py": "def broken(:\n"})
+def test_a_reading_digest_follows_a_module_and_no_unlisted_one(copy, kit):
+    before = sources.reading_digest("nbti", copy, kit)
 
-    refused(lambda: sources.files("study", tmp_path), "module study.first", "parsed")
-
-
-def test_a_relative_import_of_a_missing_module_is_refused(tmp_path):
-    project(tmp_path, {"study/__init__.py": "from .absent import run\n"})
-
-    refused(lambda: sources.files("study", tmp_path), "module study", "imports study.absent", "missing")
-
-
-def test_a_subpackage_without_its_init_is_refused(tmp_path):
-    project(tmp_path, {"study/first.py": ""})
-
-    refused(lambda: sources.files("study.first", tmp_path), "module study", "cannot be read")
-
-
-def test_a_relative_import_beyond_the_package_is_refused(tmp_path):
-    project(tmp_path, {"study/__init__.py": "from ... import arcs\n"})
-
-    refused(lambda: sources.files("study", tmp_path), "module study", "beyond")
-
-
-def test_digest_follows_content_and_name(tmp_path):
-    (tmp_path / "a.sp").write_text("* a\n")
-    (tmp_path / "b.sp").write_text("* a\n")
-
-    first = sources.digest_of(["a.sp"], tmp_path)
-
-    assert sources.digest_of(["b.sp"], tmp_path) != first
-    (tmp_path / "a.sp").write_text("* b\n")
-    assert sources.digest_of(["a.sp"], tmp_path) != first
-
-
-def test_digest_of_a_missing_file_is_refused(tmp_path):
-    refused(lambda: sources.digest_of(["absent.sp"], tmp_path), "absent.sp", "cannot be read")
+    append(copy / "twinagebench" / "arcs.py", "\n# one more comment line\n")
+    assert sources.reading_digest("nbti", copy, kit) == before
+    append(copy / "twinagebench" / "nbti.py", "\n# one more comment line\n")
+    assert sources.reading_digest("nbti", copy, kit) != before
 
 
 def test_files_are_relative_to_the_project(copy):
-    found = sources.files(sources.LIBRARY, copy)
+    found = sources.reading_files("delay", copy)
 
-    assert found == sources.files(sources.LIBRARY)
+    assert found == sources.reading_files("delay")
     assert all(not Path(name).is_absolute() for name in found)

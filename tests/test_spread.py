@@ -6,9 +6,10 @@ from pathlib import Path
 import numpy
 import pytest
 
-from twinagebench import characterise, spread
+from twinagebench import spread
 from twinagebench.kit import Kit
 from conftest import refused, resolved
+from twinagebench.corners import built_corners
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -148,7 +149,7 @@ def test_the_deck_loads_each_instance_as_the_decks_require():
     kit = Kit()
     cell = resolved("sg13g2_dfrbp_2")
     header = kit.header("typ")
-    job, _ = spread.sample_job(cell, spread.nominal(cell), "deck", Path("cell.sp"), characterise.corners()["typ"],
+    job, _ = spread.sample_job(cell, spread.nominal(cell), "deck", Path("cell.sp"), built_corners()["typ"],
                                header)
     grids = cell.committed_grid()["indexes"]
     farad = header.capacitance_scale

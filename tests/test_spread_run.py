@@ -1,8 +1,9 @@
 import pytest
 
-from twinagebench import characterise, spread
+from twinagebench import characterise, spread, stimulus
 from twinagebench.kit import Kit
 from conftest import resolved
+from twinagebench.corners import built_corners
 
 pytestmark = pytest.mark.ngspice
 
@@ -24,7 +25,7 @@ def test_a_length_offset_gives_the_delay_of_a_netlist_with_that_length(tmp_path)
     kit = Kit()
     header = kit.header("typ")
     cell = resolved(CELL)
-    corner = characterise.corners()["typ"]
+    corner = built_corners()["typ"]
 
     # 20 nm on the Q driver's PMOS, through the sample deck
     zero = spread.nominal(cell)
@@ -43,12 +44,12 @@ def test_a_length_offset_gives_the_delay_of_a_netlist_with_that_length(tmp_path)
     grid = cell.committed_grid()["indexes"]["Q"]
     farad = header.capacitance_scale
     load = grid["index_2"][spread.POINT] * farad
-    job, stimulus = characterise.edge_job("copy", cell, arc, arc.states[0], corner,
+    job, stim = stimulus.edge_job("copy", cell, arc, arc.states[0], corner,
                                           grid["index_1"][spread.POINT] * header.time_scale, [load],
                                           {"Q": grid["index_2"][0] * farad}, header, copy,
                                           largest=grid["index_2"][-1] * farad)
     (result,) = characterise.pool.run_all([job], tmp_path / "plain", kit, progress=False)
-    plain = characterise.measure_edge(result, arc, stimulus, [load], header, corner.vdd)["cell_rise"][0]
+    plain = characterise.measure_edge(result, arc, stim, [load], header, corner.vdd)["cell_rise"][0]
 
     assert found[0][key] - found[-1][key] > 2e-12, "20 nm on the Q driver should slow Q's rise by over 2 ps"
     assert found[0][key] == pytest.approx(plain, abs=spread.AGREEMENT)

@@ -2,12 +2,13 @@ import re
 
 import pytest
 
-from twinagebench import characterise, switch_level
+from twinagebench import switch_level
 from twinagebench.kit import Kit
 from twinagebench.spread import SpreadError, stages
 from twinagebench.spread.network import Stage
 from twinagebench.spread.readings import edge_equivalent, stage_worst, study_arcs
 from conftest import resolved
+from twinagebench.corners import built_corners
 
 
 def switch(device, kind, drain, gate, source):
@@ -125,7 +126,7 @@ def test_no_stage_and_no_conducting_chain_are_refused():
 
 def test_the_clock_to_q_rise_of_the_flip_flop_ends_in_its_output_driver():
     kit = Kit()
-    arcs = study_arcs(resolved("sg13g2_dfrbp_2"), kit.header("typ"), characterise.corners()["typ"].vdd)
+    arcs = study_arcs(resolved("sg13g2_dfrbp_2"), kit.header("typ"), built_corners()["typ"].vdd)
     rise = next(arc for arc in arcs if (arc.name, arc.edge) == ("CLK_to_Q", "cell_rise"))
     fall = next(arc for arc in arcs if (arc.name, arc.edge) == ("CLK_to_Q", "cell_fall"))
 

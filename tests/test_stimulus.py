@@ -3,8 +3,9 @@ from types import SimpleNamespace
 import numpy
 import pytest
 
-from twinagebench import TwinageError, arcs, cells, characterise
+from twinagebench import TwinageError, arcs, cells, characterise, stimulus
 from twinagebench.arcs import State
+from twinagebench.corners import Corner
 
 CELL = arcs.cell("sg13g2_dfrbp_2")
 SCAN_FLOP = arcs.cell("sg13g2_sdfrbpq_1")
@@ -15,7 +16,7 @@ CLOCK_GATE = arcs.cell("sg13g2_slgcp_1")
 SLEW = 18.6e-12
 LARGEST_LOAD = 0.6e-12
 VDD = 1.2
-TYP = characterise.Corner("typ", VDD, 25.0, False)
+TYP = Corner("typ", VDD, 25.0, False)
 
 
 @pytest.fixture(scope="module")
@@ -23,13 +24,13 @@ def header(kit):
     return kit.header("typ")
 
 
-def stimulus(header, pin, state=None):
+def stimulus_of(header, pin, state=None):
     arc = CELL.arc("CLK", pin)
-    return characterise.stimulus(CELL, arc, state or arc.states[0], SLEW, LARGEST_LOAD, header, VDD)
+    return stimulus.stimulus(CELL, arc, state or arc.states[0], SLEW, LARGEST_LOAD, header, VDD)
 
 
 def arc_stimulus(header, cell, arc, state):
-    return characterise.stimulus(cell, arc, state, SLEW, LARGEST_LOAD, header, VDD)
+    return stimulus.stimulus(cell, arc, state, SLEW, LARGEST_LOAD, header, VDD)
 
 
 def moves_inside(wave, phase):
@@ -71,13 +72,13 @@ def composed_loads(deck):
 # input waveforms and phases
 
 def test_full_swing_of_fastest_slew(header):
-    assert characterise.full_swing(SLEW, header, "rise") == pytest.approx(31e-12, rel=1e-9)
-    assert characterise.full_swing(SLEW, header, "fall") == pytest.approx(31e-12, rel=1e-9)
+    assert stimulus.full_swing(SLEW, header, "rise") == pytest.approx(31e-12, rel=1e-9)
+    assert stimulus.full_swing(SLEW, header, "fall") == pytest.approx(31e-12, rel=1e-9)
 
 
 @pytest.mark.parametrize("pin", ["Q", "Q_N"])
 def test_first_phase_after_reset_release_and_data(header, pin):
-    stim = stimulus(header, pin)
+    stim = stimulus_of(header, pin)
     first = stim.phases[0]
 
     reset = stim.waveforms["RESET_B"]
@@ -91,7 +92,7 @@ def test_first_phase_after_reset_release_and_data(header, pin):
 
 @pytest.mark.parametrize("pin", ["Q", "Q_N"])
 def test_phases_do_not_overlap(header, pin):
-    phases = stimulus(header, pin).phases
+    phases = stimulus_of(header, pin).phases
 
     assert len(phases) == 2
     for phase in phases:
@@ -102,7 +103,7 @@ def test_phases_do_not_overlap(header, pin):
 
 @pytest.mark.parametrize("pin", ["Q", "Q_N"])
 def test_only_the_clock_moves_inside_a_phase(header, pin):
-    stim = stimulus(header, pin)
+    stim = stimulus_of(header, pin)
 
     for phase in stim.phases:
         clock = [ramp for ramp in ramps(stim.waveforms["CLK"]) if phase.start <= ramp[0] < phase.end]
@@ -120,7 +121,7 @@ def test_only_the_clock_moves_inside_a_phase(header, pin):
     ("Q_N", ["fall", "rise"], [1, 0]),
 ])
 def test_output_edges_follow_the_data(header, pin, edges, data):
-    stim = stimulus(header, pin)
+    stim = stimulus_of(header, pin)
 
     assert [phase.output_direction for phase in stim.phases] == edges
     assert [level(stim.waveforms["D"], phase.start) for phase in stim.phases] == data
@@ -129,7 +130,7 @@ def test_output_edges_follow_the_data(header, pin, edges, data):
 
 def test_reset_active_is_refused(header):
     with pytest.raises(TwinageError, match="RESET_B"):
-        stimulus(header, "Q", State((("RESET_B", 0),)))
+        stimulus_of(header, "Q", State((("RESET_B", 0),)))
 
 
 SCAN_PATH = [side for side in SCAN_FLOP.arc("CLK", "Q").states if side.level("SCE") == 1]
@@ -295,7 +296,7 @@ def test_deck_sweeps_only_the_timed_output(kit, header, grids, pin, other, first
     arc = CELL.arc("CLK", pin)
     loads = [load * header.capacitance_scale for load in grids[pin].index_2[first_load:]]
 
-    job, _ = characterise.edge_job("case", cells.resolve(CELL.name, kit), arc, arc.states[0], TYP, SLEW, loads,
+    job, _ = stimulus.edge_job("case", cells.resolve(CELL.name, kit), arc, arc.states[0], TYP, SLEW, loads,
                                    smallest_loads(header, grids), header, "cell.sp")
 
     found = capacitors(job.deck)
@@ -317,4 +318,4 @@ def test_written_value_settles_at_the_largest_load_before_the_asynchronous_edge(
         stim = arc_stimulus(header, cell, arc, state)
         writing = ramps(stim.waveforms[clock])[0][0]
         following = min(ramp[0] for wave in stim.waveforms.values() for ramp in ramps(wave) if ramp[0] > writing)
-        assert following - writing >= characterise.phase_length(characterise.SIDE_RAMP, LARGEST_LOAD) - 1e-15
+        assert following - writing >= stimulus.phase_length(stimulus.SIDE_RAMP, LARGEST_LOAD) - 1e-15

@@ -1,8 +1,9 @@
 import pytest
 
-from twinagebench import arcs, cells, characterise, pool, spice
+from twinagebench import arcs, cells, characterise, pool, spice, stimulus
 from twinagebench.kit import Kit
 from twinagebench.raw import read_raw
+from twinagebench.corners import built_corners, write_netlist
 
 CELL = arcs.cell("sg13g2_sdfbbp_1")
 LEVELS = {"H": 1, "L": 0}
@@ -12,15 +13,15 @@ RAMP = 50e-12
 def both_active(kit, corner, folder, first):
     """Output levels once clear and preset are both held active, the pin named first going low first."""
     resolved = cells.resolve(CELL.name, kit)
-    netlist = characterise.write_netlist(resolved, corner, folder / "netlist")
-    waves = {pin: characterise.Waveform(1 if pin in CELL.asynchronous_pins() else 0, corner.vdd)
+    netlist = write_netlist(resolved, corner, folder / "netlist")
+    waves = {pin: stimulus.Waveform(1 if pin in CELL.asynchronous_pins() else 0, corner.vdd)
              for pin in CELL.inputs}
     second = "SET_B" if first == "RESET_B" else "RESET_B"
     waves[first].to(0, 0.5e-9, RAMP)
     waves[second].to(0, 1.5e-9, RAMP)
     deck = spice.render(
         "capacitance.sp",
-        **characterise._cell_fields(f"{CELL.name} clear and preset active", resolved, corner, netlist,
+        **stimulus.cell_fields(f"{CELL.name} clear and preset active", resolved, corner, netlist,
                                     "\n".join(f"V{pin} {pin} 0 PWL({wave.pwl()})" for pin, wave in waves.items()),
                                     [f"CLOAD_{output} {output} 0 1e-15" for output in CELL.outputs]),
         step="3e-12", stop="3e-9", vectors="v(q) v(q_n)")
@@ -38,7 +39,7 @@ def both_active(kit, corner, folder, first):
 @pytest.mark.ngspice
 @pytest.mark.parametrize("first", ["RESET_B", "SET_B"])
 def test_clear_and_preset_together_give_the_stored_levels_of_the_ff_group(tmp_path, first):
-    corner = characterise.corners()["typ"]
+    corner = built_corners()["typ"]
     found = both_active(Kit(), corner, tmp_path, first)
 
     expected = {"Q": LEVELS[CELL.storage["clear_preset_var1"]], "Q_N": LEVELS[CELL.storage["clear_preset_var2"]]}
@@ -60,7 +61,7 @@ def test_unselected_scan_data_pin_leaves_the_clear_arc_alone(tmp_path):
     slew, load = index.index_1[2], index.index_2[2]
     states = {scan: arcs.State(tuple(sorted({**dict(arc.states[0].levels), "SCD": scan}.items())))
               for scan in (0, 1)}
-    points = [characterise.Point("typ", arc, state, slew, [load]) for state in states.values()]
+    points = [stimulus.Point("typ", arc, state, slew, [load]) for state in states.values()]
 
     measured = characteriser.measure(points, {"Q": (index.index_1, index.index_2)}, "scan_data")
 

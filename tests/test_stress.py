@@ -3,11 +3,10 @@ from pathlib import Path
 
 import pytest
 
-from twinagebench import TwinageError, stress
+from twinagebench import stress
 from conftest import resolved
 
 CASES = Path(__file__).parent / "cases"
-CASE_DIGEST = "b1acee9b26a7ac00844f62b33b48fe50a2fc244493b20f2d39aa423ad9cf6815"
 
 
 def refused(call, text):
@@ -34,26 +33,11 @@ def test_a_row_with_a_garbled_period_is_refused():
     refused(lambda: stress.read_stress(CASES / "stress_period_text.csv"), "row 2")
 
 
-def test_a_stress_table_without_a_digest_is_refused():
-    with pytest.raises(TwinageError, match="carries no sources digest"):
-        stress.read_stress(CASES / "stress_no_digest.csv")
-
-
 def test_a_missing_stress_table_is_refused(tmp_path):
     refused(lambda: stress.read_stress(tmp_path / "stress.csv"), "is missing")
 
 
-def test_a_stale_stress_table_is_refused():
-    refused(lambda: stress.read_stress(CASES / "stress_dfrbp_2.csv", digest="0" * 64), "was made from other sources")
-
-
-# The case tables were not made from the current sources, so they carry a digest of their own.
-@pytest.fixture
-def case_digest(monkeypatch):
-    monkeypatch.setattr(stress, "stress_digest", lambda kit=None: CASE_DIGEST)
-
-
-def test_shifts_of_a_whole_cell(case_digest):
+def test_shifts_of_a_whole_cell():
     cell = resolved("sg13g2_dfrbp_2")
     rows = stress.read_stress(CASES / "stress_dfrbp_2.csv")
     found = stress.shifts(cell, path=CASES / "stress_dfrbp_2.csv")
@@ -67,9 +51,9 @@ def test_shifts_of_a_whole_cell(case_digest):
     ("stress_no_dfrbp_2.csv", "has no row of sg13g2_dfrbp_2 under profile toggle"),
     ("stress_dfrbp_2_nmos.csv", "names XN2, which is no PMOS of sg13g2_dfrbp_2"),
 ])
-def test_shifts_refuse_a_table_that_does_not_match_the_cell(case_digest, name, text):
+def test_shifts_refuse_a_table_that_does_not_match_the_cell(name, text):
     refused(lambda: stress.shifts(resolved("sg13g2_dfrbp_2"), path=CASES / name), text)
 
 
-def test_shifts_refuse_a_device_named_twice(case_digest):
+def test_shifts_refuse_a_device_named_twice():
     refused(lambda: stress.shifts(resolved("sg13g2_dfrbp_2"), path=CASES / "stress_dfrbp_2_twice.csv"), "XP1")

@@ -1,10 +1,14 @@
 import numpy
 
-from . import TwinageError, arcs, characterise, measure, pool, spice
-from .characterise import SETTLE_BASE, SIDE_RAMP, STEP_BASE, CharacteriseError, Waveform
+from . import TwinageError, arcs, measure, pool, spice
+from .stimulus import SETTLE_BASE, SIDE_RAMP, STEP_BASE, Waveform, cell_fields
 from .raw import read_raw
 
 READS = ("decks/capacitance.sp",)
+
+
+class CapacitanceError(TwinageError):
+    pass
 
 
 def capacitance_job(name, cell, pin, state, corner, header, smallest_loads, netlist_path):
@@ -39,7 +43,7 @@ def capacitance_job(name, cell, pin, state, corner, header, smallest_loads, netl
     capacitors = [f"CLOAD_{output} {output} 0 {smallest_loads[output]:.6e}" for output in entry.outputs]
     deck = spice.render(
         "capacitance.sp",
-        **characterise._cell_fields(f"{cell.name} {pin} capacitance {state.name} {corner.name}", cell, corner,
+        **cell_fields(f"{cell.name} {pin} capacitance {state.name} {corner.name}", cell, corner,
                                     netlist_path, "\n".join(sources), capacitors),
         step=f"{STEP_BASE:.3e}",
         stop=f"{start + 0.1e-9:.6e}",
@@ -51,7 +55,7 @@ def capacitance_job(name, cell, pin, state, corner, header, smallest_loads, netl
 def greatest_capacitance(states):
     """{edge: (value, state name)} of the greatest rise and fall over {state name: {edge: value}}."""
     if not states:
-        raise CharacteriseError("no capacitance state to take the greatest of")
+        raise CapacitanceError("no capacitance state to take the greatest of")
     found = {}
     for edge in ("rise", "fall"):
         name = max(states, key=lambda state: states[state][edge])
@@ -72,21 +76,18 @@ def measure_capacitance(result, cell, pin, windows, vdd):
         if direction == "fall":
             delivered = -delivered
         if delivered <= 0:
-            raise CharacteriseError(f"{result.job.name}: {direction} charge into {pin} is {delivered:.4g} C")
+            raise CapacitanceError(f"{result.job.name}: {direction} charge into {pin} is {delivered:.4g} C")
         found[direction] = delivered / vdd
     # a storage cell is held in a state where its outputs stay put, so the charge is the pin's own
     for output in cell.outputs if cell.storage else ():
         wave = plot.vector(f"v({output.lower()})")
         if numpy.ptp(wave[time > windows[0][1]]) > 0.5 * vdd:
-            raise CharacteriseError(f"{result.job.name}: output {output} switched while {pin} was measured")
+            raise CapacitanceError(f"{result.job.name}: output {output} switched while {pin} was measured")
     return found
 
 
-def capacitances(characteriser, indexes, tag="capacitance"):
-    """{corner: {pin: {"rise": pF, "fall": pF, "states": {state: {"rise": pF, "fall": pF}}}}} for every input.
-
-    Rise and fall are each the greatest over the states in which the pin moves no output.
-    """
+def capacitance_jobs(characteriser, indexes, tag="capacitance"):
+    """A deck for every input pin of the cell in every state in which it moves no output, and each deck's plan."""
     cell = characteriser.cell
     smallest = characteriser.smallest_loads(indexes)
     jobs, plans = [], []
@@ -98,6 +99,16 @@ def capacitances(characteriser, indexes, tag="capacitance"):
                                                characteriser.netlists[corner.name])
                 jobs.append(job)
                 plans.append((corner, pin, state, windows))
+    return jobs, plans
+
+
+def capacitances(characteriser, indexes, tag="capacitance"):
+    """{corner: {pin: {"rise": pF, "fall": pF, "states": {state: {"rise": pF, "fall": pF}}}}} for every input.
+
+    Rise and fall are each the greatest over the states in which the pin moves no output.
+    """
+    cell = characteriser.cell
+    jobs, plans = capacitance_jobs(characteriser, indexes, tag)
     results = pool.run_all(jobs, characteriser.runs, characteriser.kit, label=f"{characteriser.label} {tag}",
                            ledger=characteriser.ledger)
     states, failures = {}, []
@@ -110,7 +121,7 @@ def capacitances(characteriser, indexes, tag="capacitance"):
         states.setdefault(corner.name, {}).setdefault(pin, {})[state.name] = {
             edge: value / characteriser.farad for edge, value in values.items()}
     if failures:
-        raise CharacteriseError(f"{len(failures)} capacitance decks of {cell.name} failed:\n  "
+        raise CapacitanceError(f"{len(failures)} capacitance decks of {cell.name} failed:\n  "
                                 + "\n  ".join(failures))
     found = {}
     for corner, pins in states.items():

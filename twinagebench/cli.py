@@ -3,47 +3,115 @@ import os
 import sys
 import time
 
-from . import TwinageError
+from . import TwinageError, arcs
+from .corners import built_corners, write_netlist
+
+ENVIRONMENT = (
+    ("PDK_ROOT", "the folder that holds the ihp-sg13g2 kit"),
+    ("TWINAGEBENCH_RUNS", "the run store, build/runs if unset, which clones and machines may share"),
+    ("TWINAGEBENCH_JOBS", "ngspice runs at once, the cores this process may use if unset"),
+    ("TWINAGEBENCH_SCHEDULER", "the address of a Dask scheduler whose workers run the decks, the local pool if unset"),
+)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m twinagebench")
-    commands = parser.add_subparsers(dest="command", required=True)
-    build_command = commands.add_parser("build", help="characterise every cell and write the libraries and reports")
+def _epilog():
+    corners = built_corners()
+    lines = ["cells:", *(f"  {name}" for name in arcs.LIBRARY_CELLS), "", "corners:"]
+    width = max(len(name) for name in corners)
+    for corner in corners.values():
+        state = "NBTI aged" if corner.aged else "fresh"
+        lines.append(f"  {corner.name:<{width}}  {corner.vdd:g} V at {corner.temperature:g} C, {state}")
+
+    lines += ["", "environment:"]
+    width = max(len(name) for name, _ in ENVIRONMENT)
+    lines += [f"  {name:<{width}}  {text}" for name, text in ENVIRONMENT]
+    return "\n".join(lines)
+
+
+def parser():
+    command_line = argparse.ArgumentParser(
+        prog="python -m twinagebench",
+        description="Ages six IHP SG13G2 sequential cells by NBTI, characterises them in ngspice\n"
+                    "and writes their Liberty fresh and after 10 years, for OpenSTA and Yosys.",
+        epilog=_epilog(),
+        formatter_class=argparse.RawDescriptionHelpFormatter,
+    )
+    commands = command_line.add_subparsers(dest="command", required=True)
+
+    def command(name, text):
+        return commands.add_parser(name, help=text, description=text)
+
+    build_command = command("build", "characterise every cell and write the libraries and reports")
     build_command.add_argument("--cells", nargs="+", metavar="CELL",
                                help="characterise only these cells and merge them with the committed others")
     build_command.add_argument("--corners", nargs="+", metavar="CORNER",
                                help="characterise only at these corners, on each cell's committed grid")
+    build_command.add_argument("--all", action="store_true",
+                               help="characterise and bisect every cell, current or not")
     build_command.add_argument("--scheduler", metavar="ADDRESS",
                                help="run the decks on the Dask cluster of this scheduler, as TWINAGEBENCH_SCHEDULER does")
-    benchmark_command = commands.add_parser(
-        "pool-benchmark", help="time build --cells through the local pool and through a Dask LocalCluster")
+    benchmark_command = command("pool-benchmark",
+                                "time build --cells through the local pool and through a Dask LocalCluster")
     benchmark_command.add_argument("--cells", nargs="+", metavar="CELL", required=True)
     benchmark_command.add_argument("--cores", type=int, metavar="COUNT",
                                    help="workers of each side, the cores this process may use if none")
-    commands.add_parser("sample", help="rebuild CI's sample into build/liberty")
-    commands.add_parser("constraint-check",
-                        help="bisect the fastest-slew point of every constraint table of CI's sample cells again")
-    commands.add_parser("netlists", help="write every cell's netlist at every corner into build/netlist")
-    paths = commands.add_parser("paths", help="time the pipeline in OpenSTA against ngspice")
+    command("sample", "rebuild CI's sample into build/liberty")
+    command("constraint-check", "bisect the fastest-slew point of every constraint table of CI's sample cells again")
+    command("netlists", "write every cell's netlist at every corner into build/netlist")
+    paths = command("paths", "time the pipeline in OpenSTA against ngspice")
     paths.add_argument("--committed", action="store_true",
                        help="time the committed libraries and rewrite designs/pipeline.v and reports/paths.md")
-    pending_command = commands.add_parser("pending", help="list the accuracy rows that stand on a pending list")
+    pending_command = command("pending", "list the accuracy rows that stand on a pending list")
     pending_command.add_argument("file", nargs="?", metavar="FILE", help="the pending list, signoff/pending if none")
-    stress_command = commands.add_parser("stress", help="run every activity profile and write liberty/stress.csv")
+    stress_command = command("stress", "run every activity profile and write liberty/stress.csv")
     stress_command.add_argument("--cells", nargs="+", metavar="CELL", help="the cells of --check, CI's sample if none")
     stress_command.add_argument("--check", action="store_true",
                                 help="run the default profile of the cells again against their committed rows")
-    methods_command = commands.add_parser("methods", help="run the ageing methods study and write reports/methods.md")
+    methods_command = command("methods", "run the ageing methods study and write reports/methods.md")
     methods_command.add_argument("--sample", action="store_true",
                                  help="run a sample of the study into build/ and write no report")
-    spread_command = commands.add_parser("spread", help="run the Monte Carlo spread study and write reports/spread.md")
+    spread_command = command("spread", "run the Monte Carlo spread study and write reports/spread.md")
     spread_command.add_argument("--sample", action="store_true",
                                 help="run the study of one cell into build/ and write no report")
-    commands.add_parser("nbti-report", help="write reports/nbti.md")
-    commands.add_parser("drain-current-report", help="write reports/drain_current.md")
-    arguments = parser.parse_args(argv)
+    current_command = command("current", "say which committed generated files are stale and why, running no deck")
+    current_command.add_argument("files", nargs="*", metavar="FILE", help="only these files, every one if none")
+    command("nbti-report", "write reports/nbti.md")
+    command("drain-current-report", "write reports/drain_current.md")
+    return command_line
+
+
+def stamp_written(paths, command):
+    from .currency.check import stamp_written as stamp
+    stamp(paths, command)
+
+
+def current(names):
+    """Prints the verdict of each committed generated file and returns 1 where one is stale."""
+    from pathlib import Path
+    from .currency.check import Currency, shown
+    started = time.monotonic()
+    currency = Currency()
+    paths = [Path(name).resolve() for name in names] or list(currency.files)
+    unknown = [path for path in paths if path not in currency.files]
+    if unknown:
+        print(f"error: {shown(unknown[0])} is no committed generated file", file=sys.stderr)
+        return 1
+    stale = 0
+    for path in paths:
+        verdict = currency.verdict(path)
+        if not verdict.current:
+            stale += 1
+            print(f"stale: {shown(path)}: {verdict.reason}")
+    if not currency.simulator_judged:
+        print("current: ngspice is not on the path, so each file's simulator setup was taken as it records it")
+    print(f"current: {len(paths) - stale} of {len(paths)} generated files current, {stale} stale, "
+          f"{time.monotonic() - started:.0f} s")
+    return 1 if stale else 0
+
+
+def main(argv=None):
     try:
+        arguments = parser().parse_args(argv)
         if arguments.command == "build":
             from . import build, pool, spice
             if arguments.scheduler:
@@ -56,7 +124,7 @@ def main(argv=None):
                 if unwritten:
                     print(f"reports not rewritten: {unwritten}")
             else:
-                results, left_out = build.full(ledger=ledger)
+                results, left_out = build.full(ledger=ledger, everything=arguments.all)
             print(*build.benchmark(ledger, spice.processor_seconds() - processor, time.monotonic() - started,
                                    spice.workers()), sep="\n")
             for result in results:
@@ -65,7 +133,7 @@ def main(argv=None):
             for cell, corners in left_out.items():
                 for corner, missed in corners.items():
                     for arc, check in missed.items():
-                        print(build.left_out_row(cell, corner, arc, check))
+                        print(build.fragments.left_out_row(cell, corner, arc, check))
         elif arguments.command == "pool-benchmark":
             from . import benchmark
             return benchmark.main(arguments.cells, arguments.cores)
@@ -85,18 +153,22 @@ def main(argv=None):
                 return 1
             print(f"constraint-check: {len(lines)} points within {check.TOLERANCE_PS} ps of the committed fragments")
         elif arguments.command == "netlists":
-            from . import arcs, cells, characterise
+            from . import arcs, cells
             from .kit import Kit
             resolved = cells.resolve_all(arcs.LIBRARY_CELLS, Kit())
-            for corner in characterise.corners().values():
+            for corner in built_corners().values():
                 for cell in resolved.values():
-                    print(characterise.write_netlist(cell, corner))
+                    print(write_netlist(cell, corner))
         elif arguments.command == "paths":
             from . import paths
             if arguments.committed:
-                return paths.main(paths.ROOT / "liberty", "python -m twinagebench paths --committed")
+                status = paths.main(paths.ROOT / "liberty", paths.COMMITTED_COMMAND)
+                stamp_written([paths.REPORT], paths.COMMITTED_COMMAND)
+                return status
             return paths.main(paths.LIBRARIES, "python -m twinagebench paths", design=paths.OUTPUT / "pipeline.v",
                               report=paths.OUTPUT / "paths.md")
+        elif arguments.command == "current":
+            return current(arguments.files)
         elif arguments.command == "pending":
             from . import pending
             path = arguments.file or pending.PENDING
@@ -120,10 +192,14 @@ def main(argv=None):
             else:
                 kit = Kit()
                 profiles.build(list(cells.resolve_all(arcs.LIBRARY_CELLS, kit).values()), kit=kit)
+                stamp_written([profiles.STRESS, profiles.REPORT], profiles.COMMAND)
         elif arguments.command == "methods":
             from . import methods
             study = methods.study(sample=arguments.sample)
             path = methods.write(study, sample=arguments.sample)
+            if not arguments.sample:
+                figures = sorted(methods.FIGURES.glob("*.png"))
+                stamp_written([methods.REPORT, methods.SENSITIVITY_TABLE, *figures], methods.COMMAND)
             undefined = sum(item.shift is None for item in study.equivalents)
             print(f"methods: {len(study.errors)} errors, {undefined} of {len(study.equivalents)} equivalent shifts "
                   f"undefined, written to {path}")
@@ -138,13 +214,16 @@ def main(argv=None):
             else:
                 spread.write_samples(found)
                 path = spread.write_report(resolved, found, variation, header)
+                stamp_written([path], spread.COMMAND)
             print(f"spread of {len(resolved)} cells written to {path}")
         elif arguments.command == "nbti-report":
             from . import nbti
-            nbti.write_report("reports/nbti.md", "python -m twinagebench nbti-report")
+            nbti.write_report(nbti.REPORT, "python -m twinagebench nbti-report")
+            stamp_written([nbti.REPORT], "python -m twinagebench nbti-report")
         elif arguments.command == "drain-current-report":
             from . import devices
-            devices.write_report("reports/drain_current.md", "python -m twinagebench drain-current-report")
+            devices.write_report(devices.REPORT, "python -m twinagebench drain-current-report")
+            stamp_written([devices.REPORT], "python -m twinagebench drain-current-report")
     except TwinageError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy
 
 from . import TwinageError, liberty, nbti, pool, spice
-from .stress import COMMAND, DEFAULT, FIELDS, KINDS, STRESS, read_stress, stress_digest
+from .stamp import UNSTAMPED
+from .stress import COMMAND, DEFAULT, FIELDS, KINDS, STRESS, read_stress
 from .kit import Kit
 from .switch_level import SUPPLIES, EvaluationError, settle, switches
 from .raw import read_raw
@@ -405,12 +406,24 @@ def shift(stress, constants):
     return nbti.shift(duty=stress.fraction, tclk=stress.period, constants=constants)
 
 
+def driven(cells, profiles):
+    """(cell, profile) of every profile that drives each resolved cell, in run order."""
+    return [(cell, item) for cell in cells for item in profiles.values() if cell.name in item.cells]
+
+
+def profile_jobs(cells, profiles, netlists, kit=None, constants=None):
+    """The deck of every profile that drives each resolved cell, in run order, from the netlists by cell name."""
+    kit = kit or Kit()
+    constants = constants or nbti.load_constants()
+    return [job(cell, item, netlists[cell.name], kit, constants) for cell, item in driven(cells, profiles)]
+
+
 def run(cells, profiles, netlists, kit=None, constants=None, runs=RUNS, ledger=None):
     """Runs every profile that drives each resolved cell and returns {(cell, profile): [Stress, ...]}."""
     kit = kit or Kit()
     constants = constants or nbti.load_constants()
-    plans = [(cell, item) for cell in cells for item in profiles.values() if cell.name in item.cells]
-    jobs = [job(cell, item, netlists[cell.name], kit, constants) for cell, item in plans]
+    plans = driven(cells, profiles)
+    jobs = profile_jobs(cells, profiles, netlists, kit, constants)
     results = pool.run_all(jobs, runs, kit, label="profiles", ledger=ledger)
     return {(cell.name, item.name): measure(result, cell, item, constants)
             for (cell, item), result in zip(plans, results)}
@@ -432,10 +445,10 @@ def stress_rows(measured, constants):
     return rows
 
 
-def write_stress(rows, path=STRESS, command=COMMAND, digest=None):
+def write_stress(rows, path=STRESS, command=COMMAND, stamp=UNSTAMPED):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    comment = [liberty.GENERATED.format(command=command), f"sources digest: {digest or stress_digest()}"]
+    comment = [liberty.GENERATED.format(command=command), *stamp.lines()]
     path.write_text(liberty.csv_text(rows, FIELDS, comment))
     return path
 
@@ -510,10 +523,9 @@ def build(resolved, path=STRESS, report=REPORT, command=COMMAND, kit=None, ledge
     profiles = load_profiles()
     measured = run(resolved, profiles, fresh_netlists(resolved, NETLISTS), kit, constants, ledger=ledger)
     rows = stress_rows(measured, constants)
-    digest = stress_digest(kit)
-    write_stress(rows, path, command, digest)
-    rows = read_stress(path, digest)
-    write_report(rows, profiles, constants, computed_all(resolved, profiles, constants), report, command, digest)
+    write_stress(rows, path, command)
+    rows = read_stress(path)
+    write_report(rows, profiles, constants, computed_all(resolved, profiles, constants), report, command)
     return rows
 
 
@@ -522,7 +534,7 @@ def check(resolved, path=STRESS, kit=None, tolerance=FRACTION_TOLERANCE):
     kit = kit or Kit()
     constants = nbti.load_constants()
     default = profile(load_profiles(), DEFAULT)
-    committed = read_stress(path, stress_digest(kit))
+    committed = read_stress(path)
     measured = run(resolved, {DEFAULT: default}, fresh_netlists(resolved, NETLISTS.parent / "check"), kit,
                    constants)
     return moved(measured, committed, tolerance)
@@ -585,13 +597,13 @@ def own_period_case(rows, constants, cell="sg13g2_dfrbp_2", gate="D"):
     return row, own, common
 
 
-def write_report(rows, profiles, constants, computed_stress, path=REPORT, command=COMMAND, digest=None):
+def write_report(rows, profiles, constants, computed_stress, path=REPORT, command=COMMAND, stamp=UNSTAMPED):
     clock = constants["Tclk"]
     cells = list(dict.fromkeys(row["cell"] for row in rows))
     names = [name for name in profiles if any(row["profile"] == name for row in rows)]
     text = [
         f"<!-- {liberty.GENERATED.format(command=command)} -->",
-        f"<!-- sources digest: {digest or stress_digest()} -->",
+        *stamp.comment("<!-- ", " -->"),
         "",
         "# Stress fractions",
         "",

@@ -3,17 +3,39 @@ import hashlib
 from pathlib import Path
 
 from . import TwinageError
+from .stamp import digest_of
 
 ROOT = Path(__file__).resolve().parent.parent
 PACKAGE = "twinagebench"
 
-# the module whose import closure makes each kind of generated file
-LIBRARY = "build"
-NBTI_REPORT = "nbti"
-DRAIN_CURRENT_REPORT = "devices"
-PATHS_REPORT = "paths"
-STRESS_TABLE = "profiles"
-METHODS_REPORT = "methods"
+# The modules that read raw files, assemble the values and write each kind of generated file. Modules that
+# only render decks or schedule runs are judged by the decks they render and are named nowhere here.
+DELAY = ("arcs", "capacitance", "characterise", "fragments", "kit", "liberty", "measure", "raw", "refinement", "stamp",
+         "table")
+CONSTRAINTS = ("arcs", "constraints.bisection", "constraints.fragment", "constraints.groups",
+               "constraints.non_sequential", "constraints.pulse_width", "constraints.recovery_removal",
+               "constraints.setup_hold", "constraints.tables", "kit", "liberty", "raw", "stamp")
+READING = {
+    "delay": DELAY,
+    "constraints": CONSTRAINTS,
+    "library": ("fragments", "kit", "liberty", "stamp"),
+    "grids": ("characterise", "fragments", "refinement", "stamp"),
+    "delay report": ("capacitance", "delay_reports", "liberty", "refinement", "stamp"),
+    "derate": ("constraints.ageing", "constraints.stage", "delay_reports", "liberty", "stamp"),
+    "constraint report": ("constraints.ageing", "constraints.causes", "constraints.groups", "constraints.stage",
+                          "liberty", "netlist", "stamp", "stress"),
+    "stress": ("liberty", "nbti", "profiles", "raw", "stamp", "stress", "switch_level"),
+    "nbti": ("nbti", "stamp"),
+    "drain current": ("devices", "raw", "stamp"),
+    "methods": ("characterise", "liberty", "measure", "methods", "methods.errors", "methods.report",
+                "methods.shifts", "methods.simulation", "raw", "stamp", "stress"),
+    "spread": ("characterise", "liberty", "measure", "raw", "spread", "spread.fits", "spread.network",
+               "spread.readings", "spread.report", "spread.study", "spread.variation", "stamp", "switch_level"),
+    "paths": ("characterise", "liberty", "measure", "paths", "paths.comparison", "paths.pipeline",
+              "paths.simulation", "paths.synthesis", "paths.timing", "raw", "stamp"),
+}
+# kinds whose reading code takes units, thresholds or areas from the kit's Liberty header and LEF
+KIT_READING = ("delay", "constraints", "library", "drain current", "methods", "spread", "paths")
 
 
 class SourcesError(TwinageError):
@@ -37,43 +59,6 @@ def _tree(root, name):
         raise SourcesError(f"module {name} cannot be parsed ({error.msg}, line {error.lineno})") from error
 
 
-def imported(tree, root, name):
-    """Package modules that module name imports anywhere in its text, including inside functions.
-
-    A relative import resolves from the module's own package, and a module counts with the packages above it,
-    since importing it runs their __init__.py first.
-    """
-    parts = [] if name == "__init__" else name.split(".")
-    package = parts if _module_file(root, name).name == "__init__.py" else parts[:-1]
-    names = set()
-    for node in ast.walk(tree):
-        if isinstance(node, ast.ImportFrom) and node.level > 0:
-            if node.level - 1 > len(package):
-                raise SourcesError(f"module {name} imports from beyond the {PACKAGE} package")
-            base = package[:len(package) - node.level + 1]
-            targets = [(base + node.module.split(".") if node.module else base, node.names)]
-        elif isinstance(node, ast.ImportFrom) and node.module and node.module.split(".")[0] == PACKAGE:
-            targets = [(node.module.split(".")[1:], node.names)]
-        elif isinstance(node, ast.Import):
-            targets = [(alias.name.split(".")[1:], []) for alias in node.names
-                       if alias.name.split(".")[0] == PACKAGE]
-        else:
-            continue
-        for target, aliases in targets:
-            for end in range(1, len(target) + 1):
-                module = ".".join(target[:end])
-                if not _module_file(root, module).is_file():
-                    raise SourcesError(f"module {name} imports {module}, which is missing")
-                names.add(module)
-
-            # a name imported from a package may be a class of its __init__, not a module
-            for alias in aliases:
-                module = ".".join([*target, alias.name])
-                if alias.name != "*" and _module_file(root, module).is_file():
-                    names.add(module)
-    return names
-
-
 def declared_reads(tree, path):
     """The READS tuple of a module: the project files it reads, relative to the project's root."""
     for node in tree.body:
@@ -88,25 +73,21 @@ def declared_reads(tree, path):
     return ()
 
 
-def files(entry, root=ROOT):
-    """Every source file that the outputs of one entry module depend on, relative to root, sorted."""
+def reading_files(kind, root=ROOT):
+    """The modules of a kind of generated file and the data files they declare, decks and scripts of runs aside."""
+    if kind not in READING:
+        raise SourcesError(f"no generated file is of kind {kind!r}")
     root = Path(root)
-    modules, waiting = set(), ["__init__", entry]
     found = set()
-    while waiting:
-        name = waiting.pop()
-        if name in modules:
-            continue
-        modules.add(name)
+    for name in READING[kind]:
         path, tree = _tree(root, name)
         found.add(path.relative_to(root).as_posix())
         for read in declared_reads(tree, path):
+            if read.startswith("decks/"):
+                continue
             if not (root / read).is_file():
                 raise SourcesError(f"module {name} reads {read}, which is missing")
             found.add(read)
-        parts = name.split(".")
-        packages = {".".join(parts[:end]) for end in range(1, len(parts))}
-        waiting += sorted((imported(tree, root, name) | packages) - modules)
     return sorted(found)
 
 
@@ -122,32 +103,42 @@ def hash_files(hasher, paths, root=ROOT):
         hasher.update(content + b"\0")
 
 
-def digest_of(paths, root=ROOT):
-    """sha256 over each file's path relative to root and its bytes, in the given order."""
-    hasher = hashlib.sha256()
-    hash_files(hasher, paths, root)
-    return hasher.hexdigest()
+def kit_reading_files(kit):
+    """The kit files that reading code takes values from: the Liberty header of the typical corner and the LEF."""
+    return [kit.liberty("typ"), kit.lef]
 
 
-def kit_files(kit):
-    """The kit files that the decks and the build read: models, OSDI, cell netlists, LEF and Liberty."""
-    found = [kit.spiceinit, kit.cell_spice, kit.lef, kit.liberty("typ")]
-    for folder in (kit.models, kit.osdi):
-        found += sorted(path for path in folder.rglob("*") if path.is_file())
+def rows_digest(path):
+    """sha256 of a generated data file without its comment lines, so that a new stamp alone changes nothing."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise SourcesError(f"{path} cannot be read ({error.strerror})") from error
+    return digest_of(line for line in lines if not line.startswith("#"))
+
+
+def file_digest(path):
+    try:
+        return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+    except OSError as error:
+        raise SourcesError(f"source {path} cannot be read ({error.strerror})") from error
+
+
+def reading_parts(kind, root=ROOT, kit=None, data=()):
+    """(name, sha256) of every file whose text the reading digest of a kind of generated file covers.
+
+    data names generated data files whose rows the reading code takes, hashed without their comment lines.
+    """
+    root = Path(root)
+    found = [(name, file_digest(root / name)) for name in reading_files(kind, root)]
+    if kind in KIT_READING:
+        if kit is None:
+            raise SourcesError(f"the reading digest of {kind} files covers the kit, and no kit was given")
+        found += [(f"kit {Path(path).relative_to(kit.root).as_posix()}", file_digest(path))
+                  for path in kit_reading_files(kit)]
+    found += [(f"rows {Path(path).relative_to(root).as_posix()}", rows_digest(path)) for path in data]
     return found
 
 
-def kit_digest(kit):
-    """sha256 over the kit files the build reads, each named relative to the kit so that its place does not count."""
-    hasher = hashlib.sha256()
-    hash_files(hasher, [path.relative_to(kit.root) for path in kit_files(kit)], kit.root)
-    return hasher.hexdigest()
-
-
-def digest(entry, root=ROOT, kit=None):
-    """The digest of an entry module's sources, and of the kit's files where the outputs read the kit."""
-    own = digest_of(files(entry, root), root)
-    if kit is None:
-        return own
-    return hashlib.sha256(f"{own}\0{kit_digest(kit)}".encode()).hexdigest()
-
+def reading_digest(kind, root=ROOT, kit=None, data=()):
+    return digest_of(f"{name} {value}" for name, value in reading_parts(kind, root, kit, data))

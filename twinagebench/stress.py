@@ -1,10 +1,8 @@
 import csv
-import functools
 import math
 from pathlib import Path
 
-from . import TwinageError, liberty, sources
-from .kit import Kit
+from . import TwinageError
 
 ROOT = Path(__file__).resolve().parent.parent
 STRESS = ROOT / "liberty" / "stress.csv"
@@ -21,23 +19,15 @@ class StressError(TwinageError):
     pass
 
 
-def stress_digest(kit=None):
-    return _digest(str((kit or Kit()).root))
+def read_stress(path=STRESS):
+    """The rows of a stress table. A table with a garbled row is refused.
 
-
-@functools.lru_cache(maxsize=None)
-def _digest(kit_root):
-    return sources.digest(sources.STRESS_TABLE, ROOT, Kit(kit_root))
-
-
-def read_stress(path=STRESS, digest=None):
-    """The rows of a stress table. A table made from other sources, or with a garbled row, is refused."""
+    Whether the table is current is the currency check's to say: an aged netlist carries its shifts, so a
+    deck made from a table of other rows is another deck.
+    """
     path = Path(path)
     if not path.is_file():
         raise StressError(f"stress table {path} is missing: run {COMMAND}")
-    found = liberty.file_digest(path)
-    if digest is not None and found != digest:
-        raise StressError(f"stress table {path} was made from other sources: run {COMMAND}")
     lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
     reader = csv.DictReader(lines)
     if tuple(reader.fieldnames or ()) != FIELDS:
@@ -82,13 +72,13 @@ def _period(row, where):
     return period
 
 
-def shifts(cell, name=DEFAULT, path=STRESS, kit=None):
+def shifts(cell, name=DEFAULT, path=STRESS):
     """{device: shift in volts} of every PMOS of a resolved cell under one profile, from the stress table.
 
     A cell or PMOS that the table lacks is refused: an aged netlist never falls back on a default stress.
     """
     rows = {}
-    for row in read_stress(path, stress_digest(kit)):
+    for row in read_stress(path):
         if row["cell"] == cell.name and row["profile"] == name:
             if row["device"] in rows:
                 raise StressError(f"stress table {path} has two rows of {cell.name} {row['device']} under {name}")

@@ -1,4 +1,5 @@
-/* sources digest: dddddddddddddddddddddddddddddddddddddddddddddddddddddddddddddddd */
+/* runs digest: dddddddddddddddddddddddddddddddddddddddddddddddddddddddddddddddd */
+/* reading digest: dddddddddddddddddddddddddddddddddddddddddddddddddddddddddddddddd */
 cell (sg13g2_dfrbp_2) {
   pin (D) {
     timing () {

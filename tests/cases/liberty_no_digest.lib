@@ -1,4 +1,4 @@
-/* A cell fragment without a sources digest */
+/* A cell fragment without a runs digest */
 cell (sg13g2_dfrbp_2) {
   area : 54.432;
 }

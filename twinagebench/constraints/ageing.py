@@ -74,12 +74,12 @@ def extremes(states, time_unit):
     return min(values) * picoseconds, max(values) * picoseconds
 
 
-def report(cells, command, source_digest):
+def report(cells, command, stamp):
     """reports/constraints.md from each cell's constraints, its tables by corner and its time unit.
 
     cells is a list of (constraints, {corner: {constraint name: {state: rows}}}, time unit).
     """
-    lines = [f"<!-- {liberty.GENERATED.format(command=command)} -->", f"<!-- sources digest: {source_digest} -->", "",
+    lines = [f"<!-- {liberty.GENERATED.format(command=command)} -->", *stamp.comment("<!-- ", " -->"), "",
              "# Constraints and their ageing", "",
              "Each value is the least skew or pulse width at which a trial still does what it does at 2 ns, found by "
              "14 halvings of a 4 ns bracket. The ageing of a constraint is the aged value less the fresh one in ps, "

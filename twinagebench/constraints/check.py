@@ -44,11 +44,18 @@ def committed_values(path):
     return found
 
 
+def table_key(point):
+    """The key of committed_values under which a point's table stands: its state's group, or the group without when."""
+    constraint = point.constraint
+    when = point.setting.state.when if constraint.conditional else None
+    return (constraint.pin, constraint.related_pin, constraint.timing_type, constraint.kind, when)
+
+
 def entry(committed, point):
     """The committed value of a point: its state's group where the table has states, else the group without when."""
     constraint = point.constraint
-    when = point.setting.state.when if constraint.conditional else None
-    key = (constraint.pin, constraint.related_pin, constraint.timing_type, constraint.kind, when)
+    key = table_key(point)
+    when = key[-1]
     if key not in committed:
         raise ConstraintError(f"the committed fragment has no {constraint.name} table"
                               + (f" for {when}" if when else ""))

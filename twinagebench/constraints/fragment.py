@@ -33,14 +33,16 @@ def timing_group(group, when, tables, indent=4):
     return "\n".join(lines)
 
 
-def text(cell_name, constraints, tables, command, source_digest):
+def text(cell_name, constraints, tables, command, stamp, searched):
     """The constraint fragment of one cell at one corner, from its tables {constraint name: {state name: rows}}.
 
     Each timing group of the kit becomes one group without when, which carries the greatest value over the
     states, and one group with when for each state where a table of the group has more than one state.
+    searched names the corners whose searches ran together, since one corner's values start another's.
     """
     lines = [f"/* {liberty.GENERATED.format(command=command)} */",
-             f"/* sources digest: {source_digest} */",
+             *stamp.comment("/* ", " */"),
+             f"/* corners searched together: {' '.join(searched)} */",
              f"cell ({cell_name}) {{"]
     pins = {}
     for constraint in constraints:
@@ -66,8 +68,8 @@ def text(cell_name, constraints, tables, command, source_digest):
     return "\n".join(lines) + "\n"
 
 
-def write(folder, cell_name, corner_name, constraints, tables, command, source_digest):
+def write(folder, cell_name, corner_name, constraints, tables, command, stamp, searched):
     path = Path(folder) / "constraints" / corner_name / f"{cell_name}.lib"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text(cell_name, constraints, tables, command, source_digest))
+    path.write_text(text(cell_name, constraints, tables, command, stamp, searched))
     return path

@@ -1,7 +1,10 @@
 from pathlib import Path
 
-from .. import arcs, spice, stress
-from . import ageing, causes, fragment, groups
+from .. import arcs, pool, spice, store, stress
+from ..sources import reading_digest
+from ..stamp import UNSTAMPED, Stamp
+from . import ageing, causes, check, fragment, groups
+from .replay import replayed_jobs
 from .tables import PROCEDURES, measure_cell
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -13,18 +16,29 @@ def fragment_paths(folder, corner_name):
     return sorted((Path(folder) / "constraints" / corner_name).glob("*.lib"))
 
 
-def stage(cell, corner_names, kit, folder, command, source_digest, ledger=None, runs=spice.RUNS):
+def stage(cell, corner_names, kit, folder, command, ledger=None, runs=spice.RUNS):
     """Measures a cell's constraints and writes one fragment per corner.
 
+    Each fragment is written first without its stamp, and then again with the store keys of the trials
+    that a replay of its searches renders, the very decks that the currency check renders from it.
     Returns the tables by corner and a left-out row for each table that a failed point keeps out.
     """
     measurer, found, _, failures = measure_cell(cell, corner_names, kit=kit, runs=runs, ledger=ledger)
+    searched = list(measurer.corners)
     for corner in measurer.corners:
         path = Path(folder) / "constraints" / corner / f"{cell.name}.lib"
         if found.get(corner):
-            fragment.write(folder, cell.name, corner, measurer.constraints, found[corner], command, source_digest)
+            fragment.write(folder, cell.name, corner, measurer.constraints, found[corner], command, UNSTAMPED,
+                           searched)
         elif path.exists():
             path.unlink()
+    setup, reading = pool.own_setup(kit), reading_digest("constraints", kit=kit)
+    written = [corner for corner in measurer.corners if found.get(corner)]
+    replayed = replayed_jobs(cell, written[0], folder, kit) if written else {}
+    for corner in written:
+        stamp = Stamp.of([f"{store.key(job, setup, kit)} {outcome}" for job, outcome in replayed[corner]], reading,
+                         setup)
+        fragment.write(folder, cell.name, corner, measurer.constraints, found[corner], command, stamp, searched)
     rows = {}
     for key, reason in sorted(failures.items()):
         rows.setdefault((key[0], key[1]), f"left-out:{cell.name}/{key[0]}/{key[1]}  {reason}")
@@ -48,13 +62,27 @@ def derate_rows(results):
     return rows
 
 
-def write_report(results, resolved, kit, command, source_digest, path=REPORT):
+def write_report(results, resolved, kit, command, stamp, path=REPORT):
     cells = []
     for result in results:
         corners = result.get("constraints", {}).get("corners")
         if corners:
             cells.append((groups.constraints(resolved[result["cell"]], kit, PROCEDURES), corners, result["time_unit"]))
-    text, found = ageing.report(cells, command, source_digest)
-    rows = stress.read_stress(stress.STRESS, stress.stress_digest(kit))
+    text, found = ageing.report(cells, command, stamp)
+    rows = stress.read_stress(stress.STRESS)
     Path(path).write_text(text + "\n".join(causes.section(found, resolved, rows)) + "\n")
     return path
+
+
+def committed_tables(cell, corner_name, kit, folder):
+    """{constraint name: {state name: rows}} of a committed constraint fragment, for a cell that is not bisected again."""
+    path = Path(folder) / "constraints" / corner_name / f"{cell.name}.lib"
+    committed = check.committed_values(path)
+    found = {}
+    for constraint in groups.constraints(cell, kit, PROCEDURES):
+        for setting in constraint.settings:
+            when = setting.state.when if constraint.conditional else None
+            key = (constraint.pin, constraint.related_pin, constraint.timing_type, constraint.kind, when)
+            if key in committed:
+                found.setdefault(constraint.name, {})[setting.name] = committed[key]
+    return found

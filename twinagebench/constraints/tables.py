@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import TwinageError, netlist, pool, spice
-from ..characterise import corners, write_netlist
+from ..corners import built_corners, write_netlist
 from ..kit import Kit
 from ..raw import read_raw
 from . import bisection, groups, non_sequential, pulse_width, recovery_removal, setup_hold, trial as trials
@@ -46,7 +46,7 @@ class Measurer:
         self.kit = kit or Kit()
         self.cell = cell
         self.header = self.kit.header("typ")
-        known = corners()
+        known = built_corners()
         names = corner_names or list(known)
         unknown = [name for name in names if name not in known]
         if unknown:
@@ -82,8 +82,8 @@ class Measurer:
         return trials.trial(self.cell, point.constraint, point.setting, point.procedure, self.corners[point.corner],
                             skew, self.slews(point), self.header, self.loads)
 
-    def run(self, asked, tag):
-        """{(key, skew): Observation, or the reason its run gave nothing} of every (point, skew) asked."""
+    def jobs(self, asked):
+        """The deck of every (point, skew) asked, and the trial that each deck holds."""
         jobs, plans = [], []
         for point, skew in asked:
             found = self.trial(point, skew)
@@ -92,8 +92,12 @@ class Measurer:
             jobs.append(trials.job(name, self.cell, self.corners[point.corner], found,
                                    self.netlists[point.corner]))
             plans.append((point, skew, found))
-        results = pool.run_all(jobs, self.runs, self.kit, label=f"{self.cell.name} {tag}", progress=False,
-                               ledger=self.ledger)
+        return jobs, plans
+
+    def run(self, asked, tag):
+        """{(key, skew): Observation, or the reason its run gave nothing} of every (point, skew) asked."""
+        jobs, plans = self.jobs(asked)
+        results = pool.run_all(jobs, self.runs, self.kit, label=f"{self.cell.name} {tag}", ledger=self.ledger)
         observed = {}
         for result, (point, skew, found) in zip(results, plans):
             try:
@@ -114,6 +118,7 @@ class Measurer:
 
     def reference(self, points):
         """Runs each point at 2 ns and checks it against the storage group's logic. Returns the failures."""
+        print(f"{self.cell.name} constraints: reference runs of {len(points)} points", file=sys.stderr, flush=True)
         observed = self.run([(point, point.procedure.reference) for point in points], "constraints")
         failures = {}
         for point in points:
@@ -141,11 +146,13 @@ class Measurer:
         failures = self.reference(points)
         live = [point for point in points if point.key not in failures]
         by_key = {point.key: point for point in live}
-        step = [0]
+        progress = {"wave": 0, "step": 0}
 
         def ask(asked):
-            step[0] += 1
-            print(f"{self.cell.name} constraints: step {step[0]}, {len(asked)} trials", file=sys.stderr, flush=True)
+            progress["step"] += 1
+            searching = len({key for key, _ in asked})
+            print(f"{self.cell.name} constraints: wave {progress['wave'] + 1} of 3, step {progress['step']}, "
+                  f"{len(asked)} trials for {searching} of {len(live)} points", file=sys.stderr, flush=True)
             observed = self.run([(by_key[key], skew) for key, skew in asked], "constraints")
             verdicts = {}
             for key, skew in asked:
@@ -160,8 +167,23 @@ class Measurer:
                     verdicts[(key, skew)] = bisection.Verdict(False, str(error), broken=True)
             return verdicts
 
-        values = {}
+        def started(wave):
+            progress.update(wave=wave, step=0)
+
+        values, missed = self.search(live, ask, halvings, started)
+        failures.update(missed)
+        return values, failures
+
+    def search(self, live, ask, halvings=bisection.HALVINGS, started=None):
+        """Bisects the live points wave by wave through ask, each wave's searches starting from earlier values.
+
+        Returns ({key: value}, {key: reason}).
+        """
+        by_key = {point.key: point for point in live}
+        values, failures = {}, {}
         for wave in range(3):
+            if started is not None:
+                started(wave)
             members = [point for point in live if self.wave(point) == wave]
             guesses = {point.key: values[self.source(point)] for point in members
                        if self.source(point) in values}

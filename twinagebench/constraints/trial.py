@@ -2,7 +2,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import arcs, spice
-from ..characterise import SIDE_RAMP, full_swing, largest_step, phase_length
+from ..stimulus import SIDE_RAMP, full_swing, largest_step, phase_length
 from .groups import ConstraintError
 
 # the moves that write the state before a trial, one every half nanosecond from here

@@ -3,13 +3,14 @@ from dataclasses import dataclass, replace
 from .. import profiles
 from ..kit import Kit
 from ..sources import ROOT
+from ..stamp import UNSTAMPED
 from .errors import BINS, Error, averaged_delay, averaged_delays, errors, histogram, histograms, summary, worst
-from .report import (COMMAND, FIGURES, REPORT, report_digest, write_averaged, write_points, write_report,
-                     write_sensitivities)
+from .report import (COMMAND, FIGURES, GENERATED, REPORT, SENSITIVITY_TABLE, read_sensitivity_table,
+                     write_averaged, write_points, write_report, write_sensitivities, write_sensitivity_table)
 from .shifts import (CHECK_STEP, CLASSES, EDGES, METHODS, SAMPLE_POINTS, STEP, STUDY_POINTS, TITLES, Check,
                      MethodsError, Table, UndefinedShift, arc_class, checked, equivalent_shift, method_shifts, studied,
                      variants)
-from .simulation import differences, offset_plans, simulate
+from .simulation import differences, offset_plans, sensitivity_plans, simulate, study_jobs
 
 # a small sample of the study for a quick run; its sensitivity check is also a test
 SAMPLE_CELL = "sg13g2_dfrbp_2"
@@ -51,9 +52,12 @@ def study(names=None, sample=False, kit=None, ledger=None):
 
 
 def write(study, sample=False):
-    """Writes the study's lists into build/ and its report: reports/methods.md, or the sample's into build/."""
+    """Writes the study's lists into build/ and its report: reports/methods.md and the sensitivity table beside it,
+    or the sample's into build/."""
     if not sample:
         lists = [write_points(study.errors), write_sensitivities(study.equivalents), write_averaged(study.averaged)]
+        write_sensitivity_table({item.table: item.sensitivities for item in study.equivalents},
+                                [GENERATED.format(command=COMMAND), *UNSTAMPED.lines()])
         return write_report(study, lists=[item.relative_to(ROOT).as_posix() for item in lists])
     folder = ROOT / "build"
     lists = [write_points(study.errors, folder / "methods_sample_points.csv"),

@@ -1,6 +1,8 @@
 from dataclasses import dataclass, field, replace
+from pathlib import Path
 
-from .. import TwinageError, characterise, nbti, netlist, pool, profiles, spice
+from .. import TwinageError, characterise, nbti, netlist, pool, profiles, spice, stimulus
+from ..corners import built_corners
 from ..kit import Kit
 from ..sources import ROOT
 from .shifts import (CHECK_STEP, EDGES, METHODS, SENSITIVITY_POINT, STEP, STUDY_POINTS, Check, MethodsError, Table,
@@ -46,28 +48,28 @@ def plans(cell, variant, netlist_path, corner, points, kit, method=None, tables=
         for number, (slew, loads) in enumerate(sorted(slews.items())):
             loads = sorted(loads)
             name = f"{variant}/{cell.name}/{arc.name}/{state.name}/slew{number}"
-            job, stim = characterise.edge_job(name, cell, arc, state, corner, slew * second,
+            job, stim = stimulus.edge_job(name, cell, arc, state, corner, slew * second,
                                               [load * farad for load in loads], smallest, header, netlist_path,
                                               largest=settling * loads[-1] * farad, settling=settling)
             found.append(Plan(cell, variant, method or variant, arc, state, slew, loads, job, stim))
     return found
 
 
-def write_offsets(cell, variant, offsets):
+def write_offsets(cell, variant, offsets, folder=None):
     """The cell with a series gate source on each named device. Unlike an aged netlist it may lower a threshold."""
-    path = NETLISTS / variant / f"{cell.name}.sp"
+    path = Path(folder or NETLISTS) / variant / f"{cell.name}.sp"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(netlist.gate_sources(cell.subckt, offsets))
     return path
 
 
-def offset_plans(cell, corner, kit, devices, step, tables=None):
+def offset_plans(cell, corner, kit, devices, step, tables=None, folder=None):
     """Each PMOS's threshold raised and lowered by step, at the sensitivity point, with the library's settling."""
     found = []
     for device in devices:
         for sign, word in ((1, "up"), (-1, "down")):
             variant = f"{device}_{word}{round(step * 1000)}mV"
-            path = write_offsets(cell, variant, {device: sign * step})
+            path = write_offsets(cell, variant, {device: sign * step}, folder)
             for plan in plans(cell, variant, path, corner, [SENSITIVITY_POINT], kit, "sensitivity", tables, 1.0):
                 plan.offset = (device, sign * step)
                 found.append(plan)
@@ -113,13 +115,19 @@ def differences(work, results, header, vdd):
     return found
 
 
-def sensitivities(cells, corner, kit, runs, ledger=None, step=STEP):
-    """{Table: {device: S}} of every studied table of the cells, at the sensitivity point."""
-    header = kit.header("typ")
+def sensitivity_plans(cells, corner, kit, step=STEP, folder=None):
+    """The offset decks of every PMOS of the cells, the study's first batch."""
     work = []
     for cell in cells:
         pmos = [device for device, _, kind in cell.transistors if kind == "pmos"]
-        work += offset_plans(cell, corner, kit, pmos, step)
+        work += offset_plans(cell, corner, kit, pmos, step, folder=folder)
+    return work
+
+
+def sensitivities(cells, corner, kit, runs, ledger=None, step=STEP, folder=None):
+    """{Table: {device: S}} of every studied table of the cells, at the sensitivity point."""
+    header = kit.header("typ")
+    work = sensitivity_plans(cells, corner, kit, step, folder)
     results = pool.run_all([plan.job for plan in work], runs, kit, label="sensitivities", ledger=ledger)
     return differences(work, results, header, corner.vdd)
 
@@ -147,30 +155,43 @@ class Simulation:
     check: Check = None
 
 
-def simulate(cells, names=METHODS, profile_names=None, points=STUDY_POINTS, kit=None, runs=RUNS, ledger=None):
-    """Every study delay in seconds, by (cell, variant, arc, state, slew, load, edge), each method's failures, the
-    equivalent shift of every table and the check of one sensitivity."""
-    kit = kit or Kit()
-    constants = nbti.load_constants()
-    catalogue = profiles.load_profiles()
-    header = kit.header("typ")
-    corners = characterise.corners()
-    fresh, aged = corners["typ"], next(corner for corner in corners.values() if corner.aged)
+@dataclass
+class Batch:
+    """The study's second batch: the check's decks, then the study's, and the equivalent shift of every table."""
+    checks: list
+    work: list
+    tables: list
+    # the table and device of the check, or None without the equivalent method
+    checked: tuple = None
 
-    # sensitivities first, since they set each table's equivalent shift
-    found, check_plans, tables = {}, [], []
+    @property
+    def jobs(self):
+        return [plan.job for plan in self.checks + self.work]
+
+
+def study_corners():
+    """The fresh corner and the aged one."""
+    corners = built_corners()
+    return corners["typ"], next(corner for corner in corners.values() if corner.aged)
+
+
+def study_plans(cells, found, names, profile_names, points, kit, constants, catalogue, folder=None):
+    """The second batch, whose equivalent shifts come from the sensitivities found."""
+    fresh, aged = study_corners()
+    folder = Path(folder or NETLISTS)
+    checks, tables, checked_at = [], [], None
     if "equivalent" in names:
-        found = sensitivities(cells, fresh, kit, runs, ledger)
         tables = equivalents(cells, found, constants, catalogue)
         checked_cell, table, device = checked(cells, found)
-        check_plans = offset_plans(checked_cell, fresh, kit, [device], CHECK_STEP, {(table.arc, table.state)})
+        checks = offset_plans(checked_cell, fresh, kit, [device], CHECK_STEP, {(table.arc, table.state)}, folder)
+        checked_at = (table, device)
 
     work = []
     for cell in cells:
         chosen = list(profile_names) if profile_names is not None else \
             [name for name in catalogue if cell.name in catalogue[name].cells]
         for variant, shifts in variants(cell, names, chosen, constants, catalogue).items():
-            path = netlist.write(cell, variant, shifts, folder=NETLISTS)
+            path = netlist.write(cell, variant, shifts, folder=folder)
             work += plans(cell, variant, path, fresh if shifts is None else aged, points, kit)
         for item in tables:
             if item.table.cell != cell.name or item.shift is None:
@@ -179,16 +200,45 @@ def simulate(cells, names=METHODS, profile_names=None, points=STUDY_POINTS, kit=
             # written as an offset, not through the aged netlist's check.
             variant = f"equivalent_{item.table.edge}/{item.table.arc}/{item.table.state}"
             pmos = [name for name, _, kind in cell.transistors if kind == "pmos"]
-            path = write_offsets(cell, variant, {name: item.shift for name in pmos})
+            path = write_offsets(cell, variant, {name: item.shift for name in pmos}, folder)
             for plan in plans(cell, variant, path, aged, points, kit, "equivalent",
                               {(item.table.arc, item.table.state)}):
                 plan.edge = item.table.edge
                 work.append(plan)
-    results = pool.run_all([plan.job for plan in check_plans + work], runs, kit, label="methods", ledger=ledger)
+    return Batch(checks, work, tables, checked_at)
+
+
+def study_jobs(cells, sensitivities, names=METHODS, profile_names=None, points=STUDY_POINTS, kit=None,
+               folder=None):
+    """Both batches' decks in run order, from committed sensitivities {Table: {device: S}} instead of runs."""
+    kit = kit or Kit()
+    constants = nbti.load_constants()
+    catalogue = profiles.load_profiles()
+    fresh, _ = study_corners()
+    first = sensitivity_plans(cells, fresh, kit, folder=folder) if "equivalent" in names else []
+    batch = study_plans(cells, sensitivities, names, profile_names, points, kit, constants, catalogue, folder)
+    return [plan.job for plan in first] + batch.jobs
+
+
+def simulate(cells, names=METHODS, profile_names=None, points=STUDY_POINTS, kit=None, runs=RUNS, ledger=None,
+             folder=None):
+    """Every study delay in seconds, by (cell, variant, arc, state, slew, load, edge), each method's failures, the
+    equivalent shift of every table and the check of one sensitivity."""
+    kit = kit or Kit()
+    constants = nbti.load_constants()
+    catalogue = profiles.load_profiles()
+    header = kit.header("typ")
+    fresh, _ = study_corners()
+
+    # sensitivities first, since they set each table's equivalent shift
+    found = sensitivities(cells, fresh, kit, runs, ledger, folder=folder) if "equivalent" in names else {}
+    batch = study_plans(cells, found, names, profile_names, points, kit, constants, catalogue, folder)
+    results = pool.run_all(batch.jobs, runs, kit, label="methods", ledger=ledger)
 
     check = None
-    if check_plans:
-        wider = differences(check_plans, results[:len(check_plans)], header, fresh.vdd)[table][device]
+    if batch.checks:
+        table, device = batch.checked
+        wider = differences(batch.checks, results[:len(batch.checks)], header, fresh.vdd)[table][device]
         check = Check(table, device, found[table][device], wider)
         if not check.passed:
             raise MethodsError(f"sensitivity of {device} to {table.cell} {table.arc} {table.state} {table.edge} is "
@@ -198,7 +248,7 @@ def simulate(cells, names=METHODS, profile_names=None, points=STUDY_POINTS, kit=
     # A method's cell that fails a point is a finding and is listed. A fresh or reference point that fails
     # fails the study.
     delays, failures = {}, []
-    for plan, result in zip(work, results[len(check_plans):]):
+    for plan, result in zip(batch.work, results[len(batch.checks):]):
         for index, load in enumerate(plan.loads):
             try:
                 values = measured_at(plan, result, index, header, fresh.vdd)
@@ -212,4 +262,4 @@ def simulate(cells, names=METHODS, profile_names=None, points=STUDY_POINTS, kit=
                 if plan.edge is None or plan.edge == edge:
                     delays[(plan.cell.name, plan.method, plan.arc.name, plan.state.name, plan.slew, load, edge)] = \
                         value
-    return Simulation(delays, failures, tables, check)
+    return Simulation(delays, failures, batch.tables, check)

@@ -3,7 +3,8 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from .. import TwinageError, characterise, liberty
+from .. import TwinageError, liberty
+from ..corners import built_corners
 from ..kit import unit_scale
 
 COMMAND = "python -m twinagebench paths"
@@ -157,7 +158,7 @@ def read_library(path):
 def library_paths(folder):
     """{corner name: merged library} and the helper library, named as the build writes them."""
     folder = Path(folder)
-    corners = characterise.corners()
+    corners = built_corners()
     found = {name: folder / f"{liberty.library_name(corner)}.lib" for name, corner in corners.items()}
     helper = folder / f"{liberty.helper_library_name(corners['typ'])}.lib"
     return found, helper

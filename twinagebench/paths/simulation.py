@@ -1,12 +1,14 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import TwinageError, arcs, characterise, measure, netlist, spice
+from .. import TwinageError, arcs, measure, netlist, spice
 from ..kit import HEADER_ATTRIBUTES
 from ..raw import read_raw
+from ..stimulus import SIDE_RAMP, Waveform, phase_length
 from .pipeline import DATA_SEQUENCE, TOP, PathsError, expected_edges
 from .synthesis import CONSTANTS
 from .timing import CLOCK_TRANSITION, OUTPUT_LOAD
+from ..corners import write_netlist
 
 READS = ("decks/pipeline.sp",)
 
@@ -38,7 +40,7 @@ def write_cell_netlists(mapped, corner, pipeline, resolved, folder):
         if cell in arcs.HELPER_CELLS:
             paths[cell] = netlist.write(resolved[cell], "typ", None, folder=folder)
         elif cell in pipeline.cells:
-            paths[cell] = characterise.write_netlist(resolved[cell], corner, folder)
+            paths[cell] = write_netlist(resolved[cell], corner, folder)
         else:
             raise PathsError(f"{mapped.path.name}: no netlist for cell {cell}")
     return paths
@@ -94,18 +96,18 @@ def stimulus(header, vdd, edges, enables=()):
         return ramp[1][0] - ramp[0][0]
 
     rise, fall = swing("rise"), swing("fall")
-    length = characterise.phase_length(rise, OUTPUT_LOAD)
-    reset = characterise.Waveform(0, vdd)
-    data = characterise.Waveform(0, vdd)
-    clock = characterise.Waveform(0, vdd)
+    length = phase_length(rise, OUTPUT_LOAD)
+    reset = Waveform(0, vdd)
+    data = Waveform(0, vdd)
+    clock = Waveform(0, vdd)
 
     # reset first, then one clock edge for each data value
-    reset.to(1, RESET_RELEASE, characterise.SIDE_RAMP)
-    time = RESET_RELEASE + characterise.SIDE_RAMP
+    reset.to(1, RESET_RELEASE, SIDE_RAMP)
+    time = RESET_RELEASE + SIDE_RAMP
     phases = []
     for value, directions in zip(DATA_SEQUENCE, edges):
-        data.to(value, time + CLOCK_LOW, characterise.SIDE_RAMP)
-        start = time + CLOCK_LOW + characterise.SIDE_RAMP + SETUP
+        data.to(value, time + CLOCK_LOW, SIDE_RAMP)
+        start = time + CLOCK_LOW + SIDE_RAMP + SETUP
         clock.to(1, start, rise)
         phases.append(Phase(start, start + length, directions))
         clock.to(0, start + length, fall)
@@ -113,7 +115,7 @@ def stimulus(header, vdd, edges, enables=()):
 
     # enables high from time 0, so every clock gate passes every edge
     waves = {"clk": clock, "rst_n": reset, "din": data}
-    waves.update({port: characterise.Waveform(1, vdd) for port in enables})
+    waves.update({port: Waveform(1, vdd) for port in enables})
     return waves, phases, time + CLOCK_LOW
 
 

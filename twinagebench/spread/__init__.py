@@ -3,7 +3,7 @@ from .fits import (PENALTIES, cross_validated, held_out, plain_fit, principal_co
                    response_surface, ridge_fit, worst_error)
 from .network import components, edge_sequence, paths_of, pull_down, pull_up, sequence, split, stages, switching
 from .readings import READINGS, equivalent, full_variables, study_arcs, variables
-from .report import COMMAND, REPORT, SAMPLES, report_digest, write_report, write_samples
+from .report import COMMAND, REPORT, SAMPLES, write_report, write_samples
 from .study import (AGREEMENT, AVERAGED, RIDGE, SAMPLE_CELL, delays_of, greatest, nominal_differences, run, shipped,
                     study)
 from .variation import (EDGES, POINT, ROOT, VARIANTS, SpreadError, draw, geometry, lengthened, load_variation,

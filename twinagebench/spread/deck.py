@@ -2,7 +2,8 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 from types import SimpleNamespace
 
-from .. import characterise, pool, spice, stress
+from .. import TwinageError, characterise, pool, spice, stimulus, stress
+from ..corners import built_corners
 from ..kit import Kit
 from .variation import EDGES, POINT, ROOT, VARIANTS, SpreadError, sampled_text
 
@@ -41,10 +42,10 @@ def schedule(cell, header, vdd):
     segments, transients = [], []
     for arc in cell.entry.arcs:
         index_1, index_2 = grids[arc.pin]["index_1"], grids[arc.pin]["index_2"]
-        stim = characterise.stimulus(cell.entry, arc, arc.states[0], index_1[POINT] * time, index_2[-1] * farad,
+        stim = stimulus.stimulus(cell.entry, arc, arc.states[0], index_1[POINT] * time, index_2[-1] * farad,
                                      header, vdd)
         waves = {pin: tuple(wave.points) for pin, wave in stim.waveforms.items()}
-        stop = stim.phases_at(capacitance[arc.pin][0])[-1].end + characterise.STOP_MARGIN
+        stop = stim.phases_at(capacitance[arc.pin][0])[-1].end + stimulus.STOP_MARGIN
         for number, (known, _) in enumerate(transients):
             if known == waves:
                 transients[number] = (known, max(transients[number][1], stop))
@@ -77,7 +78,7 @@ def sample_job(cell, sample, name, netlist_path, corner, header):
                 load = capacitance[output][0] if output == timed else capacitance[output][1]
                 capacitors.append(f"C{variant.upper()}_{timed}_{output} {node(output, variant, timed)} 0 {load:.6e}")
             vectors.append(node(timed, variant, timed).lower())
-    step = min(characterise.largest_step(capacitance[output][0]) for output in timed_outputs(cell))
+    step = min(stimulus.largest_step(capacitance[output][0]) for output in timed_outputs(cell))
     analyses = []
     for number, stop in enumerate(stops):
         segment = next(segment for segment in segments if segment.transient == number)
@@ -119,16 +120,22 @@ def measured(result, cell, segments, header, vdd):
     return found
 
 
-def simulate(cell, samples, kit=None, runs=RUNS, folder=NETLISTS, ledger=None):
-    """Every sample's delays, {number: {(arc, variant, edge): seconds}}. A failed or garbled sample fails the run."""
-    kit = kit or Kit()
-    header = kit.header("typ")
-    corners = characterise.corners()
+def deck_corner():
+    """The fresh corner, whose supply and temperature the aged corner must share so that one deck holds both."""
+    corners = built_corners()
     fresh = corners["typ"]
     aged = next(corner for corner in corners.values() if corner.aged)
     if (aged.vdd, aged.temperature) != (fresh.vdd, fresh.temperature):
         raise SpreadError(f"the aged corner {aged.name} is not at the fresh corner's supply and temperature, "
                           "so one deck cannot hold both")
+    return fresh
+
+
+def spread_jobs(cell, samples, kit=None, folder=NETLISTS):
+    """The deck of every sample in sample order, with (sample, segments) of each, and its netlist in folder."""
+    kit = kit or Kit()
+    header = kit.header("typ")
+    fresh = deck_corner()
     shifts = stress.shifts(cell, stress.DEFAULT)
     jobs, plans = [], []
     for sample in samples:
@@ -137,6 +144,15 @@ def simulate(cell, samples, kit=None, runs=RUNS, folder=NETLISTS, ledger=None):
         job, segments = sample_job(cell, sample, f"{cell.name}/{label}", path, fresh, header)
         jobs.append(job)
         plans.append((sample, segments))
+    return jobs, plans
+
+
+def simulate(cell, samples, kit=None, runs=RUNS, folder=NETLISTS, ledger=None):
+    """Every sample's delays, {number: {(arc, variant, edge): seconds}}. A failed or garbled sample fails the run."""
+    kit = kit or Kit()
+    header = kit.header("typ")
+    fresh = deck_corner()
+    jobs, plans = spread_jobs(cell, samples, kit, folder)
     results = pool.run_all(jobs, runs, kit, label=f"{cell.name} spread", ledger=ledger)
     found = {}
     for result, (sample, segments) in zip(results, plans):
@@ -145,5 +161,3 @@ def simulate(cell, samples, kit=None, runs=RUNS, folder=NETLISTS, ledger=None):
         except TwinageError as error:
             raise SpreadError(f"{cell.name} sample {sample.number}: {error}") from error
     return found
-
-

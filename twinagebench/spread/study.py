@@ -3,9 +3,9 @@ from dataclasses import dataclass
 
 import numpy
 
-from .. import characterise
+from ..corners import built_corners
 from ..kit import Kit
-from .deck import RUNS, simulate
+from .deck import NETLISTS, RUNS, simulate, spread_jobs
 from .fits import cross_validated, held_out, response_surface, ridge_fit
 from .readings import READINGS, full_variables, joined_variables, study_arcs, variables
 from .variation import EDGES, POINT, ROOT, VARIANTS, SpreadError, draw, load_variation, nominal
@@ -74,15 +74,21 @@ def fits(reduced, full, delays, training):
             fitted(RIDGE, ridge_fit, full, delays, training))
 
 
+def study_samples(cell, variation):
+    """The nominal sample, then every sample drawn from the variation's seed, as the study runs them."""
+    return [nominal(cell), *draw(cell, variation)]
+
+
 def run(cell, variation=None, kit=None, runs=RUNS, ledger=None):
     """The spread study of one resolved cell: every arc and edge and the averaged delay, fresh and aged, with the
     surface on each reading and the ridge fit."""
     kit = kit or Kit()
     variation = variation or load_variation()
     header = kit.header("typ")
-    vdd = characterise.corners()["typ"].vdd
-    samples = draw(cell, variation)
-    found = simulate(cell, [nominal(cell), *samples], kit, runs, ledger=ledger)
+    vdd = built_corners()["typ"].vdd
+    with_nominal = study_samples(cell, variation)
+    found = simulate(cell, with_nominal, kit, runs, ledger=ledger)
+    samples = with_nominal[1:]
     numbers = [sample.number for sample in samples]
     full = full_variables(cell, samples)
     arcs = study_arcs(cell, header, vdd)
@@ -156,7 +162,7 @@ def shipped(cell, corner, arc, state, edge, header):
 def nominal_differences(cell, found, header):
     """(arc, variant, edge, shipped, sampled) of every arc at the sample point, fresh against typ and aged
     against the aged corner, from the nominal sample's delays."""
-    corners = {"fresh": "typ", "aged": next(corner.name for corner in characterise.corners().values() if corner.aged)}
+    corners = {"fresh": "typ", "aged": next(corner.name for corner in built_corners().values() if corner.aged)}
     if -1 not in found:
         raise SpreadError(f"{cell.name}: the nominal sample was not run")
     rows = []
@@ -191,3 +197,14 @@ def study(names, kit=None, ledger=None):
                                   for arc, variant, edge, value, sampled in misses))
         found[cell.name] = (results, delays)
     return resolved, found, variation, header
+
+
+def study_jobs(names, kit=None, folder=NETLISTS):
+    """Every deck of the spread study of the named cells in run order, with the sample netlists in folder."""
+    from .. import cells as resolution
+    kit = kit or Kit()
+    variation = load_variation()
+    jobs = []
+    for cell in resolution.resolve_all(names, kit).values():
+        jobs += spread_jobs(cell, study_samples(cell, variation), kit, folder)[0]
+    return jobs

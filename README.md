@@ -11,6 +11,7 @@ Two commands set up and run everything on a fresh machine with the tools below o
 | `make` | creates the virtual environment, runs the activity profiles into the stress table, characterises every cell at both corners, refines the grids, bisects the constraints, and writes the libraries, the derate table and the reports |
 | `make check` | runs the tests, runs the sample's `toggle` transients against the stress table, rebuilds the CI sample into `build/liberty/`, bisects the sample's fastest constraint points again, times the pipeline in OpenSTA against ngspice, and runs `signoff run signoff/twinagebench.toml` |
 | `.venv/bin/python -m twinagebench build --cells CELL ... --corners CORNER ...` | characterises the named cells again and merges them with the committed others, as described under "Building again" |
+| `.venv/bin/python -m twinagebench current [FILE ...]` | names each committed generated file that is stale and why, rendering decks without running any |
 
 `make check` is the test command, and `.ci/run` calls it. It rebuilds the delay tables of `sg13g2_slgcp_1` at both corners, with the interval centres of the first, middle and last interval of both axes taken together, and it runs the `toggle` transients and bisects the fastest constraint points of `sg13g2_dfrbp_2` and `sg13g2_slgcp_1` at both corners. So every corner is rebuilt in CI, and the flip-flop is rebuilt where ageing acts, in its constraints. The flip-flop's aged delay tables left CI's rebuild when the constraint points came in, since with them a clean clone of 368e69f took 2575 s on two idle cores, past the 40 minutes that leave room for a busy machine within CI's hour. The committed libraries come from a `make` that started from an empty run store, after the runs came to be found by their key. Its build ran 6681 decks in 1079 minutes of processor time and took 160 minutes of wall time on eight cores, which it shared with other work, by its benchmark line. Every committed table came out as before, and only the digests changed.
 
@@ -66,7 +67,7 @@ The states follow the delay arcs. The clear and preset pins that a constraint do
 
 The non-sequential checks of `sg13g2_sdfbbp_1` place the release of SET_B against the release of RESET_B, both from low, where the transistors hold Q high and Q_N low. Released first, SET_B leaves RESET_B active alone, so the flip-flop clears at SET_B's edge and stays cleared when RESET_B follows. Released second, it leaves Q high throughout, since RESET_B's release leaves SET_B active alone. The `non_seq_setup_rising` of SET_B is thus the least lead of SET_B's release over RESET_B's for which the clear wins cleanly. Its pass test requires Q to fall and Q_N to rise once each, within 10% of their 2 ns delays counted from SET_B's edge, and to end at their rails. The `non_seq_hold_rising` is the least lag of SET_B's release behind RESET_B's for which the preset holds, and its pass test requires Q and Q_N to stand still within 10% of the supply. With CLK low the master latch stands open through both releases, so those states keep the data pins, and with CLK high they are held low.
 
-The constraint tables of each cell and corner are a committed fragment of their own, `liberty/constraints/CORNER/CELL.lib`, and the merge folds them into the pins of the cell's group. They carry the sources digest like every generated file, and the merge refuses one that is stale, garbled, of another cell or of a pin that the cell does not have. The ageing of a constraint is the aged value less the fresh one in ps at each point, never a ratio, since a hold of -300 ps that ages to -270 ps has grown by 30 ps. `liberty/derate_aged10y.csv` gives its least, median and greatest per constraint and state beside the ratios of the delays, and `reports/constraints.md` gives the same for the group without `when`, with each table's median error against the kit's own.
+The constraint tables of each cell and corner are a committed fragment of their own, `liberty/constraints/CORNER/CELL.lib`, and the merge folds them into the pins of the cell's group. They carry their stamp like every generated file, and the merge refuses one that is unstamped, garbled, of another cell or of a pin that the cell does not have. The ageing of a constraint is the aged value less the fresh one in ps at each point, never a ratio, since a hold of -300 ps that ages to -270 ps has grown by 30 ps. `liberty/derate_aged10y.csv` gives its least, median and greatest per constraint and state beside the ratios of the delays, and `reports/constraints.md` gives the same for the group without `when`, with each table's median error against the kit's own.
 
 The committed libraries come from a `make libraries` at 4f6a6cf whose run store held the constraint runs of the four cells added here, the stress profiles and the delay runs of `sg13g2_dfrbp_2` from a `make` stopped after that cell, and no other run. By its benchmark lines the whole build ran 12584 decks in 42385 s of processor time and 6000 s of wall time on eight cores, of which the constraint stages of `sg13g2_dfrbp_2` and `sg13g2_slgcp_1` ran 2527 and 4314 decks in 3607 s and 3274 s of processor time. The four cells' constraint runs came before it from the build's own `measure_cell` through the pool on the same eight cores, 16498 decks at `typ` and then 15128 more for `aged10y` and the states that the rule above added, in 25830 s of processor time. Every delay table, and every constraint value of the two earlier cells, came out as before.
 
@@ -122,6 +123,7 @@ The kit median error of the typical corner is a figure of `signoff run`, in `bui
 | `data/profiles.toml` | the activity profiles |
 | `liberty/` | the committed fragments (`cells/CORNER/CELL.lib` and `constraints/CORNER/CELL.lib`), the merged libraries, the helper inverter library, the grids, the derate summary of each table and the stress table |
 | `reports/` | short reports, each naming the command that made it |
+| `manifests/` | for each generated file, the files its reading digest covers and the first characters of each of its decks' keys, from which the currency check names why a file is stale |
 | `designs/`, `synth/`, `sta/` | the pipeline, its Yosys script and its OpenSTA script |
 | `doc/design_review.rst` | the findings of the plan's design review and what covers each |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
@@ -129,7 +131,9 @@ The kit median error of the typical corner is a figure of `signoff run`, in `bui
 
 ## Building again
 
-Each generated file carries the digest of the sources it is made from, and a test fails when a committed file's digest differs from the current sources. The libraries, `liberty/grids.json`, the derate table and the accuracy, derate, state-spread and pin capacitance reports are made from the modules that `twinagebench/build.py` imports, directly or inside a function, and from the files those modules list in their `READS` tuple. These are the deck templates `edge.sp`, `capacitance.sp` and `constraint.sp`, the locked limits file and the stress table `liberty/stress.csv`. The stress table and its report are made in the same way from `twinagebench/profiles.py`, `data/nbti.toml`, `data/profiles.toml` and `decks/profile.sp`, so a change to a profile or an NBTI constant makes the stress table stale first, and the table written again makes the libraries stale. The digest also covers the kit files that the build reads, which are the `.spiceinit`, the model library and OSDI files, the cells' netlists, the LEF and the typical Liberty file whose header and grids it takes, so a library built from one kit install goes stale when another is installed. `reports/nbti.md` and `reports/drain_current.md` follow their own modules in the same way, and `reports/paths.md` follows the path check's modules and scripts, the same kit files and the libraries it timed. A change to the path check or to a study module therefore leaves the libraries current, while a change to a deck template that they read makes them stale.
+Each generated file carries two digests and the simulator setup that ran its decks. The runs digest covers the sorted store keys of every deck whose raw files its values come from, and a key already covers the deck's text, the files it includes and the simulator setup. The reading digest covers the modules that read raw files, assemble the values and write the file, with the data files they read and, where the values take units, thresholds or areas from the kit, the kit's typical Liberty file and LEF. Each kind of file names those modules in `twinagebench/sources.py`. Modules that only render decks or schedule runs, such as the stimulus, the corners, the netlist writer, the pool and the store, are named nowhere there, since the decks they render are judged by their keys. A file made from other generated files, such as a merged library or a report over every cell, carries the digests of its inputs' stamps with its own reading digest.
+
+`python -m twinagebench current` decides whether each committed file is current by rendering its decks without running them, and `make` rebuilds only what it finds stale. The delay, slew, centre and capacitance decks of a cell follow from the grid of each of its refinement rounds, which `liberty/grids.json` records as the cell's history. The profile, methods, spread and path decks follow from their inputs and seeds, and the methods study's second batch from the sensitivities in `reports/methods_sensitivities.csv`. Each bisection is replayed from its written value: a skew that a search visits passed exactly when it lies at or above the step that the written value was rounded up from, and each constraint fragment names the corners whose searches ran together, since one corner's values start another's searches. A search's last halving visits the same skews whichever of its two steps is the value, so the runs digest of a constraint fragment also covers the outcome that the search took from each trial. A stale file is named with its reason, the first deck whose key or outcome differs from its manifest in `manifests/`, or the module or data file whose text differs. Without ngspice on the path the check still renders every deck, and takes the simulator setup as each file records it. A change to a deck template that renders the same decks, or to the pool or the store, therefore stales nothing, and a change to the raw reader stales every file that reads raw files.
 
 Every finished ngspice run is kept in a run store, `build/runs/` unless `TWINAGEBENCH_RUNS` names another folder, so that clones and machines can share one store. A run is filed under its key, the digest of the deck's text, of the raw files it writes, of each file it includes and of the simulator setup that ran it. The setup is the ngspice binary and the kit's `.spiceinit`, model and OSDI files. A deck names each netlist it includes by its file name alone, and the netlist is copied beside the deck when it runs, so that two clones holding the same files give the same key. A deck that reads any other file, except the kit's models, is refused before it runs. A later deck with a key that the store holds starts no simulator and reads the stored raw files. A build that was stopped part way therefore reruns only the decks that had not finished, a build after a change to the measurement or Liberty code reruns no deck at all, and a job that is renumbered or a second clone finds the runs that another made. A job's name serves only its progress lines and errors. A failed run is kept for reading under `failed/` in the store and is never found again, so it runs again next time, and so does a stored run whose key file is garbled or whose raw file is missing.
 
@@ -137,7 +141,7 @@ A library engineer who changes one cell names it:
 
     .venv/bin/python -m twinagebench build --cells sg13g2_dlhrq_1 sg13g2_dllrq_1
 
-With only `--cells`, each named cell is characterised at every corner from the kit's grid and refined as in `make`. With `--corners`, each named cell is measured at those corners on its committed grid from `liberty/grids.json`, with every interval centre checked and no further refinement, since one grid serves all corners of a cell. The named fragments are written into `liberty/cells/` and merged with the committed fragments of the other cells. The build refuses to start when another cell's committed fragment was made from other sources, and then only `make` brings the libraries back into step. A cell built at every corner writes its grid into `grids.json`. The reports are rewritten when `build/characterise/` holds a current result of every cell, and the build says so when it does not.
+With only `--cells`, each named cell is characterised at every corner from the kit's grid and refined as in `make`. With `--corners`, each named cell is measured at those corners through the rounds of its committed history in `liberty/grids.json`, so that it runs the decks of the build that refined its grid, since one grid serves all corners of a cell. The named fragments are written into `liberty/cells/` and merged with the committed fragments of the other cells. The build refuses to start when another cell's committed fragment is stale, and names why, and it refuses to build an aged corner from a stale stress table. A cell built at every corner writes its grid and history into `grids.json`. The reports cover every cell, so `make` rewrites them.
 
 Every build ends with benchmark lines in its log. They give, for each cell's grid, centre, capacitance and constraint stages and for the whole build, the decks run and kept and the processor and wall time, with the cores used.
 
