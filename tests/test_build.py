@@ -4,7 +4,6 @@ import json
 import pytest
 
 from twinagebench import build, cli, delay_reports, fragments, refinement, spice
-from twinagebench.corners import built_corners
 from twinagebench.currency.check import Verdict
 from twinagebench.stamp import Stamp
 from conftest import refused, resolved
@@ -419,3 +418,20 @@ def test_the_derate_report_shows_each_constraint_by_the_group_that_carries_its_g
         carried = delay_reports.carried_rows(timing)
         assert sorted((found["arc"], found["state"]) for found in carried) == [
             ("D_setup_falling_GATE", "RESET_B1"), ("RESET_B_min_pulse_width_RESET_B", "greatest")]
+
+
+def test_the_benchmark_of_one_core_says_core():
+    lines = build.benchmark([stage("sg13g2_inv_1 grid0", 4, 1, 10.0, 2.0)], 10.0, 2.0, 1)
+
+    assert lines[-1].endswith(", 1 core")
+
+
+class StaleStress(AllCurrent):
+    def verdict(self, path):
+        return Verdict(path, "data/profiles.toml differs from the text it was made with")
+
+
+def test_an_aged_corner_is_not_built_from_a_stale_stress_table_and_the_reason_is_named(monkeypatch):
+    refused(lambda: build.check_stress(StaleStress(), ["aged10y"]), "liberty/stress.csv is stale",
+            "data/profiles.toml differs", "python -m twinagebench stress")
+    build.check_stress(StaleStress(), ["typ"])

@@ -2,11 +2,11 @@ from pathlib import Path
 
 import pytest
 
-from twinagebench import TwinageError, arcs, build, capacitance, cells, characterise, delay_reports, netlist, pool, spice
+from twinagebench import arcs, capacitance, cells, delay_reports, netlist, pool, spice
 from twinagebench.kit import Kit, Subckt
+from twinagebench.corners import built_corners, write_netlist
 
 from conftest import refused, state
-from twinagebench.corners import built_corners, write_netlist
 
 CASES = Path(__file__).resolve().parent / "cases"
 

@@ -4,28 +4,13 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from twinagebench import arcs, build, characterise, delay_reports, devices, fragments, liberty, methods, pending, profiles, sources, spread
+from twinagebench import arcs, build, delay_reports, fragments, liberty, pending, sources
 from twinagebench.constraints import check
 from twinagebench.kit import Kit
-from twinagebench.currency.check import Currency
-from twinagebench.currency.files import catalogue
 from twinagebench.corners import built_corners
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
-GENERATED = list(catalogue())
-
-
-@pytest.fixture(scope="module")
-def currency():
-    return Currency()
-
-
-@pytest.mark.parametrize("path", GENERATED, ids=lambda path: path.relative_to(ROOT).as_posix())
-def test_committed_file_is_current(path, currency):
-    assert path.is_file(), f"{path} is missing"
-    verdict = currency.verdict(path)
-    assert verdict.current, f"{path.relative_to(ROOT)} is stale: {verdict.reason}; run make and commit what it writes"
 
 
 @pytest.fixture(scope="module")

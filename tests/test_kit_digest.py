@@ -4,9 +4,9 @@ from pathlib import Path
 import pytest
 
 from twinagebench import TwinageError, cells, netlist, pool, sources, store
-from twinagebench.corners import built_corners
 from twinagebench.kit import Kit
 from twinagebench.spice import Job
+from twinagebench.corners import built_corners
 
 ROOT = Path(__file__).resolve().parent.parent
 COPIED = ("libs.tech/ngspice/.spiceinit", "libs.tech/ngspice/models", "libs.tech/ngspice/osdi",

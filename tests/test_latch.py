@@ -9,8 +9,8 @@ import pytest
 
 from twinagebench import arcs, cells, characterise, pool, stimulus
 from twinagebench.raw import read_raw
-from conftest import refused, state
 from twinagebench.corners import built_corners, write_netlist
+from conftest import refused, state
 
 LATCH = arcs.cell("sg13g2_dlhrq_1")
 DATA_TO_Q = LATCH.arc("D", "Q")

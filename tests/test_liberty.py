@@ -7,9 +7,9 @@ import pytest
 from liberty.parser import parse_liberty
 
 from twinagebench import arcs, liberty, stamp
-from twinagebench.corners import Corner
 from twinagebench.kit import Kit, Template
 from twinagebench.stamp import Stamp
+from twinagebench.corners import Corner
 from conftest import refused, resolved
 
 CASES = Path(__file__).parent / "cases"

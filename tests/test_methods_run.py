@@ -2,8 +2,8 @@ import pytest
 
 from twinagebench import methods, pool
 from twinagebench.methods import simulation
-from conftest import resolved
 from twinagebench.corners import built_corners
+from conftest import resolved
 
 
 def sensitivities(plans, kit, runs, corner):

@@ -8,9 +8,9 @@ from twinagebench import TwinageError, cells, paths, spice
 from twinagebench.kit import Kit
 from twinagebench.paths import comparison, simulation, synthesis, timing
 from twinagebench.paths.pipeline import (DATA_SEQUENCE, STAGES, STAGES_PER_KIND, Library, Pipeline, Stage,
+from twinagebench.corners import built_corners
                                          choose_stages, expected_edges, generate, library_paths,
                                          read_library, verilog)
-from twinagebench.corners import built_corners
 
 CASES = Path(__file__).parent / "cases"
 COMMITTED = Path(__file__).parent.parent / "liberty"

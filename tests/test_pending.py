@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from twinagebench import build, cli, fragments, pending, refinement
+from twinagebench import cli, fragments, pending, refinement
 from conftest import refused
 
 CASES = Path(__file__).parent / "cases"

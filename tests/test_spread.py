@@ -8,8 +8,8 @@ import pytest
 
 from twinagebench import spread
 from twinagebench.kit import Kit
-from conftest import refused, resolved
 from twinagebench.corners import built_corners
+from conftest import refused, resolved
 
 CASES = Path(__file__).resolve().parent / "cases"
 

@@ -2,8 +2,8 @@ import pytest
 
 from twinagebench import characterise, spread, stimulus
 from twinagebench.kit import Kit
-from conftest import resolved
 from twinagebench.corners import built_corners
+from conftest import resolved
 
 pytestmark = pytest.mark.ngspice
 

@@ -7,8 +7,8 @@ from twinagebench.kit import Kit
 from twinagebench.spread import SpreadError, stages
 from twinagebench.spread.network import Stage
 from twinagebench.spread.readings import edge_equivalent, stage_worst, study_arcs
-from conftest import resolved
 from twinagebench.corners import built_corners
+from conftest import resolved
 
 
 def switch(device, kind, drain, gate, source):

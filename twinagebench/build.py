@@ -127,7 +127,8 @@ def full(folder=liberty.COMMITTED, command=FULL_COMMAND, ledger=None, everything
     """
     kit = Kit()
     currency = Currency(folder, kit)
-    verdicts = [currency.verdict(path) for path in currency.files]
+    verdicts = [currency.verdict(path) for path, spec in currency.files.items()
+                if spec.kind in ("delay", "constraints")]
     delay, timing = stale_cells(currency, verdicts)
     if everything or delay or timing:
         check_stress(currency, built_corners())
@@ -155,9 +156,10 @@ def full(folder=liberty.COMMITTED, command=FULL_COMMAND, ledger=None, everything
         else:
             result = result_with_tables(name, kit, ledger)
         if name in constraints.CELLS:
-            constraint_stage(result, resolved[name], None, kit, folder, command, ledger,
-                             measure=everything or name in timing)
-            written += files.constraint_fragments(folder)
+            measure = everything or name in timing
+            constraint_stage(result, resolved[name], None, kit, folder, command, ledger, measure=measure)
+            if measure:
+                written += [path for path in files.constraint_fragments(folder) if path.stem == name]
         save(result)
         results.append(result)
 

@@ -10,6 +10,8 @@ FIRST_MOVE = 0.25e-9
 MOVE_SPACING = 0.5e-9
 OUTPUT_VECTORS = "v({})"
 READS = ("decks/constraint.sp",)
+# the moves that write each state, by the cell's text, the levels before and the stored value
+WRITTEN = {}
 
 
 @dataclass(frozen=True)
@@ -75,6 +77,14 @@ def pwl(points):
     return " ".join(f"{time:.6e} {value:.6g}" for time, value in points)
 
 
+def writing(cell, before, stored):
+    """The moves that write a state, searched once for every trial of its point and for every skew."""
+    key = (repr(cell), before, stored)
+    if key not in WRITTEN:
+        WRITTEN[key] = tuple(arcs.writing(cell, dict(before), stored))
+    return WRITTEN[key]
+
+
 def layout(cell, constraint, setting, procedure, skew, slews, header, vdd, loads):
     """Every edge of one trial: the moves that write the state, then the measured edges at the skew.
 
@@ -83,7 +93,7 @@ def layout(cell, constraint, setting, procedure, skew, slews, header, vdd, loads
     """
     before = {**setting.levels, **procedure.before(constraint)}
     try:
-        moves = arcs.writing(cell, before, setting.stored)
+        moves = writing(cell, tuple(sorted(before.items())), setting.stored)
     except arcs.ArcError as error:
         raise ConstraintError(f"{cell.name} {constraint.name} {setting.name}: {error}") from error
     edges, levels = [], {pin: 0 for pin in cell.inputs}

@@ -34,7 +34,6 @@ class Currency:
         self.histories = histories or {}
         self.jobs = {}
         self.expected = {}
-        self.setups = {}
         self.simulator_judged = True
 
     # what a file is made from
@@ -42,10 +41,7 @@ class Currency:
     def reading_parts(self, path):
         """(name, sha256) of every file whose text the reading digest of a generated file covers."""
         spec = self.files[path]
-        return self.parts(spec.kind, spec.data)
-
-    def parts(self, kind, data=()):
-        return reading_parts(kind, self.root, self.kit, data)
+        return reading_parts(spec.kind, self.root, self.kit, spec.data)
 
     def reading(self, path):
         spec = self.files[path]
@@ -74,8 +70,9 @@ class Currency:
         spec = self.files[path]
         if spec.group is not None:
             jobs = self.group_jobs(spec.group)
-            keys = runs.keys(jobs, self.setup(path), self.kit) if jobs else []
-            own = Stamp.of(keys, self.reading(path), self.setup(path) if keys else None)
+            setup = self.setup(path)
+            keys = runs.keys(jobs, setup, self.kit)
+            own = Stamp.of(keys, self.reading(path), setup)
         else:
             keys, own = [], Stamp.of([], self.reading(path), None)
         if spec.inputs:

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from ..sources import ROOT
 from ..stamp import UNSTAMPED
-from .pipeline import INVERTER, PathsError, Pipeline, library_paths
+from .pipeline import INVERTER, PathsError, Pipeline
 from .simulation import SIMULATION_STEP
 from .synthesis import clock_gate_pins
 from .timing import CLOCK_TRANSITION, OUTPUT_LOAD
