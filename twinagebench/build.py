@@ -176,7 +176,7 @@ def full(folder=liberty.COMMITTED, command=FULL_COMMAND, ledger=None, everything
 def write_grids(results, command, kit):
     inputs = files.delay_fragments() + files.helper_fragments()
     fragments.write_grids({result["cell"]: fragments.grid_entry(result) for result in results}, command,
-                          derived_stamp("grids", inputs, kit))
+                          derived_stamp("grids", inputs, kit), GRIDS)
 
 
 def constraint_stage(result, cell, corner_names, kit, folder, command, ledger, measure=True):
@@ -252,7 +252,7 @@ def some(cell_names, corner_names=None, folder=liberty.COMMITTED, command=FULL_C
     if not partial:
         cells = json.loads(GRIDS.read_text())["cells"]
         fragments.write_grids(cells | {result["cell"]: fragments.grid_entry(result) for result in results}, command,
-                              derived_stamp("grids", files.delay_fragments() + files.helper_fragments(), kit))
+                              derived_stamp("grids", files.delay_fragments() + files.helper_fragments(), kit), GRIDS)
         written.append(GRIDS)
     write_manifests(written, command, kit)
     others = [name for name in arcs.LIBRARY_CELLS if name not in cell_names]

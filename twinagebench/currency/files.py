@@ -2,12 +2,12 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import arcs, liberty
+from ..cells import GRIDS
 from ..corners import built_corners
 from ..sources import ROOT
+from ..stress import STRESS
 
 REPORTS = ROOT / "reports"
-STRESS = ROOT / "liberty" / "stress.csv"
-GRIDS = ROOT / "liberty" / "grids.json"
 MANIFESTS = ROOT / "manifests"
 
 

@@ -89,10 +89,6 @@ def job_of(item):
     return item[0] if isinstance(item, tuple) else item
 
 
-def library_cell(name):
-    return name in arcs.LIBRARY_CELLS
-
-
 def group_jobs(group, kit, folder=liberty.COMMITTED, histories=None):
     """The jobs of one group of runs, in the order its stage runs them, rendered and not run."""
     kind = group[0]
