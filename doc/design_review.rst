@@ -102,11 +102,11 @@ First review
      - CI rebuilds a sample of the cells' delay tables, now ``sg13g2_slgcp_1`` at both corners, and a
        fixed subset of interval centres.
        ``signoff`` judges libraries merged from the rebuilt fragments and the committed ones. Every
-       committed file carries the digest of the sources that make it, so a change to the path check
-       or a study leaves the libraries current. A build keeps each finished ngspice run and reruns
-       only decks whose inputs changed.
-     - ``tests/test_committed.py`` fails on a stale file. ``tests/test_sources.py`` changes a
-       path-check module and a deck template in a copy, and ``tests/test_resume.py`` stops a build
+       committed file carries the digests of the runs and the reading code that make it (finding
+       28), so a change to the path check or a study leaves the libraries current. A build keeps each
+       finished ngspice run and reruns only decks whose inputs changed.
+     - ``tests/test_currency.py`` fails on a stale file. ``tests/test_sources.py`` changes a module
+       that no kind of file reads and one that a kind reads in a copy, and ``tests/test_resume.py`` stops a build
        and finds that the second run starts only the rest. The CI wall time is recorded with each
        issue's closing note.
    * - 10
@@ -184,8 +184,9 @@ Second review
      - The merged libraries that users load were never judged, so a merge of stale fragments could
        stay committed.
      - high
-     - The merge refuses a fragment made from other sources. CI merges the committed fragments again
-       and requires the committed libraries to be identical.
+     - The merged library's stamp is made from the stamps of its fragments, so it is stale with any
+       of them, and the merge refuses a fragment without a stamp. CI merges the committed fragments
+       again and requires the committed libraries to be identical.
      - ``tests/test_committed.py`` and ``tests/test_liberty.py``.
    * - R4
      - The set and reset to output delay arcs are missing and not deferred, so OpenSTA finds no
@@ -249,7 +250,7 @@ activity profiles.
      - medium
      - Full lists stay in ``build/``. The committed files keep the worst centre of each table and
        the derate summary of each table.
-     - ``tests/test_committed.py`` checks every committed row and its digest.
+     - ``tests/test_committed.py`` checks every committed row, and ``tests/test_currency.py`` its stamp.
    * - L5
      - An arc that missed its bound took its whole cell corner out of the library, and the CI check
        of the pending list would have refused the row that names it.
@@ -287,10 +288,10 @@ kit's. These findings were repaired before the activity profiles.
    * - L7
      - A changed kit install changed every run digest but left the committed libraries looking current.
      - medium
-     - The digest of every file the build writes, and of ``reports/paths.md``, covers the kit files
-       that the build reads.
-     - ``tests/test_kit_digest.py`` with a copied kit, unchanged, with one changed model line, and with
-       one changed cell netlist.
+     - The run store's key covers the simulator setup, with the kit's model and OSDI files, and each
+       included cell netlist, and the reading digest covers the kit's Liberty header and LEF.
+     - ``tests/test_kit_digest.py`` with a copied kit, unchanged, with one changed model line, with one
+       changed cell netlist, and with a changed header and LEF.
 
 Second round of the plan review
 -------------------------------
@@ -326,10 +327,10 @@ after the first cell landed. Its findings keep the plan review's numbers.
        netlist rebuilt from the duty 0.5 fallback would be far faster than the committed table.
      - high
      - The fraction, period and shift of every PMOS of every cell under every profile are committed
-       in ``liberty/stress.csv`` with the digest of its sources. Every aged netlist is built from its
+       in ``liberty/stress.csv`` with its stamp. Every aged netlist is built from its
        ``toggle`` rows, and a cell or PMOS without a row is refused. The profile deck's step of 10 ps
        is set by the fractions it must resolve.
-     - ``tests/test_committed.py`` fails on a stale stress table. ``make check`` runs the ``toggle``
+     - ``tests/test_currency.py`` fails on a stale stress table. ``make check`` runs the ``toggle``
        transients of ``sg13g2_dfrbp_2`` and ``sg13g2_slgcp_1`` again and fails when a fraction
        moves more than 0.01 from its row. ``tests/test_profiles.py`` refuses a table that lacks a
        PMOS, and ``tests/test_profiles_run.py`` runs the template's step against a 1 ps step.

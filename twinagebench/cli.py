@@ -41,11 +41,12 @@ def parser():
     def command(name, text):
         return commands.add_parser(name, help=text, description=text)
 
-    build_command = command("build", "characterise every cell and write the libraries and reports")
+    build_command = command("build", "characterise and bisect the cells whose fragments are stale, and write the "
+                                     "libraries and reports")
     build_command.add_argument("--cells", nargs="+", metavar="CELL",
                                help="characterise only these cells and merge them with the committed others")
     build_command.add_argument("--corners", nargs="+", metavar="CORNER",
-                               help="characterise only at these corners, on each cell's committed grid")
+                               help="characterise only at these corners, through each cell's committed refinement rounds")
     build_command.add_argument("--all", action="store_true",
                                help="characterise and bisect every cell, current or not")
     build_command.add_argument("--scheduler", metavar="ADDRESS",
