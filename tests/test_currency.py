@@ -137,13 +137,17 @@ def test_a_template_that_renders_the_same_decks_leaves_the_keys_alone(tmp_path, 
     decks = tmp_path / "decks"
     shutil.copytree(ROOT / "decks", decks)
     template = decks / "edge.sp"
-    template.write_text(template.read_text().replace(".temp @temperature", ".temp @temperature@process", 1))
+    template.write_text(template.read_text().replace(".temp @{temperature}", ".temp @{temperature}@{process}", 1))
     fields = stimulus.cell_fields
     monkeypatch.setattr(spice, "DECKS", decks)
     monkeypatch.setattr(stimulus, "cell_fields", lambda *words: {**fields(*words), "process": ""})
 
-    assert ".temp @temperature@process" in template.read_text()
+    assert ".temp @{temperature}@{process}" in template.read_text()
     assert runs.keys(runs.delay_jobs(CELL, "typ", kit), SETUP, kit) == before
+
+    # the copy is the template in use: a field that renders other text gives other keys
+    monkeypatch.setattr(stimulus, "cell_fields", lambda *words: {**fields(*words), "process": "0"})
+    assert runs.keys(runs.delay_jobs(CELL, "typ", kit), SETUP, kit) != before
 
 
 def test_one_load_moved_in_a_cells_history_changes_only_that_cells_decks(kit):

@@ -7,8 +7,8 @@ import pytest
 from twinagebench import TwinageError, cells, paths, spice
 from twinagebench.kit import Kit
 from twinagebench.paths import comparison, simulation, synthesis, timing
-from twinagebench.paths.pipeline import (DATA_SEQUENCE, STAGES, STAGES_PER_KIND, Library, Pipeline, Stage,
 from twinagebench.corners import built_corners
+from twinagebench.paths.pipeline import (DATA_SEQUENCE, STAGES, STAGES_PER_KIND, Library, Pipeline, Stage,
                                          choose_stages, expected_edges, generate, library_paths,
                                          read_library, verilog)
 

@@ -42,7 +42,10 @@ def stage(cell, corner_names, kit, folder, command, ledger=None, runs=spice.RUNS
     rows = {}
     for key, reason in sorted(failures.items()):
         rows.setdefault((key[0], key[1]), f"left-out:{cell.name}/{key[0]}/{key[1]}  {reason}")
-    return {"corners": found}, list(rows.values())
+
+    # the reports read each table as its fragment holds it, as they do for a cell that is not bisected again
+    tables = {corner: committed_tables(cell, corner, kit, folder) for corner in written}
+    return {"corners": tables}, list(rows.values())
 
 
 def derate_rows(results):

@@ -13,7 +13,7 @@ Two commands set up and run everything on a fresh machine with the tools below o
 | `.venv/bin/python -m twinagebench build --cells CELL ... --corners CORNER ...` | characterises the named cells again and merges them with the committed others, as described under "Building again" |
 | `.venv/bin/python -m twinagebench current [FILE ...]` | names each committed generated file that is stale and why, rendering decks without running any |
 
-`make check` is the test command, and `.ci/run` calls it. It rebuilds the delay tables of `sg13g2_slgcp_1` at both corners, with the interval centres of the first, middle and last interval of both axes taken together, and it runs the `toggle` transients and bisects the fastest constraint points of `sg13g2_dfrbp_2` and `sg13g2_slgcp_1` at both corners. So every corner is rebuilt in CI, and the flip-flop is rebuilt where ageing acts, in its constraints. The flip-flop's aged delay tables left CI's rebuild when the constraint points came in, since with them a clean clone of 368e69f took 2575 s on two idle cores, past the 40 minutes that leave room for a busy machine within CI's hour. The committed libraries come from a `make` that started from an empty run store, after the runs came to be found by their key. Its build ran 6681 decks in 1079 minutes of processor time and took 160 minutes of wall time on eight cores, which it shared with other work, by its benchmark line. Every committed table came out as before, and only the digests changed.
+`make check` is the test command, and `.ci/run` calls it. It rebuilds the delay tables of `sg13g2_slgcp_1` at both corners, with the interval centres of the first, middle and last interval of both axes taken together, and it runs the `toggle` transients and bisects the fastest constraint points of `sg13g2_dfrbp_2` and `sg13g2_slgcp_1` at both corners. So every corner is rebuilt in CI, and the flip-flop is rebuilt where ageing acts, in its constraints. The flip-flop's aged delay tables left CI's rebuild when the constraint points came in, since with them a clean clone of 368e69f took 2575 s on two idle cores, past the 40 minutes that leave room for a busy machine within CI's hour. The committed delay tables were measured again from an empty run store when the files came to carry the keys of their runs. The 6681 delay, centre and capacitance decks of the seven cells ran in 131 minutes of wall time on eight cores, which they shared with the study runs, and every table came out as before. The constraint tables were not simulated again, since a replay of their searches renders the very decks that made them, and the profile, methods, spread, path and drain current runs were made again from their inputs and gave the same reports.
 
 ## Cells and arcs
 
