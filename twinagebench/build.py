@@ -55,14 +55,10 @@ def load(cell_name, folder=None):
 
 def delay_stamps(name, history, corner_names, kit):
     """The stamp of a cell's delay fragment at each corner, from the decks its recorded history renders."""
-    currency = Currency(kit=kit, histories={name: history})
     setup = pool.own_setup(kit)
     reading = reading_digest("delay", kit=kit)
-    found = {}
-    for corner in corner_names:
-        jobs = currency.group_jobs(("delay", name, corner))
-        found[corner] = Stamp.of(runs.keys(jobs, setup, kit), reading, setup)
-    return found
+    return {corner: Stamp.of(runs.keys(runs.delay_jobs(name, corner, kit, history), setup, kit), reading, setup)
+            for corner in corner_names}
 
 
 def derived_stamp(kind, inputs, kit, data=()):

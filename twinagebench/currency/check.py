@@ -49,7 +49,7 @@ class Currency:
 
     def group_jobs(self, group):
         if group not in self.jobs:
-            self.jobs[group] = runs.group_jobs(group, self.kit, self.folder, self.histories)
+            self.jobs.update(runs.group_jobs(group, self.kit, self.folder, self.histories))
         return self.jobs[group]
 
     def setup(self, path):

@@ -1,5 +1,7 @@
+import atexit
 import functools
 import json
+import shutil
 import tempfile
 from pathlib import Path
 
@@ -12,8 +14,10 @@ from ..methods import simulation
 from ..spice import RunError
 from ..spread.study import study_jobs
 
-# netlists written for rendering alone, so that a check never touches the build's own
-NETLISTS = Path(tempfile.gettempdir()) / "twinagebench-currency"
+# Netlists written for rendering alone, in a folder of this process's own, so that a check never touches the
+# build's netlists nor reads a netlist that a second check is writing.
+NETLISTS = Path(tempfile.mkdtemp(prefix="twinagebench-currency-"))
+atexit.register(shutil.rmtree, NETLISTS, True)
 
 
 class RunsError(TwinageError):
@@ -63,16 +67,8 @@ def delay_jobs(name, corner, kit, history=None):
 
 
 def constraint_jobs(name, corner, kit, folder=liberty.COMMITTED):
-    """The trials behind one committed constraint fragment, replayed from its written values."""
-    path = Path(folder) / "constraints" / corner / f"{name}.lib"
-    searched = tuple(searched_corners(path))
-    return _replayed(name, searched, searched[0], str(kit.root), str(folder))[corner]
-
-
-@functools.lru_cache(maxsize=16)
-def _replayed(name, searched, corner, kit_root, folder):
-    # corners searched together replay together, so a cell's second corner comes from the cache
-    kit = Kit(Path(kit_root))
+    """{corner: trials} behind a committed constraint fragment and those searched with it, replayed from their
+    written values, since corners searched together replay together."""
     return replayed_jobs(resolved(name, kit), corner, folder, kit, netlists=NETLISTS / "constraints")
 
 
@@ -90,14 +86,23 @@ def job_of(item):
 
 
 def group_jobs(group, kit, folder=liberty.COMMITTED, histories=None):
-    """The jobs of one group of runs, in the order its stage runs them, rendered and not run."""
+    """{group: jobs} of one group of runs, and of the groups rendered with it, each in the order its stage runs
+    them, rendered and not run."""
     kind = group[0]
     if kind == "delay":
         _, name, corner = group
-        return delay_jobs(name, corner, kit, (histories or {}).get(name))
+        return {group: delay_jobs(name, corner, kit, (histories or {}).get(name))}
     if kind == "constraints":
         _, name, corner = group
-        return constraint_jobs(name, corner, kit, folder)
+        searched = searched_corners(Path(folder) / "constraints" / corner / f"{name}.lib")
+        return {("constraints", name, found): jobs for found, jobs in constraint_jobs(name, corner, kit, folder).items()
+                if found == corner
+                or searched_corners(Path(folder) / "constraints" / found / f"{name}.lib") == searched}
+    return {group: study_group(group, kit, folder)}
+
+
+def study_group(group, kit, folder):
+    kind = group[0]
     if kind == "profiles":
         cells = [resolved(name, kit) for name in arcs.LIBRARY_CELLS]
         netlists = profiles.fresh_netlists(cells, NETLISTS / "profiles")
