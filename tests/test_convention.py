@@ -50,7 +50,7 @@ def clock_to_q_rise(kit, folder, untimed_load):
     netlist = write_netlist(cell, corner, folder / "netlist")
     untimed = {"Q_N": untimed_load * header.capacitance_scale}
     job, stim = stimulus.edge_job(f"Q_N_{untimed_load:g}pF", cell, ARC, state, corner, SLEW * header.time_scale,
-                                      loads, untimed, header, netlist, largest=largest)
+                                  loads, untimed, header, netlist, largest=largest)
     result = pool.run(job, folder / "runs", kit)
     return characterise.measure_edge(result, ARC, stim, loads, header, corner.vdd)["cell_rise"][0]
 

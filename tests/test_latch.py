@@ -59,7 +59,7 @@ def run_deck(kit, folder, cell, arc, side, load_index=0):
     netlist = write_netlist(resolved, corner, folder / "netlist")
     untimed = {output: loads[0] for output in cell.untimed_outputs(arc.pin)}
     job, stim = stimulus.edge_job(f"{arc.name}_{side.name}", resolved, arc, side, corner, slew, loads, untimed,
-                                      header, netlist)
+                                  header, netlist)
     result = pool.run(job, folder / "runs", kit).check()
     return SimpleNamespace(result=result, stim=stim, loads=loads, header=header, corner=corner,
                            plot=read_raw(result.raws[0])[0])

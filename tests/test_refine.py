@@ -45,7 +45,7 @@ def test_a_miss_is_put_down_to_the_axis_that_bends(slew_error, load_error, axes)
 
 def test_refinement_splits_only_the_failing_interval_of_its_own_output():
     refined, changed = refinement.refine(INDEXES, [check(0.100, 0.110, 0.001, 0.004, intervals=(1, 0)),
-                                                     check(0.100, 0.101, arc="CLK_to_Q", intervals=(0, 1))], CELL)
+                                         check(0.100, 0.101, arc="CLK_to_Q", intervals=(0, 1))], CELL)
 
     assert changed
     assert refined["Q"] == INDEXES["Q"]

@@ -45,9 +45,9 @@ def test_a_length_offset_gives_the_delay_of_a_netlist_with_that_length(tmp_path)
     farad = header.capacitance_scale
     load = grid["index_2"][spread.POINT] * farad
     job, stim = stimulus.edge_job("copy", cell, arc, arc.states[0], corner,
-                                          grid["index_1"][spread.POINT] * header.time_scale, [load],
-                                          {"Q": grid["index_2"][0] * farad}, header, copy,
-                                          largest=grid["index_2"][-1] * farad)
+                                  grid["index_1"][spread.POINT] * header.time_scale, [load],
+                                  {"Q": grid["index_2"][0] * farad}, header, copy,
+                                  largest=grid["index_2"][-1] * farad)
     (result,) = characterise.pool.run_all([job], tmp_path / "plain", kit, progress=False)
     plain = characterise.measure_edge(result, arc, stim, [load], header, corner.vdd)["cell_rise"][0]
 

@@ -297,7 +297,7 @@ def test_deck_sweeps_only_the_timed_output(kit, header, grids, pin, other, first
     loads = [load * header.capacitance_scale for load in grids[pin].index_2[first_load:]]
 
     job, _ = stimulus.edge_job("case", cells.resolve(CELL.name, kit), arc, arc.states[0], TYP, SLEW, loads,
-                                   smallest_loads(header, grids), header, "cell.sp")
+                               smallest_loads(header, grids), header, "cell.sp")
 
     found = capacitors(job.deck)
     assert set(found) == {f"CLOAD_{pin}", f"CLOAD_{other}"}

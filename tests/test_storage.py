@@ -22,8 +22,8 @@ def both_active(kit, corner, folder, first):
     deck = spice.render(
         "capacitance.sp",
         **stimulus.cell_fields(f"{CELL.name} clear and preset active", resolved, corner, netlist,
-                                    "\n".join(f"V{pin} {pin} 0 PWL({wave.pwl()})" for pin, wave in waves.items()),
-                                    [f"CLOAD_{output} {output} 0 1e-15" for output in CELL.outputs]),
+                               "\n".join(f"V{pin} {pin} 0 PWL({wave.pwl()})" for pin, wave in waves.items()),
+                               [f"CLOAD_{output} {output} 0 1e-15" for output in CELL.outputs]),
         step="3e-12", stop="3e-9", vectors="v(q) v(q_n)")
     result = pool.run(spice.Job(f"both_active_{first}", deck, ["capacitance.raw"], [netlist]), folder / "runs", kit).check()
     plot = read_raw(result.raws[0])[0]

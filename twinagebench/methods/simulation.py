@@ -49,8 +49,8 @@ def plans(cell, variant, netlist_path, corner, points, kit, method=None, tables=
             loads = sorted(loads)
             name = f"{variant}/{cell.name}/{arc.name}/{state.name}/slew{number}"
             job, stim = stimulus.edge_job(name, cell, arc, state, corner, slew * second,
-                                              [load * farad for load in loads], smallest, header, netlist_path,
-                                              largest=settling * loads[-1] * farad, settling=settling)
+                                          [load * farad for load in loads], smallest, header, netlist_path,
+                                          largest=settling * loads[-1] * farad, settling=settling)
             found.append(Plan(cell, variant, method or variant, arc, state, slew, loads, job, stim))
     return found
 

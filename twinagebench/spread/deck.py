@@ -43,7 +43,7 @@ def schedule(cell, header, vdd):
     for arc in cell.entry.arcs:
         index_1, index_2 = grids[arc.pin]["index_1"], grids[arc.pin]["index_2"]
         stim = stimulus.stimulus(cell.entry, arc, arc.states[0], index_1[POINT] * time, index_2[-1] * farad,
-                                     header, vdd)
+                                 header, vdd)
         waves = {pin: tuple(wave.points) for pin, wave in stim.waveforms.items()}
         stop = stim.phases_at(capacitance[arc.pin][0])[-1].end + stimulus.STOP_MARGIN
         for number, (known, _) in enumerate(transients):
