@@ -510,3 +510,9 @@ here with the part that builds it.
        trials; a written value is read as its step from just above it to just under 10 fs past it
        and refused beyond; a missing, repeated or garbled digest line is refused with the file
        named.
+   * - 29
+     - Constraint tables kept the kit's four points per axis and missed 5% or 2 ps between them,
+       by -41.6 ps.
+     - high
+     - Interval centres are checked and missed intervals halved. Tables that still miss are left out.
+     - ``tests/test_constraint_between_points.py``

@@ -31,7 +31,10 @@ def test_merged_libraries_equal_a_fresh_merge_of_the_committed_fragments(library
         assert committed.read_text() == text, f"{committed.name} differs from a merge of the committed fragments"
 
 
-@pytest.mark.parametrize("name", ["sg13g2_sdfrbpq_1", "sg13g2_sdfbbp_1", "sg13g2_dlhrq_1", "sg13g2_dllrq_1"])
+# a cell whose tables all miss at a corner has no fragment there, so only cells with one are tried
+@pytest.mark.parametrize("name", [name for name in ["sg13g2_sdfrbpq_1", "sg13g2_sdfbbp_1", "sg13g2_dlhrq_1",
+                                                    "sg13g2_dllrq_1"]
+                                  if (build.liberty.COMMITTED / "constraints" / "typ" / f"{name}.lib").exists()])
 def test_a_missing_or_garbled_fragment_of_a_scan_flop_or_latch_fails_the_merge(name, tmp_path, library_reading):
     kit = Kit()
     corner = built_corners()["typ"]
@@ -60,7 +63,8 @@ def test_every_kit_constraint_table_of_a_measured_cell_is_committed_or_left_out(
     for name in build.constraints.CELLS:
         for corner in built_corners():
             path = build.liberty.COMMITTED / "constraints" / corner / f"{name}.lib"
-            committed = check.committed_values(path)
+            # a cell whose tables all miss at a corner has no fragment there
+            committed = check.committed_values(path) if path.exists() else {}
             for table in kit.constraint_tables(name):
                 key = (table.pin, table.related_pin, table.timing_type, table.kind, None)
                 row = f"left-out:{name}/{corner}/{table.pin}_{table.timing_type}_{table.related_pin}_{table.kind}"
@@ -153,7 +157,9 @@ def test_every_arc_absent_from_a_committed_fragment_is_listed_as_left_out_and_no
             present = committed_arcs(path) if path.is_file() else set()
             absent |= {(name, corner, arc.name) for arc in arcs.cell(name).arcs
                        if (arc.pin, arc.related_pin) not in present}
-    listed = set(pending.left_out_arcs(pending.read(pending.PENDING)))
+    # the constraint tables left out are covered by the test above
+    delay_arcs = {(name, arc.name) for name in arcs.LIBRARY_CELLS for arc in arcs.cell(name).arcs}
+    listed = {row for row in pending.left_out_arcs(pending.read(pending.PENDING)) if (row[0], row[2]) in delay_arcs}
 
     assert not absent - listed, f"absent from the committed fragments and not listed: {sorted(absent - listed)}"
     assert not listed - absent, f"listed in signoff/pending but not absent: {sorted(listed - absent)}"

@@ -84,6 +84,17 @@ def test_a_bisected_point_may_differ_from_its_entry_by_half_a_picosecond(tmp_pat
     assert (problems == []) is passed
 
 
+def test_the_kit_error_of_a_refined_table_reads_the_kit_grid_alone():
+    constraint = Constraint("cell", "D", "CLK", "setup_rising", "rise_constraint", "CONSTRAINT_4x4", (0.1,),
+                            (0.1, 0.15, 0.2), ((0.100, 0.050),), kit_index=((0.1,), (0.1, 0.2)))
+
+    error, magnitude = ageing.kit_error(constraint, {"a": [[0.125, 0.900, 0.040]]}, NS)
+
+    assert error == pytest.approx(7.5) and magnitude == pytest.approx(17.5)
+    garbled = Constraint(**{**constraint.__dict__, "index_2": (0.1, 0.15, 0.25)})
+    refused(lambda: ageing.kit_error(garbled, {"a": [[0.125, 0.900, 0.040]]}, NS), "differs in shape")
+
+
 def test_the_report_gives_each_table_its_ageing_and_kit_error():
     setting = Setting(state(RESET_B=1), 0)
     setup = Constraint("sg13g2_dfrbp_2", "D", "CLK", "setup_rising", "rise_constraint", "CONSTRAINT_4x4", (0.1,),
@@ -93,7 +104,7 @@ def test_the_report_gives_each_table_its_ageing_and_kit_error():
     corners = {"typ": {setup.name: {"RESET_B1": [[0.110, 0.060]]}, hold.name: {"RESET_B1": [[-0.300, -0.090]]}},
                "aged10y": {setup.name: {"RESET_B1": [[0.114, 0.061]]}, hold.name: {"RESET_B1": [[-0.270, -0.091]]}}}
     text, found = ageing.report([([setup, hold], corners, NS)], "pytest", Stamp("d" * 64, "e" * 64, "f" * 64))
-    assert ("| sg13g2_dfrbp_2 | D_setup_rising_CLK | rise_constraint | 1 | 60.0 | 110.0 | 61.0 | 114.0 | +1.00 | "
+    assert ("| sg13g2_dfrbp_2 | D_setup_rising_CLK | rise_constraint | 1 | 1 x 2 | 60.0 | 110.0 | 61.0 | 114.0 | +1.00 | "
             "+2.50 | +4.00 | +10.0 | 10.0 |") in text
     assert "grows the most with age is sg13g2_dfrbp_2 D_hold_rising_CLK rise_constraint, by up to +30.00 ps" in text
     assert "falls the most is sg13g2_dfrbp_2 D_hold_rising_CLK rise_constraint, by -1.00 ps" in text

@@ -118,3 +118,22 @@ def test_a_committed_entry_is_found_by_its_state(tmp_path):
     assert check.entry(committed, Point) == 0.12476
     del committed[("D", "CLK", "setup_rising", "rise_constraint", None)]
     refused(lambda: check.entry(committed, Point), "no D_setup_rising_CLK_rise_constraint")
+
+
+def test_the_tables_that_miss_are_read_with_the_fragment_and_never_twice(tmp_path):
+    fragment.write(tmp_path, "sg13g2_dfrbp_2", "typ", [PULSE, SETUP], {SETUP.name: TABLES[SETUP.name]}, COMMAND,
+                   STAMP, ["typ", "aged10y"])
+    missed = fragment.write(tmp_path, "sg13g2_dfrbp_2", "typ", [PULSE, SETUP], {PULSE.name: TABLES[PULSE.name]},
+                            COMMAND, STAMP, ["typ", "aged10y"], left_out=True)
+
+    assert missed == tmp_path / "left_out" / "typ" / "sg13g2_dfrbp_2.lib"
+    assert "never merged" in missed.read_text()
+    found = check.all_committed_values(tmp_path, "sg13g2_dfrbp_2", "typ")
+    assert {key[2] for key in found} == {"setup_rising", "min_pulse_width"}
+
+    # the same table in both files is refused
+    fragment.write(tmp_path, "sg13g2_dfrbp_2", "typ", [PULSE, SETUP], {SETUP.name: TABLES[SETUP.name]}, COMMAND,
+                   STAMP, ["typ", "aged10y"], left_out=True)
+    refused(lambda: check.all_committed_values(tmp_path, "sg13g2_dfrbp_2", "typ"), "other file")
+    # and so is a corner with neither file
+    refused(lambda: check.all_committed_values(tmp_path, "sg13g2_dfrbp_2", "aged10y"), "cannot be read")

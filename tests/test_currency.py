@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import shutil
 import subprocess
@@ -8,7 +9,7 @@ import zlib
 import pytest
 
 from twinagebench import characterise, liberty, pool, sources, spice, stamp, stimulus
-from twinagebench.constraints import bisection, fragment, replay, tables
+from twinagebench.constraints import bisection, centres, fragment, kept_values, replay, tables
 from twinagebench.currency import check, files, runs
 from twinagebench.currency.check import Currency
 from twinagebench.stamp import Stamp
@@ -235,46 +236,64 @@ def test_every_written_step_reads_back_as_its_step():
         assert replay.exact_value(text, bracket, bisection.HALVINGS, 1e-9) == search.skew(index)
 
 
-def boundary(key):
-    # a made-up least passing skew of each point, all different
-    return (zlib.crc32(repr(key).encode()) % 2000 - 1000) * 1.37e-12 + 5e-12 * key[3] + 3e-12 * key[4]
+def boundary(point, bend):
+    # a made-up least passing skew of each state, all different, that bends along the constrained slew
+    first, second = point.position
+    offset = (zlib.crc32(repr(point.key[:3]).encode()) % 2000 - 1000) * 1.37e-12
+    return offset + bend * math.sqrt(first) + 20e-12 * second
 
 
-def test_replayed_searches_render_the_trials_of_the_searches_they_replay(kit, tmp_path):
+@pytest.mark.parametrize("bend, rounds_left", [(150e-12, centres.ROUNDS), (900e-12, 0)])
+def test_replayed_searches_render_the_trials_of_the_searches_and_centre_checks_they_replay(kit, tmp_path,
+                                                                                          monkeypatch, bend,
+                                                                                          rounds_left):
     cell = resolved(CELL)
     measurer = tables.Measurer(cell, kit=kit, netlists=tmp_path / "netlists")
-    points = measurer.points()
-    truth = {point.key: min(max(boundary(point.key), point.procedure.bracket[0] + 1e-12),
-                            point.procedure.bracket[1] - 1e-12) for point in points}
-    handed = {corner: [] for corner in measurer.corners}
-    jobs, plans = measurer.jobs([(point, point.procedure.reference) for point in points])
-    for job, (point, _, _) in zip(jobs, plans):
-        handed[point.corner].append((job.deck, replay.REFERENCE))
-    by_key = {point.key: point for point in points}
+    handed = []
 
-    def ask(asked):
+    def truth(point):
+        low, high = point.procedure.bracket
+        return min(max(boundary(point, bend), low + 1e-12), high - 1e-12)
+
+    def reference(points):
+        jobs, plans = measurer.jobs([(point, point.procedure.reference) for point in points])
+        handed.extend((point, job.deck, replay.REFERENCE) for job, (point, _, _) in zip(jobs, plans))
+        return {}
+
+    def verdicts(asked, by_key):
         jobs, plans = measurer.jobs([(by_key[key], skew) for key, skew in asked])
-        for job, (point, skew, _) in zip(jobs, plans):
-            handed[point.corner].append((job.deck, replay.PASS if skew >= truth[point.key] else replay.FAIL))
-        return {(key, skew): bisection.Verdict(skew >= truth[key]) for key, skew in asked}
+        handed.extend((point, job.deck, replay.PASS if skew >= truth(point) else replay.FAIL)
+                      for job, (point, skew, _) in zip(jobs, plans))
+        return {(key, skew): bisection.Verdict(skew >= truth(by_key[key])) for key, skew in asked}
 
-    values, failures = measurer.search(points, ask)
-    assert not failures
+    monkeypatch.setattr(measurer, "reference", reference)
+    monkeypatch.setattr(measurer, "verdicts", verdicts)
+    values, failures = measurer.measure(measurer.points())
+    values, failures, cuts = centres.refine(measurer, values, failures, rounds_left)
+    missed = {(key[0], key[1]) for key in failures}
+    assert bool(missed) == (rounds_left == 0) and bool(any(cuts.values())) == (rounds_left > 0)
     found = tables.written_tables(measurer, values)
     for corner in measurer.corners:
-        fragment.write(tmp_path, CELL, corner, measurer.constraints, found[corner], "pytest", stamp.UNSTAMPED,
-                       list(measurer.corners))
+        for left_out in (False, True):
+            chosen = {name: states for name, states in found[corner].items() if ((corner, name) in missed) == left_out}
+            if chosen:
+                fragment.write(tmp_path, CELL, corner, measurer.constraints, chosen, "pytest", stamp.UNSTAMPED,
+                               list(measurer.corners), {name: rounds for name, rounds in cuts.items() if rounds},
+                               left_out)
 
     replayed = replay.replayed_jobs(cell, "aged10y", tmp_path, kit, netlists=tmp_path / "netlists")
 
+    # the last round's checks of a table that still misses, and the bisection of its error, made no value
     for corner in measurer.corners:
-        assert [(job.deck, outcome) for job, outcome in replayed[corner]] == handed[corner]
+        expected = [(deck, outcome) for point, deck, outcome in handed if point.corner == corner
+                    and not (point.between is not None and (corner, point.constraint.name) in missed)]
+        assert sorted((job.deck, outcome) for job, outcome in replayed[corner]) == sorted(expected)
 
 
 @pytest.fixture(scope="module")
 def replayed(kit, tmp_path_factory):
-    measurer, points, values = replay.written_values(resolved(CELL), "typ", kit=kit,
-                                                     netlists=tmp_path_factory.mktemp("netlists"))
+    measurer, points, values, _ = replay.written_values(resolved(CELL), "typ", kit=kit,
+                                                        netlists=tmp_path_factory.mktemp("netlists"))
     before = runs.keys(replay.searched_jobs(measurer, points, values)["typ"], SETUP, kit)
     return measurer, points, values, before
 
@@ -343,3 +362,51 @@ def test_a_file_made_from_no_run_drops_the_simulator_line():
 
     assert stamp.parse(stamped, "nbti.md") == Stamp("3" * 64, "4" * 64)
     assert "simulator setup" not in stamped and stamped.endswith("# NBTI\n")
+
+
+def test_a_build_that_keeps_the_committed_points_runs_only_the_checks_that_they_do_not_settle(kit, tmp_path,
+                                                                                              monkeypatch):
+    cell = resolved(CELL)
+    runs_of = []
+
+    def build(known=None, settled=None):
+        measurer = tables.Measurer(cell, kit=kit, netlists=tmp_path / "netlists")
+        asked = []
+
+        def truth(point):
+            low, high = point.procedure.bracket
+            return min(max(boundary(point, 600e-12), low + 1e-12), high - 1e-12)
+
+        def verdicts(trials, by_key):
+            asked.extend(by_key[key] for key, _ in trials)
+            return {(key, skew): bisection.Verdict(skew >= truth(by_key[key])) for key, skew in trials}
+
+        monkeypatch.setattr(measurer, "reference", lambda points: {})
+        monkeypatch.setattr(measurer, "verdicts", verdicts)
+        points = measurer.points()
+        values, failures = tables.measure_points(measurer, points, known)
+        values, failures, cuts = centres.refine(measurer, values, failures, 1, known, settled)
+        runs_of.append(asked)
+        return measurer, values, failures, cuts
+
+    measurer, values, failures, cuts = build()
+    missed = {(key[0], key[1]) for key in failures}
+    assert missed and any(cuts.values())
+    found = tables.written_tables(measurer, values)
+    for corner in measurer.corners:
+        for left_out in (False, True):
+            chosen = {name: states for name, states in found[corner].items() if ((corner, name) in missed) == left_out}
+            if chosen:
+                fragment.write(tmp_path, CELL, corner, measurer.constraints, chosen, "pytest", stamp.UNSTAMPED,
+                               list(measurer.corners), {name: rounds for name, rounds in cuts.items() if rounds},
+                               left_out)
+    known = kept_values(cell, tmp_path, kit)
+    settled = replay.settled_checks(cell, tmp_path, kit, netlists=tmp_path / "netlists")
+
+    _, again, failures_again, cuts_again = build(known, settled)
+
+    assert cuts_again == cuts and {(key[0], key[1]) for key in failures_again} == missed
+    assert again == values
+    assert runs_of[1] and all(point.between is not None and (point.corner, point.constraint.name) in missed
+                              for point in runs_of[1])
+    assert len(runs_of[1]) < len(runs_of[0]) / 4

@@ -49,7 +49,10 @@ def test_the_constraint_code_reads_no_delay_table():
     found = sources.reading_files("constraints")
 
     assert "twinagebench/constraints/bisection.py" in found
-    assert "twinagebench/characterise.py" not in found and "twinagebench/refinement.py" not in found
+    assert "twinagebench/characterise.py" not in found and "twinagebench/measure.py" not in found
+
+    # the interval centres of constraint tables are held to the bound that refinement.py gives once
+    assert "twinagebench/refinement.py" in found
 
 
 def test_a_data_file_of_a_reading_module_is_covered():

@@ -116,10 +116,11 @@ def stale_cells(currency, verdicts):
     return delay, timing
 
 
-def full(folder=liberty.COMMITTED, command=FULL_COMMAND, ledger=None, everything=False):
+def full(folder=liberty.COMMITTED, command=FULL_COMMAND, ledger=None, everything=False, keep_points=False):
     """Builds the cells whose fragments are stale, or every cell, and then every file made from the fragments.
 
-    Returns the results and the left-out arcs.
+    With keep_points, the constraint points of the committed fragments keep their values and only the points
+    that refinement adds are bisected. Returns the results and the left-out arcs.
     """
     kit = Kit()
     currency = Currency(folder, kit)
@@ -153,9 +154,14 @@ def full(folder=liberty.COMMITTED, command=FULL_COMMAND, ledger=None, everything
             result = result_with_tables(name, kit, ledger)
         if name in constraints.CELLS:
             measure = everything or name in timing
-            constraint_stage(result, resolved[name], None, kit, folder, command, ledger, measure=measure)
+            kept = measure and keep_points
+            known = constraints.kept_values(resolved[name], folder, kit) if kept else None
+            settled = constraints.kept_checks(resolved[name], folder, kit) if kept else None
+            constraint_stage(result, resolved[name], None, kit, folder, command, ledger, measure=measure, known=known,
+                             settled=settled)
             if measure:
-                written += [path for path in files.constraint_fragments(folder) if path.stem == name]
+                written += [path for path in files.constraint_fragments(folder) + files.left_out_fragments(folder)
+                            if path.stem == name]
         save(result)
         results.append(result)
 
@@ -175,10 +181,12 @@ def write_grids(results, command, kit):
                           derived_stamp("grids", inputs, kit), GRIDS)
 
 
-def constraint_stage(result, cell, corner_names, kit, folder, command, ledger, measure=True):
+def constraint_stage(result, cell, corner_names, kit, folder, command, ledger, measure=True, known=None,
+                     settled=None):
     """Adds a cell's constraint tables and left-out rows to its result, bisected again or read from its fragments."""
     if measure:
-        found, rows = constraints.stage(cell, corner_names, kit, folder, command, ledger)
+        found, rows = constraints.stage(cell, corner_names, kit, folder, command, ledger, known=known,
+                                        settled=settled)
         result["constraints"] = dict(found, left_out=rows)
         return
     corners = {corner: constraints.committed_tables(cell, corner, kit, folder)
@@ -239,7 +247,8 @@ def some(cell_names, corner_names=None, folder=liberty.COMMITTED, command=FULL_C
         stamps = delay_stamps(name, result["history"], corner_names, kit)
         missed = fragments.write_fragments(resolved[name], result, folder, command, stamps)
         written += [files.fragment(folder, corner, name) for corner in corner_names]
-        written += [path for path in files.constraint_fragments(folder, corner_names) if path.stem == name]
+        written += [path for path in files.constraint_fragments(folder, corner_names)
+                    + files.left_out_fragments(folder, corner_names) if path.stem == name]
         if missed:
             left_out[name] = missed
         results.append(result)

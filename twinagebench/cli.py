@@ -49,6 +49,9 @@ def parser():
                                help="characterise only at these corners, through each cell's committed refinement rounds")
     build_command.add_argument("--all", action="store_true",
                                help="characterise and bisect every cell, current or not")
+    build_command.add_argument("--keep-constraint-points", action="store_true",
+                               help="bisect only the constraint points that refinement adds, and read the others "
+                                    "from the committed fragments")
     build_command.add_argument("--scheduler", metavar="ADDRESS",
                                help="run the decks on the Dask cluster of this scheduler, as TWINAGEBENCH_SCHEDULER does")
     benchmark_command = command("pool-benchmark",
@@ -125,7 +128,8 @@ def main(argv=None):
                 if unwritten:
                     print(f"reports not rewritten: {unwritten}")
             else:
-                results, left_out = build.full(ledger=ledger, everything=arguments.all)
+                results, left_out = build.full(ledger=ledger, everything=arguments.all,
+                                               keep_points=arguments.keep_constraint_points)
             print(*build.benchmark(ledger, spice.processor_seconds() - processor, time.monotonic() - started,
                                    spice.workers()), sep="\n")
             for result in results:

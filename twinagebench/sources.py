@@ -12,9 +12,9 @@ PACKAGE = "twinagebench"
 # only render decks or schedule runs are judged by the decks they render and are named nowhere here.
 DELAY = ("arcs", "capacitance", "characterise", "fragments", "kit", "liberty", "measure", "raw", "refinement", "stamp",
          "table")
-CONSTRAINTS = ("arcs", "constraints.bisection", "constraints.fragment", "constraints.groups",
+CONSTRAINTS = ("arcs", "constraints.bisection", "constraints.centres", "constraints.fragment", "constraints.groups",
                "constraints.non_sequential", "constraints.pulse_width", "constraints.recovery_removal",
-               "constraints.setup_hold", "constraints.tables", "kit", "liberty", "raw", "stamp")
+               "constraints.setup_hold", "constraints.tables", "kit", "liberty", "raw", "refinement", "stamp", "table")
 READING = {
     "delay": DELAY,
     "constraints": CONSTRAINTS,

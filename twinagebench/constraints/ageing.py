@@ -59,13 +59,25 @@ def summary(rows):
 def kit_error(constraint, states, time_unit):
     """(median, median magnitude) in ps of our table less the kit's, over the group that carries the greatest value."""
     picoseconds = _picoseconds(time_unit)
-    ours = greatest(states)
+    ours = on_kit_grid(constraint, greatest(states))
     kit = [list(row) for row in constraint.kit_values]
     if [len(row) for row in kit] != [len(row) for row in ours]:
         raise ConstraintError(f"{constraint.cell} {constraint.name}: the kit's table differs in shape from ours")
     errors = [(value - kit[row][column]) * picoseconds for row, values in enumerate(ours)
               for column, value in enumerate(values)]
     return statistics.median(errors), statistics.median(abs(error) for error in errors)
+
+
+def on_kit_grid(constraint, rows):
+    """The values of a table at the points of the kit's grid, which a refined grid keeps among its own."""
+    kit_1, kit_2 = constraint.kit_index or (constraint.index_1, constraint.index_2)
+    try:
+        if constraint.index_2 is None:
+            return [[rows[0][constraint.index_1.index(slew)] for slew in kit_1]]
+        return [[rows[constraint.index_1.index(first)][constraint.index_2.index(second)] for second in kit_2]
+                for first in kit_1]
+    except (ValueError, IndexError) as error:
+        raise ConstraintError(f"{constraint.cell} {constraint.name}: the table differs in shape from the kit's grid") from error
 
 
 def extremes(states, time_unit):
@@ -82,13 +94,15 @@ def report(cells, command, stamp):
     lines = [f"<!-- {liberty.GENERATED.format(command=command)} -->", *stamp.comment("<!-- ", " -->"), "",
              "# Constraints and their ageing", "",
              "Each value is the least skew or pulse width at which a trial still does what it does at 2 ns, found by "
-             "14 halvings of a 4 ns bracket. The ageing of a constraint is the aged value less the fresh one in ps, "
-             "taken over every point of the table that carries the greatest value over states. The kit's error is "
-             "our `typ` table less the kit's at every point.", "",
-             "| cell | constraint | table | states | typ least (ps) | typ greatest (ps) | aged10y least (ps) | "
+             "14 halvings of a 4 ns bracket. Each table starts on the kit's grid and gains points where the centre "
+             "of an interval misses its interpolation by more than 5% or 2 ps, and the grid column gives its points "
+             "on each axis. The ageing of a constraint is the aged value less the fresh one in ps, taken over every "
+             "point of the table that carries the greatest value over states. The kit's error is our `typ` table "
+             "less the kit's at every point of the kit's grid.", "",
+             "| cell | constraint | table | states | grid | typ least (ps) | typ greatest (ps) | aged10y least (ps) | "
              "aged10y greatest (ps) | ageing least (ps) | ageing median (ps) | ageing greatest (ps) | "
              "kit error median (ps) | kit error median magnitude (ps) |",
-             "|" + " --- |" * 13]
+             "|" + " --- |" * 14]
     ageing = []
     for constraints, corners, time_unit in cells:
         for constraint in constraints:
@@ -101,7 +115,8 @@ def report(cells, command, stamp):
             error, magnitude = kit_error(constraint, fresh, time_unit)
             ageing.append((constraint, carried, magnitude))
             (typ_least, typ_greatest), (aged_least, aged_greatest) = extremes(fresh, time_unit), extremes(aged, time_unit)
-            lines.append(f"| {constraint.cell} | {constraint.group} | {constraint.kind} | {len(fresh)} | "
+            grid = " x ".join(str(len(index)) for index in (constraint.index_1, constraint.index_2) if index)
+            lines.append(f"| {constraint.cell} | {constraint.group} | {constraint.kind} | {len(fresh)} | {grid} | "
                          f"{typ_least:.1f} | {typ_greatest:.1f} | {aged_least:.1f} | {aged_greatest:.1f} | "
                          f"{carried['least_ps']:+.2f} | {carried['median_ps']:+.2f} | {carried['greatest_ps']:+.2f} | "
                          f"{error:+.1f} | {magnitude:.1f} |")

@@ -5,6 +5,7 @@ from liberty.parser import parse_liberty
 from .. import liberty, spice
 from ..cells import resolve_all
 from ..kit import Kit
+from .fragment import path_of
 from .groups import ConstraintError
 from .tables import Measurer
 
@@ -41,6 +42,26 @@ def committed_values(path):
                     if key in found:
                         raise ConstraintError(f"constraint fragment {path} holds {key} twice")
                     found[key] = rows
+    return found
+
+
+def all_committed_values(folder, cell_name, corner_name):
+    """committed_values of a cell's fragment at a corner together with its file of tables that miss the bound.
+
+    Either file may be missing where every table lies in the other, but not both.
+    """
+    paths = [path_of(folder, cell_name, corner_name), path_of(folder, cell_name, corner_name, left_out=True)]
+    present = [path for path in paths if path.exists()]
+    if not present:
+        raise ConstraintError(f"constraint fragment {paths[0]} cannot be read (no such file, and no file {paths[1]})")
+    found = {}
+    for path in present:
+        values = committed_values(path)
+        repeated = set(values) & set(found)
+        if repeated:
+            raise ConstraintError(f"constraint fragment {path} holds {sorted(repeated, key=repr)[0]}, which the "
+                                  "other file of the corner holds too")
+        found.update(values)
     return found
 
 
@@ -81,7 +102,7 @@ def compare(cell_names, corner_names=None, folder=liberty.COMMITTED, runs=spice.
             if point.key not in values:
                 continue
             if point.corner not in committed:
-                committed[point.corner] = committed_values(Path(folder) / "constraints" / point.corner / f"{cell.name}.lib")
+                committed[point.corner] = all_committed_values(folder, cell.name, point.corner)
             try:
                 written = entry(committed[point.corner], point) * measurer.time / 1e-12
             except ConstraintError as error:

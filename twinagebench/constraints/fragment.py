@@ -33,16 +33,46 @@ def timing_group(group, when, tables, indent=4):
     return "\n".join(lines)
 
 
-def text(cell_name, constraints, tables, command, stamp, searched):
+def halving_lines(cuts):
+    """A comment line for each round that halved intervals of a constraint, from {name: [(cut_1, cut_2)]}."""
+    lines = []
+    for name, rounds in sorted((cuts or {}).items()):
+        for number, (cut_1, cut_2) in enumerate(rounds, 1):
+            text = f"index_1 intervals {' '.join(str(interval) for interval in cut_1)}"
+            if cut_2:
+                text += f", index_2 intervals {' '.join(str(interval) for interval in cut_2)}"
+            lines.append(f"/* halved in round {number} of {name}: {text} */")
+    return lines
+
+
+def path_of(folder, cell_name, corner_name, left_out=False):
+    """A cell's constraint fragment at a corner, or the file of its tables that miss the bound, which the merge
+    never reads."""
+    return Path(folder) / ("left_out" if left_out else "constraints") / corner_name / f"{cell_name}.lib"
+
+
+def head_path(folder, cell_name, corner_name):
+    """The fragment whose head names the corners searched together and the halvings, or the file of tables that
+    miss where every table of the corner misses."""
+    path = path_of(folder, cell_name, corner_name)
+    other = path_of(folder, cell_name, corner_name, left_out=True)
+    return other if not path.exists() and other.exists() else path
+
+
+def text(cell_name, constraints, tables, command, stamp, searched, cuts=None, left_out=False):
     """The constraint fragment of one cell at one corner, from its tables {constraint name: {state name: rows}}.
 
     Each timing group of the kit becomes one group without when, which carries the greatest value over the
     states, and one group with when for each state where a table of the group has more than one state.
-    searched names the corners whose searches ran together, since one corner's values start another's.
+    searched names the corners whose searches ran together, since one corner's values start another's, and
+    cuts the intervals that each round of refinement halved.
     """
     lines = [f"/* {liberty.GENERATED.format(command=command)} */",
              *stamp.comment("/* ", " */"),
+             *(["/* tables that miss 5% or 2 ps between grid points, kept for the next build and never merged */"]
+               if left_out else []),
              f"/* corners searched together: {' '.join(searched)} */",
+             *halving_lines(cuts),
              f"cell ({cell_name}) {{"]
     pins = {}
     for constraint in constraints:
@@ -68,8 +98,8 @@ def text(cell_name, constraints, tables, command, stamp, searched):
     return "\n".join(lines) + "\n"
 
 
-def write(folder, cell_name, corner_name, constraints, tables, command, stamp, searched):
-    path = Path(folder) / "constraints" / corner_name / f"{cell_name}.lib"
+def write(folder, cell_name, corner_name, constraints, tables, command, stamp, searched, cuts=None, left_out=False):
+    path = path_of(folder, cell_name, corner_name, left_out)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text(cell_name, constraints, tables, command, stamp, searched))
+    path.write_text(text(cell_name, constraints, tables, command, stamp, searched, cuts, left_out))
     return path

@@ -57,6 +57,8 @@ class Constraint:
     index_2: tuple
     kit_values: tuple
     settings: tuple = ()
+    # the kit's (index_1, index_2), which a refined table keeps among its points
+    kit_index: tuple = None
 
     @property
     def group(self):
@@ -217,7 +219,7 @@ def constraints(cell, kit, procedures):
         constraint = Constraint(cell.name, table.pin, table.related_pin, table.timing_type, table.kind,
                                 table.template, table.index_1, table.index_2, table.values)
         procedure.check(cell.entry, constraint)
-        found.append(Constraint(**{**constraint.__dict__,
+        found.append(Constraint(**{**constraint.__dict__, "kit_index": (table.index_1, table.index_2),
                                    "settings": settings(cell.entry, constraint, procedure)}))
     if not found:
         raise ConstraintError(f"{cell.name}: the kit writes no constraint table")

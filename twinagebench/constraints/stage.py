@@ -1,11 +1,14 @@
+from dataclasses import replace
 from pathlib import Path
 
-from .. import arcs, pool, spice, store, stress
+from .. import arcs, liberty, pool, spice, store, stress
 from ..sources import reading_digest
 from ..stamp import UNSTAMPED, Stamp
 from . import ageing, causes, check, fragment, groups
-from .replay import replayed_jobs
-from .tables import PROCEDURES, measure_cell
+from . import centres
+from .centres import measure_cell
+from .replay import halvings_of, replayed_jobs, settled_checks, written_values
+from .tables import PROCEDURES
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 REPORT = ROOT / "reports" / "constraints.md"
@@ -16,31 +19,54 @@ def fragment_paths(folder, corner_name):
     return sorted((Path(folder) / "constraints" / corner_name).glob("*.lib"))
 
 
-def stage(cell, corner_names, kit, folder, command, ledger=None, runs=spice.RUNS):
+def kept_values(cell, folder, kit):
+    """{(corner, constraint name, state name, position): value} of every point of a cell's committed constraint
+    fragments, for a build that bisects only the points its refinement adds."""
+    measurer, points, values, _ = written_values(cell, "typ", folder, kit)
+    return {(point.corner, point.constraint.name, point.setting.name, point.position): values[point.key]
+            for point in points}
+
+
+def kept_checks(cell, folder, kit):
+    """The outcome of every centre check that a cell's committed files settle, by centre key."""
+    return settled_checks(cell, folder, kit)
+
+
+def stage(cell, corner_names, kit, folder, command, ledger=None, runs=spice.RUNS, known=None, settled=None):
     """Measures a cell's constraints and writes one fragment per corner.
 
     Each fragment is written first without its stamp, and then again with the store keys of the trials
     that a replay of its searches renders, the very decks that the currency check renders from it.
-    Returns the tables by corner and a left-out row for each table that a failed point keeps out.
+    Returns the tables by corner and a left-out row for each table that a failed point or centre keeps out.
     """
-    measurer, found, _, failures = measure_cell(cell, corner_names, kit=kit, runs=runs, ledger=ledger)
+    measurer, found, missed, failures, cuts = measure_cell(cell, corner_names, kit=kit, runs=runs, ledger=ledger,
+                                                           known=known, settled=settled)
+    cuts = {name: rounds for name, rounds in cuts.items() if rounds}
     searched = list(measurer.corners)
+
+    # the tables that still miss are kept apart for the next build, since a replay needs their values
+    files = ((found, False), (missed, True))
     for corner in measurer.corners:
-        path = Path(folder) / "constraints" / corner / f"{cell.name}.lib"
-        if found.get(corner):
-            fragment.write(folder, cell.name, corner, measurer.constraints, found[corner], command, UNSTAMPED,
-                           searched)
-        elif path.exists():
-            path.unlink()
+        for tables, left_out in files:
+            path = fragment.path_of(folder, cell.name, corner, left_out)
+            if tables.get(corner):
+                fragment.write(folder, cell.name, corner, measurer.constraints, tables[corner], command, UNSTAMPED,
+                               searched, cuts, left_out)
+            elif path.exists():
+                path.unlink()
     setup, reading = pool.own_setup(kit), reading_digest("constraints", kit=kit)
-    written = [corner for corner in measurer.corners if found.get(corner)]
-    replayed = replayed_jobs(cell, written[0], folder, kit) if written else {}
-    for corner in written:
+    kept = [corner for corner in measurer.corners if found.get(corner) or missed.get(corner)]
+    replayed = replayed_jobs(cell, kept[0], folder, kit) if kept else {}
+    for corner in kept:
         stamp = Stamp.of([f"{store.key(job, setup, kit)} {outcome}" for job, outcome in replayed[corner]], reading,
                          setup)
-        fragment.write(folder, cell.name, corner, measurer.constraints, found[corner], command, stamp, searched)
+        for tables, left_out in files:
+            if tables.get(corner):
+                fragment.write(folder, cell.name, corner, measurer.constraints, tables[corner], command, stamp,
+                               searched, cuts, left_out)
+    written = [corner for corner in measurer.corners if found.get(corner)]
     rows = {}
-    for key, reason in sorted(failures.items()):
+    for key, reason in sorted(failures.items(), key=lambda item: repr(item[0])):
         rows.setdefault((key[0], key[1]), f"left-out:{cell.name}/{key[0]}/{key[1]}  {reason}")
 
     # the reports read each table as its fragment holds it, as they do for a cell that is not bisected again
@@ -70,11 +96,22 @@ def write_report(results, resolved, kit, command, stamp, path=REPORT):
     for result in results:
         corners = result.get("constraints", {}).get("corners")
         if corners:
-            cells.append((groups.constraints(resolved[result["cell"]], kit, PROCEDURES), corners, result["time_unit"]))
+            cells.append((refined_constraints(resolved[result["cell"]], kit, next(iter(corners))), corners,
+                          result["time_unit"]))
     text, found = ageing.report(cells, command, stamp)
     rows = stress.read_stress(stress.STRESS)
     Path(path).write_text(text + "\n".join(causes.section(found, resolved, rows)) + "\n")
     return path
+
+
+def refined_constraints(cell, kit, corner_name, folder=liberty.COMMITTED):
+    """The constraints of a cell on the grids that its committed fragment at a corner records."""
+    found = []
+    cuts = halvings_of(fragment.head_path(folder, cell.name, corner_name))
+    for constraint in groups.constraints(cell, kit, PROCEDURES):
+        last = centres.rounds(constraint.kit_index, cuts.get(constraint.name, []))[-1]
+        found.append(replace(constraint, index_1=last.index_1, index_2=last.index_2))
+    return found
 
 
 def committed_tables(cell, corner_name, kit, folder):

@@ -1,6 +1,6 @@
 import math
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from .. import TwinageError, netlist, pool, spice
@@ -18,16 +18,31 @@ PROCEDURES = {**setup_hold.PROCEDURES, **recovery_removal.PROCEDURES, **non_sequ
 
 @dataclass(frozen=True)
 class Point:
-    """One table point of one constraint in one state at one corner; a pulse width's column is 0."""
+    """One table point of one constraint in one state at one corner; a pulse width's column is 0.
+
+    A point between the grid's points gives its slews in library units as between, and row and column
+    then number the interval that holds it.
+    """
     corner: str
     constraint: groups.Constraint
     setting: groups.Setting
     row: int
     column: int
+    between: tuple = None
 
     @property
     def key(self):
+        if self.between is not None:
+            return (self.corner, self.constraint.name, self.setting.name, "between", *self.between)
         return (self.corner, self.constraint.name, self.setting.name, self.row, self.column)
+
+    @property
+    def position(self):
+        """The constrained and related slews in library units; a pulse width has one slew."""
+        if self.between is not None:
+            return self.between
+        index_1, index_2 = self.constraint.index_1, self.constraint.index_2
+        return (index_1[self.row], index_2[self.column] if index_2 else index_1[self.row])
 
     @property
     def procedure(self):
@@ -42,7 +57,7 @@ class Measurer:
     """Runs the constraint trials of one resolved cell at its corners and bisects its points."""
 
     def __init__(self, cell, corner_names=None, kit=None, runs=spice.RUNS, netlists=netlist.NETLISTS, ledger=None,
-                 bound=bisection.BOUND):
+                 bound=bisection.BOUND, indexes=None):
         self.kit = kit or Kit()
         self.cell = cell
         self.header = self.kit.header("typ")
@@ -62,6 +77,25 @@ class Measurer:
         self.levels = {edge: self.header[f"output_threshold_pct_{edge}"] / 100.0 for edge in ("rise", "fall")}
         self.constraints = groups.constraints(cell, self.kit, PROCEDURES)
         self.references = {}
+        for name, (index_1, index_2) in (indexes or {}).items():
+            self.refine(name, index_1, index_2)
+
+    def constraint(self, name):
+        found = [constraint for constraint in self.constraints if constraint.name == name]
+        if not found:
+            raise ConstraintError(f"{self.cell.name} has no constraint {name}")
+        return found[0]
+
+    def refine(self, name, index_1, index_2):
+        """Gives a constraint a finer index, which must hold every point of the kit's."""
+        constraint = self.constraint(name)
+        kit_1, kit_2 = constraint.kit_index or (constraint.index_1, constraint.index_2)
+        if (index_2 is None) != (kit_2 is None) or not set(kit_1) <= set(index_1) or not set(kit_2 or ()) <= set(
+                index_2 or ()):
+            raise ConstraintError(f"{self.cell.name} {name}: the index {index_1}, {index_2} does not hold the kit's")
+        refined = replace(constraint, index_1=tuple(index_1), index_2=None if index_2 is None else tuple(index_2))
+        self.constraints = [refined if found.name == name else found for found in self.constraints]
+        return refined
 
     def points(self, positions=None):
         """Every point of every constraint, state and corner, or only those at the given (row, column) positions."""
@@ -75,8 +109,8 @@ class Measurer:
         return found
 
     def slews(self, point):
-        related = point.constraint.index_2[point.column] if point.constraint.index_2 else point.constraint.index_1[point.row]
-        return point.constraint.index_1[point.row] * self.time, related * self.time
+        constrained, related = point.position
+        return constrained * self.time, related * self.time
 
     def trial(self, point, skew):
         return trials.trial(self.cell, point.constraint, point.setting, point.procedure, self.corners[point.corner],
@@ -87,8 +121,9 @@ class Measurer:
         jobs, plans = [], []
         for point, skew in asked:
             found = self.trial(point, skew)
+            place = f"p{point.row}{point.column}" if point.between is None else f"c{point.row}{point.column}"
             name = "/".join([self.cell.name, "constraints", point.corner, point.constraint.name, point.setting.name,
-                             f"p{point.row}{point.column}", f"{skew:.6e}"])
+                             place, f"{skew:.6e}"])
             jobs.append(trials.job(name, self.cell, self.corners[point.corner], found,
                                    self.netlists[point.corner]))
             plans.append((point, skew, found))
@@ -137,11 +172,28 @@ class Measurer:
                 self.references[point.key] = found
         return failures
 
-    def measure(self, points, halvings=bisection.HALVINGS):
+    def verdicts(self, asked, by_key):
+        """{(key, skew): Verdict} of every (key, skew) asked, each judged against its point's reference run."""
+        observed = self.run([(by_key[key], skew) for key, skew in asked], "constraints")
+        verdicts = {}
+        for key, skew in asked:
+            found = observed[(key, skew)]
+            if isinstance(found, str):
+                verdicts[(key, skew)] = bisection.Verdict(False, found, broken=True)
+                continue
+            try:
+                verdicts[(key, skew)] = bisection.judge(self.references[key], found, self.corners[key[0]].vdd,
+                                                        self.bound)
+            except TwinageError as error:
+                verdicts[(key, skew)] = bisection.Verdict(False, str(error), broken=True)
+        return verdicts
+
+    def measure(self, points, halvings=bisection.HALVINGS, known=None):
         """({key: least passing skew in seconds}, {key: reason}) of every point.
 
         The first corner's first state is searched across the whole bracket. Its other states then start
-        from its value at the same point, and the other corners from the first corner's value.
+        from its value at the same point, and the other corners from the first corner's value. known holds
+        values found before, which start searches as found ones do.
         """
         failures = self.reference(points)
         live = [point for point in points if point.key not in failures]
@@ -153,43 +205,34 @@ class Measurer:
             searching = len({key for key, _ in asked})
             print(f"{self.cell.name} constraints: wave {progress['wave'] + 1} of 3, step {progress['step']}, "
                   f"{len(asked)} trials for {searching} of {len(live)} points", file=sys.stderr, flush=True)
-            observed = self.run([(by_key[key], skew) for key, skew in asked], "constraints")
-            verdicts = {}
-            for key, skew in asked:
-                found = observed[(key, skew)]
-                if isinstance(found, str):
-                    verdicts[(key, skew)] = bisection.Verdict(False, found, broken=True)
-                    continue
-                try:
-                    verdicts[(key, skew)] = bisection.judge(self.references[key], found,
-                                                            self.corners[key[0]].vdd, self.bound)
-                except TwinageError as error:
-                    verdicts[(key, skew)] = bisection.Verdict(False, str(error), broken=True)
-            return verdicts
+            return self.verdicts(asked, by_key)
 
         def started(wave):
             progress.update(wave=wave, step=0)
 
-        values, missed = self.search(live, ask, halvings, started)
+        values, missed = self.search(live, ask, halvings, started, known)
         failures.update(missed)
         return values, failures
 
-    def search(self, live, ask, halvings=bisection.HALVINGS, started=None):
-        """Bisects the live points wave by wave through ask, each wave's searches starting from earlier values.
+    def search(self, live, ask, halvings=bisection.HALVINGS, started=None, known=None):
+        """Bisects the live points wave by wave through ask, each wave's searches starting from earlier values
+        or from the known ones.
 
-        Returns ({key: value}, {key: reason}).
+        Returns ({key: value}, {key: reason}) of the live points.
         """
         by_key = {point.key: point for point in live}
         values, failures = {}, {}
+        earlier = dict(known or {})
         for wave in range(3):
             if started is not None:
                 started(wave)
             members = [point for point in live if self.wave(point) == wave]
-            guesses = {point.key: values[self.source(point)] for point in members
-                       if self.source(point) in values}
+            guesses = {point.key: earlier[self.source(point)] for point in members
+                       if self.source(point) in earlier}
             found, missed = bisection.bisect({point.key: point.procedure.bracket for point in members}, ask, halvings,
                                              guesses)
             values.update(found)
+            earlier.update(found)
             failures.update({key: f"{by_key[key].describe()}: {reason}" for key, reason in missed.items()})
         return values, failures
 
@@ -203,17 +246,20 @@ class Measurer:
         """The key of the point of an earlier wave whose value starts this point's search."""
         wave = self.wave(point)
         if wave == 2:
-            return (next(iter(self.corners)),) + point.key[1:]
+            return replace(point, corner=next(iter(self.corners))).key
         if wave == 1:
-            return (point.corner, point.constraint.name, point.constraint.settings[0].name, point.row, point.column)
+            return replace(point, setting=point.constraint.settings[0]).key
         return None
 
 
-def written_tables(measurer, values):
-    """{corner: {constraint name: {state name: rows}}} in library time units, for every table all of whose points have values."""
+def written_tables(measurer, values, excluded=()):
+    """{corner: {constraint name: {state name: rows}}} in library time units, for every table all of whose points
+    have values and whose (corner, constraint name) is not excluded."""
     found = {}
     for corner in measurer.corners:
         for constraint in measurer.constraints:
+            if (corner, constraint.name) in excluded:
+                continue
             states = {}
             for setting in constraint.settings:
                 found_at = {(row, column): values.get((corner, constraint.name, setting.name, row, column))
@@ -242,8 +288,18 @@ def written(value, time_unit):
     return math.ceil(value / WRITTEN_STEP - 1e-6) * (WRITTEN_STEP / time_unit)
 
 
-def measure_cell(cell, corner_names=None, kit=None, runs=spice.RUNS, ledger=None, positions=None):
-    """The constraint tables of one resolved cell, and the failed points that keep a table out, each with its reason."""
-    measurer = Measurer(cell, corner_names, kit=kit, runs=runs, ledger=ledger)
-    values, failures = measurer.measure(measurer.points(positions))
-    return measurer, written_tables(measurer, values), values, failures
+def known_values(points, known):
+    """{key: value} of the points whose value known holds by (corner, constraint name, state name, position)."""
+    found = {}
+    for point in points:
+        value = (known or {}).get((point.corner, point.constraint.name, point.setting.name, point.position))
+        if value is not None:
+            found[point.key] = value
+    return found
+
+
+def measure_points(measurer, points, known=None):
+    """Bisects the points whose value known does not hold, and returns every point's value and the failures."""
+    values = known_values(points, known)
+    found, failures = measurer.measure([point for point in points if point.key not in values], known=values)
+    return {**values, **found}, failures

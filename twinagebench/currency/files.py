@@ -48,6 +48,12 @@ def constraint_fragments(folder=liberty.COMMITTED, corners=None):
             sorted((Path(folder) / "constraints" / corner).glob("*.lib"))]
 
 
+def left_out_fragments(folder=liberty.COMMITTED, corners=None):
+    """The files of constraint tables that miss the bound, which the merge never reads."""
+    return [path for corner in corners or built_corners() for path in
+            sorted((Path(folder) / "left_out" / corner).glob("*.lib"))]
+
+
 def merged_library(folder, corner):
     return Path(folder) / f"{liberty.library_name(corner)}.lib"
 
@@ -64,7 +70,7 @@ def catalogue(folder=liberty.COMMITTED):
     timing = constraint_fragments(folder)
     for path in delay + helpers:
         found[path] = Spec("delay", ("delay", path.stem, path.parent.name))
-    for path in timing:
+    for path in timing + left_out_fragments(folder):
         found[path] = Spec("constraints", ("constraints", path.stem, path.parent.name))
     libraries = []
     for name, corner in built_corners().items():

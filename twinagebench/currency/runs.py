@@ -8,6 +8,7 @@ from pathlib import Path
 from .. import TwinageError, arcs, devices, liberty, methods, paths, pool, profiles, store
 from ..cells import GRIDS, resolve_all
 from ..characterise import Characteriser, planned_jobs
+from ..constraints.fragment import head_path
 from ..constraints.replay import replayed_jobs, searched_corners
 from ..kit import Kit
 from ..methods import simulation
@@ -94,10 +95,9 @@ def group_jobs(group, kit, folder=liberty.COMMITTED, histories=None):
         return {group: delay_jobs(name, corner, kit, (histories or {}).get(name))}
     if kind == "constraints":
         _, name, corner = group
-        searched = searched_corners(Path(folder) / "constraints" / corner / f"{name}.lib")
+        searched = searched_corners(head_path(folder, name, corner))
         return {("constraints", name, found): jobs for found, jobs in constraint_jobs(name, corner, kit, folder).items()
-                if found == corner
-                or searched_corners(Path(folder) / "constraints" / found / f"{name}.lib") == searched}
+                if found == corner or searched_corners(head_path(folder, name, found)) == searched}
     return {group: study_group(group, kit, folder)}
 
 

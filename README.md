@@ -12,6 +12,7 @@ Two commands set up and run everything on a fresh machine with the tools below o
 | `make check` | runs the tests, runs the sample's `toggle` transients against the stress table, rebuilds the CI sample into `build/liberty/`, bisects the sample's fastest constraint points again, times the pipeline in OpenSTA against ngspice, and runs `signoff run signoff/twinagebench.toml` |
 | `.venv/bin/python -m twinagebench build --cells CELL ... --corners CORNER ...` | characterises the named cells again and merges them with the committed others, as described under "Building again" |
 | `.venv/bin/python -m twinagebench current [FILE ...]` | names each committed generated file that is stale and why, rendering decks without running any |
+| `.venv/bin/python -m twinagebench build --keep-constraint-points` | builds as `make libraries` does, but takes every constraint point and centre check that the committed files settle from them and runs only the rest |
 
 `make check` is the test command, and `.ci/run` calls it. It rebuilds the delay tables of `sg13g2_slgcp_1` at both corners, with the interval centres of the first, middle and last interval of both axes taken together, and it runs the `toggle` transients and bisects the fastest constraint points of `sg13g2_dfrbp_2` and `sg13g2_slgcp_1` at both corners. So every corner is rebuilt in CI, and the flip-flop is rebuilt where ageing acts, in its constraints. The flip-flop's aged delay tables left CI's rebuild when the constraint points came in, since with them a clean clone of 368e69f took 2575 s on two idle cores, past the 40 minutes that leave room for a busy machine within CI's hour. The committed delay tables were measured again from an empty run store when the files came to carry the keys of their runs. The 6681 delay, centre and capacitance decks of the seven cells ran in 131 minutes of wall time on eight cores, which they shared with the study runs, and every table came out as before. The constraint tables were not simulated again, since a replay of their searches renders the very decks that made them, and the profile, methods, spread, path and drain current runs were made again from their inputs and gave the same reports.
 
@@ -40,7 +41,7 @@ The clock gate's enable latch is written as a `latch` group that is open while C
 
 ## Constraints
 
-Setup, hold, recovery, removal, the non-sequential checks and minimum pulse width are measured by bisection for every cell of the library, at both corners. Each table takes the kit's `timing_type`, template and `rise_constraint` or `fall_constraint` groups. A setup or hold table is `CONSTRAINT_4x4`, with the constrained pin's transition on `index_1` and the related pin's on `index_2`, and a pulse width is `mpw_CONSTRAINT_4x4` with one axis.
+Setup, hold, recovery, removal, the non-sequential checks and minimum pulse width are measured by bisection for every cell of the library, at both corners. Each table takes the kit's `timing_type`, template and `rise_constraint` or `fall_constraint` groups. A setup or hold table is `CONSTRAINT_4x4`, with the constrained pin's transition on `index_1` and the related pin's on `index_2`, and a pulse width is `mpw_CONSTRAINT_4x4` with one axis. Each table writes its own `index_1` and `index_2`, since refinement adds points between the template's four (below).
 
 | cell | constraints |
 | --- | --- |
@@ -63,17 +64,17 @@ A trial passes when the cell's outputs do what they do at a skew or width of 2 n
 
 The delay is counted from the edge that moves the output, so a latch whose D moves Q while it is open is judged on its D to Q crossing, and a clock gate whose enable falls before CLK must keep GCLK low. Each value is the least passing skew found by 14 halvings of a 4 ns bracket, which leaves 0.244 ps. The first corner's first state of each constraint is searched across the whole bracket. Its other states, and the aged corner, start from the cell of 31.25 ps, seven halvings deep, that holds the value already found at the same point, and move or widen that cell until its ends fail and pass. Every such cell is one that the halvings of the whole bracket reach, and each skew is computed as the mean of its cell's ends, so a search that starts from a guess ends on the same value and writes the same decks as a whole one where the pass test is monotonic in the skew. An aged point within a few picoseconds of its fresh value then takes 9 runs instead of 15. A skew runs from -2 ns to 2 ns and a width from 0 to 4 ns. A bracket whose safe end fails or whose unsafe end passes is a failed point. The build prints it as a `left-out:` row with the cell, corner, constraint, state and point, and writes no table for it. A value is rounded up to 10 fs before it is written, so that the written value is never shorter than a skew that passed, and a negative value is written as it is. Every step is a deck of its own, so each is a task of the pool and an entry of the run store.
 
+Every constraint table starts on the kit's grid, and the build then checks the centre of every interval of either axis at every grid point of the other axis, in every state at both corners. A check is two trials with the same deck and pass test, at the bisection steps just inside 5% or 2 ps, whichever is larger, of the table's interpolation at the centre. The centre passes when the lower trial fails and the upper one passes, so that its least passing skew lies within the bound. Where a centre misses, the build halves that interval of that axis for the constraint, in every state and at both corners, bisects the new points as above and checks the centres that the halving made. The halving puts its new point on the missed centre. The number of halving rounds is the count `ROUNDS` in `twinagebench/constraints/centres.py`, one for the committed libraries, since each further round of the six cells runs tens of thousands of decks. A table that still misses after the last round is left out of its cell at that corner, and the build bisects its first missed centre, by slew, and prints a `left-out:` row with that centre's error and the count of centres that miss. Its values and halvings are written apart, in `liberty/left_out/CORNER/CELL.lib`, which the merge never reads, so that a later build with more rounds bisects only the points that it adds. The centre of a grid cell, off the grid on both axes, is not checked. Each fragment records the intervals that each round halved, so the currency check replays every round's checks as it replays the searches, apart from the last round's checks of a table that still misses.
+
 The states follow the delay arcs. The clear and preset pins that a constraint does not move are held inactive, and every other side input takes both levels, apart from the data pins that the trial never reads. A latch reads its data while its enable is active, and a flip-flop's master latch reads them while the clock is inactive. A trial in which no latch stands open, such as a clear pulse of a flip-flop with CLK held high, holds D, SCD and SCE low and keeps only the clock's level in the state. Where the scan enable selects one data pin throughout, the other is held low, so a clock pulse of a scan flip-flop is measured capturing either level through D and through SCD. The setup and hold of SCE move the selection and so keep D and SCD, at opposite levels. A held pin is left out of the state's `when`, since the value holds for either of its levels. Data that reach no open latch move a constraint little. In the fragments that the `make` at d3569b6 wrote with D at both levels, the reset pulse of `sg13g2_dfrbp_2` with CLK high lay within 0.49 ps between D high and D low at every point of both corners, two steps of the bisection, while its CLK-high and CLK-low tables lay up to 228 ps apart. A state is measured where the two edges in the safe order and in the unsafe order, or the pulse and no pulse, leave the storage group's outputs different. Its trial writes the stored value for which the safe order moves an output, or else changes the stored value, so that a flip-flop setup captures the opposite of what it holds. The group without `when` carries the greatest value over states, and each state also has a group with its `when` and `sdf_cond` where a table has more than one. Before the bisection the run at 2 ns must start and end at the outputs that the storage group's logic gives, or the point fails.
 
 The non-sequential checks of `sg13g2_sdfbbp_1` place the release of SET_B against the release of RESET_B, both from low, where the transistors hold Q high and Q_N low. Released first, SET_B leaves RESET_B active alone, so the flip-flop clears at SET_B's edge and stays cleared when RESET_B follows. Released second, it leaves Q high throughout, since RESET_B's release leaves SET_B active alone. The `non_seq_setup_rising` of SET_B is thus the least lead of SET_B's release over RESET_B's for which the clear wins cleanly. Its pass test requires Q to fall and Q_N to rise once each, within 10% of their 2 ns delays counted from SET_B's edge, and to end at their rails. The `non_seq_hold_rising` is the least lag of SET_B's release behind RESET_B's for which the preset holds, and its pass test requires Q and Q_N to stand still within 10% of the supply. With CLK low the master latch stands open through both releases, so those states keep the data pins, and with CLK high they are held low.
 
 The constraint tables of each cell and corner are a committed fragment of their own, `liberty/constraints/CORNER/CELL.lib`, and the merge folds them into the pins of the cell's group. They carry their stamp like every generated file, and the merge refuses one that is unstamped, garbled, of another cell or of a pin that the cell does not have. The ageing of a constraint is the aged value less the fresh one in ps at each point, never a ratio, since a hold of -300 ps that ages to -270 ps has grown by 30 ps. `liberty/derate_aged10y.csv` gives its least, median and greatest per constraint and state beside the ratios of the delays, and `reports/constraints.md` gives the same for the group without `when`, with each table's median error against the kit's own.
 
-The committed libraries come from a `make libraries` at 4f6a6cf whose run store held the constraint runs of the four cells added here, the stress profiles and the delay runs of `sg13g2_dfrbp_2` from a `make` stopped after that cell, and no other run. By its benchmark lines the whole build ran 12584 decks in 42385 s of processor time and 6000 s of wall time on eight cores, of which the constraint stages of `sg13g2_dfrbp_2` and `sg13g2_slgcp_1` ran 2527 and 4314 decks in 3607 s and 3274 s of processor time. The four cells' constraint runs came before it from the build's own `measure_cell` through the pool on the same eight cores, 16498 decks at `typ` and then 15128 more for `aged10y` and the states that the rule above added, in 25830 s of processor time. Every delay table, and every constraint value of the two earlier cells, came out as before.
+The values at the kit's grid points come from a `make libraries` at 4f6a6cf, which bisected the constraints of every cell at both corners. The refined tables come from the constraint stage of `python -m twinagebench build --keep-constraint-points`, run as one process per cell on eight cores with a run store that was empty when the session began, and written again from that store. It took the grid points from the fragments of 0d1228a, made 13442 checks of interval centres, each in one state at one corner, halved the intervals whose centres missed and bisected 3622 new points, also counted by state and corner, from 16:31 to 19:58 of wall time. Its processor time was not recorded, since the stages were stopped and started again from the store as the rule for choosing intervals changed. After the one round, 6 of the 74 tables at `typ` and 10 of the 74 at `aged10y` pass every centre and stand in the libraries, all of them pulse widths. The other 132 are left out and listed in `signoff/pending`, each with the error of its first missed centre. Most miss at centres between the two fastest slews, where a setup, hold, recovery or removal bends most, and those errors lie between -15.4 and +21.9 ps. `reports/constraints.md` covers the tables in the libraries alone. The derate table and its report still hold the constraint ageing of 0d1228a, since writing them again needs the delay tables' runs, which this build did not repeat, and the currency check names them stale.
 
-By `reports/constraints.md` of that build, the setup, hold, recovery, removal and non-sequential tables lie within a median magnitude of the kit's tables of 1.7 to 58.9 ps on `sg13g2_sdfrbpq_1`, 3.9 to 108.3 ps on `sg13g2_sdfbbp_1`, 4.6 to 29.7 ps on `sg13g2_dlhrq_1`, 2.1 to 16.4 ps on `sg13g2_dllrq_1`, 3.3 to 16.0 ps on `sg13g2_dfrbp_2` and 10.3 to 42.9 ps on `sg13g2_slgcp_1`. The pulse widths differ by about a nanosecond at the median, because the kit's value at each slower slew lies close to the full-swing time of the pin's own edge (0.852 ns against 0.861 ns at a 0.516 ns slew, 4.138 ns against 4.179 ns at 2.507 ns), while ours is the narrowest pulse that still does what a 2 ns pulse does, which at those slews never reaches the rail. Ten years of `toggle` moved the constraints of both latches and of `sg13g2_dfrbp_2` by -14.2 to +15.1 ps. The scan enable moves the most. Its falling setup grew by up to +1167 ps on `sg13g2_sdfbbp_1`, +1121 ps on `sg13g2_sdfrbpq_1` and +1150 ps on `sg13g2_slgcp_1`, and its falling hold fell by as much, because the PMOS on SCE (XP0 and XP6, XP0 and XP1, XP2) stay on under `toggle`, which holds SCE low, and take the static shift of 367 mV by `liberty/stress.csv`. The report's last section names them. The recovery and removal of RESET_B on `sg13g2_sdfbbp_1` moved by up to +146 and -138 ps, through its internal reset net, whose PMOS XP9 and XP18 are held on in the same way by `liberty/stress.csv`.
-
-`make check` bisects the fastest-slew point of every constraint table and state of `sg13g2_dfrbp_2` and `sg13g2_slgcp_1` at both corners and requires each within 0.5 ps of its committed entry (`python -m twinagebench constraint-check`). `tests/test_constraint_run.py` checks that a flip-flop setup, a clock-gate hold, the setup of D and the recovery of RESET_B of both latches, the setup of SCE of `sg13g2_sdfrbpq_1` capturing either level, and the non-sequential setup and hold of SET_B to RESET_B of `sg13g2_sdfbbp_1` straddle their brackets at the fastest point, that the clock gate's enable latch passes at its safe end, and that tightening the pass test to 5% moves the setup of D of `sg13g2_dfrbp_2` and runs new decks for the steps where the searches part. It also runs the second simulation: plain decks whose crossings and levels come from ngspice's own `.meas`, judged by the same pass test, pass at the written setup of D of `sg13g2_dfrbp_2` and fail 1 ps short of it, and they pass at the written non-sequential setup of SET_B to RESET_B of `sg13g2_sdfbbp_1` and fail 1 ps short of it. At its written low pulse of SET_B they pass, but they still pass 0.25 ps short of it and fail only 0.5 ps short, so the test that asks for 0.25 ps stands as a listed miss in `signoff/pending`. `signoff run` simulates each constraint at one grid point. It finds no input sequence that shows the high pulse of CLK on `sg13g2_slgcp_1` and says so in a note, so a second simulation with plain `.meas` decks stands in for that table too: the clock gate passes at its written high pulse with GATE high and fails 1 ps short of it. It does not simulate the non-sequential checks, nor the RESET_B pulse of a latch held open on D high, and the second simulation covers the non-sequential setup above and the open-latch RESET_B pulse of `sg13g2_dlhrq_1`, which passes at its written value and fails 1 ps short of it.
+`make check` bisects the fastest-slew point of every constraint table and state of `sg13g2_dfrbp_2` and `sg13g2_slgcp_1` at both corners and requires each within 0.5 ps of its committed entry, in the fragment or among the tables that miss (`python -m twinagebench constraint-check`). `tests/test_constraint_between_points.py` bisects two points between the kit's grid points at `typ`, the low pulse of SET_B of `sg13g2_sdfbbp_1` at a 0.26733 ns slew and the falling hold of D of `sg13g2_dfrbp_2` at 0.0186 and 0.26733 ns, and requires each within 5% or 2 ps of the table in the library, so it fails while either table is left out. `tests/test_constraint_run.py` checks that a flip-flop setup, a clock-gate hold, the setup of D and the recovery of RESET_B of both latches, the setup of SCE of `sg13g2_sdfrbpq_1` capturing either level, and the non-sequential setup and hold of SET_B to RESET_B of `sg13g2_sdfbbp_1` straddle their brackets at the fastest point, that the clock gate's enable latch passes at its safe end, and that tightening the pass test to 5% moves the setup of D of `sg13g2_dfrbp_2` and runs new decks for the steps where the searches part. It also runs the second simulation: plain decks whose crossings and levels come from ngspice's own `.meas`, judged by the same pass test, pass at the written setup of D of `sg13g2_dfrbp_2` and fail 1 ps short of it, and they pass at the written non-sequential setup of SET_B to RESET_B of `sg13g2_sdfbbp_1` and fail 1 ps short of it. At its written low pulse of SET_B they pass, but they still pass 0.25 ps short of it and fail only 0.5 ps short, so the test that asks for 0.25 ps stands as a listed miss in `signoff/pending`. `signoff run` simulates each constraint at one grid point. It finds no input sequence that shows the high pulse of CLK on `sg13g2_slgcp_1` and says so in a note, so a second simulation with plain `.meas` decks stands in for that table too: the clock gate passes at its written high pulse with GATE high and fails 1 ps short of it. It does not simulate the non-sequential checks, nor the RESET_B pulse of a latch held open on D high, and the second simulation covers the non-sequential setup above and the open-latch RESET_B pulse of `sg13g2_dlhrq_1`, which passes at its written value and fails 1 ps short of it.
 
 ## Results
 
@@ -93,11 +94,11 @@ Each result lives in one generated report, which names the command that made it.
 | `reports/state_spread.md` | how far apart the fastest and the slowest state of each arc lie at the grid's corners |
 | `reports/paths.md` | the pipeline's paths in OpenSTA against a transistor-level ngspice run |
 
-Every table starts on the kit's grid. The build then measures the centre of every interval of both axes and compares it with the bilinear interpolation that OpenSTA applies. Where a centre misses half the specification's bound, that is 2.5% or 1 ps, whichever is larger, the interval is cut and the table measured again, for at most three rounds. Half the bound leaves room for the untimed-output convention above. The gate on every committed centre stays at the whole bound of 5% or 2 ps. A refinement round runs only the decks of new grid points and of the intervals it cut, since an interval whose four corners stand keeps its check.
+Every table starts on the kit's grid. The build then measures the centre of every interval of both axes and compares it with the bilinear interpolation that OpenSTA applies. Where the centre of a delay or slew table misses half the specification's bound, that is 2.5% or 1 ps, whichever is larger, the interval is cut and the table measured again, for at most three rounds. Half the bound leaves room for the untimed-output convention above. A constraint table's centres are held to the whole bound of 5% or 2 ps, as the Constraints section describes. The gate on every committed centre stays at the whole bound. A refinement round runs only the decks of new grid points and of the intervals it cut, since an interval whose four corners stand keeps its check.
 
 Full lists stay in `build/` and the committed reports are short. `make` writes every interval centre to `build/accuracy_centres_full.csv` and every derate point to `build/derate_aged10y_points.csv`, and commits the worst centre of each cell, corner, arc, state and table in `reports/accuracy_centres.csv` and the derate summary of each table in `liberty/derate_aged10y.csv`.
 
-An arc whose interval centres still miss the accuracy bound after refinement is left out of its cell at that corner with all its timing groups, and the rest of the cell stays. A cell whose arcs all miss at a corner has no fragment there. The build prints a `left-out:CELL/CORNER/ARC` row with the worst error for each left-out arc, and `signoff/pending` lists it. A test requires every arc missing from a committed fragment to be listed and every listed arc to be missing. An accuracy row may never stand on the pending list, and `python -m twinagebench pending` fails when one does, as `.ci/run` requires.
+An arc whose interval centres still miss the accuracy bound after refinement is left out of its cell at that corner with all its timing groups, and the rest of the cell stays. A constraint table that still misses is left out in the same way, as `left-out:CELL/CORNER/CONSTRAINT`. A cell whose arcs all miss at a corner has no fragment there. The build prints a `left-out:CELL/CORNER/ARC` row with the worst error for each left-out arc, and `signoff/pending` lists it. A test requires every arc missing from a committed fragment to be listed and every listed arc to be missing. An accuracy row may never stand on the pending list, and `python -m twinagebench pending` fails when one does, as `.ci/run` requires.
 
 The kit median error of the typical corner is a figure of `signoff run`, in `build/signoff/twinagebench/report.json`.
 
@@ -133,7 +134,7 @@ The kit median error of the typical corner is a figure of `signoff run`, in `bui
 
 Each generated file carries two digests and the simulator setup that ran its decks. The runs digest covers the sorted store keys of every deck whose raw files its values come from, and a key already covers the deck's text, the files it includes and the simulator setup. The reading digest covers the modules that read raw files, assemble the values and write the file, with the data files they read and, where the values take units, thresholds or areas from the kit, the kit's typical Liberty file and LEF. Each kind of file names those modules in `twinagebench/sources.py`. Modules that only render decks or schedule runs, such as the stimulus, the corners, the netlist writer, the pool and the store, are named nowhere there, since the decks they render are judged by their keys. A file made from other generated files, such as a merged library or a report over every cell, carries the digests of its inputs' stamps with its own reading digest.
 
-`python -m twinagebench current` decides whether each committed file is current by rendering its decks without running them, and `make` rebuilds only what it finds stale. The delay, slew, centre and capacitance decks of a cell follow from the grid of each of its refinement rounds, which `liberty/grids.json` records as the cell's history. The profile, methods, spread and path decks follow from their inputs and seeds, and the methods study's second batch from the sensitivities in `reports/methods_sensitivities.csv`. Each bisection is replayed from its written value: a skew that a search visits passed exactly when it lies at or above the step that the written value was rounded up from, and each constraint fragment names the corners whose searches ran together, since one corner's values start another's searches. A search's last halving visits the same skews whichever of its two steps is the value, so the runs digest of a constraint fragment also covers the outcome that the search took from each trial. A stale file is named with its reason, the first deck whose key or outcome differs from its manifest in `manifests/`, or the module or data file whose text differs. Without ngspice on the path the check still renders every deck, and takes the simulator setup as each file records it. A change to a deck template that renders the same decks, or to the pool or the store, therefore stales nothing, and a change to the raw reader stales every file that reads raw files.
+`python -m twinagebench current` decides whether each committed file is current by rendering its decks without running them, and `make` rebuilds only what it finds stale. The delay, slew, centre and capacitance decks of a cell follow from the grid of each of its refinement rounds, which `liberty/grids.json` records as the cell's history. The profile, methods, spread and path decks follow from their inputs and seeds, and the methods study's second batch from the sensitivities in `reports/methods_sensitivities.csv`. Each bisection is replayed from its written value: a skew that a search visits passed exactly when it lies at or above the step that the written value was rounded up from, and each constraint fragment names the corners whose searches ran together, since one corner's values start another's searches. A search's last halving visits the same skews whichever of its two steps is the value, so the runs digest of a constraint fragment also covers the outcome that the search took from each trial. A build with `--keep-constraint-points` reads the same replay the other way: it takes the value of every point in the committed constraint files, and the outcome of every centre check that they settle, and bisects and checks only what a change of the code or of `ROUNDS` adds. The last round's checks of a table that still misses are not settled, since the files do not say which of them missed, so they run again. A stale file is named with its reason, the first deck whose key or outcome differs from its manifest in `manifests/`, or the module or data file whose text differs. Without ngspice on the path the check still renders every deck, and takes the simulator setup as each file records it. A change to a deck template that renders the same decks, or to the pool or the store, therefore stales nothing, and a change to the raw reader stales every file that reads raw files.
 
 Every finished ngspice run is kept in a run store, `build/runs/` unless `TWINAGEBENCH_RUNS` names another folder, so that clones and machines can share one store. A run is filed under its key, the digest of the deck's text, of the raw files it writes, of each file it includes and of the simulator setup that ran it. The setup is the ngspice binary and the kit's `.spiceinit`, model and OSDI files. A deck names each netlist it includes by its file name alone, and the netlist is copied beside the deck when it runs, so that two clones holding the same files give the same key. A deck that reads any other file, except the kit's models, is refused before it runs. A later deck with a key that the store holds starts no simulator and reads the stored raw files. A build that was stopped part way therefore reruns only the decks that had not finished, a build after a change to the measurement or Liberty code reruns no deck at all, and a job that is renumbered or a second clone finds the runs that another made. A job's name serves only its progress lines and errors. A failed run is kept for reading under `failed/` in the store and is never found again, so it runs again next time, and so does a stored run whose key file is garbled or whose raw file is missing.
 
