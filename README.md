@@ -2,6 +2,8 @@
 
 twinagebench ages IHP SG13G2 sequential cells by negative bias temperature instability (NBTI) and writes fresh and 10-year Liberty libraries that OpenSTA and Yosys read. Each PMOS threshold shift comes from the reaction-diffusion model of "Process Variation and NBTI Tolerant Standard Cells to Improve Parametric Yield and Lifetime of ICs" (section 2.1). The shift enters the kit's transistor netlist as a series gate source, and every table is measured in ngspice by our own decks. The libraries are meant for a library team that has to decide whether to trust an end-of-life corner, so every figure below names the run that made it.
 
+The libraries are `liberty/twinagebench_typ_1p20V_25C.lib` and `liberty/twinagebench_aged10y_1p20V_25C.lib`, and they hold the six cells alone, so a design that uses them needs the kit's library for its other cells. With the kit's library in the same OpenSTA run, each of the six cells takes the tables of the library read last. Read the kit's library first, or a copy of it without the six cells, as the pipeline check reads its helper library beside ours. Either order prints a warning for each timing group that one library's cell has and the other's lacks.
+
 ## Running it
 
 Two commands set up and run everything on a fresh machine with the tools below on the path and `PDK_ROOT` pointing at the kits.
