@@ -133,7 +133,8 @@ def judged_at_written(name, constraint, state, output, short, runs, kit):
     """The reference's crossing directions, and the pass test of plain .meas decks at the written value and short of it."""
     found = measurer(name, runs, kit)
     point = next(point for point in fastest(found, constraint) if state in (None, point.setting.name))
-    committed = check.committed_values(COMMITTED / "constraints" / "typ" / f"{name}.lib")
+    # the written value of a table left out of the library stands among the tables that miss
+    committed = check.all_committed_values(COMMITTED, name, "typ")
     written = check.entry(committed, point) * found.time
     reference = meas_observation(found, point, 2e-9, runs, kit)
     directions = [crossing.direction for crossing in reference.outputs[output].crossings]
