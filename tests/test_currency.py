@@ -9,7 +9,7 @@ import zlib
 import pytest
 
 from twinagebench import characterise, liberty, pool, sources, spice, stamp, stimulus
-from twinagebench.constraints import bisection, centres, fragment, kept_values, replay, tables
+from twinagebench.constraints import bisection, centres, fragment, kept, replay, tables
 from twinagebench.currency import check, files, runs
 from twinagebench.currency.check import Currency
 from twinagebench.stamp import Stamp
@@ -400,8 +400,7 @@ def test_a_build_that_keeps_the_committed_points_runs_only_the_checks_that_they_
                 fragment.write(tmp_path, CELL, corner, measurer.constraints, chosen, "pytest", stamp.UNSTAMPED,
                                list(measurer.corners), {name: rounds for name, rounds in cuts.items() if rounds},
                                left_out)
-    known = kept_values(cell, tmp_path, kit)
-    settled = replay.settled_checks(cell, tmp_path, kit, netlists=tmp_path / "netlists")
+    known, settled = kept(cell, tmp_path, kit)
 
     _, again, failures_again, cuts_again = build(known, settled)
 

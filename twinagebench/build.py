@@ -154,9 +154,8 @@ def full(folder=liberty.COMMITTED, command=FULL_COMMAND, ledger=None, everything
             result = result_with_tables(name, kit, ledger)
         if name in constraints.CELLS:
             measure = everything or name in timing
-            kept = measure and keep_points
-            known = constraints.kept_values(resolved[name], folder, kit) if kept else None
-            settled = constraints.kept_checks(resolved[name], folder, kit) if kept else None
+            known, settled = (constraints.kept(resolved[name], folder, kit) if measure and keep_points
+                              else (None, None))
             constraint_stage(result, resolved[name], None, kit, folder, command, ledger, measure=measure, known=known,
                              settled=settled)
             if measure:

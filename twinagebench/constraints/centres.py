@@ -1,6 +1,6 @@
 import math
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from .. import spice
 from ..refinement import ACCURACY_PERCENT, ACCURACY_SECONDS
@@ -84,6 +84,12 @@ def rounds(kit_index, cuts):
             raise ConstraintError(f"a pulse width's table has no index_2 to halve in round {number + 1}")
         index_1, index_2 = halved(index_1, cut_1), None if index_2 is None else halved(index_2, cut_2)
     return found
+
+
+def refined(constraint, cuts):
+    """The constraint on the grid of its last round, from the kit's index and the intervals each round halved."""
+    last = rounds(constraint.kit_index or (constraint.index_1, constraint.index_2), cuts)[-1]
+    return replace(constraint, index_1=last.index_1, index_2=last.index_2)
 
 
 def interpolated(constraint, rows, position):

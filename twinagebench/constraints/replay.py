@@ -112,9 +112,8 @@ def written_values(cell, corner_name, folder=liberty.COMMITTED, kit=None, netlis
     measurer = Measurer(cell, corner_names, kit=kit, **options)
     cuts = halvings_of(own)
     for name, rounds in cuts.items():
-        constraint = measurer.constraint(name)
-        last = centres.rounds(constraint.kit_index, rounds)[-1]
-        measurer.refine(name, last.index_1, last.index_2)
+        grid = centres.refined(measurer.constraint(name), rounds)
+        measurer.refine(name, grid.index_1, grid.index_2)
 
     points, values = [], {}
     for corner in corner_names:
@@ -226,10 +225,9 @@ def centre_jobs(measurer, values, cuts, halvings=bisection.HALVINGS, missing=())
     return found
 
 
-def settled_checks(cell, folder=liberty.COMMITTED, kit=None, netlists=None):
+def settled_checks(measurer, values, cuts, folder=liberty.COMMITTED):
     """{centre key: None where the check passed, else why not} of every check that the committed files settle,
     for a build that runs only the checks that it adds."""
-    measurer, _, values, cuts = written_values(cell, "typ", folder, kit, netlists)
     found = {}
     for check, exact in replayed_checks(measurer, values, cuts, missing=missed_tables(measurer, folder)):
         low = check.low is None or exact is None or check.low < exact

@@ -1,4 +1,3 @@
-from dataclasses import replace
 from pathlib import Path
 
 from .. import arcs, liberty, pool, spice, store, stress
@@ -19,17 +18,14 @@ def fragment_paths(folder, corner_name):
     return sorted((Path(folder) / "constraints" / corner_name).glob("*.lib"))
 
 
-def kept_values(cell, folder, kit):
-    """{(corner, constraint name, state name, position): value} of every point of a cell's committed constraint
-    fragments, for a build that bisects only the points its refinement adds."""
-    measurer, points, values, _ = written_values(cell, "typ", folder, kit)
-    return {(point.corner, point.constraint.name, point.setting.name, point.position): values[point.key]
-            for point in points}
-
-
-def kept_checks(cell, folder, kit):
-    """The outcome of every centre check that a cell's committed files settle, by centre key."""
-    return settled_checks(cell, folder, kit)
+def kept(cell, folder, kit):
+    """The value of every point of a cell's committed constraint files, by (corner, constraint name, state name,
+    position), and the outcome of every centre check that they settle, by centre key, for a build that bisects
+    and checks only what its refinement adds."""
+    measurer, points, values, cuts = written_values(cell, "typ", folder, kit)
+    known = {(point.corner, point.constraint.name, point.setting.name, point.position): values[point.key]
+             for point in points}
+    return known, settled_checks(measurer, values, cuts, folder)
 
 
 def stage(cell, corner_names, kit, folder, command, ledger=None, runs=spice.RUNS, known=None, settled=None):
@@ -106,12 +102,9 @@ def write_report(results, resolved, kit, command, stamp, path=REPORT):
 
 def refined_constraints(cell, kit, corner_name, folder=liberty.COMMITTED):
     """The constraints of a cell on the grids that its committed fragment at a corner records."""
-    found = []
     cuts = halvings_of(fragment.head_path(folder, cell.name, corner_name))
-    for constraint in groups.constraints(cell, kit, PROCEDURES):
-        last = centres.rounds(constraint.kit_index, cuts.get(constraint.name, []))[-1]
-        found.append(replace(constraint, index_1=last.index_1, index_2=last.index_2))
-    return found
+    return [centres.refined(constraint, cuts.get(constraint.name, []))
+            for constraint in groups.constraints(cell, kit, PROCEDURES)]
 
 
 def committed_tables(cell, corner_name, kit, folder):
