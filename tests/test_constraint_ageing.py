@@ -119,3 +119,14 @@ def test_the_derate_table_takes_each_constraint_in_ps_without_a_ratio():
     assert (row["arc"], row["state"], row["table"]) == ("D_hold_rising_CLK", "RESET_B1", "rise_constraint")
     assert (row["least_ps"], row["greatest_ps"]) == pytest.approx((-6.0, 30.0))
     assert "least" not in row and "median" not in row
+
+
+@pytest.mark.parametrize("left_out", ["typ", "aged10y"])
+def test_the_derate_table_has_no_row_of_a_table_left_out_at_either_corner(left_out):
+    from twinagebench.constraints import derate_rows
+    setup = HOLD.replace("hold", "setup")
+    corners = {corner: {HOLD: {"RESET_B1": [[-0.300, 0.010]]}, setup: {"RESET_B1": [[0.100, 0.120]]}}
+               for corner in ("typ", "aged10y")}
+    del corners[left_out][setup]
+    rows = derate_rows([{"cell": "sg13g2_dfrbp_2", "time_unit": NS, "constraints": {"corners": corners}}])
+    assert [row["arc"] for row in rows] == ["D_hold_rising_CLK"]

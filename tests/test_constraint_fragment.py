@@ -137,3 +137,12 @@ def test_the_tables_that_miss_are_read_with_the_fragment_and_never_twice(tmp_pat
     refused(lambda: check.all_committed_values(tmp_path, "sg13g2_dfrbp_2", "typ"), "other file")
     # and so is a corner with neither file
     refused(lambda: check.all_committed_values(tmp_path, "sg13g2_dfrbp_2", "aged10y"), "cannot be read")
+
+
+def test_a_corner_that_leaves_every_table_out_has_no_written_tables_but_needs_its_file(tmp_path, kit):
+    from twinagebench.constraints import committed_tables
+    cell = resolved("sg13g2_dfrbp_2")
+    fragment.write(tmp_path, cell.name, "typ", [PULSE, SETUP], TABLES, COMMAND, STAMP, ["typ", "aged10y"],
+                   left_out=True)
+    assert committed_tables(cell, "typ", kit, tmp_path) == {}
+    refused(lambda: committed_tables(cell, "aged10y", kit, tmp_path), "aged10y", "cannot be read")

@@ -3,7 +3,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from . import TwinageError, arcs, characterise, constraints, delay_reports, fragments, liberty, pool, stress
+from . import TwinageError, arcs, characterise, constraints, delay_reports, derate, fragments, liberty, pool, stress
 from .cells import GRIDS, resolve_all
 from .corners import built_corners
 from .currency import files, runs
@@ -202,9 +202,7 @@ def write_reports(results, helper_results, resolved, command, kit):
     delay_reports.write_worst_centres(rows, delay_reports.CENTRES, command, report)
     delay_reports.write_accuracy_report(results + helper_results, resolved, rows,
                                         ROOT / "reports" / "accuracy_centres.md", command, report)
-    derate = derived_stamp("derate", files.delay_fragments() + timing, kit)
-    delay_reports.write_derate(results, delay_reports.DERATE, delay_reports.DERATE_POINTS,
-                               delay_reports.DERATE_REPORT, command, derate)
+    derate.write(liberty.COMMITTED, command, kit, resolved)
     delay_reports.write_state_spread(results, resolved, ROOT / "reports" / "state_spread.md", command, report)
     delay_reports.write_pin_capacitance(results + helper_results, delay_reports.PIN_CAPACITANCE, command, report)
     constraints.write_report(results, resolved, kit, command,

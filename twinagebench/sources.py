@@ -21,7 +21,9 @@ READING = {
     "library": ("fragments", "kit", "liberty", "stamp"),
     "grids": ("characterise", "fragments", "refinement", "stamp"),
     "delay report": ("capacitance", "delay_reports", "liberty", "refinement", "stamp"),
-    "derate": ("constraints.ageing", "constraints.stage", "delay_reports", "liberty", "stamp"),
+    "derate": ("constraints.ageing", "constraints.check", "constraints.groups", "constraints.stage", "delay_reader",
+               "delay_reports",
+               "derate", "liberty", "stamp"),
     "constraint report": ("constraints.ageing", "constraints.causes", "constraints.groups", "constraints.stage",
                           "liberty", "netlist", "stamp", "stress"),
     "stress": ("liberty", "nbti", "profiles", "raw", "stamp", "stress", "switch_level"),
@@ -35,7 +37,7 @@ READING = {
               "paths.simulation", "paths.synthesis", "paths.timing", "raw", "stamp"),
 }
 # kinds whose reading code takes units, thresholds or areas from the kit's Liberty header and LEF
-KIT_READING = ("delay", "constraints", "library", "drain current", "methods", "spread", "paths")
+KIT_READING = ("delay", "constraints", "derate", "library", "drain current", "methods", "spread", "paths")
 
 
 class SourcesError(TwinageError):

@@ -71,13 +71,18 @@ def stage(cell, corner_names, kit, folder, command, ledger=None, runs=spice.RUNS
 
 
 def derate_rows(results):
-    """Rows of the derate table for the constraints of every result with both corners: aged minus fresh in ps."""
+    """Rows of the derate table for the constraints that every result writes at both corners: aged minus fresh in
+    ps."""
     rows = []
     for result in results:
         corners = result.get("constraints", {}).get("corners", {})
         if "typ" not in corners or "aged10y" not in corners:
             continue
-        found = ageing.differences(result["cell"], corners["typ"], corners["aged10y"], result["time_unit"])
+
+        # a table left out at either corner has no ageing
+        shared = [name for name in corners["typ"] if name in corners["aged10y"]]
+        found = ageing.differences(result["cell"], {name: corners["typ"][name] for name in shared},
+                                   {name: corners["aged10y"][name] for name in shared}, result["time_unit"])
         for row in ageing.summary(found):
             name = row["constraint"]
             kind = next(kind for kind in ("rise_constraint", "fall_constraint") if name.endswith(kind))
@@ -108,8 +113,14 @@ def refined_constraints(cell, kit, corner_name, folder=liberty.COMMITTED):
 
 
 def committed_tables(cell, corner_name, kit, folder):
-    """{constraint name: {state name: rows}} of a committed constraint fragment, for a cell that is not bisected again."""
-    path = Path(folder) / "constraints" / corner_name / f"{cell.name}.lib"
+    """{constraint name: {state name: rows}} of a committed constraint fragment, for a cell that is not bisected again.
+
+    A corner that leaves every table out has no fragment and no tables, but it must have its file of left-out
+    tables.
+    """
+    path = fragment.path_of(folder, cell.name, corner_name)
+    if not path.exists() and fragment.path_of(folder, cell.name, corner_name, left_out=True).exists():
+        return {}
     committed = check.committed_values(path)
     found = {}
     for constraint in groups.constraints(cell, kit, PROCEDURES):
