@@ -124,7 +124,7 @@ def test_grid_values_move_with_a_halving():
 
 
 def test_the_halvings_written_in_a_fragment_are_read_back(tmp_path):
-    cuts = {"D_setup_rising_CLK_rise_constraint": [((0,), (0, 2)), ((1,), ())],
+    cuts = {"D_setup_rising_CLK_rise_constraint": [((0,), (0, 2)), ((1,), ()), ((), (0,))],
             "CLK_min_pulse_width_CLK_rise_constraint": [((0, 1), ())]}
     path = tmp_path / "fragment.lib"
     path.write_text("\n".join(fragment.halving_lines(cuts)) + "\ncell (x) {\n}\n")
@@ -134,6 +134,7 @@ def test_the_halvings_written_in_a_fragment_are_read_back(tmp_path):
 
 @pytest.mark.parametrize("line, words", [
     ("/* halved in round 1 of D_setup: index_1 intervals zero */", "cannot be read"),
+    ("/* halved in round 1 of D_setup: index_1 intervals , index_2 intervals 0 */", "cannot be read"),
     ("/* halved in round 2 of D_setup: index_1 intervals 0 */", "out of order"),
 ])
 def test_a_garbled_halving_line_is_refused(tmp_path, line, words):

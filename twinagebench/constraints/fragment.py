@@ -35,12 +35,15 @@ def timing_group(group, when, tables, indent=4):
 
 def halving_lines(cuts):
     """A comment line for each round that halved intervals of a constraint, from {name: [(cut_1, cut_2)]}."""
+    def listed(intervals):
+        return " ".join(str(interval) for interval in intervals) or "none"
+
     lines = []
     for name, rounds in sorted((cuts or {}).items()):
         for number, (cut_1, cut_2) in enumerate(rounds, 1):
-            text = f"index_1 intervals {' '.join(str(interval) for interval in cut_1)}"
+            text = f"index_1 intervals {listed(cut_1)}"
             if cut_2:
-                text += f", index_2 intervals {' '.join(str(interval) for interval in cut_2)}"
+                text += f", index_2 intervals {listed(cut_2)}"
             lines.append(f"/* halved in round {number} of {name}: {text} */")
     return lines
 

@@ -10,7 +10,7 @@ from .groups import ConstraintError
 from .tables import WRITTEN_STEP, Measurer
 
 SEARCHED = re.compile(r"corners searched together: ([\w ]+?) \*/")
-HALVED = re.compile(r"/\* halved in round (\d+) of (\w+): index_1 intervals ([\d ]+?)"
+HALVED = re.compile(r"/\* halved in round (\d+) of (\w+): index_1 intervals (none|[\d ]+?)"
                     r"(?:, index_2 intervals ([\d ]+?))? \*/")
 # written values round down a step that lies within a millionth of 10 fs above a multiple of 10 fs
 BELOW = 2e-6 * WRITTEN_STEP
@@ -66,7 +66,7 @@ def halvings_of(path):
         rounds = found.setdefault(name, [])
         if int(number) != len(rounds) + 1:
             raise ReplayError(f"constraint fragment {path}: round {number} of {name} is out of order")
-        rounds.append((tuple(int(word) for word in first.split()),
+        rounds.append((() if first == "none" else tuple(int(word) for word in first.split()),
                        tuple(int(word) for word in second.split()) if second else ()))
     return found
 
