@@ -11,7 +11,7 @@ from .tables import Measurer, Point, measure_points, written_tables
 
 # Rounds of halving the intervals whose centres miss the bound. A table that still misses after the last
 # round is left out at that corner.
-ROUNDS = 1
+ROUNDS = 3
 
 
 @dataclass(frozen=True)

@@ -67,7 +67,7 @@ A trial passes when the cell's outputs do what they do at a skew or width of 2 n
 
 The delay is counted from the edge that moves the output, so a latch whose D moves Q while it is open is judged on its D to Q crossing, and a clock gate whose enable falls before CLK must keep GCLK low. Each value is the least passing skew found by 14 halvings of a 4 ns bracket, which leaves 0.244 ps. The first corner's first state of each constraint is searched across the whole bracket. Its other states, and the aged corner, start from the cell of 31.25 ps, seven halvings deep, that holds the value already found at the same point, and move or widen that cell until its ends fail and pass. Every such cell is one that the halvings of the whole bracket reach, and each skew is computed as the mean of its cell's ends, so a search that starts from a guess ends on the same value and writes the same decks as a whole one where the pass test is monotonic in the skew. An aged point within a few picoseconds of its fresh value then takes 9 runs instead of 15. A skew runs from -2 ns to 2 ns and a width from 0 to 4 ns. A bracket whose safe end fails or whose unsafe end passes is a failed point. The build prints it as a `left-out:` row with the cell, corner, constraint, state and point, and writes no table for it. A value is rounded up to 10 fs before it is written, so that the written value is never shorter than a skew that passed, and a negative value is written as it is. Every step is a deck of its own, so each is a task of the pool and an entry of the run store.
 
-Every constraint table starts on the kit's grid, and the build then checks the centre of every interval of either axis at every grid point of the other axis, in every state at both corners. A check is two trials with the same deck and pass test, at the bisection steps just inside 5% or 2 ps, whichever is larger, of the table's interpolation at the centre. The centre passes when the lower trial fails and the upper one passes, so that its least passing skew lies within the bound. Where a centre misses, the build halves that interval of that axis for the constraint, in every state and at both corners, bisects the new points as above and checks the centres that the halving made. The halving puts its new point on the missed centre. The number of halving rounds is the count `ROUNDS` in `twinagebench/constraints/centres.py`, one for the committed libraries, since each further round of the six cells runs tens of thousands of decks. A table that still misses after the last round is left out of its cell at that corner, and the build bisects its first missed centre, by slew, and prints a `left-out:` row with that centre's error and the count of centres that miss. Its values and halvings are written apart, in `liberty/left_out/CORNER/CELL.lib`, which the merge never reads, so that a later build with more rounds bisects only the points that it adds. The centre of a grid cell, off the grid on both axes, is not checked. Each fragment records the intervals that each round halved, so the currency check replays every round's checks as it replays the searches, apart from the last round's checks of a table that still misses.
+Every constraint table starts on the kit's grid, and the build then checks the centre of every interval of either axis at every grid point of the other axis, in every state at both corners. A check is two trials with the same deck and pass test, at the bisection steps just inside 5% or 2 ps, whichever is larger, of the table's interpolation at the centre. The centre passes when the lower trial fails and the upper one passes, so that its least passing skew lies within the bound. Where a centre misses, the build halves that interval of that axis for the constraint, in every state and at both corners, bisects the new points as above and checks the centres that the halving made. The halving puts its new point on the missed centre. The number of halving rounds is the count `ROUNDS` in `twinagebench/constraints/centres.py`, three for the committed libraries, since each further round of the six cells runs thousands to tens of thousands of decks. A table that still misses after the last round is left out of its cell at that corner, and the build bisects its first missed centre, by slew, and prints a `left-out:` row with that centre's error and the count of centres that miss. Its values and halvings are written apart, in `liberty/left_out/CORNER/CELL.lib`, which the merge never reads, so that a later build with more rounds bisects only the points that it adds. The centre of a grid cell, off the grid on both axes, is not checked. Each fragment records the intervals that each round halved, so the currency check replays every round's checks as it replays the searches, apart from the last round's checks of a table that still misses.
 
 The states follow the delay arcs. The clear and preset pins that a constraint does not move are held inactive, and every other side input takes both levels, apart from the data pins that the trial never reads. A latch reads its data while its enable is active, and a flip-flop's master latch reads them while the clock is inactive. A trial in which no latch stands open, such as a clear pulse of a flip-flop with CLK held high, holds D, SCD and SCE low and keeps only the clock's level in the state. Where the scan enable selects one data pin throughout, the other is held low, so a clock pulse of a scan flip-flop is measured capturing either level through D and through SCD. The setup and hold of SCE move the selection and so keep D and SCD, at opposite levels. A held pin is left out of the state's `when`, since the value holds for either of its levels. Data that reach no open latch move a constraint little. In the fragments that the `make` at d3569b6 wrote with D at both levels, the reset pulse of `sg13g2_dfrbp_2` with CLK high lay within 0.49 ps between D high and D low at every point of both corners, two steps of the bisection, while its CLK-high and CLK-low tables lay up to 228 ps apart. A state is measured where the two edges in the safe order and in the unsafe order, or the pulse and no pulse, leave the storage group's outputs different. Its trial writes the stored value for which the safe order moves an output, or else changes the stored value, so that a flip-flop setup captures the opposite of what it holds. The group without `when` carries the greatest value over states, and each state also has a group with its `when` and `sdf_cond` where a table has more than one. Before the bisection the run at 2 ns must start and end at the outputs that the storage group's logic gives, or the point fails.
 
@@ -75,7 +75,7 @@ The non-sequential checks of `sg13g2_sdfbbp_1` place the release of SET_B agains
 
 The constraint tables of each cell and corner are a committed fragment of their own, `liberty/constraints/CORNER/CELL.lib`, and the merge folds them into the pins of the cell's group. They carry their stamp like every generated file, and the merge refuses one that is unstamped, garbled, of another cell or of a pin that the cell does not have. The ageing of a constraint is the aged value less the fresh one in ps at each point, never a ratio, since a hold of -300 ps that ages to -270 ps has grown by 30 ps. `liberty/derate_aged10y.csv` gives its least, median and greatest per constraint and state beside the ratios of the delays, and `reports/constraints.md` gives the same for the group without `when`, with each table's median error against the kit's own. Both read every table, delay and constraint alike, as its committed fragment holds it, so they agree with the libraries to the last digit and can be written again without the runs. A table left out at either corner has no ageing in them.
 
-The values at the kit's grid points come from a `make libraries` at 4f6a6cf, which bisected the constraints of every cell at both corners. The refined tables come from the constraint stage of `python -m twinagebench build --keep-constraint-points`, run as one process per cell on eight cores with a run store that was empty when the session began, and written again from that store. It took the grid points from the fragments of 0d1228a, made 13442 checks of interval centres, each in one state at one corner, halved the intervals whose centres missed and bisected 3622 new points, also counted by state and corner, from 16:31 to 19:58 of wall time. Its processor time was not recorded, since the stages were stopped and started again from the store as the rule for choosing intervals changed. After the one round, 6 of the 74 tables at `typ` and 10 of the 74 at `aged10y` pass every centre and stand in the libraries, all of them pulse widths. The other 132 are left out and listed in `signoff/pending`, each with the error of its first missed centre. Most miss at centres between the two fastest slews, where a setup, hold, recovery or removal bends most, and those errors lie between -15.4 and +21.9 ps. `reports/constraints.md` covers the tables in the libraries alone. The derate table and its report still hold the constraint ageing of 0d1228a, since writing them again needs the delay tables' runs, which this build did not repeat, and the currency check names them stale.
+The values at the kit's grid points come from a `make libraries` at 4f6a6cf, which bisected the constraints of every cell at both corners. The refined tables come from the constraint stage of `python -m twinagebench build --keep-constraint-points`, run as one process per cell on eight cores against one run store. It ran first with `ROUNDS` at one, from the fragments of 0d1228a, for 3.5 hours of wall time, and then with `ROUNDS` at two and at three from the files that the run before it wrote, for 3.3 hours, the two largest cells going straight to three. Processor time was not recorded, since stages were stopped and started again from the store. Counted in states and corners from the halvings that the fragments record, the build checked 4158 interval centres on the kit's grids, and 9268, 10712 and 3030 after the first, second and third halvings, and it bisected 3614, 3926 and 1078 new points in those rounds. After the three rounds, 70 of the 74 tables at `typ` and 71 of the 74 at `aged10y` pass every centre and stand in the libraries. The seven that still miss are listed in `signoff/pending` with the error of their first missed centre. The rising CLK pulse of `sg13g2_dfrbp_2` misses by +6.23 ps at `aged10y` both at the centre of its fastest interval after the second halving and at the centre of the half that the third halving left, so that table bends too sharply near the fastest slew for halving to reach. The rising CLK pulse of `sg13g2_sdfbbp_1` misses at `typ` in the same interval by +5.86 ps, and its non-sequential setup of SET_B by +4.15 ps. The falling CLK pulse of `sg13g2_sdfrbpq_1` misses at slow slews, by -17.09 ps at `typ` and +29.66 ps at `aged10y`, and the rising hold of D of `sg13g2_dllrq_1` misses by -2.08 ps at `aged10y`. `reports/constraints.md` and the derate table cover the tables in the libraries alone.
 
 `make check` bisects the fastest-slew point of every constraint table and state of `sg13g2_dfrbp_2` and `sg13g2_slgcp_1` at both corners and requires each within 0.5 ps of its committed entry, in the fragment or among the tables that miss (`python -m twinagebench constraint-check`). `tests/test_constraint_between_points.py` bisects two points between the kit's grid points at `typ`, the low pulse of SET_B of `sg13g2_sdfbbp_1` at a 0.26733 ns slew and the falling hold of D of `sg13g2_dfrbp_2` at 0.0186 and 0.26733 ns, and requires each within 5% or 2 ps of the table in the library, so it fails while either table is left out. `tests/test_constraint_run.py` checks that a flip-flop setup, a clock-gate hold, the setup of D and the recovery of RESET_B of both latches, the setup of SCE of `sg13g2_sdfrbpq_1` capturing either level, and the non-sequential setup and hold of SET_B to RESET_B of `sg13g2_sdfbbp_1` straddle their brackets at the fastest point, that the clock gate's enable latch passes at its safe end, and that tightening the pass test to 5% moves the setup of D of `sg13g2_dfrbp_2` and runs new decks for the steps where the searches part. It also runs the second simulation: plain decks whose crossings and levels come from ngspice's own `.meas`, judged by the same pass test, pass at the written setup of D of `sg13g2_dfrbp_2` and fail 1 ps short of it, and they pass at the written non-sequential setup of SET_B to RESET_B of `sg13g2_sdfbbp_1` and fail 1 ps short of it. At its written low pulse of SET_B they pass, but they still pass 0.25 ps short of it and fail only 0.5 ps short, so the test that asks for 0.25 ps stands as a listed miss in `signoff/pending`. `signoff run` simulates each constraint at one grid point. It finds no input sequence that shows the high pulse of CLK on `sg13g2_slgcp_1` and says so in a note, so a second simulation with plain `.meas` decks stands in for that table too: the clock gate passes at its written high pulse with GATE high and fails 1 ps short of it. It does not simulate the non-sequential checks, nor the RESET_B pulse of a latch held open on D high, and the second simulation covers the non-sequential setup above and the open-latch RESET_B pulse of `sg13g2_dlhrq_1`, which passes at its written value and fails 1 ps short of it.
 
