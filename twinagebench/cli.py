@@ -79,7 +79,6 @@ def parser():
                                 help="run the study of one cell into build/ and write no report")
     current_command = command("current", "say which committed generated files are stale and why, running no deck")
     current_command.add_argument("files", nargs="*", metavar="FILE", help="only these files, every one if none")
-    command("derate", "write liberty/derate_aged10y.csv and reports/derate_aged10y.md from the committed fragments")
     command("nbti-report", "write reports/nbti.md")
     command("drain-current-report", "write reports/drain_current.md")
     return command_line
@@ -222,18 +221,6 @@ def main(argv=None):
                 path = spread.write_report(resolved, found, variation, header)
                 stamp_written([path], spread.COMMAND)
             print(f"spread of {len(resolved)} cells written to {path}")
-        elif arguments.command == "derate":
-            from . import delay_reports, derate
-            from .currency.check import Currency
-            dropped = derate.write()
-
-            # a derived file carries its stamp as written, so only its manifest follows
-            currency = Currency()
-            for path in (delay_reports.DERATE, delay_reports.DERATE_REPORT):
-                currency.write_manifest(path, derate.COMMAND)
-            if dropped:
-                print("arcs that one corner leaves out, so the derate table has no row of them:", *dropped,
-                      sep="\n  ")
         elif arguments.command == "nbti-report":
             from . import nbti
             nbti.write_report(nbti.REPORT, "python -m twinagebench nbti-report")

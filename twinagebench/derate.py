@@ -5,7 +5,6 @@ from .kit import Kit
 from .sources import reading_digest
 from .stamp import Stamp, read
 
-COMMAND = "python -m twinagebench derate"
 CORNERS = ("typ", "aged10y")
 
 
@@ -29,7 +28,7 @@ def written_result(cell, folder, kit):
     return result, dropped
 
 
-def write(folder=liberty.COMMITTED, command=COMMAND, kit=None, resolved=None):
+def write(folder, command, kit=None, resolved=None):
     """Writes the derate table and report from the committed fragments; returns the arcs that only one corner holds.
 
     The fragments hold six significant digits, so a ratio here can differ in its last digit from one taken

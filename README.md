@@ -15,7 +15,6 @@ Two commands set up and run everything on a fresh machine with the tools below o
 | `.venv/bin/python -m twinagebench build --cells CELL ... --corners CORNER ...` | characterises the named cells again and merges them with the committed others, as described under "Building again" |
 | `.venv/bin/python -m twinagebench current [FILE ...]` | names each committed generated file that is stale and why, rendering decks without running any |
 | `.venv/bin/python -m twinagebench build --keep-constraint-points` | builds as `make libraries` does, but takes every constraint point and centre check that the committed files settle from them and runs only the rest |
-| `.venv/bin/python -m twinagebench derate` | writes the derate table and its report again from the committed fragments, running no deck |
 
 `make check` is the test command, and `.ci/run` calls it. It rebuilds the delay tables of `sg13g2_slgcp_1` at both corners, with the interval centres of the first, middle and last interval of both axes taken together, and it runs the `toggle` transients and bisects the fastest constraint points of `sg13g2_dfrbp_2` and `sg13g2_slgcp_1` at both corners. So every corner is rebuilt in CI, and the flip-flop is rebuilt where ageing acts, in its constraints. The flip-flop's aged delay tables left CI's rebuild when the constraint points came in, since with them a clean clone of 368e69f took 2575 s on two idle cores, past the 40 minutes that leave room for a busy machine within CI's hour. The committed delay tables were measured again from an empty run store when the files came to carry the keys of their runs. The 6681 delay, centre and capacitance decks of the seven cells ran in 131 minutes of wall time on eight cores, which they shared with the study runs, and every table came out as before. The constraint tables were not simulated again, since a replay of their searches renders the very decks that made them, and the profile, methods, spread, path and drain current runs were made again from their inputs and gave the same reports.
 
@@ -73,7 +72,7 @@ The states follow the delay arcs. The clear and preset pins that a constraint do
 
 The non-sequential checks of `sg13g2_sdfbbp_1` place the release of SET_B against the release of RESET_B, both from low, where the transistors hold Q high and Q_N low. Released first, SET_B leaves RESET_B active alone, so the flip-flop clears at SET_B's edge and stays cleared when RESET_B follows. Released second, it leaves Q high throughout, since RESET_B's release leaves SET_B active alone. The `non_seq_setup_rising` of SET_B is thus the least lead of SET_B's release over RESET_B's for which the clear wins cleanly. Its pass test requires Q to fall and Q_N to rise once each, within 10% of their 2 ns delays counted from SET_B's edge, and to end at their rails. The `non_seq_hold_rising` is the least lag of SET_B's release behind RESET_B's for which the preset holds, and its pass test requires Q and Q_N to stand still within 10% of the supply. With CLK low the master latch stands open through both releases, so those states keep the data pins, and with CLK high they are held low.
 
-The constraint tables of each cell and corner are a committed fragment of their own, `liberty/constraints/CORNER/CELL.lib`, and the merge folds them into the pins of the cell's group. They carry their stamp like every generated file, and the merge refuses one that is unstamped, garbled, of another cell or of a pin that the cell does not have. The ageing of a constraint is the aged value less the fresh one in ps at each point, never a ratio, since a hold of -300 ps that ages to -270 ps has grown by 30 ps. `liberty/derate_aged10y.csv` gives its least, median and greatest per constraint and state beside the ratios of the delays, and `reports/constraints.md` gives the same for the group without `when`, with each table's median error against the kit's own. Both read every table, delay and constraint alike, as its committed fragment holds it, so they agree with the libraries to the last digit and can be written again without the runs. A table left out at either corner has no ageing in them.
+The constraint tables of each cell and corner are a committed fragment of their own, `liberty/constraints/CORNER/CELL.lib`, and the merge folds them into the pins of the cell's group. They carry their stamp like every generated file, and the merge refuses one that is unstamped, garbled, of another cell or of a pin that the cell does not have. The ageing of a constraint is the aged value less the fresh one in ps at each point, never a ratio, since a hold of -300 ps that ages to -270 ps has grown by 30 ps. `liberty/derate_aged10y.csv` gives its least, median and greatest per constraint and state beside the ratios of the delays, and `reports/constraints.md` gives the same for the group without `when`, with each table's median error against the kit's own. Both read every table, delay and constraint alike, as its committed fragment holds it, so they agree with the libraries to the last digit. A table left out at either corner has no ageing in them.
 
 The values at the kit's grid points come from a `make libraries` at 4f6a6cf, which bisected the constraints of every cell at both corners. The refined tables come from the constraint stage of `python -m twinagebench build --keep-constraint-points`, run as one process per cell on eight cores against one run store. It ran first with `ROUNDS` at one, from the fragments of 0d1228a, for 3.5 hours of wall time, and then with `ROUNDS` at two and at three from the files that the run before it wrote, for 3.3 hours, the two largest cells going straight to three. Processor time was not recorded, since stages were stopped and started again from the store. Counted in states and corners from the halvings that the fragments record, the build checked 4158 interval centres on the kit's grids, and 9268, 10712 and 3030 after the first, second and third halvings, and it bisected 3614, 3926 and 1078 new points in those rounds. After the three rounds, 70 of the 74 tables at `typ` and 71 of the 74 at `aged10y` pass every centre and stand in the libraries. The seven that still miss are listed in `signoff/pending` with the error of their first missed centre. The rising CLK pulse of `sg13g2_dfrbp_2` misses by +6.23 ps at `aged10y` both at the centre of its fastest interval after the second halving and at the centre of the half that the third halving left, so that table bends too sharply near the fastest slew for halving to reach. The rising CLK pulse of `sg13g2_sdfbbp_1` misses at `typ` in the same interval by +5.86 ps, and its non-sequential setup of SET_B by +4.15 ps. The falling CLK pulse of `sg13g2_sdfrbpq_1` misses at slow slews, by -17.09 ps at `typ` and +29.66 ps at `aged10y`, and the rising hold of D of `sg13g2_dllrq_1` misses by -2.08 ps at `aged10y`. `reports/constraints.md` and the derate table cover the tables in the libraries alone.
 
