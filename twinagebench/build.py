@@ -202,7 +202,8 @@ def write_reports(results, helper_results, resolved, command, kit):
     delay_reports.write_worst_centres(rows, delay_reports.CENTRES, command, report)
     delay_reports.write_accuracy_report(results + helper_results, resolved, rows,
                                         ROOT / "reports" / "accuracy_centres.md", command, report)
-    derate.write(liberty.COMMITTED, command, kit, resolved)
+    derate.write(liberty.COMMITTED, command, derived_stamp("derate", files.delay_fragments() + timing, kit), kit,
+                 resolved)
     delay_reports.write_state_spread(results, resolved, ROOT / "reports" / "state_spread.md", command, report)
     delay_reports.write_pin_capacitance(results + helper_results, delay_reports.PIN_CAPACITANCE, command, report)
     constraints.write_report(results, resolved, kit, command,

@@ -53,9 +53,6 @@ def delay_tables(entry, path):
     groups = timing_groups(path)
     found = {}
     for arc in entry.arcs:
-        if not arc.conditional and len(arc.states) != 1:
-            raise DelayReadError(f"{entry.name} {arc.name} has {len(arc.states)} states and no conditions, so its "
-                                 "fragment holds only their slowest")
         keys = {state.name: (arc.pin, arc.related_pin, arc.timing_type,
                              state.when if arc.conditional and state.levels else None) for state in arc.states}
         if not any(key in groups for key in keys.values()):

@@ -1,15 +1,9 @@
-from . import TwinageError, arcs, constraints, delay_reader, delay_reports, liberty
+from . import arcs, constraints, delay_reader, delay_reports
 from .cells import GRIDS, resolve_all
 from .currency import files
 from .kit import Kit
-from .sources import reading_digest
-from .stamp import Stamp, read
 
 CORNERS = ("typ", "aged10y")
-
-
-class DerateError(TwinageError):
-    pass
 
 
 def written_result(cell, folder, kit):
@@ -28,8 +22,9 @@ def written_result(cell, folder, kit):
     return result, dropped
 
 
-def write(folder, command, kit=None, resolved=None):
-    """Writes the derate table and report from the committed fragments; returns the arcs that only one corner holds.
+def write(folder, command, stamp, kit=None, resolved=None):
+    """Writes the derate table and report from the committed fragments with the stamp derived from theirs, and
+    returns the arcs that only one corner holds.
 
     The fragments hold six significant digits, so a ratio here can differ in its last digit from one taken
     from a build's results in memory, and the table always agrees with the libraries.
@@ -41,8 +36,6 @@ def write(folder, command, kit=None, resolved=None):
         result, missing = written_result(resolved[name], folder, kit)
         results.append(result)
         dropped += [f"{name} {arc}" for arc in missing]
-    inputs = files.delay_fragments(folder) + files.constraint_fragments(folder)
-    stamp = Stamp.derived(reading_digest("derate", kit=kit), [read(path) for path in inputs])
     delay_reports.write_derate(results, delay_reports.DERATE, delay_reports.DERATE_POINTS,
                                delay_reports.DERATE_REPORT, command, stamp)
     return dropped

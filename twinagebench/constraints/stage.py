@@ -119,7 +119,7 @@ def committed_tables(cell, corner_name, kit, folder):
     tables.
     """
     path = fragment.path_of(folder, cell.name, corner_name)
-    if not path.exists() and fragment.path_of(folder, cell.name, corner_name, left_out=True).exists():
+    if fragment.head_path(folder, cell.name, corner_name) != path:
         return {}
     committed = check.committed_values(path)
     found = {}
